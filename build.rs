@@ -1,0 +1,27 @@
+use sha2::{Digest, Sha256};
+use std::process::Command;
+
+fn main() {
+    // measurement version
+    let source = std::fs::read("src/measure.rs").expect("src/measure.rs is missing");
+    let digest = Sha256::digest(&source);
+    let version: String = digest.iter().map(|byte| format!("{byte:02x}")).collect();
+    println!("cargo:rustc-env=PIRB_MEASURE_VERSION={version}");
+    println!("cargo:rerun-if-changed=src/measure.rs");
+
+    // libngspice through pkg-config
+    let output = Command::new("pkg-config")
+        .args(["--libs-only-L", "ngspice"])
+        .output()
+        .expect("pkg-config is needed to find libngspice");
+    if !output.status.success() {
+        panic!("pkg-config does not know ngspice; install libngspice and its ngspice.pc");
+    }
+    for flag in String::from_utf8_lossy(&output.stdout).split_whitespace() {
+        if let Some(dir) = flag.strip_prefix("-L") {
+            println!("cargo:rustc-link-search=native={dir}");
+            println!("cargo:rustc-link-arg=-Wl,-rpath,{dir}");
+        }
+    }
+    println!("cargo:rustc-link-lib=dylib=ngspice");
+}

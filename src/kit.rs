@@ -1,0 +1,281 @@
+use std::collections::BTreeMap;
+use std::io::Read;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use liberty_io::Group;
+use serde::Deserialize;
+
+/// A kit file: the facts that the deck templates need, nothing measured.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Kit {
+    pub name: String,
+    pub prefix: String,
+    pub models: String,
+    pub netlist: String,
+    pub lef: String,
+    pub power: Vec<String>,
+    pub ground: Vec<String>,
+    pub corner: BTreeMap<String, Corner>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub section: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub header: String,
+}
+
+/// Library-level attributes read from the kit's Liberty header at run time.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Header {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+    pub time_unit: String,
+    pub time_seconds: f64,
+    pub capacitive_load_unit: (f64, String),
+    pub capacitance_farads: f64,
+    pub voltage_unit: String,
+    pub voltage_volts: f64,
+    pub leakage_power_unit: String,
+    pub current_unit: Option<String>,
+}
+
+impl Header {
+    /// Energy unit of internal power tables: capacitance unit times voltage unit squared.
+    pub fn energy_joules(&self) -> f64 {
+        self.capacitance_farads * self.voltage_volts * self.voltage_volts
+    }
+
+    /// Rail-to-rail duration of a linear ramp whose table slew is `slew` seconds.
+    pub fn ramp(&self, slew: f64, rising: bool) -> f64 {
+        let (lower, upper) = if rising {
+            (self.slew_lower_rise, self.slew_upper_rise)
+        } else {
+            (self.slew_lower_fall, self.slew_upper_fall)
+        };
+        slew * self.slew_derate / ((upper - lower) / 100.0)
+    }
+}
+
+pub fn expand(text: &str) -> Result<String> {
+    let mut out = String::new();
+    let mut rest = text;
+    while let Some(start) = rest.find('$') {
+        out.push_str(&rest[..start]);
+        let tail = &rest[start + 1..];
+        let (name, after) = if let Some(inner) = tail.strip_prefix('{') {
+            let end = inner.find('}').context("unclosed ${ in a path")?;
+            (&inner[..end], &inner[end + 1..])
+        } else {
+            let end = tail.find(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).unwrap_or(tail.len());
+            (&tail[..end], &tail[end..])
+        };
+        let value = std::env::var(name).with_context(|| format!("${name} is not set"))?;
+        out.push_str(&value);
+        rest = after;
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+impl Kit {
+    pub fn load(path: &Path) -> Result<Kit> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("kit file {}", path.display()))?;
+        let kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        Ok(kit)
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corner.get(name).with_context(|| format!("kit {} has no corner {name}", self.name))
+    }
+
+    pub fn models(&self) -> Result<PathBuf> {
+        Ok(PathBuf::from(expand(&self.models)?))
+    }
+
+    pub fn cell_name(&self, cell: &str) -> String {
+        format!("{}{}", self.prefix, cell)
+    }
+
+    pub fn netlist(&self, cell: &str) -> Result<PathBuf> {
+        Ok(PathBuf::from(expand(&self.netlist.replace("{cell}", &self.cell_name(cell)))?))
+    }
+
+    pub fn header(&self, corner: &str) -> Result<Header> {
+        let path = PathBuf::from(expand(&self.corner(corner)?.header)?);
+        read_header(&path)
+    }
+
+    /// Cell area from the kit's LEF, width times height of its SIZE.
+    pub fn area(&self, cell: &str) -> Result<f64> {
+        let path = expand(&self.lef)?;
+        let text = std::fs::read_to_string(&path).with_context(|| format!("LEF {path}"))?;
+        let name = self.cell_name(cell);
+        let mut inside = false;
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["MACRO", macro_name] => inside = *macro_name == name,
+                ["SIZE", width, "BY", height, ..] if inside => {
+                    let width: f64 = width.parse().with_context(|| format!("SIZE of {name} in {path}"))?;
+                    let height: f64 = height.parse().with_context(|| format!("SIZE of {name} in {path}"))?;
+                    return Ok(width * height);
+                }
+                _ => {}
+            }
+        }
+        bail!("{path} has no SIZE for {name}")
+    }
+}
+
+/// Reads a Liberty file, gzip or plain.
+pub fn read_liberty(path: &Path) -> Result<Group> {
+    let mut bytes = Vec::new();
+    let file = std::fs::File::open(path).with_context(|| format!("Liberty file {}", path.display()))?;
+    if path.extension().is_some_and(|extension| extension == "gz") {
+        flate2::read::GzDecoder::new(file).read_to_end(&mut bytes)?;
+    } else {
+        std::io::BufReader::new(file).read_to_end(&mut bytes)?;
+    }
+    let group = liberty_io::read_liberty_bytes(&mut &bytes[..])
+        .map_err(|error| anyhow::anyhow!("cannot read {}: {error:?}", path.display()))?;
+    if group.name != "library" {
+        bail!("{} does not hold a library group", path.display());
+    }
+    Ok(group)
+}
+
+fn number(group: &Group, name: &str) -> Result<f64> {
+    let values = group.attributes.get(name).with_context(|| format!("the header has no {name}"))?;
+    let value = values.first().and_then(|row| row.first()).with_context(|| format!("{name} is empty"))?;
+    if let Some(number) = value.as_float() {
+        return Ok(number);
+    }
+    if let Some(number) = value.as_integer() {
+        return Ok(number as f64);
+    }
+    bail!("{name} is not a number: {value:?}")
+}
+
+fn word(group: &Group, name: &str) -> Result<String> {
+    let values = group.attributes.get(name).with_context(|| format!("the header has no {name}"))?;
+    let value = values.first().and_then(|row| row.first()).with_context(|| format!("{name} is empty"))?;
+    value.as_str().map(str::to_string).with_context(|| format!("{name} is not a string: {value:?}"))
+}
+
+/// The scale of a unit such as "1ns", "1V" or "pf" in SI units.
+pub fn unit_scale(text: &str, base: &str) -> Result<f64> {
+    let lower = text.trim().to_lowercase();
+    let base = base.to_lowercase();
+    let digits: String = lower.chars().take_while(|c| c.is_ascii_digit() || *c == '.').collect();
+    let factor: f64 = if digits.is_empty() { 1.0 } else { digits.parse().with_context(|| format!("unit {text}"))? };
+    let prefix = lower[digits.len()..].strip_suffix(&base).with_context(|| format!("unit {text} is not in {base}"))?;
+    let scale = match prefix {
+        "" => 1.0,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        "k" => 1e3,
+        _ => bail!("unit {text} has an unknown prefix"),
+    };
+    Ok(factor * scale)
+}
+
+pub fn header_of(group: &Group) -> Result<Header> {
+    let capacitive = group.attributes.get("capacitive_load_unit").context("the header has no capacitive_load_unit")?;
+    let row = capacitive.first().context("capacitive_load_unit is empty")?;
+    let factor = row.first().and_then(|value| value.as_float().or(value.as_integer().map(f64::from)));
+    let name = row.get(1).and_then(|value| value.as_str());
+    let (factor, name) = match (factor, name) {
+        (Some(factor), Some(name)) => (factor, name.to_string()),
+        _ => bail!("capacitive_load_unit is not (number, unit): {row:?}"),
+    };
+    let time_unit = word(group, "time_unit")?;
+    let voltage_unit = word(group, "voltage_unit")?;
+    let header = Header {
+        input_rise: number(group, "input_threshold_pct_rise")?,
+        input_fall: number(group, "input_threshold_pct_fall")?,
+        output_rise: number(group, "output_threshold_pct_rise")?,
+        output_fall: number(group, "output_threshold_pct_fall")?,
+        slew_lower_rise: number(group, "slew_lower_threshold_pct_rise")?,
+        slew_upper_rise: number(group, "slew_upper_threshold_pct_rise")?,
+        slew_lower_fall: number(group, "slew_lower_threshold_pct_fall")?,
+        slew_upper_fall: number(group, "slew_upper_threshold_pct_fall")?,
+        slew_derate: number(group, "slew_derate_from_library")?,
+        time_seconds: unit_scale(&time_unit, "s")?,
+        time_unit,
+        capacitance_farads: factor * unit_scale(&name, "f")?,
+        capacitive_load_unit: (factor, name),
+        voltage_volts: unit_scale(&voltage_unit, "v")?,
+        voltage_unit,
+        leakage_power_unit: word(group, "leakage_power_unit")?,
+        current_unit: word(group, "current_unit").ok(),
+    };
+    for (name, value) in [
+        ("input_threshold_pct_rise", header.input_rise),
+        ("input_threshold_pct_fall", header.input_fall),
+        ("output_threshold_pct_rise", header.output_rise),
+        ("output_threshold_pct_fall", header.output_fall),
+        ("slew_lower_threshold_pct_rise", header.slew_lower_rise),
+        ("slew_upper_threshold_pct_rise", header.slew_upper_rise),
+        ("slew_lower_threshold_pct_fall", header.slew_lower_fall),
+        ("slew_upper_threshold_pct_fall", header.slew_upper_fall),
+    ] {
+        if !(0.0..=100.0).contains(&value) {
+            bail!("{name} is {value}, outside 0 to 100");
+        }
+    }
+    if header.slew_upper_rise <= header.slew_lower_rise || header.slew_upper_fall <= header.slew_lower_fall {
+        bail!("the upper slew thresholds must lie above the lower ones");
+    }
+    if !(header.slew_derate > 0.0 && header.slew_derate <= 1.0) {
+        bail!("slew_derate_from_library is {}, outside (0, 1]", header.slew_derate);
+    }
+    Ok(header)
+}
+
+pub fn read_header(path: &Path) -> Result<Header> {
+    header_of(&read_liberty(path)?)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn units() {
+        assert_eq!(unit_scale("1ns", "s").unwrap(), 1e-9);
+        assert_eq!(unit_scale("pf", "f").unwrap(), 1e-12);
+        assert_eq!(unit_scale("1V", "v").unwrap(), 1.0);
+        assert!(unit_scale("1nW", "s").is_err());
+        assert!(unit_scale("1xs", "s").is_err());
+    }
+
+    #[test]
+    fn ramp_follows_thresholds_and_derate() {
+        let mut header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
+        assert!((header.ramp(0.6e-9, true) - 1e-9).abs() < 1e-18);
+        header.slew_derate = 0.75;
+        assert!((header.ramp(0.8e-9, false) - 1e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn garbled_header_fails() {
+        assert!(read_header(Path::new("tests/cases/header_garbled.lib")).is_err());
+        assert!(read_header(Path::new("tests/cases/header_no_derate.lib")).is_err());
+        assert!(read_header(Path::new("tests/cases/no_such_header.lib")).is_err());
+    }
+}

@@ -1,0 +1,9 @@
+pub mod measure;
+pub mod ngspice;
+pub mod worker;
+pub mod cells;
+pub mod interp;
+pub mod kit;
+pub mod libread;
+pub mod paths;
+pub mod reference;

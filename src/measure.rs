@@ -1,0 +1,272 @@
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+use crate::ngspice::Probe;
+
+/// The settle rule closes the window once the output is within this share of the
+/// supply from its final rail.
+pub const OUTPUT_SETTLE_SHARE: f64 = 0.01;
+/// The supply current has settled once it is within this share of its peak excursion
+/// from the final static current.
+pub const CURRENT_SETTLE_SHARE: f64 = 1e-3;
+/// Both must hold for the larger of this time and a share of the time since the edge.
+pub const HOLD_MIN: f64 = 20e-12;
+pub const HOLD_SHARE: f64 = 0.2;
+/// Crossings kept per level and signal.
+pub const CROSSINGS_KEPT: usize = 16;
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Level {
+    pub signal: String,
+    pub node: String,
+    pub volts: f64,
+}
+
+/// What the data callback watches in one case.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Watch {
+    pub output: String,
+    pub sources: Vec<String>,
+    pub powered: Vec<String>,
+    pub levels: Vec<Level>,
+    pub edge_start: f64,
+    pub edge_end: f64,
+    pub final_output: f64,
+    pub vdd: f64,
+    pub static_after: BTreeMap<String, f64>,
+    pub max_points: usize,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Crossing {
+    pub signal: String,
+    pub volts: f64,
+    pub rising: bool,
+    pub time: f64,
+}
+
+/// Raw figures of one transient. Charges are the time integrals of ngspice's branch
+/// currents, so a source that delivers current to the circuit integrates negative.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq, Default)]
+pub struct Raw {
+    pub crossings: Vec<Crossing>,
+    pub charges: BTreeMap<String, f64>,
+    pub static_before: BTreeMap<String, f64>,
+    pub static_after: BTreeMap<String, f64>,
+    pub window: f64,
+    pub settled_at: f64,
+    pub points: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Outcome {
+    Running,
+    Closed,
+    TooManyPoints,
+}
+
+pub struct Integrator {
+    watch: Watch,
+    time_index: usize,
+    output_index: usize,
+    source_index: Vec<usize>,
+    static_after: Vec<Option<f64>>,
+    level_index: Vec<usize>,
+    previous: Option<Vec<f64>>,
+    pub raw: Raw,
+    pub outcome: Outcome,
+    peak_excursion: f64,
+    held_since: Option<f64>,
+}
+
+fn normalise(name: &str) -> String {
+    let lower = name.to_lowercase();
+    if let Some(inner) = lower.strip_prefix("v(").and_then(|rest| rest.strip_suffix(')')) {
+        return inner.to_string();
+    }
+    if let Some(inner) = lower.strip_prefix("i(").and_then(|rest| rest.strip_suffix(')')) {
+        return format!("{inner}#branch");
+    }
+    lower
+}
+
+fn find(names: &[String], wanted: &str) -> Result<usize, String> {
+    names
+        .iter()
+        .position(|name| normalise(name) == wanted)
+        .ok_or_else(|| format!("the analysis has no vector {wanted} (it has {})", names.join(" ")))
+}
+
+impl Integrator {
+    pub fn new(watch: Watch) -> Integrator {
+        Integrator {
+            watch,
+            time_index: 0,
+            output_index: 0,
+            source_index: Vec::new(),
+            static_after: Vec::new(),
+            level_index: Vec::new(),
+            previous: None,
+            raw: Raw::default(),
+            outcome: Outcome::Running,
+            peak_excursion: 0.0,
+            held_since: None,
+        }
+    }
+
+    fn supply_excursion(&self, values: &[f64]) -> f64 {
+        let mut total = 0.0;
+        for (index, after) in self.source_index.iter().zip(&self.static_after) {
+            if let Some(after) = after {
+                total += values[*index] - after;
+            }
+        }
+        total.abs()
+    }
+
+    fn settled(&self, values: &[f64]) -> bool {
+        let output = values[self.output_index];
+        let near_rail = (output - self.watch.final_output).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd;
+        let quiet = self.supply_excursion(values) <= CURRENT_SETTLE_SHARE * self.peak_excursion;
+        near_rail && quiet
+    }
+}
+
+impl Probe for Integrator {
+    fn start(&mut self, names: &[String]) -> Result<(), String> {
+        self.time_index = find(names, "time")?;
+        self.output_index = find(names, &self.watch.output.to_lowercase())?;
+        self.source_index = self
+            .watch
+            .sources
+            .iter()
+            .map(|source| find(names, &format!("{}#branch", source.to_lowercase())))
+            .collect::<Result<_, _>>()?;
+        self.static_after = Vec::new();
+        for source in &self.watch.sources {
+            if !self.watch.powered.contains(source) {
+                self.static_after.push(None);
+                continue;
+            }
+            match self.watch.static_after.get(source) {
+                Some(current) => self.static_after.push(Some(*current)),
+                None => return Err(format!("no static current after the edge for supply {source}")),
+            }
+        }
+        self.level_index = self
+            .watch
+            .levels
+            .iter()
+            .map(|level| find(names, &level.node.to_lowercase()))
+            .collect::<Result<_, _>>()?;
+        Ok(())
+    }
+
+    fn point(&mut self, values: &[f64]) -> bool {
+        if self.outcome != Outcome::Running {
+            return false;
+        }
+        self.raw.points += 1;
+        if self.raw.points > self.watch.max_points {
+            self.outcome = Outcome::TooManyPoints;
+            return false;
+        }
+        let time = values[self.time_index];
+
+        // static currents at the operating point
+        if self.previous.is_none() {
+            for (source, index) in self.watch.sources.iter().zip(&self.source_index) {
+                self.raw.static_before.insert(source.clone(), values[*index]);
+                self.raw.charges.insert(source.clone(), 0.0);
+            }
+            self.previous = Some(values.to_vec());
+            return true;
+        }
+        let previous = self.previous.take().unwrap();
+        let step = time - previous[self.time_index];
+
+        // trapezoidal charges
+        for (source, index) in self.watch.sources.iter().zip(&self.source_index) {
+            *self.raw.charges.get_mut(source).unwrap() += 0.5 * (previous[*index] + values[*index]) * step;
+        }
+
+        // threshold crossings
+        for (level, index) in self.watch.levels.iter().zip(&self.level_index) {
+            let (before, after) = (previous[*index], values[*index]);
+            let rising = before < level.volts && after >= level.volts;
+            let falling = before > level.volts && after <= level.volts;
+            if (rising || falling) && after != before {
+                let kept = self
+                    .raw
+                    .crossings
+                    .iter()
+                    .filter(|crossing| crossing.signal == level.signal && crossing.volts == level.volts)
+                    .count();
+                if kept < CROSSINGS_KEPT {
+                    let share = (level.volts - before) / (after - before);
+                    self.raw.crossings.push(Crossing {
+                        signal: level.signal.clone(),
+                        volts: level.volts,
+                        rising,
+                        time: previous[self.time_index] + share * step,
+                    });
+                }
+            }
+        }
+
+        // settle rule
+        self.peak_excursion = self.peak_excursion.max(self.supply_excursion(values));
+        if time >= self.watch.edge_end && self.settled(values) {
+            let since = *self.held_since.get_or_insert(time);
+            let hold = HOLD_MIN.max(HOLD_SHARE * (since - self.watch.edge_start));
+            if time - since >= hold {
+                self.raw.window = time;
+                self.raw.settled_at = since;
+                self.outcome = Outcome::Closed;
+                self.previous = Some(values.to_vec());
+                return false;
+            }
+        } else {
+            self.held_since = None;
+        }
+        self.raw.window = time;
+        self.previous = Some(values.to_vec());
+        true
+    }
+
+    fn into_any(self: Box<Self>) -> Box<dyn std::any::Any> {
+        self
+    }
+}
+
+/// Takes the operating point of a circuit: the last values of each named vector.
+pub struct Snapshot {
+    pub wanted: Vec<String>,
+    index: Vec<usize>,
+    pub values: BTreeMap<String, f64>,
+}
+
+impl Snapshot {
+    pub fn new(wanted: Vec<String>) -> Snapshot {
+        Snapshot { wanted, index: Vec::new(), values: BTreeMap::new() }
+    }
+}
+
+impl Probe for Snapshot {
+    fn start(&mut self, names: &[String]) -> Result<(), String> {
+        self.index = self.wanted.iter().map(|name| find(names, &name.to_lowercase())).collect::<Result<_, _>>()?;
+        Ok(())
+    }
+
+    fn point(&mut self, values: &[f64]) -> bool {
+        for (name, index) in self.wanted.iter().zip(&self.index) {
+            self.values.insert(name.clone(), values[*index]);
+        }
+        true
+    }
+
+    fn into_any(self: Box<Self>) -> Box<dyn std::any::Any> {
+        self
+    }
+}

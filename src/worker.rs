@@ -1,0 +1,204 @@
+use std::collections::BTreeMap;
+use std::io::{BufRead, Write};
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::measure::{Integrator, Outcome, Raw, Snapshot, Watch};
+use crate::ngspice::{error_lines, Ngspice};
+
+/// The first line a worker reads: the session deck and the lines run before it.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct SessionSpec {
+    pub deck: PathBuf,
+    pub init: Vec<String>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Required {
+    pub signal: String,
+    pub volts: f64,
+    pub rising: bool,
+}
+
+/// One case as the worker runs it.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CaseSpec {
+    pub key: String,
+    pub settle: Vec<String>,
+    pub alter: Vec<String>,
+    pub tran: String,
+    pub watch: Watch,
+    pub required: Vec<Required>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CaseResult {
+    pub key: String,
+    pub error: Option<String>,
+    pub raw: Option<Raw>,
+    pub seconds: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub enum Reply {
+    Loaded { seconds: f64 },
+    Case(CaseResult),
+}
+
+pub struct Session {
+    spice: Ngspice,
+    statics: BTreeMap<String, BTreeMap<String, f64>>,
+}
+
+impl Session {
+    pub fn open(spec: &SessionSpec) -> Result<Session> {
+        let deck = spec.deck.canonicalize().with_context(|| format!("session deck {}", spec.deck.display()))?;
+        let mut init = spec.init.join("\n");
+        init.push('\n');
+        std::fs::write(".spiceinit", init)?;
+        let mut spice = Ngspice::start()?;
+        let output = spice.command("echo session started")?;
+        let errors = error_lines(&output);
+        if !errors.is_empty() {
+            bail!(".spiceinit failed: {}", errors.join(" | "));
+        }
+                let output = spice.command(&format!("source {}", deck.display()))?;
+        let errors = error_lines(&output);
+        if !errors.is_empty() {
+            bail!("loading {} failed: {}", deck.display(), errors.join(" | "));
+        }
+        Ok(Session { spice, statics: BTreeMap::new() })
+    }
+
+    fn alter(&mut self, lines: &[String]) -> Result<()> {
+        for line in lines {
+            let output = self.spice.command(line)?;
+            let errors = error_lines(&output);
+            if !errors.is_empty() {
+                bail!("'{line}' failed: {}", errors.join(" | "));
+            }
+        }
+        Ok(())
+    }
+
+    /// Static supply currents with the inputs held at the case's final levels.
+    fn static_currents(&mut self, settle: &[String], sources: &[String]) -> Result<BTreeMap<String, f64>> {
+        let key = settle.join("\n");
+        if let Some(found) = self.statics.get(&key) {
+            return Ok(found.clone());
+        }
+        self.alter(settle)?;
+        let wanted = sources.iter().map(|source| format!("{source}#branch")).collect();
+        let (probe, output) = self.spice.analyse("op", Box::new(Snapshot::new(wanted)))?;
+        let errors = error_lines(&output);
+        if !errors.is_empty() {
+            bail!("operating point failed: {}", errors.join(" | "));
+        }
+        let snapshot = probe.into_any().downcast::<Snapshot>().expect("snapshot probe");
+        let mut currents = BTreeMap::new();
+        for source in sources {
+            let value = snapshot
+                .values
+                .get(&format!("{source}#branch"))
+                .with_context(|| format!("operating point has no current for {source}"))?;
+            currents.insert(source.clone(), *value);
+        }
+        self.spice.command("destroy all")?;
+        self.statics.insert(key, currents.clone());
+        Ok(currents)
+    }
+
+    pub fn run(&mut self, case: &CaseSpec) -> Result<Raw> {
+        let mut watch = case.watch.clone();
+        watch.static_after = self.static_currents(&case.settle, &watch.powered)?;
+        self.alter(&case.alter)?;
+        let (probe, output) = self.spice.analyse(&case.tran, Box::new(Integrator::new(watch.clone())))?;
+        self.spice.command("destroy all")?;
+        let errors = error_lines(&output);
+        if !errors.is_empty() {
+            bail!("{}", errors.join(" | "));
+        }
+        let integrator = probe.into_any().downcast::<Integrator>().expect("integrator probe");
+        match integrator.outcome {
+            Outcome::Closed => {}
+            Outcome::TooManyPoints => bail!("more than {} accepted time points", watch.max_points),
+            Outcome::Running => bail!(
+                "the run ended at {:.4e} s before the output was within 1% of its rail and the supply current had settled",
+                integrator.raw.window
+            ),
+        }
+        let mut raw = integrator.raw;
+        for wanted in &case.required {
+            let found = raw
+                .crossings
+                .iter()
+                .any(|crossing| crossing.signal == wanted.signal && crossing.volts == wanted.volts && crossing.rising == wanted.rising);
+            if !found {
+                bail!(
+                    "{} never crossed {:.4} V {}",
+                    wanted.signal,
+                    wanted.volts,
+                    if wanted.rising { "rising" } else { "falling" }
+                );
+            }
+        }
+        raw.static_after = watch.static_after;
+        Ok(raw)
+    }
+}
+
+fn send(out: &mut impl Write, reply: &Reply) -> Result<()> {
+    serde_json::to_writer(&mut *out, reply)?;
+    out.write_all(b"\n")?;
+    out.flush()?;
+    Ok(())
+}
+
+/// The worker process: one session, cases from stdin, one JSON line each on stdout.
+/// ngspice writes to the process's stdout too, so the replies go to a duplicate of it
+/// and the process's own stdout is pointed at the run folder's log.
+pub fn serve(folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder)?;
+    let replies = unsafe { libc::dup(1) };
+    if replies < 0 {
+        bail!("cannot duplicate stdout");
+    }
+    let log = std::fs::OpenOptions::new().create(true).append(true).open(folder.join("ngspice.log"))?;
+    unsafe {
+        use std::os::fd::AsRawFd;
+        libc::dup2(log.as_raw_fd(), 1);
+    }
+    let mut out: std::fs::File = unsafe { std::os::fd::FromRawFd::from_raw_fd(replies) };
+    std::env::set_current_dir(folder)?;
+
+    let stdin = std::io::stdin();
+    let mut lines = stdin.lock().lines();
+    let header = lines.next().context("no session line on stdin")??;
+    let spec: SessionSpec = serde_json::from_str(&header).context("garbled session line")?;
+    let started = Instant::now();
+    let mut session = Session::open(&spec)?;
+    send(&mut out, &Reply::Loaded { seconds: started.elapsed().as_secs_f64() })?;
+
+    for line in lines {
+        let line = line?;
+        if line.trim().is_empty() {
+            continue;
+        }
+        let case: CaseSpec = serde_json::from_str(&line).context("garbled case line")?;
+        let started = Instant::now();
+        let result = match session.run(&case) {
+            Ok(raw) => CaseResult { key: case.key.clone(), error: None, raw: Some(raw), seconds: started.elapsed().as_secs_f64() },
+            Err(error) => CaseResult {
+                key: case.key.clone(),
+                error: Some(format!("{error:#}")),
+                raw: None,
+                seconds: started.elapsed().as_secs_f64(),
+            },
+        };
+        send(&mut out, &Reply::Case(result))?;
+    }
+    Ok(())
+}

@@ -1,0 +1,8 @@
+library ("header_case") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    capacitive_load_unit(1.0000000000, "pf"
+    input_threshold_pct_fall : 50.000000000;
