@@ -17,6 +17,7 @@ pub struct Kit {
     pub lef: String,
     pub power: Vec<String>,
     pub ground: Vec<String>,
+    pub pg_types: BTreeMap<String, String>,
     pub corner: BTreeMap<String, Corner>,
 }
 

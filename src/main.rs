@@ -1,7 +1,14 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
 
-use anyhow::Result;
+use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
+
+use pirb::cells::CellsFile;
+use pirb::flow;
+use pirb::run::Runner;
+use pirb::store::Store;
+use pirb::sweep::Plan;
 
 #[derive(Parser)]
 #[command(name = "pirb", about = "Power regression bench for standard cells")]
@@ -12,6 +19,25 @@ struct Command {
 
 #[derive(Subcommand)]
 enum Action {
+    /// Characterise a plan's cells and write their Liberty
+    Run {
+        plan: PathBuf,
+        /// Workers at once (default: one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Write the plan's Liberty again from the store, simulating nothing
+    Liberty { plan: PathBuf },
+    /// Pirb's own checks of the written Liberty
+    Check {
+        #[command(subcommand)]
+        check: CheckKind,
+    },
+    /// Print the arcs and hidden-power edges of cells.toml
+    Cells {
+        #[arg(default_value = "cells.toml")]
+        file: PathBuf,
+    },
     /// One ngspice session, cases on stdin (started by `pirb run`)
     #[command(hide = true)]
     Worker {
@@ -20,8 +46,155 @@ enum Action {
     },
 }
 
+#[derive(Subcommand)]
+enum CheckKind {
+    /// Off-grid energies against separate ngspice -b batch runs
+    Unseen { plan: PathBuf },
+    /// Rise plus fall energy against the kit's shipped tables
+    Shipped { plan: PathBuf },
+    /// Chains of written cells timed by OpenSTA against ngspice
+    Paths { plan: PathBuf },
+}
+
+fn generator(plan: &Path) -> String {
+    format!("written by pirb {} from plan {}", env!("CARGO_PKG_VERSION"), plan.display())
+}
+
+fn run(plan_path: &Path, jobs: Option<usize>) -> Result<()> {
+    let started = Instant::now();
+    let plan = Plan::load(plan_path)?;
+    let simulator = pirb::ngspice::library_identity()?;
+    let setups = flow::setups(&plan, &simulator)?;
+    let store = Store::open(Path::new(flow::STORE))?;
+    let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+    let mut runner = Runner::new(store, run, jobs, PathBuf::from(format!("build/runs/{run}")))?;
+    let done = flow::characterise(&mut runner, &setups)?;
+
+    for entry in &done {
+        let setup = &setups[entry.setup];
+        println!("{} {} {}: load limit {:.2} fF", setup.job.kit, setup.job.tag, setup.job.cell, entry.load_limit * 1e15);
+        for tables in &entry.tables {
+            println!("  {:<24} {} slews x {} loads", tables.arc.name(), tables.grid.slews.len(), tables.grid.loads.len());
+        }
+    }
+    let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
+    println!("run {run}: {} cases simulated, {} from the store, in {:.1} s", runner.simulated, runner.cached, started.elapsed().as_secs_f64());
+    for (cell, (count, seconds)) in &runner.spent {
+        println!("  {cell}: {count} cases, {seconds:.1} s of simulation");
+    }
+    if !runner.loads.is_empty() {
+        let mean = runner.loads.iter().sum::<f64>() / runner.loads.len() as f64;
+        println!("  {} sessions, model load {mean:.1} s on average", runner.loads.len());
+    }
+    for path in &written {
+        println!("wrote {}", path.display());
+    }
+    for reason in &left_out {
+        println!("left out {reason}");
+    }
+    Ok(())
+}
+
+fn liberty(plan_path: &Path) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
+    let simulator = pirb::ngspice::library_identity()?;
+    let setups = flow::setups(&plan, &simulator)?;
+    let store = Store::open(Path::new(flow::STORE))?;
+    let done = flow::from_store(&store, &setups)?;
+    let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
+    for path in &written {
+        println!("wrote {}", path.display());
+    }
+    for reason in &left_out {
+        println!("left out {reason}");
+    }
+    Ok(())
+}
+
+fn cells(file: &Path) -> Result<()> {
+    let cells = CellsFile::load(file)?;
+    for cell in &cells.cell {
+        println!("{} ({}): {} = {}", cell.name, cell.class, cell.output, cell.function);
+        for arc in cell.arcs()? {
+            let when = arc.side.when();
+            let when = if when.is_empty() { "always".to_string() } else { when };
+            match &arc.sense {
+                Some(sense) => println!("  arc    {} -> {} when {when} ({sense:?})", arc.input, arc.output),
+                None => println!("  hidden {} when {when} (output held {})", arc.input, u8::from(arc.output_when_still == Some(true))),
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check(kind: CheckKind) -> Result<()> {
+    let (CheckKind::Unseen { plan: path } | CheckKind::Shipped { plan: path } | CheckKind::Paths { plan: path }) = &kind;
+    let plan = Plan::load(path)?;
+    let simulator = pirb::ngspice::library_identity()?;
+    let setups = flow::setups(&plan, &simulator)?;
+    let mut failures = Vec::new();
+    match kind {
+        CheckKind::Unseen { .. } => {
+            let store = Store::open(Path::new(flow::STORE))?;
+            let mut worst: Option<(f64, String)> = None;
+            for setup in &setups {
+                let library = flow::library_path(&setup.job.kit, &setup.job.tag);
+                let folder = pirb::unseen::folder(&setup.job.kit, &setup.job.tag, &setup.cell.name);
+                let report = pirb::unseen::check(setup, &library, &store, &folder)?;
+                println!("unseen points of {} {} {} ({})", setup.job.kit, setup.job.tag, setup.cell.name, if report.simulated { "simulated" } else { "batch results from the store" });
+                print!("{}", pirb::unseen::print(&report));
+                for line in report.lines.iter().filter(|line| !line.passed) {
+                    failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));
+                }
+                if let Some(found) = report.worst_unseen {
+                    if worst.as_ref().is_none_or(|current| found.0 > current.0) {
+                        worst = Some(found);
+                    }
+                }
+            }
+            if let Some((share, what)) = worst {
+                println!("worst unseen point: {share:.2} of the bound, {what}");
+            }
+        }
+        CheckKind::Shipped { .. } => {
+            let mut libraries: std::collections::BTreeMap<(String, String), Vec<String>> = Default::default();
+            for setup in &setups {
+                libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup.kit.cell_name(&setup.cell.name));
+            }
+            for ((kit, tag), cells) in libraries {
+                let setup = setups.iter().find(|setup| setup.job.kit == kit && setup.job.tag == tag).expect("a setup of the library");
+                let kit_lib = PathBuf::from(pirb::kit::expand(&setup.corner.header)?);
+                if let Err(error) = pirb::reference::check(&flow::library_path(&kit, &tag), &kit_lib, &cells, Path::new("build/reports"), &format!("{kit}_{tag}")) {
+                    failures.push(format!("{kit} {tag}: {error:#}"));
+                }
+            }
+        }
+        CheckKind::Paths { .. } => {
+            let mut seen = std::collections::BTreeSet::new();
+            for setup in &setups {
+                if !seen.insert((setup.job.kit.clone(), setup.job.tag.clone())) {
+                    continue;
+                }
+                let folder = PathBuf::from(format!("build/runs/paths/{}-{}", setup.job.kit, setup.job.tag));
+                if let Err(error) = pirb::paths::check(&flow::library_path(&setup.job.kit, &setup.job.tag), &setup.kit, &setup.job.corner, &folder) {
+                    failures.push(format!("{} {}: {error:#}", setup.job.kit, setup.job.tag));
+                }
+            }
+        }
+    }
+    if !failures.is_empty() {
+        bail!("the check failed:\n{}", failures.join("\n"));
+    }
+    Ok(())
+}
+
 fn main() -> Result<()> {
     match Command::parse().action {
+        Action::Check { check: kind } => check(kind),
+        Action::Run { plan, jobs } => run(&plan, jobs),
+        Action::Liberty { plan } => liberty(&plan),
+        Action::Cells { file } => cells(&file),
         Action::Worker { folder } => pirb::worker::serve(&folder),
     }
 }

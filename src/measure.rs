@@ -7,9 +7,15 @@ use crate::ngspice::Probe;
 /// The settle rule closes the window once the output is within this share of the
 /// supply from its final rail.
 pub const OUTPUT_SETTLE_SHARE: f64 = 0.01;
-/// The supply current has settled once it is within this share of its peak excursion
-/// from the final static current.
-pub const CURRENT_SETTLE_SHARE: f64 = 1e-3;
+/// The supply has settled once the charge it delivers beyond its final static current,
+/// over the hold time, is within this share of the largest such charge of the case. The
+/// charge is judged rather than the current because trapezoidal integration leaves the
+/// sampled capacitor currents ringing from point to point while their integral is still.
+pub const CHARGE_SETTLE_SHARE: f64 = 1e-3;
+/// A mean current below this, beyond the final static current over the hold time, also
+/// counts as settled. The body networks of the sky130 models leave tails of tens of nA
+/// that fade over tens of ns, and what follows past this level is a fraction of a fJ.
+pub const SETTLE_CURRENT: f64 = 10e-9;
 /// Both must hold for the larger of this time and a share of the time since the edge.
 pub const HOLD_MIN: f64 = 20e-12;
 pub const HOLD_SHARE: f64 = 0.2;
@@ -76,8 +82,10 @@ pub struct Integrator {
     previous: Option<Vec<f64>>,
     pub raw: Raw,
     pub outcome: Outcome,
-    peak_excursion: f64,
-    held_since: Option<f64>,
+    excess: f64,
+    peak_excess: f64,
+    band_since: Option<f64>,
+    history: std::collections::VecDeque<(f64, f64)>,
 }
 
 fn normalise(name: &str) -> String {
@@ -110,26 +118,24 @@ impl Integrator {
             previous: None,
             raw: Raw::default(),
             outcome: Outcome::Running,
-            peak_excursion: 0.0,
-            held_since: None,
+            excess: 0.0,
+            peak_excess: 0.0,
+            band_since: None,
+            history: std::collections::VecDeque::new(),
         }
     }
 
-    fn supply_excursion(&self, values: &[f64]) -> f64 {
-        let mut total = 0.0;
-        for (index, after) in self.source_index.iter().zip(&self.static_after) {
-            if let Some(after) = after {
-                total += values[*index] - after;
-            }
-        }
-        total.abs()
+    /// Supply current beyond the final static current, in ngspice's sign.
+    fn supply_excess(&self, values: &[f64]) -> f64 {
+        self.source_index
+            .iter()
+            .zip(&self.static_after)
+            .filter_map(|(index, after)| after.map(|after| values[*index] - after))
+            .sum()
     }
 
-    fn settled(&self, values: &[f64]) -> bool {
-        let output = values[self.output_index];
-        let near_rail = (output - self.watch.final_output).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd;
-        let quiet = self.supply_excursion(values) <= CURRENT_SETTLE_SHARE * self.peak_excursion;
-        near_rail && quiet
+    fn near_rail(&self, values: &[f64]) -> bool {
+        (values[self.output_index] - self.watch.final_output).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd
     }
 }
 
@@ -216,11 +222,18 @@ impl Probe for Integrator {
         }
 
         // settle rule
-        self.peak_excursion = self.peak_excursion.max(self.supply_excursion(values));
-        if time >= self.watch.edge_end && self.settled(values) {
-            let since = *self.held_since.get_or_insert(time);
+        self.excess += 0.5 * (self.supply_excess(&previous) + self.supply_excess(values)) * step;
+        self.peak_excess = self.peak_excess.max(self.excess.abs());
+        if time >= self.watch.edge_end && self.near_rail(values) {
+            let since = *self.band_since.get_or_insert(time);
             let hold = HOLD_MIN.max(HOLD_SHARE * (since - self.watch.edge_start));
-            if time - since >= hold {
+            self.history.push_back((time, self.excess));
+            while self.history.len() >= 2 && self.history[1].0 <= time - hold {
+                self.history.pop_front();
+            }
+            let (then, excess_then) = self.history[0];
+            let allowed = (CHARGE_SETTLE_SHARE * self.peak_excess).max(SETTLE_CURRENT * (time - then));
+            if time - since >= hold && then <= time - hold && (self.excess - excess_then).abs() <= allowed {
                 self.raw.window = time;
                 self.raw.settled_at = since;
                 self.outcome = Outcome::Closed;
@@ -228,7 +241,8 @@ impl Probe for Integrator {
                 return false;
             }
         } else {
-            self.held_since = None;
+            self.band_since = None;
+            self.history.clear();
         }
         self.raw.window = time;
         self.previous = Some(values.to_vec());

@@ -2,7 +2,7 @@ use std::ffi::{c_char, c_int, c_void, CStr, CString};
 use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Condvar, Mutex, OnceLock};
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 #[repr(C)]
 struct VecValue {
@@ -308,4 +308,19 @@ pub fn error_lines(output: &[String]) -> Vec<String> {
         })
         .cloned()
         .collect()
+}
+
+/// The libngspice that this process runs: its file name and the SHA-256 of its contents.
+pub fn library_identity() -> Result<String> {
+    use sha2::{Digest, Sha256};
+    let mut info: libc::Dl_info = unsafe { std::mem::zeroed() };
+    let symbol = ngSpice_Init as *const c_void;
+    if unsafe { libc::dladdr(symbol, &mut info) } == 0 || info.dli_fname.is_null() {
+        bail!("cannot find the file of libngspice");
+    }
+    let path = std::path::PathBuf::from(text(info.dli_fname)).canonicalize()?;
+    let bytes = std::fs::read(&path)?;
+    let digest = Sha256::digest(&bytes);
+    let name = path.file_name().context("libngspice has no file name")?.to_string_lossy().into_owned();
+    Ok(format!("{name}:{}", digest.iter().map(|byte| format!("{byte:02x}")).collect::<String>()))
 }

@@ -1,1 +1,530 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+use std::process::Command;
 
+use anyhow::{bail, Context, Result};
+use minijinja::{context, Environment, UndefinedBehavior};
+use serde::Serialize;
+
+use crate::kit::{read_header, Header, Kit};
+use crate::ngspice::error_lines;
+
+/// Largest accepted gap between the OpenSTA and ngspice path delays, in percent
+/// of the ngspice delay.
+pub const BOUND_PCT: f64 = 10.0;
+/// Table slew of the ramp at port `in`, seconds.
+pub const SLEW: f64 = 0.08e-9;
+/// Load on port `out`, farads.
+pub const LOAD: f64 = 10e-15;
+
+const SCRIPT: &str = "sta/paths.tcl";
+const VERILOG: &str = "sta/chain.v";
+const DECK: &str = "decks/path.sp";
+
+// transient
+const FIRST_EDGE: f64 = 0.1e-9;
+const EDGE_SPACING: f64 = 2e-9;
+const TIME_STEP: f64 = 1e-12;
+
+/// The output must lie within this share of the supply from its rail before each
+/// edge and at the end of the run, so neither edge starts from a half-switched chain.
+const RAIL_SHARE: f64 = 0.01;
+
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+/// Path delays of one input edge, in seconds, and their gap in percent of the
+/// ngspice delay.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Edge {
+    pub sta: f64,
+    pub spice: f64,
+    pub error: f64,
+}
+
+impl Edge {
+    pub fn new(sta: f64, spice: f64) -> Result<Edge> {
+        for (tool, delay) in [("OpenSTA", sta), ("ngspice", spice)] {
+            if !(delay.is_finite() && delay > 0.0) {
+                bail!("the {tool} path delay is {delay:e} s");
+            }
+        }
+        Ok(Edge { sta, spice, error: (sta - spice) / spice * 100.0 })
+    }
+
+    pub fn within_bound(&self) -> bool {
+        self.error.abs() <= BOUND_PCT
+    }
+}
+
+/// Both edges are named after the edge at port `in`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub rise: Edge,
+    pub fall: Edge,
+}
+
+impl Summary {
+    pub fn table(&self) -> String {
+        let mut text = format!("{:<6}{:>14}{:>14}{:>11}\n", "edge", "OpenSTA (ps)", "ngspice (ps)", "error (%)");
+        for (name, edge) in [("rise", &self.rise), ("fall", &self.fall)] {
+            text.push_str(&format!("{name:<6}{:>14.2}{:>14.2}{:>+11.2}\n", edge.sta * 1e12, edge.spice * 1e12, edge.error));
+        }
+        text
+    }
+
+    pub fn verdict(&self) -> Result<()> {
+        let past: Vec<String> = [("rise", &self.rise), ("fall", &self.fall)]
+            .into_iter()
+            .filter(|(_, edge)| !edge.within_bound())
+            .map(|(name, edge)| format!("{name} {:+.2}%", edge.error))
+            .collect();
+        if !past.is_empty() {
+            bail!("path delay past the {BOUND_PCT}% bound: {}", past.join(", "));
+        }
+        Ok(())
+    }
+}
+
+/// Times the chain in OpenSTA from `lib` and in ngspice from the extracted
+/// netlists, prints both delays per edge and fails past `BOUND_PCT`. The run
+/// files are written to `folder`.
+pub fn check(lib: &Path, kit: &Kit, corner: &str, folder: &Path) -> Result<Summary> {
+    let lib = lib.canonicalize().with_context(|| format!("Liberty file {}", lib.display()))?;
+    let header = read_header(&lib)?;
+    let deck = render(kit, corner, &header)?;
+
+    std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
+    let (sta_rise, sta_fall) = run_sta(&lib, folder)?;
+    let measures = run_spice(&deck, folder)?;
+
+    settled(&measures, kit.corner(corner)?.vdd)?;
+
+    let summary = Summary {
+        rise: Edge::new(sta_rise, measures["delay_rise"]).context("rising edge")?,
+        fall: Edge::new(sta_fall, measures["delay_fall"]).context("falling edge")?,
+    };
+    print!("{}", summary.table());
+    summary.verdict()?;
+    Ok(summary)
+}
+
+/// Fails unless the output sits at its rail before each edge and at the end.
+pub fn settled(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<()> {
+    for (name, rail) in [("out_before_rise", 0.0), ("out_before_fall", vdd), ("out_at_end", 0.0)] {
+        let level = *measures.get(name).with_context(|| format!("no measure {name}"))?;
+        if (level - rail).abs() > RAIL_SHARE * vdd {
+            bail!("{name} is {level:.4} V, more than {RAIL_SHARE} of the supply from {rail} V");
+        }
+    }
+    Ok(())
+}
+
+// opensta
+
+/// Runs sta/paths.tcl on `lib` and returns the rise and fall path delays in seconds.
+pub fn run_sta(lib: &Path, folder: &Path) -> Result<(f64, f64)> {
+    let script = Path::new(SCRIPT).canonicalize().with_context(|| format!("OpenSTA script {SCRIPT}"))?;
+    let verilog = Path::new(VERILOG).canonicalize().with_context(|| format!("chain netlist {VERILOG}"))?;
+    let lib = lib.canonicalize().with_context(|| format!("Liberty file {}", lib.display()))?;
+    std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
+
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("PATHS_LIBERTY", &lib)
+        .env("PATHS_VERILOG", &verilog)
+        .env("PATHS_SLEW", format!("{SLEW:e}"))
+        .env("PATHS_LOAD", format!("{LOAD:e}"))
+        .current_dir(folder)
+        .output()
+        .context("cannot start sta")?;
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("sta.log"), &text)?;
+    if !output.status.success() {
+        bail!("sta failed ({}): {}", output.status, text.trim());
+    }
+    parse_sta(&text)
+}
+
+/// Reads the two "path EDGE SECONDS" lines. Any other line, a warning included,
+/// fails.
+pub fn parse_sta(text: &str) -> Result<(f64, f64)> {
+    let mut rise = None;
+    let mut fall = None;
+    for line in text.lines().map(str::trim).filter(|line| !line.is_empty()) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let slot = match words.as_slice() {
+            ["path", "rise", _] => &mut rise,
+            ["path", "fall", _] => &mut fall,
+            _ => bail!("unexpected OpenSTA output: {line}"),
+        };
+        if slot.is_some() {
+            bail!("OpenSTA printed a second delay: {line}");
+        }
+        let delay: f64 = words[2].parse().with_context(|| format!("unparsed OpenSTA delay: {line}"))?;
+        if !delay.is_finite() {
+            bail!("OpenSTA delay is not finite: {line}");
+        }
+        *slot = Some(delay);
+    }
+    match (rise, fall) {
+        (Some(rise), Some(fall)) => Ok((rise, fall)),
+        (None, _) => bail!("OpenSTA printed no rise delay"),
+        (_, None) => bail!("OpenSTA printed no fall delay"),
+    }
+}
+
+// chain
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub pins: BTreeMap<String, String>,
+}
+
+/// The cell instances of a flat structural Verilog module with named connections.
+pub fn instances(verilog: &str) -> Result<Vec<Instance>> {
+    let text: String = verilog.lines().map(|line| line.split("//").next().unwrap_or("")).collect::<Vec<_>>().join("\n");
+    let mut found = Vec::new();
+    for statement in text.split(';').map(str::trim).filter(|statement| !statement.is_empty()) {
+        let first = statement.split_whitespace().next().unwrap_or("");
+        if matches!(first, "module" | "input" | "output" | "wire" | "endmodule") {
+            continue;
+        }
+        let (head, body) = statement.split_once('(').with_context(|| format!("unparsed Verilog statement: {statement}"))?;
+        let words: Vec<&str> = head.split_whitespace().collect();
+        let [cell, name] = words.as_slice() else {
+            bail!("unparsed Verilog instance: {statement}");
+        };
+        let body = body.trim_end().strip_suffix(')').with_context(|| format!("unclosed Verilog instance: {statement}"))?;
+        let mut pins = BTreeMap::new();
+        for connection in body.split(',').map(str::trim) {
+            let (pin, net) = connection
+                .strip_prefix('.')
+                .and_then(|rest| rest.split_once('('))
+                .and_then(|(pin, net)| Some((pin.trim(), net.trim().strip_suffix(')')?.trim())))
+                .with_context(|| format!("unparsed connection '{connection}' of {name}"))?;
+            if pin.is_empty() || net.is_empty() || pins.insert(pin.to_string(), net.to_string()).is_some() {
+                bail!("bad connection '{connection}' of {name}");
+            }
+        }
+        found.push(Instance { name: name.to_string(), cell: cell.to_string(), pins });
+    }
+    if found.is_empty() {
+        bail!("the Verilog netlist has no instances");
+    }
+    Ok(found)
+}
+
+/// The port order of a subcircuit from its `.subckt` line and continuations.
+fn subckt_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("netlist {}", netlist.display()))?;
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            let mut ports: Vec<String> = words[2..].iter().map(|word| word.to_string()).collect();
+            while let Some(rest) = lines.peek().and_then(|next| next.trim_start().strip_prefix('+')) {
+                ports.extend(rest.split_whitespace().map(str::to_string));
+                lines.next();
+            }
+            ports.retain(|port| !port.contains('='));
+            return Ok(ports);
+        }
+    }
+    bail!("{} has no subcircuit {cell}", netlist.display())
+}
+
+// ngspice
+
+#[derive(Serialize)]
+struct Supply {
+    node: String,
+    volts: f64,
+}
+
+#[derive(Serialize)]
+struct Placed {
+    name: String,
+    cell: String,
+    nodes: Vec<String>,
+}
+
+fn seconds(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+/// Renders decks/path.sp for the chain of sta/chain.v at one corner of the kit.
+pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
+    let facts = kit.corner(corner)?;
+    let vdd = facts.vdd;
+    let verilog = std::fs::read_to_string(VERILOG).with_context(|| format!("chain netlist {VERILOG}"))?;
+    let chain = instances(&verilog)?;
+
+    // netlists and port orders
+    let mut netlists = Vec::new();
+    let mut ports = BTreeMap::new();
+    for cell in chain.iter().map(|instance| instance.cell.as_str()).collect::<BTreeSet<_>>() {
+        let short = cell.strip_prefix(&kit.prefix).with_context(|| format!("{cell} is not a cell of kit {}", kit.name))?;
+        let path = kit.netlist(short)?;
+        let path = path.canonicalize().with_context(|| format!("extracted netlist {} is missing", path.display()))?;
+        ports.insert(cell.to_string(), subckt_ports(&path, cell)?);
+        netlists.push(path.display().to_string());
+    }
+
+    let models = kit.models()?;
+    if !models.is_file() {
+        bail!("models file {} is missing", models.display());
+    }
+
+    // supplies and connections
+    let supplies: Vec<Supply> = kit
+        .power
+        .iter()
+        .map(|pin| Supply { node: pin.to_lowercase(), volts: vdd })
+        .chain(kit.ground.iter().map(|pin| Supply { node: pin.to_lowercase(), volts: 0.0 }))
+        .collect();
+    let mut placed = Vec::new();
+    for instance in &chain {
+        let mut nodes = Vec::new();
+        for port in &ports[&instance.cell] {
+            if let Some(net) = instance.pins.get(port) {
+                nodes.push(net.clone());
+            } else if kit.power.contains(port) || kit.ground.contains(port) {
+                nodes.push(port.to_lowercase());
+            } else {
+                bail!("port {port} of {} ({}) is not connected", instance.name, instance.cell);
+            }
+        }
+        if let Some(pin) = instance.pins.keys().find(|pin| !ports[&instance.cell].contains(pin)) {
+            bail!("{} has no port {pin} in its extracted netlist", instance.cell);
+        }
+        placed.push(Placed { name: instance.name.clone(), cell: instance.cell.clone(), nodes });
+    }
+
+    // ramps and run length
+    let rise_start = FIRST_EDGE;
+    let rise_end = rise_start + header.ramp(SLEW, true);
+    let fall_start = rise_start + EDGE_SPACING;
+    let fall_end = fall_start + header.ramp(SLEW, false);
+    let stop = fall_start + EDGE_SPACING;
+
+    let fields = context! {
+        corner => corner,
+        models => models.display().to_string(),
+        section => facts.section,
+        netlists => netlists,
+        temp => facts.temp,
+        vdd => vdd,
+        supplies => supplies,
+        instances => placed,
+        rise_start => seconds(rise_start),
+        rise_end => seconds(rise_end),
+        fall_start => seconds(fall_start),
+        fall_end => seconds(fall_end),
+        load => format!("{LOAD:e}"),
+        step => seconds(TIME_STEP),
+        stop => seconds(stop),
+        in_rise => vdd * header.input_rise / 100.0,
+        in_fall => vdd * header.input_fall / 100.0,
+        out_rise => vdd * header.output_rise / 100.0,
+        out_fall => vdd * header.output_fall / 100.0,
+    };
+    let template = std::fs::read_to_string(DECK).with_context(|| format!("deck template {DECK}"))?;
+    let mut environment = Environment::new();
+    environment.set_undefined_behavior(UndefinedBehavior::Strict);
+    environment.set_keep_trailing_newline(true);
+    environment.set_trim_blocks(true);
+    environment.set_lstrip_blocks(true);
+    environment.add_template("path", &template).with_context(|| format!("deck template {DECK}"))?;
+    let text = environment.get_template("path")?.render(fields).with_context(|| format!("rendering {DECK}"))?;
+    if !text.starts_with('*') {
+        bail!("{DECK} must begin with a title line");
+    }
+    Ok(text)
+}
+
+const MEASURES: [&str; 5] = ["delay_rise", "delay_fall", "out_before_rise", "out_before_fall", "out_at_end"];
+
+/// Runs the deck with `ngspice -b` in `folder` and returns its measures.
+pub fn run_spice(deck: &str, folder: &Path) -> Result<BTreeMap<String, f64>> {
+    std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
+    std::fs::write(folder.join("path.sp"), deck)?;
+    let output = Command::new("ngspice")
+        .args(["-b", "path.sp"])
+        .current_dir(folder)
+        .output()
+        .context("cannot start ngspice")?;
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("ngspice.log"), &text)?;
+    if !output.status.success() {
+        bail!("ngspice failed ({}), see {}", output.status, folder.join("ngspice.log").display());
+    }
+    parse_spice(&text)
+}
+
+/// Picks the measures out of ngspice's batch output. An error line or a failed or
+/// missing measure fails.
+pub fn parse_spice(text: &str) -> Result<BTreeMap<String, f64>> {
+    let lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let errors = error_lines(&lines);
+    if !errors.is_empty() {
+        bail!("ngspice reported: {}", errors.join(" | "));
+    }
+    let mut found = BTreeMap::new();
+    for line in &lines {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim().to_lowercase();
+        if !MEASURES.contains(&name.as_str()) {
+            continue;
+        }
+        let word = rest.split_whitespace().next().unwrap_or("");
+        let value: f64 = word.parse().with_context(|| format!("measure {name} failed: {}", line.trim()))?;
+        if !value.is_finite() || found.insert(name.clone(), value).is_some() {
+            bail!("measure {name} is unusable: {}", line.trim());
+        }
+    }
+    for name in MEASURES {
+        if !found.contains_key(name) {
+            bail!("ngspice printed no measure {name}");
+        }
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn scratch(name: &str) -> PathBuf {
+        std::env::temp_dir().join(format!("pirb-paths-{name}-{}", std::process::id()))
+    }
+
+    #[test]
+    fn bound_with_spice_larger() {
+        assert!(Edge::new(90.1e-12, 100e-12).unwrap().within_bound());
+        assert!(!Edge::new(89.9e-12, 100e-12).unwrap().within_bound());
+    }
+
+    #[test]
+    fn bound_with_spice_smaller() {
+        assert!(Edge::new(109.9e-12, 100e-12).unwrap().within_bound());
+        assert!(!Edge::new(110.1e-12, 100e-12).unwrap().within_bound());
+    }
+
+    #[test]
+    fn verdict_fails_on_either_edge() {
+        let inside = Edge::new(109.9e-12, 100e-12).unwrap();
+        let past = Edge::new(89.9e-12, 100e-12).unwrap();
+        assert!(Summary { rise: inside.clone(), fall: inside.clone() }.verdict().is_ok());
+        assert!(Summary { rise: past.clone(), fall: inside.clone() }.verdict().is_err());
+        assert!(Summary { rise: inside, fall: past }.verdict().is_err());
+        assert!(Edge::new(0.0, 100e-12).is_err());
+        assert!(Edge::new(100e-12, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn sta_output() {
+        assert_eq!(parse_sta("path rise 4.261611e-10\npath fall 2.109880e-10\n").unwrap(), (4.261611e-10, 2.109880e-10));
+        assert!(parse_sta("").is_err());
+        assert!(parse_sta("path rise 4.261611e-10\n").is_err());
+        assert!(parse_sta("path fall 2.109880e-10\n").is_err());
+        assert!(parse_sta("path rise 4.26e-10\npath rise 4.26e-10\npath fall 2.1e-10\n").is_err());
+        assert!(parse_sta("path rise 4.26e-10\npath fall none\n").is_err());
+        assert!(parse_sta("Warning: chain.v line 3, module foo not found.\npath rise 4.2e-10\npath fall 2.1e-10\n").is_err());
+        assert!(parse_sta("path rise 4.2e-10 s\npath fall 2.1e-10\n").is_err());
+    }
+
+    #[test]
+    fn spice_output() {
+        let good = "delay_rise          =  3.670143e-10 targ=  5.336809e-10 trig=  1.666666e-10\n\
+                    delay_fall          =  2.199238e-10 targ=  2.386590e-09 trig=  2.166667e-09\n\
+                    out_before_rise     =  4.628760e-09\n\
+                    out_before_fall     =  1.800000e+00\n\
+                    out_at_end          =  5.077743e-09\n";
+        assert_eq!(parse_spice(good).unwrap()["delay_fall"], 2.199238e-10);
+        assert!(parse_spice(&good.replace("out_at_end", "out_at_start")).is_err());
+        assert!(parse_spice(&good.replace("1.800000e+00", "failed")).is_err());
+
+        // a target level the output never reaches, as ngspice 45 reports it
+        let failed = "Error: measure  delay_fall  trig(TARG) : out of interval\n \
+                      .meas tran delay_fall trig v(in) val=0.9 fall=1 targ v(out) val=5 fall=1 failed!\n";
+        let without_fall: String = good.lines().filter(|line| !line.starts_with("delay_fall")).map(|line| format!("{line}\n")).collect();
+        assert!(parse_spice(&format!("{failed}{without_fall}")).is_err());
+        assert!(parse_spice(&format!("{failed}{good}")).is_err());
+    }
+
+    #[test]
+    fn output_levels() {
+        let levels = |before_rise: f64, before_fall: f64, end: f64| {
+            BTreeMap::from([
+                ("out_before_rise".to_string(), before_rise),
+                ("out_before_fall".to_string(), before_fall),
+                ("out_at_end".to_string(), end),
+            ])
+        };
+        assert!(settled(&levels(0.0179, 1.7821, -0.0179), 1.8).is_ok());
+        assert!(settled(&levels(0.0181, 1.8, 0.0), 1.8).is_err());
+        assert!(settled(&levels(-0.0181, 1.8, 0.0), 1.8).is_err());
+        assert!(settled(&levels(0.0, 1.7819, 0.0), 1.8).is_err());
+        assert!(settled(&levels(0.0, 1.8, 0.0181), 1.8).is_err());
+        let mut missing = levels(0.0, 1.8, 0.0);
+        missing.remove("out_at_end");
+        assert!(settled(&missing, 1.8).is_err());
+    }
+
+    #[test]
+    fn spice_error_fails() {
+        let deck = "* missing include\n.include \"paths_no_such.spice\"\nv_in in 0 1\nr_in in 0 1k\n.op\n.end\n";
+        let folder = scratch("spice-error");
+        assert!(run_spice(deck, &folder).is_err());
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn chain_netlist() {
+        let chain = instances(&std::fs::read_to_string(VERILOG).unwrap()).unwrap();
+        let names: Vec<&str> = chain.iter().map(|instance| instance.name.as_str()).collect();
+        assert_eq!(names, ["u1", "u2", "u3", "u4"]);
+        assert_eq!(chain[3].pins["B1"], "n3");
+        assert_eq!(chain[3].pins["A2"], "zero");
+        assert!(instances("module m (a);\n  input a;\nendmodule\n").is_err());
+        assert!(instances("cell u1 (.A(a), .Y(y);\n").is_err());
+    }
+
+    #[test]
+    fn missing_netlist_fails() {
+        let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        kit.netlist = "tests/cases/paths_no_such_folder/{cell}.spice".to_string();
+        let header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
+        let error = render(&kit, "tt", &header).unwrap_err();
+        assert!(format!("{error:#}").contains("extracted netlist"), "{error:#}");
+        let folder = scratch("missing-netlist");
+        assert!(check(Path::new("tests/cases/paths_when.lib"), &kit, "tt", &folder).is_err());
+    }
+
+    #[test]
+    fn garbled_liberty_fails() {
+        let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        let folder = scratch("garbled");
+        assert!(run_sta(Path::new("tests/cases/paths_garbled.lib"), &folder).is_err());
+        assert!(check(Path::new("tests/cases/paths_garbled.lib"), &kit, "tt", &folder).is_err());
+        assert!(check(Path::new("tests/cases/paths_no_such.lib"), &kit, "tt", &folder).is_err());
+        std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    // The B1 groups of paths_when.lib differ per side state. With A1 and A2 held
+    // at 0 the "!A1&!A2" group gives 0.14 ns rising and 0.24 ns falling, where the
+    // worst groups would give 0.34 ns and 0.44 ns and the best 0.14 ns for both.
+    #[test]
+    fn held_side_state_picks_its_when_group() {
+        let folder = scratch("when");
+        let (rise, fall) = run_sta(Path::new("tests/cases/paths_when.lib"), &folder).unwrap();
+        std::fs::remove_dir_all(folder).unwrap();
+        assert!((rise - 0.14e-9).abs() < 1e-15, "{rise:e}");
+        assert!((fall - 0.24e-9).abs() < 1e-15, "{fall:e}");
+    }
+}

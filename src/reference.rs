@@ -1,1 +1,535 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
+use anyhow::{anyhow, bail, Context, Result};
+use liberty_io::Group;
+use plotters::prelude::*;
+use plotters::style::{register_font, FontStyle};
+
+use crate::interp::Table;
+use crate::kit::{header_of, read_liberty, Header};
+use crate::libread::{self, PowerGroup};
+
+pub const MEDIAN_BOUND_PCT: f64 = 35.0;
+pub const FLOOR_JOULES: f64 = 1e-15;
+
+const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
+const BINS: usize = 41;
+
+/// Medians of the absolute errors of one cell, in percent.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellMedians {
+    pub cell: String,
+    pub points: usize,
+    pub sum_pct: f64,
+    pub rise_pct: f64,
+    pub fall_pct: f64,
+}
+
+/// Medians of the absolute errors over every compared point, in percent.
+/// Only `median_pct`, the error of rise plus fall, is judged against the bound.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub median_pct: f64,
+    pub points: usize,
+    pub rise_median_pct: f64,
+    pub fall_median_pct: f64,
+    pub cells: Vec<CellMedians>,
+    pub csv: PathBuf,
+    pub png: PathBuf,
+}
+
+#[derive(Clone, Debug)]
+struct Point {
+    cell: String,
+    pin: String,
+    related_pin: Option<String>,
+    when: Option<String>,
+    slew: f64,
+    load: Option<f64>,
+    ours_rise: f64,
+    ours_fall: f64,
+    kit_rise: f64,
+    kit_fall: f64,
+}
+
+impl Point {
+    fn sum_pct(&self) -> f64 {
+        error_pct(self.ours_rise + self.ours_fall, self.kit_rise + self.kit_fall)
+    }
+
+    fn rise_pct(&self) -> f64 {
+        error_pct(self.ours_rise, self.kit_rise)
+    }
+
+    fn fall_pct(&self) -> f64 {
+        error_pct(self.ours_fall, self.kit_fall)
+    }
+}
+
+struct Library {
+    path: PathBuf,
+    group: Group,
+    header: Header,
+}
+
+fn error_pct(ours: f64, kit: f64) -> f64 {
+    (ours - kit) / kit.abs().max(FLOOR_JOULES) * 100.0
+}
+
+fn median(mut values: Vec<f64>) -> f64 {
+    if values.is_empty() {
+        return f64::NAN;
+    }
+    values.sort_by(f64::total_cmp);
+    let middle = values.len() / 2;
+    if values.len() % 2 == 1 {
+        values[middle]
+    } else {
+        (values[middle - 1] + values[middle]) / 2.0
+    }
+}
+
+fn open(path: &Path) -> Result<Library> {
+    let group = read_liberty(path)?;
+    let header = header_of(&group).with_context(|| format!("header of {}", path.display()))?;
+    Ok(Library { path: path.to_path_buf(), group, header })
+}
+
+fn describe(cell: &str, group: &PowerGroup) -> String {
+    let mut text = format!("{cell} pin {}", group.pin);
+    if let Some(related) = &group.related_pin {
+        let _ = write!(text, " related_pin {related}");
+    }
+    if let Some(when) = &group.when {
+        let _ = write!(text, " when \"{when}\"");
+    }
+    text
+}
+
+// tables are read as slew along index_1 and load along index_2, so other axes are refused
+fn check_axes(library: &Library, cell: &Group, cell_name: &str) -> Result<()> {
+    for pin in libread::pins(cell) {
+        for power in pin.groups.iter().filter(|group| group.name == "internal_power") {
+            for table in power.groups.iter().filter(|group| group.name == "rise_power" || group.name == "fall_power") {
+                let Some(name) = libread::name_of(table) else { continue };
+                let Some(template) = library
+                    .group
+                    .groups
+                    .iter()
+                    .find(|group| group.name == "power_lut_template" && libread::name_of(group).as_deref() == Some(&*name))
+                else {
+                    continue;
+                };
+                let first = libread::text(template, "variable_1");
+                let second = libread::text(template, "variable_2");
+                match (first.as_deref(), second.as_deref()) {
+                    (Some("input_transition_time"), None | Some("total_output_net_capacitance")) => {}
+                    _ => bail!(
+                        "{}: template {name} of {cell_name} has axes {first:?} and {second:?}, where slew then load is needed",
+                        library.path.display()
+                    ),
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+fn squeezed(when: &Option<String>) -> Option<String> {
+    when.as_ref().map(|text| text.chars().filter(|c| !c.is_whitespace()).collect())
+}
+
+fn partner<'a>(ours: &PowerGroup, kit: &'a [PowerGroup], input: bool) -> Result<&'a PowerGroup> {
+    let on_pin: Vec<&PowerGroup> = kit.iter().filter(|group| group.pin == ours.pin).collect();
+    let mut related: Vec<&PowerGroup> =
+        on_pin.iter().copied().filter(|group| group.related_pin == ours.related_pin).collect();
+    if related.is_empty() && input {
+        related = on_pin.iter().copied().filter(|group| group.related_pin.is_none()).collect();
+    }
+
+    let same_when: Vec<&PowerGroup> = match squeezed(&ours.when) {
+        Some(when) => related.iter().copied().filter(|group| squeezed(&group.when).as_deref() == Some(&*when)).collect(),
+        None => Vec::new(),
+    };
+    let mut chosen = if same_when.is_empty() {
+        related.iter().copied().filter(|group| group.when.is_none()).collect()
+    } else {
+        same_when
+    };
+
+    // several kit groups can differ only in their supply
+    if chosen.len() > 1 && ours.related_pg_pin.is_some() {
+        chosen.retain(|group| group.related_pg_pin == ours.related_pg_pin);
+    }
+    match chosen.as_slice() {
+        [one] => Ok(one),
+        [] => bail!("the kit has no internal_power group to compare with"),
+        _ => bail!("the kit has {} internal_power groups that match equally", chosen.len()),
+    }
+}
+
+fn in_si(table: &Table, header: &Header) -> Table {
+    Table {
+        index_1: table.index_1.iter().map(|slew| slew * header.time_seconds).collect(),
+        index_2: table.index_2.iter().map(|load| load * header.capacitance_farads).collect(),
+        values: table
+            .values
+            .iter()
+            .map(|row| row.iter().map(|value| value * header.energy_joules()).collect())
+            .collect(),
+    }
+}
+
+fn range(first: &[f64], second: &[f64]) -> Result<(f64, f64)> {
+    match (first.first(), first.last(), second.first(), second.last()) {
+        (Some(low_1), Some(high_1), Some(low_2), Some(high_2)) => Ok((low_1.max(*low_2), high_1.min(*high_2))),
+        _ => bail!("a kit table has an empty index"),
+    }
+}
+
+// unit conversion can move an entry that sits on the kit's edge by an ulp, so it is put back on the edge
+fn inside((low, high): (f64, f64), x: f64) -> Option<f64> {
+    let slack = 1e-9 * low.abs().max(high.abs());
+    (x >= low - slack && x <= high + slack).then(|| x.clamp(low, high))
+}
+
+fn compare(cell: &str, ours: &PowerGroup, ours_header: &Header, kit: &PowerGroup, kit_header: &Header) -> Result<Vec<Point>> {
+    let (Some(ours_rise), Some(ours_fall)) = (&ours.rise, &ours.fall) else {
+        bail!("our group lacks a rise_power or fall_power table");
+    };
+    let (Some(kit_rise), Some(kit_fall)) = (&kit.rise, &kit.fall) else {
+        bail!("the kit's group lacks a rise_power or fall_power table");
+    };
+    let ours_rise = in_si(ours_rise, ours_header);
+    let ours_fall = in_si(ours_fall, ours_header);
+    let kit_rise = in_si(kit_rise, kit_header);
+    let kit_fall = in_si(kit_fall, kit_header);
+
+    if ours_rise.index_1 != ours_fall.index_1 || ours_rise.index_2 != ours_fall.index_2 {
+        bail!("our rise_power and fall_power tables have different indexes");
+    }
+    let flat = ours_rise.index_2.is_empty();
+    if kit_rise.index_2.is_empty() != flat || kit_fall.index_2.is_empty() != flat {
+        bail!("our tables and the kit's differ in dimension");
+    }
+
+    let slews = range(&kit_rise.index_1, &kit_fall.index_1)?;
+    let loads = if flat { (0.0, 0.0) } else { range(&kit_rise.index_2, &kit_fall.index_2)? };
+    let mut points = Vec::new();
+    for (row, slew) in ours_rise.index_1.iter().enumerate() {
+        let Some(x) = inside(slews, *slew) else { continue };
+        let columns: Vec<Option<f64>> = if flat { vec![None] } else { ours_rise.index_2.iter().map(|load| Some(*load)).collect() };
+        for (column, load) in columns.into_iter().enumerate() {
+            let y = match load {
+                Some(load) => match inside(loads, load) {
+                    Some(y) => y,
+                    None => continue,
+                },
+                None => 0.0,
+            };
+            points.push(Point {
+                cell: cell.to_string(),
+                pin: ours.pin.clone(),
+                related_pin: ours.related_pin.clone(),
+                when: ours.when.clone(),
+                slew: *slew,
+                load,
+                ours_rise: ours_rise.values[row][column],
+                ours_fall: ours_fall.values[row][column],
+                kit_rise: kit_rise.at(x, y)?,
+                kit_fall: kit_fall.at(x, y)?,
+            });
+        }
+    }
+    if points.is_empty() {
+        bail!("no entry of our table lies inside the kit table's index range");
+    }
+    Ok(points)
+}
+
+fn csv_field(text: &str) -> String {
+    if text.contains([',', '"', '\n']) {
+        format!("\"{}\"", text.replace('"', "\"\""))
+    } else {
+        text.to_string()
+    }
+}
+
+fn write_csv(path: &Path, points: &[Point]) -> Result<()> {
+    let mut text = String::from(
+        "cell,pin,related_pin,when,slew_s,load_f,our_rise_j,our_fall_j,kit_rise_j,kit_fall_j,sum_error_pct\n",
+    );
+    for point in points {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{:e},{},{:e},{:e},{:e},{:e},{:.6}",
+            csv_field(&point.cell),
+            csv_field(&point.pin),
+            csv_field(point.related_pin.as_deref().unwrap_or("")),
+            csv_field(point.when.as_deref().unwrap_or("")),
+            point.slew,
+            point.load.map(|load| format!("{load:e}")).unwrap_or_default(),
+            point.ours_rise,
+            point.ours_fall,
+            point.kit_rise,
+            point.kit_fall,
+            point.sum_pct(),
+        );
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn font() -> Result<()> {
+    static REGISTERED: OnceLock<Result<(), String>> = OnceLock::new();
+    REGISTERED
+        .get_or_init(|| {
+            let bytes = std::fs::read(FONT).map_err(|error| format!("the font {FONT} is missing: {error}"))?;
+            let bytes: &'static [u8] = Box::leak(bytes.into_boxed_slice());
+            register_font("sans-serif", FontStyle::Normal, bytes).map_err(|_| format!("{FONT} is not a usable font"))
+        })
+        .clone()
+        .map_err(|error| anyhow!(error))
+}
+
+fn draw_histogram(path: &Path, tag: &str, errors: &[f64], median_pct: f64) -> Result<()> {
+    font()?;
+
+    // symmetric about zero and wide enough to show the bound
+    let reach = errors.iter().fold(MEDIAN_BOUND_PCT * 1.1, |reach, error| reach.max(error.abs()));
+    let width = 2.0 * reach / BINS as f64;
+    let mut counts = [0usize; BINS];
+    for error in errors {
+        counts[(((error + reach) / width).floor() as usize).min(BINS - 1)] += 1;
+    }
+    let tallest = counts.iter().copied().max().unwrap_or(0) as f64;
+
+    let plot = |area: DrawingArea<BitMapBackend, plotters::coord::Shift>| -> Result<(), Box<dyn std::error::Error>> {
+        area.fill(&WHITE)?;
+        let mut chart = ChartBuilder::on(&area)
+            .caption(
+                format!("{tag}: rise plus fall energy against the kit, {} points, median |error| {median_pct:.2}%", errors.len()),
+                ("sans-serif", 20),
+            )
+            .margin(15)
+            .x_label_area_size(45)
+            .y_label_area_size(55)
+            .build_cartesian_2d(-reach..reach, 0.0..(tallest * 1.1).max(1.0))?;
+        chart
+            .configure_mesh()
+            .disable_x_mesh()
+            .x_desc("signed error of rise plus fall (%)")
+            .y_desc("points")
+            .y_label_formatter(&|count| format!("{count:.0}"))
+            .label_style(("sans-serif", 14))
+            .draw()?;
+        chart.draw_series(counts.iter().enumerate().filter(|(_, count)| **count > 0).map(|(bin, count)| {
+            let low = -reach + bin as f64 * width;
+            Rectangle::new([(low, 0.0), (low + width, *count as f64)], BLUE.mix(0.6).filled())
+        }))?;
+        for bound in [-MEDIAN_BOUND_PCT, MEDIAN_BOUND_PCT] {
+            chart.draw_series(LineSeries::new([(bound, 0.0), (bound, (tallest * 1.1).max(1.0))], RED.stroke_width(2)))?;
+        }
+        area.present()?;
+        Ok(())
+    };
+    plot(BitMapBackend::new(path, (900, 560)).into_drawing_area())
+        .map_err(|error| anyhow!("cannot draw {}: {error}", path.display()))
+}
+
+fn print_table(tag: &str, ours: &Path, kit: &Path, summary: &Summary) {
+    println!("shipped tables {tag}: {} against {}", ours.display(), kit.display());
+    println!("{:<36} {:>7} {:>10} {:>10} {:>10}", "cell", "points", "rise+fall", "rise", "fall");
+    for cell in &summary.cells {
+        println!(
+            "{:<36} {:>7} {:>9.2}% {:>9.2}% {:>9.2}%",
+            cell.cell, cell.points, cell.sum_pct, cell.rise_pct, cell.fall_pct
+        );
+    }
+    println!(
+        "{:<36} {:>7} {:>9.2}% {:>9.2}% {:>9.2}%",
+        "all", summary.points, summary.median_pct, summary.rise_median_pct, summary.fall_median_pct
+    );
+    println!("median |error| of rise plus fall {:.2}%, bound {MEDIAN_BOUND_PCT}%", summary.median_pct);
+}
+
+/// Compares our internal power with the kit's shipped tables on rise plus fall energy.
+/// Reports are written before the median is judged, so a failing run leaves them behind.
+pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag: &str) -> Result<Summary> {
+    let ours_library = open(ours)?;
+    let kit_library = open(kit_lib)?;
+
+    let mut points = Vec::new();
+    let mut cell_medians = Vec::new();
+    for cell in cells {
+        let ours_cell = libread::cell(&ours_library.group, cell).with_context(|| format!("in {}", ours.display()))?;
+        let kit_cell = libread::cell(&kit_library.group, cell).with_context(|| format!("in {}", kit_lib.display()))?;
+        check_axes(&ours_library, ours_cell, cell)?;
+        check_axes(&kit_library, kit_cell, cell)?;
+        let ours_groups = libread::power_groups(ours_cell).with_context(|| format!("{cell} in {}", ours.display()))?;
+        let kit_groups = libread::power_groups(kit_cell).with_context(|| format!("{cell} in {}", kit_lib.display()))?;
+
+        let first = points.len();
+        for group in &ours_groups {
+            let input = libread::pin(kit_cell, &group.pin)
+                .ok()
+                .and_then(|pin| libread::text(pin, "direction"))
+                .is_some_and(|direction| direction == "input");
+            let place = || describe(cell, group);
+            let kit_group = partner(group, &kit_groups, input).with_context(place)?;
+            points.extend(compare(cell, group, &ours_library.header, kit_group, &kit_library.header).with_context(place)?);
+        }
+        let own = &points[first..];
+        cell_medians.push(CellMedians {
+            cell: cell.clone(),
+            points: own.len(),
+            sum_pct: median(own.iter().map(|point| point.sum_pct().abs()).collect()),
+            rise_pct: median(own.iter().map(|point| point.rise_pct().abs()).collect()),
+            fall_pct: median(own.iter().map(|point| point.fall_pct().abs()).collect()),
+        });
+    }
+    if points.is_empty() {
+        bail!("no point of {} could be compared with {}", ours.display(), kit_lib.display());
+    }
+
+    std::fs::create_dir_all(reports).with_context(|| format!("cannot create {}", reports.display()))?;
+    let summary = Summary {
+        median_pct: median(points.iter().map(|point| point.sum_pct().abs()).collect()),
+        points: points.len(),
+        rise_median_pct: median(points.iter().map(|point| point.rise_pct().abs()).collect()),
+        fall_median_pct: median(points.iter().map(|point| point.fall_pct().abs()).collect()),
+        cells: cell_medians,
+        csv: reports.join(format!("shipped_{tag}.csv")),
+        png: reports.join(format!("shipped_{tag}.png")),
+    };
+    write_csv(&summary.csv, &points)?;
+    let signed: Vec<f64> = points.iter().map(Point::sum_pct).collect();
+    draw_histogram(&summary.png, tag, &signed, summary.median_pct)?;
+    print_table(tag, ours, kit_lib, &summary);
+
+    if summary.median_pct > MEDIAN_BOUND_PCT {
+        bail!(
+            "the median error of rise plus fall energy against {} is {:.2}%, past the {MEDIAN_BOUND_PCT}% bound",
+            kit_lib.display(),
+            summary.median_pct
+        );
+    }
+    Ok(summary)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new("tests/cases").join(name)
+    }
+
+    // removed when the test ends, so that runs leave nothing behind
+    struct Scratch {
+        folder: PathBuf,
+        tag: String,
+    }
+
+    impl Drop for Scratch {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.folder);
+        }
+    }
+
+    fn scratch(tag: &str) -> Scratch {
+        let folder = std::env::temp_dir().join(format!("pirb_reference_{}_{tag}", std::process::id()));
+        Scratch { folder, tag: tag.to_string() }
+    }
+
+    fn run(ours: &str, kit: &str, cell: &str, reports: &Scratch) -> Result<Summary> {
+        check(&case(ours), &case(kit), &[cell.to_string()], &reports.folder, &reports.tag)
+    }
+
+    fn near(value: f64, expected: f64) -> bool {
+        (value - expected).abs() < 1e-6
+    }
+
+    #[test]
+    fn median_just_inside_the_bound() {
+        let reports = scratch("inside");
+        let summary = run("reference_ours_inside.lib", "reference_kit.lib", "cell_x", &reports).unwrap();
+
+        // 3 hidden slews, and 2 slews by 3 loads per arc once the 80 fF column is dropped
+        assert_eq!(summary.points, 15);
+        assert!(near(summary.median_pct, 34.9), "{}", summary.median_pct);
+        assert!(summary.png.is_file());
+        let csv = std::fs::read_to_string(&summary.csv).unwrap();
+        assert_eq!(csv.lines().count(), 16);
+        assert!(csv.lines().skip(1).all(|line| line.ends_with(",34.900000")), "{csv}");
+    }
+
+    #[test]
+    fn median_just_past_the_bound() {
+        let reports = scratch("past");
+        let error = run("reference_ours_past.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
+        assert!(format!("{error:#}").contains("35.10%"), "{error:#}");
+        assert!(reports.folder.join("shipped_past.csv").is_file());
+    }
+
+    #[test]
+    fn small_sums_are_judged_against_the_floor() {
+        // 0.8 fJ against 0.5 fJ is 60% of the sum but 30% of the 1 fJ floor
+        let reports = scratch("floor");
+        let summary = run("reference_floor_ours.lib", "reference_floor_kit.lib", "cell_f", &reports).unwrap();
+        assert_eq!(summary.points, 2);
+        assert!(near(summary.median_pct, 30.0), "{}", summary.median_pct);
+        assert!(near(summary.rise_median_pct, 20.0), "{}", summary.rise_median_pct);
+        assert!(near(summary.fall_median_pct, 50.0), "{}", summary.fall_median_pct);
+    }
+
+    #[test]
+    fn ours_and_kit_are_not_swapped() {
+        // only (0.3 ns, 30 fF) of the wide grid lies in the narrow one, 5 pJ against 4 pJ
+        let reports = scratch("swap");
+        let wide = run("reference_wide.lib", "reference_narrow.lib", "cell_u", &reports).unwrap();
+        assert_eq!(wide.points, 1);
+        assert!(near(wide.median_pct, 25.0), "{}", wide.median_pct);
+        assert!(near(wide.rise_median_pct, 20.0));
+        assert!(near(wide.fall_median_pct, 0.0));
+
+        // 4 pJ against the wide grid interpolated to 3, 4, 4 and 5 pJ
+        let narrow = run("reference_narrow.lib", "reference_wide.lib", "cell_u", &reports).unwrap();
+        assert_eq!(narrow.points, 4);
+        assert!(near(narrow.median_pct, 10.0), "{}", narrow.median_pct);
+        let csv = std::fs::read_to_string(&narrow.csv).unwrap();
+        assert!(csv.contains(",33.333333\n") && csv.contains(",-20.000000\n"), "{csv}");
+    }
+
+    #[test]
+    fn unreadable_or_unmatched_inputs_fail() {
+        let failing = [
+            ("reference_garbled.lib", "reference_kit.lib", "cell_x"),
+            ("reference_kit.lib", "reference_garbled.lib", "cell_x"),
+            ("reference_no_such.lib", "reference_kit.lib", "cell_x"),
+            ("reference_kit.lib", "reference_no_such.lib", "cell_x"),
+            ("reference_unmatched.lib", "reference_kit.lib", "cell_x"),
+            ("reference_outside.lib", "reference_kit.lib", "cell_x"),
+            ("reference_no_fall.lib", "reference_kit.lib", "cell_x"),
+            ("reference_ours_inside.lib", "reference_kit.lib", "cell_none"),
+            ("reference_floor_ours.lib", "reference_kit.lib", "cell_f"),
+        ];
+        let reports = scratch("failing");
+        for (ours, kit, cell) in failing {
+            assert!(run(ours, kit, cell, &reports).is_err(), "{ours} against {kit} on {cell}");
+        }
+        let nothing = check(&case("reference_kit.lib"), &case("reference_kit.lib"), &[], &reports.folder, "empty");
+        assert!(nothing.is_err());
+    }
+
+    #[test]
+    fn error_messages_name_the_group() {
+        let reports = scratch("named");
+        let error = run("reference_unmatched.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
+        let text = format!("{error:#}");
+        assert!(text.contains("cell_x pin Y related_pin B") && text.contains("no internal_power group"), "{text}");
+        let error = run("reference_outside.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
+        assert!(format!("{error:#}").contains("index range"), "{error:#}");
+    }
+}

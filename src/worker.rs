@@ -14,6 +14,7 @@ use crate::ngspice::{error_lines, Ngspice};
 pub struct SessionSpec {
     pub deck: PathBuf,
     pub init: Vec<String>,
+    pub options: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -69,6 +70,13 @@ impl Session {
         let errors = error_lines(&output);
         if !errors.is_empty() {
             bail!("loading {} failed: {}", deck.display(), errors.join(" | "));
+        }
+        for line in &spec.options {
+            let output = spice.command(line)?;
+            let errors = error_lines(&output);
+            if !errors.is_empty() {
+                bail!("option '{line}' failed: {}", errors.join(" | "));
+            }
         }
         Ok(Session { spice, statics: BTreeMap::new() })
     }

@@ -1,0 +1,17 @@
+* pirb session deck for {{ cell }} of {{ kit }} at {{ corner }}
+.lib {{ models }} {{ section }}
+.include {{ netlist }}
+.temp {{ temp }}
+
+{% for supply in supplies -%}
+V_{{ supply.pin }} {{ supply.node }} 0 {{ supply.volts }}
+{% endfor %}
+{%- for pin in inputs -%}
+V_{{ pin.name }} {{ pin.node }} 0 pwl(0 0 1 0)
+{% endfor %}
+X_DUT {{ ports | join(" ") }} {{ subckt }}
+V_LOAD {{ output }} load_node 0
+C_LOAD load_node 0 {{ load }}
+
+.save time v({{ output }}){% for pin in inputs %} v({{ pin.node }}){% endfor %}{% for source in sources %} i({{ source }}){% endfor %}
+.end

@@ -1,0 +1,232 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result};
+
+use crate::cells::{Arc, Cell, CellsFile};
+use crate::deck::{self, InputPin, Supply};
+use crate::includes;
+use crate::key::{self, SessionKey};
+use crate::kit::{Corner, Header, Kit};
+use crate::measure::{Level, Watch};
+use crate::store::CaseRow;
+use crate::sweep::{Job, Limits, OptionSet, Plan};
+use crate::worker::{CaseSpec, Required, SessionSpec};
+
+/// Time before the input edge, so that the operating point is taken on a still circuit.
+pub const EDGE_START: f64 = 20e-12;
+/// Output slew at which the load axis ends.
+pub const LAST_SLEW: f64 = 1.5e-9;
+/// Largest and smallest time step.
+pub const STEP_MAX: f64 = 20e-12;
+pub const STEP_MIN: f64 = 1e-12;
+/// Points per ramp or output slew.
+pub const STEPS_PER_EDGE: f64 = 10.0;
+/// Time allowed after the edge for the output and supply to settle, beyond ten output
+/// slews. The body networks of the sky130 models need tens of ns to fade below the
+/// settle current.
+pub const SETTLE_ALLOWANCE: f64 = 30e-9;
+
+/// Everything a job's cases share.
+pub struct Setup {
+    pub job: Job,
+    pub kit: Kit,
+    pub corner: Corner,
+    pub header: Header,
+    pub cell: Cell,
+    pub arcs: Vec<Arc>,
+    pub deck_text: String,
+    pub session: SessionKey,
+    pub options: OptionSet,
+    pub limits: Limits,
+    pub netlist: PathBuf,
+}
+
+/// One simulation point of a job: an arc, the input's direction, slew and load.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Point {
+    pub arc: String,
+    pub rising: bool,
+    pub slew: f64,
+    pub load: f64,
+    /// Output slew expected at this point, which sets the step and the stop time.
+    pub expected: Option<f64>,
+}
+
+pub fn edge_name(rising: bool) -> &'static str {
+    if rising {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+fn pwl(levels: &[(f64, f64)]) -> String {
+    levels.iter().map(|(time, volts)| format!("{time:e} {volts:e}")).collect::<Vec<_>>().join(" ")
+}
+
+impl Setup {
+    pub fn new(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str) -> Result<Setup> {
+        let kit = Kit::load(&PathBuf::from(format!("kits/{}.toml", job.kit)))?;
+        let corner = kit.corner(&job.corner)?.clone();
+        let header = kit.header(&job.corner)?;
+        let cell = cells.get(&job.cell)?.clone();
+        let arcs = cell.arcs()?;
+        let options = plan.file.options.get(&job.options).context("option set")?.clone();
+        let netlist = kit
+            .netlist(&job.cell)?
+            .canonicalize()
+            .with_context(|| format!("the netlist of {} (run signoff extract first)", job.cell))?;
+        let models = kit.models()?.canonicalize().context("the kit's model file")?;
+        let subckt = kit.cell_name(&job.cell);
+        let ports = deck::subckt_ports(&netlist, &subckt)?;
+
+        let mut supplies = Vec::new();
+        for pin in &kit.power {
+            supplies.push(Supply { pin: pin.clone(), node: deck::node(pin), volts: corner.vdd });
+        }
+        for pin in &kit.ground {
+            supplies.push(Supply { pin: pin.clone(), node: deck::node(pin), volts: 0.0 });
+        }
+        let inputs: Vec<InputPin> = cell.inputs.iter().map(|pin| InputPin { name: pin.clone(), node: deck::node(pin) }).collect();
+        let sources = Self::source_names(&kit, &cell);
+        let fields = deck::session_fields(
+            &job.kit,
+            &job.corner,
+            &job.cell,
+            &models,
+            &corner.section,
+            &netlist,
+            &subckt,
+            &ports,
+            corner.temp,
+            &supplies,
+            &inputs,
+            &cell.output,
+            1e-15,
+            &sources,
+        );
+        let deck_text = deck::render(Path::new(&plan.file.deck), fields)?;
+        let reads = includes::files_read(&deck_text, Path::new("."))?;
+        let session = SessionKey {
+            deck: deck_text.clone(),
+            options: options.commands.clone(),
+            init: options.init.clone(),
+            simulator: simulator.to_string(),
+            measurement: key::measurement_version().to_string(),
+            files: key::files_digest(&reads)?,
+        };
+        Ok(Setup { job: job.clone(), kit, corner, header, cell, arcs, deck_text, session, options, limits: plan.file.limits.clone(), netlist })
+    }
+
+    fn source_names(kit: &Kit, cell: &Cell) -> Vec<String> {
+        let mut sources: Vec<String> = kit.power.iter().chain(&kit.ground).map(|pin| deck::source(pin)).collect();
+        sources.push(deck::LOAD_SOURCE.to_string());
+        sources.extend(cell.inputs.iter().map(|pin| deck::source(pin)));
+        sources
+    }
+
+    pub fn arc(&self, name: &str) -> Result<&Arc> {
+        self.arcs.iter().find(|arc| arc.name() == name).with_context(|| format!("{} has no arc {name}", self.cell.name))
+    }
+
+    pub fn session_spec(&self, deck_path: &Path) -> SessionSpec {
+        SessionSpec { deck: deck_path.to_path_buf(), init: self.options.init.clone(), options: self.options.commands.clone() }
+    }
+
+    fn volts(&self, percent: f64) -> f64 {
+        self.corner.vdd * percent / 100.0
+    }
+
+}
+
+/// The alter lines that set up an input edge and the load, the lines that hold the
+/// inputs at their final levels, and the edge's start and end.
+pub struct Stimulus {
+    pub alter: Vec<String>,
+    pub settle: Vec<String>,
+    pub start: f64,
+    pub end: f64,
+}
+
+impl Setup {
+    pub fn stimulus(&self, arc: &Arc, rising: bool, slew: f64, load: f64) -> Stimulus {
+        let vdd = self.corner.vdd;
+        let ramp = self.header.ramp(slew, rising);
+        let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+        let start = EDGE_START;
+        let end = start + ramp;
+        let mut alter = Vec::new();
+        let mut settle = Vec::new();
+        alter.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, from), (start, from), (end, to)])));
+        settle.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, to), (1.0, to)])));
+        for (pin, high) in &arc.side.0 {
+            let level = if *high { vdd } else { 0.0 };
+            let line = format!("alter @{}[pwl] = [ {} ]", deck::source(pin), pwl(&[(0.0, level), (1.0, level)]));
+            alter.push(line.clone());
+            settle.push(line);
+        }
+        alter.push(format!("alter {} = {:e}", deck::LOAD_CAPACITOR, load));
+        Stimulus { alter, settle, start, end }
+    }
+
+    pub fn case(&self, point: &Point) -> Result<(CaseSpec, CaseRow)> {
+        let arc = self.arc(&point.arc)?;
+        let vdd = self.corner.vdd;
+        let Stimulus { alter, settle, start, end } = self.stimulus(arc, point.rising, point.slew, point.load);
+        let ramp = end - start;
+
+        // step and stop
+        let expected = point.expected.unwrap_or(LAST_SLEW);
+        let step = (ramp.min(expected) / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
+        let stop = end + SETTLE_ALLOWANCE + 10.0 * expected;
+        let tran = format!("tran {step:e} {stop:e} 0 {step:e}");
+
+        // watched levels
+        let input_node = deck::node(&arc.input);
+        let input_level = self.volts(if point.rising { self.header.input_rise } else { self.header.input_fall });
+        let mut levels = vec![Level { signal: "input".into(), node: input_node, volts: input_level }];
+        let mut required = vec![Required { signal: "input".into(), volts: input_level, rising: point.rising }];
+        let output_high = arc.output_after(point.rising);
+        if !arc.is_hidden() {
+            let (delay, lower, upper) = if output_high {
+                (self.header.output_rise, self.header.slew_lower_rise, self.header.slew_upper_rise)
+            } else {
+                (self.header.output_fall, self.header.slew_lower_fall, self.header.slew_upper_fall)
+            };
+            for percent in [delay, lower, upper] {
+                let volts = self.volts(percent);
+                if !levels.iter().any(|level| level.signal == "output" && level.volts == volts) {
+                    levels.push(Level { signal: "output".into(), node: deck::node(&arc.output), volts });
+                }
+                required.push(Required { signal: "output".into(), volts, rising: output_high });
+            }
+        }
+
+        let watch = Watch {
+            output: deck::node(&arc.output),
+            sources: Self::source_names(&self.kit, &self.cell),
+            powered: self.kit.power.iter().map(|pin| deck::source(pin)).collect(),
+            levels,
+            edge_start: start,
+            edge_end: end,
+            final_output: if output_high { vdd } else { 0.0 },
+            vdd,
+            static_after: Default::default(),
+            max_points: self.limits.max_points,
+        };
+        let mut spec = CaseSpec { key: String::new(), settle, alter, tran, watch, required };
+        spec.key = self.session.case(&[serde_json::to_string(&spec)?]);
+        let row = CaseRow {
+            key: spec.key.clone(),
+            kit: self.job.kit.clone(),
+            corner: self.job.corner.clone(),
+            options: self.job.options.clone(),
+            cell: self.job.cell.clone(),
+            arc: point.arc.clone(),
+            edge: edge_name(point.rising).to_string(),
+            slew: point.slew,
+            load: point.load,
+        };
+        Ok((spec, row))
+    }
+}

@@ -1,0 +1,131 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::cases::{Setup, LAST_SLEW};
+use crate::cells::CellsFile;
+use crate::grid::{self, Characterised};
+use crate::liberty::{self, CellModel, LibraryModel};
+use crate::run::Runner;
+use crate::store::Store;
+use crate::sweep::Plan;
+use crate::table::{self, ArcTables};
+
+pub const STORE: &str = "build/pirb.sqlite";
+
+pub fn setups(plan: &Plan, simulator: &str) -> Result<Vec<Setup>> {
+    let cells = CellsFile::load(Path::new(&plan.file.cells))?;
+    plan.jobs.iter().map(|job| Setup::new(plan, job, &cells, simulator)).collect()
+}
+
+pub fn library_path(kit: &str, tag: &str) -> PathBuf {
+    PathBuf::from(format!("build/lib/{kit}/{tag}.lib"))
+}
+
+fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
+    let mut capacitance = BTreeMap::new();
+    for input in &setup.cell.inputs {
+        let arcs: Vec<&ArcTables> = tables.iter().filter(|tables| !tables.arc.is_hidden() && tables.arc.input == *input).collect();
+        if arcs.is_empty() {
+            bail!("{} input {input} has no timed arc to take its capacitance from", setup.cell.name);
+        }
+        capacitance.insert(input.clone(), table::pin_capacitance(&arcs, setup.corner.vdd)?);
+    }
+    let max_capacitance = tables
+        .iter()
+        .filter(|tables| !tables.arc.is_hidden())
+        .map(|tables| *tables.grid.loads.last().unwrap())
+        .reduce(f64::min)
+        .context("no timed arc")?;
+    Ok(CellModel {
+        name: setup.kit.cell_name(&setup.cell.name),
+        area: setup.kit.area(&setup.cell.name)?,
+        function: format!("({})", setup.cell.function),
+        inputs: setup.cell.inputs.clone(),
+        output: setup.cell.output.clone(),
+        capacitance,
+        max_capacitance,
+        max_transition: LAST_SLEW,
+        tables,
+    })
+}
+
+/// Writes one library per kit and tag from characterised cells, leaving out any cell
+/// with a table that missed, and returns the paths and the left-out reasons.
+pub fn write_libraries(setups: &[Setup], done: Vec<Characterised>, generator: &str) -> Result<(Vec<PathBuf>, Vec<String>)> {
+    let mut libraries: BTreeMap<(String, String), Vec<(usize, Characterised)>> = BTreeMap::new();
+    for entry in done {
+        let setup = &setups[entry.setup];
+        libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push((entry.setup, entry));
+    }
+    let mut written = Vec::new();
+    let mut left_out = Vec::new();
+    for ((kit, tag), entries) in libraries {
+        let first = &setups[entries[0].0];
+        let mut cells = Vec::new();
+        for (index, entry) in entries {
+            let setup = &setups[index];
+            if !entry.left_out.is_empty() {
+                for reason in &entry.left_out {
+                    left_out.push(format!("{kit}/{tag} {}: {reason}", setup.cell.name));
+                }
+                continue;
+            }
+            cells.push(model(setup, entry.tables)?);
+        }
+        let library = LibraryModel {
+            name: format!("pirb_{kit}_{tag}"),
+            header: first.header.clone(),
+            vdd: first.corner.vdd,
+            temp: first.corner.temp,
+            corner: first.job.corner.clone(),
+            pg_pins: first.kit.pg_types.iter().map(|(pin, kind)| (pin.clone(), kind.clone())).collect(),
+            primary_power: first
+                .kit
+                .pg_types
+                .iter()
+                .find(|(_, kind)| *kind == "primary_power")
+                .map(|(pin, _)| pin.clone())
+                .context("the kit names no primary_power pin")?,
+            cells,
+            generator: generator.to_string(),
+        };
+        let path = library_path(&kit, &tag);
+        liberty::write(&path, &library)?;
+        written.push(path);
+    }
+    Ok((written, left_out))
+}
+
+/// Tables of every job from the stored grids and results, with no simulation.
+pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>> {
+    let mut done = Vec::new();
+    for (index, setup) in setups.iter().enumerate() {
+        let mut tables = Vec::new();
+        let mut left_out = Vec::new();
+        for arc in &setup.arcs {
+            let (grid, reason) = store
+                .grid(&setup.job.kit, &setup.job.corner, &setup.job.options, &setup.job.cell, &arc.name())?
+                .with_context(|| format!("the store has no grid for {} {} (run pirb run first)", setup.job.cell, arc.name()))?;
+            left_out.extend(reason);
+            let expected = grid::expected(&grid, arc);
+            let mut answers = BTreeMap::new();
+            for point in table::grid_points(arc, &grid, &expected) {
+                let (spec, row) = setup.case(&point)?;
+                let raw = store.result(&spec.key)?.with_context(|| {
+                    format!("the store has no result for {} {} {} slew {:e} load {:e}", row.cell, row.arc, row.edge, row.slew, row.load)
+                })?;
+                answers.insert(spec.key, raw);
+            }
+            tables.push(table::assemble(setup, arc, &grid, &answers, &expected)?);
+        }
+        let load_limit = tables.iter().filter(|tables| !tables.arc.is_hidden()).filter_map(|tables| tables.grid.loads.last().copied()).fold(0.0, f64::max);
+        done.push(Characterised { setup: index, load_limit, tables, left_out, search: Vec::new() });
+    }
+    Ok(done)
+}
+
+pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Characterised>> {
+    grid::characterise(runner, setups)
+}

@@ -1,0 +1,294 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{Context, Result};
+
+use crate::cells::Sense;
+use crate::interp::Table;
+use crate::kit::Header;
+use crate::table::{ArcTables, Quantity};
+
+/// What the writer needs of one characterised cell.
+pub struct CellModel {
+    pub name: String,
+    pub area: f64,
+    pub function: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub max_capacitance: f64,
+    pub max_transition: f64,
+    pub tables: Vec<ArcTables>,
+}
+
+pub struct LibraryModel {
+    pub name: String,
+    pub header: Header,
+    pub vdd: f64,
+    pub temp: f64,
+    pub corner: String,
+    pub pg_pins: Vec<(String, String)>,
+    pub primary_power: String,
+    pub cells: Vec<CellModel>,
+    pub generator: String,
+}
+
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let text = format!("{value:.9e}");
+    let (mantissa, exponent) = text.split_once('e').expect("exponent");
+    let mantissa = mantissa.trim_end_matches('0').trim_end_matches('.');
+    let exponent: i32 = exponent.parse().expect("exponent");
+    if (-4..6).contains(&exponent) {
+        let plain = format!("{:.*}", (9 - exponent).max(0) as usize, value);
+        let plain = if plain.contains('.') { plain.trim_end_matches('0').trim_end_matches('.').to_string() } else { plain };
+        return plain;
+    }
+    format!("{mantissa}e{exponent}")
+}
+
+fn list(values: &[f64], scale: f64) -> String {
+    values.iter().map(|value| number(value / scale)).collect::<Vec<_>>().join(", ")
+}
+
+struct Scales {
+    time: f64,
+    capacitance: f64,
+    energy: f64,
+}
+
+fn table_group(out: &mut String, indent: &str, name: &str, template: &str, table: &Table, scales: &Scales, value_scale: f64) {
+    let _ = writeln!(out, "{indent}{name} ({template}) {{");
+    let _ = writeln!(out, "{indent}    index_1 (\"{}\");", list(&table.index_1, scales.time));
+    if !table.index_2.is_empty() {
+        let _ = writeln!(out, "{indent}    index_2 (\"{}\");", list(&table.index_2, scales.capacitance));
+    }
+    let rows: Vec<String> = if table.index_2.is_empty() {
+        vec![format!("\"{}\"", list(&table.values.iter().map(|row| row[0]).collect::<Vec<_>>(), value_scale))]
+    } else {
+        table.values.iter().map(|row| format!("\"{}\"", list(row, value_scale))).collect()
+    };
+    let separator = format!(", \\\n{indent}            ");
+    let _ = writeln!(out, "{indent}    values ({});", rows.join(&separator));
+    let _ = writeln!(out, "{indent}}}");
+}
+
+fn delay_template(table: &Table) -> String {
+    format!("pirb_delay_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
+fn power_template(table: &Table) -> String {
+    if table.index_2.is_empty() {
+        format!("pirb_power_{}", table.index_1.len())
+    } else {
+        format!("pirb_power_{}x{}", table.index_1.len(), table.index_2.len())
+    }
+}
+
+fn ordinal(count: usize) -> String {
+    (1..=count).map(|index| index.to_string()).collect::<Vec<_>>().join(", ")
+}
+
+fn when_lines(out: &mut String, indent: &str, tables: &ArcTables) {
+    let when = tables.arc.side.when();
+    if !when.is_empty() {
+        let _ = writeln!(out, "{indent}when : \"{when}\";");
+        let _ = writeln!(out, "{indent}sdf_cond : \"{}\";", tables.arc.side.sdf_cond());
+    }
+}
+
+/// Energy values in the library's unit, the capacitance unit times the voltage unit squared.
+fn energy_scale(header: &Header) -> f64 {
+    header.energy_joules()
+}
+
+pub fn render(library: &LibraryModel) -> Result<String> {
+    let header = &library.header;
+    let scales = Scales { time: header.time_seconds, capacitance: header.capacitance_farads, energy: energy_scale(header) };
+    let mut out = String::new();
+    let _ = writeln!(out, "/* {} */", library.generator);
+    let _ = writeln!(out, "library ({}) {{", library.name);
+    let _ = writeln!(out, "    technology (cmos);");
+    let _ = writeln!(out, "    delay_model : table_lookup;");
+    let _ = writeln!(out, "    time_unit : \"{}\";", header.time_unit);
+    let _ = writeln!(out, "    voltage_unit : \"{}\";", header.voltage_unit);
+    if let Some(current) = &header.current_unit {
+        let _ = writeln!(out, "    current_unit : \"{current}\";");
+    }
+    let _ = writeln!(out, "    leakage_power_unit : \"{}\";", header.leakage_power_unit);
+    let _ = writeln!(out, "    capacitive_load_unit ({}, {});", number(header.capacitive_load_unit.0), header.capacitive_load_unit.1);
+    for (name, value) in [
+        ("input_threshold_pct_rise", header.input_rise),
+        ("input_threshold_pct_fall", header.input_fall),
+        ("output_threshold_pct_rise", header.output_rise),
+        ("output_threshold_pct_fall", header.output_fall),
+        ("slew_lower_threshold_pct_rise", header.slew_lower_rise),
+        ("slew_upper_threshold_pct_rise", header.slew_upper_rise),
+        ("slew_lower_threshold_pct_fall", header.slew_lower_fall),
+        ("slew_upper_threshold_pct_fall", header.slew_upper_fall),
+        ("slew_derate_from_library", header.slew_derate),
+    ] {
+        let _ = writeln!(out, "    {name} : {};", number(value));
+    }
+    let _ = writeln!(out, "    nom_process : 1;");
+    let _ = writeln!(out, "    nom_temperature : {};", number(library.temp));
+    let _ = writeln!(out, "    nom_voltage : {};", number(library.vdd));
+    let _ = writeln!(out, "    operating_conditions ({}) {{", library.corner);
+    let _ = writeln!(out, "        process : 1;");
+    let _ = writeln!(out, "        temperature : {};", number(library.temp));
+    let _ = writeln!(out, "        voltage : {};", number(library.vdd));
+    let _ = writeln!(out, "    }}");
+    let _ = writeln!(out, "    default_operating_conditions : {};", library.corner);
+    for (pin, kind) in &library.pg_pins {
+        let volts = if kind.contains("power") || kind == "nwell" { library.vdd } else { 0.0 };
+        let _ = writeln!(out, "    voltage_map ({pin}, {});", number(volts));
+    }
+
+    // templates
+    let mut delay = BTreeMap::new();
+    let mut power = BTreeMap::new();
+    for cell in &library.cells {
+        for tables in &cell.tables {
+            let table = tables.power(true)?;
+            power.insert(power_template(&table), (table.index_1.len(), table.index_2.len()));
+            if !tables.arc.is_hidden() {
+                delay.insert(delay_template(&table), (table.index_1.len(), table.index_2.len()));
+            }
+        }
+    }
+    for (name, (rows, columns)) in &delay {
+        let _ = writeln!(out, "    lu_table_template ({name}) {{");
+        let _ = writeln!(out, "        variable_1 : input_net_transition;");
+        let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
+        let _ = writeln!(out, "        index_1 (\"{}\");", ordinal(*rows));
+        let _ = writeln!(out, "        index_2 (\"{}\");", ordinal(*columns));
+        let _ = writeln!(out, "    }}");
+    }
+    for (name, (rows, columns)) in &power {
+        let _ = writeln!(out, "    power_lut_template ({name}) {{");
+        let _ = writeln!(out, "        variable_1 : input_transition_time;");
+        if *columns > 0 {
+            let _ = writeln!(out, "        variable_2 : total_output_net_capacitance;");
+        }
+        let _ = writeln!(out, "        index_1 (\"{}\");", ordinal(*rows));
+        if *columns > 0 {
+            let _ = writeln!(out, "        index_2 (\"{}\");", ordinal(*columns));
+        }
+        let _ = writeln!(out, "    }}");
+    }
+
+    for cell in &library.cells {
+        write_cell(&mut out, library, cell, &scales).with_context(|| format!("writing {}", cell.name))?;
+    }
+    let _ = writeln!(out, "}}");
+    Ok(out)
+}
+
+fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales: &Scales) -> Result<()> {
+    let _ = writeln!(out, "    cell ({}) {{", cell.name);
+    let _ = writeln!(out, "        area : {};", number(cell.area));
+    for (pin, kind) in &library.pg_pins {
+        let _ = writeln!(out, "        pg_pin ({pin}) {{");
+        let _ = writeln!(out, "            pg_type : {kind};");
+        if kind.contains("well") {
+            let _ = writeln!(out, "            physical_connection : device_layer;");
+        }
+        let _ = writeln!(out, "            voltage_name : {pin};");
+        let _ = writeln!(out, "        }}");
+    }
+    let ground = library.pg_pins.iter().find(|(_, kind)| kind == "primary_ground").map(|(pin, _)| pin.clone()).context("no primary ground pin")?;
+    let power_pin = &library.primary_power;
+
+    // inputs with their hidden power
+    for input in &cell.inputs {
+        let (rise, fall) = cell.capacitance.get(input).with_context(|| format!("pin {input} has no capacitance"))?;
+        let _ = writeln!(out, "        pin ({input}) {{");
+        let _ = writeln!(out, "            direction : input;");
+        let _ = writeln!(out, "            related_power_pin : {power_pin};");
+        let _ = writeln!(out, "            related_ground_pin : {ground};");
+        let _ = writeln!(out, "            capacitance : {};", number(0.5 * (rise + fall) / scales.capacitance));
+        let _ = writeln!(out, "            rise_capacitance : {};", number(rise / scales.capacitance));
+        let _ = writeln!(out, "            fall_capacitance : {};", number(fall / scales.capacitance));
+        let _ = writeln!(out, "            max_transition : {};", number(cell.max_transition / scales.time));
+        for tables in cell.tables.iter().filter(|tables| tables.arc.is_hidden() && tables.arc.input == *input) {
+            let _ = writeln!(out, "            internal_power () {{");
+            when_lines(out, "                ", tables);
+            let _ = writeln!(out, "                related_pg_pin : {power_pin};");
+            for (name, rises) in [("rise_power", true), ("fall_power", false)] {
+                let table = tables.power(rises)?;
+                table_group(out, "                ", name, &power_template(&table), &table, scales, scales.energy);
+            }
+            let _ = writeln!(out, "            }}");
+        }
+        let _ = writeln!(out, "        }}");
+    }
+
+    // output with its arcs
+    let _ = writeln!(out, "        pin ({}) {{", cell.output);
+    let _ = writeln!(out, "            direction : output;");
+    let _ = writeln!(out, "            function : \"{}\";", cell.function);
+    let _ = writeln!(out, "            related_power_pin : {power_pin};");
+    let _ = writeln!(out, "            related_ground_pin : {ground};");
+    let _ = writeln!(out, "            max_capacitance : {};", number(cell.max_capacitance / scales.capacitance));
+    let _ = writeln!(out, "            max_transition : {};", number(cell.max_transition / scales.time));
+    for tables in cell.tables.iter().filter(|tables| !tables.arc.is_hidden()) {
+        let sense = match tables.arc.sense {
+            Some(Sense::Positive) => "positive_unate",
+            Some(Sense::Negative) => "negative_unate",
+            None => unreachable!("hidden arcs are filtered out"),
+        };
+        let _ = writeln!(out, "            timing () {{");
+        let _ = writeln!(out, "                related_pin : \"{}\";", tables.arc.input);
+        let _ = writeln!(out, "                timing_sense : {sense};");
+        let _ = writeln!(out, "                timing_type : combinational;");
+        when_lines(out, "                ", tables);
+        for (name, quantity, rises) in [
+            ("cell_rise", Quantity::Delay, true),
+            ("rise_transition", Quantity::Transition, true),
+            ("cell_fall", Quantity::Delay, false),
+            ("fall_transition", Quantity::Transition, false),
+        ] {
+            let table = tables.timing(quantity, rises)?;
+            table_group(out, "                ", name, &delay_template(&table), &table, scales, scales.time);
+        }
+        let _ = writeln!(out, "            }}");
+        let _ = writeln!(out, "            internal_power () {{");
+        let _ = writeln!(out, "                related_pin : \"{}\";", tables.arc.input);
+        when_lines(out, "                ", tables);
+        let _ = writeln!(out, "                related_pg_pin : {power_pin};");
+        for (name, rises) in [("rise_power", true), ("fall_power", false)] {
+            let table = tables.power(rises)?;
+            table_group(out, "                ", name, &power_template(&table), &table, scales, scales.energy);
+        }
+        let _ = writeln!(out, "            }}");
+    }
+    let _ = writeln!(out, "        }}");
+    let _ = writeln!(out, "    }}");
+    Ok(())
+}
+
+pub fn write(path: &Path, library: &LibraryModel) -> Result<()> {
+    let text = render(library)?;
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers() {
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(1.5), "1.5");
+        assert_eq!(number(0.0123456789012), "0.0123456789");
+        assert_eq!(number(-0.25), "-0.25");
+        assert_eq!(number(1.25e-7), "1.25e-7");
+        assert_eq!(number(11.2608), "11.2608");
+    }
+}

@@ -1,0 +1,280 @@
+use std::collections::{BTreeMap, VecDeque};
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::mpsc;
+use std::sync::{Arc as Shared, Mutex};
+use std::time::Instant;
+
+use anyhow::{bail, Result};
+
+use crate::cases::Setup;
+use crate::measure::Raw;
+use crate::store::{CaseRow, Store};
+use crate::worker::{CaseSpec, Reply, SessionSpec};
+
+/// A case to be answered from the store or simulated.
+#[derive(Clone, Debug)]
+pub struct Request {
+    pub setup: usize,
+    pub spec: CaseSpec,
+    pub row: CaseRow,
+}
+
+/// Estimated seconds of one case before the store has timed any of the cell's cases.
+pub const FIRST_CASE_SECONDS: f64 = 0.2;
+
+struct Chunk {
+    session: SessionSpec,
+    deck_text: String,
+    label: String,
+    requests: Vec<Request>,
+    estimate: f64,
+}
+
+enum Event {
+    Loaded { label: String, seconds: f64 },
+    Done { request: Request, outcome: std::result::Result<Raw, String>, seconds: f64 },
+    Ended { label: String, seconds: f64, cases: usize },
+}
+
+pub struct Runner {
+    pub store: Store,
+    pub run: i64,
+    pub jobs: usize,
+    pub folder: PathBuf,
+    pub executable: PathBuf,
+    pub simulated: usize,
+    pub cached: usize,
+    pub seconds: BTreeMap<String, f64>,
+    pub failures: Vec<String>,
+    pub loads: Vec<f64>,
+    pub spent: BTreeMap<String, (usize, f64)>,
+}
+
+fn describe(row: &CaseRow) -> String {
+    format!("{} {} {} {} edge {} slew {:.4e} load {:.4e}", row.kit, row.corner, row.cell, row.arc, row.edge, row.slew, row.load)
+}
+
+impl Runner {
+    pub fn new(store: Store, run: i64, jobs: usize, folder: PathBuf) -> Result<Runner> {
+        std::fs::create_dir_all(&folder)?;
+        Ok(Runner {
+            store,
+            run,
+            jobs: jobs.max(1),
+            folder: folder.canonicalize()?,
+            executable: std::env::current_exe()?,
+            simulated: 0,
+            cached: 0,
+            seconds: BTreeMap::new(),
+            failures: Vec::new(),
+            loads: Vec::new(),
+            spent: BTreeMap::new(),
+        })
+    }
+
+    /// Answers every request, from the store where it can and by workers otherwise.
+    /// Any failed case makes this return an error that lists each failure's text.
+    pub fn execute(&mut self, setups: &[Setup], requests: Vec<Request>) -> Result<BTreeMap<String, Raw>> {
+        let mut answers = BTreeMap::new();
+        let mut misses: BTreeMap<usize, Vec<Request>> = BTreeMap::new();
+        for request in requests {
+            if answers.contains_key(&request.spec.key) {
+                continue;
+            }
+            match self.store.result(&request.spec.key)? {
+                Some(raw) => {
+                    self.cached += 1;
+                    answers.insert(request.spec.key.clone(), raw);
+                }
+                None => {
+                    let list = misses.entry(request.setup).or_default();
+                    if !list.iter().any(|other| other.spec.key == request.spec.key) {
+                        list.push(request);
+                    }
+                }
+            }
+        }
+        if misses.is_empty() {
+            return Ok(answers);
+        }
+
+        // chunks of about a minute, longest first
+        let mut chunks = Vec::new();
+        for (setup_index, list) in misses {
+            let setup = &setups[setup_index];
+            let per_case = self.seconds.get(&setup.job.cell).copied().unwrap_or(FIRST_CASE_SECONDS);
+            let per_chunk = ((setup.limits.chunk_seconds / per_case).floor() as usize).max(1);
+            let count = list.len().div_ceil(per_chunk);
+            let size = list.len().div_ceil(count);
+            for (index, part) in list.chunks(size).enumerate() {
+                chunks.push(Chunk {
+                    session: setup.session_spec(Path::new("session.sp")),
+                    deck_text: setup.deck_text.clone(),
+                    label: format!("{} {} {} chunk {}/{}", setup.job.kit, setup.job.tag, setup.job.cell, index + 1, count),
+                    requests: part.to_vec(),
+                    estimate: part.len() as f64 * per_case,
+                });
+            }
+        }
+        chunks.sort_by(|a, b| b.estimate.total_cmp(&a.estimate));
+        let total: usize = chunks.iter().map(|chunk| chunk.requests.len()).sum();
+        eprintln!("pirb: {total} cases to simulate in {} sessions on {} workers", chunks.len(), self.jobs.min(chunks.len()));
+
+        let queue = Shared::new(Mutex::new(chunks.into_iter().collect::<VecDeque<_>>()));
+        let (sender, receiver) = mpsc::channel();
+        let mut threads = Vec::new();
+        for slot in 0..self.jobs {
+            let queue = queue.clone();
+            let sender = sender.clone();
+            let folder = self.folder.join(format!("w{slot}"));
+            let executable = self.executable.clone();
+            threads.push(std::thread::spawn(move || loop {
+                let Some(chunk) = queue.lock().unwrap().pop_front() else { break };
+                run_chunk(&executable, &folder, chunk, &sender);
+            }));
+        }
+        drop(sender);
+
+        // record results as they arrive
+        let mut done = 0;
+        let mut per_cell: BTreeMap<String, (f64, usize)> = BTreeMap::new();
+        for event in receiver {
+            match event {
+                Event::Loaded { label, seconds } => {
+                    self.loads.push(seconds);
+                    eprintln!("pirb: {label}: models loaded in {seconds:.1} s");
+                }
+                Event::Done { request, outcome, seconds } => {
+                    done += 1;
+                    self.store.record(&request.row, self.run, &outcome, seconds)?;
+                    let spent = self.spent.entry(request.row.cell.clone()).or_insert((0, 0.0));
+                    spent.0 += 1;
+                    spent.1 += seconds;
+                    match outcome {
+                        Ok(raw) => {
+                            self.simulated += 1;
+                            let entry = per_cell.entry(request.row.cell.clone()).or_insert((0.0, 0));
+                            entry.0 += seconds;
+                            entry.1 += 1;
+                            answers.insert(request.spec.key.clone(), raw);
+                        }
+                        Err(message) => {
+                            let text = format!("{}: {message}", describe(&request.row));
+                            eprintln!("pirb: FAILED {text}");
+                            self.failures.push(text);
+                        }
+                    }
+                }
+                Event::Ended { label, seconds, cases } => {
+                    eprintln!("pirb: {label}: {cases} cases in {seconds:.1} s ({done}/{total} done)");
+                }
+            }
+        }
+        for thread in threads {
+            thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
+        }
+        for (cell, (seconds, count)) in per_cell {
+            self.seconds.insert(cell, seconds / count as f64);
+        }
+        if !self.failures.is_empty() {
+            bail!("{} cases failed:\n{}", self.failures.len(), self.failures.join("\n"));
+        }
+        Ok(answers)
+    }
+}
+
+fn fail_all(requests: &[Request], message: &str, sender: &mpsc::Sender<Event>) {
+    for request in requests {
+        let _ = sender.send(Event::Done { request: request.clone(), outcome: Err(message.to_string()), seconds: 0.0 });
+    }
+}
+
+fn tail(path: &Path) -> String {
+    let text = match std::fs::read_to_string(path) {
+        Ok(text) => text,
+        Err(error) => return format!("no worker log at {}: {error}", path.display()),
+    };
+    let lines: Vec<&str> = text.lines().collect();
+    lines[lines.len().saturating_sub(8)..].join(" | ")
+}
+
+fn run_chunk(executable: &Path, folder: &Path, chunk: Chunk, sender: &mpsc::Sender<Event>) {
+    let started = Instant::now();
+    if let Err(error) = std::fs::create_dir_all(folder).and_then(|_| std::fs::write(folder.join("session.sp"), &chunk.deck_text)) {
+        fail_all(&chunk.requests, &format!("cannot write the session deck: {error}"), sender);
+        return;
+    }
+    let errors = folder.join("worker.err");
+    let stderr = match std::fs::File::create(&errors) {
+        Ok(file) => file,
+        Err(error) => {
+            fail_all(&chunk.requests, &format!("cannot open {}: {error}", errors.display()), sender);
+            return;
+        }
+    };
+    let child = Command::new(executable)
+        .arg("worker")
+        .arg("--folder")
+        .arg(folder)
+        .stdin(Stdio::piped())
+        .stdout(Stdio::piped())
+        .stderr(stderr)
+        .spawn();
+    let mut child = match child {
+        Ok(child) => child,
+        Err(error) => {
+            fail_all(&chunk.requests, &format!("cannot start a worker: {error}"), sender);
+            return;
+        }
+    };
+
+    // cases go in from their own thread, so that neither pipe can fill and stall
+    let mut stdin = child.stdin.take().expect("worker stdin");
+    let mut lines = vec![serde_json::to_string(&chunk.session).expect("session line")];
+    lines.extend(chunk.requests.iter().map(|request| serde_json::to_string(&request.spec).expect("case line")));
+    let writer = std::thread::spawn(move || {
+        for line in lines {
+            if writeln!(stdin, "{line}").is_err() {
+                break;
+            }
+        }
+    });
+
+    let stdout = child.stdout.take().expect("worker stdout");
+    let mut pending: BTreeMap<String, Request> = chunk.requests.iter().map(|request| (request.spec.key.clone(), request.clone())).collect();
+    for line in BufReader::new(stdout).lines() {
+        let Ok(line) = line else { break };
+        match serde_json::from_str::<Reply>(&line) {
+            Ok(Reply::Loaded { seconds }) => {
+                let _ = sender.send(Event::Loaded { label: chunk.label.clone(), seconds });
+            }
+            Ok(Reply::Case(result)) => {
+                let Some(request) = pending.remove(&result.key) else { continue };
+                let outcome = match (result.error, result.raw) {
+                    (None, Some(raw)) => Ok(raw),
+                    (Some(message), _) => Err(message),
+                    (None, None) => Err("the worker sent neither a result nor an error".to_string()),
+                };
+                let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds });
+            }
+            Err(error) => {
+                fail_all(&pending.values().cloned().collect::<Vec<_>>(), &format!("garbled worker line ({error}): {line}"), sender);
+                pending.clear();
+                let _ = child.kill();
+                break;
+            }
+        }
+    }
+    let status = child.wait();
+    let _ = writer.join();
+    if !pending.is_empty() {
+        let message = match status {
+            Ok(status) => format!("the worker exited ({status}) before this case: {}", tail(&errors)),
+            Err(error) => format!("the worker was lost: {error}"),
+        };
+        fail_all(&pending.values().cloned().collect::<Vec<_>>(), &message, sender);
+    }
+    let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+}

@@ -1,0 +1,222 @@
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use rusqlite::{params, Connection, OptionalExtension};
+
+use crate::measure::Raw;
+
+pub struct Store {
+    connection: Connection,
+}
+
+/// A case as the store keeps it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CaseRow {
+    pub key: String,
+    pub kit: String,
+    pub corner: String,
+    pub options: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub slew: f64,
+    pub load: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+const SCHEMA: &str = "
+create table if not exists runs (
+    id integer primary key,
+    tag text not null,
+    plan text not null,
+    options text not null,
+    simulator text not null,
+    started text not null
+);
+create table if not exists grids (
+    kit text not null,
+    corner text not null,
+    options text not null,
+    cell text not null,
+    arc text not null,
+    slews text not null,
+    loads text not null,
+    left_out text,
+    primary key (kit, corner, options, cell, arc)
+);
+create table if not exists cases (
+    key text primary key,
+    kit text not null,
+    corner text not null,
+    options text not null,
+    cell text not null,
+    arc text not null,
+    edge text not null,
+    slew real not null,
+    load real not null,
+    status text not null,
+    error text,
+    run integer,
+    seconds real
+);
+create table if not exists results (
+    key text primary key references cases(key),
+    raw text not null
+);
+create table if not exists batches (
+    key text primary key,
+    deck text not null,
+    output text not null
+);
+";
+
+impl Store {
+    pub fn open(path: &Path) -> Result<Store> {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder)?;
+        }
+        let connection = Connection::open(path).with_context(|| format!("opening the store {}", path.display()))?;
+        connection.pragma_update(None, "journal_mode", "wal")?;
+        connection.execute_batch(SCHEMA)?;
+        Ok(Store { connection })
+    }
+
+    pub fn begin_run(&self, tag: &str, plan: &str, options: &str, simulator: &str) -> Result<i64> {
+        let started = format!("{:?}", std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?);
+        self.connection.execute(
+            "insert into runs (tag, plan, options, simulator, started) values (?1, ?2, ?3, ?4, ?5)",
+            params![tag, plan, options, simulator, started],
+        )?;
+        Ok(self.connection.last_insert_rowid())
+    }
+
+    /// The raw result of a case that passed, if the store has one.
+    pub fn result(&self, key: &str) -> Result<Option<Raw>> {
+        let text: Option<String> = self
+            .connection
+            .query_row(
+                "select results.raw from results join cases using (key) where key = ?1 and cases.status = 'ok'",
+                params![key],
+                |row| row.get(0),
+            )
+            .optional()?;
+        match text {
+            Some(text) => Ok(Some(serde_json::from_str(&text).with_context(|| format!("garbled result of case {key}"))?)),
+            None => Ok(None),
+        }
+    }
+
+    pub fn record(&mut self, case: &CaseRow, run: i64, outcome: &std::result::Result<Raw, String>, seconds: f64) -> Result<()> {
+        let transaction = self.connection.transaction()?;
+        let (status, error) = match outcome {
+            Ok(_) => ("ok", None),
+            Err(message) => ("failed", Some(message.clone())),
+        };
+        transaction.execute(
+            "insert or replace into cases (key, kit, corner, options, cell, arc, edge, slew, load, status, error, run, seconds)
+             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11, ?12, ?13)",
+            params![
+                case.key, case.kit, case.corner, case.options, case.cell, case.arc, case.edge, case.slew, case.load, status, error, run,
+                seconds
+            ],
+        )?;
+        match outcome {
+            Ok(raw) => {
+                transaction.execute("insert or replace into results (key, raw) values (?1, ?2)", params![case.key, serde_json::to_string(raw)?])?;
+            }
+            Err(_) => {
+                transaction.execute("delete from results where key = ?1", params![case.key])?;
+            }
+        }
+        transaction.commit()?;
+        Ok(())
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    pub fn save_grid(&self, kit: &str, corner: &str, options: &str, cell: &str, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
+        self.connection.execute(
+            "insert or replace into grids (kit, corner, options, cell, arc, slews, loads, left_out) values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8)",
+            params![kit, corner, options, cell, arc, serde_json::to_string(&grid.slews)?, serde_json::to_string(&grid.loads)?, left_out],
+        )?;
+        Ok(())
+    }
+
+    /// A stored grid and, where its table missed, the reason it was left out.
+    pub fn grid(&self, kit: &str, corner: &str, options: &str, cell: &str, arc: &str) -> Result<Option<(Grid, Option<String>)>> {
+        let row: Option<(String, String, Option<String>)> = self
+            .connection
+            .query_row(
+                "select slews, loads, left_out from grids where kit = ?1 and corner = ?2 and options = ?3 and cell = ?4 and arc = ?5",
+                params![kit, corner, options, cell, arc],
+                |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)),
+            )
+            .optional()?;
+        match row {
+            Some((slews, loads, left_out)) => {
+                let grid = Grid { slews: serde_json::from_str(&slews)?, loads: serde_json::from_str(&loads)? };
+                if grid.slews.len() < 2 || grid.loads.is_empty() {
+                    bail!("the stored grid of {cell} {arc} is incomplete");
+                }
+                Ok(Some((grid, left_out)))
+            }
+            None => Ok(None),
+        }
+    }
+
+    pub fn batch(&self, key: &str) -> Result<Option<String>> {
+        Ok(self.connection.query_row("select output from batches where key = ?1", params![key], |row| row.get(0)).optional()?)
+    }
+
+    pub fn save_batch(&self, key: &str, deck: &str, output: &str) -> Result<()> {
+        self.connection.execute("insert or replace into batches (key, deck, output) values (?1, ?2, ?3)", params![key, deck, output])?;
+        Ok(())
+    }
+
+    /// Seconds spent per cell in the cases of a run, with the count of cases.
+    pub fn run_costs(&self, run: i64) -> Result<Vec<(String, i64, f64)>> {
+        let mut statement =
+            self.connection.prepare("select cell, count(*), sum(seconds) from cases where run = ?1 group by cell order by cell")?;
+        let rows = statement.query_map(params![run], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?;
+        Ok(rows.collect::<rusqlite::Result<_>>()?)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(key: &str) -> CaseRow {
+        CaseRow {
+            key: key.into(),
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            cell: "inv_8".into(),
+            arc: "A:Y:-".into(),
+            edge: "rise".into(),
+            slew: 1e-11,
+            load: 5e-16,
+        }
+    }
+
+    #[test]
+    fn failed_case_has_no_result() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let mut store = Store::open(&folder.join("pirb.sqlite")).unwrap();
+        let run = store.begin_run("tt", "case", "default", "none").unwrap();
+        let raw = Raw { window: 1e-9, ..Raw::default() };
+        store.record(&row("a"), run, &Ok(raw.clone()), 0.1).unwrap();
+        store.record(&row("b"), run, &Err("timestep too small".into()), 0.1).unwrap();
+        assert_eq!(store.result("a").unwrap(), Some(raw));
+        assert_eq!(store.result("b").unwrap(), None);
+        store.record(&row("a"), run, &Err("halted".into()), 0.1).unwrap();
+        assert_eq!(store.result("a").unwrap(), None);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -1,0 +1,242 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+
+/// A sweep set: named variables and the rows of their values.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sweep {
+    pub variables: Vec<String>,
+    pub rows: Vec<Vec<String>>,
+}
+
+fn product(values: &[(String, Vec<String>)]) -> Vec<Vec<String>> {
+    let mut rows = vec![Vec::new()];
+    for (_, choices) in values {
+        let mut next = Vec::new();
+        for choice in choices {
+            for row in &rows {
+                let mut extended: Vec<String> = row.clone();
+                extended.push(choice.clone());
+                next.push(extended);
+            }
+        }
+        rows = next;
+    }
+    rows
+}
+
+impl Sweep {
+    /// Every combination of the variables' values.
+    pub fn new(values: &[(String, Vec<String>)]) -> Result<Sweep> {
+        let variables: Vec<String> = values.iter().map(|(name, _)| name.clone()).collect();
+        for (index, name) in variables.iter().enumerate() {
+            if variables[..index].contains(name) {
+                bail!("sweep variable {name} is given twice");
+            }
+        }
+        if let Some((name, _)) = values.iter().find(|(_, choices)| choices.is_empty()) {
+            bail!("sweep variable {name} has no values");
+        }
+        Ok(Sweep { variables, rows: product(values) })
+    }
+
+    /// Crosses the set with variables that it does not have yet.
+    pub fn multiply(&mut self, values: &[(String, Vec<String>)]) -> Result<()> {
+        let other = Sweep::new(values)?;
+        if let Some(name) = other.variables.iter().find(|name| self.variables.contains(name)) {
+            bail!("multiply needs new variables, and {name} is already swept");
+        }
+        let mut rows = Vec::new();
+        for extra in &other.rows {
+            for row in &self.rows {
+                let mut joined = row.clone();
+                joined.extend(extra.iter().cloned());
+                rows.push(joined);
+            }
+        }
+        self.variables.extend(other.variables);
+        self.rows = rows;
+        Ok(())
+    }
+
+    /// Appends the combinations of values for exactly the variables the set has.
+    pub fn add(&mut self, values: &[(String, Vec<String>)]) -> Result<()> {
+        let other = Sweep::new(values)?;
+        let mut names = other.variables.clone();
+        names.sort();
+        let mut mine = self.variables.clone();
+        mine.sort();
+        if names != mine {
+            bail!("add needs exactly the variables {}, not {}", self.variables.join(" "), other.variables.join(" "));
+        }
+        for row in &other.rows {
+            let ordered = self
+                .variables
+                .iter()
+                .map(|name| row[other.variables.iter().position(|other_name| other_name == name).unwrap()].clone())
+                .collect();
+            self.rows.push(ordered);
+        }
+        Ok(())
+    }
+
+    pub fn value<'a>(&self, row: &'a [String], name: &str) -> Result<&'a str> {
+        let index = self.variables.iter().position(|variable| variable == name).with_context(|| format!("the sweep has no {name}"))?;
+        Ok(&row[index])
+    }
+
+    pub fn tags(&self, tag: impl Fn(&BTreeMap<String, String>) -> String) -> Vec<String> {
+        self.rows
+            .iter()
+            .map(|row| tag(&self.variables.iter().cloned().zip(row.iter().cloned()).collect()))
+            .collect()
+    }
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OptionSet {
+    /// Lines of the worker's .spiceinit.
+    pub init: Vec<String>,
+    /// Simulator option commands run after the session deck is loaded.
+    #[serde(default)]
+    pub commands: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Limits {
+    pub max_points: usize,
+    pub load_search_rounds: usize,
+    pub refine_rounds: usize,
+    pub axis_points: usize,
+    pub chunk_seconds: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SweepSteps {
+    pub new: BTreeMap<String, Vec<String>>,
+    #[serde(default)]
+    pub multiply: Vec<BTreeMap<String, Vec<String>>>,
+    #[serde(default)]
+    pub add: Vec<BTreeMap<String, Vec<String>>>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PlanFile {
+    pub name: String,
+    pub cells: String,
+    #[serde(default = "default_deck")]
+    pub deck: String,
+    pub sweep: SweepSteps,
+    pub options: BTreeMap<String, OptionSet>,
+    pub limits: Limits,
+}
+
+fn default_deck() -> String {
+    "decks/arc.sp".to_string()
+}
+
+/// One session's worth of work: a cell of a kit at a corner under an option set.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Job {
+    pub kit: String,
+    pub corner: String,
+    pub options: String,
+    pub cell: String,
+    pub tag: String,
+}
+
+pub struct Plan {
+    pub file: PlanFile,
+    pub sweep: Sweep,
+    pub jobs: Vec<Job>,
+}
+
+pub const VARIABLES: [&str; 4] = ["kit", "corner", "options", "cell"];
+
+fn pairs(map: &BTreeMap<String, Vec<String>>) -> Vec<(String, Vec<String>)> {
+    map.iter().map(|(name, values)| (name.clone(), values.clone())).collect()
+}
+
+/// Readable tag of a row: the corner, with the option set after it unless it is the default.
+pub fn tag(row: &BTreeMap<String, String>) -> String {
+    match (row.get("corner"), row.get("options").map(String::as_str)) {
+        (Some(corner), Some("default") | None) => corner.clone(),
+        (Some(corner), Some(options)) => format!("{corner}-{options}"),
+        (None, _) => "untagged".to_string(),
+    }
+}
+
+impl Plan {
+    pub fn load(path: &Path) -> Result<Plan> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("plan {}", path.display()))?;
+        let file: PlanFile = toml::from_str(&text).with_context(|| format!("plan {}", path.display()))?;
+        let mut sweep = Sweep::new(&pairs(&file.sweep.new))?;
+        for step in &file.sweep.multiply {
+            sweep.multiply(&pairs(step))?;
+        }
+        for step in &file.sweep.add {
+            sweep.add(&pairs(step))?;
+        }
+        for name in VARIABLES {
+            if !sweep.variables.iter().any(|variable| variable == name) {
+                bail!("plan {}: the sweep must name {name}", path.display());
+            }
+        }
+        if let Some(name) = sweep.variables.iter().find(|name| !VARIABLES.contains(&name.as_str())) {
+            bail!("plan {}: unknown sweep variable {name}", path.display());
+        }
+        let tags = sweep.tags(tag);
+        let mut jobs = Vec::new();
+        for (row, tag) in sweep.rows.iter().zip(tags) {
+            let job = Job {
+                kit: sweep.value(row, "kit")?.to_string(),
+                corner: sweep.value(row, "corner")?.to_string(),
+                options: sweep.value(row, "options")?.to_string(),
+                cell: sweep.value(row, "cell")?.to_string(),
+                tag,
+            };
+            if !file.options.contains_key(&job.options) {
+                bail!("plan {}: option set {} is not defined", path.display(), job.options);
+            }
+            if !jobs.contains(&job) {
+                jobs.push(job);
+            }
+        }
+        Ok(Plan { file, sweep, jobs })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn values(name: &str, list: &[&str]) -> (String, Vec<String>) {
+        (name.to_string(), list.iter().map(|value| value.to_string()).collect())
+    }
+
+    #[test]
+    fn new_multiply_add() {
+        let mut sweep = Sweep::new(&[values("corner", &["tt", "ss"])]).unwrap();
+        sweep.multiply(&[values("cell", &["inv_8", "a21oi_2"])]).unwrap();
+        assert_eq!(sweep.rows.len(), 4);
+        assert_eq!(sweep.rows[1], ["ss", "inv_8"]);
+        sweep.add(&[values("cell", &["xor2_1"]), values("corner", &["ff"])]).unwrap();
+        assert_eq!(sweep.rows.last().unwrap(), &["ff", "xor2_1"]);
+        assert!(sweep.multiply(&[values("corner", &["ff"])]).is_err());
+        assert!(sweep.add(&[values("corner", &["ff"])]).is_err());
+        assert!(Sweep::new(&[values("corner", &[])]).is_err());
+    }
+
+    #[test]
+    fn tags_name_the_option_set() {
+        let mut sweep = Sweep::new(&[values("corner", &["tt"]), values("options", &["default", "gear"])]).unwrap();
+        sweep.multiply(&[values("kit", &["sky130hd"])]).unwrap();
+        assert_eq!(sweep.tags(tag), ["tt", "tt-gear"]);
+    }
+}

@@ -1,0 +1,466 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{bail, Context, Result};
+use liberty_io::Group;
+use minijinja::context;
+use serde::Serialize;
+
+use crate::cases::{Setup, Stimulus};
+use crate::cells::Arc;
+use crate::deck::{self, InputPin, Supply};
+use crate::grid::FIRST_LOAD;
+use crate::includes;
+use crate::interp::Table;
+use crate::key;
+use crate::libread::{self, PowerGroup, TimingGroup};
+use crate::store::Store;
+
+/// Off-grid points drawn per power table, from a fixed seed.
+pub const POINTS_PER_TABLE: usize = 3;
+pub const SEED: u64 = 0x7069_7262;
+/// An edge's energy must lie within the larger of this share of the batch figure and the floor.
+pub const SHARE: f64 = 0.05;
+pub const FLOOR: f64 = 1e-15;
+/// The second simulation at a grid point is held tighter: hidden energy and pin capacitance.
+pub const GRID_SHARE: f64 = 0.03;
+pub const GRID_ENERGY_FLOOR: f64 = 0.3e-15;
+/// The batch integrates over a fixed window this long after the edge, with this many
+/// steps per ramp or output slew.
+pub const TAIL: f64 = 20e-9;
+pub const STEPS_PER_EDGE: f64 = 20.0;
+pub const STEP_MIN: f64 = 0.5e-12;
+pub const STEP_MAX: f64 = 10e-12;
+
+/// Whether a table figure lies within the unseen-point bound of a batch figure.
+pub fn within(table: f64, reference: f64) -> bool {
+    (table - reference).abs() <= (SHARE * reference.abs()).max(FLOOR)
+}
+
+pub fn within_grid(table: f64, reference: f64, floor: f64) -> bool {
+    (table - reference).abs() <= (GRID_SHARE * reference.abs()).max(floor)
+}
+
+/// splitmix64, so that the points follow from the seed alone.
+pub struct Draw(u64);
+
+impl Draw {
+    pub fn new(seed: u64, name: &str) -> Draw {
+        let mut state = seed;
+        for byte in name.bytes() {
+            state = (state ^ u64::from(byte)).wrapping_mul(0x1000_0000_01b3);
+        }
+        Draw(state)
+    }
+
+    pub fn next(&mut self) -> f64 {
+        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^= z >> 31;
+        (z >> 11) as f64 / (1u64 << 53) as f64
+    }
+
+    /// A point strictly inside an axis, evenly drawn on a log scale.
+    pub fn inside(&mut self, first: f64, last: f64) -> f64 {
+        let share = 0.05 + 0.9 * self.next();
+        (first.ln() + share * (last.ln() - first.ln())).exp()
+    }
+}
+
+#[derive(Clone, Debug, Serialize)]
+struct BatchPoint {
+    name: String,
+    label: String,
+    alter: Vec<String>,
+    tran: String,
+    window: String,
+    before: String,
+    after: String,
+    input_source: String,
+}
+
+#[derive(Clone, Debug)]
+enum Compare {
+    Energy { table: f64, grid: bool },
+    Capacitance { table: f64 },
+}
+
+#[derive(Clone, Debug)]
+struct Item {
+    point: BatchPoint,
+    what: String,
+    slew: f64,
+    load: f64,
+    compare: Compare,
+}
+
+/// One comparison of the report.
+#[derive(Clone, Debug)]
+pub struct Line {
+    pub what: String,
+    pub slew: f64,
+    pub load: f64,
+    pub table: f64,
+    pub batch: f64,
+    pub passed: bool,
+    pub unit: &'static str,
+}
+
+pub struct Report {
+    pub lines: Vec<Line>,
+    pub worst_unseen: Option<(f64, String)>,
+    pub simulated: bool,
+}
+
+fn find_power<'a>(groups: &'a [PowerGroup], arc: &Arc) -> Result<&'a PowerGroup> {
+    let when = arc.side.when();
+    let found: Vec<&PowerGroup> = groups
+        .iter()
+        .filter(|group| {
+            let same_when = group.when.as_deref().unwrap_or("") == when;
+            if arc.is_hidden() {
+                group.pin == arc.input && group.related_pin.is_none() && same_when
+            } else {
+                group.pin == arc.output && group.related_pin.as_deref() == Some(arc.input.as_str()) && same_when
+            }
+        })
+        .collect();
+    match found.as_slice() {
+        [one] => Ok(one),
+        [] => bail!("the library has no internal_power group for {}", arc.name()),
+        _ => bail!("the library has {} internal_power groups for {}", found.len(), arc.name()),
+    }
+}
+
+fn find_timing<'a>(groups: &'a [TimingGroup], arc: &Arc) -> Result<&'a TimingGroup> {
+    let when = arc.side.when();
+    groups
+        .iter()
+        .find(|group| group.pin == arc.output && group.related_pin == arc.input && group.when.as_deref().unwrap_or("") == when)
+        .with_context(|| format!("the library has no timing group for {}", arc.name()))
+}
+
+fn seconds(value: f64) -> String {
+    format!("{value:e}")
+}
+
+struct Units<'a> {
+    setup: &'a Setup,
+    time: f64,
+    capacitance: f64,
+    energy: f64,
+}
+
+impl Units<'_> {
+    fn point(&self, arc: &Arc, rising: bool, slew: f64, load: f64, out_slew: Option<f64>, name: String, label: String) -> BatchPoint {
+        let Stimulus { alter, start, end, .. } = self.setup.stimulus(arc, rising, slew, load);
+        let ramp = end - start;
+        let step = (ramp.min(out_slew.unwrap_or(ramp)) / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
+        let window = end + TAIL;
+        BatchPoint {
+            name,
+            label,
+            alter,
+            tran: format!("tran {} {} 0 {}", seconds(step), seconds(window + 2.0 * step), seconds(step)),
+            window: seconds(window),
+            before: seconds(0.9 * start),
+            after: seconds(window - 2e-9),
+            input_source: deck::source(&arc.input),
+        }
+    }
+
+    /// Output slew of an arc's edge from the written transition table, to choose the step.
+    fn out_slew(&self, timing: Option<&TimingGroup>, arc: &Arc, rising: bool, slew: f64, load: f64) -> Result<Option<f64>> {
+        let Some(timing) = timing else { return Ok(None) };
+        let table = if arc.output_after(rising) { &timing.rise_transition } else { &timing.fall_transition };
+        let table = table.as_ref().context("a timing group without its transition table")?;
+        Ok(Some(table.at(slew / self.time, load / self.capacitance)? * self.time))
+    }
+}
+
+fn energy_table(group: &PowerGroup, rises: bool) -> Result<&Table> {
+    let table = if rises { &group.rise } else { &group.fall };
+    table.as_ref().with_context(|| format!("internal_power of {} lacks {}", group.pin, if rises { "rise_power" } else { "fall_power" }))
+}
+
+fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
+    let header = crate::kit::header_of(library)?;
+    let context = Units { setup, time: header.time_seconds, capacitance: header.capacitance_farads, energy: header.energy_joules() };
+    let cell = libread::cell(library, &setup.kit.cell_name(&setup.cell.name))?;
+    let powers = libread::power_groups(cell)?;
+    let timings = libread::timing_groups(cell)?;
+    let mut items = Vec::new();
+
+    // off-grid points of every power table
+    for arc in &setup.arcs {
+        let group = find_power(&powers, arc)?;
+        let timing = if arc.is_hidden() { None } else { Some(find_timing(&timings, arc)?) };
+        let sample = energy_table(group, true)?;
+        let mut draw = Draw::new(SEED, &format!("{} {}", setup.job.cell, arc.name()));
+        for index in 0..POINTS_PER_TABLE {
+            let slew = draw.inside(sample.index_1[0], *sample.index_1.last().unwrap()) * context.time;
+            let load = if arc.is_hidden() {
+                FIRST_LOAD
+            } else {
+                draw.inside(sample.index_2[0], *sample.index_2.last().unwrap()) * context.capacitance
+            };
+            for rising in [true, false] {
+                let rises = if arc.is_hidden() { rising } else { arc.output_after(rising) };
+                let table = energy_table(group, rises)?.at(slew / context.time, load / context.capacitance)? * context.energy;
+                let out_slew = context.out_slew(timing, arc, rising, slew, load)?;
+                let name = format!("u{}_{}{}", items.len(), index, crate::cases::edge_name(rising));
+                let what = format!("{} {} {}", setup.cell.name, arc.name(), if rises { "rise_power" } else { "fall_power" });
+                items.push(Item {
+                    point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
+                    what,
+                    slew,
+                    load,
+                    compare: Compare::Energy { table, grid: false },
+                });
+            }
+        }
+    }
+
+    // a grid point of the first hidden table, each edge
+    if let Some(arc) = setup.arcs.iter().find(|arc| arc.is_hidden()) {
+        let group = find_power(&powers, arc)?;
+        for rising in [true, false] {
+            let table = energy_table(group, rising)?;
+            let middle = table.index_1.len() / 2;
+            let slew = table.index_1[middle] * context.time;
+            let value = table.values[middle][0] * context.energy;
+            let name = format!("g{}{}", items.len(), crate::cases::edge_name(rising));
+            let what = format!("{} {} {} at a grid point", setup.cell.name, arc.name(), if rising { "rise_power" } else { "fall_power" });
+            items.push(Item {
+                point: context.point(arc, rising, slew, FIRST_LOAD, None, name, what.clone()),
+                what,
+                slew,
+                load: FIRST_LOAD,
+                compare: Compare::Energy { table: value, grid: true },
+            });
+        }
+    }
+
+    // pin capacitance of each input at its first arc's lightest load
+    for input in &setup.cell.inputs {
+        let arc = setup.arcs.iter().find(|arc| !arc.is_hidden() && arc.input == *input).context("an input without a timed arc")?;
+        let timing = find_timing(&timings, arc)?;
+        let table = timing.cell_rise.as_ref().context("a timing group without cell_rise")?;
+        let slew = table.index_1[table.index_1.len() / 2] * context.time;
+        let load = table.index_2[0] * context.capacitance;
+        let capacitance = libread::pin_capacitance(cell, input)?;
+        for rising in [true, false] {
+            let value = if rising { capacitance.rise } else { capacitance.fall };
+            let value = value.with_context(|| format!("pin {input} has no {} capacitance", crate::cases::edge_name(rising)))? * context.capacitance;
+            let name = format!("c{}{}", items.len(), crate::cases::edge_name(rising));
+            let what = format!("{} {input} {}_capacitance", setup.cell.name, crate::cases::edge_name(rising));
+            let out_slew = context.out_slew(Some(timing), arc, rising, slew, load)?;
+            items.push(Item {
+                point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
+                what,
+                slew,
+                load,
+                compare: Compare::Capacitance { table: value },
+            });
+        }
+    }
+    Ok(items)
+}
+
+fn render(setup: &Setup, points: &[BatchPoint]) -> Result<String> {
+    let models = setup.kit.models()?.canonicalize().context("the kit's model file")?;
+    let subckt = setup.kit.cell_name(&setup.cell.name);
+    let ports: Vec<String> = deck::subckt_ports(&setup.netlist, &subckt)?.iter().map(|port| deck::node(port)).collect();
+    let mut supplies = Vec::new();
+    for pin in &setup.kit.power {
+        supplies.push(Supply { pin: pin.clone(), node: deck::node(pin), volts: setup.corner.vdd });
+    }
+    for pin in &setup.kit.ground {
+        supplies.push(Supply { pin: pin.clone(), node: deck::node(pin), volts: 0.0 });
+    }
+    let inputs: Vec<InputPin> = setup.cell.inputs.iter().map(|pin| InputPin { name: pin.clone(), node: deck::node(pin) }).collect();
+    let powered = setup.kit.power.iter().map(|pin| format!("i({})", deck::source(pin))).collect::<Vec<_>>().join(" + ");
+    let fields = context! {
+        kit => setup.job.kit, corner => setup.job.corner, cell => setup.cell.name,
+        models => models.display().to_string(), section => setup.corner.section,
+        netlist => setup.netlist.display().to_string(), subckt, ports, temp => setup.corner.temp,
+        supplies, inputs, output => deck::node(&setup.cell.output), load => "1e-15",
+        points, powered, vdd => setup.corner.vdd, load_source => deck::LOAD_SOURCE,
+    };
+    deck::render(Path::new("decks/batch.sp"), fields)
+}
+
+/// Figures printed by a batch run as `name = value`.
+pub fn parse(output: &str) -> Result<BTreeMap<String, f64>> {
+    let mut found = BTreeMap::new();
+    for line in output.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let name = name.trim();
+        if !(name.starts_with("energy_") || name.starts_with("charge_")) {
+            continue;
+        }
+        let value: f64 = value.trim().parse().with_context(|| format!("unparsed batch line: {line}"))?;
+        if !value.is_finite() {
+            bail!("batch figure {name} is not finite");
+        }
+        found.insert(name.to_string(), value);
+    }
+    Ok(found)
+}
+
+/// Runs a batch deck with `ngspice -b`, or takes its output from the store. The key holds
+/// the deck, the .spiceinit lines, the simulator and every file that ngspice reads.
+pub fn run_batch(store: &Store, deck_text: &str, init: &[String], folder: &Path) -> Result<(String, bool)> {
+    let reads = includes::files_read(deck_text, Path::new("."))?;
+    let batch_key = key::sha256(
+        format!(
+            "{deck_text}\n--init\n{}\n--simulator\n{}\n--files\n{}",
+            init.join("\n"),
+            key::executable_identity("ngspice")?,
+            key::files_digest(&reads)?
+        )
+        .as_bytes(),
+    );
+    if let Some(output) = store.batch(&batch_key)? {
+        return Ok((output, false));
+    }
+    std::fs::create_dir_all(folder)?;
+    std::fs::write(folder.join(".spiceinit"), init.join("\n") + "\n")?;
+    std::fs::write(folder.join("batch.sp"), deck_text)?;
+    let result = Command::new("ngspice").arg("-b").arg("batch.sp").current_dir(folder).output().context("cannot run ngspice -b")?;
+    let output = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
+    std::fs::write(folder.join("batch.log"), &output)?;
+    if !result.status.success() {
+        bail!("ngspice -b exited with {} in {}", result.status, folder.display());
+    }
+    let errors = crate::ngspice::error_lines(&output.lines().map(str::to_string).collect::<Vec<_>>());
+    if !errors.is_empty() {
+        bail!("the batch run in {} failed: {}", folder.display(), errors.join(" | "));
+    }
+    store.save_batch(&batch_key, deck_text, &output)?;
+    Ok((output, true))
+}
+
+pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -> Result<Report> {
+    let library = crate::kit::read_liberty(library_path)?;
+    let items = items(setup, &library)?;
+    let points: Vec<BatchPoint> = items.iter().map(|item| item.point.clone()).collect();
+    let deck_text = render(setup, &points)?;
+    let (output, simulated) = run_batch(store, &deck_text, &setup.options.init, folder)?;
+    let figures = parse(&output)?;
+
+    let mut lines = Vec::new();
+    let mut worst: Option<(f64, String)> = None;
+    for item in &items {
+        let energy = figures.get(&format!("energy_{}", item.point.name));
+        let charge = figures.get(&format!("charge_{}", item.point.name));
+        let (table, batch, passed, unit) = match item.compare {
+            Compare::Energy { table, grid } => {
+                let batch = *energy.with_context(|| format!("the batch printed no energy for {}", item.what))?;
+                let passed = if grid { within_grid(table, batch, GRID_ENERGY_FLOOR) } else { within(table, batch) };
+                if !grid {
+                    let share = (table - batch).abs() / (SHARE * batch.abs()).max(FLOOR);
+                    if worst.as_ref().is_none_or(|(current, _)| share > *current) {
+                        worst = Some((share, format!("{} at slew {:.4e} load {:.4e}: {:.4} fJ table, {:.4} fJ batch", item.what, item.slew, item.load, table * 1e15, batch * 1e15)));
+                    }
+                }
+                (table, batch, passed, "fJ")
+            }
+            Compare::Capacitance { table } => {
+                let batch = charge.with_context(|| format!("the batch printed no input charge for {}", item.what))?.abs() / setup.corner.vdd;
+                (table, batch, within_grid(table, batch, 0.0), "fF")
+            }
+        };
+        lines.push(Line { what: item.what.clone(), slew: item.slew, load: item.load, table, batch, passed, unit });
+    }
+    Ok(Report { lines, worst_unseen: worst, simulated })
+}
+
+pub fn print(report: &Report) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "{:<44} {:>10} {:>10} {:>12} {:>12} {:>8}", "table", "slew ps", "load fF", "table", "batch", "");
+    for line in &report.lines {
+        let scale = 1e15;
+        let _ = writeln!(
+            text,
+            "{:<44} {:>10.2} {:>10.3} {:>9.4} {} {:>9.4} {} {:>8}",
+            line.what,
+            line.slew * 1e12,
+            line.load * 1e15,
+            line.table * scale,
+            line.unit,
+            line.batch * scale,
+            line.unit,
+            if line.passed { "ok" } else { "MISS" }
+        );
+    }
+    text
+}
+
+pub fn folder(kit: &str, tag: &str, cell: &str) -> PathBuf {
+    PathBuf::from(format!("build/runs/batch/{kit}-{tag}-{cell}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bound_at_19_and_21_fj() {
+        // below 20 fJ the 1 fJ floor governs, above it 5% does
+        assert!(within(19.99e-15, 19e-15));
+        assert!(!within(20.01e-15, 19e-15));
+        assert!(within(18.01e-15, 19e-15));
+        assert!(!within(17.99e-15, 19e-15));
+        assert!(within(22.04e-15, 21e-15));
+        assert!(!within(22.06e-15, 21e-15));
+        assert!(within(19.96e-15, 21e-15));
+        assert!(!within(19.94e-15, 21e-15));
+    }
+
+    #[test]
+    fn negative_references_use_their_magnitude() {
+        assert!(within(-21.04e-15, -20.04e-15));
+        assert!(!within(-43.0e-15, -40.9e-15));
+        assert!(within(-42.9e-15, -40.9e-15));
+    }
+
+    #[test]
+    fn grid_bound_is_tighter() {
+        assert!(within_grid(10.25e-15, 10e-15, GRID_ENERGY_FLOOR));
+        assert!(!within_grid(10.35e-15, 10e-15, GRID_ENERGY_FLOOR));
+        assert!(within_grid(20.6e-15, 20e-15, 0.0));
+        assert!(!within_grid(20.7e-15, 20e-15, 0.0));
+        // a factor of two or a swapped edge is far outside
+        assert!(!within_grid(2.0 * 5e-15, 5e-15, GRID_ENERGY_FLOOR));
+        assert!(!within_grid(-3e-15, 5e-15, GRID_ENERGY_FLOOR));
+    }
+
+    #[test]
+    fn draws_repeat_and_stay_inside() {
+        let first: Vec<f64> = (0..5).map({
+            let mut draw = Draw::new(SEED, "inv_8 A:Y:-");
+            move |_| draw.inside(0.01, 1.5)
+        }).collect();
+        let again: Vec<f64> = (0..5).map({
+            let mut draw = Draw::new(SEED, "inv_8 A:Y:-");
+            move |_| draw.inside(0.01, 1.5)
+        }).collect();
+        assert_eq!(first, again);
+        assert!(first.iter().all(|value| *value > 0.01 && *value < 1.5));
+        let other = Draw::new(SEED, "a21oi_2 A1:Y:A2.1-B1.0").next();
+        assert_ne!(other, Draw::new(SEED, "inv_8 A:Y:-").next());
+    }
+
+    #[test]
+    fn garbled_batch_output_fails() {
+        assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\n").unwrap().len(), 2);
+        assert!(parse("energy_u0_0rise = nan\n").is_err());
+        assert!(parse("energy_u0_0rise = 1.5e-1x\n").is_err());
+        assert!(parse("nothing here\n").unwrap().is_empty());
+    }
+}

@@ -1,0 +1,2 @@
+* ff corner
+.param corner_shift = 1

@@ -1,0 +1,3 @@
+* tt corner
+.include ../nested.spice
+.param corner_shift = 0

@@ -1,0 +1,2 @@
+* a nested model file
+.param nested_value = 1

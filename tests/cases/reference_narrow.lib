@@ -1,0 +1,55 @@
+library ("reference_narrow") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    cell ("cell_u") {
+        area : 3.7536000000;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0020000000;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            internal_power () {
+                related_pin : "A";
+                fall_power ("power_outputs_1") {
+                    index_1("0.2, 0.3, 0.4");
+                    index_2("0.02, 0.03, 0.04");
+                    values("-1, -1, -1", \
+                        "-1, -1, -1", \
+                        "-1, -1, -1");
+                }
+                rise_power ("power_outputs_1") {
+                    index_1("0.2, 0.3, 0.4");
+                    index_2("0.02, 0.03, 0.04");
+                    values("5, 5, 5", \
+                        "5, 5, 5", \
+                        "5, 5, 5");
+                }
+            }
+        }
+    }
+}
