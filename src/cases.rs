@@ -24,7 +24,7 @@ pub const STEPS_PER_EDGE: f64 = 10.0;
 /// Time allowed after the edge for the output and supply to settle, beyond ten output
 /// slews. The body networks of the sky130 models need tens of ns to fade below the
 /// settle current.
-pub const SETTLE_ALLOWANCE: f64 = 30e-9;
+pub const SETTLE_ALLOWANCE: f64 = 50e-9;
 
 /// Everything a job's cases share.
 pub struct Setup {
@@ -67,6 +67,10 @@ fn pwl(levels: &[(f64, f64)]) -> String {
 impl Setup {
     pub fn new(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str) -> Result<Setup> {
         let kit = Kit::load(&PathBuf::from(format!("kits/{}.toml", job.kit)))?;
+        Setup::with_kit(plan, job, cells, simulator, kit)
+    }
+
+    pub fn with_kit(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str, kit: Kit) -> Result<Setup> {
         let corner = kit.corner(&job.corner)?.clone();
         let header = kit.header(&job.corner)?;
         let cell = cells.get(&job.cell)?.clone();

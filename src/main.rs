@@ -25,9 +25,15 @@ enum Action {
         /// Workers at once (default: one per core)
         #[arg(long)]
         jobs: Option<usize>,
+        #[arg(long, default_value = flow::STORE)]
+        store: PathBuf,
     },
     /// Write the plan's Liberty again from the store, simulating nothing
-    Liberty { plan: PathBuf },
+    Liberty {
+        plan: PathBuf,
+        #[arg(long, default_value = flow::STORE)]
+        store: PathBuf,
+    },
     /// Pirb's own checks of the written Liberty
     Check {
         #[command(subcommand)]
@@ -60,12 +66,12 @@ fn generator(plan: &Path) -> String {
     format!("written by pirb {} from plan {}", env!("CARGO_PKG_VERSION"), plan.display())
 }
 
-fn run(plan_path: &Path, jobs: Option<usize>) -> Result<()> {
+fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     let started = Instant::now();
     let plan = Plan::load(plan_path)?;
     let simulator = pirb::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    let store = Store::open(Path::new(flow::STORE))?;
+    let store = Store::open(store_path)?;
     let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
     let mut runner = Runner::new(store, run, jobs, PathBuf::from(format!("build/runs/{run}")))?;
@@ -80,8 +86,11 @@ fn run(plan_path: &Path, jobs: Option<usize>) -> Result<()> {
     }
     let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
     println!("run {run}: {} cases simulated, {} from the store, in {:.1} s", runner.simulated, runner.cached, started.elapsed().as_secs_f64());
-    for (cell, (count, seconds)) in &runner.spent {
-        println!("  {cell}: {count} cases, {seconds:.1} s of simulation");
+    for (cell, (count, seconds, analysis)) in &runner.spent {
+        println!(
+            "  {cell}: {count} cases, {seconds:.1} s in sessions, {analysis:.1} s of it in transients, overhead {:.1}% of the transient",
+            100.0 * (seconds - analysis) / analysis
+        );
     }
     if !runner.loads.is_empty() {
         let mean = runner.loads.iter().sum::<f64>() / runner.loads.len() as f64;
@@ -96,11 +105,11 @@ fn run(plan_path: &Path, jobs: Option<usize>) -> Result<()> {
     Ok(())
 }
 
-fn liberty(plan_path: &Path) -> Result<()> {
+fn liberty(plan_path: &Path, store_path: &Path) -> Result<()> {
     let plan = Plan::load(plan_path)?;
     let simulator = pirb::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    let store = Store::open(Path::new(flow::STORE))?;
+    let store = Store::open(store_path)?;
     let done = flow::from_store(&store, &setups)?;
     let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
     for path in &written {
@@ -192,8 +201,8 @@ fn check(kind: CheckKind) -> Result<()> {
 fn main() -> Result<()> {
     match Command::parse().action {
         Action::Check { check: kind } => check(kind),
-        Action::Run { plan, jobs } => run(&plan, jobs),
-        Action::Liberty { plan } => liberty(&plan),
+        Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
+        Action::Liberty { plan, store } => liberty(&plan, &store),
         Action::Cells { file } => cells(&file),
         Action::Worker { folder } => pirb::worker::serve(&folder),
     }

@@ -15,7 +15,7 @@ pub const CHARGE_SETTLE_SHARE: f64 = 1e-3;
 /// A mean current below this, beyond the final static current over the hold time, also
 /// counts as settled. The body networks of the sky130 models leave tails of tens of nA
 /// that fade over tens of ns, and what follows past this level is a fraction of a fJ.
-pub const SETTLE_CURRENT: f64 = 10e-9;
+pub const SETTLE_CURRENT: f64 = 3e-9;
 /// Both must hold for the larger of this time and a share of the time since the edge.
 pub const HOLD_MIN: f64 = 20e-12;
 pub const HOLD_SHARE: f64 = 0.2;

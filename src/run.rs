@@ -34,7 +34,7 @@ struct Chunk {
 
 enum Event {
     Loaded { label: String, seconds: f64 },
-    Done { request: Request, outcome: std::result::Result<Raw, String>, seconds: f64 },
+    Done { request: Request, outcome: std::result::Result<Raw, String>, seconds: f64, analysis: f64 },
     Ended { label: String, seconds: f64, cases: usize },
 }
 
@@ -49,7 +49,8 @@ pub struct Runner {
     pub seconds: BTreeMap<String, f64>,
     pub failures: Vec<String>,
     pub loads: Vec<f64>,
-    pub spent: BTreeMap<String, (usize, f64)>,
+    /// Cases, seconds and seconds of transient per cell.
+    pub spent: BTreeMap<String, (usize, f64, f64)>,
 }
 
 fn describe(row: &CaseRow) -> String {
@@ -146,12 +147,13 @@ impl Runner {
                     self.loads.push(seconds);
                     eprintln!("pirb: {label}: models loaded in {seconds:.1} s");
                 }
-                Event::Done { request, outcome, seconds } => {
+                Event::Done { request, outcome, seconds, analysis } => {
                     done += 1;
                     self.store.record(&request.row, self.run, &outcome, seconds)?;
-                    let spent = self.spent.entry(request.row.cell.clone()).or_insert((0, 0.0));
+                    let spent = self.spent.entry(request.row.cell.clone()).or_insert((0, 0.0, 0.0));
                     spent.0 += 1;
                     spent.1 += seconds;
+                    spent.2 += analysis;
                     match outcome {
                         Ok(raw) => {
                             self.simulated += 1;
@@ -187,7 +189,7 @@ impl Runner {
 
 fn fail_all(requests: &[Request], message: &str, sender: &mpsc::Sender<Event>) {
     for request in requests {
-        let _ = sender.send(Event::Done { request: request.clone(), outcome: Err(message.to_string()), seconds: 0.0 });
+        let _ = sender.send(Event::Done { request: request.clone(), outcome: Err(message.to_string()), seconds: 0.0, analysis: 0.0 });
     }
 }
 
@@ -257,7 +259,7 @@ fn run_chunk(executable: &Path, folder: &Path, chunk: Chunk, sender: &mpsc::Send
                     (Some(message), _) => Err(message),
                     (None, None) => Err("the worker sent neither a result nor an error".to_string()),
                 };
-                let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds });
+                let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds, analysis: result.analysis });
             }
             Err(error) => {
                 fail_all(&pending.values().cloned().collect::<Vec<_>>(), &format!("garbled worker line ({error}): {line}"), sender);

@@ -29,7 +29,7 @@ pub const GRID_SHARE: f64 = 0.03;
 pub const GRID_ENERGY_FLOOR: f64 = 0.3e-15;
 /// The batch integrates over a fixed window this long after the edge, with this many
 /// steps per ramp or output slew.
-pub const TAIL: f64 = 20e-9;
+pub const TAIL: f64 = 50e-9;
 pub const STEPS_PER_EDGE: f64 = 20.0;
 pub const STEP_MIN: f64 = 0.5e-12;
 pub const STEP_MAX: f64 = 10e-12;

@@ -41,6 +41,8 @@ pub struct CaseResult {
     pub error: Option<String>,
     pub raw: Option<Raw>,
     pub seconds: f64,
+    /// Seconds spent in the transient itself, the rest being the session's own work.
+    pub analysis: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -52,6 +54,7 @@ pub enum Reply {
 pub struct Session {
     spice: Ngspice,
     statics: BTreeMap<String, BTreeMap<String, f64>>,
+    pub analysis: f64,
 }
 
 impl Session {
@@ -78,7 +81,7 @@ impl Session {
                 bail!("option '{line}' failed: {}", errors.join(" | "));
             }
         }
-        Ok(Session { spice, statics: BTreeMap::new() })
+        Ok(Session { spice, statics: BTreeMap::new(), analysis: 0.0 })
     }
 
     fn alter(&mut self, lines: &[String]) -> Result<()> {
@@ -123,7 +126,10 @@ impl Session {
         let mut watch = case.watch.clone();
         watch.static_after = self.static_currents(&case.settle, &watch.powered)?;
         self.alter(&case.alter)?;
-        let (probe, output) = self.spice.analyse(&case.tran, Box::new(Integrator::new(watch.clone())))?;
+        let started = Instant::now();
+        let analysed = self.spice.analyse(&case.tran, Box::new(Integrator::new(watch.clone())));
+        self.analysis = started.elapsed().as_secs_f64();
+        let (probe, output) = analysed?;
         self.spice.command("destroy all")?;
         let errors = error_lines(&output);
         if !errors.is_empty() {
@@ -197,14 +203,12 @@ pub fn serve(folder: &Path) -> Result<()> {
         }
         let case: CaseSpec = serde_json::from_str(&line).context("garbled case line")?;
         let started = Instant::now();
-        let result = match session.run(&case) {
-            Ok(raw) => CaseResult { key: case.key.clone(), error: None, raw: Some(raw), seconds: started.elapsed().as_secs_f64() },
-            Err(error) => CaseResult {
-                key: case.key.clone(),
-                error: Some(format!("{error:#}")),
-                raw: None,
-                seconds: started.elapsed().as_secs_f64(),
-            },
+        session.analysis = 0.0;
+        let outcome = session.run(&case);
+        let seconds = started.elapsed().as_secs_f64();
+        let result = match outcome {
+            Ok(raw) => CaseResult { key: case.key.clone(), error: None, raw: Some(raw), seconds, analysis: session.analysis },
+            Err(error) => CaseResult { key: case.key.clone(), error: Some(format!("{error:#}")), raw: None, seconds, analysis: session.analysis },
         };
         send(&mut out, &Reply::Case(result))?;
     }

@@ -1,0 +1,40 @@
+PLAN ?= plans/ci.toml
+JOBS ?= $(shell nproc)
+PIRB = build/target/release/pirb
+CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
+
+.PHONY: build test extract run liberty check-unseen check-shipped check-paths checks signoff check bench
+
+build:
+	cargo build --release --locked
+
+test:
+	cargo test --release --locked
+
+extract:
+	signoff extract signoff/hd.toml $(CELLS)
+
+run: build extract
+	$(PIRB) run $(PLAN) --jobs $(JOBS)
+
+liberty: build
+	$(PIRB) liberty $(PLAN)
+
+check-unseen: build
+	$(PIRB) check unseen $(PLAN)
+
+check-shipped: build
+	$(PIRB) check shipped $(PLAN)
+
+check-paths: build
+	$(PIRB) check paths $(PLAN)
+
+checks: check-unseen check-shipped check-paths
+
+signoff:
+	signoff run signoff/hd.toml
+
+check: test run checks signoff
+
+bench: build extract
+	$(PIRB) bench $(PLAN) --report doc/bench.rst
