@@ -66,7 +66,7 @@ fn pwl(levels: &[(f64, f64)]) -> String {
 
 impl Setup {
     pub fn new(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str) -> Result<Setup> {
-        let kit = Kit::load(&PathBuf::from(format!("kits/{}.toml", job.kit)))?;
+        let kit = Kit::load(&Path::new(&plan.file.kits).join(format!("{}.toml", job.kit)))?;
         Setup::with_kit(plan, job, cells, simulator, kit)
     }
 

@@ -7,14 +7,12 @@ use crate::ngspice::Probe;
 /// The settle rule closes the window once the output is within this share of the
 /// supply from its final rail.
 pub const OUTPUT_SETTLE_SHARE: f64 = 0.01;
-/// The supply has settled once the charge it delivers beyond its final static current,
-/// over the hold time, is within this share of the largest such charge of the case. The
-/// charge is judged rather than the current because trapezoidal integration leaves the
-/// sampled capacitor currents ringing from point to point while their integral is still.
-pub const CHARGE_SETTLE_SHARE: f64 = 1e-3;
-/// A mean current below this, beyond the final static current over the hold time, also
-/// counts as settled. The body networks of the sky130 models leave tails of tens of nA
-/// that fade over tens of ns, and what follows past this level is a fraction of a fJ.
+/// The supply has settled once its mean current beyond the final static current, over
+/// the hold time, is below this. The mean is taken from the integrated charge because
+/// trapezoidal integration leaves the sampled capacitor currents ringing from point to
+/// point while their integral is still. The body networks of the sky130 models leave
+/// tails of tens of nA that fade over tens of ns, and what follows past this level is a
+/// small fraction of a fJ.
 pub const SETTLE_CURRENT: f64 = 3e-9;
 /// Both must hold for the larger of this time and a share of the time since the edge.
 pub const HOLD_MIN: f64 = 20e-12;
@@ -83,7 +81,6 @@ pub struct Integrator {
     pub raw: Raw,
     pub outcome: Outcome,
     excess: f64,
-    peak_excess: f64,
     band_since: Option<f64>,
     history: std::collections::VecDeque<(f64, f64)>,
 }
@@ -119,7 +116,6 @@ impl Integrator {
             raw: Raw::default(),
             outcome: Outcome::Running,
             excess: 0.0,
-            peak_excess: 0.0,
             band_since: None,
             history: std::collections::VecDeque::new(),
         }
@@ -223,7 +219,6 @@ impl Probe for Integrator {
 
         // settle rule
         self.excess += 0.5 * (self.supply_excess(&previous) + self.supply_excess(values)) * step;
-        self.peak_excess = self.peak_excess.max(self.excess.abs());
         if time >= self.watch.edge_end && self.near_rail(values) {
             let since = *self.band_since.get_or_insert(time);
             let hold = HOLD_MIN.max(HOLD_SHARE * (since - self.watch.edge_start));
@@ -232,8 +227,7 @@ impl Probe for Integrator {
                 self.history.pop_front();
             }
             let (then, excess_then) = self.history[0];
-            let allowed = (CHARGE_SETTLE_SHARE * self.peak_excess).max(SETTLE_CURRENT * (time - then));
-            if time - since >= hold && then <= time - hold && (self.excess - excess_then).abs() <= allowed {
+            if time - since >= hold && then <= time - hold && (self.excess - excess_then).abs() <= SETTLE_CURRENT * (time - then) {
                 self.raw.window = time;
                 self.raw.settled_at = since;
                 self.outcome = Outcome::Closed;
@@ -282,5 +276,131 @@ impl Probe for Snapshot {
 
     fn into_any(self: Box<Self>) -> Box<dyn std::any::Any> {
         self
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn watch(max_points: usize) -> Watch {
+        Watch {
+            output: "y".into(),
+            sources: vec!["v_vpwr".into(), "v_load".into()],
+            powered: vec!["v_vpwr".into()],
+            levels: vec![
+                Level { signal: "input".into(), node: "a".into(), volts: 0.9 },
+                Level { signal: "output".into(), node: "y".into(), volts: 0.9 },
+            ],
+            edge_start: 1e-9,
+            edge_end: 2e-9,
+            final_output: 0.0,
+            vdd: 1.8,
+            static_after: [("v_vpwr".to_string(), -1e-9)].into_iter().collect(),
+            max_points,
+        }
+    }
+
+    fn names() -> Vec<String> {
+        ["time", "v(y)", "v(a)", "v_vpwr#branch", "i(v_load)"].map(String::from).to_vec()
+    }
+
+    // input ramps 0 to 1.8 V over 1 to 2 ns, output falls 1.8 to 0 V over 2 to 3 ns,
+    // the supply draws 1 mA while the input moves and its static 1 nA otherwise
+    fn point(time: f64) -> Vec<f64> {
+        let ns = time * 1e9;
+        let input = 1.8 * (ns - 1.0).clamp(0.0, 1.0);
+        let output = 1.8 * (1.0 - (ns - 2.0).clamp(0.0, 1.0));
+        let supply = if (1.0..2.0).contains(&ns) { -1e-3 } else { -1e-9 };
+        let load = if (2.0..3.0).contains(&ns) { -2e-15 * 1.8 / 1e-9 } else { 0.0 };
+        vec![time, output, input, supply, load]
+    }
+
+    fn run(integrator: &mut Integrator, step: f64, last: f64) {
+        integrator.start(&names()).unwrap();
+        let mut time = 0.0;
+        while time <= last + 1e-18 {
+            if !integrator.point(&point(time)) {
+                break;
+            }
+            time += step;
+        }
+    }
+
+    #[test]
+    fn crossings_charges_and_window() {
+        let mut integrator = Integrator::new(watch(100_000));
+        run(&mut integrator, 1e-12, 20e-9);
+        assert_eq!(integrator.outcome, Outcome::Closed);
+        let raw = &integrator.raw;
+        let input: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "input").collect();
+        assert_eq!(input.len(), 1);
+        assert!(input[0].rising && (input[0].time - 1.5e-9).abs() < 1e-15);
+        let output: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "output").collect();
+        assert!(!output[0].rising && (output[0].time - 2.5e-9).abs() < 1e-15);
+
+        // 1 mA for 1 ns is 1 pC out of the supply, so -1e-12 in ngspice's sign
+        let supply = raw.charges["v_vpwr"];
+        assert!((supply + 1e-12).abs() < 2e-15, "{supply}");
+        let load = raw.charges["v_load"];
+        assert!((load + 3.6e-15).abs() < 1e-17, "{load}");
+        assert_eq!(raw.static_before["v_vpwr"], -1e-9);
+
+        // the output is within 1% of ground from 2.99 ns, held for a fifth of the time since the edge
+        assert!((raw.settled_at - 2.99e-9).abs() < 2e-12, "{}", raw.settled_at);
+        assert!(raw.window > raw.settled_at && raw.window < 3.5e-9, "{}", raw.window);
+    }
+
+    #[test]
+    fn a_tail_above_the_settle_current_keeps_the_window_open() {
+        let mut integrator = Integrator::new(watch(100_000));
+        integrator.start(&names()).unwrap();
+        let mut time = 0.0;
+        while time <= 20e-9 {
+            let mut values = point(time);
+            if time > 3e-9 {
+                values[3] = -1e-9 - 2.0 * SETTLE_CURRENT;
+            }
+            if !integrator.point(&values) {
+                break;
+            }
+            time += 1e-12;
+        }
+        assert_eq!(integrator.outcome, Outcome::Running);
+
+        let mut integrator = Integrator::new(watch(100_000));
+        integrator.start(&names()).unwrap();
+        let mut time = 0.0;
+        while time <= 20e-9 {
+            let mut values = point(time);
+            if time > 3e-9 {
+                values[3] = -1e-9 - 0.5 * SETTLE_CURRENT;
+            }
+            if !integrator.point(&values) {
+                break;
+            }
+            time += 1e-12;
+        }
+        assert_eq!(integrator.outcome, Outcome::Closed);
+    }
+
+    #[test]
+    fn point_limit_and_missing_vectors() {
+        let mut integrator = Integrator::new(watch(100));
+        run(&mut integrator, 1e-12, 20e-9);
+        assert_eq!(integrator.outcome, Outcome::TooManyPoints);
+
+        let mut integrator = Integrator::new(watch(100));
+        assert!(integrator.start(&["time".to_string(), "v(y)".to_string()]).is_err());
+        let mut without_static = watch(100);
+        without_static.static_after.clear();
+        assert!(Integrator::new(without_static).start(&names()).is_err());
+    }
+
+    #[test]
+    fn names_in_either_form() {
+        assert_eq!(normalise("V(Y)"), "y");
+        assert_eq!(normalise("i(v_load)"), "v_load#branch");
+        assert_eq!(normalise("v_vpwr#branch"), "v_vpwr#branch");
     }
 }

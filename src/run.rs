@@ -106,10 +106,12 @@ impl Runner {
         for (setup_index, list) in misses {
             let setup = &setups[setup_index];
             let per_case = self.seconds.get(&setup.job.cell).copied().unwrap_or(FIRST_CASE_SECONDS);
-            let per_chunk = ((setup.limits.chunk_seconds / per_case).floor() as usize).max(1);
-            let count = list.len().div_ceil(per_chunk);
-            let size = list.len().div_ceil(count);
-            for (index, part) in list.chunks(size).enumerate() {
+            let sizes = chunk_sizes(list.len(), per_case, setup.limits.chunk_seconds);
+            let count = sizes.len();
+            let mut rest = list.as_slice();
+            for (index, size) in sizes.into_iter().enumerate() {
+                let (part, after) = rest.split_at(size);
+                rest = after;
                 chunks.push(Chunk {
                     session: setup.session_spec(Path::new("session.sp")),
                     deck_text: setup.deck_text.clone(),
@@ -185,6 +187,17 @@ impl Runner {
         }
         Ok(answers)
     }
+}
+
+/// Sizes of the chunks that a job's cases are cut into: as few as keep each under the
+/// chunk's seconds at the estimated cost per case, and as even as can be.
+pub fn chunk_sizes(cases: usize, per_case: f64, chunk_seconds: f64) -> Vec<usize> {
+    if cases == 0 {
+        return Vec::new();
+    }
+    let per_chunk = ((chunk_seconds / per_case).floor() as usize).max(1);
+    let count = cases.div_ceil(per_chunk);
+    (0..count).map(|index| cases / count + usize::from(index < cases % count)).collect()
 }
 
 fn fail_all(requests: &[Request], message: &str, sender: &mpsc::Sender<Event>) {
@@ -279,4 +292,19 @@ fn run_chunk(executable: &Path, folder: &Path, chunk: Chunk, sender: &mpsc::Send
         fail_all(&pending.values().cloned().collect::<Vec<_>>(), &message, sender);
     }
     let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn chunks_of_about_a_minute() {
+        assert_eq!(chunk_sizes(300, 0.2, 60.0), [300]);
+        assert_eq!(chunk_sizes(301, 0.2, 60.0), [151, 150]);
+        assert_eq!(chunk_sizes(601, 0.2, 60.0), [201, 200, 200]);
+        assert_eq!(chunk_sizes(5, 100.0, 60.0), [1, 1, 1, 1, 1]);
+        assert!(chunk_sizes(0, 0.2, 60.0).is_empty());
+        assert_eq!(chunk_sizes(1000, 0.1, 60.0).iter().sum::<usize>(), 1000);
+    }
 }

@@ -132,9 +132,15 @@ pub struct PlanFile {
     pub cells: String,
     #[serde(default = "default_deck")]
     pub deck: String,
+    #[serde(default = "default_kits")]
+    pub kits: String,
     pub sweep: SweepSteps,
     pub options: BTreeMap<String, OptionSet>,
     pub limits: Limits,
+}
+
+fn default_kits() -> String {
+    "kits".to_string()
 }
 
 fn default_deck() -> String {

@@ -457,6 +457,37 @@ mod tests {
     }
 
     #[test]
+    fn batch_results_are_kept_under_their_key() {
+        let folder = std::env::temp_dir().join(format!("pirb-batch-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let part = folder.join("part.spice");
+        std::fs::copy("tests/cases/batch_rc_part.spice", &part).unwrap();
+        let deck = format!(
+            "* batch cache case\n.include {}\nV1 in 0 pwl(0 0 1n 1)\nC1 out 0 1p\n.control\ntran 10p 5n\nmeas tran q integ i(V1) from=0 to=5n\nlet energy_x = -q\nprint energy_x\nquit\n.endc\n.end\n",
+            part.display()
+        );
+        let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
+        let init = vec!["set num_threads=1".to_string()];
+        let (first, simulated) = run_batch(&store, &deck, &init, &folder.join("run")).unwrap();
+        assert!(simulated);
+        assert!(parse(&first).unwrap()["energy_x"] > 0.0);
+        let (again, simulated) = run_batch(&store, &deck, &init, &folder.join("run")).unwrap();
+        assert!(!simulated);
+        assert_eq!(first, again);
+
+        // an included file that changes, or another init line, is a new batch
+        std::fs::write(&part, "* a resistor for the batch cache test\nR1 in out 2k\n").unwrap();
+        assert!(run_batch(&store, &deck, &init, &folder.join("run")).unwrap().1);
+        assert!(run_batch(&store, &deck, &["set num_threads=2".to_string()], &folder.join("run")).unwrap().1);
+
+        // an ngspice error fails the batch
+        let broken = deck.replace("C1 out 0 1p", "C1 out 0 nokit");
+        assert!(run_batch(&store, &broken, &init, &folder.join("run")).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn garbled_batch_output_fails() {
         assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\n").unwrap().len(), 2);
         assert!(parse("energy_u0_0rise = nan\n").is_err());

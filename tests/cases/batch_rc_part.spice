@@ -1,0 +1,2 @@
+* a resistor for the batch cache test
+R1 in out 1k
