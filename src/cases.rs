@@ -21,6 +21,12 @@ pub const STEP_MAX: f64 = 20e-12;
 pub const STEP_MIN: f64 = 1e-12;
 /// Points per ramp or output slew.
 pub const STEPS_PER_EDGE: f64 = 10.0;
+/// Largest step once the breakpoints of the edge are past.
+pub const TAIL_STEP: f64 = 50e-12;
+/// Breakpoints last at least this long after the ramp.
+pub const BREAK_AFTER: f64 = 200e-12;
+/// The zero-volt pulse source that sets the breakpoints of the edge.
+pub const BREAK_SOURCE: &str = "v_break";
 /// Time allowed after the edge for the output and supply to settle, beyond ten output
 /// slews. The body networks of the sky130 models need tens of ns to fade below the
 /// settle current.
@@ -183,7 +189,20 @@ impl Setup {
         let expected = point.expected.unwrap_or(LAST_SLEW);
         let step = (ramp.min(expected) / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
         let stop = end + SETTLE_ALLOWANCE + 10.0 * expected;
-        let tran = format!("tran {step:e} {stop:e} 0 {step:e}");
+        let tran = format!("tran {step:e} {stop:e} 0 {:e}", TAIL_STEP.max(step));
+
+        // A zero-volt pulse puts a breakpoint every step from the edge until well after it,
+        // and ngspice steps no more than a tenth of the gap after each breakpoint. The
+        // crossings are thus taken on a fine step while the settling tail runs on a coarse
+        // one, which a maximum step alone can't give.
+        let fine_until = end + (10.0 * expected).max(BREAK_AFTER);
+        let cycles = ((fine_until - start) / (4.0 * step)).ceil().max(1.0);
+        let mut alter = alter;
+        alter.push(format!(
+            "alter @{}[pulse] = [ 0 0 {start:e} {step:e} {step:e} {step:e} {:e} {cycles} ]",
+            BREAK_SOURCE,
+            4.0 * step
+        ));
 
         // watched levels
         let input_node = deck::node(&arc.input);

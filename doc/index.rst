@@ -1,0 +1,855 @@
+=====================
+Pirb reference manual
+=====================
+
+Design
+======
+
+Pirb is a power regression bench for standard cells. It characterises cells of
+sky130_fd_sc_hd, and later of sky130_fd_sc_hdll, with ngspice, which it drives
+through the libngspice shared library from Rust. It writes Liberty with delay,
+output slew, pin capacitance, internal power and hidden power tables that
+OpenSTA and Yosys read. The first library holds inv_8 and a21oi_2 of the
+sky130hd kit at corner tt (1.80 V, 25 C).
+
+A run is a sweep of cases. A case is one transient of one cell for one input
+edge, and it is fixed by the kit, corner, option set, cell, arc or hidden-power
+edge, input direction, input slew and output load. Cases follow from the kit
+file, the library-level attributes of the kit's Liberty header and the cell's
+function in ``cells.toml``. Each case has a key, the SHA-256 hash of everything
+that decides its result. A case whose key has a passing result in the store is
+not simulated again. The other cases go to worker processes, each of which runs
+one ngspice session, and their raw results go into the store. Delay, slew,
+energy and capacitance are derived from the raw results when tables are built,
+so a change to those formulas or to the Liberty writer takes effect on cached
+results. The checks read the written Liberty, and two of them run separate
+simulations.
+
+.. code-block:: text
+
+   kits/KIT.toml ──────┐
+   kit Liberty header ─┤                    ┌─(hit)───────────────────────────┐
+   cells.toml ─────────┼─> cases ─> store ──┤                                 v
+   plans/PLAN.toml ────┘            lookup  └─(miss)─> workers ─> store ─> tables
+                                                      (libngspice)           │
+                                                                             v
+                                      checks <── Liberty (build/lib/KIT/TAG.lib)
+
+``pirb run`` works through a plan in these steps:
+
+1. Each job of the plan is set up. The kit file and the corner's Liberty
+   header are read, the cell's arcs are enumerated, the session deck is
+   rendered, and the files that ngspice will read for it are collected.
+2. The load search finds, for each job, the load at which the worst output
+   slew reaches the last slew of the table.
+3. The first pass simulates 7 slews by 7 loads per timed arc and 7 slews per
+   hidden-power side state, and refinement adds points where interpolation
+   misses.
+4. Tables are assembled from the stored results, the final grids are saved,
+   and one Liberty file is written per kit and tag.
+
+``pirb liberty`` repeats the last step from the stored grids and results and
+simulates nothing.
+
+Plans
+-----
+
+A plan names the cells file, the sweep, the option sets and the limits. The
+sweep uses the three verbs of the reference (Automating Circuit Simulations,
+Defining Sweeps (1), (2) and (3)). ``new`` forms the cartesian product of value
+lists, ``multiply`` crosses the set with new variables, and ``add`` appends rows
+over the variables the set already has. The variables must be kit, corner,
+options and cell, and each row is a job. A job's tag is its corner, followed by
+the option set's name when that is not ``default`` (for example ``tt`` and
+``tt-gear``), after the sweep tags of Automating Circuit Simulations, Attaching
+Sweep Tags.
+
+.. list-table:: Plan keys
+   :header-rows: 1
+   :widths: 28 32 40
+
+   * - key
+     - ``plans/ci.toml``
+     - meaning
+   * - ``name``
+     - ``ci``
+     - recorded with the run in the store
+   * - ``cells``
+     - ``cells.toml``
+     - the cells file
+   * - ``deck``
+     - ``decks/arc.sp`` (default)
+     - session deck template
+   * - ``kits``
+     - ``kits`` (default)
+     - folder of the kit files, one ``KIT.toml`` each
+   * - ``sweep.new``, ``sweep.multiply``, ``sweep.add``
+     - ``new`` over sky130hd, tt, default, inv_8 and a21oi_2
+     - the sweep
+   * - ``options.NAME.init``
+     - ``set ngbehavior=hsa``, ``set ng_nomodcheck``, ``set num_threads=1``
+     - lines of the worker's ``.spiceinit``
+   * - ``options.NAME.commands``
+     - none
+     - ngspice commands run after the session deck is loaded
+   * - ``limits.max_points``
+     - 50000
+     - accepted time points allowed in one case
+   * - ``limits.load_search_rounds``
+     - 8
+     - rounds of the load search
+   * - ``limits.refine_rounds``
+     - 6
+     - rounds of grid refinement
+   * - ``limits.axis_points``
+     - 16
+     - points allowed on one table axis
+   * - ``limits.chunk_seconds``
+     - 60
+     - estimated simulation time of one session
+
+Kits and cells
+==============
+
+Kit file
+--------
+
+A kit file holds the facts that the deck template needs and nothing measured.
+Paths may name environment variables as ``$NAME`` or ``${NAME}``, and an unset
+variable is an error.
+
+.. list-table:: Kit file keys
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - key
+     - ``kits/sky130hd.toml``
+     - use
+   * - ``name``
+     - ``sky130hd``
+     - the kit's name in messages (a plan picks the kit by its file name)
+   * - ``prefix``
+     - ``sky130_fd_sc_hd__``
+     - put before the names of ``cells.toml`` to give the cell and subcircuit
+       names
+   * - ``models``
+     - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
+     - model library, read with ``.lib`` at the corner's section
+   * - ``netlist``
+     - ``build/extracted/{cell}.spice``
+     - the cell's netlist, ``{cell}`` being the full cell name (the C-only
+       extraction that ``signoff extract`` writes)
+   * - ``lef``
+     - the kit's ``sky130_fd_sc_hd.lef``
+     - cell area, from the macro's ``SIZE``
+   * - ``power``
+     - ``VPWR``, ``VPB``
+     - pins held at the corner's supply, whose charge is the cell's energy
+   * - ``ground``
+     - ``VGND``, ``VNB``
+     - pins held at 0 V
+   * - ``pg_types``
+     - ``VPWR`` primary_power, ``VGND`` primary_ground, ``VPB`` nwell,
+       ``VNB`` pwell
+     - ``pg_type`` of each ``pg_pin`` in the written Liberty
+   * - ``corner.NAME.section``
+     - ``tt``
+     - section of the model library
+   * - ``corner.NAME.vdd``
+     - 1.8
+     - supply in volts
+   * - ``corner.NAME.temp``
+     - 25
+     - temperature in C, set with ``.temp``
+   * - ``corner.NAME.header``
+     - the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``
+     - the kit's Liberty for this corner, read for its header
+
+Liberty header
+--------------
+
+Thresholds and units are read from the kit's Liberty at run time with the
+liberty-io crate (a file ending in ``.gz`` is decompressed first). Only
+library-level attributes are read, and no table, index or cell of the kit's
+Liberty is copied into Pirb's output. A missing attribute, a threshold outside 0
+to 100 %, an upper slew threshold at or below the lower one, or a derate outside
+(0, 1] fails the run.
+
+.. list-table:: Header attributes
+   :header-rows: 1
+   :widths: 45 55
+
+   * - attribute
+     - use
+   * - ``input_threshold_pct_rise``, ``input_threshold_pct_fall``
+     - input crossing that starts a delay
+   * - ``output_threshold_pct_rise``, ``output_threshold_pct_fall``
+     - output crossing that ends a delay
+   * - ``slew_lower_threshold_pct_rise``, ``slew_upper_threshold_pct_rise``,
+       ``slew_lower_threshold_pct_fall``, ``slew_upper_threshold_pct_fall``
+     - input ramp length and output slew
+   * - ``slew_derate_from_library``
+     - input ramp length and output slew
+   * - ``time_unit``, ``capacitive_load_unit``, ``voltage_unit``
+     - units of the written indexes and values
+   * - ``leakage_power_unit``, ``current_unit`` (if present)
+     - copied into the written header
+
+cells.toml
+----------
+
+Each ``[[cell]]`` entry gives the cell's name without the kit prefix, its class,
+its inputs in order, its output and its function. The function uses ``!``,
+``&``, ``^`` and ``|`` in that order of precedence, with parentheses, and may
+name only the listed inputs. Only the class ``combinational`` is enumerated, and
+a cell of any other class is refused.
+
+Arcs and hidden-power edges follow from the function. For each input, in the
+order of ``inputs``, every combination of the other inputs' levels is a side
+state, counted in binary with the first of the other inputs as the most
+significant bit. The function is evaluated with the input low and with it high.
+If the output changes, the side state gives one timed arc, negative unate when
+the output falls as the input rises and positive unate otherwise. If the output
+stays, the input's edges in that side state are hidden power, and the level at
+which the output is held is recorded. ``pirb cells`` prints the enumeration.
+For a21oi_2 it reads:
+
+.. code-block:: text
+
+   a21oi_2 (combinational): Y = !((A1&A2)|B1)
+     hidden A1 when !A2&!B1 (output held 1)
+     hidden A1 when !A2&B1 (output held 0)
+     arc    A1 -> Y when A2&!B1 (Negative)
+     hidden A1 when A2&B1 (output held 0)
+     hidden A2 when !A1&!B1 (output held 1)
+     hidden A2 when !A1&B1 (output held 0)
+     arc    A2 -> Y when A1&!B1 (Negative)
+     hidden A2 when A1&B1 (output held 0)
+     arc    B1 -> Y when !A1&!A2 (Negative)
+     arc    B1 -> Y when !A1&A2 (Negative)
+     arc    B1 -> Y when A1&!A2 (Negative)
+     hidden B1 when A1&A2 (output held 0)
+
+The cell has five timed arcs and seven hidden-power side states. inv_8 has one
+arc, A to Y, with no side state. Keys, grids and reports name an arc as
+``A1:Y:A2.1-B1.0`` and a hidden-power side state as ``A1:hidden:A2.0-B1.0``.
+
+Measurement
+===========
+
+Deck template
+-------------
+
+The session deck is rendered once per job from ``decks/arc.sp`` with
+MiniJinja, after the empty decks of Automating Circuit Simulations, Empty Deck
+vs. Run Deck. An undefined field is an error, and the rendered deck must begin
+with its title line. It contains:
+
+* the title line, ``.lib`` of the models at the corner's section, ``.include``
+  of the cell's netlist and ``.temp``,
+* one DC source per supply pin, ``V_VPWR`` and ``V_VPB`` at the corner's supply
+  and ``V_VGND`` and ``V_VNB`` at 0 V, so that the charge of each is integrated
+  apart,
+* one PWL source per input (``V_A1``, ``V_A2``, ``V_B1``) with a placeholder
+  waveform,
+* the cell ``X_DUT``, with its ports in the order of the netlist's ``.subckt``
+  line,
+* the 0 V sense source ``V_LOAD`` from the output to ``load_node`` and the load
+  ``C_LOAD`` from ``load_node`` to ground, with a 1 fF placeholder,
+* ``.save`` of time, the output, the inputs and the current of every source.
+
+The deck holds no analysis. Each case sets the input waveforms and the load with
+``alter`` and then runs a ``tran`` command, so one rendered deck serves every
+case of its job.
+
+Input ramp
+----------
+
+The switching input ramps linearly from one rail to the other, starting at
+20 ps so that the transient's operating point is taken on a still circuit. A
+table's input slew is the index value times ``slew_derate_from_library``,
+measured between the slew thresholds of the edge's direction, so the ramp lasts
+
+.. math::
+
+   t_{ramp} = \frac{s \cdot d}{(u - l)/100}
+
+from rail to rail, where *s* is the table slew, *d* the derate, and *u* and *l*
+the upper and lower slew thresholds in percent. The other inputs are held at
+their side-state levels.
+
+Delay and output slew
+---------------------
+
+The data callback records threshold crossings by linear interpolation between
+accepted time points, keeping up to 16 per level. Thresholds are the header's
+percentages of the supply. The delay runs from the input's first crossing of
+its threshold to the output's last crossing of its threshold. The output slew
+is the time between the output's last crossings of the lower and upper slew
+thresholds, divided by the derate.
+
+Internal energy
+---------------
+
+Internal energy is the charge delivered by the power pins' sources less the
+charge delivered to the load, times the supply, less the static energy over the
+window:
+
+.. math::
+
+   E = V_{DD}\left(Q_{VPWR} + Q_{VPB} - \max(Q_{load}, 0)\right)
+       - V_{DD}\,\frac{I_{before} + I_{after}}{2}\,T
+
+*Q* of a supply is the charge its source delivers into the circuit.
+Q\ :sub:`load` is the integral of the current of ``V_LOAD``, which is positive
+while the cell charges the load, so a falling output delivers none and nothing
+is subtracted. I\ :sub:`before` is the static current drawn from VPWR and VPB at
+the first point of the transient, with the inputs at their starting levels.
+I\ :sub:`after` is the same current at an operating point with the inputs held
+at their final levels, taken once per side state and final level in a session.
+T is the end of the integration window, counted from time 0. Charges are
+integrated by the trapezoidal rule over every accepted time point, and no
+waveform is kept.
+
+Hidden energy
+-------------
+
+Hidden energy is the same formula on an input edge that leaves the output held,
+at a load of 0.5 fF. No output crossing is needed. It is tabled per input edge
+over the input slew.
+
+Pin capacitance
+---------------
+
+The pin capacitance of an input edge is the magnitude of the charge that the
+input's source delivers over the window, divided by the supply. For each input
+it is taken on the lightest-load case of each of its timed arcs at every slew,
+and the median over slews and side states is kept separately for the rising
+input edge (``rise_capacitance``) and the falling one (``fall_capacitance``).
+
+Integration window
+------------------
+
+The window closes at the first accepted time point at which the following all
+hold:
+
+* The time is at or after the end of the input ramp.
+* The output has been within 1 % of the supply from its final rail since a time
+  t\ :sub:`band`. Leaving that band starts the count again.
+* A hold has passed since t\ :sub:`band`. The hold is the larger of 20 ps and
+  0.2 times the time from the edge start to t\ :sub:`band`.
+* Over the last hold, the mean supply current beyond the final static current is
+  below ``SETTLE_CURRENT`` (3 nA). The excess current of VPWR and VPB over
+  I\ :sub:`after` is integrated alongside the charges, and the change of that
+  integral over the span back to the newest recorded point at least one hold
+  earlier, divided by the span, is compared with the bound.
+
+When the window closes, the integrator halts the background thread. The charge
+is judged, not the sampled current, because trapezoidal integration leaves the
+sampled capacitor currents ringing from point to point while their integral is
+still. The bound is 3 nA because the body networks of the sky130 models leave
+tails of tens of nA that fade over tens of ns, and the energy that follows once
+the mean is below 3 nA is a small fraction of a fJ.
+
+Step and stop
+-------------
+
+Each case's ``tran`` is chosen from its ramp and the output slew expected at its
+point. The step serves as both the print step and the largest internal step,
+and the ``tran`` line is part of the case key.
+
+.. list-table:: Step and stop
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - rule
+   * - edge start
+     - 20 ps
+   * - expected output slew
+     - timed arcs: the largest of 1.5 ns times the load over the load limit,
+       5 % of the input slew, and 5 ps. Hidden edges and load-search cases:
+       1.5 ns
+   * - step
+     - the smaller of the ramp and the expected output slew, divided by 10 and
+       held between 1 ps and 20 ps
+   * - stop
+     - end of the ramp, plus 50 ns, plus 10 times the expected output slew
+
+The 50 ns allowance is needed because the body networks of the sky130 models
+take tens of ns to fade below the settle current.
+
+Failed cases
+------------
+
+A case fails when:
+
+* ngspice prints a line containing ``error``, ``timestep too small``,
+  ``singular matrix``, ``simulation(s) aborted``, ``could not find``,
+  ``unknown subckt`` or ``no such``, or asks to exit,
+* the operating point for I\ :sub:`after` fails,
+* the data callback counts more than ``max_points`` accepted time points, after
+  which the run is halted,
+* the transient reaches its stop before the window closes,
+* the input does not cross its threshold in its direction, or the output of a
+  timed arc does not cross its delay threshold and both slew thresholds in its
+  direction,
+* the worker exits or sends a garbled line before answering the case.
+
+A failed case is stored with its error text and no result. Any failed case makes
+``pirb run`` exit non-zero with a list of the failures.
+
+Grids
+=====
+
+Every table starts from a 7-point slew axis, geometric from 10 ps to 1.5 ns. A
+timed arc's load axis is geometric over 7 points from 0.5 fF to the job's load
+limit. A hidden-power table has the single load 0.5 fF and is one-dimensional
+over slew.
+
+Load search
+-----------
+
+The load limit is the load at which the worst output slew of the cell, over
+every timed arc and both edges at the largest input slew (1.5 ns), reaches
+1.5 ns. The first round simulates 5 fF and 50 fF. Each later round tries the
+secant step through the last two points towards 1.5 ns, kept within a factor of
+8 of the last load. The search ends when the worst slew at the last load is
+within 1 % of 1.5 ns. A job that has not reached it after
+``load_search_rounds``, or whose slew does not grow with load, fails the run.
+
+Refinement
+----------
+
+Each round simulates the grid points of every table and the centre of every
+interval not yet judged, on both input edges. Interpolation at a centre is the
+mean of the interval's four corners. Its error against the simulated centre is
+taken as a share of the allowance, which is the larger of 2 % of the simulated
+value and a floor of 1 ps for delay and output slew or 0.5 fJ for energy. An
+interval misses when its worst share, over delay, output slew and energy on
+both edges, is above 1.
+
+For each interval that misses, the midpoints of its edges are simulated (the
+mid slew at both corner loads, and the mid load at both corner slews) to find
+which axis bends. Each axis's share is the worst miss of straight-line
+interpolation along it. The slew axis is split when its share is above 0.5, or
+when neither share is above 0.5 and the slew share is the larger. The load axis
+is split on the same rule with the roles swapped. When the wanted axis is full
+and the other has a nonzero share, the other is split. A split is placed at the
+geometric mean of the interval's ends. No axis grows past ``axis_points``.
+Hidden-power tables are split along slew only.
+
+Refinement ends when every centre is met or after ``refine_rounds`` rounds. The
+points added by the last round are simulated but not judged.
+
+Tables that still miss
+----------------------
+
+A table is left out when an interval misses and neither axis can be split, or
+when refinement stops with centres unjudged. Its cell is then left out of the
+library, ``pirb run`` and ``pirb liberty`` print a ``left out`` line with the
+reason (for a miss, the worst share and its point), and the grid is stored with
+that reason.
+
+The architecture (Pirb architecture, Grids) caps refinement at 12 points per
+axis. ``plans/ci.toml`` raises the cap to 16 because at 12 points the cell_fall
+table of inv_8 missed the bound of 2 % or 1 ps. In a run of ``plans/ci.toml``
+restricted to inv_8, the miss was 1.01 times the allowance at slew 355 ps and
+load 34.6 fF. With 16 points per axis both cells of ``plans/ci.toml`` settle
+without a left-out table.
+
+Sessions, workers and the store
+===============================
+
+Workers and run folders
+-----------------------
+
+``pirb run`` records a run in the store and works in ``build/runs/RUN/``, where
+RUN is the run's number. It runs ``--jobs`` worker slots at once (one per core
+by default), and slot N uses the folder ``build/runs/RUN/wN/``. A slot takes the
+next chunk, writes the job's session deck there as ``session.sp`` and starts
+``pirb worker --folder`` on it. The worker writes the option set's ``init``
+lines to ``.spiceinit``, which libngspice reads from the working folder, calls
+``ngSpice_Init``, sources the session deck and runs the option set's
+``commands``. The models are parsed once per session.
+
+For each case the worker finds I\ :sub:`after` with ``op`` (or reuses it), sends
+the ``alter`` lines, and runs ``tran`` in ngspice's background thread. The data
+callback feeds each accepted time point to the integrator, which halts the
+thread once the window closes. ``destroy all`` follows every analysis. ngspice's
+printed output goes to ``ngspice.log`` and the worker's errors to
+``worker.err`` in the run folder.
+
+.. list-table:: libngspice callbacks
+   :header-rows: 1
+   :widths: 25 75
+
+   * - callback
+     - use
+   * - output
+     - collects ngspice's printed lines, which are searched for error text after
+       every command
+   * - status
+     - not used
+   * - exit
+     - marks the run finished and fails the command during which ngspice asked
+       to exit
+   * - data
+     - passes each accepted time point to the integrator (charges, crossings,
+       settle rule and point limit)
+   * - init data
+     - gives the vector names, which the integrator maps to the output, the
+       watched nodes and the source currents
+   * - background thread
+     - reports the end of the background run
+
+Chunks
+------
+
+The cases of a job that miss the store are cut into chunks, each one worker
+process and one model load. A job gets as few chunks as keep each under
+``chunk_seconds`` at the estimated cost per case, with sizes as even as they
+can be. The estimate is the mean time of the cell's cases earlier in the run,
+or 0.2 s before any has run. Chunks are handed out longest first.
+
+JSON lines
+----------
+
+Cases go to the worker on stdin and results come back on stdout, one JSON line
+each. A separate thread writes the cases so that neither pipe can fill and
+stall.
+
+.. list-table:: Worker lines
+   :header-rows: 1
+   :widths: 25 75
+
+   * - line
+     - fields
+   * - session (first line in)
+     - ``deck``, ``init``, ``options``
+   * - case (each further line in)
+     - ``key``, ``settle`` (``alter`` lines that hold the inputs at their final
+       levels), ``alter``, ``tran``, ``watch`` (output, sources, powered
+       sources, levels, edge start and end, final output level, supply, point
+       limit), ``required`` (the crossings that must occur)
+   * - ``Loaded`` (first line out)
+     - ``seconds`` spent loading the deck
+   * - ``Case`` (one per case out)
+     - ``key``, ``error`` or ``raw``, ``seconds``, and ``analysis`` (the seconds
+       spent in the transient)
+
+Limits
+------
+
+Limits are counts: ``max_points`` per case, ``load_search_rounds``,
+``refine_rounds`` and ``axis_points``. No case has a limit in seconds.
+``chunk_seconds`` only sets the size of chunks.
+
+Store
+-----
+
+The store is one SQLite file, ``build/pirb.sqlite``, opened through rusqlite with
+the bundled library in WAL mode.
+
+.. list-table:: Store tables
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - table
+     - key
+     - contents
+   * - ``runs``
+     - ``id``
+     - ``tag`` (the plan's name), ``plan`` (its path), ``options`` (the option
+       sets of its jobs), ``simulator`` (libngspice identity), ``started``
+   * - ``grids``
+     - kit, corner, options, cell, arc
+     - ``slews`` and ``loads`` in seconds and farads, and ``left_out``, the
+       reason a table was left out
+   * - ``cases``
+     - ``key``
+     - kit, corner, options, cell, arc, edge, slew, load, ``status`` (``ok`` or
+       ``failed``), ``error``, ``run``, ``seconds``
+   * - ``results``
+     - ``key``
+     - ``raw``: the crossings, the charge of every source, the static currents
+       before and after the edge, the window, the time the output entered its
+       band, and the number of time points
+   * - ``batches``
+     - batch key
+     - the batch deck and ngspice's output, for ``pirb check unseen``
+
+A result is served only for a case whose status is ``ok``. Recording a failure
+deletes any earlier result under the same key.
+
+Case key
+--------
+
+The case key is the SHA-256 over these fields, each labelled and prefixed with
+its length:
+
+* the rendered session deck,
+* the option set's ``commands`` and its ``init`` lines,
+* the simulator, which is the libngspice file name with the SHA-256 of its
+  contents,
+* the measurement version, the SHA-256 of ``src/measure.rs`` taken at build
+  time,
+* the digest of every file that ngspice reads for the deck,
+* the case line, which holds the ``settle`` and ``alter`` lines, the ``tran``
+  line, the watch and the required crossings.
+
+The files are found by following ``.lib`` and ``.include`` from the deck,
+through the model library's section and the netlist. Each file enters the
+digest as the SHA-256 of its contents and the section read from it. Paths and
+modification times are left out, so a moved but equal model tree keeps its
+keys, and an include that can't be resolved fails the setup. The crate's tests
+edit a nested model file in a copied model tree and change an option, and each
+must change the key.
+
+Batch key
+---------
+
+The batch key is the SHA-256 of the rendered batch deck, the ``init`` lines, the
+``ngspice`` executable on the PATH (file name and SHA-256 of its contents) and
+the digest of the files the batch deck reads. The deck carries no energy of the
+written library. Its points follow from the written index ranges and its steps
+from the written transition tables, so a change that moves only energies reuses
+the stored output.
+
+Liberty
+=======
+
+``pirb run`` and ``pirb liberty`` write one library per kit and tag,
+``build/lib/KIT/TAG.lib``, with the kit's cell names. It holds:
+
+* a comment naming the Pirb version and the plan, and the library name
+  ``pirb_KIT_TAG``,
+* ``technology (cmos)``, ``delay_model : table_lookup``, the units and the nine
+  threshold and derate attributes of the kit's header,
+* ``nom_process``, ``nom_temperature`` and ``nom_voltage``, one
+  ``operating_conditions`` group named after the corner, and
+  ``default_operating_conditions``,
+* a ``voltage_map`` for each pg pin, power and nwell pins at the supply and the
+  others at 0 V,
+* Pirb's templates, ``pirb_delay_RxC`` (``input_net_transition`` by
+  ``total_output_net_capacitance``), ``pirb_power_RxC`` and, for hidden power,
+  ``pirb_power_R`` (``input_transition_time``), one per table size,
+* for each cell, ``area`` from the kit's LEF and ``pg_pin`` groups with
+  ``pg_type``, ``voltage_name`` and, on well pins,
+  ``physical_connection : device_layer``,
+* input pins with ``direction``, ``related_power_pin``, ``related_ground_pin``,
+  ``capacitance`` (the mean of rise and fall), ``rise_capacitance``,
+  ``fall_capacitance``, ``max_transition`` and their hidden power,
+* the output pin with ``direction``, ``function``, the related pins,
+  ``max_capacitance``, ``max_transition``, and the timing and internal power of
+  each arc.
+
+The library holds no leakage power.
+
+Index values are written in the header's ``time_unit`` and
+``capacitive_load_unit``, capacitances in ``capacitive_load_unit``, and energies
+in the capacitive load unit times the voltage unit squared. With the sky130hd
+header (1 pF and 1 V) energies are in pJ.
+
+Each timed arc has one ``timing`` group and one ``internal_power`` group on the
+output pin, both with ``related_pin`` and, for a cell with side inputs, ``when``
+and ``sdf_cond`` for its side state (``when : "A2&!B1"`` with
+``sdf_cond : "A2 == 1'b1 && B1 == 1'b0"``). The timing group holds
+``timing_sense``, ``timing_type : combinational``, ``cell_rise``,
+``rise_transition``, ``cell_fall`` and ``fall_transition``. The internal power
+group holds ``related_pg_pin`` and ``rise_power`` and ``fall_power``, taken from
+the input edge that makes the output rise or fall.
+
+Hidden power sits on the input pin, one ``internal_power`` group per side state
+with ``when``, ``sdf_cond`` and ``related_pg_pin`` and no ``related_pin``. Its
+``rise_power`` and ``fall_power`` belong to the rising and falling input edges
+and are indexed by input slew alone.
+
+``max_capacitance`` is the last load index of the cell's timed arcs (the
+smallest, should they differ). ``max_transition`` is 1.5 ns on every pin, the
+last slew index.
+
+Checks
+======
+
+Pirb's checks
+-------------
+
+Pirb's checks cover what signoff leaves to the project. Each exits non-zero on a
+miss, on a missing or unreadable input, and on a simulation that failed. The
+unseen-point check, the two grid-point comparisons and the pin capacitance check
+run together in ``pirb check unseen``.
+
+.. list-table:: Pirb's checks
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - check
+     - bound
+     - how
+   * - unseen points
+     - \|table − batch\| at most the larger of 5 % of \|batch\| and 1 fJ, on
+       each edge's energy
+     - Three off-grid (slew, load) points per power table, each on both input
+       edges, drawn from a fixed seed and the cell and arc name, evenly on a
+       log scale over the middle 90 % of the written index range (load 0.5 fF
+       for hidden power). One
+       ``ngspice -b`` run of ``decks/batch.sp`` per cell, kit and tag steps
+       through every point with ``alter`` in ``.control``, and its ``meas`` and
+       ``let`` lines compute the energy. The table figure is bilinear
+       interpolation of the written table.
+   * - hidden energy at a grid point
+     - the larger of 3 % and 0.3 fJ
+     - The middle slew of the cell's first hidden-power table, both edges, in
+       the same batch run.
+   * - pin capacitance at a grid point
+     - 3 %
+     - ``rise_capacitance`` and ``fall_capacitance`` of each input against the
+       batch's input charge over the supply, at the middle slew and lightest
+       load of the input's first timed arc.
+   * - shipped tables
+     - median \|error\| of rise plus fall energy at most 35 %
+     - Every entry of the written power tables inside the kit table's index
+       range, against the kit's table interpolated there. The error is taken
+       against the larger of the kit's magnitude and 1 fJ. Tables with axes
+       other than slew then load are refused. A CSV of the points and a PNG
+       histogram go to ``build/reports/``.
+   * - timed paths
+     - \|OpenSTA − ngspice\| at most 10 % of the ngspice path delay, on each
+       input edge
+     - The chain in, inv_8, a21oi_2 (A1, with A2 at 1 and B1 at 0), inv_8,
+       a21oi_2 (B1, with A1 and A2 at 0), out, with an 80 ps slew at in and
+       10 fF on out. OpenSTA times it from the written Liberty with the side
+       inputs set by ``set_case_analysis``, and ngspice runs ``decks/path.sp``
+       on the extracted netlists at a 1 ps step. The output must be within
+       1 % of its rail before each edge and at the end.
+
+The batch run integrates over a fixed window, the end of the ramp plus 50 ns,
+with a step of the smaller of the ramp and the written output slew divided by
+20, held between 0.5 ps and 10 ps. Its static currents are the means from 0 to
+18 ps and over the last 2 ns of the window. The unseen-point bound is judged as
+written, and the worst point is printed as a share of its bound.
+
+signoff's part
+--------------
+
+``signoff run signoff/hd.toml`` judges the written library as kind ``models``.
+Its ``liberty`` check reads the library in OpenSTA and Yosys and compares it
+with the other views, ``logic`` checks that the cell's transistors do what the
+function says, ``arcs`` compares tables, pin capacitance and rise plus fall
+energy with fresh ngspice runs, ``reference`` compares the delay and slew
+medians with the kit's tables, ``rebuilt`` compares the committed
+``lib/sky130hd/tt.lib`` with the one just written, and ``faults`` plants each
+listed fault in a copy of the project. ``signoff help models`` gives the
+bounds. Only a last line of SIGNOFF PASS signs the library off.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` whose first lines say it is a
+deliberate test bug. signoff applies it in a copy of the project and its build
+folder, store included, and runs ``make liberty``, so the crate is rebuilt and
+the Liberty is written again from the stored results.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - fault
+     - planted in
+     - caught by
+   * - ``swapped_rise_fall``
+     - the table builder, which swaps ``rise_power`` and ``fall_power``
+     - ``make check-unseen``, which must print MISS
+   * - ``energy_times_1000``
+     - the Liberty writer's energy unit, which writes energies 1000 times too
+       large
+     - signoff's ``arcs`` check
+   * - ``load_charge_kept``
+     - the table builder's energy formula, which keeps the load's charge
+     - ``make check-unseen``, which must print MISS
+
+Commands
+========
+
+.. list-table:: pirb subcommands
+   :header-rows: 1
+   :widths: 40 60
+
+   * - command
+     - action
+   * - ``pirb run PLAN [--jobs N] [--store FILE]``
+     - characterises the plan's cells and writes their Liberty. It exits
+       non-zero if any case fails, and prints the cells left out
+   * - ``pirb liberty PLAN [--store FILE]``
+     - writes the plan's Liberty again from the stored grids and results,
+       simulating nothing
+   * - ``pirb check unseen PLAN``
+     - off-grid energies, hidden energy and pin capacitance against batch runs
+   * - ``pirb check shipped PLAN``
+     - rise plus fall energy against the kit's tables
+   * - ``pirb check paths PLAN``
+     - chain delays in OpenSTA against ngspice
+   * - ``pirb cells [FILE]``
+     - prints the arcs and hidden-power edges of ``cells.toml``
+   * - ``pirb bench PLAN --report FILE``
+     - times the plan's cases and writes the report
+   * - ``pirb worker --folder DIR``
+     - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
+
+``--store`` defaults to ``build/pirb.sqlite``, which the checks always use.
+
+.. list-table:: make targets
+   :header-rows: 1
+   :widths: 20 80
+
+   * - target
+     - action
+   * - ``build``
+     - ``cargo build --release --locked``
+   * - ``test``
+     - ``cargo test --release --locked``
+   * - ``extract``
+     - ``signoff extract signoff/hd.toml`` of sky130_fd_sc_hd__inv_8 and
+       sky130_fd_sc_hd__a21oi_2
+   * - ``run``
+     - build, extract and ``pirb run $(PLAN) --jobs $(JOBS)``
+   * - ``liberty``
+     - build and ``pirb liberty $(PLAN)``
+   * - ``check-unseen``, ``check-shipped``, ``check-paths``
+     - build and the one check
+   * - ``checks``
+     - the three checks
+   * - ``signoff``
+     - ``signoff run signoff/hd.toml``
+   * - ``check``
+     - the test command: ``test``, ``run``, ``checks`` and ``signoff``
+   * - ``bench``
+     - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
+
+``PLAN`` defaults to ``plans/ci.toml`` and ``JOBS`` to the number of cores.
+``.ci/run`` installs what it uses, runs ``make check``, prints
+``signoff/pending`` and fails if a row there names an accuracy check.
+
+.. list-table:: What a run leaves
+   :header-rows: 1
+   :widths: 35 65
+
+   * - path
+     - contents
+   * - ``build/pirb.sqlite``
+     - the store
+   * - ``build/runs/RUN/wN/``
+     - a worker's folder: ``session.sp``, ``.spiceinit``, ``ngspice.log``,
+       ``worker.err``
+   * - ``build/lib/KIT/TAG.lib``
+     - the written library, for example ``build/lib/sky130hd/tt.lib``
+   * - ``build/reports/``
+     - ``shipped_KIT_TAG.csv`` and ``shipped_KIT_TAG.png`` of the shipped-table
+       check
+   * - ``build/runs/batch/KIT-TAG-CELL/``
+     - the unseen-point batch: ``batch.sp``, ``.spiceinit``, ``batch.log``
+   * - ``build/runs/paths/KIT-TAG/``
+     - the timed path: ``path.sp``, ``.spiceinit``, ``ngspice.log``, ``sta.log``
+   * - ``build/signoff/hd/``
+     - signoff's ``report.json``, scripts and tool logs

@@ -1,0 +1,36 @@
+# Pirb
+
+Pirb is a power regression bench for standard cells. It characterises cells of sky130_fd_sc_hd (and later sky130_fd_sc_hdll) with ngspice, driven through the libngspice shared API from Rust, and writes Liberty with timing, pin capacitance, internal power and hidden power that OpenSTA and Yosys read. A foundation IP team reruns it when a model drop, a simulator option or a corner changes, and reads which cells, arcs and tags moved.
+
+The first library holds sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_2 at tt (1.80 V, 25 C). The reference manual is in `doc/`, starting at `doc/index.rst`.
+
+## Setting up
+
+The machine needs Rust (cargo), ngspice 45 with libngspice and its `ngspice.pc`, OpenSTA (`sta`), Yosys, `pkg-config`, the DejaVu fonts and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command: the libraries are signed off only when its last line reads SIGNOFF PASS.
+
+Two commands cover normal work:
+
+| command | what it does |
+|---|---|
+| `make run` | builds the crate, extracts the cells' netlists with `signoff extract`, and characterises the CI plan (`plans/ci.toml`) |
+| `make check` | the test command: unit and integration tests, the characterisation, Pirb's own checks and `signoff run signoff/hd.toml` |
+
+`make run JOBS=N` sets the number of workers (default: one per core). `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
+
+The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip decompression), and libngspice is reached through a thin FFI of Pirb's own (`src/ngspice.rs`), linked with the flags that `pkg-config ngspice` gives.
+
+## What a run leaves
+
+| path | contents |
+|---|---|
+| `build/target/` | the crate's build |
+| `build/extracted/` | C-only extracted netlists from `signoff extract` |
+| `build/pirb.sqlite` | the store: runs, grids, cases with their raw crossings and charges, batch outputs |
+| `build/runs/RUN/wN/` | each worker's run folder: session deck, `.spiceinit`, ngspice log |
+| `build/lib/KIT/TAG.lib` | the written Liberty, for example `build/lib/sky130hd/tt.lib` |
+| `build/runs/batch/` | the unseen-point batch decks and their ngspice logs |
+| `build/runs/paths/` | the timed-path decks, OpenSTA and ngspice logs |
+| `build/reports/` | reports of Pirb's checks (CSV, PNG) |
+| `build/signoff/hd/` | signoff's report and logs |
+
+A committed sample of the written library is kept in `lib/sky130hd/tt.lib`, and signoff's rebuilt check compares it with the one that CI writes.
