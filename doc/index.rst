@@ -256,6 +256,8 @@ with its title line. It contains:
   line,
 * the 0 V sense source ``V_LOAD`` from the output to ``load_node`` and the load
   ``C_LOAD`` from ``load_node`` to ground, with a 1 fF placeholder,
+* the zero-volt pulse source ``V_BREAK`` across ``R_BREAK``, which only sets
+  breakpoints (see Step and stop),
 * ``.save`` of time, the output, the inputs and the current of every source.
 
 The deck holds no analysis. Each case sets the input waveforms and the load with
@@ -355,8 +357,13 @@ Step and stop
 -------------
 
 Each case's ``tran`` is chosen from its ramp and the output slew expected at its
-point. The step serves as both the print step and the largest internal step,
-and the ``tran`` line is part of the case key.
+point, and the ``tran`` line and the breakpoint line are part of the case key.
+A maximum step fine enough for the crossings would make the settling tail, which
+can last tens of ns, cost tens of thousands of points. The deck therefore holds a
+zero-volt pulse source, ``V_BREAK``, whose edges are breakpoints. After each
+breakpoint ngspice takes a step of at most a tenth of the gap to the next, so
+the pulse keeps the step fine from the start of the edge until a few output
+slews after it, and the coarse maximum step governs the tail.
 
 .. list-table:: Step and stop
    :header-rows: 1
@@ -370,14 +377,20 @@ and the ``tran`` line is part of the case key.
      - timed arcs: the largest of 1.5 ns times the load over the load limit,
        5 % of the input slew, and 5 ps. Hidden edges and load-search cases:
        1.5 ns
-   * - step
+   * - fine step
      - the smaller of the ramp and the expected output slew, divided by 10 and
        held between 1 ps and 20 ps
+   * - breakpoints
+     - every two fine steps, from the edge start to the end of the ramp plus the
+       larger of 3 expected output slews and 200 ps
+   * - maximum step
+     - 50 ps, or the fine step where that is larger
    * - stop
      - end of the ramp, plus 50 ns, plus 10 times the expected output slew
 
 The 50 ns allowance is needed because the body networks of the sky130 models
-take tens of ns to fade below the settle current.
+take tens of ns to fade below the settle current. ``pirb bench`` compares the
+chosen steps with a 1 ps maximum step on a fixed sample.
 
 Failed cases
 ------------

@@ -23,7 +23,9 @@ pub const STEP_MIN: f64 = 1e-12;
 pub const STEPS_PER_EDGE: f64 = 10.0;
 /// Largest step once the breakpoints of the edge are past.
 pub const TAIL_STEP: f64 = 50e-12;
-/// Breakpoints last at least this long after the ramp.
+/// Breakpoints last this many expected output slews after the ramp, and no less than
+/// the time after it.
+pub const BREAK_SLEWS: f64 = 3.0;
 pub const BREAK_AFTER: f64 = 200e-12;
 /// The zero-volt pulse source that sets the breakpoints of the edge.
 pub const BREAK_SOURCE: &str = "v_break";
@@ -191,18 +193,15 @@ impl Setup {
         let stop = end + SETTLE_ALLOWANCE + 10.0 * expected;
         let tran = format!("tran {step:e} {stop:e} 0 {:e}", TAIL_STEP.max(step));
 
-        // A zero-volt pulse puts a breakpoint every step from the edge until well after it,
-        // and ngspice steps no more than a tenth of the gap after each breakpoint. The
-        // crossings are thus taken on a fine step while the settling tail runs on a coarse
-        // one, which a maximum step alone can't give.
-        let fine_until = end + (10.0 * expected).max(BREAK_AFTER);
-        let cycles = ((fine_until - start) / (4.0 * step)).ceil().max(1.0);
+        // A zero-volt pulse puts a breakpoint every two steps from the edge until a few
+        // output slews after it, and ngspice steps no more than a tenth of the gap after
+        // each breakpoint. The crossings are thus taken on a fine step while the settling
+        // tail runs on a coarse one, which a maximum step alone can't give.
+        let fine_until = end + (BREAK_SLEWS * expected).max(BREAK_AFTER);
+        let gap = 2.0 * step;
+        let cycles = ((fine_until - start) / (4.0 * gap)).ceil().max(1.0);
         let mut alter = alter;
-        alter.push(format!(
-            "alter @{}[pulse] = [ 0 0 {start:e} {step:e} {step:e} {step:e} {:e} {cycles} ]",
-            BREAK_SOURCE,
-            4.0 * step
-        ));
+        alter.push(format!("alter @{BREAK_SOURCE}[pulse] = [ 0 0 {start:e} {gap:e} {gap:e} {gap:e} {:e} {cycles} ]", 4.0 * gap));
 
         // watched levels
         let input_node = deck::node(&arc.input);
