@@ -120,7 +120,7 @@ impl Setup {
         let deck_text = deck::render(Path::new(&plan.file.deck), fields)?;
         let reads = includes::files_read(&deck_text, Path::new("."))?;
         let session = SessionKey {
-            deck: deck_text.clone(),
+            deck: key::portable(&deck_text)?,
             options: options.commands.clone(),
             init: options.init.clone(),
             simulator: simulator.to_string(),

@@ -468,4 +468,15 @@ mod tests {
         assert!(miss(refs, &figures(100e-12, 10.45e-15)).0 <= 1.0);
         assert!(miss(refs, &figures(100e-12, 10.55e-15)).0 > 1.0);
     }
+
+    #[test]
+    fn miss_names_the_worst_quantity_in_either_order() {
+        let corners = [figures(100e-12, 10e-15), figures(100e-12, 10e-15), figures(100e-12, 10e-15), figures(100e-12, 10e-15)];
+        let refs = [&corners[0], &corners[1], &corners[2], &corners[3]];
+        // delay 3 ps off against 2.06 ps allowed with energy 0.5 shares off, then the reverse
+        let (share, what) = miss(refs, &figures(103.0e-12, 10.25e-15));
+        assert!(what.starts_with("delay") && (share - 3.0 / 2.06).abs() < 1e-6, "{share} {what}");
+        let (share, what) = miss(refs, &figures(101.0e-12, 10.75e-15));
+        assert!(what.starts_with("energy") && (share - 1.5).abs() < 1e-6, "{share} {what}");
+    }
 }

@@ -25,6 +25,13 @@ pub fn files_digest(reads: &BTreeSet<Read>) -> Result<String> {
     Ok(sha256(entries.join("\n").as_bytes()))
 }
 
+/// A deck's text with the project's folder replaced by a fixed word, so that a copy of
+/// the project, as signoff makes for each fault, keeps the keys of its store.
+pub fn portable(text: &str) -> Result<String> {
+    let root = std::env::current_dir()?.canonicalize()?;
+    Ok(text.replace(&root.display().to_string(), "$PROJECT"))
+}
+
 /// Everything that decides a simulation's result, apart from the case's own lines.
 #[derive(Clone, Debug)]
 pub struct SessionKey {
@@ -72,4 +79,32 @@ pub fn executable_identity(name: &str) -> Result<String> {
         }
     }
     anyhow::bail!("{name} is not on PATH")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn portable_text_drops_the_project_folder() {
+        let root = std::env::current_dir().unwrap().canonicalize().unwrap();
+        let deck = format!(".include {}/build/extracted/cell.spice\n.lib /opt/models.lib tt\n", root.display());
+        assert_eq!(portable(&deck).unwrap(), ".include $PROJECT/build/extracted/cell.spice\n.lib /opt/models.lib tt\n");
+    }
+
+    #[test]
+    fn labelled_fields_do_not_run_together() {
+        let session = |deck: &str, options: &[&str]| SessionKey {
+            deck: deck.into(),
+            options: options.iter().map(|line| line.to_string()).collect(),
+            init: Vec::new(),
+            simulator: "simulator".into(),
+            measurement: "measurement".into(),
+            files: "files".into(),
+        };
+        let lines = vec!["alter c_load = 1e-15".to_string()];
+        assert_ne!(session("deck a", &["b"]).case(&lines), session("deck ", &["ab"]).case(&lines));
+        assert_eq!(session("deck", &["b"]).case(&lines), session("deck", &["b"]).case(&lines));
+        assert_ne!(session("deck", &["b"]).case(&lines), session("deck", &["b"]).case(&["alter c_load = 2e-15".to_string()]));
+    }
 }

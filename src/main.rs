@@ -156,10 +156,8 @@ fn check(kind: CheckKind) -> Result<()> {
                 for line in report.lines.iter().filter(|line| !line.passed) {
                     failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));
                 }
-                if let Some(found) = report.worst_unseen {
-                    if worst.as_ref().is_none_or(|current| found.0 > current.0) {
-                        worst = Some(found);
-                    }
+                if let Some((share, what)) = report.worst_unseen {
+                    pirb::unseen::keep_worst(&mut worst, share, || what);
                 }
             }
             if let Some((share, what)) = worst {

@@ -116,6 +116,13 @@ pub struct Report {
     pub simulated: bool,
 }
 
+/// Keeps the larger of two shares of a bound, with the description of its point.
+pub fn keep_worst(worst: &mut Option<(f64, String)>, share: f64, describe: impl FnOnce() -> String) {
+    if worst.as_ref().is_none_or(|(current, _)| share > *current) {
+        *worst = Some((share, describe()));
+    }
+}
+
 fn find_power<'a>(groups: &'a [PowerGroup], arc: &Arc) -> Result<&'a PowerGroup> {
     let when = arc.side.when();
     let found: Vec<&PowerGroup> = groups
@@ -318,7 +325,8 @@ pub fn run_batch(store: &Store, deck_text: &str, init: &[String], folder: &Path)
     let reads = includes::files_read(deck_text, Path::new("."))?;
     let batch_key = key::sha256(
         format!(
-            "{deck_text}\n--init\n{}\n--simulator\n{}\n--files\n{}",
+            "{}\n--init\n{}\n--simulator\n{}\n--files\n{}",
+            key::portable(deck_text)?,
             init.join("\n"),
             key::executable_identity("ngspice")?,
             key::files_digest(&reads)?
@@ -364,9 +372,9 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
                 let passed = if grid { within_grid(table, batch, GRID_ENERGY_FLOOR) } else { within(table, batch) };
                 if !grid {
                     let share = (table - batch).abs() / (SHARE * batch.abs()).max(FLOOR);
-                    if worst.as_ref().is_none_or(|(current, _)| share > *current) {
-                        worst = Some((share, format!("{} at slew {:.4e} load {:.4e}: {:.4} fJ table, {:.4} fJ batch", item.what, item.slew, item.load, table * 1e15, batch * 1e15)));
-                    }
+                    keep_worst(&mut worst, share, || {
+                        format!("{} at slew {:.4e} load {:.4e}: {:.4} fJ table, {:.4} fJ batch", item.what, item.slew, item.load, table * 1e15, batch * 1e15)
+                    });
                 }
                 (table, batch, passed, "fJ")
             }
@@ -420,6 +428,18 @@ mod tests {
         assert!(!within(22.06e-15, 21e-15));
         assert!(within(19.96e-15, 21e-15));
         assert!(!within(19.94e-15, 21e-15));
+    }
+
+    #[test]
+    fn the_worst_point_wins_in_either_order() {
+        let mut worst = None;
+        keep_worst(&mut worst, 0.3, || "first".into());
+        keep_worst(&mut worst, 0.5, || "second".into());
+        assert_eq!(worst, Some((0.5, "second".to_string())));
+        let mut worst = None;
+        keep_worst(&mut worst, 0.5, || "first".into());
+        keep_worst(&mut worst, 0.3, || "second".into());
+        assert_eq!(worst, Some((0.5, "first".to_string())));
     }
 
     #[test]
