@@ -8,7 +8,7 @@ CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
 build:
 	cargo build --release --locked
 
-test:
+test: extract
 	cargo test --release --locked
 
 extract:
@@ -34,7 +34,7 @@ checks: check-unseen check-shipped check-paths
 signoff:
 	signoff run signoff/hd.toml
 
-check: test run checks signoff
+check: extract test run checks signoff
 
 bench: build extract
 	$(PIRB) bench $(PLAN) --report doc/bench.rst
