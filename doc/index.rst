@@ -256,8 +256,8 @@ with its title line. It contains:
   line,
 * the 0 V sense source ``V_LOAD`` from the output to ``load_node`` and the load
   ``C_LOAD`` from ``load_node`` to ground, with a 1 fF placeholder,
-* the zero-volt pulse source ``V_BREAK`` across ``R_BREAK``, which only sets
-  breakpoints (see Step and stop),
+* the zero-volt pulse sources ``V_RAMP_BREAK`` and ``V_OUTPUT_BREAK``, each
+  across a resistor, which only set breakpoints (see Step and stop),
 * ``.save`` of time, the output, the inputs and the current of every source.
 
 The deck holds no analysis. Each case sets the input waveforms and the load with
@@ -360,10 +360,14 @@ Each case's ``tran`` is chosen from its ramp and the output slew expected at its
 point, and the ``tran`` line and the breakpoint line are part of the case key.
 A maximum step fine enough for the crossings would make the settling tail, which
 can last tens of ns, cost tens of thousands of points. The deck therefore holds a
-zero-volt pulse source, ``V_BREAK``, whose edges are breakpoints. After each
+zero-volt pulse sources, ``V_RAMP_BREAK`` and ``V_OUTPUT_BREAK``, whose edges are
+breakpoints. After each
 breakpoint ngspice takes a step of at most a tenth of the gap to the next, so
-the pulse keeps the step fine from the start of the edge until a few output
-slews after it, and the coarse maximum step governs the tail.
+the pulses keep the step fine from the start of the edge until a few output
+slews after it, and the coarse maximum step governs the tail. Each breakpoint
+also drops ngspice to a first-order step for one step, which integrates the
+well currents of a fast edge poorly, so the breakpoints are one fine step apart
+and no sparser.
 
 .. list-table:: Step and stop
    :header-rows: 1
@@ -377,20 +381,24 @@ slews after it, and the coarse maximum step governs the tail.
      - timed arcs: the largest of 1.5 ns times the load over the load limit,
        5 % of the input slew, and 5 ps. Hidden edges and load-search cases:
        1.5 ns
-   * - fine step
-     - the smaller of the ramp and the expected output slew, divided by 10 and
-       held between 1 ps and 20 ps
-   * - breakpoints
-     - every two fine steps, from the edge start to the end of the ramp plus the
-       larger of 3 expected output slews and 200 ps
+   * - fine step over the ramp
+     - the smaller of the ramp and the expected output slew, divided by 20 and
+       held between 0.5 ps and 20 ps, with a breakpoint every fine step from
+       the edge start to the end of the ramp
+   * - fine step over the output
+     - the expected output slew divided by 20 and held between 1 ps and 20 ps,
+       with a breakpoint every fine step from the end of the ramp to the larger
+       of 3 expected output slews and 200 ps after it
    * - maximum step
-     - 50 ps, or the fine step where that is larger
+     - 50 ps
    * - stop
      - end of the ramp, plus 50 ns, plus 10 times the expected output slew
 
 The 50 ns allowance is needed because the body networks of the sky130 models
 take tens of ns to fade below the settle current. ``pirb bench`` compares the
-chosen steps with a 1 ps maximum step on a fixed sample.
+chosen steps with a plain 1 ps maximum step, without the breakpoints, on a
+fixed sample. Its report, with the command and run that made it, is in
+``doc/bench.rst``.
 
 Failed cases
 ------------
@@ -466,10 +474,11 @@ that reason.
 
 The architecture (Pirb architecture, Grids) caps refinement at 12 points per
 axis. ``plans/ci.toml`` raises the cap to 16 because at 12 points the cell_fall
-table of inv_8 missed the bound of 2 % or 1 ps. In a run of ``plans/ci.toml``
-restricted to inv_8, the miss was 1.01 times the allowance at slew 355 ps and
-load 34.6 fF. With 16 points per axis both cells of ``plans/ci.toml`` settle
-without a left-out table.
+table of inv_8 misses the bound of 2 % or 1 ps. In ``pirb run`` of
+``plans/ci.toml`` with inv_8 alone and ``axis_points = 12``, on a store of its
+own, the worst remaining miss was 1.02 times the allowance, on the delay at
+slew 355 ps and load 34.6 fF. With 16 points per axis both cells of
+``plans/ci.toml`` settle without a left-out table.
 
 Sessions, workers and the store
 ===============================
@@ -805,8 +814,12 @@ Commands
      - chain delays in OpenSTA against ngspice
    * - ``pirb cells [FILE]``
      - prints the arcs and hidden-power edges of ``cells.toml``
-   * - ``pirb bench PLAN --report FILE``
-     - times the plan's cases and writes the report
+   * - ``pirb bench PLAN --report FILE [--store FILE]``
+     - times a fixed sample of the plan's cases in sessions and as separate
+       ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
+       the plan's CPU time from its last run, and writes the report. It exits
+       non-zero when the per-case overhead reaches 20 % of the transient or a
+       step difference passes its bound
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
@@ -866,3 +879,32 @@ Commands
      - the timed path: ``path.sp``, ``.spiceinit``, ``ngspice.log``, ``sta.log``
    * - ``build/signoff/hd/``
      - signoff's ``report.json``, scripts and tool logs
+
+Parts not built yet
+===================
+
+The parts below stand in ``signoff/pending``. Each must keep the rule given
+here when it is built, because a reading of the plan found the failing case
+that the rule prevents (see the design review, P2 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - part
+     - rule
+   * - dfrtp_1 and its hidden power
+     - A hidden-power group for an edge that can switch Q (a rising CLK, a
+       falling RESET_B) carries Q's prior state in its ``when``, for a rising CLK
+       D equal to Q, so that a power tool does not count the clock's own energy
+       twice on an edge that toggles Q. OpenSTA's power of one toggling
+       flip-flop is compared with ngspice.
+   * - the diff
+     - A changed run keeps its own load search and refinement for the library it
+       writes, and the baseline's points are simulated as extra cases used only
+       by the diff. The diff compares output slew per arc and rise and fall
+       capacitance per pin as well as energy and delay, and ``--fail-above``
+       applies to each.
+   * - shards
+     - ``pirb plan --shards`` writes the baseline's grids into each shard's plan
+       and keeps every case of one arc in one shard.

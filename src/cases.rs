@@ -16,19 +16,33 @@ use crate::worker::{CaseSpec, Required, SessionSpec};
 pub const EDGE_START: f64 = 20e-12;
 /// Output slew at which the load axis ends.
 pub const LAST_SLEW: f64 = 1.5e-9;
-/// Largest and smallest time step.
+/// Largest and smallest fine step, and the smallest over the ramp.
 pub const STEP_MAX: f64 = 20e-12;
 pub const STEP_MIN: f64 = 1e-12;
+pub const RAMP_STEP_MIN: f64 = 0.5e-12;
 /// Points per ramp or output slew.
-pub const STEPS_PER_EDGE: f64 = 10.0;
+pub const STEPS_PER_EDGE: f64 = 20.0;
 /// Largest step once the breakpoints of the edge are past.
 pub const TAIL_STEP: f64 = 50e-12;
 /// Breakpoints last this many expected output slews after the ramp, and no less than
 /// the time after it.
 pub const BREAK_SLEWS: f64 = 3.0;
 pub const BREAK_AFTER: f64 = 200e-12;
-/// The zero-volt pulse source that sets the breakpoints of the edge.
-pub const BREAK_SOURCE: &str = "v_break";
+/// The zero-volt pulse sources that set the breakpoints of the ramp and of the output's
+/// edge, and the lines that take their breakpoints away again.
+pub const RAMP_BREAK: &str = "v_ramp_break";
+pub const OUTPUT_BREAK: &str = "v_output_break";
+pub const NO_BREAKS: [&str; 2] = [
+    "alter @v_ramp_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
+    "alter @v_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
+];
+
+/// An alter line that makes a zero-volt pulse source break every `gap` from `from` to `until`.
+pub fn breaks(source: &str, from: f64, until: f64, gap: f64) -> String {
+    let cycles = ((until - from) / (4.0 * gap)).ceil().max(1.0);
+    format!("alter @{source}[pulse] = [ 0 0 {from:e} {gap:e} {gap:e} {gap:e} {:e} {cycles} ]", 4.0 * gap)
+}
+
 /// Time allowed after the edge for the output and supply to settle, beyond ten output
 /// slews. The body networks of the sky130 models need tens of ns to fade below the
 /// settle current.
@@ -189,19 +203,21 @@ impl Setup {
 
         // step and stop
         let expected = point.expected.unwrap_or(LAST_SLEW);
-        let step = (ramp.min(expected) / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
+        let ramp_gap = (ramp.min(expected) / STEPS_PER_EDGE).clamp(RAMP_STEP_MIN, STEP_MAX);
+        let output_gap = (expected / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
         let stop = end + SETTLE_ALLOWANCE + 10.0 * expected;
-        let tran = format!("tran {step:e} {stop:e} 0 {:e}", TAIL_STEP.max(step));
+        let tran = format!("tran {ramp_gap:e} {stop:e} 0 {TAIL_STEP:e}");
 
-        // A zero-volt pulse puts a breakpoint every two steps from the edge until a few
-        // output slews after it, and ngspice steps no more than a tenth of the gap after
-        // each breakpoint. The crossings are thus taken on a fine step while the settling
-        // tail runs on a coarse one, which a maximum step alone can't give.
-        let fine_until = end + (BREAK_SLEWS * expected).max(BREAK_AFTER);
-        let gap = 2.0 * step;
-        let cycles = ((fine_until - start) / (4.0 * gap)).ceil().max(1.0);
+        // Zero-volt pulses put a breakpoint every fine step over the ramp and then over a
+        // few output slews, and ngspice steps no more than a tenth of the gap after each
+        // breakpoint. The crossings are thus taken on a fine step while the settling tail
+        // runs on a coarse one, which a maximum step alone can't give. Sparser pulses are
+        // no cheaper in accuracy, because each breakpoint drops ngspice to a first-order
+        // step that integrates the fast edge's well currents poorly.
+        let output_until = end + (BREAK_SLEWS * expected).max(BREAK_AFTER);
         let mut alter = alter;
-        alter.push(format!("alter @{BREAK_SOURCE}[pulse] = [ 0 0 {start:e} {gap:e} {gap:e} {gap:e} {:e} {cycles} ]", 4.0 * gap));
+        alter.push(breaks(RAMP_BREAK, start, end, ramp_gap));
+        alter.push(breaks(OUTPUT_BREAK, end, output_until, output_gap));
 
         // watched levels
         let input_node = deck::node(&arc.input);
@@ -250,5 +266,18 @@ impl Setup {
             load: point.load,
         };
         Ok((spec, row))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn breakpoints_cover_their_window() {
+        // four breakpoints a cycle, one every gap, from 20 ps to past 36.7 ps
+        let line = breaks("v_ramp_break", 20e-12, 36.7e-12, 0.5e-12);
+        assert_eq!(line, "alter @v_ramp_break[pulse] = [ 0 0 2e-11 5e-13 5e-13 5e-13 2e-12 9 ]");
+        assert!(breaks("v_output_break", 1e-9, 1e-9, 1e-12).ends_with(" 1 ]"));
     }
 }

@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod cases;
 pub mod cells;
 pub mod deck;

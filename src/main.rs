@@ -39,6 +39,16 @@ enum Action {
         #[command(subcommand)]
         check: CheckKind,
     },
+    /// Cost per case and a check of the time step on a fixed sample of a plan
+    Bench {
+        plan: PathBuf,
+        #[arg(long)]
+        report: PathBuf,
+        #[arg(long, default_value = flow::STORE)]
+        store: PathBuf,
+        #[arg(long, default_value = pirb::bench::FOLDER)]
+        folder: PathBuf,
+    },
     /// Print the arcs and hidden-power edges of cells.toml
     Cells {
         #[arg(default_value = "cells.toml")]
@@ -201,6 +211,7 @@ fn main() -> Result<()> {
         Action::Check { check: kind } => check(kind),
         Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
         Action::Liberty { plan, store } => liberty(&plan, &store),
+        Action::Bench { plan, report, store, folder } => pirb::bench::bench(&plan, &store, &folder, &report).map(|_| ()),
         Action::Cells { file } => cells(&file),
         Action::Worker { folder } => pirb::worker::serve(&folder),
     }

@@ -14,8 +14,10 @@ X_DUT {{ ports | join(" ") }} {{ subckt }}
 B_SNAP {{ output }} 0 I = 5m * sgn(v({{ output }}) - 0.9)
 V_LOAD {{ output }} load_node 0
 C_LOAD load_node 0 {{ load }}
-V_BREAK break_node 0 pulse(0 0 0 1p 1p 1p 4p 1)
-R_BREAK break_node 0 1k
+V_RAMP_BREAK ramp_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
+R_RAMP_BREAK ramp_break 0 1k
+V_OUTPUT_BREAK output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
+R_OUTPUT_BREAK output_break 0 1k
 
 .save time v({{ output }}){% for pin in inputs %} v({{ pin.node }}){% endfor %}{% for source in sources %} i({{ source }}){% endfor %}
 .end

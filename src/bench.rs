@@ -1,0 +1,910 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+use rusqlite::{params, Connection, OpenFlags};
+
+use crate::cases::{edge_name, Point, Setup};
+use crate::cells::Arc;
+use crate::flow;
+use crate::grid;
+use crate::measure::Raw;
+use crate::ngspice;
+use crate::run::{Request, Runner};
+use crate::store::{CaseRow, Grid, Store};
+use crate::sweep::{Job, Plan};
+use crate::table::{self, Figures};
+use crate::worker::CaseSpec;
+
+pub const STEP_TIME_BOUND: f64 = 0.2e-12;
+pub const STEP_ENERGY_SHARE: f64 = 0.005;
+pub const OVERHEAD_SHARE: f64 = 0.20;
+/// Energies near zero are judged against this floor where it is larger than the share.
+pub const STEP_ENERGY_FLOOR: f64 = 0.05e-15;
+pub const FINE_STEP: f64 = 1e-12;
+/// A 1 ps case may accept this many times as many points as its stop time holds steps.
+/// The plan's own limit is sized for the chosen steps and would halt the longer cases.
+pub const FINE_POINTS_FACTOR: f64 = 2.0;
+pub const CI_CORES: usize = 2;
+pub const CI_BUDGET: f64 = 25.0 * 60.0;
+pub const FOLDER: &str = "build/runs/bench";
+
+/// Session and separate-run cost of one job's sample.
+#[derive(Clone, Debug)]
+pub struct CellCost {
+    pub job: String,
+    pub cases: usize,
+    pub sessions: usize,
+    /// Mean model load per session, seconds.
+    pub load: f64,
+    /// Mean seconds per case in the worker, and of that the transient alone.
+    pub case: f64,
+    pub transient: f64,
+    pub overhead: f64,
+    /// Session seconds per case with the model load shared over the session's cases.
+    pub shared: f64,
+    /// Mean seconds per case as a separate `ngspice -b` process.
+    pub separate: Option<f64>,
+}
+
+/// The largest difference of one figure between the chosen step and the 1 ps step.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Worst {
+    pub chosen: f64,
+    pub fine: f64,
+    /// The difference as a share of its allowance, above 1 on a miss.
+    pub share: f64,
+    pub case: String,
+}
+
+/// Estimated cost of one job of the plan from the cases of its latest run.
+#[derive(Clone, Debug)]
+pub struct Sizing {
+    pub job: String,
+    pub cases: usize,
+    pub case_seconds: f64,
+    pub sessions: usize,
+    pub load_seconds: f64,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Summary {
+    pub plan: String,
+    pub command: String,
+    pub cores: usize,
+    pub load_average: Option<String>,
+    pub simulator: Option<String>,
+    pub sample: usize,
+    pub cells: Vec<CellCost>,
+    pub delay: Option<Worst>,
+    pub transition: Option<Worst>,
+    pub energy: Option<Worst>,
+    pub compared: usize,
+    pub run: Option<i64>,
+    pub rounds: usize,
+    pub sizing: Vec<Sizing>,
+    pub misses: Vec<String>,
+}
+
+impl Summary {
+    pub fn cpu_seconds(&self) -> Option<f64> {
+        if self.sizing.is_empty() {
+            return None;
+        }
+        Some(self.sizing.iter().map(|sizing| sizing.case_seconds + sizing.load_seconds).sum())
+    }
+}
+
+/// The sample of one arc, chosen by grid position alone: the first, middle and last
+/// points of the diagonal and the first slew at the last load, or for hidden power the
+/// first and last slew at the one load. Each point is taken on both input edges.
+pub fn sample(arc: &Arc, grid: &Grid) -> Result<Vec<Point>> {
+    let slews = &grid.slews;
+    let loads = &grid.loads;
+    if slews.is_empty() || loads.is_empty() {
+        bail!("the grid of {} has an empty axis", arc.name());
+    }
+    let positions: Vec<(usize, usize)> = if arc.is_hidden() {
+        if loads.len() != 1 {
+            bail!("the hidden-power grid of {} has {} loads where it should have one", arc.name(), loads.len());
+        }
+        vec![(0, 0), (slews.len() - 1, 0)]
+    } else {
+        let (last_slew, last_load) = (slews.len() - 1, loads.len() - 1);
+        vec![(0, 0), (slews.len() / 2, loads.len() / 2), (last_slew, last_load), (0, last_load)]
+    };
+    let mut unique: Vec<(usize, usize)> = Vec::new();
+    for position in positions {
+        if !unique.contains(&position) {
+            unique.push(position);
+        }
+    }
+
+    let expected = grid::expected(grid, arc);
+    let mut points = Vec::new();
+    for rising in [true, false] {
+        for (slew, load) in &unique {
+            let (slew, load) = (slews[*slew], loads[*load]);
+            points.push(Point { arc: arc.name(), rising, slew, load, expected: expected(slew, load) });
+        }
+    }
+    Ok(points)
+}
+
+pub fn sample_job(store: &Store, job: &Job, arcs: &[Arc]) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for arc in arcs {
+        let (grid, _) = store
+            .grid(&job.kit, &job.corner, &job.options, &job.cell, &arc.name())?
+            .with_context(|| format!("the store has no grid for {} {} {} (run pirb run first)", job.kit, job.cell, arc.name()))?;
+        points.extend(sample(arc, &grid)?);
+    }
+    Ok(points)
+}
+
+/// Overhead of the session over the transient, as a share of the transient.
+pub fn overhead(seconds: f64, analysis: f64) -> Result<f64> {
+    if !(analysis > 0.0 && analysis.is_finite() && seconds.is_finite()) {
+        bail!("no usable transient time ({analysis} s of {seconds} s)");
+    }
+    if seconds < analysis {
+        bail!("the cases took {seconds} s, less than their transients ({analysis} s)");
+    }
+    Ok((seconds - analysis) / analysis)
+}
+
+pub fn overhead_within(share: f64) -> bool {
+    share < OVERHEAD_SHARE
+}
+
+/// Delay or transition difference as a share of its bound.
+pub fn time_share(chosen: f64, fine: f64) -> f64 {
+    (chosen - fine).abs() / STEP_TIME_BOUND
+}
+
+pub fn energy_allowance(fine: f64) -> f64 {
+    (STEP_ENERGY_SHARE * fine.abs()).max(STEP_ENERGY_FLOOR)
+}
+
+pub fn energy_share(chosen: f64, fine: f64) -> f64 {
+    (chosen - fine).abs() / energy_allowance(fine)
+}
+
+/// Keeps the candidate where it is further from its figure than the worst so far.
+pub fn keep_worse(worst: &mut Option<Worst>, candidate: Worst) {
+    if worst.as_ref().is_none_or(|current| candidate.share > current.share) {
+        *worst = Some(candidate);
+    }
+}
+
+/// The same tran line with a 1 ps step and maximum step, and its stop time.
+pub fn fine_tran(tran: &str) -> Result<(String, f64)> {
+    let words: Vec<&str> = tran.split_whitespace().collect();
+    let ["tran", _, stop, "0", _] = words.as_slice() else {
+        bail!("unexpected tran line '{tran}'");
+    };
+    let stop: f64 = stop.parse().with_context(|| format!("stop time of '{tran}'"))?;
+    if !(stop > 0.0 && stop.is_finite()) {
+        bail!("stop time of '{tran}' is not positive");
+    }
+    Ok((format!("tran {FINE_STEP:e} {stop:e} 0 {FINE_STEP:e}"), stop))
+}
+
+fn fine_case(setup: &Setup, mut spec: CaseSpec, mut row: CaseRow) -> Result<(CaseSpec, CaseRow)> {
+    let (tran, stop) = fine_tran(&spec.tran)?;
+    spec.tran = tran;
+
+    // the reference steps on the 1 ps maximum alone, without the edge's breakpoints
+    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK].map(|source| format!("alter @{source}[pulse]"));
+    spec.alter.retain(|line| !breaks.iter().any(|prefix| line.starts_with(prefix)));
+    spec.alter.extend(crate::cases::NO_BREAKS.iter().map(|line| line.to_string()));
+    spec.watch.max_points = spec.watch.max_points.max((FINE_POINTS_FACTOR * stop / FINE_STEP).ceil() as usize);
+    spec.key = String::new();
+    spec.key = setup.session.case(&[serde_json::to_string(&spec)?]);
+    row.key = spec.key.clone();
+    Ok((spec, row))
+}
+
+/// A session deck made standalone: a control block before `.end` that sets up the case
+/// and runs its transient.
+pub fn standalone(deck_text: &str, lines: &[String], tran: &str) -> Result<String> {
+    let body = deck_text.trim_end();
+    let (head, last) = match body.rfind('\n') {
+        Some(cut) => body.split_at(cut + 1),
+        None => bail!("the session deck has a single line"),
+    };
+    if !last.trim().eq_ignore_ascii_case(".end") {
+        bail!("the session deck ends with '{}' where .end was expected", last.trim());
+    }
+    let mut text = head.to_string();
+    text.push_str(".control\n");
+    for line in lines {
+        text.push_str(line);
+        text.push('\n');
+    }
+    text.push_str(tran);
+    text.push_str("\nquit\n.endc\n.end\n");
+    Ok(text)
+}
+
+/// Data rows of the one transient of a separate run. Anything else fails the run.
+pub fn separate_rows(success: bool, output: &str) -> Result<usize> {
+    let lines: Vec<String> = output.lines().map(str::to_string).collect();
+    let errors = ngspice::error_lines(&lines);
+    if !errors.is_empty() {
+        bail!("ngspice reported {}", errors.join(" | "));
+    }
+    if !success {
+        bail!("ngspice -b failed");
+    }
+    let counts: Vec<&str> = lines.iter().filter_map(|line| line.trim().strip_prefix("No. of Data Rows :")).collect();
+    let [count] = counts.as_slice() else {
+        bail!("ngspice -b printed {} data row counts where one transient was run", counts.len());
+    };
+    let rows: usize = count.trim().parse().with_context(|| format!("unparsed data row count '{}'", count.trim()))?;
+    if rows == 0 {
+        bail!("the transient has no data rows");
+    }
+    Ok(rows)
+}
+
+fn run_separate(folder: &Path, deck: &str, init: &[String]) -> Result<f64> {
+    if folder.exists() {
+        std::fs::remove_dir_all(folder)?;
+    }
+    std::fs::create_dir_all(folder)?;
+    std::fs::write(folder.join(".spiceinit"), init.join("\n") + "\n")?;
+    std::fs::write(folder.join("case.sp"), deck)?;
+    let started = Instant::now();
+    let result = Command::new("ngspice").arg("-b").arg("case.sp").current_dir(folder).output().context("cannot run ngspice -b")?;
+    let seconds = started.elapsed().as_secs_f64();
+    let output = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
+    std::fs::write(folder.join("case.log"), &output)?;
+    separate_rows(result.status.success(), &output).with_context(|| format!("the separate run in {}", folder.display()))?;
+    Ok(seconds)
+}
+
+fn job_label(job: &Job) -> String {
+    format!("{} {} {}", job.kit, job.tag, job.cell)
+}
+
+fn describe(setup: &Setup, point: &Point) -> String {
+    format!(
+        "{} {} {} edge, slew {:.1} ps, load {:.2} fF",
+        setup.job.cell,
+        point.arc,
+        edge_name(point.rising),
+        point.slew * 1e12,
+        point.load * 1e15
+    )
+}
+
+fn requests(setup: &Setup, index: usize, points: &[Point]) -> Result<Vec<Request>> {
+    points
+        .iter()
+        .map(|point| {
+            let (spec, row) = setup.case(point)?;
+            Ok(Request { setup: index, spec, row })
+        })
+        .collect()
+}
+
+fn compare(summary: &mut Summary, case: &str, chosen: &Figures, fine: &Figures) -> Result<()> {
+    let times = [("delay", chosen.delay, fine.delay), ("transition", chosen.transition, fine.transition)];
+    for (name, chosen_time, fine_time) in times {
+        match (chosen_time, fine_time) {
+            (Some(chosen_time), Some(fine_time)) => {
+                let share = time_share(chosen_time, fine_time);
+                if share > 1.0 {
+                    summary.misses.push(format!(
+                        "{name} of {case} is {:.3} ps at the chosen step against {:.3} ps at 1 ps",
+                        chosen_time * 1e12,
+                        fine_time * 1e12
+                    ));
+                }
+                let slot = if name == "delay" { &mut summary.delay } else { &mut summary.transition };
+                keep_worse(slot, Worst { chosen: chosen_time, fine: fine_time, share, case: case.to_string() });
+            }
+            (None, None) => {}
+            _ => bail!("{case} has a {name} in one run only"),
+        }
+    }
+    let share = energy_share(chosen.energy, fine.energy);
+    if share > 1.0 {
+        summary.misses.push(format!(
+            "energy of {case} is {:.4} fJ at the chosen step against {:.4} fJ at 1 ps",
+            chosen.energy * 1e15,
+            fine.energy * 1e15
+        ));
+    }
+    keep_worse(&mut summary.energy, Worst { chosen: chosen.energy, fine: fine.energy, share, case: case.to_string() });
+    summary.compared += 1;
+    Ok(())
+}
+
+fn remove_store(path: &Path) -> Result<()> {
+    for suffix in ["", "-wal", "-shm"] {
+        let file = path.with_file_name(format!("{}{suffix}", path.file_name().context("a store path without a file name")?.to_string_lossy()));
+        if file.exists() {
+            std::fs::remove_file(&file).with_context(|| format!("removing {}", file.display()))?;
+        }
+    }
+    Ok(())
+}
+
+fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Summary) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
+    summary.plan = plan.file.name.clone();
+    let simulator = ngspice::library_identity()?;
+    summary.simulator = Some(simulator.clone());
+    let setups = flow::setups(&plan, &simulator)?;
+    if !store_path.is_file() {
+        bail!("there is no store at {} (run pirb run first)", store_path.display());
+    }
+    let store = Store::open(store_path)?;
+    let mut samples = Vec::new();
+    for setup in &setups {
+        samples.push(sample_job(&store, &setup.job, &setup.arcs)?);
+    }
+    summary.sample = samples.iter().map(Vec::len).sum();
+
+    // fresh store, so that every case is simulated
+    std::fs::create_dir_all(folder)?;
+    let fresh_path = folder.join("bench.sqlite");
+    remove_store(&fresh_path)?;
+    let fresh = Store::open(&fresh_path)?;
+    let options = plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" ");
+    let run = fresh.begin_run("bench", &plan_path.display().to_string(), &options, &simulator)?;
+    let mut runner = Runner::new(fresh, run, 1, folder.join("sessions"))?;
+
+    // sessions at the chosen step, one job at a time
+    let mut chosen = Vec::new();
+    for (index, setup) in setups.iter().enumerate() {
+        let label = job_label(&setup.job);
+        runner.spent.remove(&setup.job.cell);
+        runner.loads.clear();
+        let answers = runner.execute(&setups, requests(setup, index, &samples[index])?).with_context(|| format!("sessions of {label}"))?;
+        let (cases, seconds, analysis) = runner.spent.remove(&setup.job.cell).with_context(|| format!("the sessions of {label} timed no case"))?;
+        if runner.loads.is_empty() {
+            bail!("no session of {label} reported its model load");
+        }
+        let share = overhead(seconds, analysis).with_context(|| format!("overhead of {label}"))?;
+        if !overhead_within(share) {
+            summary.misses.push(format!(
+                "the session overhead of {label} is {:.1}% of the transient, at or above {:.0}%",
+                100.0 * share,
+                100.0 * OVERHEAD_SHARE
+            ));
+        }
+        let loads: f64 = runner.loads.iter().sum();
+        summary.cells.push(CellCost {
+            job: label,
+            cases,
+            sessions: runner.loads.len(),
+            load: loads / runner.loads.len() as f64,
+            case: seconds / cases as f64,
+            transient: analysis / cases as f64,
+            overhead: share,
+            shared: (loads + seconds) / cases as f64,
+            separate: None,
+        });
+        chosen.push(answers);
+    }
+
+    // separate ngspice -b runs, one at a time
+    for (index, setup) in setups.iter().enumerate() {
+        let label = job_label(&setup.job);
+        let mut seconds = 0.0;
+        for (number, point) in samples[index].iter().enumerate() {
+            let (spec, _) = setup.case(point)?;
+            let lines: Vec<String> = setup.options.commands.iter().chain(&spec.alter).cloned().collect();
+            let deck = standalone(&setup.deck_text, &lines, &spec.tran)?;
+            let place = folder.join("separate").join(label.replace(' ', "-")).join(format!("{number:03}"));
+            seconds += run_separate(&place, &deck, &setup.options.init).with_context(|| describe(setup, point))?;
+        }
+        summary.cells[index].separate = Some(seconds / samples[index].len() as f64);
+    }
+
+    // the same sample at a 1 ps step
+    for (index, setup) in setups.iter().enumerate() {
+        let mut fine_requests = Vec::new();
+        let mut pairs = Vec::new();
+        for point in &samples[index] {
+            let (spec, row) = setup.case(point)?;
+            let chosen_key = spec.key.clone();
+            let (spec, row) = fine_case(setup, spec, row)?;
+            pairs.push((point, chosen_key, spec.key.clone()));
+            fine_requests.push(Request { setup: index, spec, row });
+        }
+        let fine = runner.execute(&setups, fine_requests).with_context(|| format!("1 ps sessions of {}", job_label(&setup.job)))?;
+        for (point, chosen_key, fine_key) in pairs {
+            let arc = setup.arc(&point.arc)?;
+            let case = describe(setup, point);
+            let figures = |answers: &BTreeMap<String, Raw>, key: &str| -> Result<Figures> {
+                let raw = answers.get(key).with_context(|| format!("{case} has no result"))?;
+                table::figures(setup, arc, point.rising, raw).with_context(|| case.clone())
+            };
+            let (chosen_figures, fine_figures) = (figures(&chosen[index], &chosen_key)?, figures(&fine, &fine_key)?);
+            compare(summary, &case, &chosen_figures, &fine_figures)?;
+        }
+    }
+
+    size(summary, &plan, &setups, &store, store_path)
+}
+
+/// Rounds of simulation that `pirb run` may start for a plan: the load search, the grid
+/// and centre rounds, and the midpoint rounds between them.
+pub fn most_rounds(limits: &crate::sweep::Limits) -> usize {
+    limits.load_search_rounds + 2 * limits.refine_rounds + 1
+}
+
+/// Grid points of a job that a run simulated itself, that came from earlier runs, and
+/// that have no result at all. Points are matched by arc, edge, slew and load, since the
+/// keys also hold the paths of the deck's files.
+pub fn coverage(connection: &Connection, run: i64, job: &Job, grids: &[(Arc, Grid)]) -> Result<(usize, usize, usize)> {
+    let mut statement = connection.prepare(
+        "select arc, edge, slew, load, coalesce(max(run = ?1), 0) from cases \
+         where kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 and status = 'ok' group by arc, edge, slew, load",
+    )?;
+    let found: BTreeMap<(String, String, u64, u64), bool> = statement
+        .query_map(params![run, job.kit, job.corner, job.options, job.cell], |row| {
+            Ok(((row.get(0)?, row.get(1)?, row.get::<_, f64>(2)?.to_bits(), row.get::<_, f64>(3)?.to_bits()), row.get(4)?))
+        })?
+        .collect::<rusqlite::Result<_>>()?;
+    let (mut simulated, mut earlier, mut absent) = (0, 0, 0);
+    for (arc, grid) in grids {
+        for point in table::grid_points(arc, grid, grid::expected(grid, arc)) {
+            match found.get(&(point.arc.clone(), edge_name(point.rising).to_string(), point.slew.to_bits(), point.load.to_bits())) {
+                Some(true) => simulated += 1,
+                Some(false) => earlier += 1,
+                None => absent += 1,
+            }
+        }
+    }
+    Ok((simulated, earlier, absent))
+}
+
+fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, store_path: &Path) -> Result<()> {
+    let connection = Connection::open_with_flags(store_path, OpenFlags::SQLITE_OPEN_READ_ONLY)
+        .with_context(|| format!("opening {} to read", store_path.display()))?;
+    let run: i64 = connection
+        .query_row("select max(id) from runs where tag = ?1", params![plan.file.name], |row| row.get::<_, Option<i64>>(0))?
+        .with_context(|| format!("the store has no run of plan {} (run pirb run first)", plan.file.name))?;
+    summary.run = Some(run);
+    summary.rounds = most_rounds(&plan.file.limits);
+
+    for (index, setup) in setups.iter().enumerate() {
+        let job = &setup.job;
+        let label = job_label(job);
+        let mut statement = connection.prepare(
+            "select status, count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 group by status",
+        )?;
+        let mut spent = BTreeMap::new();
+        let counts: BTreeMap<String, i64> = statement
+            .query_map(params![run, job.kit, job.corner, job.options, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, i64>(1)?, row.get::<_, f64>(2)?)))?
+            .map(|row| row.map(|(status, count, seconds)| {
+                spent.insert(status.clone(), seconds);
+                (status, count)
+            }))
+            .collect::<rusqlite::Result<_>>()?;
+        if let Some(failed) = counts.get("failed") {
+            summary.misses.push(format!("run {run} has {failed} failed cases of {label}"));
+        }
+        let Some(cases) = counts.get("ok").map(|count| *count as usize) else {
+            bail!("run {run} simulated no case of {label}");
+        };
+
+        // a run that took cases from the store counts fewer than a run from scratch
+        let mut grids = Vec::new();
+        for arc in &setup.arcs {
+            let (grid, _) = store
+                .grid(&job.kit, &job.corner, &job.options, &job.cell, &arc.name())?
+                .with_context(|| format!("the store has no grid for {} {} (run pirb run first)", job.cell, arc.name()))?;
+            grids.push((arc.clone(), grid));
+        }
+        let (simulated, earlier, absent) = coverage(&connection, run, job, &grids)?;
+        if earlier + absent > 0 {
+            summary.misses.push(format!(
+                "run {run} simulated {simulated} of the {} grid points of {label} ({earlier} came from earlier runs, {absent} have no result), \
+                 so its {cases} cases understate a run from scratch (run pirb run on a fresh store)",
+                simulated + earlier + absent
+            ));
+        }
+
+        let cost = &summary.cells[index];
+        let case_seconds = *spent.get("ok").context("the run's cases have no recorded seconds")?;
+        let chunks = (case_seconds / setup.limits.chunk_seconds).ceil().max(1.0) as usize;
+        let sessions = summary.rounds + chunks - 1;
+        summary.sizing.push(Sizing { job: label, cases, case_seconds, sessions, load_seconds: sessions as f64 * cost.load });
+    }
+    Ok(())
+}
+
+fn rst_table(head: &[&str], rows: &[Vec<String>]) -> String {
+    let mut widths: Vec<usize> = head.iter().map(|title| title.len()).collect();
+    for row in rows {
+        for (width, cell) in widths.iter_mut().zip(row) {
+            *width = (*width).max(cell.len());
+        }
+    }
+    let rule = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
+    let line = |cells: Vec<&str>| -> String {
+        cells.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect::<Vec<_>>().join("  ").trim_end().to_string()
+    };
+    let mut text = format!("{rule}\n{}\n{rule}\n", line(head.to_vec()));
+    for row in rows {
+        text.push_str(&line(row.iter().map(String::as_str).collect()));
+        text.push('\n');
+    }
+    text.push_str(&rule);
+    text.push('\n');
+    text
+}
+
+fn heading(text: &str, underline: char) -> String {
+    format!("{text}\n{}\n\n", underline.to_string().repeat(text.chars().count()))
+}
+
+fn verdict(share: f64) -> &'static str {
+    if share <= 1.0 {
+        "within"
+    } else {
+        "MISS"
+    }
+}
+
+pub fn render(summary: &Summary) -> String {
+    let mut text = heading(&format!("Cost and time step of plan {}", summary.plan), '=');
+
+    let simulator = summary.simulator.as_deref().unwrap_or("(not identified)");
+    let _ = write!(
+        text,
+        "This report was written by ``{}`` on a machine with {} cores, with libngspice ``{simulator}``. ",
+        summary.command, summary.cores
+    );
+    if let Some(load) = &summary.load_average {
+        let _ = write!(text, "The load average was {load} when the bench started. ");
+    }
+    let _ = writeln!(
+        text,
+        "The sample holds {} cases of the plan: on every timed arc the first, middle and last points of its stored grid's \
+         diagonal and the first slew at the last load, and on every hidden-power arc the first and last slew, each on both \
+         input edges. It was run in worker sessions one job at a time, as separate ``ngspice -b`` processes one at a time, \
+         and in sessions again with a 1 ps maximum step.\n",
+        summary.sample
+    );
+
+    // cost
+    text.push_str(&heading("Cost per cell", '-'));
+    let rows: Vec<Vec<String>> = summary
+        .cells
+        .iter()
+        .map(|cost| {
+            vec![
+                cost.job.clone(),
+                cost.cases.to_string(),
+                format!("{:.2}", cost.load),
+                format!("{:.3}", cost.case),
+                format!("{:.3}", cost.transient),
+                format!("{:.1}{}", 100.0 * cost.overhead, if overhead_within(cost.overhead) { "" } else { " MISS" }),
+                format!("{:.3}", cost.shared),
+                cost.separate.map_or("not run".to_string(), |seconds| format!("{seconds:.2}")),
+            ]
+        })
+        .collect();
+    text.push_str(&rst_table(
+        &["cell", "cases", "model load (s)", "session (s/case)", "transient (s/case)", "overhead (%)", "with load (s/case)", "ngspice -b (s/case)"],
+        &rows,
+    ));
+    let _ = writeln!(
+        text,
+        "\nSession and transient times are means over the cases as the worker timed them. Overhead is the session time \
+         beyond the transient as a share of the transient, and must stay below {:.0}%. The column with load adds the \
+         model load shared over the session's cases. Each separate run loads the models itself and runs to the stop time \
+         of its tran line, where a session halts the transient once the integration window closes.\n",
+        100.0 * OVERHEAD_SHARE
+    );
+
+    // time step
+    text.push_str(&heading("Time step", '-'));
+    let mut rows = Vec::new();
+    for (name, worst) in [("delay", &summary.delay), ("transition", &summary.transition)] {
+        rows.push(match worst {
+            Some(worst) => vec![
+                name.to_string(),
+                format!("{:.3} ps", (worst.chosen - worst.fine) * 1e12),
+                format!("{:.1} ps", STEP_TIME_BOUND * 1e12),
+                worst.case.clone(),
+                verdict(worst.share).to_string(),
+            ],
+            None => vec![name.to_string(), "not compared".into(), format!("{:.1} ps", STEP_TIME_BOUND * 1e12), "-".into(), "-".into()],
+        });
+    }
+    rows.push(match &summary.energy {
+        Some(worst) => vec![
+            "energy".to_string(),
+            format!("{:.3}% ({:.4} fJ)", 100.0 * (worst.chosen - worst.fine) / worst.fine.abs(), (worst.chosen - worst.fine) * 1e15),
+            format!("{:.1}% or {:.2} fJ", 100.0 * STEP_ENERGY_SHARE, STEP_ENERGY_FLOOR * 1e15),
+            worst.case.clone(),
+            verdict(worst.share).to_string(),
+        ],
+        None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
+    });
+    text.push_str(&rst_table(&["figure", "worst difference", "bound", "case", "result"], &rows));
+    let _ = writeln!(
+        text,
+        "\nEach difference is the figure at the chosen step less the figure at a 1 ps step, over {} cases. The worst is \
+         the one furthest from its bound. An energy is judged against {:.1}% of its 1 ps figure or {:.2} fJ, whichever is \
+         larger, so that energies near zero are not held to a share of almost nothing.\n",
+        summary.compared,
+        100.0 * STEP_ENERGY_SHARE,
+        STEP_ENERGY_FLOOR * 1e15
+    );
+
+    // sizing
+    text.push_str(&heading("CI sizing", '-'));
+    if let Some(run) = summary.run {
+        let rows: Vec<Vec<String>> = summary
+            .sizing
+            .iter()
+            .map(|sizing| {
+                vec![
+                    sizing.job.clone(),
+                    sizing.cases.to_string(),
+                    format!("{:.0}", sizing.case_seconds),
+                    sizing.sessions.to_string(),
+                    format!("{:.0}", sizing.load_seconds),
+                    format!("{:.0}", sizing.case_seconds + sizing.load_seconds),
+                ]
+            })
+            .collect();
+        text.push_str(&rst_table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
+        let _ = writeln!(
+            text,
+            "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. Sessions are counted \
+             as one for each of the {} rounds that the plan's limits allow and one more for every further chunk of case \
+             time, so the model loads are an upper bound.",
+            summary.rounds
+        );
+        if let Some(cpu) = summary.cpu_seconds() {
+            let wall = cpu / CI_CORES as f64;
+            let _ = writeln!(
+                text,
+                "The plan needs about {:.1} CPU minutes, which is {:.1} minutes on {CI_CORES} cores if the chunks share out \
+                 evenly, against a budget of {:.0} minutes.",
+                cpu / 60.0,
+                wall / 60.0,
+                CI_BUDGET / 60.0
+            );
+        }
+        text.push('\n');
+    } else {
+        text.push_str("Not estimated, because the bench stopped before it.\n\n");
+    }
+
+    if !summary.misses.is_empty() {
+        text.push_str(&heading("Misses", '-'));
+        for miss in &summary.misses {
+            let _ = writeln!(text, "- {miss}");
+        }
+        text.push('\n');
+    }
+    text
+}
+
+pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path) -> Result<Summary> {
+    let mut command = format!("pirb bench {} --report {}", plan_path.display(), report.display());
+    if store_path != Path::new(flow::STORE) {
+        let _ = write!(command, " --store {}", store_path.display());
+    }
+    if folder != Path::new(FOLDER) {
+        let _ = write!(command, " --folder {}", folder.display());
+    }
+    let mut summary = Summary {
+        plan: plan_path.display().to_string(),
+        command,
+        cores: std::thread::available_parallelism().context("the number of cores")?.get(),
+        load_average: std::fs::read_to_string("/proc/loadavg").ok().and_then(|text| text.split_whitespace().next().map(str::to_string)),
+        ..Summary::default()
+    };
+
+    if let Err(error) = measure(plan_path, store_path, folder, &mut summary) {
+        summary.misses.push(format!("{error:#}"));
+    }
+    let text = render(&summary);
+    print!("{text}");
+    if let Some(parent) = report.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    std::fs::write(report, &text).with_context(|| format!("writing {}", report.display()))?;
+    if !summary.misses.is_empty() {
+        bail!("the bench missed {} times, listed under Misses in {}", summary.misses.len(), report.display());
+    }
+    Ok(summary)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::CellsFile;
+
+    fn arcs(cell: &str) -> Vec<Arc> {
+        CellsFile::load(Path::new("cells.toml")).unwrap().get(cell).unwrap().arcs().unwrap()
+    }
+
+    fn pairs(points: &[Point], rising: bool) -> Vec<(f64, f64)> {
+        points.iter().filter(|point| point.rising == rising).map(|point| (point.slew, point.load)).collect()
+    }
+
+    #[test]
+    fn sample_by_position() {
+        let arc = arcs("inv_8").into_iter().find(|arc| !arc.is_hidden()).unwrap();
+        let grid = Grid { slews: vec![10e-12, 20e-12, 40e-12, 80e-12, 160e-12], loads: vec![1e-15, 2e-15, 4e-15, 8e-15] };
+        let points = sample(&arc, &grid).unwrap();
+        let wanted = vec![(10e-12, 1e-15), (40e-12, 4e-15), (160e-12, 8e-15), (10e-12, 8e-15)];
+        assert_eq!(pairs(&points, true), wanted);
+        assert_eq!(pairs(&points, false), wanted);
+        assert_eq!(points.len(), 8);
+        assert!(points.iter().all(|point| point.expected.is_some()));
+        assert_eq!(sample(&arc, &grid).unwrap(), points);
+
+        let hidden = arcs("a21oi_2").into_iter().find(|arc| arc.is_hidden()).unwrap();
+        let grid = Grid { slews: vec![10e-12, 20e-12, 40e-12], loads: vec![0.5e-15] };
+        let points = sample(&hidden, &grid).unwrap();
+        assert_eq!(pairs(&points, true), vec![(10e-12, 0.5e-15), (40e-12, 0.5e-15)]);
+        assert_eq!(pairs(&points, false), vec![(10e-12, 0.5e-15), (40e-12, 0.5e-15)]);
+        assert!(points.iter().all(|point| point.expected.is_none()));
+        let wide = Grid { slews: vec![10e-12, 20e-12], loads: vec![0.5e-15, 1e-15] };
+        assert!(sample(&hidden, &wide).is_err());
+    }
+
+    #[test]
+    fn sample_needs_every_grid() {
+        let folder = std::env::temp_dir().join(format!("pirb-bench-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
+        let job = Job { kit: "sky130hd".into(), corner: "tt".into(), options: "default".into(), cell: "inv_8".into(), tag: "tt".into() };
+        let inverter = arcs("inv_8");
+        assert!(sample_job(&store, &job, &inverter).is_err());
+        let grid = Grid { slews: vec![10e-12, 20e-12, 40e-12], loads: vec![1e-15, 2e-15, 4e-15] };
+        store.save_grid("sky130hd", "tt", "default", "inv_8", &inverter[0].name(), &grid, None).unwrap();
+        assert_eq!(sample_job(&store, &job, &inverter).unwrap().len(), 8);
+        let other = Job { kit: "nokit".into(), ..job };
+        assert!(sample_job(&store, &other, &inverter).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn coverage_counts_the_run_itself() {
+        let folder = std::env::temp_dir().join(format!("pirb-bench-coverage-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("pirb.sqlite");
+        let mut store = Store::open(&path).unwrap();
+        let job = Job { kit: "sky130hd".into(), corner: "tt".into(), options: "default".into(), cell: "inv_8".into(), tag: "tt".into() };
+        let arc = arcs("inv_8").into_iter().find(|arc| !arc.is_hidden()).unwrap();
+        let grid = Grid { slews: vec![10e-12, 20e-12], loads: vec![1e-15, 2e-15] };
+        let first = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        let second = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        let points = table::grid_points(&arc, &grid, |_, _| None);
+        let raw = Raw { window: 1e-9, ..Raw::default() };
+        for (index, point) in points.iter().enumerate() {
+            let row = |key: String| CaseRow {
+                key,
+                kit: job.kit.clone(),
+                corner: job.corner.clone(),
+                options: job.options.clone(),
+                cell: job.cell.clone(),
+                arc: point.arc.clone(),
+                edge: edge_name(point.rising).to_string(),
+                slew: point.slew,
+                load: point.load,
+            };
+            // the first point never passed, the next two passed only in the first run
+            match index {
+                0 => store.record(&row("failed".into()), second, &Err("timestep too small".into()), 0.1).unwrap(),
+                1 | 2 => store.record(&row(format!("old{index}")), first, &Ok(raw.clone()), 0.1).unwrap(),
+                _ => {
+                    store.record(&row(format!("old{index}")), first, &Ok(raw.clone()), 0.1).unwrap();
+                    store.record(&row(format!("new{index}")), second, &Ok(raw.clone()), 0.1).unwrap();
+                }
+            }
+        }
+        let connection = Connection::open_with_flags(&path, OpenFlags::SQLITE_OPEN_READ_ONLY).unwrap();
+        let grids = [(arc.clone(), grid.clone())];
+        assert_eq!(coverage(&connection, second, &job, &grids).unwrap(), (5, 2, 1));
+        assert_eq!(coverage(&connection, first, &job, &grids).unwrap(), (7, 0, 1));
+        let other = Job { kit: "nokit".into(), ..job };
+        assert_eq!(coverage(&connection, second, &other, &grids).unwrap(), (0, 0, 8));
+        drop(connection);
+        drop(store);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn step_bounds_both_ways() {
+        let fine = 50e-12;
+        assert!(time_share(fine + 0.19e-12, fine) <= 1.0);
+        assert!(time_share(fine - 0.19e-12, fine) <= 1.0);
+        assert!(time_share(fine + 0.21e-12, fine) > 1.0);
+        assert!(time_share(fine - 0.21e-12, fine) > 1.0);
+
+        // 0.5% of 20 fJ is 0.1 fJ
+        let fine = 20e-15;
+        assert!(energy_share(fine + 0.099e-15, fine) <= 1.0);
+        assert!(energy_share(fine - 0.099e-15, fine) <= 1.0);
+        assert!(energy_share(fine + 0.101e-15, fine) > 1.0);
+        assert!(energy_share(fine - 0.101e-15, fine) > 1.0);
+
+        // near zero the 0.05 fJ floor governs, on either sign
+        let fine = -2e-15;
+        assert!(energy_share(fine + 0.049e-15, fine) <= 1.0);
+        assert!(energy_share(fine - 0.049e-15, fine) <= 1.0);
+        assert!(energy_share(fine + 0.051e-15, fine) > 1.0);
+        assert!(energy_share(fine - 0.051e-15, fine) > 1.0);
+    }
+
+    #[test]
+    fn overhead_bound_both_ways() {
+        assert!(overhead_within(overhead(1.199, 1.0).unwrap()));
+        assert!(!overhead_within(overhead(1.201, 1.0).unwrap()));
+        assert!(overhead_within(overhead(0.0119, 0.01).unwrap()));
+        assert!(!overhead_within(overhead(0.0121, 0.01).unwrap()));
+        assert!(overhead(0.9, 1.0).is_err());
+        assert!(overhead(1.0, 0.0).is_err());
+        assert!(overhead(f64::NAN, 1.0).is_err());
+    }
+
+    #[test]
+    fn worst_in_either_order() {
+        let small = Worst { chosen: 1.0, fine: 1.0, share: 0.3, case: "small".into() };
+        let large = Worst { chosen: 2.0, fine: 1.0, share: 0.7, case: "large".into() };
+        for order in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            let mut worst = None;
+            for candidate in order {
+                keep_worse(&mut worst, candidate);
+            }
+            assert_eq!(worst.unwrap().case, "large");
+        }
+    }
+
+    #[test]
+    fn fine_tran_keeps_the_stop() {
+        let (line, stop) = fine_tran("tran 2e-12 6.5e-8 0 2e-12").unwrap();
+        assert_eq!(line, "tran 1e-12 6.5e-8 0 1e-12");
+        assert_eq!(stop, 6.5e-8);
+        assert!(fine_tran("tran 2e-12 6.5e-8").is_err());
+        assert!(fine_tran("tran 2e-12 six 0 2e-12").is_err());
+        assert!(fine_tran("op").is_err());
+    }
+
+    #[test]
+    fn standalone_deck() {
+        let deck = "* title\nV1 a 0 1\n.end\n";
+        let lines = vec!["alter c_load = 1e-15".to_string()];
+        let text = standalone(deck, &lines, "tran 1e-12 1e-9 0 1e-12").unwrap();
+        assert_eq!(text, "* title\nV1 a 0 1\n.control\nalter c_load = 1e-15\ntran 1e-12 1e-9 0 1e-12\nquit\n.endc\n.end\n");
+        assert!(standalone("* title\nV1 a 0 1\n", &lines, "tran 1e-12 1e-9 0 1e-12").is_err());
+    }
+
+    #[test]
+    fn separate_output_must_show_one_transient() {
+        let good = "Circuit: * pirb session deck\n\nNo. of Data Rows : 5321\nngspice-45 done\n";
+        assert_eq!(separate_rows(true, good).unwrap(), 5321);
+        assert!(separate_rows(false, good).is_err());
+        assert!(separate_rows(true, "Circuit: * pirb session deck\nngspice-45 done\n").is_err());
+        assert!(separate_rows(true, "No. of Data Rows : many\n").is_err());
+        assert!(separate_rows(true, "No. of Data Rows : 0\n").is_err());
+        assert!(separate_rows(true, "No. of Data Rows : 10\nNo. of Data Rows : 12\n").is_err());
+        assert!(separate_rows(true, "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows : 10\n").is_err());
+        assert!(separate_rows(true, "Error: unknown subckt: x_dut\nNo. of Data Rows : 10\n").is_err());
+    }
+
+    #[test]
+    fn tables_line_up() {
+        let text = rst_table(&["cell", "cases"], &[vec!["inv_8".into(), "8".into()], vec!["a21oi_2".into(), "68".into()]]);
+        assert_eq!(text, "=======  =====\ncell     cases\n=======  =====\ninv_8    8\na21oi_2  68\n=======  =====\n");
+    }
+}
