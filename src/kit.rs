@@ -53,6 +53,20 @@ pub struct Header {
 }
 
 impl Header {
+    /// The threshold attributes by their Liberty names, in percent of the supply.
+    pub fn thresholds(&self) -> [(&'static str, f64); 8] {
+        [
+            ("input_threshold_pct_rise", self.input_rise),
+            ("input_threshold_pct_fall", self.input_fall),
+            ("output_threshold_pct_rise", self.output_rise),
+            ("output_threshold_pct_fall", self.output_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_rise),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_fall),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_fall),
+        ]
+    }
+
     /// Energy unit of internal power tables: capacitance unit times voltage unit squared.
     pub fn energy_joules(&self) -> f64 {
         self.capacitance_farads * self.voltage_volts * self.voltage_volts
@@ -225,16 +239,7 @@ pub fn header_of(group: &Group) -> Result<Header> {
         leakage_power_unit: word(group, "leakage_power_unit")?,
         current_unit: word(group, "current_unit").ok(),
     };
-    for (name, value) in [
-        ("input_threshold_pct_rise", header.input_rise),
-        ("input_threshold_pct_fall", header.input_fall),
-        ("output_threshold_pct_rise", header.output_rise),
-        ("output_threshold_pct_fall", header.output_fall),
-        ("slew_lower_threshold_pct_rise", header.slew_lower_rise),
-        ("slew_upper_threshold_pct_rise", header.slew_upper_rise),
-        ("slew_lower_threshold_pct_fall", header.slew_lower_fall),
-        ("slew_upper_threshold_pct_fall", header.slew_upper_fall),
-    ] {
+    for (name, value) in header.thresholds() {
         if !(0.0..=100.0).contains(&value) {
             bail!("{name} is {value}, outside 0 to 100");
         }

@@ -120,17 +120,7 @@ pub fn render(library: &LibraryModel) -> Result<String> {
     }
     let _ = writeln!(out, "    leakage_power_unit : \"{}\";", header.leakage_power_unit);
     let _ = writeln!(out, "    capacitive_load_unit ({}, {});", number(header.capacitive_load_unit.0), header.capacitive_load_unit.1);
-    for (name, value) in [
-        ("input_threshold_pct_rise", header.input_rise),
-        ("input_threshold_pct_fall", header.input_fall),
-        ("output_threshold_pct_rise", header.output_rise),
-        ("output_threshold_pct_fall", header.output_fall),
-        ("slew_lower_threshold_pct_rise", header.slew_lower_rise),
-        ("slew_upper_threshold_pct_rise", header.slew_upper_rise),
-        ("slew_lower_threshold_pct_fall", header.slew_lower_fall),
-        ("slew_upper_threshold_pct_fall", header.slew_upper_fall),
-        ("slew_derate_from_library", header.slew_derate),
-    ] {
+    for (name, value) in header.thresholds().into_iter().chain([("slew_derate_from_library", header.slew_derate)]) {
         let _ = writeln!(out, "    {name} : {};", number(value));
     }
     let _ = writeln!(out, "    nom_process : 1;");
@@ -187,6 +177,21 @@ pub fn render(library: &LibraryModel) -> Result<String> {
     Ok(out)
 }
 
+fn internal_power(out: &mut String, tables: &ArcTables, related_pin: Option<&str>, power_pin: &str, scales: &Scales) -> Result<()> {
+    let _ = writeln!(out, "            internal_power () {{");
+    if let Some(pin) = related_pin {
+        let _ = writeln!(out, "                related_pin : \"{pin}\";");
+    }
+    when_lines(out, "                ", tables);
+    let _ = writeln!(out, "                related_pg_pin : {power_pin};");
+    for (name, rises) in [("rise_power", true), ("fall_power", false)] {
+        let table = tables.power(rises)?;
+        table_group(out, "                ", name, &power_template(&table), &table, scales, scales.energy);
+    }
+    let _ = writeln!(out, "            }}");
+    Ok(())
+}
+
 fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales: &Scales) -> Result<()> {
     let _ = writeln!(out, "    cell ({}) {{", cell.name);
     let _ = writeln!(out, "        area : {};", number(cell.area));
@@ -214,14 +219,7 @@ fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales
         let _ = writeln!(out, "            fall_capacitance : {};", number(fall / scales.capacitance));
         let _ = writeln!(out, "            max_transition : {};", number(cell.max_transition / scales.time));
         for tables in cell.tables.iter().filter(|tables| tables.arc.is_hidden() && tables.arc.input == *input) {
-            let _ = writeln!(out, "            internal_power () {{");
-            when_lines(out, "                ", tables);
-            let _ = writeln!(out, "                related_pg_pin : {power_pin};");
-            for (name, rises) in [("rise_power", true), ("fall_power", false)] {
-                let table = tables.power(rises)?;
-                table_group(out, "                ", name, &power_template(&table), &table, scales, scales.energy);
-            }
-            let _ = writeln!(out, "            }}");
+            internal_power(out, tables, None, power_pin, scales)?;
         }
         let _ = writeln!(out, "        }}");
     }
@@ -255,15 +253,7 @@ fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales
             table_group(out, "                ", name, &delay_template(&table), &table, scales, scales.time);
         }
         let _ = writeln!(out, "            }}");
-        let _ = writeln!(out, "            internal_power () {{");
-        let _ = writeln!(out, "                related_pin : \"{}\";", tables.arc.input);
-        when_lines(out, "                ", tables);
-        let _ = writeln!(out, "                related_pg_pin : {power_pin};");
-        for (name, rises) in [("rise_power", true), ("fall_power", false)] {
-            let table = tables.power(rises)?;
-            table_group(out, "                ", name, &power_template(&table), &table, scales, scales.energy);
-        }
-        let _ = writeln!(out, "            }}");
+        internal_power(out, tables, Some(&tables.arc.input), power_pin, scales)?;
     }
     let _ = writeln!(out, "        }}");
     let _ = writeln!(out, "    }}");
