@@ -217,25 +217,6 @@ pub fn instances(verilog: &str) -> Result<Vec<Instance>> {
     Ok(found)
 }
 
-/// The port order of a subcircuit from its `.subckt` line and continuations.
-fn subckt_ports(netlist: &Path, cell: &str) -> Result<Vec<String>> {
-    let text = std::fs::read_to_string(netlist).with_context(|| format!("netlist {}", netlist.display()))?;
-    let mut lines = text.lines().peekable();
-    while let Some(line) = lines.next() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
-            let mut ports: Vec<String> = words[2..].iter().map(|word| word.to_string()).collect();
-            while let Some(rest) = lines.peek().and_then(|next| next.trim_start().strip_prefix('+')) {
-                ports.extend(rest.split_whitespace().map(str::to_string));
-                lines.next();
-            }
-            ports.retain(|port| !port.contains('='));
-            return Ok(ports);
-        }
-    }
-    bail!("{} has no subcircuit {cell}", netlist.display())
-}
-
 // ngspice
 
 #[derive(Serialize)]
@@ -269,7 +250,7 @@ pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
         let short = cell.strip_prefix(&kit.prefix).with_context(|| format!("{cell} is not a cell of kit {}", kit.name))?;
         let path = kit.netlist(short)?;
         let path = path.canonicalize().with_context(|| format!("extracted netlist {} is missing", path.display()))?;
-        ports.insert(cell.to_string(), subckt_ports(&path, cell)?);
+        ports.insert(cell.to_string(), crate::deck::subckt_ports(&path, cell)?);
         netlists.push(path.display().to_string());
     }
 
