@@ -2,9 +2,10 @@ use sha2::{Digest, Sha256};
 use std::process::Command;
 
 fn main() {
-    // measurement version
-    let source = std::fs::read("src/measure.rs").expect("src/measure.rs is missing");
-    let digest = Sha256::digest(&source);
+    // measurement version, from the code without its tests
+    let source = std::fs::read_to_string("src/measure.rs").expect("src/measure.rs is missing");
+    let code = source.split("#[cfg(test)]").next().unwrap_or_default();
+    let digest = Sha256::digest(code.as_bytes());
     let version: String = digest.iter().map(|byte| format!("{byte:02x}")).collect();
     println!("cargo:rustc-env=PIRB_MEASURE_VERSION={version}");
     println!("cargo:rerun-if-changed=src/measure.rs");

@@ -21,12 +21,12 @@ C_LOAD load_node 0 {{ load }}
 {% endfor -%}
 {{ point.tran }}
 let supply = -({{ powered }})
-meas tran q_supply integ supply from=0 to={{ point.window }}
-meas tran q_load integ i({{ load_source }}) from=0 to={{ point.window }}
-meas tran q_input integ i({{ point.input_source }}) from=0 to={{ point.window }}
-meas tran i_before avg supply from=0 to={{ point.before }}
+meas tran q_supply integ supply from={{ point.from }} to={{ point.window }}
+meas tran q_load integ i({{ load_source }}) from={{ point.from }} to={{ point.window }}
+meas tran q_input integ i({{ point.input_source }}) from={{ point.from }} to={{ point.window }}
+meas tran i_before avg supply from={{ point.quiet }} to={{ point.before }}
 meas tran i_after avg supply from={{ point.after }} to={{ point.window }}
-let energy_{{ point.name }} = {{ vdd }} * (q_supply - (q_load + abs(q_load)) / 2) - {{ vdd }} * (i_before + i_after) / 2 * {{ point.window }}
+let energy_{{ point.name }} = {{ vdd }} * (q_supply - (q_load + abs(q_load)) / 2) - {{ vdd }} * (i_before + i_after) / 2 * {{ point.length }}
 let charge_{{ point.name }} = -q_input
 print energy_{{ point.name }} charge_{{ point.name }}
 destroy all

@@ -7,7 +7,7 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OpenFlags};
 
-use crate::cases::{edge_name, Point, Setup};
+use crate::cases::{edge_name, follows_prior, Point, Setup};
 use crate::cells::Arc;
 use crate::flow;
 use crate::grid;
@@ -60,6 +60,26 @@ pub struct Worst {
     pub case: String,
 }
 
+/// The largest differences of delay, transition and energy between two ways of running
+/// the same points, over the points compared.
+#[derive(Clone, Debug, Default)]
+pub struct Differences {
+    pub delay: Option<Worst>,
+    pub transition: Option<Worst>,
+    pub energy: Option<Worst>,
+    pub compared: usize,
+}
+
+/// Seconds per hidden-power case of one job's sample after the opposite edge and from
+/// the operating point.
+#[derive(Clone, Debug)]
+pub struct PriorCost {
+    pub job: String,
+    pub cases: usize,
+    pub with_prior: f64,
+    pub without: f64,
+}
+
 /// Estimated cost of one job of the plan from the cases of its latest run.
 #[derive(Clone, Debug)]
 pub struct Sizing {
@@ -68,6 +88,8 @@ pub struct Sizing {
     pub case_seconds: f64,
     pub sessions: usize,
     pub load_seconds: f64,
+    pub hidden_cases: usize,
+    pub hidden_seconds: f64,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -79,10 +101,9 @@ pub struct Summary {
     pub simulator: Option<String>,
     pub sample: usize,
     pub cells: Vec<CellCost>,
-    pub delay: Option<Worst>,
-    pub transition: Option<Worst>,
-    pub energy: Option<Worst>,
-    pub compared: usize,
+    pub step: Differences,
+    pub start: Differences,
+    pub prior_costs: Vec<PriorCost>,
     pub run: Option<i64>,
     pub rounds: usize,
     pub sizing: Vec<Sizing>,
@@ -197,8 +218,8 @@ fn fine_case(setup: &Setup, mut spec: CaseSpec, mut row: CaseRow) -> Result<(Cas
     let (tran, stop) = fine_tran(&spec.tran)?;
     spec.tran = tran;
 
-    // the reference steps on the 1 ps maximum alone, without the edge's breakpoints
-    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK].map(|source| format!("alter @{source}[pulse]"));
+    // the reference steps on the 1 ps maximum alone, without the edges' breakpoints
+    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK, crate::cases::PRIOR_BREAK].map(|source| format!("alter @{source}[pulse]"));
     spec.alter.retain(|line| !breaks.iter().any(|prefix| line.starts_with(prefix)));
     spec.alter.extend(crate::cases::NO_BREAKS.iter().map(|line| line.to_string()));
     spec.watch.max_points = spec.watch.max_points.max((FINE_POINTS_FACTOR * stop / FINE_STEP).ceil() as usize);
@@ -292,37 +313,45 @@ fn requests(setup: &Setup, index: usize, points: &[Point]) -> Result<Vec<Request
         .collect()
 }
 
-fn compare(summary: &mut Summary, case: &str, chosen: &Figures, fine: &Figures) -> Result<()> {
-    let times = [("delay", chosen.delay, fine.delay), ("transition", chosen.transition, fine.transition)];
-    for (name, chosen_time, fine_time) in times {
-        match (chosen_time, fine_time) {
-            (Some(chosen_time), Some(fine_time)) => {
-                let share = time_share(chosen_time, fine_time);
+/// Keeps the worst difference of each figure of one point, and returns a line for each
+/// figure whose difference is past its bound, worded by the two ways compared.
+pub fn compare(differences: &mut Differences, case: &str, chosen: &Figures, other: &Figures, ways: (&str, &str)) -> Result<Vec<String>> {
+    let mut misses = Vec::new();
+    let times = [("delay", chosen.delay, other.delay), ("transition", chosen.transition, other.transition)];
+    for (name, chosen_time, other_time) in times {
+        match (chosen_time, other_time) {
+            (Some(chosen_time), Some(other_time)) => {
+                let share = time_share(chosen_time, other_time);
                 if share > 1.0 {
-                    summary.misses.push(format!(
-                        "{name} of {case} is {:.3} ps at the chosen step against {:.3} ps at 1 ps",
+                    misses.push(format!(
+                        "{name} of {case} is {:.3} ps {} against {:.3} ps {}",
                         chosen_time * 1e12,
-                        fine_time * 1e12
+                        ways.0,
+                        other_time * 1e12,
+                        ways.1
                     ));
                 }
-                let slot = if name == "delay" { &mut summary.delay } else { &mut summary.transition };
-                keep_worse(slot, Worst { chosen: chosen_time, fine: fine_time, share, case: case.to_string() });
+                let slot = if name == "delay" { &mut differences.delay } else { &mut differences.transition };
+                keep_worse(slot, Worst { chosen: chosen_time, fine: other_time, share, case: case.to_string() });
             }
             (None, None) => {}
             _ => bail!("{case} has a {name} in one run only"),
         }
     }
-    let share = energy_share(chosen.energy, fine.energy);
+    let share = energy_share(chosen.energy, other.energy);
     if share > 1.0 {
-        summary.misses.push(format!(
-            "energy of {case} is {:.4} fJ at the chosen step against {:.4} fJ at 1 ps",
-            chosen.energy * 1e15,
-            fine.energy * 1e15
-        ));
+        misses.push(format!("energy of {case} is {:.4} fJ {} against {:.4} fJ {}", chosen.energy * 1e15, ways.0, other.energy * 1e15, ways.1));
     }
-    keep_worse(&mut summary.energy, Worst { chosen: chosen.energy, fine: fine.energy, share, case: case.to_string() });
-    summary.compared += 1;
-    Ok(())
+    keep_worse(&mut differences.energy, Worst { chosen: chosen.energy, fine: other.energy, share, case: case.to_string() });
+    differences.compared += 1;
+    Ok(misses)
+}
+
+fn figures_of(setup: &Setup, point: &Point, answers: &BTreeMap<String, Raw>, key: &str) -> Result<Figures> {
+    let case = describe(setup, point);
+    let arc = setup.arc(&point.arc)?;
+    let raw = answers.get(key).with_context(|| format!("{case} has no result"))?;
+    table::figures(setup, arc, point.rising, raw).with_context(|| case.clone())
 }
 
 fn remove_store(path: &Path) -> Result<()> {
@@ -394,6 +423,41 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
         chosen.push(answers);
     }
 
+    // each point with the other start: hidden edges from the operating point, timed
+    // edges after the opposite edge of their input
+    for (index, setup) in setups.iter().enumerate() {
+        let mut other_requests = Vec::new();
+        let mut pairs = Vec::new();
+        for point in &samples[index] {
+            let arc = setup.arc(&point.arc)?;
+            let (spec, _) = setup.case(point)?;
+            let (other, row) = setup.case_with(point, !follows_prior(arc))?;
+            pairs.push((point, arc.is_hidden(), spec.key, other.key.clone()));
+            other_requests.push(Request { setup: index, spec: other, row });
+        }
+        let label = job_label(&setup.job);
+        let other = runner.execute(&setups, other_requests).with_context(|| format!("sessions of {label} with the other start"))?;
+        let mut cost = PriorCost { job: label, cases: 0, with_prior: 0.0, without: 0.0 };
+        for (point, hidden, key, other_key) in pairs {
+            if hidden {
+                let seconds = |key: &str| runner.case_seconds.get(key).copied().with_context(|| format!("{} was not timed", describe(setup, point)));
+                cost.cases += 1;
+                cost.with_prior += seconds(&key)?;
+                cost.without += seconds(&other_key)?;
+                continue;
+            }
+            let case = describe(setup, point);
+            let (operating, after) = (figures_of(setup, point, &chosen[index], &key)?, figures_of(setup, point, &other, &other_key)?);
+            let misses = compare(&mut summary.start, &case, &operating, &after, ("from the operating point", "after the opposite edge"))?;
+            summary.misses.extend(misses);
+        }
+        if cost.cases > 0 {
+            cost.with_prior /= cost.cases as f64;
+            cost.without /= cost.cases as f64;
+            summary.prior_costs.push(cost);
+        }
+    }
+
     // separate ngspice -b runs, one at a time
     for (index, setup) in setups.iter().enumerate() {
         let label = job_label(&setup.job);
@@ -421,14 +485,10 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
         }
         let fine = runner.execute(&setups, fine_requests).with_context(|| format!("1 ps sessions of {}", job_label(&setup.job)))?;
         for (point, chosen_key, fine_key) in pairs {
-            let arc = setup.arc(&point.arc)?;
             let case = describe(setup, point);
-            let figures = |answers: &BTreeMap<String, Raw>, key: &str| -> Result<Figures> {
-                let raw = answers.get(key).with_context(|| format!("{case} has no result"))?;
-                table::figures(setup, arc, point.rising, raw).with_context(|| case.clone())
-            };
-            let (chosen_figures, fine_figures) = (figures(&chosen[index], &chosen_key)?, figures(&fine, &fine_key)?);
-            compare(summary, &case, &chosen_figures, &fine_figures)?;
+            let (chosen_figures, fine_figures) = (figures_of(setup, point, &chosen[index], &chosen_key)?, figures_of(setup, point, &fine, &fine_key)?);
+            let misses = compare(&mut summary.step, &case, &chosen_figures, &fine_figures, ("at the chosen step", "at 1 ps"))?;
+            summary.misses.extend(misses);
         }
     }
 
@@ -518,7 +578,21 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
         let case_seconds = *spent.get("ok").context("the run's cases have no recorded seconds")?;
         let chunks = (case_seconds / setup.limits.chunk_seconds).ceil().max(1.0) as usize;
         let sessions = summary.rounds + chunks - 1;
-        summary.sizing.push(Sizing { job: label, cases, case_seconds, sessions, load_seconds: sessions as f64 * cost.load });
+        let (hidden_cases, hidden_seconds): (i64, Option<f64>) = connection.query_row(
+            "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 \
+             and status = 'ok' and arc like '%:hidden:%'",
+            params![run, job.kit, job.corner, job.options, job.cell],
+            |row| Ok((row.get(0)?, row.get(1)?)),
+        )?;
+        summary.sizing.push(Sizing {
+            job: label,
+            cases,
+            case_seconds,
+            sessions,
+            load_seconds: sessions as f64 * cost.load,
+            hidden_cases: hidden_cases as usize,
+            hidden_seconds: hidden_seconds.unwrap_or_default(),
+        });
     }
     Ok(())
 }
@@ -546,6 +620,33 @@ fn rst_table(head: &[&str], rows: &[Vec<String>]) -> String {
 
 fn heading(text: &str, underline: char) -> String {
     format!("{text}\n{}\n\n", underline.to_string().repeat(text.chars().count()))
+}
+
+fn differences_table(differences: &Differences) -> String {
+    let mut rows = Vec::new();
+    for (name, worst) in [("delay", &differences.delay), ("transition", &differences.transition)] {
+        rows.push(match worst {
+            Some(worst) => vec![
+                name.to_string(),
+                format!("{:.3} ps", (worst.chosen - worst.fine) * 1e12),
+                format!("{:.1} ps", STEP_TIME_BOUND * 1e12),
+                worst.case.clone(),
+                verdict(worst.share).to_string(),
+            ],
+            None => vec![name.to_string(), "not compared".into(), format!("{:.1} ps", STEP_TIME_BOUND * 1e12), "-".into(), "-".into()],
+        });
+    }
+    rows.push(match &differences.energy {
+        Some(worst) => vec![
+            "energy".to_string(),
+            format!("{:.3}% ({:.4} fJ)", 100.0 * (worst.chosen - worst.fine) / worst.fine.abs(), (worst.chosen - worst.fine) * 1e15),
+            format!("{:.1}% or {:.2} fJ", 100.0 * STEP_ENERGY_SHARE, STEP_ENERGY_FLOOR * 1e15),
+            worst.case.clone(),
+            verdict(worst.share).to_string(),
+        ],
+        None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
+    });
+    rst_table(&["figure", "worst difference", "bound", "case", "result"], &rows)
 }
 
 fn verdict(share: f64) -> &'static str {
@@ -610,39 +711,66 @@ pub fn render(summary: &Summary) -> String {
 
     // time step
     text.push_str(&heading("Time step", '-'));
-    let mut rows = Vec::new();
-    for (name, worst) in [("delay", &summary.delay), ("transition", &summary.transition)] {
-        rows.push(match worst {
-            Some(worst) => vec![
-                name.to_string(),
-                format!("{:.3} ps", (worst.chosen - worst.fine) * 1e12),
-                format!("{:.1} ps", STEP_TIME_BOUND * 1e12),
-                worst.case.clone(),
-                verdict(worst.share).to_string(),
-            ],
-            None => vec![name.to_string(), "not compared".into(), format!("{:.1} ps", STEP_TIME_BOUND * 1e12), "-".into(), "-".into()],
-        });
-    }
-    rows.push(match &summary.energy {
-        Some(worst) => vec![
-            "energy".to_string(),
-            format!("{:.3}% ({:.4} fJ)", 100.0 * (worst.chosen - worst.fine) / worst.fine.abs(), (worst.chosen - worst.fine) * 1e15),
-            format!("{:.1}% or {:.2} fJ", 100.0 * STEP_ENERGY_SHARE, STEP_ENERGY_FLOOR * 1e15),
-            worst.case.clone(),
-            verdict(worst.share).to_string(),
-        ],
-        None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
-    });
-    text.push_str(&rst_table(&["figure", "worst difference", "bound", "case", "result"], &rows));
+    text.push_str(&differences_table(&summary.step));
     let _ = writeln!(
         text,
         "\nEach difference is the figure at the chosen step less the figure at a 1 ps step, over {} cases. The worst is \
          the one furthest from its bound. An energy is judged against {:.1}% of its 1 ps figure or {:.2} fJ, whichever is \
          larger, so that energies near zero are not held to a share of almost nothing.\n",
-        summary.compared,
+        summary.step.compared,
         100.0 * STEP_ENERGY_SHARE,
         STEP_ENERGY_FLOOR * 1e15
     );
+
+    // start of the measured edge
+    text.push_str(&heading("Preceding edge", '-'));
+    let _ = writeln!(
+        text,
+        "A hidden-power edge follows the opposite edge of its input, which must settle before the measured edge starts, \
+         and a timed edge starts from the operating point. Each sample point was also run with the other start. On the \
+         timed arcs, the table gives each figure from the operating point less the same figure after the opposite edge, \
+         over {} cases, judged against the time step's bounds.\n",
+        summary.start.compared
+    );
+    text.push_str(&differences_table(&summary.start));
+    text.push('\n');
+    if summary.prior_costs.is_empty() {
+        text.push_str("The sample has no hidden-power case, so the cost of the preceding edge was not measured.\n\n");
+    } else {
+        let rows: Vec<Vec<String>> = summary
+            .prior_costs
+            .iter()
+            .map(|cost| {
+                vec![
+                    cost.job.clone(),
+                    cost.cases.to_string(),
+                    format!("{:.3}", cost.with_prior),
+                    format!("{:.3}", cost.without),
+                    format!("{:.0}", 100.0 * (cost.with_prior / cost.without - 1.0)),
+                ]
+            })
+            .collect();
+        text.push_str(&rst_table(&["cell", "hidden cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
+        text.push_str("\nTimes are the worker's session seconds per case of the sample's hidden-power points.");
+        let added: f64 = summary
+            .sizing
+            .iter()
+            .filter_map(|sizing| {
+                let cost = summary.prior_costs.iter().find(|cost| cost.job == sizing.job)?;
+                Some(sizing.hidden_seconds * (1.0 - cost.without / cost.with_prior))
+            })
+            .sum();
+        if let (Some(run), Some(cpu)) = (summary.run, summary.cpu_seconds()) {
+            let _ = write!(
+                text,
+                " At these shares the preceding edge accounts for about {added:.0} CPU s of the hidden-power cases of run {run}, \
+                 {:.1}% of the plan's estimated {:.1} CPU minutes.",
+                100.0 * added / cpu,
+                cpu / 60.0
+            );
+        }
+        text.push_str("\n\n");
+    }
 
     // sizing
     text.push_str(&heading("CI sizing", '-'));
@@ -655,13 +783,15 @@ pub fn render(summary: &Summary) -> String {
                     sizing.job.clone(),
                     sizing.cases.to_string(),
                     format!("{:.0}", sizing.case_seconds),
+                    sizing.hidden_cases.to_string(),
+                    format!("{:.0}", sizing.hidden_seconds),
                     sizing.sessions.to_string(),
                     format!("{:.0}", sizing.load_seconds),
                     format!("{:.0}", sizing.case_seconds + sizing.load_seconds),
                 ]
             })
             .collect();
-        text.push_str(&rst_table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
+        text.push_str(&rst_table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
         let _ = writeln!(
             text,
             "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. Sessions are counted \

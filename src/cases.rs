@@ -7,7 +7,7 @@ use crate::deck::{self, InputPin, Supply};
 use crate::includes;
 use crate::key::{self, SessionKey};
 use crate::kit::{Corner, Header, Kit};
-use crate::measure::{Level, Watch};
+use crate::measure::{Level, Prior, Watch};
 use crate::store::CaseRow;
 use crate::sweep::{Job, Limits, OptionSet, Plan};
 use crate::worker::{CaseSpec, Required, SessionSpec};
@@ -28,13 +28,15 @@ pub const TAIL_STEP: f64 = 50e-12;
 /// the time after it.
 pub const BREAK_SLEWS: f64 = 3.0;
 pub const BREAK_AFTER: f64 = 200e-12;
-/// The zero-volt pulse sources that set the breakpoints of the ramp and of the output's
-/// edge, and the lines that take their breakpoints away again.
+/// The zero-volt pulse sources that set the breakpoints of the ramp, of the output's
+/// edge and of the preceding edge's ramp, and the lines that take their breakpoints away.
 pub const RAMP_BREAK: &str = "v_ramp_break";
 pub const OUTPUT_BREAK: &str = "v_output_break";
-pub const NO_BREAKS: [&str; 2] = [
+pub const PRIOR_BREAK: &str = "v_prior_break";
+pub const NO_BREAKS: [&str; 3] = [
     "alter @v_ramp_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
     "alter @v_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
+    "alter @v_prior_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
 ];
 
 /// An alter line that makes a zero-volt pulse source break every `gap` from `from` to `until`.
@@ -166,46 +168,90 @@ impl Setup {
 }
 
 /// The alter lines that set up an input edge and the load, the lines that hold the
-/// inputs at their final levels, and the edge's start and end.
+/// inputs at their final levels and at their levels before the edge, the edge's start
+/// and end, and the start and end of the preceding edge where there is one.
 pub struct Stimulus {
     pub alter: Vec<String>,
     pub settle: Vec<String>,
+    pub before: Vec<String>,
     pub start: f64,
     pub end: f64,
+    pub prior: Option<(f64, f64)>,
+}
+
+/// Corners of an input's PWL from `from` to `to` over `ramp`, the measured edge's start,
+/// and the preceding edge's start and end. With `prior`, the input first goes the other
+/// way over that edge's own ramp, and the measured edge starts the gap after it ends, with
+/// a corner where the measured window opens so that a time point falls there.
+pub fn input_levels(from: f64, to: f64, ramp: f64, prior: Option<(f64, f64)>) -> (Vec<(f64, f64)>, f64, Option<(f64, f64)>) {
+    match prior {
+        None => (vec![(0.0, from), (EDGE_START, from), (EDGE_START + ramp, to)], EDGE_START, None),
+        Some((prior_ramp, gap)) => {
+            let prior_end = EDGE_START + prior_ramp;
+            let start = prior_end + gap;
+            let levels = vec![(0.0, to), (EDGE_START, to), (prior_end, from), (start - EDGE_START, from), (start, from), (start + ramp, to)];
+            (levels, start, Some((EDGE_START, prior_end)))
+        }
+    }
+}
+
+/// Whether a point's edge follows the opposite edge of its input. Hidden-power edges do,
+/// so that a node left floating by the still output starts where switching left it and
+/// not at its leakage-set operating point. Timed arcs start from the operating point.
+pub fn follows_prior(arc: &Arc) -> bool {
+    arc.is_hidden()
 }
 
 impl Setup {
-    pub fn stimulus(&self, arc: &Arc, rising: bool, slew: f64, load: f64) -> Stimulus {
+    /// The stimulus of an edge. With `gap`, the input first makes the opposite edge at the
+    /// usual start, and the measured edge starts `gap` after that edge has ended.
+    pub fn stimulus(&self, arc: &Arc, rising: bool, slew: f64, load: f64, gap: Option<f64>) -> Stimulus {
         let vdd = self.corner.vdd;
         let ramp = self.header.ramp(slew, rising);
         let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-        let start = EDGE_START;
-        let end = start + ramp;
         let mut alter = Vec::new();
         let mut settle = Vec::new();
-        alter.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, from), (start, from), (end, to)])));
+        let mut before = Vec::new();
+        let prior_ramp = gap.map(|gap| (self.header.ramp(slew, !rising), gap));
+        let (levels, start, prior) = input_levels(from, to, ramp, prior_ramp);
+        let end = start + ramp;
+        alter.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&levels)));
         settle.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, to), (1.0, to)])));
+        before.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, from), (1.0, from)])));
         for (pin, high) in &arc.side.0 {
             let level = if *high { vdd } else { 0.0 };
             let line = format!("alter @{}[pwl] = [ {} ]", deck::source(pin), pwl(&[(0.0, level), (1.0, level)]));
             alter.push(line.clone());
-            settle.push(line);
+            settle.push(line.clone());
+            before.push(line);
         }
         alter.push(format!("alter {} = {:e}", deck::LOAD_CAPACITOR, load));
-        Stimulus { alter, settle, start, end }
+        Stimulus { alter, settle, before, start, end, prior }
     }
 
     pub fn case(&self, point: &Point) -> Result<(CaseSpec, CaseRow)> {
         let arc = self.arc(&point.arc)?;
+        self.case_with(point, follows_prior(arc))
+    }
+
+    /// A case whose edge follows the opposite edge of its input or starts from the
+    /// operating point, whichever `prior` asks for.
+    pub fn case_with(&self, point: &Point, prior: bool) -> Result<(CaseSpec, CaseRow)> {
+        let arc = self.arc(&point.arc)?;
         let vdd = self.corner.vdd;
-        let Stimulus { alter, settle, start, end } = self.stimulus(arc, point.rising, point.slew, point.load);
+
+        // The preceding edge gets the same allowance to settle as the measured one, and
+        // its settle rule must hold before the measured edge starts.
+        let expected = point.expected.unwrap_or(LAST_SLEW);
+        let allowance = SETTLE_ALLOWANCE + 10.0 * expected;
+        let Stimulus { alter, settle, before, start, end, prior } =
+            self.stimulus(arc, point.rising, point.slew, point.load, prior.then_some(allowance));
         let ramp = end - start;
 
         // step and stop
-        let expected = point.expected.unwrap_or(LAST_SLEW);
         let ramp_gap = (ramp.min(expected) / STEPS_PER_EDGE).clamp(RAMP_STEP_MIN, STEP_MAX);
         let output_gap = (expected / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
-        let stop = end + SETTLE_ALLOWANCE + 10.0 * expected;
+        let stop = end + allowance;
         let tran = format!("tran {ramp_gap:e} {stop:e} 0 {TAIL_STEP:e}");
 
         // Zero-volt pulses put a breakpoint every fine step over the ramp and then over a
@@ -218,6 +264,10 @@ impl Setup {
         let mut alter = alter;
         alter.push(breaks(RAMP_BREAK, start, end, ramp_gap));
         alter.push(breaks(OUTPUT_BREAK, end, output_until, output_gap));
+        alter.push(match prior {
+            Some((prior_start, prior_end)) => breaks(PRIOR_BREAK, prior_start, prior_end, ramp_gap),
+            None => NO_BREAKS[2].to_string(),
+        });
 
         // watched levels
         let input_node = deck::node(&arc.input);
@@ -251,8 +301,16 @@ impl Setup {
             vdd,
             static_after: Default::default(),
             max_points: self.limits.max_points,
+            prior: prior.map(|(prior_start, prior_end)| Prior {
+                edge_start: prior_start,
+                edge_end: prior_end,
+                final_output: if arc.output_after(!point.rising) { vdd } else { 0.0 },
+                static_after: Default::default(),
+                measure_from: start - EDGE_START,
+            }),
         };
-        let mut spec = CaseSpec { key: String::new(), settle, alter, tran, watch, required };
+        let before = if prior.is_some() { before } else { Vec::new() };
+        let mut spec = CaseSpec { key: String::new(), settle, before, alter, tran, watch, required };
         spec.key = self.session.case(&[serde_json::to_string(&spec)?]);
         let row = CaseRow {
             key: spec.key.clone(),
@@ -272,6 +330,35 @@ impl Setup {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn an_edge_after_its_opposite_edge() {
+        // a 16.7 ps rise after a 20 ps fall and a 50 ns gap: the fall runs from 20 to 40 ps,
+        // the window opens at 50.02 ns and the rise runs from 50.04 to 50.0567 ns
+        let (levels, start, prior) = input_levels(0.0, 1.8, 16.7e-12, Some((20e-12, 50e-9)));
+        let expected = [(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0), (50.02e-9, 0.0), (50.04e-9, 0.0), (50.0567e-9, 1.8)];
+        assert_eq!(levels.len(), expected.len());
+        for ((time, volts), (want_time, want_volts)) in levels.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{levels:?}");
+        }
+        assert!((start - 50.04e-9).abs() < 1e-18);
+        assert_eq!(prior, Some((20e-12, 40e-12)));
+
+        // a fall from the operating point
+        let (levels, start, prior) = input_levels(1.8, 0.0, 16.7e-12, None);
+        assert_eq!(levels, vec![(0.0, 1.8), (20e-12, 1.8), (20e-12 + 16.7e-12, 0.0)]);
+        assert_eq!((start, prior), (20e-12, None));
+    }
+
+    #[test]
+    fn hidden_edges_alone_follow_their_opposite_edge() {
+        let cells = crate::cells::CellsFile::load(Path::new("cells.toml")).unwrap();
+        let arcs = cells.get("a21oi_2").unwrap().arcs().unwrap();
+        assert!(arcs.iter().any(|arc| arc.is_hidden()) && arcs.iter().any(|arc| !arc.is_hidden()));
+        for arc in &arcs {
+            assert_eq!(follows_prior(arc), arc.is_hidden(), "{}", arc.name());
+        }
+    }
 
     #[test]
     fn breakpoints_cover_their_window() {

@@ -27,6 +27,18 @@ pub struct Level {
     pub volts: f64,
 }
 
+/// The opposite edge of the same input that comes before the measured one. Its settle
+/// rule must hold before `measure_from`, where the integration of the measured edge starts,
+/// so that floating internal nodes begin where switching leaves them.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Prior {
+    pub edge_start: f64,
+    pub edge_end: f64,
+    pub final_output: f64,
+    pub static_after: BTreeMap<String, f64>,
+    pub measure_from: f64,
+}
+
 /// What the data callback watches in one case.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Watch {
@@ -40,6 +52,7 @@ pub struct Watch {
     pub vdd: f64,
     pub static_after: BTreeMap<String, f64>,
     pub max_points: usize,
+    pub prior: Option<Prior>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -51,7 +64,8 @@ pub struct Crossing {
 }
 
 /// Raw figures of one transient. Charges are the time integrals of ngspice's branch
-/// currents, so a source that delivers current to the circuit integrates negative.
+/// currents, so a source that delivers current to the circuit integrates negative. The
+/// window is the length of the integration, which starts at `start`.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq, Default)]
 pub struct Raw {
     pub crossings: Vec<Crossing>,
@@ -61,6 +75,8 @@ pub struct Raw {
     pub window: f64,
     pub settled_at: f64,
     pub points: usize,
+    pub start: f64,
+    pub prior_settled_at: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -68,6 +84,41 @@ pub enum Outcome {
     Running,
     Closed,
     TooManyPoints,
+    PriorUnsettled,
+    MissedStart,
+}
+
+/// The settle rule of one edge: the output near its final rail and the mean supply
+/// current beyond the final static current below the settle current, both over the hold.
+#[derive(Default)]
+struct Settle {
+    excess: f64,
+    band_since: Option<f64>,
+    history: std::collections::VecDeque<(f64, f64)>,
+}
+
+impl Settle {
+    /// Adds one step's excess charge and returns the time the output entered its band
+    /// once the rule holds.
+    fn step(&mut self, time: f64, charge: f64, near_rail: bool, edge_start: f64, edge_end: f64) -> Option<f64> {
+        self.excess += charge;
+        if time >= edge_end && near_rail {
+            let since = *self.band_since.get_or_insert(time);
+            let hold = HOLD_MIN.max(HOLD_SHARE * (since - edge_start));
+            self.history.push_back((time, self.excess));
+            while self.history.len() >= 2 && self.history[1].0 <= time - hold {
+                self.history.pop_front();
+            }
+            let (then, excess_then) = self.history[0];
+            if time - since >= hold && then <= time - hold && (self.excess - excess_then).abs() <= SETTLE_CURRENT * (time - then) {
+                return Some(since);
+            }
+        } else {
+            self.band_since = None;
+            self.history.clear();
+        }
+        None
+    }
 }
 
 pub struct Integrator {
@@ -76,13 +127,14 @@ pub struct Integrator {
     output_index: usize,
     source_index: Vec<usize>,
     static_after: Vec<Option<f64>>,
+    prior_static: Vec<Option<f64>>,
     level_index: Vec<usize>,
     previous: Option<Vec<f64>>,
     pub raw: Raw,
     pub outcome: Outcome,
-    excess: f64,
-    band_since: Option<f64>,
-    history: std::collections::VecDeque<(f64, f64)>,
+    settle: Settle,
+    prior_settle: Settle,
+    measuring: bool,
 }
 
 fn normalise(name: &str) -> String {
@@ -106,32 +158,92 @@ fn find(names: &[String], wanted: &str) -> Result<usize, String> {
 impl Integrator {
     pub fn new(watch: Watch) -> Integrator {
         Integrator {
+            measuring: watch.prior.is_none(),
             watch,
             time_index: 0,
             output_index: 0,
             source_index: Vec::new(),
             static_after: Vec::new(),
+            prior_static: Vec::new(),
             level_index: Vec::new(),
             previous: None,
             raw: Raw::default(),
             outcome: Outcome::Running,
-            excess: 0.0,
-            band_since: None,
-            history: std::collections::VecDeque::new(),
+            settle: Settle::default(),
+            prior_settle: Settle::default(),
         }
     }
 
-    /// Supply current beyond the final static current, in ngspice's sign.
-    fn supply_excess(&self, values: &[f64]) -> f64 {
+    /// Supply current beyond a static current, in ngspice's sign.
+    fn supply_excess(&self, statics: &[Option<f64>], values: &[f64]) -> f64 {
         self.source_index
             .iter()
-            .zip(&self.static_after)
+            .zip(statics)
             .filter_map(|(index, after)| after.map(|after| values[*index] - after))
             .sum()
     }
 
-    fn near_rail(&self, values: &[f64]) -> bool {
-        (values[self.output_index] - self.watch.final_output).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd
+    fn near(&self, values: &[f64], rail: f64) -> bool {
+        (values[self.output_index] - rail).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd
+    }
+
+    fn statics(&self, currents: &BTreeMap<String, f64>, which: &str) -> Result<Vec<Option<f64>>, String> {
+        let mut statics = Vec::new();
+        for source in &self.watch.sources {
+            if !self.watch.powered.contains(source) {
+                statics.push(None);
+                continue;
+            }
+            match currents.get(source) {
+                Some(current) => statics.push(Some(*current)),
+                None => return Err(format!("no static current {which} for supply {source}")),
+            }
+        }
+        Ok(statics)
+    }
+
+    /// Follows the preceding edge until the measured one is about to start, then starts
+    /// the integration there. Returns false once the case has failed.
+    fn before_measuring(&mut self, values: &[f64]) -> bool {
+        let Some(prior) = &self.watch.prior else { return false };
+        let (edge_start, edge_end, final_output, measure_from) = (prior.edge_start, prior.edge_end, prior.final_output, prior.measure_from);
+        let time = values[self.time_index];
+        if let Some(previous) = self.previous.take() {
+            let step = time - previous[self.time_index];
+            let charge = 0.5 * (self.supply_excess(&self.prior_static, &previous) + self.supply_excess(&self.prior_static, values)) * step;
+            let near_rail = self.near(values, final_output);
+            if self.raw.prior_settled_at.is_none() {
+                if let Some(since) = self.prior_settle.step(time, charge, near_rail, edge_start, edge_end) {
+                    self.raw.prior_settled_at = Some(since);
+                }
+            }
+        }
+        if time < measure_from {
+            self.previous = Some(values.to_vec());
+            return true;
+        }
+        self.raw.window = time;
+        if self.raw.prior_settled_at.is_none() {
+            self.outcome = Outcome::PriorUnsettled;
+            return false;
+        }
+        if time > self.watch.edge_start {
+            self.outcome = Outcome::MissedStart;
+            return false;
+        }
+
+        // the measured edge's integration starts at this point
+        self.measuring = true;
+        self.raw.start = time;
+        let statics = self.watch.prior.as_ref().map(|prior| &prior.static_after);
+        for source in &self.watch.sources {
+            self.raw.charges.insert(source.clone(), 0.0);
+            if let Some(current) = statics.and_then(|statics| statics.get(source)) {
+                self.raw.static_before.insert(source.clone(), *current);
+            }
+        }
+        self.previous = Some(values.to_vec());
+        true
     }
 }
 
@@ -145,16 +257,15 @@ impl Probe for Integrator {
             .iter()
             .map(|source| find(names, &format!("{}#branch", source.to_lowercase())))
             .collect::<Result<_, _>>()?;
-        self.static_after = Vec::new();
-        for source in &self.watch.sources {
-            if !self.watch.powered.contains(source) {
-                self.static_after.push(None);
-                continue;
+        self.static_after = self.statics(&self.watch.static_after, "after the edge")?;
+        if let Some(prior) = &self.watch.prior {
+            if !(prior.edge_start < prior.edge_end && prior.edge_end <= prior.measure_from && prior.measure_from <= self.watch.edge_start) {
+                return Err(format!(
+                    "the preceding edge ({:e} s to {:e} s) does not end before the measured one starts at {:e} s",
+                    prior.edge_start, prior.edge_end, prior.measure_from
+                ));
             }
-            match self.watch.static_after.get(source) {
-                Some(current) => self.static_after.push(Some(*current)),
-                None => return Err(format!("no static current after the edge for supply {source}")),
-            }
+            self.prior_static = self.statics(&prior.static_after, "before the edge")?;
         }
         self.level_index = self
             .watch
@@ -173,6 +284,9 @@ impl Probe for Integrator {
         if self.raw.points > self.watch.max_points {
             self.outcome = Outcome::TooManyPoints;
             return false;
+        }
+        if !self.measuring {
+            return self.before_measuring(values);
         }
         let time = values[self.time_index];
 
@@ -218,28 +332,16 @@ impl Probe for Integrator {
         }
 
         // settle rule
-        self.excess += 0.5 * (self.supply_excess(&previous) + self.supply_excess(values)) * step;
-        if time >= self.watch.edge_end && self.near_rail(values) {
-            let since = *self.band_since.get_or_insert(time);
-            let hold = HOLD_MIN.max(HOLD_SHARE * (since - self.watch.edge_start));
-            self.history.push_back((time, self.excess));
-            while self.history.len() >= 2 && self.history[1].0 <= time - hold {
-                self.history.pop_front();
-            }
-            let (then, excess_then) = self.history[0];
-            if time - since >= hold && then <= time - hold && (self.excess - excess_then).abs() <= SETTLE_CURRENT * (time - then) {
-                self.raw.window = time;
-                self.raw.settled_at = since;
-                self.outcome = Outcome::Closed;
-                self.previous = Some(values.to_vec());
-                return false;
-            }
-        } else {
-            self.band_since = None;
-            self.history.clear();
-        }
-        self.raw.window = time;
+        let charge = 0.5 * (self.supply_excess(&self.static_after, &previous) + self.supply_excess(&self.static_after, values)) * step;
+        let near_rail = self.near(values, self.watch.final_output);
+        let settled = self.settle.step(time, charge, near_rail, self.watch.edge_start, self.watch.edge_end);
+        self.raw.window = time - self.raw.start;
         self.previous = Some(values.to_vec());
+        if let Some(since) = settled {
+            self.raw.settled_at = since;
+            self.outcome = Outcome::Closed;
+            return false;
+        }
         true
     }
 
@@ -298,6 +400,7 @@ mod tests {
             vdd: 1.8,
             static_after: [("v_vpwr".to_string(), -1e-9)].into_iter().collect(),
             max_points,
+            prior: None,
         }
     }
 
@@ -394,6 +497,104 @@ mod tests {
         assert!(integrator.start(&["time".to_string(), "v(y)".to_string()]).is_err());
         let mut without_static = watch(100);
         without_static.static_after.clear();
+        assert!(Integrator::new(without_static).start(&names()).is_err());
+    }
+
+    // a hidden-power rise of the input at 5 to 5.1 ns after a fall at 1 to 1.1 ns, the
+    // output held low; the supply draws 1 mA over the fall and 2 mA over the rise, 2 nA
+    // between them and 1 nA before and after, plus `tail` after the fall until 4 ns
+    fn prior_watch() -> Watch {
+        let mut watch = watch(100_000);
+        watch.edge_start = 5e-9;
+        watch.edge_end = 5.1e-9;
+        watch.prior = Some(Prior {
+            edge_start: 1e-9,
+            edge_end: 1.1e-9,
+            final_output: 0.0,
+            static_after: [("v_vpwr".to_string(), -2e-9)].into_iter().collect(),
+            measure_from: 4.98e-9,
+        });
+        watch
+    }
+
+    fn prior_point(time: f64, tail: f64) -> Vec<f64> {
+        let ns = time * 1e9;
+        let input = 1.8 * (1.0 - (ns - 1.0).clamp(0.0, 0.1) / 0.1 + (ns - 5.0).clamp(0.0, 0.1) / 0.1);
+        let supply = match ns {
+            ns if (1.0..1.1).contains(&ns) => -1e-3,
+            ns if (1.1..4.0).contains(&ns) => -2e-9 - tail,
+            ns if (4.0..5.0).contains(&ns) => -2e-9,
+            ns if (5.0..5.1).contains(&ns) => -2e-3,
+            _ => -1e-9,
+        };
+        vec![time, 0.0, input, supply, 0.0]
+    }
+
+    fn run_prior(watch: Watch, step_ps: u64, tail: f64) -> Integrator {
+        let mut integrator = Integrator::new(watch);
+        integrator.start(&names()).unwrap();
+        for count in 0..=(20_000 / step_ps) {
+            if !integrator.point(&prior_point((count * step_ps) as f64 * 1e-12, tail)) {
+                break;
+            }
+        }
+        integrator
+    }
+
+    #[test]
+    fn the_preceding_edge_settles_before_the_window() {
+        let integrator = run_prior(prior_watch(), 1, 0.0);
+        assert_eq!(integrator.outcome, Outcome::Closed);
+        let raw = &integrator.raw;
+
+        // only the rise is integrated: 2 mA for 0.1 ns is 0.2 pC, and 2 nA over the 20 ps before it
+        assert!((raw.start - 4.98e-9).abs() < 1e-15, "{}", raw.start);
+        let supply = raw.charges["v_vpwr"];
+        assert!((supply + 0.2e-12).abs() < 1e-15, "{supply}");
+        assert_eq!(raw.static_before["v_vpwr"], -2e-9);
+        assert!((raw.prior_settled_at.unwrap() - 1.1e-9).abs() < 2e-12, "{:?}", raw.prior_settled_at);
+        assert!(raw.window > 0.1e-9 && raw.window < 1e-9, "{}", raw.window);
+
+        // the fall's input crossing is not kept, the rise's is
+        let input: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "input").collect();
+        assert_eq!(input.len(), 1);
+        assert!(input[0].rising && (input[0].time - 5.05e-9).abs() < 1e-15);
+    }
+
+    #[test]
+    fn an_unsettled_preceding_edge_fails() {
+        // a tail of twice the settle current up to 4 ns still settles in the second before 4.98 ns
+        assert_eq!(run_prior(prior_watch(), 1, 2.0 * SETTLE_CURRENT).outcome, Outcome::Closed);
+
+        let mut late = prior_watch();
+        late.prior.as_mut().unwrap().measure_from = 3.9e-9;
+        late.edge_start = 3.92e-9;
+        late.edge_end = 4.02e-9;
+        assert_eq!(run_prior(late.clone(), 1, 2.0 * SETTLE_CURRENT).outcome, Outcome::PriorUnsettled);
+
+        // a tail of half the settle current lets the measured window open at 3.9 ns
+        let settled = run_prior(late, 1, 0.5 * SETTLE_CURRENT);
+        assert_ne!(settled.outcome, Outcome::PriorUnsettled);
+        assert!((settled.raw.start - 3.9e-9).abs() < 1e-15, "{}", settled.raw.start);
+    }
+
+    #[test]
+    fn a_window_that_opens_after_the_edge_fails() {
+        let mut tight = prior_watch();
+        tight.edge_start = 4.99e-9;
+        assert_eq!(run_prior(tight, 50, 0.0).outcome, Outcome::MissedStart);
+    }
+
+    #[test]
+    fn a_garbled_preceding_edge_fails_at_the_start() {
+        let mut after = prior_watch();
+        after.prior.as_mut().unwrap().measure_from = 5.01e-9;
+        assert!(Integrator::new(after).start(&names()).is_err());
+        let mut overlapping = prior_watch();
+        overlapping.prior.as_mut().unwrap().edge_end = 4.99e-9;
+        assert!(Integrator::new(overlapping).start(&names()).is_err());
+        let mut without_static = prior_watch();
+        without_static.prior.as_mut().unwrap().static_after.clear();
         assert!(Integrator::new(without_static).start(&names()).is_err());
     }
 

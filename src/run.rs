@@ -51,6 +51,8 @@ pub struct Runner {
     pub loads: Vec<f64>,
     /// Cases, seconds and seconds of transient per cell.
     pub spent: BTreeMap<String, (usize, f64, f64)>,
+    /// Seconds of each simulated case by its key.
+    pub case_seconds: BTreeMap<String, f64>,
 }
 
 fn describe(row: &CaseRow) -> String {
@@ -72,6 +74,7 @@ impl Runner {
             failures: Vec::new(),
             loads: Vec::new(),
             spent: BTreeMap::new(),
+            case_seconds: BTreeMap::new(),
         })
     }
 
@@ -156,6 +159,7 @@ impl Runner {
                     spent.0 += 1;
                     spent.1 += seconds;
                     spent.2 += analysis;
+                    self.case_seconds.insert(request.spec.key.clone(), seconds);
                     match outcome {
                         Ok(raw) => {
                             self.simulated += 1;

@@ -8,7 +8,7 @@ use liberty_io::Group;
 use minijinja::context;
 use serde::Serialize;
 
-use crate::cases::{Setup, Stimulus};
+use crate::cases::Setup;
 use crate::cells::Arc;
 use crate::deck::{self, InputPin, Supply};
 use crate::grid::FIRST_LOAD;
@@ -30,6 +30,12 @@ pub const GRID_ENERGY_FLOOR: f64 = 0.3e-15;
 /// The batch integrates over a fixed window this long after the edge, with this many
 /// steps per ramp or output slew.
 pub const TAIL: f64 = 50e-9;
+/// The window opens this long before the edge, and a hidden-power edge follows the
+/// opposite edge of its input after this gap. Leakage before the edge is the mean supply
+/// current over the quiet time before the window, or from the start where that is shorter.
+pub const LEAD: f64 = 20e-12;
+pub const PRIOR_GAP: f64 = 60e-9;
+pub const QUIET: f64 = 2e-9;
 pub const STEPS_PER_EDGE: f64 = 20.0;
 pub const STEP_MIN: f64 = 0.5e-12;
 pub const STEP_MAX: f64 = 10e-12;
@@ -77,10 +83,36 @@ struct BatchPoint {
     label: String,
     alter: Vec<String>,
     tran: String,
+    from: String,
     window: String,
+    length: String,
+    quiet: String,
     before: String,
     after: String,
     input_source: String,
+}
+
+/// The input waveform of a batch point, kept apart from the worker's stimulus so that a
+/// fault in one is not copied into the other: the PWL corners and the measured edge's
+/// start and end.
+pub fn sequence(header: &crate::kit::Header, vdd: f64, hidden: bool, rising: bool, slew: f64) -> (Vec<(f64, f64)>, f64, f64) {
+    let span = |up: bool| {
+        let (lower, upper) = if up { (header.slew_lower_rise, header.slew_upper_rise) } else { (header.slew_lower_fall, header.slew_upper_fall) };
+        slew * header.slew_derate * 100.0 / (upper - lower)
+    };
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let mut corners = Vec::new();
+    let mut start = LEAD;
+    if hidden {
+        let prior_end = LEAD + span(!rising);
+        corners.extend([(0.0, level(rising)), (LEAD, level(rising)), (prior_end, level(!rising))]);
+        start = prior_end + PRIOR_GAP;
+    } else {
+        corners.push((0.0, level(!rising)));
+    }
+    let end = start + span(rising);
+    corners.extend([(start, level(!rising)), (end, level(rising))]);
+    (corners, start, end)
 }
 
 #[derive(Clone, Debug)]
@@ -164,17 +196,30 @@ struct Units<'a> {
 
 impl Units<'_> {
     fn point(&self, arc: &Arc, rising: bool, slew: f64, load: f64, out_slew: Option<f64>, name: String, label: String) -> BatchPoint {
-        let Stimulus { alter, start, end, .. } = self.setup.stimulus(arc, rising, slew, load);
+        let vdd = self.setup.corner.vdd;
+        let (corners, start, end) = sequence(&self.setup.header, vdd, arc.is_hidden(), rising, slew);
+        let wave = corners.iter().map(|(time, volts)| format!("{time:e} {volts:e}")).collect::<Vec<_>>().join(" ");
+        let mut alter = vec![format!("alter @{}[pwl] = [ {wave} ]", deck::source(&arc.input))];
+        for (pin, high) in &arc.side.0 {
+            let volts = if *high { vdd } else { 0.0 };
+            alter.push(format!("alter @{}[pwl] = [ 0 {volts:e} 1 {volts:e} ]", deck::source(pin)));
+        }
+        alter.push(format!("alter {} = {load:e}", deck::LOAD_CAPACITOR));
+
         let ramp = end - start;
         let step = (ramp.min(out_slew.unwrap_or(ramp)) / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
+        let from = start - LEAD;
         let window = end + TAIL;
         BatchPoint {
             name,
             label,
             alter,
             tran: format!("tran {} {} 0 {}", seconds(step), seconds(window + 2.0 * step), seconds(step)),
+            from: seconds(from),
             window: seconds(window),
-            before: seconds(0.9 * start),
+            length: seconds(window - from),
+            quiet: seconds((from - QUIET).max(0.0)),
+            before: seconds(start - 0.1 * LEAD),
             after: seconds(window - 2e-9),
             input_source: deck::source(&arc.input),
         }
@@ -505,6 +550,30 @@ mod tests {
         let broken = deck.replace("C1 out 0 1p", "C1 out 0 nokit");
         assert!(run_batch(&store, &broken, &init, &folder.join("run")).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn batch_sequences_by_hand() {
+        let mut header = crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
+
+        // hd: 20% to 80% with no derate, so a 12 ps slew is a 20 ps ramp
+        let (corners, start, end) = sequence(&header, 1.8, true, true, 12e-12);
+        let expected = [(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0), (60.04e-9, 0.0), (60.06e-9, 1.8)];
+        assert_eq!(corners.len(), expected.len());
+        for ((time, volts), (want_time, want_volts)) in corners.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{corners:?}");
+        }
+        assert!((start - 60.04e-9).abs() < 1e-18 && (end - 60.06e-9).abs() < 1e-18);
+
+        // a timed fall starts from the operating point, and a derate of 0.75 makes it a 15 ps ramp
+        header.slew_derate = 0.75;
+        let (corners, start, end) = sequence(&header, 1.8, false, false, 12e-12);
+        let expected = [(0.0, 1.8), (20e-12, 1.8), (35e-12, 0.0)];
+        for ((time, volts), (want_time, want_volts)) in corners.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{corners:?}");
+        }
+        assert_eq!(corners.len(), 3);
+        assert!((start - 20e-12).abs() < 1e-18 && (end - 35e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -29,6 +29,8 @@ pub struct Required {
 pub struct CaseSpec {
     pub key: String,
     pub settle: Vec<String>,
+    /// Levels before the measured edge, for the static currents of a preceding edge.
+    pub before: Vec<String>,
     pub alter: Vec<String>,
     pub tran: String,
     pub watch: Watch,
@@ -125,6 +127,9 @@ impl Session {
     pub fn run(&mut self, case: &CaseSpec) -> Result<Raw> {
         let mut watch = case.watch.clone();
         watch.static_after = self.static_currents(&case.settle, &watch.powered)?;
+        if let Some(prior) = watch.prior.as_mut() {
+            prior.static_after = self.static_currents(&case.before, &watch.powered)?;
+        }
         self.alter(&case.alter)?;
         let started = Instant::now();
         let analysed = self.spice.analyse(&case.tran, Box::new(Integrator::new(watch.clone())));
@@ -140,9 +145,14 @@ impl Session {
             Outcome::Closed => {}
             Outcome::TooManyPoints => bail!("more than {} accepted time points", watch.max_points),
             Outcome::Running => bail!(
-                "the run ended at {:.4e} s before the output was within 1% of its rail and the supply current had settled",
+                "the run ended {:.4e} s into the window before the output was within 1% of its rail and the supply current had settled",
                 integrator.raw.window
             ),
+            Outcome::PriorUnsettled => bail!(
+                "the preceding edge had not settled when the measured edge was due at {:.4e} s",
+                integrator.raw.window
+            ),
+            Outcome::MissedStart => bail!("no time point fell between the preceding edge and the start of the measured one"),
         }
         let mut raw = integrator.raw;
         for wanted in &case.required {
