@@ -281,4 +281,51 @@ mod tests {
         assert_eq!(number(1.25e-7), "1.25e-7");
         assert_eq!(number(11.2608), "11.2608");
     }
+
+    fn pin_model(capacitance: &[(&str, f64, f64)]) -> LibraryModel {
+        let cell = CellModel {
+            name: "cell_c".to_string(),
+            area: 3.7536,
+            function: "(!(A&B))".to_string(),
+            inputs: capacitance.iter().map(|(pin, _, _)| pin.to_string()).collect(),
+            output: "Y".to_string(),
+            capacitance: capacitance.iter().map(|(pin, rise, fall)| (pin.to_string(), (*rise, *fall))).collect(),
+            max_capacitance: 0.1e-12,
+            max_transition: 1.5e-9,
+            tables: Vec::new(),
+        };
+        LibraryModel {
+            name: "pin_case".to_string(),
+            header: crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
+            vdd: 1.8,
+            temp: 25.0,
+            corner: "tt".to_string(),
+            pg_pins: vec![("VGND".to_string(), "primary_ground".to_string()), ("VPWR".to_string(), "primary_power".to_string())],
+            primary_power: "VPWR".to_string(),
+            cells: vec![cell],
+            generator: "pirb liberty test".to_string(),
+        }
+    }
+
+    #[test]
+    fn pin_capacitances_keep_their_own_edge() {
+        // rise above fall on A and below it on B, each mean apart from both
+        let pins = [("A", 2.5e-15, 1.5e-15), ("B", 1.2e-15, 2.0e-15)];
+        let text = render(&pin_model(&pins)).unwrap();
+        let library = liberty_io::read_liberty_bytes(&mut text.as_bytes()).unwrap();
+        let header = crate::kit::header_of(&library).unwrap();
+        assert_eq!(header.capacitance_farads, 1e-12);
+        let cell = crate::libread::cell(&library, "cell_c").unwrap();
+
+        let same = |read: f64, farads: f64| (read * header.capacitance_farads - farads).abs() < 1e-9 * farads;
+        for (pin, rise, fall) in pins {
+            let read = crate::libread::pin_capacitance(cell, pin).unwrap();
+            let (Some(read_rise), Some(read_fall)) = (read.rise, read.fall) else {
+                panic!("pin {pin} lacks rise_capacitance or fall_capacitance: {text}");
+            };
+            assert!(same(read_rise, rise), "pin {pin} rise_capacitance {read_rise}");
+            assert!(same(read_fall, fall), "pin {pin} fall_capacitance {read_fall}");
+            assert!(same(read.capacitance, 0.5 * (rise + fall)), "pin {pin} capacitance {}", read.capacitance);
+        }
+    }
 }

@@ -532,4 +532,23 @@ mod tests {
         let error = run("reference_outside.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
         assert!(format!("{error:#}").contains("index range"), "{error:#}");
     }
+
+    #[test]
+    fn load_then_slew_templates_are_refused() {
+        // reference_kit's cell_x with its output tables transposed, which matches itself when the axes go unchecked
+        let reports = scratch("axes");
+        let pairs = [
+            ("reference_load_slew.lib", "reference_kit.lib"),
+            ("reference_kit.lib", "reference_load_slew.lib"),
+            ("reference_load_slew.lib", "reference_load_slew.lib"),
+        ];
+        for (ours, kit) in pairs {
+            let text = format!("{:#}", run(ours, kit, "cell_x", &reports).unwrap_err());
+            assert!(
+                text.contains("reference_load_slew.lib: template power_load_slew of cell_x")
+                    && text.contains("\"total_output_net_capacitance\""),
+                "{ours} against {kit}: {text}"
+            );
+        }
+    }
 }
