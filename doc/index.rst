@@ -256,8 +256,9 @@ with its title line. It contains:
   line,
 * the 0 V sense source ``V_LOAD`` from the output to ``load_node`` and the load
   ``C_LOAD`` from ``load_node`` to ground, with a 1 fF placeholder,
-* the zero-volt pulse sources ``V_RAMP_BREAK`` and ``V_OUTPUT_BREAK``, each
-  across a resistor, which only set breakpoints (see Step and stop),
+* the zero-volt pulse sources ``V_RAMP_BREAK``, ``V_OUTPUT_BREAK`` and
+  ``V_PRIOR_BREAK``, each across a resistor, which only set breakpoints (see
+  Step and stop),
 * ``.save`` of time, the output, the inputs and the current of every source.
 
 The deck holds no analysis. Each case sets the input waveforms and the load with
@@ -279,6 +280,25 @@ measured between the slew thresholds of the edge's direction, so the ramp lasts
 from rail to rail, where *s* is the table slew, *d* the derate, and *u* and *l*
 the upper and lower slew thresholds in percent. The other inputs are held at
 their side-state levels.
+
+A hidden-power edge follows the opposite edge of the same input. The input
+starts at the measured edge's final level, makes the opposite edge at 20 ps
+over that edge's own ramp, and holds. The measured edge starts the settle
+allowance after the opposite edge ends (50 ns plus 10 expected output slews, the
+same allowance that the measured edge gets before the stop). The opposite edge
+must meet the settle rule of the integration window before the measured edge is
+due, or the case fails. An internal node that the held output leaves floating
+therefore starts where switching left it. From an operating point such a node
+sits at a level set by a ratio of leakages, which describes a first edge after
+an unbounded idle time and moves with every model drop. On a21oi_2 with A1 and
+A2 high, the node between the A1 and A2 pull-ups and the B1 pull-ups sits at
+1.8 V at the operating point and near 0.65 V after a rising B1, and the falling
+B1 edge draws about 8 fJ from the first state and about 3 fJ from the second.
+
+Timed edges start from the operating point with the inputs at their first
+levels. ``pirb bench`` runs its sample's timed points after the opposite edge as
+well and reports the largest difference in its report (Cost and time step of
+plan ci, Preceding edge).
 
 Delay and output slew
 ---------------------
@@ -306,19 +326,23 @@ window:
 Q\ :sub:`load` is the integral of the current of ``V_LOAD``, which is positive
 while the cell charges the load, so a falling output delivers none and nothing
 is subtracted. I\ :sub:`before` is the static current drawn from VPWR and VPB at
-the first point of the transient, with the inputs at their starting levels.
-I\ :sub:`after` is the same current at an operating point with the inputs held
-at their final levels, taken once per side state and final level in a session.
-T is the end of the integration window, counted from time 0. Charges are
-integrated by the trapezoidal rule over every accepted time point, and no
-waveform is kept.
+the first point of the transient, with the inputs at their starting levels, or,
+for an edge that follows a preceding edge, at an operating point with the
+inputs held at the levels before the measured edge. I\ :sub:`after` is the same
+current at an operating point with the inputs held at their final levels. Both
+operating points are taken once per set of levels in a session. T is the length
+of the integration window. The window opens at time 0, or, after a preceding
+edge, at the first time point at or after 20 ps before the measured edge, which
+a PWL corner places exactly there. Charges are integrated by the trapezoidal
+rule over every accepted time point of the window, and no waveform is kept.
 
 Hidden energy
 -------------
 
 Hidden energy is the same formula on an input edge that leaves the output held,
-at a load of 0.5 fF. No output crossing is needed. It is tabled per input edge
-over the input slew.
+at a load of 0.5 fF, measured after the opposite edge of the same input (see
+Input ramp). No output crossing is needed. It is tabled per input edge over the
+input slew.
 
 Pin capacitance
 ---------------
@@ -346,6 +370,10 @@ hold:
   integral over the span back to the newest recorded point at least one hold
   earlier, divided by the span, is compared with the bound.
 
+A preceding edge is held to the same rule, with its own ramp end, the output's
+level after it and the static current of the levels before the measured edge.
+Its charges are not kept, nor are its crossings.
+
 When the window closes, the integrator halts the background thread. The charge
 is judged, not the sampled current, because trapezoidal integration leaves the
 sampled capacitor currents ringing from point to point while their integral is
@@ -357,11 +385,11 @@ Step and stop
 -------------
 
 Each case's ``tran`` is chosen from its ramp and the output slew expected at its
-point, and the ``tran`` line and the breakpoint line are part of the case key.
+point, and the ``tran`` line and the breakpoint lines are part of the case key.
 A maximum step fine enough for the crossings would make the settling tail, which
-can last tens of ns, cost tens of thousands of points. The deck therefore holds a
-zero-volt pulse sources, ``V_RAMP_BREAK`` and ``V_OUTPUT_BREAK``, whose edges are
-breakpoints. After each
+can last tens of ns, cost tens of thousands of points. The deck therefore holds
+zero-volt pulse sources, ``V_RAMP_BREAK``, ``V_OUTPUT_BREAK`` and
+``V_PRIOR_BREAK``, whose edges are breakpoints. After each
 breakpoint ngspice takes a step of at most a tenth of the gap to the next, so
 the pulses keep the step fine from the start of the edge until a few output
 slews after it, and the coarse maximum step governs the tail. Each breakpoint
@@ -376,7 +404,8 @@ and no sparser.
    * - quantity
      - rule
    * - edge start
-     - 20 ps
+     - 20 ps, or, after a preceding edge, the end of that edge's ramp plus
+       50 ns plus 10 times the expected output slew
    * - expected output slew
      - timed arcs: the largest of 1.5 ns times the load over the load limit,
        5 % of the input slew, and 5 ps. Hidden edges and load-search cases:
@@ -389,6 +418,8 @@ and no sparser.
      - the expected output slew divided by 20 and held between 1 ps and 20 ps,
        with a breakpoint every fine step from the end of the ramp to the larger
        of 3 expected output slews and 200 ps after it
+   * - preceding edge
+     - a breakpoint every fine step of the ramp over its own ramp, from 20 ps
    * - maximum step
      - 50 ps
    * - stop
@@ -412,6 +443,8 @@ A case fails when:
 * the data callback counts more than ``max_points`` accepted time points, after
   which the run is halted,
 * the transient reaches its stop before the window closes,
+* a preceding edge has not met the settle rule when the measured edge's window
+  is due to open, or no time point falls between the two,
 * the input does not cross its threshold in its direction, or the output of a
   timed arc does not cross its delay threshold and both slew thresholds in its
   direction,
@@ -551,9 +584,12 @@ stall.
      - ``deck``, ``init``, ``options``
    * - case (each further line in)
      - ``key``, ``settle`` (``alter`` lines that hold the inputs at their final
-       levels), ``alter``, ``tran``, ``watch`` (output, sources, powered
-       sources, levels, edge start and end, final output level, supply, point
-       limit), ``required`` (the crossings that must occur)
+       levels), ``before`` (lines that hold them at their levels before the
+       measured edge, given only with a preceding edge), ``alter``, ``tran``,
+       ``watch`` (output, sources, powered sources, levels, edge start and end,
+       final output level, supply, point limit, and the preceding edge's start,
+       end, output level and window opening), ``required`` (the crossings that
+       must occur)
    * - ``Loaded`` (first line out)
      - ``seconds`` spent loading the deck
    * - ``Case`` (one per case out)
@@ -595,8 +631,9 @@ the bundled library in WAL mode.
    * - ``results``
      - ``key``
      - ``raw``: the crossings, the charge of every source, the static currents
-       before and after the edge, the window, the time the output entered its
-       band, and the number of time points
+       before and after the edge, the window's start and length, the time the
+       output entered its band, the time a preceding edge settled, and the
+       number of time points
    * - ``batches``
      - batch key
      - the batch deck and ngspice's output, for ``pirb check unseen``
@@ -614,8 +651,8 @@ its length:
 * the option set's ``commands`` and its ``init`` lines,
 * the simulator, which is the libngspice file name with the SHA-256 of its
   contents,
-* the measurement version, the SHA-256 of ``src/measure.rs`` taken at build
-  time,
+* the measurement version, the SHA-256 of ``src/measure.rs`` up to its tests,
+  taken at build time,
 * the digest of every file that ngspice reads for the deck,
 * the case line, which holds the ``settle`` and ``alter`` lines, the ``tran``
   line, the watch and the required crossings.
@@ -715,7 +752,7 @@ run together in ``pirb check unseen``.
      - Three off-grid (slew, load) points per power table, each on both input
        edges, drawn from a fixed seed and the cell and arc name, evenly on a
        log scale over the middle 90 % of the written index range (load 0.5 fF
-       for hidden power). One
+       for hidden power, after the opposite edge). One
        ``ngspice -b`` run of ``decks/batch.sp`` per cell, kit and tag steps
        through every point with ``alter`` in ``.control``, and its ``meas`` and
        ``let`` lines compute the energy. The table figure is bilinear
@@ -746,10 +783,16 @@ run together in ``pirb check unseen``.
        on the extracted netlists at a 1 ps step. The output must be within
        1 % of its rail before each edge and at the end.
 
-The batch run integrates over a fixed window, the end of the ramp plus 50 ns,
-with a step of the smaller of the ramp and the written output slew divided by
-20, held between 0.5 ps and 10 ps. Its static currents are the means from 0 to
-18 ps and over the last 2 ns of the window. The unseen-point bound is judged as
+The batch deck builds its input waveforms with code of its own, apart from the
+worker's stimulus, so that a fault in one is not copied into the other. A
+timed edge starts at 20 ps from the operating point. A hidden-power edge
+follows the opposite edge of its input, which starts at 20 ps, by a fixed gap
+of 60 ns. The batch integrates from 20 ps before the measured edge to the end
+of its ramp plus 50 ns, with a step of the smaller of the ramp and the written
+output slew divided by 20, held between 0.5 ps and 10 ps, as both the step and
+the maximum step. Its static currents are the mean supply current over the
+2 ns before the window (from 0 where the run is shorter) up to 2 ps before the
+edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
 
 signoff's part

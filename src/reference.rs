@@ -113,14 +113,16 @@ fn check_axes(library: &Library, cell: &Group, cell_name: &str) -> Result<()> {
     for pin in libread::pins(cell) {
         for power in pin.groups.iter().filter(|group| group.name == "internal_power") {
             for table in power.groups.iter().filter(|group| group.name == "rise_power" || group.name == "fall_power") {
-                let Some(name) = libread::name_of(table) else { continue };
+                let Some(name) = libread::name_of(table) else {
+                    bail!("{}: a {} table of {cell_name} pin {} names no template", library.path.display(), table.name, pin.name);
+                };
                 let Some(template) = library
                     .group
                     .groups
                     .iter()
                     .find(|group| group.name == "power_lut_template" && libread::name_of(group).as_deref() == Some(&*name))
                 else {
-                    continue;
+                    bail!("{}: template {name} of {cell_name} is not defined in the library", library.path.display());
                 };
                 let first = libread::text(template, "variable_1");
                 let second = libread::text(template, "variable_2");
@@ -531,6 +533,19 @@ mod tests {
         assert!(text.contains("cell_x pin Y related_pin B") && text.contains("no internal_power group"), "{text}");
         let error = run("reference_outside.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
         assert!(format!("{error:#}").contains("index range"), "{error:#}");
+    }
+
+    #[test]
+    fn undefined_templates_are_refused() {
+        let reports = scratch("undefined");
+        let folder = std::env::temp_dir().join(format!("pirb-reference-undefined-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let text = std::fs::read_to_string("tests/cases/reference_kit.lib").unwrap();
+        let undefined = folder.join("undefined.lib");
+        std::fs::write(&undefined, text.replacen("rise_power (\"power_outputs_1\")", "rise_power (\"nokit_template\")", 1)).unwrap();
+        let error = format!("{:#}", check(&undefined, Path::new("tests/cases/reference_kit.lib"), &["cell_x".to_string()], &reports.folder, &reports.tag).unwrap_err());
+        assert!(error.contains("template nokit_template of cell_x is not defined"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

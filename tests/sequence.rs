@@ -1,9 +1,13 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
+use pirb::cases::{edge_name, Point, Setup};
 use pirb::kit::Kit;
+use pirb::run::{Request, Runner};
+use pirb::store::Store;
+use pirb::sweep::Plan;
 
 pub const EDGES: [&str; 7] = [
     "energy_b1_1_fall",
@@ -91,15 +95,87 @@ fn good() -> String {
     EDGES.iter().enumerate().map(|(index, edge)| format!("{edge} = {}e-15\n", index + 1)).collect()
 }
 
+/// Pirb's hidden energy of a21oi_2 at a 10 ps slew and 0.5 fF, after the opposite edge
+/// and from the operating point, by arc, input edge and start.
+fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool), f64>> {
+    let plan = Plan::load(Path::new("plans/ci.toml"))?;
+    let simulator = pirb::ngspice::library_identity()?;
+    let setups: Vec<Setup> = pirb::flow::setups(&plan, &simulator)?.into_iter().filter(|setup| setup.cell.name == "a21oi_2").collect();
+    let setup = setups.first().context("plans/ci.toml has no a21oi_2")?;
+    let mut requests = Vec::new();
+    let mut keys = Vec::new();
+    for arc in ["B1:hidden:A1.1-A2.1", "A1:hidden:A2.0-B1.0"] {
+        for rising in [true, false] {
+            for prior in [true, false] {
+                let point = Point { arc: arc.to_string(), rising, slew: 10e-12, load: 0.5e-15, expected: None };
+                let (spec, row) = setup.case_with(&point, prior)?;
+                keys.push(((arc.to_string(), edge_name(rising), prior), spec.key.clone()));
+                requests.push(Request { setup: 0, spec, row });
+            }
+        }
+    }
+    let store = Store::open(&folder.join("pirb.sqlite"))?;
+    let run = store.begin_run("sequence", "plans/ci.toml", "default", &simulator)?;
+    let mut runner = Runner::new(store, run, 1, folder.join("runs"))?;
+    runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
+    let answers = runner.execute(&setups, requests)?;
+    let mut energies = BTreeMap::new();
+    for (name, key) in keys {
+        energies.insert(name, pirb::table::energy(setup, answers.get(&key).context("a case has no result")?)?);
+    }
+    Ok(energies)
+}
+
+fn within(pirb: f64, sequence: f64) -> bool {
+    (pirb - sequence).abs() <= (0.05 * sequence.abs()).max(1e-15)
+}
+
 #[test]
-fn every_edge_is_printed() {
+fn hidden_edges_agree_with_the_sequence() {
     let folder = std::env::temp_dir().join(format!("pirb-sequence-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let energies = run_sequence(&folder).unwrap();
+    let sequence = run_sequence(&folder.join("deck")).unwrap();
     for edge in EDGES {
-        assert!(energies[edge].is_finite(), "{edge}");
+        assert!(sequence[edge].is_finite(), "{edge}");
     }
+    let pirb = pirb_energies(&folder.join("pirb")).unwrap();
+    let b1 = "B1:hidden:A1.1-A2.1".to_string();
+    let a1 = "A1:hidden:A2.0-B1.0".to_string();
+
+    // each edge of Pirb against the sequence's edge with the same history: B1 rise after
+    // a fall from the operating point, B1 fall after a rise, A1 rise after a fall
+    let pairs = [((b1.clone(), "rise"), "energy_b1_2_rise"), ((b1.clone(), "fall"), "energy_b1_3_fall"), ((a1.clone(), "rise"), "energy_a1_3_rise")];
+    let mut report = String::new();
+    let mut missed = Vec::new();
+    for ((arc, edge), name) in &pairs {
+        let ours = pirb[&(arc.clone(), *edge, true)];
+        let dc = pirb[&(arc.clone(), *edge, false)];
+        let theirs = sequence[*name];
+        report.push_str(&format!(
+            "{arc} {edge}: {:.3} fJ after the opposite edge, {:.3} fJ from the operating point, {name} {:.3} fJ\n",
+            ours * 1e15,
+            dc * 1e15,
+            theirs * 1e15
+        ));
+        if !within(ours, theirs) {
+            missed.push(name.to_string());
+        }
+    }
+    eprint!("{report}");
+    assert!(missed.is_empty(), "missed {missed:?}:\n{report}");
+
+    // the operating-point figures of the B1 fall and the A1 rise, and a swapped edge, miss
+    assert!(!within(pirb[&(b1.clone(), "fall", false)], sequence["energy_b1_3_fall"]), "{report}");
+    assert!(!within(pirb[&(a1.clone(), "rise", false)], sequence["energy_a1_3_rise"]), "{report}");
+    assert!(!within(pirb[&(b1.clone(), "rise", true)], sequence["energy_b1_3_fall"]), "{report}");
+    assert!(!within(pirb[&(a1.clone(), "fall", true)], sequence["energy_a1_3_rise"]), "{report}");
     std::fs::remove_dir_all(folder).unwrap();
+}
+
+#[test]
+fn the_bound_is_five_percent_or_a_femtojoule() {
+    assert!(within(3.99e-15, 3.0e-15) && !within(4.01e-15, 3.0e-15));
+    assert!(within(-21.04e-15, -20.04e-15) && !within(-21.1e-15, -20.04e-15));
 }
 
 #[test]
