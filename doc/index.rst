@@ -116,7 +116,7 @@ Kit file
 
 A kit file holds the facts that the deck template needs and nothing measured.
 Paths may name environment variables as ``$NAME`` or ``${NAME}``, and an unset
-variable is an error.
+variable is an error that names the kit file and the key.
 
 .. list-table:: Kit file keys
    :header-rows: 1
@@ -151,7 +151,8 @@ variable is an error.
    * - ``pg_types``
      - ``VPWR`` primary_power, ``VGND`` primary_ground, ``VPB`` nwell,
        ``VNB`` pwell
-     - ``pg_type`` of each ``pg_pin`` in the written Liberty
+     - ``pg_type`` of each ``pg_pin`` in the written Liberty, which must
+       include a primary_power and a primary_ground pin
    * - ``corner.NAME.section``
      - ``tt``
      - section of the model library
@@ -486,9 +487,13 @@ Sessions, workers and the store
 Workers and run folders
 -----------------------
 
-``pirb run`` records a run in the store and works in ``build/runs/RUN/``, where
-RUN is the run's number. It runs ``--jobs`` worker slots at once (one per core
-by default), and slot N uses the folder ``build/runs/RUN/wN/``. A slot takes the
+``pirb run`` records a run in the store and works in the folder ``runs/RUN/``
+beside the store, where RUN is the run's number, so the default store's runs go
+to ``build/runs/RUN/``. A store with another file name puts that name before
+the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
+two stores in one folder never share a run folder. The run uses ``--jobs``
+worker slots at once (one per core by default), and slot N uses the folder
+``wN/`` in the run folder. A slot takes the
 next chunk, writes the job's session deck there as ``session.sp`` and starts
 ``pirb worker --folder`` on it. The worker writes the option set's ``init``
 lines to ``.spiceinit``, which libngspice reads from the working folder, calls
@@ -572,6 +577,13 @@ Store
 
 The store is one SQLite file, ``build/pirb.sqlite``, opened through rusqlite with
 the bundled library in WAL mode.
+
+A run holds its store from start to end with ``flock(2)`` on the file
+``FILE.lock`` beside it (``build/pirb.sqlite.lock``). A second ``pirb run`` on a
+store that a live run holds is refused with a message naming the store, and
+simulates nothing. The operating system drops the lock when the run's process
+ends, so a crashed run never leaves the store held. The other commands take no
+lock.
 
 .. list-table:: Store tables
    :header-rows: 1
@@ -666,7 +678,9 @@ Liberty
   ``max_capacitance``, ``max_transition``, and the timing and internal power of
   each arc.
 
-The library holds no leakage power.
+The library holds no leakage power. It is written to a temporary file in the
+same folder and renamed into place, so a tool that reads it meanwhile sees
+either the old library or the whole new one.
 
 Index values are written in the header's ``time_unit`` and
 ``capacitive_load_unit``, capacitances in ``capacitive_load_unit``, and energies
@@ -802,7 +816,9 @@ Commands
      - action
    * - ``pirb run PLAN [--jobs N] [--store FILE]``
      - characterises the plan's cells and writes their Liberty. It exits
-       non-zero if any case fails, and prints the cells left out
+       non-zero if any case fails, and prints the cells left out. Before the
+       first case it removes every library that it will write and reads every
+       input (see below)
    * - ``pirb liberty PLAN [--store FILE]``
      - writes the plan's Liberty again from the stored grids and results,
        simulating nothing
@@ -824,6 +840,16 @@ Commands
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
 ``--store`` defaults to ``build/pirb.sqlite``, which the checks always use.
+
+``pirb run`` reads and checks each job's inputs before it simulates a case: the
+cells file entry and its arcs (every input must have a timed arc), the kit
+file's paths and ``pg_types``, the corner's Liberty header, the cell's macro and
+``SIZE`` in the kit's LEF, the netlist and its subcircuit, and the model file.
+A cell without a macro in the LEF is one that the kit does not have. Because the
+old libraries are removed first, a run that fails on an input or a case leaves
+no library behind for the checks to read. The message of each check names the
+file at fault, and a missing netlist in ``build/extracted/`` comes with the
+advice to run ``signoff extract``.
 
 .. list-table:: make targets
    :header-rows: 1
@@ -865,6 +891,8 @@ Commands
      - contents
    * - ``build/pirb.sqlite``
      - the store
+   * - ``build/pirb.sqlite.lock``
+     - the lock file of the store, held by a live ``pirb run``
    * - ``build/runs/RUN/wN/``
      - a worker's folder: ``session.sp``, ``.spiceinit``, ``ngspice.log``,
        ``worker.err``

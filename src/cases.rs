@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::cells::{Arc, Cell, CellsFile};
 use crate::deck::{self, InputPin, Supply};
@@ -48,6 +48,18 @@ pub fn breaks(source: &str, from: f64, until: f64, gap: f64) -> String {
 /// settle current.
 pub const SETTLE_ALLOWANCE: f64 = 50e-9;
 
+/// Where `signoff extract` writes the netlists it extracts.
+const EXTRACTED: &str = "build/extracted";
+
+fn missing_netlist(cell: &str, path: &Path) -> String {
+    let looked = format!("the netlist of {cell}, looked for at {}", path.display());
+    if path.parent() == Some(Path::new(EXTRACTED)) {
+        format!("{looked} (run signoff extract first)")
+    } else {
+        looked
+    }
+}
+
 /// Everything a job's cases share.
 pub struct Setup {
     pub job: Job,
@@ -56,6 +68,8 @@ pub struct Setup {
     pub header: Header,
     pub cell: Cell,
     pub arcs: Vec<Arc>,
+    /// From the kit's LEF.
+    pub area: f64,
     pub deck_text: String,
     pub session: SessionKey,
     pub options: OptionSet,
@@ -96,13 +110,18 @@ impl Setup {
         let corner = kit.corner(&job.corner)?.clone();
         let header = kit.header(&job.corner)?;
         let cell = cells.get(&job.cell)?.clone();
-        let arcs = cell.arcs()?;
+        let arcs = cell.arcs().with_context(|| format!("cells file {}", cells.file.display()))?;
+        for input in &cell.inputs {
+            if !arcs.iter().any(|arc| !arc.is_hidden() && arc.input == *input) {
+                bail!("{}: {} input {input} has no timed arc to take its capacitance from", cells.file.display(), cell.name);
+            }
+        }
+        let area = kit.area(&job.cell)?;
         let options = plan.file.options.get(&job.options).context("option set")?.clone();
-        let netlist = kit
-            .netlist(&job.cell)?
-            .canonicalize()
-            .with_context(|| format!("the netlist of {} (run signoff extract first)", job.cell))?;
-        let models = kit.models()?.canonicalize().context("the kit's model file")?;
+        let netlist = kit.netlist(&job.cell)?;
+        let netlist = netlist.canonicalize().with_context(|| missing_netlist(&job.cell, &netlist))?;
+        let models = kit.models()?;
+        let models = models.canonicalize().with_context(|| format!("the kit's model file {}", models.display()))?;
         let subckt = kit.cell_name(&job.cell);
         let ports = deck::subckt_ports(&netlist, &subckt)?;
 
@@ -141,7 +160,7 @@ impl Setup {
             measurement: key::measurement_version().to_string(),
             files: key::files_digest(&reads)?,
         };
-        Ok(Setup { job: job.clone(), kit, corner, header, cell, arcs, deck_text, session, options, limits: plan.file.limits.clone(), netlist })
+        Ok(Setup { job: job.clone(), kit, corner, header, cell, arcs, area, deck_text, session, options, limits: plan.file.limits.clone(), netlist })
     }
 
     fn source_names(kit: &Kit, cell: &Cell) -> Vec<String> {
@@ -272,6 +291,57 @@ impl Setup {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn setup_error(cells: &str, cell: &str, kit: Kit) -> String {
+        let plan = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let cells = CellsFile::load(Path::new(cells)).unwrap();
+        let job = plan.jobs.iter().find(|job| job.cell == cell).unwrap();
+        match Setup::with_kit(&plan, job, &cells, "simulator", kit) {
+            Ok(_) => panic!("the setup of {cell} passed"),
+            Err(error) => format!("{error:#}"),
+        }
+    }
+
+    #[test]
+    fn a_cell_the_kit_lacks_fails_before_its_netlist() {
+        let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        kit.lef = "tests/cases/lef_without_inv_8.lef".into();
+        let error = setup_error("cells.toml", "inv_8", kit);
+        assert!(error.contains("kit sky130hd has no cell inv_8") && error.contains("lef_without_inv_8.lef"), "{error}");
+        assert!(!error.contains("signoff extract"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_netlist_names_its_path() {
+        let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        kit.netlist = "tests/cases/no_such_folder/{cell}.spice".into();
+        let error = setup_error("cells.toml", "inv_8", kit);
+        assert!(error.contains("tests/cases/no_such_folder/sky130_fd_sc_hd__inv_8.spice"), "{error}");
+        assert!(!error.contains("signoff extract"), "{error}");
+    }
+
+    #[test]
+    fn extract_advice_only_where_signoff_writes() {
+        let extracted = missing_netlist("inv_8", Path::new("build/extracted/sky130_fd_sc_hd__inv_8.spice"));
+        assert!(extracted.contains("build/extracted/sky130_fd_sc_hd__inv_8.spice (run signoff extract first)"), "{extracted}");
+        let elsewhere = missing_netlist("inv_8", Path::new("build/netlists/sky130hd/sky130_fd_sc_hd__inv_8.spice"));
+        assert!(!elsewhere.contains("signoff extract"), "{elsewhere}");
+    }
+
+    #[test]
+    fn a_missing_model_file_names_its_path() {
+        let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        kit.models = "tests/cases/no_such_models.lib".into();
+        let error = setup_error("cells.toml", "inv_8", kit);
+        assert!(error.contains("the kit's model file tests/cases/no_such_models.lib"), "{error}");
+    }
+
+    #[test]
+    fn an_input_without_a_timed_arc_fails() {
+        let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        let error = setup_error("tests/cases/cells_unused_input.toml", "a21oi_2", kit);
+        assert!(error.contains("a21oi_2 input B1 has no timed arc"), "{error}");
+    }
 
     #[test]
     fn breakpoints_cover_their_window() {

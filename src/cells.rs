@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
@@ -8,6 +8,8 @@ use serde::Deserialize;
 #[serde(deny_unknown_fields)]
 pub struct CellsFile {
     pub cell: Vec<Cell>,
+    #[serde(skip)]
+    pub file: PathBuf,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -252,15 +254,16 @@ impl Cell {
 impl CellsFile {
     pub fn load(path: &Path) -> Result<CellsFile> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cells file {}", path.display()))?;
-        let file: CellsFile = toml::from_str(&text).with_context(|| format!("cells file {}", path.display()))?;
+        let mut file: CellsFile = toml::from_str(&text).with_context(|| format!("cells file {}", path.display()))?;
         for cell in &file.cell {
-            cell.expr()?;
+            cell.expr().with_context(|| format!("cells file {}", path.display()))?;
         }
+        file.file = path.to_path_buf();
         Ok(file)
     }
 
     pub fn get(&self, name: &str) -> Result<&Cell> {
-        self.cell.iter().find(|cell| cell.name == name).with_context(|| format!("cells.toml has no cell {name}"))
+        self.cell.iter().find(|cell| cell.name == name).with_context(|| format!("{} has no cell {name}", self.file.display()))
     }
 }
 
@@ -306,6 +309,14 @@ mod tests {
         let arcs = cell(&["A", "B"], "A^B").arcs().unwrap();
         let senses: Vec<_> = arcs.iter().filter(|arc| arc.input == "A").map(|arc| arc.sense.clone().unwrap()).collect();
         assert_eq!(senses, [Sense::Positive, Sense::Negative]);
+    }
+
+    #[test]
+    fn missing_cell_names_the_cells_file() {
+        let cells = CellsFile::load(Path::new("tests/cases/cells_inv_8.toml")).unwrap();
+        assert!(cells.get("inv_8").is_ok());
+        let error = cells.get("a21oi_2").unwrap_err().to_string();
+        assert!(error.contains("tests/cases/cells_inv_8.toml has no cell a21oi_2"), "{error}");
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
@@ -9,7 +9,7 @@ use crate::grid::{self, Characterised};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::run::Runner;
 use crate::store::Store;
-use crate::sweep::Plan;
+use crate::sweep::{Job, Plan};
 use crate::table::{self, ArcTables};
 
 pub const STORE: &str = "build/pirb.sqlite";
@@ -21,6 +21,32 @@ pub fn setups(plan: &Plan, simulator: &str) -> Result<Vec<Setup>> {
 
 pub fn library_path(kit: &str, tag: &str) -> PathBuf {
     PathBuf::from(format!("build/lib/{kit}/{tag}.lib"))
+}
+
+/// Removes each library that the jobs would write, so that a run that fails leaves none
+/// behind for the checks to read.
+pub fn remove_libraries(jobs: &[Job]) -> Result<()> {
+    let paths: BTreeSet<PathBuf> = jobs.iter().map(|job| library_path(&job.kit, &job.tag)).collect();
+    for path in paths {
+        match std::fs::remove_file(&path) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("removing the old library {}", path.display()));
+            }
+            _ => {}
+        }
+    }
+    Ok(())
+}
+
+/// The folder of a run's workers, in `runs` beside the store. A store named other than
+/// the default puts its file name before the run number, so that two stores in one folder
+/// never share a run folder.
+pub fn run_folder(store: &Path, run: i64) -> PathBuf {
+    let runs = store.parent().unwrap_or(Path::new("")).join("runs");
+    match store.file_name() {
+        Some(name) if Some(name) != Path::new(STORE).file_name() => runs.join(format!("{}-{run}", name.to_string_lossy())),
+        _ => runs.join(run.to_string()),
+    }
 }
 
 fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
@@ -40,7 +66,7 @@ fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
         .context("no timed arc")?;
     Ok(CellModel {
         name: setup.kit.cell_name(&setup.cell.name),
-        area: setup.kit.area(&setup.cell.name)?,
+        area: setup.area,
         function: format!("({})", setup.cell.function),
         inputs: setup.cell.inputs.clone(),
         output: setup.cell.output.clone(),
@@ -128,4 +154,17 @@ pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>>
 
 pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Characterised>> {
     grid::characterise(runner, setups)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn run_folders_follow_the_store() {
+        assert_eq!(run_folder(Path::new(STORE), 4), Path::new("build/runs/4"));
+        assert_eq!(run_folder(Path::new("/tmp/pirb-a/pirb.sqlite"), 1), Path::new("/tmp/pirb-a/runs/1"));
+        assert_eq!(run_folder(Path::new("/tmp/pirb-b/pirb.sqlite"), 1), Path::new("/tmp/pirb-b/runs/1"));
+        assert_eq!(run_folder(Path::new("build/other.sqlite"), 1), Path::new("build/runs/other.sqlite-1"));
+    }
 }

@@ -19,6 +19,8 @@ pub struct Kit {
     pub ground: Vec<String>,
     pub pg_types: BTreeMap<String, String>,
     pub corner: BTreeMap<String, Corner>,
+    #[serde(skip)]
+    pub file: PathBuf,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -107,16 +109,27 @@ pub fn expand(text: &str) -> Result<String> {
 impl Kit {
     pub fn load(path: &Path) -> Result<Kit> {
         let text = std::fs::read_to_string(path).with_context(|| format!("kit file {}", path.display()))?;
-        let kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        let mut kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        kit.file = path.to_path_buf();
+        for kind in ["primary_power", "primary_ground"] {
+            if !kit.pg_types.values().any(|value| value == kind) {
+                bail!("kit file {}: pg_types names no {kind} pin", path.display());
+            }
+        }
         Ok(kit)
     }
 
+    /// A value of the kit file with its variables expanded.
+    fn expand(&self, key: &str, text: &str) -> Result<String> {
+        expand(text).with_context(|| format!("kit file {}, key {key}", self.file.display()))
+    }
+
     pub fn corner(&self, name: &str) -> Result<&Corner> {
-        self.corner.get(name).with_context(|| format!("kit {} has no corner {name}", self.name))
+        self.corner.get(name).with_context(|| format!("kit file {} has no corner {name}", self.file.display()))
     }
 
     pub fn models(&self) -> Result<PathBuf> {
-        Ok(PathBuf::from(expand(&self.models)?))
+        Ok(PathBuf::from(self.expand("models", &self.models)?))
     }
 
     pub fn cell_name(&self, cell: &str) -> String {
@@ -124,24 +137,32 @@ impl Kit {
     }
 
     pub fn netlist(&self, cell: &str) -> Result<PathBuf> {
-        Ok(PathBuf::from(expand(&self.netlist.replace("{cell}", &self.cell_name(cell)))?))
+        Ok(PathBuf::from(self.expand("netlist", &self.netlist.replace("{cell}", &self.cell_name(cell)))?))
+    }
+
+    pub fn header_path(&self, corner: &str) -> Result<PathBuf> {
+        Ok(PathBuf::from(self.expand(&format!("corner.{corner}.header"), &self.corner(corner)?.header)?))
     }
 
     pub fn header(&self, corner: &str) -> Result<Header> {
-        let path = PathBuf::from(expand(&self.corner(corner)?.header)?);
-        read_header(&path)
+        read_header(&self.header_path(corner)?)
     }
 
-    /// Cell area from the kit's LEF, width times height of its SIZE.
+    /// Cell area from the kit's LEF, width times height of its SIZE. A LEF without the
+    /// cell's macro means that the kit has no such cell.
     pub fn area(&self, cell: &str) -> Result<f64> {
-        let path = expand(&self.lef)?;
+        let path = self.expand("lef", &self.lef)?;
         let text = std::fs::read_to_string(&path).with_context(|| format!("LEF {path}"))?;
         let name = self.cell_name(cell);
+        let mut found = false;
         let mut inside = false;
         for line in text.lines() {
             let words: Vec<&str> = line.split_whitespace().collect();
             match words.as_slice() {
-                ["MACRO", macro_name] => inside = *macro_name == name,
+                ["MACRO", macro_name] => {
+                    inside = *macro_name == name;
+                    found |= inside;
+                }
                 ["SIZE", width, "BY", height, ..] if inside => {
                     let width: f64 = width.parse().with_context(|| format!("SIZE of {name} in {path}"))?;
                     let height: f64 = height.parse().with_context(|| format!("SIZE of {name} in {path}"))?;
@@ -150,7 +171,10 @@ impl Kit {
                 _ => {}
             }
         }
-        bail!("{path} has no SIZE for {name}")
+        if !found {
+            bail!("kit {} has no cell {cell}: its LEF {path} has no MACRO {name}", self.name);
+        }
+        bail!("{path}: MACRO {name} has no SIZE")
     }
 }
 
@@ -254,7 +278,8 @@ pub fn header_of(group: &Group) -> Result<Header> {
 }
 
 pub fn read_header(path: &Path) -> Result<Header> {
-    header_of(&read_liberty(path)?)
+    let group = read_liberty(path)?;
+    header_of(&group).with_context(|| format!("Liberty header {}", path.display()))
 }
 
 #[cfg(test)]
@@ -281,7 +306,35 @@ mod tests {
     #[test]
     fn garbled_header_fails() {
         assert!(read_header(Path::new("tests/cases/header_garbled.lib")).is_err());
-        assert!(read_header(Path::new("tests/cases/header_no_derate.lib")).is_err());
         assert!(read_header(Path::new("tests/cases/no_such_header.lib")).is_err());
+        let error = format!("{:#}", read_header(Path::new("tests/cases/header_no_derate.lib")).unwrap_err());
+        assert!(error.contains("tests/cases/header_no_derate.lib") && error.contains("slew_derate_from_library"), "{error}");
+    }
+
+    #[test]
+    fn unset_variable_names_kit_file_and_key() {
+        let kit = Kit::load(Path::new("tests/cases/kit_unset_variable.toml")).unwrap();
+        let models = format!("{:#}", kit.models().unwrap_err());
+        assert!(models.contains("tests/cases/kit_unset_variable.toml"), "{models}");
+        assert!(models.contains("key models") && models.contains("$PIRB_UNSET_ROOT is not set"), "{models}");
+        let header = format!("{:#}", kit.header("tt").unwrap_err());
+        assert!(header.contains("tests/cases/kit_unset_variable.toml") && header.contains("key corner.tt.header"), "{header}");
+    }
+
+    #[test]
+    fn kit_without_primary_ground_fails() {
+        let error = format!("{:#}", Kit::load(Path::new("tests/cases/kit_no_ground.toml")).unwrap_err());
+        assert!(error.contains("tests/cases/kit_no_ground.toml") && error.contains("primary_ground"), "{error}");
+    }
+
+    #[test]
+    fn area_needs_the_macro_and_its_size() {
+        let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        kit.lef = "tests/cases/lef_without_inv_8.lef".into();
+        assert!((kit.area("a21oi_2").unwrap() - 3.22 * 2.72).abs() < 1e-9);
+        let missing = format!("{:#}", kit.area("inv_8").unwrap_err());
+        assert!(missing.contains("kit sky130hd has no cell inv_8") && missing.contains("lef_without_inv_8.lef"), "{missing}");
+        let no_size = format!("{:#}", kit.area("a21oi_1").unwrap_err());
+        assert!(no_size.contains("MACRO sky130_fd_sc_hd__a21oi_1 has no SIZE"), "{no_size}");
     }
 }

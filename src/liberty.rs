@@ -260,12 +260,20 @@ fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales
     Ok(())
 }
 
+/// Writes the library to a temporary file beside `path` and renames it over `path`, so
+/// that a reader sees either the old library or the whole new one.
 pub fn write(path: &Path, library: &LibraryModel) -> Result<()> {
     let text = render(library)?;
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder)?;
     }
-    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+    let name = path.file_name().with_context(|| format!("{} has no file name", path.display()))?;
+    let temporary = path.with_file_name(format!(".{}.{}.tmp", name.to_string_lossy(), std::process::id()));
+    let written = std::fs::write(&temporary, text).and_then(|_| std::fs::rename(&temporary, path));
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written.with_context(|| format!("writing {}", path.display()))
 }
 
 #[cfg(test)]
@@ -280,5 +288,36 @@ mod tests {
         assert_eq!(number(-0.25), "-0.25");
         assert_eq!(number(1.25e-7), "1.25e-7");
         assert_eq!(number(11.2608), "11.2608");
+    }
+
+    #[test]
+    fn write_replaces_the_file() {
+        let folder = std::env::temp_dir().join(format!("pirb-liberty-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("tt.lib");
+        std::fs::write(&path, "old\n").unwrap();
+        let held = folder.join("held.lib");
+        std::fs::hard_link(&path, &held).unwrap();
+        let library = LibraryModel {
+            name: "pirb_case_tt".into(),
+            header: crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
+            vdd: 1.8,
+            temp: 25.0,
+            corner: "tt".into(),
+            pg_pins: vec![("VPWR".into(), "primary_power".into()), ("VGND".into(), "primary_ground".into())],
+            primary_power: "VPWR".into(),
+            cells: Vec::new(),
+            generator: "case".into(),
+        };
+        write(&path, &library).unwrap();
+        assert!(std::fs::read_to_string(&path).unwrap().contains("library (pirb_case_tt)"));
+
+        // the old file is swapped out whole, so a reader that opened it keeps it as it was
+        assert_eq!(std::fs::read_to_string(&held).unwrap(), "old\n");
+        let mut names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        names.sort();
+        assert_eq!(names, ["held.lib", "tt.lib"]);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

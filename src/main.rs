@@ -78,13 +78,18 @@ fn generator(plan: &Path) -> String {
 
 fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     let started = Instant::now();
+    let _lock = pirb::store::lock(store_path)?;
     let plan = Plan::load(plan_path)?;
+    flow::remove_libraries(&plan.jobs)?;
+
+    // inputs, all checked before the first case
     let simulator = pirb::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(store_path)?;
+
     let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
-    let mut runner = Runner::new(store, run, jobs, PathBuf::from(format!("build/runs/{run}")))?;
+    let mut runner = Runner::new(store, run, jobs, flow::run_folder(store_path, run))?;
     let done = flow::characterise(&mut runner, &setups)?;
 
     for entry in &done {
@@ -181,7 +186,7 @@ fn check(kind: CheckKind) -> Result<()> {
             }
             for ((kit, tag), cells) in libraries {
                 let setup = setups.iter().find(|setup| setup.job.kit == kit && setup.job.tag == tag).expect("a setup of the library");
-                let kit_lib = PathBuf::from(pirb::kit::expand(&setup.corner.header)?);
+                let kit_lib = setup.kit.header_path(&setup.job.corner)?;
                 if let Err(error) = pirb::reference::check(&flow::library_path(&kit, &tag), &kit_lib, &cells, Path::new("build/reports"), &format!("{kit}_{tag}")) {
                     failures.push(format!("{kit} {tag}: {error:#}"));
                 }

@@ -1,3 +1,4 @@
+use std::os::fd::AsRawFd;
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};
@@ -75,14 +76,42 @@ create table if not exists batches (
 );
 ";
 
+/// A store held by a live run. The lock file stays after the run, and the operating
+/// system drops the lock when the process ends, so a crashed run never leaves the store held.
+pub struct Lock {
+    _file: std::fs::File,
+}
+
+pub fn lock(store: &Path) -> Result<Lock> {
+    let path = store.with_file_name(format!("{}.lock", store.file_name().context("a store path without a file name")?.to_string_lossy()));
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    let file = std::fs::OpenOptions::new()
+        .create(true)
+        .truncate(false)
+        .write(true)
+        .open(&path)
+        .with_context(|| format!("opening the lock file {}", path.display()))?;
+    if unsafe { libc::flock(file.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
+        let error = std::io::Error::last_os_error();
+        if error.raw_os_error() == Some(libc::EWOULDBLOCK) {
+            bail!("the store {} is held by another pirb run (lock file {})", store.display(), path.display());
+        }
+        return Err(error).with_context(|| format!("locking {}", path.display()));
+    }
+    Ok(Lock { _file: file })
+}
+
 impl Store {
     pub fn open(path: &Path) -> Result<Store> {
         if let Some(folder) = path.parent() {
             std::fs::create_dir_all(folder)?;
         }
-        let connection = Connection::open(path).with_context(|| format!("opening the store {}", path.display()))?;
-        connection.pragma_update(None, "journal_mode", "wal")?;
-        connection.execute_batch(SCHEMA)?;
+        let context = || format!("opening the store {}", path.display());
+        let connection = Connection::open(path).with_context(context)?;
+        connection.pragma_update(None, "journal_mode", "wal").with_context(context)?;
+        connection.execute_batch(SCHEMA).with_context(context)?;
         Ok(Store { connection })
     }
 
@@ -217,6 +246,31 @@ mod tests {
         assert_eq!(store.result("b").unwrap(), None);
         store.record(&row("a"), run, &Err("halted".into()), 0.1).unwrap();
         assert_eq!(store.result("a").unwrap(), None);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn garbage_store_names_its_file() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-garbage-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("pirb.sqlite");
+        std::fs::write(&path, "not a store\n".repeat(100)).unwrap();
+        let error = format!("{:#}", Store::open(&path).err().expect("a garbage store opened"));
+        assert!(error.contains(&path.display().to_string()) && error.contains("not a database"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_held_store_is_refused() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-lock-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("pirb.sqlite");
+        let held = lock(&path).unwrap();
+        let error = format!("{:#}", lock(&path).err().expect("a second lock was granted"));
+        assert!(error.contains(&format!("the store {} is held by", path.display())), "{error}");
+        drop(held);
+        lock(&path).unwrap();
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -32,3 +32,45 @@ fn a_missing_netlist_fails_the_run() {
     assert!(text.contains("netlist"), "{text}");
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn a_refused_run_leaves_no_library() {
+    // missing_netlist.toml would write build/lib/nokit/tt.lib
+    let library = std::path::Path::new("build/lib/nokit/tt.lib");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    std::fs::write(library, "stale\n").unwrap();
+    let folder = std::env::temp_dir().join(format!("pirb-runs-library-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb"))
+        .args(["run", "tests/cases/missing_netlist.toml", "--jobs", "1", "--store"])
+        .arg(folder.join("pirb.sqlite"))
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(!library.exists(), "the run left {}", library.display());
+    let _ = std::fs::remove_dir(library.parent().unwrap());
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+#[test]
+fn a_held_store_refuses_a_second_run() {
+    use std::os::fd::AsRawFd;
+
+    let folder = std::env::temp_dir().join(format!("pirb-runs-held-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let store = folder.join("pirb.sqlite");
+    let lock = std::fs::File::create(folder.join("pirb.sqlite.lock")).unwrap();
+    assert_eq!(unsafe { libc::flock(lock.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) }, 0);
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb"))
+        .args(["run", "tests/cases/missing_netlist.toml", "--jobs", "1", "--store"])
+        .arg(&store)
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(!output.status.success());
+    assert!(text.contains(&format!("the store {} is held by", store.display())), "{text}");
+    drop(lock);
+    std::fs::remove_dir_all(folder).unwrap();
+}

@@ -2,10 +2,12 @@ name = "nonconvergent"
 cells = "cells.toml"
 deck = "tests/cases/nonconvergent.sp"
 
+# An option set of its own gives the run the tag tt-nonconvergent. A run removes the
+# libraries of its tags before it starts, and under tt it would remove build/lib/sky130hd/tt.lib.
 [sweep]
-new = { kit = ["sky130hd"], corner = ["tt"], options = ["default"], cell = ["inv_8"] }
+new = { kit = ["sky130hd"], corner = ["tt"], options = ["nonconvergent"], cell = ["inv_8"] }
 
-[options.default]
+[options.nonconvergent]
 init = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 [limits]

@@ -26,7 +26,8 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/target/` | the crate's build |
 | `build/extracted/` | C-only extracted netlists from `signoff extract` |
 | `build/pirb.sqlite` | the store: runs, grids, cases with their raw crossings and charges, batch outputs |
-| `build/runs/RUN/wN/` | each worker's run folder: session deck, `.spiceinit`, ngspice log |
+| `build/pirb.sqlite.lock` | the store's lock file, held by a live `pirb run` |
+| `build/runs/RUN/wN/` | each worker's run folder: session deck, `.spiceinit`, ngspice log (a store elsewhere keeps its run folders in `runs/` beside it) |
 | `build/lib/KIT/TAG.lib` | the written Liberty, for example `build/lib/sky130hd/tt.lib` |
 | `build/runs/batch/` | the unseen-point batch decks and their ngspice logs |
 | `build/runs/paths/` | the timed-path decks, OpenSTA and ngspice logs |
