@@ -19,6 +19,18 @@ pub struct Kit {
     pub ground: Vec<String>,
     pub pg_types: BTreeMap<String, String>,
     pub corner: BTreeMap<String, Corner>,
+    /// The netlist files the kit ships, SPICE or CDL, and its Liberty files of every
+    /// corner it ships (a path may hold `*`), for `pirb kits`.
+    #[serde(default)]
+    pub sources: Vec<String>,
+    #[serde(default)]
+    pub libraries: Vec<String>,
+    /// The kit's CDL file, and the cells characterised from it rather than from an
+    /// extraction of their layout.
+    #[serde(default)]
+    pub cdl: Option<String>,
+    #[serde(default)]
+    pub plain: Vec<String>,
     #[serde(skip)]
     pub file: PathBuf,
 }
