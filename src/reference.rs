@@ -36,8 +36,33 @@ pub struct Summary {
     pub rise_median_pct: f64,
     pub fall_median_pct: f64,
     pub cells: Vec<CellMedians>,
+    pub bands: [usize; BAND_EDGES.len() + 1],
+    pub largest: String,
     pub csv: PathBuf,
     pub png: PathBuf,
+}
+
+/// Edges of the bands of signed rise-plus-fall error, in percent, that the check prints
+/// beside the histogram.
+pub const BAND_EDGES: [f64; 8] = [-100.0, -50.0, -25.0, -10.0, 10.0, 25.0, 50.0, 100.0];
+
+/// Points per band: below the first edge, between each pair of edges (the upper edge
+/// included), and above the last.
+pub fn bands(errors: &[f64]) -> [usize; BAND_EDGES.len() + 1] {
+    let mut counts = [0; BAND_EDGES.len() + 1];
+    for error in errors {
+        counts[BAND_EDGES.partition_point(|edge| edge < error)] += 1;
+    }
+    counts
+}
+
+
+fn band_label(index: usize) -> String {
+    match index {
+        0 => format!("up to {}%", BAND_EDGES[0]),
+        index if index == BAND_EDGES.len() => format!("above {}%", BAND_EDGES[index - 1]),
+        index => format!("{}% to {}%", BAND_EDGES[index - 1], BAND_EDGES[index]),
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -98,11 +123,15 @@ fn open(path: &Path) -> Result<Library> {
 }
 
 fn describe(cell: &str, group: &PowerGroup) -> String {
-    let mut text = format!("{cell} pin {}", group.pin);
-    if let Some(related) = &group.related_pin {
+    group_name(cell, &group.pin, &group.related_pin, &group.when)
+}
+
+fn group_name(cell: &str, pin: &str, related_pin: &Option<String>, when: &Option<String>) -> String {
+    let mut text = format!("{cell} pin {pin}");
+    if let Some(related) = related_pin {
         let _ = write!(text, " related_pin {related}");
     }
-    if let Some(when) = &group.when {
+    if let Some(when) = when {
         let _ = write!(text, " when \"{when}\"");
     }
     text
@@ -353,6 +382,9 @@ fn print_table(tag: &str, ours: &Path, kit: &Path, summary: &Summary) {
         "{:<36} {:>7} {:>9.2}% {:>9.2}% {:>9.2}%",
         "all", summary.points, summary.median_pct, summary.rise_median_pct, summary.fall_median_pct
     );
+    let bands: Vec<String> = summary.bands.iter().enumerate().map(|(index, count)| format!("{}: {count}", band_label(index))).collect();
+    println!("points by signed error of rise plus fall: {}", bands.join(", "));
+    println!("largest error: {}", summary.largest);
     println!("median |error| of rise plus fall {:.2}%, bound {MEDIAN_BOUND_PCT}%", summary.median_pct);
 }
 
@@ -396,17 +428,34 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
     }
 
     std::fs::create_dir_all(reports).with_context(|| format!("cannot create {}", reports.display()))?;
+    let signed: Vec<f64> = points.iter().map(Point::sum_pct).collect();
+    let largest = points
+        .iter()
+        .max_by(|a, b| a.sum_pct().abs().total_cmp(&b.sum_pct().abs()))
+        .map(|point| {
+            format!(
+                "{:+.1}% at {} slew {:.4e} s{}: {:.3} fJ against {:.3} fJ",
+                point.sum_pct(),
+                group_name(&point.cell, &point.pin, &point.related_pin, &point.when),
+                point.slew,
+                point.load.map(|load| format!(" load {load:.4e} F")).unwrap_or_default(),
+                (point.ours_rise + point.ours_fall) * 1e15,
+                (point.kit_rise + point.kit_fall) * 1e15
+            )
+        })
+        .context("no point to judge")?;
     let summary = Summary {
         median_pct: median(points.iter().map(|point| point.sum_pct().abs()).collect()),
         points: points.len(),
         rise_median_pct: median(points.iter().map(|point| point.rise_pct().abs()).collect()),
         fall_median_pct: median(points.iter().map(|point| point.fall_pct().abs()).collect()),
         cells: cell_medians,
+        bands: bands(&signed),
+        largest,
         csv: reports.join(format!("shipped_{tag}.csv")),
         png: reports.join(format!("shipped_{tag}.png")),
     };
     write_csv(&summary.csv, &points)?;
-    let signed: Vec<f64> = points.iter().map(Point::sum_pct).collect();
     draw_histogram(&summary.png, tag, &signed, summary.median_pct)?;
     print_table(tag, ours, kit_lib, &summary);
 
@@ -423,6 +472,16 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn bands_hold_their_upper_edge() {
+        let counts = bands(&[-150.0, -100.0, -99.9, -10.0, -9.99, 0.0, 10.0, 10.01, 100.0, 100.01, 456.0]);
+        assert_eq!(counts, [2, 1, 0, 1, 3, 1, 0, 1, 2]);
+        assert_eq!(bands(&[10.01, -150.0]), [1, 0, 0, 0, 0, 1, 0, 0, 0]);
+        assert_eq!(band_label(0), "up to -100%");
+        assert_eq!(band_label(4), "-10% to 10%");
+        assert_eq!(band_label(8), "above 100%");
+    }
 
     fn case(name: &str) -> PathBuf {
         Path::new("tests/cases").join(name)
