@@ -809,6 +809,52 @@ the maximum step. Its static currents are the mean supply current over the
 edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
 
+Shipped tables before and after the preceding edge
+--------------------------------------------------
+
+Hidden-power edges started from an operating point until they were made to
+follow the opposite edge of their input. The shipped-table check was run on the
+library of ``plans/ci.toml`` from each method, each time as run 1 of a fresh
+store made by ``make run JOBS=3`` in a clean clone (commit 93551b4 before and
+14b9b86 after), followed by ``pirb check shipped plans/ci.toml``. The figures
+below are what the check printed. The check of 93551b4 prints no bands, so the
+earlier library's bands and largest error were printed by the later check on
+the same library file. Timed arcs did not change, so every moved
+point is hidden power.
+
+.. list-table:: Rise plus fall energy against the kit's tt tables, 1084 points
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - from the operating point
+     - after the opposite edge
+   * - median \|error\|, all points
+     - 16.40 %
+     - 16.19 %
+   * - median, inv_8 and a21oi_2
+     - 6.01 % and 19.49 %
+     - 6.01 % and 19.14 %
+   * - points up to −100 % / −100 to −50 % / −50 to −25 %
+     - 0 / 14 / 299
+     - 0 / 23 / 303
+   * - points −25 to −10 % / −10 to 10 % / 10 to 25 %
+     - 106 / 455 / 178
+     - 107 / 461 / 172
+   * - points 25 to 50 % / 50 to 100 % / above 100 %
+     - 20 / 5 / 7
+     - 15 / 3 / 0
+   * - largest error
+     - +456.2 %, B1 when A1&A2 (4.912 fJ against 0.350 fJ)
+     - −99.9 %, A1 when !A2&B1 (0.001 fJ against 2.013 fJ)
+
+By side state, the median signed error of B1 when A1&A2 moved from +454 % to
+−40 %, and that of A2 when A1&B1 from +35 % to +3 %. A1 when !A2&!B1 moved
+from +19 % to −99 %, and A1 when A2&B1 from −84 % to −99.5 %. In those states
+the rise and fall energies after the opposite edge cancel to within a few
+hundredths of a fJ, while the kit's tables hold about 1.8 fJ for the pair. The
+histograms are ``shipped_sky130hd_tt.png`` of each run's ``build/reports/``.
+
 signoff's part
 --------------
 
