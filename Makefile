@@ -2,6 +2,7 @@ PLAN ?= plans/ci.toml
 JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
 CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
+HDLL_CELLS = sky130_fd_sc_hdll__inv_8
 
 .PHONY: build test extract run liberty check-unseen check-shipped check-paths checks signoff check bench
 
@@ -13,6 +14,7 @@ test: extract
 
 extract:
 	signoff extract signoff/hd.toml $(CELLS)
+	signoff extract signoff/hdll.toml $(HDLL_CELLS)
 
 run: build extract
 	$(PIRB) run $(PLAN) --jobs $(JOBS)

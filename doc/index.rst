@@ -139,6 +139,12 @@ variable is an error that names the kit file and the key.
      - ``build/extracted/{cell}.spice``
      - the cell's netlist, ``{cell}`` being the full cell name (the C-only
        extraction that ``signoff extract`` writes)
+   * - ``cdl``
+     - the kit's ``sky130_fd_sc_hd.cdl``
+     - the kit's CDL, read for plain cells
+   * - ``plain``
+     - none (``a21oi_2`` in ``kits/sky130hdll.toml``)
+     - cells characterised from the kit's CDL instead of an extraction
    * - ``lef``
      - the kit's ``sky130_fd_sc_hd.lef``
      - cell area, from the macro's ``SIZE``
@@ -165,6 +171,49 @@ variable is an error that names the kit file and the key.
    * - ``corner.NAME.header``
      - the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``
      - the kit's Liberty for this corner, read for its header
+
+Plain cells
+-----------
+
+A cell is characterised from its extracted layout unless the kit file lists it
+under ``plain``. signoff refuses to extract the hdll a21oi_2, whose layout has
+two separate nfet stacks where the CDL has one with ``m=2``, so that cell is
+plain in the sky130hdll kit. A kit file with plain cells must name a ``cdl``
+file.
+
+When a job of a plain cell is set up, Pirb reads the cell's ``.SUBCKT`` from
+the kit's CDL and writes it in the models' form to
+``build/netlists/KIT/CELL.spice`` (for example
+``build/netlists/sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice``). The first line
+of that file names the CDL as the kit file gives it. Every M device becomes an X
+instance of the ``sky130_fd_pr__`` subcircuit of its model, so that
+``MMPA0 pndA A1 VPWR VPB pfet_01v8_hvt ...`` becomes
+``XMPA0 pndA A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ...``. Sizes stay in
+microns as the CDL gives them. ``topography``, ``area`` and ``perim`` are
+dropped and every other parameter is kept, because ``m``, ``mult``, ``sa``,
+``sb`` and ``sd`` move the drain current by about 6 %. The file is rewritten
+only when its text changes, and its contents enter the case keys with the
+other files that the deck includes. The cell's entry in ``signoff/hdll.toml``
+names the same file with ``netlist =``, so that signoff and Pirb simulate one
+netlist.
+
+A CDL without the cell fails with the file's name. Within the cell's
+subcircuit, the reader fails with the file and line on:
+
+* a device letter other than M, or a device without a name, four nodes and a
+  model,
+* a word that is no ``key=value`` parameter, a parameter without a name or a
+  value, or a parameter or device given twice,
+* a kept value that is not a plain number (a unit suffix would be read in
+  metres),
+* a ``.SUBCKT`` line without ports, with a port twice or with a parameter,
+* a dot statement other than ``.ENDS``, or a ``.ENDS`` that names another
+  subcircuit,
+* a ``+`` line that continues no statement,
+* a ``*.PININFO`` entry that is not ``PIN:DIRECTION`` or names no port, or a
+  port that the ``*.PININFO`` lines leave out,
+* a subcircuit without devices, a second definition of the cell, or no
+  ``.ENDS``.
 
 Liberty header
 --------------
@@ -822,6 +871,12 @@ medians with the kit's tables, ``rebuilt`` compares the committed
 listed fault in a copy of the project. ``signoff help models`` gives the
 bounds. Only a last line of SIGNOFF PASS signs the library off.
 
+``signoff/hdll.toml`` judges ``build/lib/sky130hdll/tt.lib`` in the same way,
+with its own locked limits and ``lib/sky130hdll/tt.lib`` as the committed
+sample. Its a21oi_2 entry names the converted netlist (see Plain cells), and
+the faults are listed in ``signoff/hd.toml`` alone, because the code they patch
+serves both kits.
+
 Planted faults
 --------------
 
@@ -906,7 +961,8 @@ advice to run ``signoff extract``.
      - ``cargo test --release --locked``
    * - ``extract``
      - ``signoff extract signoff/hd.toml`` of sky130_fd_sc_hd__inv_8 and
-       sky130_fd_sc_hd__a21oi_2
+       sky130_fd_sc_hd__a21oi_2, and ``signoff extract signoff/hdll.toml`` of
+       sky130_fd_sc_hdll__inv_8
    * - ``run``
      - build, extract and ``pirb run $(PLAN) --jobs $(JOBS)``
    * - ``liberty``
@@ -932,6 +988,8 @@ advice to run ``signoff extract``.
 
    * - path
      - contents
+   * - ``build/netlists/KIT/``
+     - netlists of the kit's plain cells, converted from its CDL
    * - ``build/pirb.sqlite``
      - the store
    * - ``build/pirb.sqlite.lock``

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod cases;
+pub mod cdl;
 pub mod cells;
 pub mod deck;
 pub mod flow;
