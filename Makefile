@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
 CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
 
-.PHONY: build test extract run liberty check-unseen check-shipped check-paths checks signoff check bench
+.PHONY: build test extract run liberty check-unseen check-shipped check-paths checks signoff check bench kits
 
 build:
 	cargo build --release --locked
@@ -38,3 +38,6 @@ check: extract test run checks signoff
 
 bench: build extract
 	$(PIRB) bench $(PLAN) --report doc/bench.rst
+
+kits: build
+	$(PIRB) kits --report doc/kits.rst

@@ -165,6 +165,13 @@ variable is an error that names the kit file and the key.
    * - ``corner.NAME.header``
      - the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``
      - the kit's Liberty for this corner, read for its header
+   * - ``sources``
+     - the kit's ``sky130_fd_sc_hd.spice`` and ``sky130_fd_sc_hd.cdl``
+     - netlists that ``pirb kits`` searches for the cells
+   * - ``libraries``
+     - the kit's ``sky130_fd_sc_hd__*.lib``
+     - Liberty files of every corner, which ``pirb kits`` searches for the
+       cells (a file name may hold ``*``)
 
 Liberty header
 --------------
@@ -202,8 +209,11 @@ cells.toml
 Each ``[[cell]]`` entry gives the cell's name without the kit prefix, its class,
 its inputs in order, its output and its function. The function uses ``!``,
 ``&``, ``^`` and ``|`` in that order of precedence, with parentheses, and may
-name only the listed inputs. Only the class ``combinational`` is enumerated, and
-a cell of any other class is refused.
+name only the listed inputs. Only the class ``combinational`` is enumerated.
+A cell of another class is read with the file, but ``pirb run`` refuses a plan
+that names it, and ``pirb cells`` prints that it has no arcs. The flip-flop
+dfrtp_1 has the class ``sequential``, and its function is ``D``, the input that
+Q takes at a rising CLK, because a function may name only inputs.
 
 Arcs and hidden-power edges follow from the function. For each input, in the
 order of ``inputs``, every combination of the other inputs' levels is a side
@@ -234,6 +244,52 @@ For a21oi_2 it reads:
 The cell has five timed arcs and seven hidden-power side states. inv_8 has one
 arc, A to Y, with no side state. Keys, grids and reports name an arc as
 ``A1:Y:A2.1-B1.0`` and a hidden-power side state as ``A1:hidden:A2.0-B1.0``.
+
+Cells in the kits
+-----------------
+
+``pirb kits`` looks up every cell of the cells file in the shipped files of
+every kit file in the kits folder, under its full name (the kit's prefix
+followed by the cell's name). It prints one row per kit and cell, with a
+column for each kind of file.
+
+.. list-table:: Files searched by pirb kits
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - column
+     - kit key
+     - the cell is present where
+   * - netlists
+     - ``sources``
+     - a ``.subckt`` line (in either case) names it, in every file of the key
+   * - Liberty
+     - ``libraries``
+     - a ``cell`` group opens with its name, quoted or not, in every file that
+       the key's paths match
+   * - LEF
+     - ``lef``
+     - a ``MACRO`` line names it
+
+Netlist and LEF entries name the files in which the cell was found. A Liberty
+entry gives the number of matched files that hold the cell out of the number
+matched. Files that lack the cell are named after "missing from", and any such
+entry makes the command exit non-zero. Only the file name of a path may hold
+``*``, and matched files are taken in name order.
+
+The files are read as text, line by line, and a file ending in ``.gz`` is
+decompressed as it is read. Liberty files are scanned rather than parsed,
+because only the openings of the cell groups are needed. A path that matches no
+file, a key that is missing or empty, an unset variable, a file that can't be
+opened or read (a damaged gzip stream included), a file with no ``library``
+group, ``.subckt`` line or ``MACRO`` at all, and a ``cell`` line that can't be
+read each fail the command with a message that names the kit, its file and the
+key.
+
+With ``--report FILE`` the table is also written as a page that names the
+command that wrote it and the files read. ``make kits`` writes the page Cells in
+the kits for ``cells.toml`` and the two kit files of ``kits``, and in it every
+cell is found in every file of both kits.
 
 Measurement
 ===========
@@ -873,6 +929,10 @@ Commands
      - chain delays in OpenSTA against ngspice
    * - ``pirb cells [FILE]``
      - prints the arcs and hidden-power edges of ``cells.toml``
+   * - ``pirb kits [--cells FILE] [--kits FOLDER] [--report FILE]``
+     - looks up each cell in every kit's netlists, Liberty files and LEF,
+       prints the table and writes it as a page with ``--report``. It exits
+       non-zero when a cell is missing from any file (see Cells in the kits)
    * - ``pirb bench PLAN --report FILE [--store FILE]``
      - times a fixed sample of the plan's cases in sessions and as separate
        ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
@@ -921,6 +981,8 @@ advice to run ``signoff extract``.
      - the test command: ``test``, ``run``, ``checks`` and ``signoff``
    * - ``bench``
      - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
+   * - ``kits``
+     - build and ``pirb kits --report doc/kits.rst``
 
 ``PLAN`` defaults to ``plans/ci.toml`` and ``JOBS`` to the number of cores.
 ``.ci/run`` installs what it uses, runs ``make check``, prints

@@ -8,6 +8,7 @@ pub mod includes;
 pub mod interp;
 pub mod key;
 pub mod kit;
+pub mod kits;
 pub mod liberty;
 pub mod libread;
 pub mod measure;

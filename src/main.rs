@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
 use pirb::cells::CellsFile;
@@ -53,6 +53,16 @@ enum Action {
     Cells {
         #[arg(default_value = "cells.toml")]
         file: PathBuf,
+    },
+    /// Look up every cell in each kit's netlists, Liberty files and LEF
+    Kits {
+        #[arg(long, default_value = "cells.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "kits")]
+        kits: PathBuf,
+        /// Also write the table as a reStructuredText page
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// One ngspice session, cases on stdin (started by `pirb run`)
     #[command(hide = true)]
@@ -140,6 +150,10 @@ fn cells(file: &Path) -> Result<()> {
     let cells = CellsFile::load(file)?;
     for cell in &cells.cell {
         println!("{} ({}): {} = {}", cell.name, cell.class, cell.output, cell.function);
+        if cell.class != "combinational" {
+            println!("  no arcs: class {} is not enumerated, and a plan that names the cell is refused", cell.class);
+            continue;
+        }
         for arc in cell.arcs()? {
             let when = arc.side.when();
             let when = if when.is_empty() { "always".to_string() } else { when };
@@ -148,6 +162,21 @@ fn cells(file: &Path) -> Result<()> {
                 None => println!("  hidden {} when {when} (output held {})", arc.input, u8::from(arc.output_when_still == Some(true))),
             }
         }
+    }
+    Ok(())
+}
+
+fn kits(cells: &Path, folder: &Path, report: Option<&Path>) -> Result<()> {
+    let survey = pirb::kits::survey(cells, folder)?;
+    print!("{}", survey.presence_table());
+    if let Some(report) = report {
+        let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+        std::fs::write(report, survey.render(&command)).with_context(|| format!("cannot write {}", report.display()))?;
+        println!("wrote {}", report.display());
+    }
+    let missing = survey.missing();
+    if !missing.is_empty() {
+        bail!("a cell is missing from a kit's files in {} of {} rows:\n{}", missing.len(), survey.rows.len(), missing.join("\n"));
     }
     Ok(())
 }
@@ -218,6 +247,7 @@ fn main() -> Result<()> {
         Action::Liberty { plan, store } => liberty(&plan, &store),
         Action::Bench { plan, report, store, folder } => pirb::bench::bench(&plan, &store, &folder, &report).map(|_| ()),
         Action::Cells { file } => cells(&file),
+        Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),
         Action::Worker { folder } => pirb::worker::serve(&folder),
     }
 }
