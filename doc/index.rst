@@ -527,7 +527,7 @@ and no sparser.
    * - preceding edge
      - a breakpoint every fine step of the ramp over its own ramp, from 20 ps
    * - maximum step
-     - 50 ps
+     - 200 ps
    * - stop
      - end of the ramp, plus 50 ns, plus 10 times the expected output slew
 

@@ -5,7 +5,7 @@ use std::process::Command;
 use std::time::Instant;
 
 use anyhow::{bail, Context, Result};
-use rusqlite::{params, Connection, OpenFlags};
+use rusqlite::{params, Connection, OpenFlags, OptionalExtension};
 
 use crate::cases::{edge_name, follows_prior, Point, Setup};
 use crate::cells::Arc;
@@ -88,8 +88,77 @@ pub struct Sizing {
     pub case_seconds: f64,
     pub sessions: usize,
     pub load_seconds: f64,
+    /// Whether the sessions are estimated from the plan's rounds, the run having
+    /// recorded none.
+    pub estimated: bool,
     pub hidden_cases: usize,
     pub hidden_seconds: f64,
+}
+
+/// The cost of the latest run of the plan in one store, each store made by a version of
+/// the method, so that the steps that cut the cost stand side by side.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Step {
+    pub label: String,
+    pub run: i64,
+    pub axis_points: Option<usize>,
+    pub cases: usize,
+    pub hidden_cases: usize,
+    pub case_seconds: f64,
+    pub sessions: Option<usize>,
+    pub load_seconds: Option<f64>,
+}
+
+impl Step {
+    pub fn total(&self) -> Option<f64> {
+        self.load_seconds.map(|loads| loads + self.case_seconds)
+    }
+}
+
+/// The latest run of a plan in a store, read without changing the store.
+pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
+    if !store_path.is_file() {
+        bail!("there is no store at {}", store_path.display());
+    }
+    let connection = Connection::open_with_flags(store_path, OpenFlags::SQLITE_OPEN_READ_ONLY)
+        .with_context(|| format!("opening {} to read", store_path.display()))?;
+    let context = || format!("reading {}", store_path.display());
+    let run: i64 = connection
+        .query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))
+        .with_context(context)?
+        .with_context(|| format!("{} has no run of plan {plan}", store_path.display()))?;
+    let (cases, case_seconds): (i64, Option<f64>) = connection
+        .query_row("select count(*), sum(seconds) from cases where run = ?1 and status = 'ok'", params![run], |row| Ok((row.get(0)?, row.get(1)?)))
+        .with_context(context)?;
+    let case_seconds = case_seconds.with_context(|| format!("run {run} of {} timed no case", store_path.display()))?;
+    let hidden: i64 = connection
+        .query_row("select count(*) from cases where run = ?1 and status = 'ok' and arc like '%:hidden:%'", params![run], |row| row.get(0))
+        .with_context(context)?;
+    let has = |table: &str| -> Result<bool> {
+        Ok(connection.query_row("select count(*) from sqlite_master where type = 'table' and name = ?1", params![table], |row| row.get::<_, i64>(0))? > 0)
+    };
+    let (sessions, load_seconds) = if has("sessions")? {
+        let (count, seconds): (i64, Option<f64>) = connection
+            .query_row("select count(*), sum(seconds) from sessions where run = ?1", params![run], |row| Ok((row.get(0)?, row.get(1)?)))
+            .with_context(context)?;
+        if count == 0 {
+            bail!("run {run} of {} recorded no model load", store_path.display());
+        }
+        (Some(count as usize), seconds)
+    } else {
+        (None, None)
+    };
+    let axis_points = if has("run_limits")? {
+        connection
+            .query_row("select axis_points from run_limits where run = ?1", params![run], |row| row.get::<_, i64>(0))
+            .optional()
+            .with_context(context)?
+            .map(|points| points as usize)
+    } else {
+        None
+    };
+    let label = store_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+    Ok(Step { label, run, axis_points, cases: cases as usize, hidden_cases: hidden as usize, case_seconds, sessions, load_seconds })
 }
 
 #[derive(Clone, Debug, Default)]
@@ -107,6 +176,7 @@ pub struct Summary {
     pub run: Option<i64>,
     pub rounds: usize,
     pub sizing: Vec<Sizing>,
+    pub steps: Vec<Step>,
     pub misses: Vec<String>,
 }
 
@@ -576,8 +646,16 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
 
         let cost = &summary.cells[index];
         let case_seconds = *spent.get("ok").context("the run's cases have no recorded seconds")?;
-        let chunks = (case_seconds / setup.limits.chunk_seconds).ceil().max(1.0) as usize;
-        let sessions = summary.rounds + chunks - 1;
+        let recorded: (i64, Option<f64>) = connection
+            .query_row("select count(*), sum(seconds) from sessions where run = ?1 and job = ?2", params![run, label], |row| Ok((row.get(0)?, row.get(1)?)))?;
+        let (sessions, load_seconds, estimated) = match recorded {
+            (count, Some(seconds)) if count > 0 => (count as usize, seconds, false),
+            _ => {
+                let chunks = (case_seconds / setup.limits.chunk_seconds).ceil().max(1.0) as usize;
+                let sessions = summary.rounds + chunks - 1;
+                (sessions, sessions as f64 * cost.load, true)
+            }
+        };
         let (hidden_cases, hidden_seconds): (i64, Option<f64>) = connection.query_row(
             "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 \
              and status = 'ok' and arc like '%:hidden:%'",
@@ -589,7 +667,8 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
             cases,
             case_seconds,
             sessions,
-            load_seconds: sessions as f64 * cost.load,
+            load_seconds,
+            estimated,
             hidden_cases: hidden_cases as usize,
             hidden_seconds: hidden_seconds.unwrap_or_default(),
         });
@@ -792,13 +871,17 @@ pub fn render(summary: &Summary) -> String {
             })
             .collect();
         text.push_str(&rst_table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
-        let _ = writeln!(
-            text,
-            "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. Sessions are counted \
-             as one for each of the {} rounds that the plan's limits allow and one more for every further chunk of case \
-             time, so the model loads are an upper bound.",
-            summary.rounds
-        );
+        let _ = write!(text, "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. ");
+        if summary.sizing.iter().any(|sizing| sizing.estimated) {
+            let _ = writeln!(
+                text,
+                "The run recorded no model load, so sessions are counted as one for each of the {} rounds that the plan's \
+                 limits allow and one more for every further chunk of case time, and the model loads are an upper bound.",
+                summary.rounds
+            );
+        } else {
+            let _ = writeln!(text, "Sessions and model loads are those the run recorded.");
+        }
         if let Some(cpu) = summary.cpu_seconds() {
             let wall = cpu / CI_CORES as f64;
             let _ = writeln!(
@@ -815,6 +898,36 @@ pub fn render(summary: &Summary) -> String {
         text.push_str("Not estimated, because the bench stopped before it.\n\n");
     }
 
+    if !summary.steps.is_empty() {
+        text.push_str(&heading("Cost steps", '-'));
+        let rows: Vec<Vec<String>> = summary
+            .steps
+            .iter()
+            .map(|step| {
+                vec![
+                    step.label.clone(),
+                    step.run.to_string(),
+                    step.axis_points.map_or("not recorded".into(), |points| points.to_string()),
+                    step.cases.to_string(),
+                    step.hidden_cases.to_string(),
+                    format!("{:.0}", step.case_seconds),
+                    step.sessions.map_or("not recorded".into(), |count| count.to_string()),
+                    step.load_seconds.map_or("not recorded".into(), |seconds| format!("{seconds:.0}")),
+                    step.total().map_or("not recorded".into(), |total| format!("{:.1}", total / 60.0 / CI_CORES as f64)),
+                ]
+            })
+            .collect();
+        text.push_str(&rst_table(
+            &["store", "run", "axis points", "cases", "hidden cases", "cases (CPU s)", "sessions", "model loads (CPU s)", &format!("on {CI_CORES} cores (min)")],
+            &rows,
+        ));
+        text.push_str(
+            "\nEach row is the latest run of the plan in a store of its own, made from scratch by one version of the method, \
+             so that each step that cuts the cost shows beside the one before it. Sessions and model loads are those the run \
+             recorded. The time on 2 cores assumes the chunks share out evenly.\n\n",
+        );
+    }
+
     if !summary.misses.is_empty() {
         text.push_str(&heading("Misses", '-'));
         for miss in &summary.misses {
@@ -825,13 +938,16 @@ pub fn render(summary: &Summary) -> String {
     text
 }
 
-pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path) -> Result<Summary> {
+pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, steps: &[std::path::PathBuf]) -> Result<Summary> {
     let mut command = format!("pirb bench {} --report {}", plan_path.display(), report.display());
     if store_path != Path::new(flow::STORE) {
         let _ = write!(command, " --store {}", store_path.display());
     }
     if folder != Path::new(FOLDER) {
         let _ = write!(command, " --folder {}", folder.display());
+    }
+    for step in steps {
+        let _ = write!(command, " --step {}", step.display());
     }
     let mut summary = Summary {
         plan: plan_path.display().to_string(),
@@ -843,6 +959,13 @@ pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path) 
 
     if let Err(error) = measure(plan_path, store_path, folder, &mut summary) {
         summary.misses.push(format!("{error:#}"));
+    }
+    let name = Plan::load(plan_path).map(|plan| plan.file.name).unwrap_or_default();
+    for step_path in steps.iter().map(|path| path.as_path()).chain([store_path]) {
+        match step(step_path, &name) {
+            Ok(found) => summary.steps.push(found),
+            Err(error) => summary.misses.push(format!("cost step {}: {error:#}", step_path.display())),
+        }
     }
     let text = render(&summary);
     print!("{text}");
@@ -904,6 +1027,63 @@ mod tests {
         assert_eq!(sample_job(&store, &job, &inverter).unwrap().len(), 8);
         let other = Job { kit: "nokit".into(), ..job };
         assert!(sample_job(&store, &other, &inverter).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn case_row(key: &str, arc: &str) -> CaseRow {
+        CaseRow {
+            key: key.into(),
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            cell: "a21oi_2".into(),
+            arc: arc.into(),
+            edge: "rise".into(),
+            slew: 1e-11,
+            load: 5e-16,
+        }
+    }
+
+    #[test]
+    fn a_cost_step_reads_the_latest_run() {
+        let folder = std::env::temp_dir().join(format!("pirb-bench-step-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("sessions-kept.sqlite");
+        let mut store = Store::open(&path).unwrap();
+        let raw = Raw { window: 1e-9, ..Raw::default() };
+        let first = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        store.record(&case_row("a", "A1:Y:A2.1-B1.0"), first, &Ok(raw.clone()), 5.0).unwrap();
+        store.record_load(first, "sky130hd tt a21oi_2", 9.0).unwrap();
+        let second = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        store.record_axis_points(second, 12).unwrap();
+        store.record(&case_row("b", "A1:Y:A2.1-B1.0"), second, &Ok(raw.clone()), 0.5).unwrap();
+        store.record(&case_row("c", "B1:hidden:A1.1-A2.1"), second, &Ok(raw.clone()), 0.25).unwrap();
+        store.record(&case_row("d", "B1:hidden:A1.1-A2.1"), second, &Err("timestep too small".into()), 7.0).unwrap();
+        store.record_load(second, "sky130hd tt a21oi_2", 10.0).unwrap();
+        store.record_load(second, "sky130hd tt inv_8", 12.0).unwrap();
+
+        // the failed case and the first run are not counted
+        let found = step(&path, "ci").unwrap();
+        let expected = Step {
+            label: "sessions-kept".into(),
+            run: second,
+            axis_points: Some(12),
+            cases: 2,
+            hidden_cases: 1,
+            case_seconds: 0.75,
+            sessions: Some(2),
+            load_seconds: Some(22.0),
+        };
+        assert_eq!(found, expected);
+        assert_eq!(found.total(), Some(22.75));
+
+        // a run with no recorded load, a plan with no run and a missing store fail
+        store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        let third = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
+        store.record(&case_row("e", "A1:Y:A2.1-B1.0"), third, &Ok(raw), 0.5).unwrap();
+        assert!(step(&path, "ci").is_err());
+        assert!(step(&path, "release").is_err());
+        assert!(step(&folder.join("nokit.sqlite"), "ci").is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

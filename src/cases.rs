@@ -23,7 +23,7 @@ pub const RAMP_STEP_MIN: f64 = 0.5e-12;
 /// Points per ramp or output slew.
 pub const STEPS_PER_EDGE: f64 = 20.0;
 /// Largest step once the breakpoints of the edge are past.
-pub const TAIL_STEP: f64 = 50e-12;
+pub const TAIL_STEP: f64 = 200e-12;
 /// Breakpoints last this many expected output slews after the ramp, and no less than
 /// the time after it.
 pub const BREAK_SLEWS: f64 = 3.0;

@@ -147,7 +147,7 @@ pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>>
             tables.push(table::assemble(setup, arc, &grid, &answers, &expected)?);
         }
         let load_limit = tables.iter().filter(|tables| !tables.arc.is_hidden()).filter_map(|tables| tables.grid.loads.last().copied()).fold(0.0, f64::max);
-        done.push(Characterised { setup: index, load_limit, tables, left_out, search: Vec::new() });
+        done.push(Characterised { setup: index, load_limit, tables, left_out, search: Vec::new(), midpoints: Vec::new() });
     }
     Ok(done)
 }

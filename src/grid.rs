@@ -20,6 +20,11 @@ pub const SEARCH_TOLERANCE: f64 = 0.01;
 pub const MISS_SHARE: f64 = 0.02;
 pub const MISS_TIME: f64 = 1e-12;
 pub const MISS_ENERGY: f64 = 0.5e-15;
+/// The specification's bound on a table: a checked midpoint that misses it leaves the
+/// table out, where one that misses only the split target above is written.
+pub const SPEC_SHARE: f64 = 0.05;
+pub const SPEC_TIME: f64 = 2e-12;
+pub const SPEC_ENERGY: f64 = 1e-15;
 /// An axis whose edge midpoint misses by more than this share of the allowed miss is split.
 pub const SPLIT_SHARE: f64 = 0.5;
 /// Share of the input slew below which no output slew is expected.
@@ -51,6 +56,8 @@ pub struct Characterised {
     pub tables: Vec<ArcTables>,
     pub left_out: Vec<String>,
     pub search: Vec<(f64, f64)>,
+    /// The worst checked midpoint of each table as a share of the specification's bound.
+    pub midpoints: Vec<(String, f64, String)>,
 }
 
 fn worst_slew(setup: &Setup, answers: &BTreeMap<String, crate::measure::Raw>, load: f64) -> Result<f64> {
@@ -138,6 +145,7 @@ struct ArcState {
     grid: Grid,
     checked: BTreeSet<CellKey>,
     worst: Option<(f64, String)>,
+    worst_spec: Option<(f64, String)>,
     left_out: Option<String>,
 }
 
@@ -161,21 +169,30 @@ fn cells(grid: &Grid) -> Vec<((usize, f64, f64), (usize, f64, f64))> {
 }
 
 /// How far interpolation at a cell's centre misses the simulated centre, as a share of
-/// the allowed miss, with the quantity that missed most.
+/// the split target's allowed miss, with the quantity that missed most.
 pub fn miss(corners: [&Figures; 4], centre: &Figures) -> (f64, String) {
+    miss_against(corners, centre, MISS_SHARE, MISS_TIME, MISS_ENERGY)
+}
+
+/// The same miss as a share of the specification's bound.
+pub fn spec_miss(corners: [&Figures; 4], centre: &Figures) -> (f64, String) {
+    miss_against(corners, centre, SPEC_SHARE, SPEC_TIME, SPEC_ENERGY)
+}
+
+fn miss_against(corners: [&Figures; 4], centre: &Figures, share: f64, time_floor: f64, energy_floor: f64) -> (f64, String) {
     let mut worst = (0.0, String::new());
     let mut judge = |name: &str, values: [Option<f64>; 4], simulated: Option<f64>, floor: f64| {
         let (Some(simulated), [Some(a), Some(b), Some(c), Some(d)]) = (simulated, values) else { return };
         let interpolated = 0.25 * (a + b + c + d);
-        let allowed = (MISS_SHARE * simulated.abs()).max(floor);
+        let allowed = (share * simulated.abs()).max(floor);
         let share = (interpolated - simulated).abs() / allowed;
         if share > worst.0 {
             worst = (share, format!("{name} {interpolated:.4e} interpolated against {simulated:.4e} simulated"));
         }
     };
-    judge("delay", corners.map(|figures| figures.delay), centre.delay, MISS_TIME);
-    judge("transition", corners.map(|figures| figures.transition), centre.transition, MISS_TIME);
-    judge("energy", corners.map(|figures| Some(figures.energy)), Some(centre.energy), MISS_ENERGY);
+    judge("delay", corners.map(|figures| figures.delay), centre.delay, time_floor);
+    judge("transition", corners.map(|figures| figures.transition), centre.transition, time_floor);
+    judge("energy", corners.map(|figures| Some(figures.energy)), Some(centre.energy), energy_floor);
     worst
 }
 
@@ -233,6 +250,12 @@ fn edge_shares(
     Ok(shares)
 }
 
+/// Whether a checked midpoint's miss, as a share of the specification's bound, leaves
+/// its table out once no axis can be split.
+pub fn leaves_out(spec_share: f64) -> bool {
+    spec_share > 1.0
+}
+
 fn insert_sorted(axis: &mut Vec<f64>, value: f64) {
     if !axis.iter().any(|existing| *existing == value) {
         axis.push(value);
@@ -257,6 +280,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 grid: Grid { slews: slews.clone(), loads },
                 checked: BTreeSet::new(),
                 worst: None,
+                worst_spec: None,
                 left_out: None,
             });
         }
@@ -304,6 +328,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                     continue;
                 }
                 let mut worst = (0.0, String::new());
+                let mut worst_spec = (0.0, String::new());
                 for rising in [true, false] {
                     let load = 0.5 * (l0 + l1);
                     let slew = 0.5 * (s0 + s1);
@@ -313,16 +338,25 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                     let centre = table::figures(setup, &state.arc, rising, raw)?;
                     let rows = if rising { &tables.rise } else { &tables.fall };
                     let j1 = if state.grid.loads.len() == 1 { j } else { j + 1 };
-                    let (share, what) = miss([&rows[i][j], &rows[i][j1], &rows[i + 1][j], &rows[i + 1][j1]], &centre);
+                    let corners = [&rows[i][j], &rows[i][j1], &rows[i + 1][j], &rows[i + 1][j1]];
+                    let place = format!("{} edge at slew {:.4e} load {:.4e}", crate::cases::edge_name(rising), point.slew, load);
+                    let (share, what) = miss(corners, &centre);
                     if share > worst.0 {
-                        worst = (share, format!("{} edge at slew {:.4e} load {:.4e}: {what}", crate::cases::edge_name(rising), point.slew, load));
+                        worst = (share, format!("{place}: {what}"));
+                    }
+                    let (share, what) = spec_miss(corners, &centre);
+                    if share > worst_spec.0 {
+                        worst_spec = (share, format!("{place}: {what}"));
                     }
                 }
                 if state.worst.as_ref().is_none_or(|(share, _)| worst.0 > *share) {
                     state.worst = Some(worst.clone());
                 }
+                if state.worst_spec.as_ref().is_none_or(|(share, _)| worst_spec.0 > *share) {
+                    state.worst_spec = Some(worst_spec.clone());
+                }
                 if worst.0 > 1.0 {
-                    missed[index].push((i, j, worst.0, worst.1));
+                    missed[index].push((i, j, worst_spec.0, worst_spec.1));
                 }
             }
         }
@@ -380,9 +414,9 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                     }
                     placed = true;
                 }
-                if !placed && state.left_out.is_none() {
+                if !placed && leaves_out(*share) && state.left_out.is_none() {
                     state.left_out = Some(format!(
-                        "{} {}: interpolation misses a midpoint by {share:.2} times the allowed miss with {axis_points} points per axis ({what})",
+                        "{} {}: interpolation misses a midpoint by {share:.2} times the specification's bound with {axis_points} points per axis ({what})",
                         setup.job.cell,
                         state.arc.name(),
                     ));
@@ -407,6 +441,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
             tables: Vec::new(),
             left_out: Vec::new(),
             search: limits[index].1.clone(),
+            midpoints: Vec::new(),
         })
         .collect();
     for state in states {
@@ -424,6 +459,9 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
         let entry = &mut done[state.setup];
         entry.left_out.extend(reason);
         entry.tables.push(tables);
+        if let Some((share, what)) = state.worst_spec {
+            entry.midpoints.push((state.arc.name(), share, what));
+        }
     }
     Ok(done)
 }
@@ -467,6 +505,29 @@ mod tests {
         // the energy floor of 0.5 fJ is larger than 2% of 10 fJ
         assert!(miss(refs, &figures(100e-12, 10.45e-15)).0 <= 1.0);
         assert!(miss(refs, &figures(100e-12, 10.55e-15)).0 > 1.0);
+    }
+
+    #[test]
+    fn a_table_is_left_out_past_the_specification_alone() {
+        let corners = [figures(100e-12, 10e-15), figures(100e-12, 10e-15), figures(100e-12, 10e-15), figures(100e-12, 10e-15)];
+        let refs = [&corners[0], &corners[1], &corners[2], &corners[3]];
+
+        // interpolation gives 100 ps: a centre of 104.9 ps misses the 2% split target but lies
+        // inside 5% of itself, and one of 105.3 ps lies 1.007 times past it
+        let (split, _) = miss(refs, &figures(104.9e-12, 10e-15));
+        let (spec, what) = spec_miss(refs, &figures(104.9e-12, 10e-15));
+        assert!(split > 1.0 && !leaves_out(spec), "{split} {spec} {what}");
+        let (spec, what) = spec_miss(refs, &figures(105.3e-12, 10e-15));
+        assert!(leaves_out(spec) && what.starts_with("delay"), "{spec} {what}");
+
+        // the floors: 2 ps on a 20 ps delay and 1 fJ on a 10 fJ energy
+        let small = [figures(20e-12, 10e-15), figures(20e-12, 10e-15), figures(20e-12, 10e-15), figures(20e-12, 10e-15)];
+        let refs = [&small[0], &small[1], &small[2], &small[3]];
+        assert!(!leaves_out(spec_miss(refs, &figures(21.9e-12, 10e-15)).0));
+        assert!(leaves_out(spec_miss(refs, &figures(22.1e-12, 10e-15)).0));
+        assert!(!leaves_out(spec_miss(refs, &figures(20e-12, 10.95e-15)).0));
+        assert!(leaves_out(spec_miss(refs, &figures(20e-12, 11.05e-15)).0));
+        assert!(leaves_out(spec_miss(refs, &figures(20e-12, 8.95e-15)).0));
     }
 
     #[test]

@@ -48,6 +48,9 @@ enum Action {
         store: PathBuf,
         #[arg(long, default_value = pirb::bench::FOLDER)]
         folder: PathBuf,
+        /// Stores whose latest run of the plan is listed as an earlier cost step
+        #[arg(long)]
+        step: Vec<PathBuf>,
     },
     /// Print the arcs and hidden-power edges of cells.toml
     Cells {
@@ -99,6 +102,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
 
     let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+    store.record_axis_points(run, plan.file.limits.axis_points)?;
     let mut runner = Runner::new(store, run, jobs, flow::run_folder(store_path, run))?;
     let done = flow::characterise(&mut runner, &setups)?;
 
@@ -106,7 +110,13 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
         let setup = &setups[entry.setup];
         println!("{} {} {}: load limit {:.2} fF", setup.job.kit, setup.job.tag, setup.job.cell, entry.load_limit * 1e15);
         for tables in &entry.tables {
-            println!("  {:<24} {} slews x {} loads", tables.arc.name(), tables.grid.slews.len(), tables.grid.loads.len());
+            let name = tables.arc.name();
+            let midpoint = entry.midpoints.iter().find(|(arc, _, _)| *arc == name);
+            let worst = midpoint.map(|(_, share, _)| format!(", worst midpoint {share:.2} of the bound")).unwrap_or_default();
+            println!("  {name:<24} {} slews x {} loads{worst}", tables.grid.slews.len(), tables.grid.loads.len());
+        }
+        if let Some((arc, share, what)) = entry.midpoints.iter().max_by(|a, b| a.1.total_cmp(&b.1)) {
+            println!("  worst checked midpoint: {share:.2} of the specification's bound, {arc} {what}");
         }
     }
     let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
@@ -245,7 +255,7 @@ fn main() -> Result<()> {
         Action::Check { check: kind } => check(kind),
         Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
         Action::Liberty { plan, store } => liberty(&plan, &store),
-        Action::Bench { plan, report, store, folder } => pirb::bench::bench(&plan, &store, &folder, &report).map(|_| ()),
+        Action::Bench { plan, report, store, folder, step } => pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),
         Action::Worker { folder } => pirb::worker::serve(&folder),

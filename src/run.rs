@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, VecDeque};
-use std::io::{BufRead, BufReader, Write};
+use std::io::{BufRead, BufReader, Lines, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::mpsc;
 use std::sync::{Arc as Shared, Mutex};
 use std::time::Instant;
@@ -27,13 +27,32 @@ pub const FIRST_CASE_SECONDS: f64 = 0.2;
 struct Chunk {
     session: SessionSpec,
     deck_text: String,
+    identity: String,
+    job: String,
     label: String,
     requests: Vec<Request>,
     estimate: f64,
 }
 
+/// A worker process with its session loaded, kept for the next chunk of the same
+/// session. Dropping it closes its stdin, which ends the worker after its current case.
+struct Live {
+    child: Child,
+    stdin: Option<ChildStdin>,
+    replies: Lines<BufReader<ChildStdout>>,
+    identity: String,
+    errors: PathBuf,
+}
+
+impl Drop for Live {
+    fn drop(&mut self) {
+        drop(self.stdin.take());
+        let _ = self.child.wait();
+    }
+}
+
 enum Event {
-    Loaded { label: String, seconds: f64 },
+    Loaded { job: String, label: String, seconds: f64 },
     Done { request: Request, outcome: std::result::Result<Raw, String>, seconds: f64, analysis: f64 },
     Ended { label: String, seconds: f64, cases: usize },
 }
@@ -53,6 +72,7 @@ pub struct Runner {
     pub spent: BTreeMap<String, (usize, f64, f64)>,
     /// Seconds of each simulated case by its key.
     pub case_seconds: BTreeMap<String, f64>,
+    live: Vec<Option<Live>>,
 }
 
 fn describe(row: &CaseRow) -> String {
@@ -75,6 +95,7 @@ impl Runner {
             loads: Vec::new(),
             spent: BTreeMap::new(),
             case_seconds: BTreeMap::new(),
+            live: (0..jobs.max(1)).map(|_| None).collect(),
         })
     }
 
@@ -115,9 +136,13 @@ impl Runner {
             for (index, size) in sizes.into_iter().enumerate() {
                 let (part, after) = rest.split_at(size);
                 rest = after;
+                let session = setup.session_spec(Path::new("session.sp"));
+                let identity = format!("{}\n{}", serde_json::to_string(&session)?, setup.deck_text);
                 chunks.push(Chunk {
-                    session: setup.session_spec(Path::new("session.sp")),
+                    session,
                     deck_text: setup.deck_text.clone(),
+                    identity,
+                    job: format!("{} {} {}", setup.job.kit, setup.job.tag, setup.job.cell),
                     label: format!("{} {} {} chunk {}/{}", setup.job.kit, setup.job.tag, setup.job.cell, index + 1, count),
                     requests: part.to_vec(),
                     estimate: part.len() as f64 * per_case,
@@ -128,6 +153,7 @@ impl Runner {
         let total: usize = chunks.iter().map(|chunk| chunk.requests.len()).sum();
         eprintln!("pirb: {total} cases to simulate in {} sessions on {} workers", chunks.len(), self.jobs.min(chunks.len()));
 
+        // each slot keeps its worker, and takes a chunk of that worker's session first
         let queue = Shared::new(Mutex::new(chunks.into_iter().collect::<VecDeque<_>>()));
         let (sender, receiver) = mpsc::channel();
         let mut threads = Vec::new();
@@ -136,9 +162,14 @@ impl Runner {
             let sender = sender.clone();
             let folder = self.folder.join(format!("w{slot}"));
             let executable = self.executable.clone();
-            threads.push(std::thread::spawn(move || loop {
-                let Some(chunk) = queue.lock().unwrap().pop_front() else { break };
-                run_chunk(&executable, &folder, chunk, &sender);
+            let mut live = self.live[slot].take();
+            threads.push(std::thread::spawn(move || {
+                loop {
+                    let identity = live.as_ref().map(|worker| worker.identity.clone());
+                    let Some(chunk) = take_chunk(&queue, identity.as_deref()) else { break };
+                    live = run_chunk(&executable, &folder, live, chunk, &sender);
+                }
+                live
             }));
         }
         drop(sender);
@@ -148,8 +179,9 @@ impl Runner {
         let mut per_cell: BTreeMap<String, (f64, usize)> = BTreeMap::new();
         for event in receiver {
             match event {
-                Event::Loaded { label, seconds } => {
+                Event::Loaded { job, label, seconds } => {
                     self.loads.push(seconds);
+                    self.store.record_load(self.run, &job, seconds)?;
                     eprintln!("pirb: {label}: models loaded in {seconds:.1} s");
                 }
                 Event::Done { request, outcome, seconds, analysis } => {
@@ -180,8 +212,8 @@ impl Runner {
                 }
             }
         }
-        for thread in threads {
-            thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
+        for (slot, thread) in threads.into_iter().enumerate() {
+            self.live[slot] = thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
         }
         for (cell, (seconds, count)) in per_cell {
             self.seconds.insert(cell, seconds / count as f64);
@@ -219,56 +251,99 @@ fn tail(path: &Path) -> String {
     lines[lines.len().saturating_sub(8)..].join(" | ")
 }
 
-fn run_chunk(executable: &Path, folder: &Path, chunk: Chunk, sender: &mpsc::Sender<Event>) {
-    let started = Instant::now();
-    if let Err(error) = std::fs::create_dir_all(folder).and_then(|_| std::fs::write(folder.join("session.sp"), &chunk.deck_text)) {
-        fail_all(&chunk.requests, &format!("cannot write the session deck: {error}"), sender);
-        return;
-    }
-    let errors = folder.join("worker.err");
-    let stderr = match std::fs::File::create(&errors) {
-        Ok(file) => file,
-        Err(error) => {
-            fail_all(&chunk.requests, &format!("cannot open {}: {error}", errors.display()), sender);
-            return;
+/// The next chunk of the given session if the queue holds one, else the longest.
+fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, identity: Option<&str>) -> Option<Chunk> {
+    let mut queue = queue.lock().unwrap();
+    if let Some(identity) = identity {
+        if let Some(index) = queue.iter().position(|chunk| chunk.identity == identity) {
+            return queue.remove(index);
         }
-    };
-    let child = Command::new(executable)
+    }
+    queue.pop_front()
+}
+
+/// Starts a worker on a chunk's session and waits for its model load.
+fn start(executable: &Path, folder: &Path, chunk: &Chunk, sender: &mpsc::Sender<Event>) -> std::result::Result<Live, String> {
+    std::fs::create_dir_all(folder)
+        .and_then(|_| std::fs::write(folder.join("session.sp"), &chunk.deck_text))
+        .map_err(|error| format!("cannot write the session deck: {error}"))?;
+    let errors = folder.join("worker.err");
+    let stderr = std::fs::File::create(&errors).map_err(|error| format!("cannot open {}: {error}", errors.display()))?;
+    let mut child = Command::new(executable)
         .arg("worker")
         .arg("--folder")
         .arg(folder)
         .stdin(Stdio::piped())
         .stdout(Stdio::piped())
         .stderr(stderr)
-        .spawn();
-    let mut child = match child {
-        Ok(child) => child,
-        Err(error) => {
-            fail_all(&chunk.requests, &format!("cannot start a worker: {error}"), sender);
-            return;
+        .spawn()
+        .map_err(|error| format!("cannot start a worker: {error}"))?;
+    let stdin = child.stdin.take().expect("worker stdin");
+    let stdout = child.stdout.take().expect("worker stdout");
+    let mut worker = Live { child, stdin: Some(stdin), replies: BufReader::new(stdout).lines(), identity: chunk.identity.clone(), errors };
+
+    let session = serde_json::to_string(&chunk.session).expect("session line");
+    if let Some(stdin) = worker.stdin.as_mut() {
+        writeln!(stdin, "{session}").and_then(|_| stdin.flush()).map_err(|error| format!("cannot send the session: {error}"))?;
+    }
+    match worker.replies.next() {
+        Some(Ok(line)) => match serde_json::from_str::<Reply>(&line) {
+            Ok(Reply::Loaded { seconds }) => {
+                let _ = sender.send(Event::Loaded { job: chunk.job.clone(), label: chunk.label.clone(), seconds });
+                Ok(worker)
+            }
+            _ => Err(format!("the worker answered its session with '{line}'")),
+        },
+        _ => {
+            let status = worker.child.wait();
+            Err(format!("the worker exited ({status:?}) while loading its session: {}", tail(&worker.errors)))
+        }
+    }
+}
+
+/// Runs a chunk on the slot's worker, starting one where the slot has none of the
+/// chunk's session, and returns the worker for the next chunk unless it was lost.
+fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk, sender: &mpsc::Sender<Event>) -> Option<Live> {
+    let started = Instant::now();
+    let mut worker = match live {
+        Some(worker) if worker.identity == chunk.identity => worker,
+        other => {
+            drop(other);
+            match start(executable, folder, &chunk, sender) {
+                Ok(worker) => worker,
+                Err(message) => {
+                    fail_all(&chunk.requests, &message, sender);
+                    let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+                    return None;
+                }
+            }
         }
     };
 
     // cases go in from their own thread, so that neither pipe can fill and stall
-    let mut stdin = child.stdin.take().expect("worker stdin");
-    let mut lines = vec![serde_json::to_string(&chunk.session).expect("session line")];
-    lines.extend(chunk.requests.iter().map(|request| serde_json::to_string(&request.spec).expect("case line")));
+    let mut stdin = worker.stdin.take().expect("a live worker's stdin");
+    let lines: Vec<String> = chunk.requests.iter().map(|request| serde_json::to_string(&request.spec).expect("case line")).collect();
     let writer = std::thread::spawn(move || {
         for line in lines {
             if writeln!(stdin, "{line}").is_err() {
                 break;
             }
         }
+        let _ = stdin.flush();
+        stdin
     });
 
-    let stdout = child.stdout.take().expect("worker stdout");
     let mut pending: BTreeMap<String, Request> = chunk.requests.iter().map(|request| (request.spec.key.clone(), request.clone())).collect();
-    for line in BufReader::new(stdout).lines() {
-        let Ok(line) = line else { break };
+    let mut lost = None;
+    while !pending.is_empty() {
+        let Some(Ok(line)) = worker.replies.next() else {
+            lost = Some(match worker.child.wait() {
+                Ok(status) => format!("the worker exited ({status}) before this case: {}", tail(&worker.errors)),
+                Err(error) => format!("the worker was lost: {error}"),
+            });
+            break;
+        };
         match serde_json::from_str::<Reply>(&line) {
-            Ok(Reply::Loaded { seconds }) => {
-                let _ = sender.send(Event::Loaded { label: chunk.label.clone(), seconds });
-            }
             Ok(Reply::Case(result)) => {
                 let Some(request) = pending.remove(&result.key) else { continue };
                 let outcome = match (result.error, result.raw) {
@@ -278,29 +353,53 @@ fn run_chunk(executable: &Path, folder: &Path, chunk: Chunk, sender: &mpsc::Send
                 };
                 let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds, analysis: result.analysis });
             }
+            Ok(Reply::Loaded { .. }) => {
+                lost = Some(format!("the worker loaded its session twice: {line}"));
+                let _ = worker.child.kill();
+                break;
+            }
             Err(error) => {
-                fail_all(&pending.values().cloned().collect::<Vec<_>>(), &format!("garbled worker line ({error}): {line}"), sender);
-                pending.clear();
-                let _ = child.kill();
+                lost = Some(format!("garbled worker line ({error}): {line}"));
+                let _ = worker.child.kill();
                 break;
             }
         }
     }
-    let status = child.wait();
-    let _ = writer.join();
-    if !pending.is_empty() {
-        let message = match status {
-            Ok(status) => format!("the worker exited ({status}) before this case: {}", tail(&errors)),
-            Err(error) => format!("the worker was lost: {error}"),
-        };
+    let stdin = writer.join().ok();
+    if let Some(message) = lost {
         fail_all(&pending.values().cloned().collect::<Vec<_>>(), &message, sender);
+        let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+        return None;
     }
+    worker.stdin = stdin;
     let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+    worker.stdin.is_some().then_some(worker)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn chunk(identity: &str, label: &str) -> Chunk {
+        Chunk {
+            session: SessionSpec { deck: PathBuf::from("session.sp"), init: Vec::new(), options: Vec::new() },
+            deck_text: String::new(),
+            identity: identity.to_string(),
+            job: String::new(),
+            label: label.to_string(),
+            requests: Vec::new(),
+            estimate: 0.0,
+        }
+    }
+
+    #[test]
+    fn a_slot_takes_its_own_session_first() {
+        let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("a", "a1"), chunk("a", "a2")]));
+        assert_eq!(take_chunk(&queue, Some("a")).unwrap().label, "a1");
+        assert_eq!(take_chunk(&queue, Some("c")).unwrap().label, "b1");
+        assert_eq!(take_chunk(&queue, None).unwrap().label, "a2");
+        assert!(take_chunk(&queue, Some("a")).is_none());
+    }
 
     #[test]
     fn chunks_of_about_a_minute() {

@@ -74,6 +74,15 @@ create table if not exists batches (
     deck text not null,
     output text not null
 );
+create table if not exists sessions (
+    run integer not null,
+    job text not null,
+    seconds real not null
+);
+create table if not exists run_limits (
+    run integer primary key,
+    axis_points integer not null
+);
 ";
 
 /// A store held by a live run. The lock file stays after the run, and the operating
@@ -122,6 +131,17 @@ impl Store {
             params![tag, plan, options, simulator, started],
         )?;
         Ok(self.connection.last_insert_rowid())
+    }
+
+    /// Records one model load of a run's worker sessions.
+    pub fn record_load(&self, run: i64, job: &str, seconds: f64) -> Result<()> {
+        self.connection.execute("insert into sessions (run, job, seconds) values (?1, ?2, ?3)", params![run, job, seconds])?;
+        Ok(())
+    }
+
+    pub fn record_axis_points(&self, run: i64, axis_points: usize) -> Result<()> {
+        self.connection.execute("insert or replace into run_limits (run, axis_points) values (?1, ?2)", params![run, axis_points as i64])?;
+        Ok(())
     }
 
     /// The raw result of a case that passed, if the store has one.

@@ -74,3 +74,34 @@ fn a_held_store_refuses_a_second_run() {
     drop(lock);
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn sessions_are_kept_across_rounds() {
+    use pirb::cases::Point;
+    use pirb::run::{Request, Runner};
+
+    let folder = std::env::temp_dir().join(format!("pirb-runs-sessions-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let plan = pirb::sweep::Plan::load(std::path::Path::new("plans/ci.toml")).unwrap();
+    let simulator = pirb::ngspice::library_identity().unwrap();
+    let setups = pirb::flow::setups(&plan, &simulator).unwrap();
+    let store = pirb::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let run = store.begin_run("sessions", "plans/ci.toml", "default", &simulator).unwrap();
+    let mut runner = Runner::new(store, run, 1, folder.join("runs")).unwrap();
+    runner.executable = std::path::PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
+    let request = |setup: usize, load: f64| {
+        let arc = setups[setup].arcs.iter().find(|arc| !arc.is_hidden()).unwrap().name();
+        let (spec, row) = setups[setup].case(&Point { arc, rising: true, slew: 10e-12, load, expected: Some(5e-12) }).unwrap();
+        Request { setup, spec, row }
+    };
+
+    // two rounds of one job load its models once, and another job loads its own
+    runner.execute(&setups, vec![request(0, 0.5e-15)]).unwrap();
+    runner.execute(&setups, vec![request(0, 0.6e-15)]).unwrap();
+    assert_eq!(runner.loads.len(), 1, "{:?}", runner.loads);
+    runner.execute(&setups, vec![request(1, 0.5e-15)]).unwrap();
+    assert_eq!(runner.loads.len(), 2, "{:?}", runner.loads);
+    assert_eq!(runner.simulated, 3);
+    drop(runner);
+    std::fs::remove_dir_all(folder).unwrap();
+}
