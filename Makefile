@@ -34,7 +34,7 @@ check-paths: build
 checks: check-unseen check-shipped check-paths
 
 signoff:
-	signoff run signoff/hd.toml
+	status=0; for name in hd hdll; do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 check: extract test run checks signoff
 

@@ -94,7 +94,9 @@ pub fn check(lib: &Path, kit: &Kit, corner: &str, folder: &Path) -> Result<Summa
     let deck = render(kit, corner, &header)?;
 
     std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
-    let (sta_rise, sta_fall) = run_sta(&lib, folder)?;
+    let verilog = folder.join("chain.v");
+    std::fs::write(&verilog, kit_chain(kit)?).with_context(|| format!("writing {}", verilog.display()))?;
+    let (sta_rise, sta_fall) = run_sta(&lib, &verilog, folder)?;
     let measures = run_spice(&deck, folder)?;
 
     settled(&measures, kit.corner(corner)?.vdd)?;
@@ -121,10 +123,11 @@ pub fn settled(measures: &BTreeMap<String, f64>, vdd: f64) -> Result<()> {
 
 // opensta
 
-/// Runs sta/paths.tcl on `lib` and returns the rise and fall path delays in seconds.
-pub fn run_sta(lib: &Path, folder: &Path) -> Result<(f64, f64)> {
+/// Runs sta/paths.tcl on `lib` and the chain netlist `verilog`, and returns the rise and
+/// fall path delays in seconds.
+pub fn run_sta(lib: &Path, verilog: &Path, folder: &Path) -> Result<(f64, f64)> {
     let script = Path::new(SCRIPT).canonicalize().with_context(|| format!("OpenSTA script {SCRIPT}"))?;
-    let verilog = Path::new(VERILOG).canonicalize().with_context(|| format!("chain netlist {VERILOG}"))?;
+    let verilog = verilog.canonicalize().with_context(|| format!("chain netlist {}", verilog.display()))?;
     let lib = lib.canonicalize().with_context(|| format!("Liberty file {}", lib.display()))?;
     std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
 
@@ -181,6 +184,25 @@ pub struct Instance {
     pub name: String,
     pub cell: String,
     pub pins: BTreeMap<String, String>,
+}
+
+/// sta/chain.v with the kit's prefix on every cell, since the chain names cells as
+/// cells.toml does.
+pub fn kit_chain(kit: &Kit) -> Result<String> {
+    let verilog = std::fs::read_to_string(VERILOG).with_context(|| format!("chain netlist {VERILOG}"))?;
+    let cells: BTreeSet<String> = instances(&verilog)?.into_iter().map(|instance| instance.cell).collect();
+    let mut text = String::new();
+    for line in verilog.lines() {
+        let indent = &line[..line.len() - line.trim_start().len()];
+        let first = line.split_whitespace().next().unwrap_or("");
+        if cells.contains(first) {
+            text.push_str(&format!("{indent}{}{}", kit.prefix, line.trim_start()));
+        } else {
+            text.push_str(line);
+        }
+        text.push('\n');
+    }
+    Ok(text)
 }
 
 /// The cell instances of a flat structural Verilog module with named connections.
@@ -240,8 +262,7 @@ fn seconds(value: f64) -> String {
 pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
     let facts = kit.corner(corner)?;
     let vdd = facts.vdd;
-    let verilog = std::fs::read_to_string(VERILOG).with_context(|| format!("chain netlist {VERILOG}"))?;
-    let chain = instances(&verilog)?;
+    let chain = instances(&kit_chain(kit)?)?;
 
     // netlists and port orders
     let mut netlists = Vec::new();
@@ -249,7 +270,7 @@ pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
     for cell in chain.iter().map(|instance| instance.cell.as_str()).collect::<BTreeSet<_>>() {
         let short = cell.strip_prefix(&kit.prefix).with_context(|| format!("{cell} is not a cell of kit {}", kit.name))?;
         let path = kit.netlist(short)?;
-        let path = path.canonicalize().with_context(|| format!("extracted netlist {} is missing", path.display()))?;
+        let path = path.canonicalize().with_context(|| format!("the netlist {} of {cell} is missing", path.display()))?;
         ports.insert(cell.to_string(), crate::deck::subckt_ports(&path, cell)?);
         netlists.push(path.display().to_string());
     }
@@ -279,7 +300,7 @@ pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
             }
         }
         if let Some(pin) = instance.pins.keys().find(|pin| !ports[&instance.cell].contains(pin)) {
-            bail!("{} has no port {pin} in its extracted netlist", instance.cell);
+            bail!("{} has no port {pin} in its netlist", instance.cell);
         }
         placed.push(Placed { name: instance.name.clone(), cell: instance.cell.clone(), nodes });
     }
@@ -477,12 +498,22 @@ mod tests {
     }
 
     #[test]
+    fn the_chain_takes_each_kit_prefix() {
+        for (file, prefix) in [("kits/sky130hd.toml", "sky130_fd_sc_hd__"), ("kits/sky130hdll.toml", "sky130_fd_sc_hdll__")] {
+            let chain = instances(&kit_chain(&Kit::load(Path::new(file)).unwrap()).unwrap()).unwrap();
+            let cells: Vec<String> = chain.iter().map(|instance| instance.cell.clone()).collect();
+            assert_eq!(cells, [format!("{prefix}inv_8"), format!("{prefix}a21oi_2"), format!("{prefix}inv_8"), format!("{prefix}a21oi_2")]);
+            assert_eq!(chain[1].pins["A2"], "one");
+        }
+    }
+
+    #[test]
     fn missing_netlist_fails() {
         let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
         kit.netlist = "tests/cases/paths_no_such_folder/{cell}.spice".to_string();
         let header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
         let error = render(&kit, "tt", &header).unwrap_err();
-        assert!(format!("{error:#}").contains("extracted netlist"), "{error:#}");
+        assert!(format!("{error:#}").contains("paths_no_such_folder/sky130_fd_sc_hd__"), "{error:#}");
         let folder = scratch("missing-netlist");
         assert!(check(Path::new("tests/cases/paths_when.lib"), &kit, "tt", &folder).is_err());
     }
@@ -491,7 +522,10 @@ mod tests {
     fn garbled_liberty_fails() {
         let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
         let folder = scratch("garbled");
-        assert!(run_sta(Path::new("tests/cases/paths_garbled.lib"), &folder).is_err());
+        std::fs::create_dir_all(&folder).unwrap();
+        let verilog = folder.join("chain.v");
+        std::fs::write(&verilog, kit_chain(&kit).unwrap()).unwrap();
+        assert!(run_sta(Path::new("tests/cases/paths_garbled.lib"), &verilog, &folder).is_err());
         assert!(check(Path::new("tests/cases/paths_garbled.lib"), &kit, "tt", &folder).is_err());
         assert!(check(Path::new("tests/cases/paths_no_such.lib"), &kit, "tt", &folder).is_err());
         std::fs::remove_dir_all(folder).unwrap();
@@ -503,7 +537,10 @@ mod tests {
     #[test]
     fn held_side_state_picks_its_when_group() {
         let folder = scratch("when");
-        let (rise, fall) = run_sta(Path::new("tests/cases/paths_when.lib"), &folder).unwrap();
+        std::fs::create_dir_all(&folder).unwrap();
+        let verilog = folder.join("chain.v");
+        std::fs::write(&verilog, kit_chain(&Kit::load(Path::new("kits/sky130hd.toml")).unwrap()).unwrap()).unwrap();
+        let (rise, fall) = run_sta(Path::new("tests/cases/paths_when.lib"), &verilog, &folder).unwrap();
         std::fs::remove_dir_all(folder).unwrap();
         assert!((rise - 0.14e-9).abs() < 1e-15, "{rise:e}");
         assert!((fall - 0.24e-9).abs() < 1e-15, "{fall:e}");
