@@ -387,7 +387,7 @@ from rail to rail, where *s* is the table slew, *d* the derate, and *u* and *l*
 the upper and lower slew thresholds in percent. The other inputs are held at
 their side-state levels.
 
-A hidden-power edge follows the opposite edge of the same input. The input
+Every measured edge follows the opposite edge of the same input. The input
 starts at the measured edge's final level, makes the opposite edge at 20 ps
 over that edge's own ramp, and holds. The measured edge starts the settle
 allowance after the opposite edge ends (50 ns plus 10 expected output slews, the
@@ -401,10 +401,17 @@ A2 high, the node between the A1 and A2 pull-ups and the B1 pull-ups sits at
 1.8 V at the operating point and near 0.65 V after a rising B1, and the falling
 B1 edge draws about 8 fJ from the first state and about 3 fJ from the second.
 
-Timed edges start from the operating point with the inputs at their first
-levels. ``pirb bench`` runs its sample's timed points after the opposite edge as
-well and reports the largest difference in its report (Cost and time step of
-plan ci, Preceding edge).
+Timed edges first started from the operating point, while hidden-power edges
+followed the opposite edge. ``pirb bench`` then ran its sample's timed points
+both ways, and the start moved a21oi_2's A1 and A2 arcs with B1 low by up to
+2.7 ps of delay, 0.7 ps of output slew and 1.3 % of energy, past the step
+check's bounds (0.2 ps, 0.5 %). With A1 and A2 high and B1 low, the same node
+is pulled towards the low output through the B1 pull-up alone, which passes a
+low level only weakly. It sits at 0.49 V at the operating point and at 0.85 V
+1 ns and 0.65 V 59 ns after a rising A1, as the test
+``the_pull_up_node_remembers_the_edge`` prints from its hand-written deck.
+Timed edges therefore follow the opposite edge too. The bench still runs every sample point from the operating point and
+reports the difference (Cost and time step of plan ci, Preceding edge).
 
 Delay and output slew
 ---------------------
@@ -446,8 +453,7 @@ Hidden energy
 -------------
 
 Hidden energy is the same formula on an input edge that leaves the output held,
-at a load of 0.5 fF, measured after the opposite edge of the same input (see
-Input ramp). No output crossing is needed. It is tabled per input edge over the
+at a load of 0.5 fF. No output crossing is needed. It is tabled per input edge over the
 input slew.
 
 Pin capacitance
@@ -871,7 +877,7 @@ run together in ``pirb check unseen``.
      - Three off-grid (slew, load) points per power table, each on both input
        edges, drawn from a fixed seed and the cell and arc name, evenly on a
        log scale over the middle 90 % of the written index range (load 0.5 fF
-       for hidden power, after the opposite edge). One
+       for hidden power), each after the opposite edge. One
        ``ngspice -b`` run of ``decks/batch.sp`` per cell, kit and tag steps
        through every point with ``alter`` in ``.control``, and its ``meas`` and
        ``let`` lines compute the energy. The table figure is bilinear
@@ -903,15 +909,13 @@ run together in ``pirb check unseen``.
        1 % of its rail before each edge and at the end.
 
 The batch deck builds its input waveforms with code of its own, apart from the
-worker's stimulus, so that a fault in one is not copied into the other. A
-timed edge starts at 20 ps from the operating point. A hidden-power edge
-follows the opposite edge of its input, which starts at 20 ps, by a fixed gap
-of 60 ns. The batch integrates from 20 ps before the measured edge to the end
+worker's stimulus, so that a fault in one is not copied into the other. Each
+edge follows the opposite edge of its input, which starts at 20 ps, by a fixed
+gap of 60 ns. The batch integrates from 20 ps before the measured edge to the end
 of its ramp plus 50 ns, with a step of the smaller of the ramp and the written
 output slew divided by 20, held between 0.5 ps and 10 ps, as both the step and
 the maximum step. Its static currents are the mean supply current over the
-2 ns before the window (from 0 where the run is shorter) up to 2 ps before the
-edge, and over the last 2 ns of the window. The unseen-point bound is judged as
+2 ns before the window up to 2 ps before the edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
 
 Shipped tables before and after the preceding edge

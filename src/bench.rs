@@ -7,7 +7,7 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OpenFlags, OptionalExtension};
 
-use crate::cases::{edge_name, follows_prior, Point, Setup};
+use crate::cases::{edge_name, Point, Setup};
 use crate::cells::Arc;
 use crate::flow;
 use crate::grid;
@@ -493,39 +493,34 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
         chosen.push(answers);
     }
 
-    // each point with the other start: hidden edges from the operating point, timed
-    // edges after the opposite edge of their input
+    // each point again from the operating point
     for (index, setup) in setups.iter().enumerate() {
         let mut other_requests = Vec::new();
         let mut pairs = Vec::new();
         for point in &samples[index] {
-            let arc = setup.arc(&point.arc)?;
             let (spec, _) = setup.case(point)?;
-            let (other, row) = setup.case_with(point, !follows_prior(arc))?;
-            pairs.push((point, arc.is_hidden(), spec.key, other.key.clone()));
+            let (other, row) = setup.case_with(point, false)?;
+            pairs.push((point, spec.key, other.key.clone()));
             other_requests.push(Request { setup: index, spec: other, row });
         }
         let label = job_label(&setup.job);
-        let other = runner.execute(&setups, other_requests).with_context(|| format!("sessions of {label} with the other start"))?;
+        let other = runner.execute(&setups, other_requests).with_context(|| format!("sessions of {label} from the operating point"))?;
         let mut cost = PriorCost { job: label, cases: 0, with_prior: 0.0, without: 0.0 };
-        for (point, hidden, key, other_key) in pairs {
-            if hidden {
-                let seconds = |key: &str| runner.case_seconds.get(key).copied().with_context(|| format!("{} was not timed", describe(setup, point)));
-                cost.cases += 1;
-                cost.with_prior += seconds(&key)?;
-                cost.without += seconds(&other_key)?;
+        for (point, key, other_key) in pairs {
+            let seconds = |key: &str| runner.case_seconds.get(key).copied().with_context(|| format!("{} was not timed", describe(setup, point)));
+            cost.cases += 1;
+            cost.with_prior += seconds(&key)?;
+            cost.without += seconds(&other_key)?;
+            if setup.arc(&point.arc)?.is_hidden() {
                 continue;
             }
             let case = describe(setup, point);
-            let (operating, after) = (figures_of(setup, point, &chosen[index], &key)?, figures_of(setup, point, &other, &other_key)?);
-            let misses = compare(&mut summary.start, &case, &operating, &after, ("from the operating point", "after the opposite edge"))?;
-            summary.misses.extend(misses);
+            let (after, operating) = (figures_of(setup, point, &chosen[index], &key)?, figures_of(setup, point, &other, &other_key)?);
+            compare(&mut summary.start, &case, &after, &operating, ("after the opposite edge", "from the operating point"))?;
         }
-        if cost.cases > 0 {
-            cost.with_prior /= cost.cases as f64;
-            cost.without /= cost.cases as f64;
-            summary.prior_costs.push(cost);
-        }
+        cost.with_prior /= cost.cases as f64;
+        cost.without /= cost.cases as f64;
+        summary.prior_costs.push(cost);
     }
 
     // separate ngspice -b runs, one at a time
@@ -701,7 +696,8 @@ fn heading(text: &str, underline: char) -> String {
     format!("{text}\n{}\n\n", underline.to_string().repeat(text.chars().count()))
 }
 
-fn differences_table(differences: &Differences) -> String {
+fn differences_table(differences: &Differences, verdicts: (&str, &str)) -> String {
+    let verdict = |share: f64| if share <= 1.0 { verdicts.0 } else { verdicts.1 }.to_string();
     let mut rows = Vec::new();
     for (name, worst) in [("delay", &differences.delay), ("transition", &differences.transition)] {
         rows.push(match worst {
@@ -710,7 +706,7 @@ fn differences_table(differences: &Differences) -> String {
                 format!("{:.3} ps", (worst.chosen - worst.fine) * 1e12),
                 format!("{:.1} ps", STEP_TIME_BOUND * 1e12),
                 worst.case.clone(),
-                verdict(worst.share).to_string(),
+                verdict(worst.share),
             ],
             None => vec![name.to_string(), "not compared".into(), format!("{:.1} ps", STEP_TIME_BOUND * 1e12), "-".into(), "-".into()],
         });
@@ -721,19 +717,11 @@ fn differences_table(differences: &Differences) -> String {
             format!("{:.3}% ({:.4} fJ)", 100.0 * (worst.chosen - worst.fine) / worst.fine.abs(), (worst.chosen - worst.fine) * 1e15),
             format!("{:.1}% or {:.2} fJ", 100.0 * STEP_ENERGY_SHARE, STEP_ENERGY_FLOOR * 1e15),
             worst.case.clone(),
-            verdict(worst.share).to_string(),
+            verdict(worst.share),
         ],
         None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
     });
     rst_table(&["figure", "worst difference", "bound", "case", "result"], &rows)
-}
-
-fn verdict(share: f64) -> &'static str {
-    if share <= 1.0 {
-        "within"
-    } else {
-        "MISS"
-    }
 }
 
 pub fn render(summary: &Summary) -> String {
@@ -790,7 +778,7 @@ pub fn render(summary: &Summary) -> String {
 
     // time step
     text.push_str(&heading("Time step", '-'));
-    text.push_str(&differences_table(&summary.step));
+    text.push_str(&differences_table(&summary.step, ("within", "MISS")));
     let _ = writeln!(
         text,
         "\nEach difference is the figure at the chosen step less the figure at a 1 ps step, over {} cases. The worst is \
@@ -805,16 +793,16 @@ pub fn render(summary: &Summary) -> String {
     text.push_str(&heading("Preceding edge", '-'));
     let _ = writeln!(
         text,
-        "A hidden-power edge follows the opposite edge of its input, which must settle before the measured edge starts, \
-         and a timed edge starts from the operating point. Each sample point was also run with the other start. On the \
-         timed arcs, the table gives each figure from the operating point less the same figure after the opposite edge, \
-         over {} cases, judged against the time step's bounds.\n",
+        "Every edge follows the opposite edge of its input, which must settle before the measured edge starts. Each \
+         sample point was also run from the operating point. On the timed arcs, the table gives each figure after the \
+         opposite edge less the same figure from the operating point, over {} cases, against the time step's bounds, \
+         so that a difference past them is one that the start makes and not the step.\n",
         summary.start.compared
     );
-    text.push_str(&differences_table(&summary.start));
+    text.push_str(&differences_table(&summary.start, ("within", "moved")));
     text.push('\n');
     if summary.prior_costs.is_empty() {
-        text.push_str("The sample has no hidden-power case, so the cost of the preceding edge was not measured.\n\n");
+        text.push_str("The cost of the preceding edge was not measured, because the bench stopped before it.\n\n");
     } else {
         let rows: Vec<Vec<String>> = summary
             .prior_costs
@@ -829,21 +817,21 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&rst_table(&["cell", "hidden cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
-        text.push_str("\nTimes are the worker's session seconds per case of the sample's hidden-power points.");
+        text.push_str(&rst_table(&["cell", "cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
+        text.push_str("\nTimes are the worker's session seconds per case of the sample.");
         let added: f64 = summary
             .sizing
             .iter()
             .filter_map(|sizing| {
                 let cost = summary.prior_costs.iter().find(|cost| cost.job == sizing.job)?;
-                Some(sizing.hidden_seconds * (1.0 - cost.without / cost.with_prior))
+                Some(sizing.case_seconds * (1.0 - cost.without / cost.with_prior))
             })
             .sum();
         if let (Some(run), Some(cpu)) = (summary.run, summary.cpu_seconds()) {
             let _ = write!(
                 text,
-                " At these shares the preceding edge accounts for about {added:.0} CPU s of the hidden-power cases of run {run}, \
-                 {:.1}% of the plan's estimated {:.1} CPU minutes.",
+                " At these shares the preceding edge accounts for about {added:.0} CPU s of the cases of run {run}, \
+                 {:.1}% of the plan's {:.1} CPU minutes.",
                 100.0 * added / cpu,
                 cpu / 60.0
             );

@@ -215,13 +215,6 @@ pub fn input_levels(from: f64, to: f64, ramp: f64, prior: Option<(f64, f64)>) ->
     }
 }
 
-/// Whether a point's edge follows the opposite edge of its input. Hidden-power edges do,
-/// so that a node left floating by the still output starts where switching left it and
-/// not at its leakage-set operating point. Timed arcs start from the operating point.
-pub fn follows_prior(arc: &Arc) -> bool {
-    arc.is_hidden()
-}
-
 impl Setup {
     /// The stimulus of an edge. With `gap`, the input first makes the opposite edge at the
     /// usual start, and the measured edge starts `gap` after that edge has ended.
@@ -249,13 +242,15 @@ impl Setup {
         Stimulus { alter, settle, before, start, end, prior }
     }
 
+    /// A case whose edge follows the opposite edge of its input, so that a node that the
+    /// side state leaves floating or weakly driven starts where switching left it and not
+    /// at its leakage-set operating point.
     pub fn case(&self, point: &Point) -> Result<(CaseSpec, CaseRow)> {
-        let arc = self.arc(&point.arc)?;
-        self.case_with(point, follows_prior(arc))
+        self.case_with(point, true)
     }
 
-    /// A case whose edge follows the opposite edge of its input or starts from the
-    /// operating point, whichever `prior` asks for.
+    /// A case that follows the opposite edge or, for the bench's comparison, starts from
+    /// the operating point.
     pub fn case_with(&self, point: &Point, prior: bool) -> Result<(CaseSpec, CaseRow)> {
         let arc = self.arc(&point.arc)?;
         let vdd = self.corner.vdd;
@@ -471,12 +466,20 @@ mod tests {
     }
 
     #[test]
-    fn hidden_edges_alone_follow_their_opposite_edge() {
-        let cells = crate::cells::CellsFile::load(Path::new("cells.toml")).unwrap();
-        let arcs = cells.get("a21oi_2").unwrap().arcs().unwrap();
-        assert!(arcs.iter().any(|arc| arc.is_hidden()) && arcs.iter().any(|arc| !arc.is_hidden()));
-        for arc in &arcs {
-            assert_eq!(follows_prior(arc), arc.is_hidden(), "{}", arc.name());
+    fn every_case_follows_its_opposite_edge() {
+        let plan = crate::sweep::Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let setups = crate::flow::setups(&plan, "case").unwrap();
+        for setup in &setups {
+            for arc in &setup.arcs {
+                for rising in [true, false] {
+                    let point = Point { arc: arc.name(), rising, slew: 10e-12, load: 0.5e-15, expected: None };
+                    let (spec, _) = setup.case(&point).unwrap();
+                    let prior = spec.watch.prior.as_ref().unwrap_or_else(|| panic!("{} {} has no preceding edge", setup.job.cell, arc.name()));
+                    assert!(prior.edge_end < prior.measure_from && !spec.before.is_empty());
+                    let (spec, _) = setup.case_with(&point, false).unwrap();
+                    assert!(spec.watch.prior.is_none() && spec.before.is_empty());
+                }
+            }
         }
     }
 

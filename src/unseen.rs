@@ -30,9 +30,9 @@ pub const GRID_ENERGY_FLOOR: f64 = 0.3e-15;
 /// The batch integrates over a fixed window this long after the edge, with this many
 /// steps per ramp or output slew.
 pub const TAIL: f64 = 50e-9;
-/// The window opens this long before the edge, and a hidden-power edge follows the
-/// opposite edge of its input after this gap. Leakage before the edge is the mean supply
-/// current over the quiet time before the window, or from the start where that is shorter.
+/// The window opens this long before the edge, which follows the opposite edge of its
+/// input after this gap. Leakage before the edge is the mean supply current over the
+/// quiet time before the window.
 pub const LEAD: f64 = 20e-12;
 pub const PRIOR_GAP: f64 = 60e-9;
 pub const QUIET: f64 = 2e-9;
@@ -94,24 +94,17 @@ struct BatchPoint {
 
 /// The input waveform of a batch point, kept apart from the worker's stimulus so that a
 /// fault in one is not copied into the other: the PWL corners and the measured edge's
-/// start and end.
-pub fn sequence(header: &crate::kit::Header, vdd: f64, hidden: bool, rising: bool, slew: f64) -> (Vec<(f64, f64)>, f64, f64) {
+/// start and end. The measured edge follows the opposite edge of the input by a gap.
+pub fn sequence(header: &crate::kit::Header, vdd: f64, rising: bool, slew: f64) -> (Vec<(f64, f64)>, f64, f64) {
     let span = |up: bool| {
         let (lower, upper) = if up { (header.slew_lower_rise, header.slew_upper_rise) } else { (header.slew_lower_fall, header.slew_upper_fall) };
         slew * header.slew_derate * 100.0 / (upper - lower)
     };
     let level = |high: bool| if high { vdd } else { 0.0 };
-    let mut corners = Vec::new();
-    let mut start = LEAD;
-    if hidden {
-        let prior_end = LEAD + span(!rising);
-        corners.extend([(0.0, level(rising)), (LEAD, level(rising)), (prior_end, level(!rising))]);
-        start = prior_end + PRIOR_GAP;
-    } else {
-        corners.push((0.0, level(!rising)));
-    }
+    let prior_end = LEAD + span(!rising);
+    let start = prior_end + PRIOR_GAP;
     let end = start + span(rising);
-    corners.extend([(start, level(!rising)), (end, level(rising))]);
+    let corners = vec![(0.0, level(rising)), (LEAD, level(rising)), (prior_end, level(!rising)), (start, level(!rising)), (end, level(rising))];
     (corners, start, end)
 }
 
@@ -197,7 +190,7 @@ struct Units<'a> {
 impl Units<'_> {
     fn point(&self, arc: &Arc, rising: bool, slew: f64, load: f64, out_slew: Option<f64>, name: String, label: String) -> BatchPoint {
         let vdd = self.setup.corner.vdd;
-        let (corners, start, end) = sequence(&self.setup.header, vdd, arc.is_hidden(), rising, slew);
+        let (corners, start, end) = sequence(&self.setup.header, vdd, rising, slew);
         let wave = corners.iter().map(|(time, volts)| format!("{time:e} {volts:e}")).collect::<Vec<_>>().join(" ");
         let mut alter = vec![format!("alter @{}[pwl] = [ {wave} ]", deck::source(&arc.input))];
         for (pin, high) in &arc.side.0 {
@@ -218,7 +211,7 @@ impl Units<'_> {
             from: seconds(from),
             window: seconds(window),
             length: seconds(window - from),
-            quiet: seconds((from - QUIET).max(0.0)),
+            quiet: seconds(from - QUIET),
             before: seconds(start - 0.1 * LEAD),
             after: seconds(window - 2e-9),
             input_source: deck::source(&arc.input),
@@ -556,8 +549,8 @@ mod tests {
     fn batch_sequences_by_hand() {
         let mut header = crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
 
-        // hd: 20% to 80% with no derate, so a 12 ps slew is a 20 ps ramp
-        let (corners, start, end) = sequence(&header, 1.8, true, true, 12e-12);
+        // hd: 20% to 80% with no derate, so a 12 ps slew is a 20 ps ramp, and a rise follows a fall
+        let (corners, start, end) = sequence(&header, 1.8, true, 12e-12);
         let expected = [(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0), (60.04e-9, 0.0), (60.06e-9, 1.8)];
         assert_eq!(corners.len(), expected.len());
         for ((time, volts), (want_time, want_volts)) in corners.iter().zip(expected) {
@@ -565,15 +558,15 @@ mod tests {
         }
         assert!((start - 60.04e-9).abs() < 1e-18 && (end - 60.06e-9).abs() < 1e-18);
 
-        // a timed fall starts from the operating point, and a derate of 0.75 makes it a 15 ps ramp
+        // a derate of 0.75 makes both ramps 15 ps, and a fall follows a rise
         header.slew_derate = 0.75;
-        let (corners, start, end) = sequence(&header, 1.8, false, false, 12e-12);
-        let expected = [(0.0, 1.8), (20e-12, 1.8), (35e-12, 0.0)];
+        let (corners, start, end) = sequence(&header, 1.8, false, 12e-12);
+        let expected = [(0.0, 0.0), (20e-12, 0.0), (35e-12, 1.8), (60.035e-9, 1.8), (60.05e-9, 0.0)];
+        assert_eq!(corners.len(), expected.len());
         for ((time, volts), (want_time, want_volts)) in corners.iter().zip(expected) {
             assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{corners:?}");
         }
-        assert_eq!(corners.len(), 3);
-        assert!((start - 20e-12).abs() < 1e-18 && (end - 35e-12).abs() < 1e-18);
+        assert!((start - 60.035e-9).abs() < 1e-18 && (end - 60.05e-9).abs() < 1e-18);
     }
 
     #[test]

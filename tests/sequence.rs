@@ -25,18 +25,24 @@ const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=
 /// Runs the hand-written a21oi_2 edge sequences with `ngspice -b` in `folder` and
 /// returns the energy of every edge in joules, by its printed name.
 pub fn run_sequence(folder: &Path) -> Result<BTreeMap<String, f64>> {
+    energies(&run_deck(DECK, folder)?)
+}
+
+/// Runs a hand-written a21oi_2 deck of tests/cases with its models and netlist filled in,
+/// and returns ngspice's output.
+fn run_deck(deck_path: &str, folder: &Path) -> Result<String> {
     let kit = Kit::load(Path::new("kits/sky130hd.toml"))?;
     let models = kit.models()?;
     let netlist = kit.netlist("a21oi_2")?;
     let models = models.canonicalize().with_context(|| format!("models {}", models.display()))?;
     let netlist = netlist.canonicalize().with_context(|| format!("netlist {}", netlist.display()))?;
 
-    let deck = std::fs::read_to_string(DECK)
-        .with_context(|| format!("deck {DECK}"))?
+    let deck = std::fs::read_to_string(deck_path)
+        .with_context(|| format!("deck {deck_path}"))?
         .replace("{models}", &models.display().to_string())
         .replace("{netlist}", &netlist.display().to_string());
     if deck.contains('{') {
-        bail!("{DECK} has a placeholder left");
+        bail!("{deck_path} has a placeholder left");
     }
 
     std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
@@ -52,7 +58,38 @@ pub fn run_sequence(folder: &Path) -> Result<BTreeMap<String, f64>> {
     if !output.status.success() {
         bail!("ngspice exited with {}:\n{log}", output.status);
     }
-    energies(&log)
+    let errors = pirb::ngspice::error_lines(&log.lines().map(str::to_string).collect::<Vec<_>>());
+    if !errors.is_empty() {
+        bail!("ngspice reported {}:\n{log}", errors.join(" | "));
+    }
+    Ok(log)
+}
+
+fn figure(log: &str, name: &str) -> Result<f64> {
+    let found: Vec<f64> = log
+        .lines()
+        .filter_map(|line| line.split_once('=').filter(|(left, _)| left.trim() == name))
+        .map(|(_, value)| value.trim().split_whitespace().next().unwrap_or("").parse::<f64>())
+        .collect::<std::result::Result<_, _>>()
+        .with_context(|| format!("unparsed {name}:\n{log}"))?;
+    match found.as_slice() {
+        [value] if value.is_finite() => Ok(*value),
+        _ => bail!("{name} printed {} times:\n{log}", found.len()),
+    }
+}
+
+// The weakly driven node is why timed edges follow the opposite edge as well: after A1
+// rises it stays well above its operating-point level for the whole 60 ns gap.
+#[test]
+fn the_pull_up_node_remembers_the_edge() {
+    let folder = std::env::temp_dir().join(format!("pirb-weak-node-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let log = run_deck("tests/cases/weak_node.sp", &folder).unwrap();
+    let (op, early, late) = (figure(&log, "node_op").unwrap(), figure(&log, "node_1ns").unwrap(), figure(&log, "node_59ns").unwrap());
+    eprintln!("a_27_297: {op:.3} V at the operating point, {early:.3} V 1 ns and {late:.3} V 59 ns after A1 rises");
+    assert!(figure(&log, "output_59ns").unwrap().abs() < 0.018, "{log}");
+    assert!(late - op > 0.1 && early > late, "{log}");
+    std::fs::remove_dir_all(folder).unwrap();
 }
 
 /// The `energy_` figures of a sequence log. An error line, an unparsed or repeated
