@@ -18,6 +18,8 @@ V_OUTPUT_BREAK output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
 R_OUTPUT_BREAK output_break 0 1k
 V_PRIOR_BREAK prior_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
 R_PRIOR_BREAK prior_break 0 1k
+V_PRIOR_OUTPUT_BREAK prior_output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
+R_PRIOR_OUTPUT_BREAK prior_output_break 0 1k
 
 .save time v({{ output }}){% for pin in inputs %} v({{ pin.node }}){% endfor %}{% for source in sources %} i({{ source }}){% endfor %}
 .end

@@ -362,9 +362,9 @@ with its title line. It contains:
   line,
 * the 0 V sense source ``V_LOAD`` from the output to ``load_node`` and the load
   ``C_LOAD`` from ``load_node`` to ground, with a 1 fF placeholder,
-* the zero-volt pulse sources ``V_RAMP_BREAK``, ``V_OUTPUT_BREAK`` and
-  ``V_PRIOR_BREAK``, each across a resistor, which only set breakpoints (see
-  Step and stop),
+* the zero-volt pulse sources ``V_RAMP_BREAK``, ``V_OUTPUT_BREAK``,
+  ``V_PRIOR_BREAK`` and ``V_PRIOR_OUTPUT_BREAK``, each across a resistor, which
+  only set breakpoints (see Step and stop),
 * ``.save`` of time, the output, the inputs and the current of every source.
 
 The deck holds no analysis. Each case sets the input waveforms and the load with
@@ -500,8 +500,7 @@ Each case's ``tran`` is chosen from its ramp and the output slew expected at its
 point, and the ``tran`` line and the breakpoint lines are part of the case key.
 A maximum step fine enough for the crossings would make the settling tail, which
 can last tens of ns, cost tens of thousands of points. The deck therefore holds
-zero-volt pulse sources, ``V_RAMP_BREAK``, ``V_OUTPUT_BREAK`` and
-``V_PRIOR_BREAK``, whose edges are breakpoints. After each
+zero-volt pulse sources, whose edges are breakpoints. After each
 breakpoint ngspice takes a step of at most a tenth of the gap to the next, so
 the pulses keep the step fine from the start of the edge until a few output
 slews after it, and the coarse maximum step governs the tail. Each breakpoint
@@ -531,7 +530,10 @@ and no sparser.
        with a breakpoint every fine step from the end of the ramp to the larger
        of 3 expected output slews and 200 ps after it
    * - preceding edge
-     - a breakpoint every fine step of the ramp over its own ramp, from 20 ps
+     - the same two sets of breakpoints over its own ramp, from 20 ps, and over
+       its output edge. With the tail step alone, the trapezoidal rule leaves the
+       supply current of a preceding edge that moves the output ringing, and the
+       settle rule does not hold before the measured edge is due
    * - maximum step
      - 200 ps
    * - stop

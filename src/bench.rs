@@ -289,7 +289,8 @@ fn fine_case(setup: &Setup, mut spec: CaseSpec, mut row: CaseRow) -> Result<(Cas
     spec.tran = tran;
 
     // the reference steps on the 1 ps maximum alone, without the edges' breakpoints
-    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK, crate::cases::PRIOR_BREAK].map(|source| format!("alter @{source}[pulse]"));
+    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK, crate::cases::PRIOR_BREAK, crate::cases::PRIOR_OUTPUT_BREAK]
+        .map(|source| format!("alter @{source}[pulse]"));
     spec.alter.retain(|line| !breaks.iter().any(|prefix| line.starts_with(prefix)));
     spec.alter.extend(crate::cases::NO_BREAKS.iter().map(|line| line.to_string()));
     spec.watch.max_points = spec.watch.max_points.max((FINE_POINTS_FACTOR * stop / FINE_STEP).ceil() as usize);

@@ -28,15 +28,18 @@ pub const TAIL_STEP: f64 = 200e-12;
 /// the time after it.
 pub const BREAK_SLEWS: f64 = 3.0;
 pub const BREAK_AFTER: f64 = 200e-12;
-/// The zero-volt pulse sources that set the breakpoints of the ramp, of the output's
-/// edge and of the preceding edge's ramp, and the lines that take their breakpoints away.
+/// The zero-volt pulse sources that set the breakpoints of the ramp and of the output's
+/// edge, the same two for the preceding edge, and the lines that take their breakpoints
+/// away.
 pub const RAMP_BREAK: &str = "v_ramp_break";
 pub const OUTPUT_BREAK: &str = "v_output_break";
 pub const PRIOR_BREAK: &str = "v_prior_break";
-pub const NO_BREAKS: [&str; 3] = [
+pub const PRIOR_OUTPUT_BREAK: &str = "v_prior_output_break";
+pub const NO_BREAKS: [&str; 4] = [
     "alter @v_ramp_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
     "alter @v_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
     "alter @v_prior_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
+    "alter @v_prior_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
 ];
 
 /// An alter line that makes a zero-volt pulse source break every `gap` from `from` to `until`.
@@ -275,14 +278,21 @@ impl Setup {
         // runs on a coarse one, which a maximum step alone can't give. Sparser pulses are
         // no cheaper in accuracy, because each breakpoint drops ngspice to a first-order
         // step that integrates the fast edge's well currents poorly.
-        let output_until = end + (BREAK_SLEWS * expected).max(BREAK_AFTER);
+        let after = (BREAK_SLEWS * expected).max(BREAK_AFTER);
         let mut alter = alter;
         alter.push(breaks(RAMP_BREAK, start, end, ramp_gap));
-        alter.push(breaks(OUTPUT_BREAK, end, output_until, output_gap));
-        alter.push(match prior {
-            Some((prior_start, prior_end)) => breaks(PRIOR_BREAK, prior_start, prior_end, ramp_gap),
-            None => NO_BREAKS[2].to_string(),
-        });
+        alter.push(breaks(OUTPUT_BREAK, end, end + after, output_gap));
+
+        // The preceding edge steps as finely as the measured one. With the coarse tail
+        // step alone the trapezoidal rule leaves its supply current ringing, and the
+        // settle rule cannot hold before the measured edge is due.
+        match prior {
+            Some((prior_start, prior_end)) => {
+                alter.push(breaks(PRIOR_BREAK, prior_start, prior_end, ramp_gap));
+                alter.push(breaks(PRIOR_OUTPUT_BREAK, prior_end, prior_end + after, output_gap));
+            }
+            None => alter.extend(NO_BREAKS[2..].iter().map(|line| line.to_string())),
+        }
 
         // watched levels
         let input_node = deck::node(&arc.input);

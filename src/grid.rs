@@ -145,7 +145,8 @@ struct ArcState {
     grid: Grid,
     checked: BTreeSet<CellKey>,
     worst: Option<(f64, String)>,
-    worst_spec: Option<(f64, String)>,
+    /// The miss of each judged interval as a share of the specification's bound.
+    judged: BTreeMap<CellKey, (f64, String)>,
     left_out: Option<String>,
 }
 
@@ -250,6 +251,16 @@ fn edge_shares(
     Ok(shares)
 }
 
+/// The worst judged interval of a final grid. Intervals that a split replaced are not
+/// part of it.
+fn worst_interval(grid: &Grid, judged: &BTreeMap<CellKey, (f64, String)>) -> Option<(f64, String)> {
+    cells(grid)
+        .iter()
+        .filter_map(|((_, s0, s1), (_, l0, l1))| judged.get(&cell_key((*s0, *s1), (*l0, *l1))))
+        .max_by(|a, b| a.0.total_cmp(&b.0))
+        .cloned()
+}
+
 /// Whether a checked midpoint's miss, as a share of the specification's bound, leaves
 /// its table out once no axis can be split.
 pub fn leaves_out(spec_share: f64) -> bool {
@@ -280,7 +291,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 grid: Grid { slews: slews.clone(), loads },
                 checked: BTreeSet::new(),
                 worst: None,
-                worst_spec: None,
+                judged: BTreeMap::new(),
                 left_out: None,
             });
         }
@@ -352,9 +363,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 if state.worst.as_ref().is_none_or(|(share, _)| worst.0 > *share) {
                     state.worst = Some(worst.clone());
                 }
-                if state.worst_spec.as_ref().is_none_or(|(share, _)| worst_spec.0 > *share) {
-                    state.worst_spec = Some(worst_spec.clone());
-                }
+                state.judged.insert(cell_key((s0, s1), (l0, l1)), worst_spec.clone());
                 if worst.0 > 1.0 {
                     missed[index].push((i, j, worst_spec.0, worst_spec.1));
                 }
@@ -459,7 +468,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
         let entry = &mut done[state.setup];
         entry.left_out.extend(reason);
         entry.tables.push(tables);
-        if let Some((share, what)) = state.worst_spec {
+        if let Some((share, what)) = worst_interval(&state.grid, &state.judged) {
             entry.midpoints.push((state.arc.name(), share, what));
         }
     }
@@ -528,6 +537,20 @@ mod tests {
         assert!(!leaves_out(spec_miss(refs, &figures(20e-12, 10.95e-15)).0));
         assert!(leaves_out(spec_miss(refs, &figures(20e-12, 11.05e-15)).0));
         assert!(leaves_out(spec_miss(refs, &figures(20e-12, 8.95e-15)).0));
+    }
+
+    #[test]
+    fn the_worst_interval_is_one_of_the_final_grid() {
+        let grid = Grid { slews: vec![1.0, 2.0, 4.0], loads: vec![10.0, 20.0] };
+        let mut judged = BTreeMap::new();
+        judged.insert(cell_key((1.0, 2.0), (10.0, 20.0)), (0.4, "first".to_string()));
+        judged.insert(cell_key((2.0, 4.0), (10.0, 20.0)), (0.7, "second".to_string()));
+        // an interval that a split replaced no longer counts
+        judged.insert(cell_key((1.0, 4.0), (10.0, 20.0)), (3.0, "replaced".to_string()));
+        assert_eq!(worst_interval(&grid, &judged), Some((0.7, "second".to_string())));
+        judged.insert(cell_key((2.0, 4.0), (10.0, 20.0)), (0.2, "second".to_string()));
+        assert_eq!(worst_interval(&grid, &judged), Some((0.4, "first".to_string())));
+        assert_eq!(worst_interval(&grid, &BTreeMap::new()), None);
     }
 
     #[test]
