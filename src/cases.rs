@@ -349,7 +349,7 @@ mod tests {
     fn setup_error(cells: &str, cell: &str, kit: Kit) -> String {
         let plan = Plan::load(Path::new("plans/ci.toml")).unwrap();
         let cells = CellsFile::load(Path::new(cells)).unwrap();
-        let job = plan.jobs.iter().find(|job| job.cell == cell).unwrap();
+        let job = plan.jobs.iter().find(|job| job.cell == cell && job.kit == kit.name).unwrap();
         match Setup::with_kit(&plan, job, &cells, "simulator", kit) {
             Ok(_) => panic!("the setup of {cell} passed"),
             Err(error) => format!("{error:#}"),
@@ -366,6 +366,16 @@ mod tests {
     }
 
     #[test]
+    fn a_plain_cell_the_kit_lacks_fails_before_its_cdl() {
+        let mut kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        kit.lef = "tests/cases/lef_without_inv_8.lef".into();
+        kit.cdl = Some("tests/cases/no_such_cells.cdl".into());
+        let error = setup_error("cells.toml", "a21oi_2", kit);
+        assert!(error.contains("kit sky130hdll has no cell a21oi_2") && error.contains("no MACRO sky130_fd_sc_hdll__a21oi_2"), "{error}");
+        assert!(!error.contains("no_such_cells.cdl"), "{error}");
+    }
+
+    #[test]
     fn a_missing_netlist_names_its_path() {
         let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
         kit.netlist = "tests/cases/no_such_folder/{cell}.spice".into();
@@ -375,11 +385,27 @@ mod tests {
     }
 
     #[test]
+    fn a_missing_cdl_names_its_path() {
+        let mut kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        kit.cdl = Some("tests/cases/no_such_cells.cdl".into());
+        let error = setup_error("cells.toml", "a21oi_2", kit);
+        assert!(error.contains("CDL file tests/cases/no_such_cells.cdl"), "{error}");
+        assert!(!error.contains("signoff extract"), "{error}");
+    }
+
+    #[test]
     fn extract_advice_only_where_signoff_writes() {
         let extracted = missing_netlist("inv_8", Path::new("build/extracted/sky130_fd_sc_hd__inv_8.spice"));
         assert!(extracted.contains("build/extracted/sky130_fd_sc_hd__inv_8.spice (run signoff extract first)"), "{extracted}");
         let elsewhere = missing_netlist("inv_8", Path::new("build/netlists/sky130hd/sky130_fd_sc_hd__inv_8.spice"));
         assert!(!elsewhere.contains("signoff extract"), "{elsewhere}");
+
+        // hdll extracts inv_8 and converts a21oi_2
+        let hdll = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let extracted = missing_netlist("inv_8", &hdll.netlist("inv_8").unwrap());
+        assert!(extracted.contains("build/extracted/sky130_fd_sc_hdll__inv_8.spice (run signoff extract first)"), "{extracted}");
+        let converted = missing_netlist("a21oi_2", &hdll.netlist("a21oi_2").unwrap());
+        assert!(converted.contains("build/netlists/sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice") && !converted.contains("signoff extract"), "{converted}");
     }
 
     fn two_kits(kit: &str, cell: &str) -> Setup {
@@ -428,6 +454,20 @@ mod tests {
             let hdll = two_kits("sky130hdll", cell);
             assert_ne!(hd.deck_text, hdll.deck_text);
             assert_eq!(without_kit_facts(&hd), without_kit_facts(&hdll), "{cell}");
+        }
+    }
+
+    #[test]
+    fn each_kit_ramps_by_its_own_derate() {
+        // a 10 ps slew between 20 % and 80 % is a 16.67 ps ramp in hd and, derated by
+        // 0.75, a 12.5 ps ramp in hdll
+        for (kit, ramp) in [("sky130hd", 10e-12 / 0.6), ("sky130hdll", 10e-12 * 0.75 / 0.6)] {
+            let setup = two_kits(kit, "inv_8");
+            let arc = setup.arc("A:Y:-").unwrap();
+            for rising in [true, false] {
+                let stimulus = setup.stimulus(arc, rising, 10e-12, 1e-15, None);
+                assert!((stimulus.end - stimulus.start - ramp).abs() < 1e-21, "{kit}: {:e}", stimulus.end - stimulus.start);
+            }
         }
     }
 

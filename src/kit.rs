@@ -364,6 +364,69 @@ mod tests {
     }
 
     #[test]
+    fn hdll_header_from_the_kit_file() {
+        let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        assert!(kit.header_path("tt").unwrap().to_string_lossy().ends_with("sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"));
+        let header = kit.header("tt").unwrap();
+        assert_eq!(header.slew_derate, 0.75);
+        assert_eq!((header.slew_lower_rise, header.slew_upper_rise, header.slew_lower_fall, header.slew_upper_fall), (20.0, 80.0, 20.0, 80.0));
+        assert_eq!((header.input_rise, header.input_fall, header.output_rise, header.output_fall), (50.0, 50.0, 50.0, 50.0));
+        assert_eq!((header.time_seconds, header.capacitance_farads), (1e-9, 1e-12));
+
+        // 10 ps between 20 % and 80 %, derated by 0.75, is a 12.5 ps ramp
+        for rising in [true, false] {
+            let ramp = header.ramp(10e-12, rising);
+            assert!((ramp - 10e-12 * 0.75 / 0.6).abs() < 1e-21, "{ramp:e}");
+        }
+    }
+
+    #[test]
+    fn broken_gzip_header_fails_with_its_name() {
+        use std::io::Write;
+
+        let folder = std::env::temp_dir().join(format!("pirb-kit-gzip-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let pack = |name: &str, bytes: &[u8]| -> PathBuf {
+            let mut encoder = flate2::write::GzEncoder::new(Vec::new(), flate2::Compression::default());
+            encoder.write_all(bytes).unwrap();
+            let path = folder.join(name);
+            std::fs::write(&path, encoder.finish().unwrap()).unwrap();
+            path
+        };
+
+        // the packed case reads as the plain one
+        let plain = std::fs::read("tests/cases/header_hd.lib").unwrap();
+        let whole = pack("whole.lib.gz", &plain);
+        assert_eq!(read_header(&whole).unwrap(), read_header(Path::new("tests/cases/header_hd.lib")).unwrap());
+        let packed = std::fs::read(&whole).unwrap();
+
+        // cut short, a flipped byte inside the stream, a file that is no gzip at all,
+        // and a whole gzip of a garbled header
+        let short = folder.join("short.lib.gz");
+        std::fs::write(&short, &packed[..packed.len() / 2]).unwrap();
+        let flipped = folder.join("flipped.lib.gz");
+        let mut bytes = packed.clone();
+        bytes[packed.len() / 2] ^= 0xff;
+        std::fs::write(&flipped, bytes).unwrap();
+        let unpacked = folder.join("unpacked.lib.gz");
+        std::fs::write(&unpacked, &plain).unwrap();
+        let garbled = pack("garbled.lib.gz", &std::fs::read("tests/cases/header_garbled.lib").unwrap());
+        let mut unnamed = Vec::new();
+        for path in [&short, &flipped, &unpacked, &garbled] {
+            match read_header(path) {
+                Ok(header) => unnamed.push(format!("{} was read: {header:?}", path.display())),
+                Err(error) if !format!("{error:#}").contains(&path.display().to_string()) => {
+                    unnamed.push(format!("{}: {error:#}", path.display()));
+                }
+                Err(_) => {}
+            }
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(unnamed.is_empty(), "{}", unnamed.join("\n"));
+    }
+
+    #[test]
     fn unset_variable_names_kit_file_and_key() {
         let kit = Kit::load(Path::new("tests/cases/kit_unset_variable.toml")).unwrap();
         let models = format!("{:#}", kit.models().unwrap_err());
@@ -423,5 +486,17 @@ mod tests {
         assert!(missing.contains("kit sky130hd has no cell inv_8") && missing.contains("lef_without_inv_8.lef"), "{missing}");
         let no_size = format!("{:#}", kit.area("a21oi_1").unwrap_err());
         assert!(no_size.contains("MACRO sky130_fd_sc_hd__a21oi_1 has no SIZE"), "{no_size}");
+    }
+
+    #[test]
+    fn hdll_area_from_the_merged_lef() {
+        let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        assert!((kit.area("inv_8").unwrap() - 4.6 * 2.72).abs() < 1e-9);
+        assert!((kit.area("a21oi_2").unwrap() - 3.68 * 2.72).abs() < 1e-9);
+
+        // a cell of hd that hdll does not ship
+        let missing = format!("{:#}", kit.area("a2111o_1").unwrap_err());
+        assert!(missing.contains("kit sky130hdll has no cell a2111o_1"), "{missing}");
+        assert!(missing.contains("sky130_fd_sc_hdll_merged.lef has no MACRO sky130_fd_sc_hdll__a2111o_1"), "{missing}");
     }
 }

@@ -541,6 +541,27 @@ mod tests {
     }
 
     #[test]
+    fn hdll_reads_its_cdl_gzip_liberty_and_merged_lef() {
+        let files = read_kit(&Kit::load(Path::new("kits/sky130hdll.toml")).unwrap()).unwrap();
+        assert_eq!(files.liberty.patterns, [("$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__*.lib.gz".to_string(), 3)]);
+        for cell in ["inv_8", "a21oi_2"] {
+            let row = files.row(cell);
+            assert!(row.missing().is_empty(), "{cell}");
+            assert_eq!(entry(&row.netlists), "sky130_fd_sc_hdll.cdl");
+            assert_eq!(liberty_entry(&row.liberty), "3 of 3");
+            assert_eq!(entry(&row.lef), "sky130_fd_sc_hdll_merged.lef");
+        }
+
+        // a cell of hd that hdll does not ship
+        let row = files.row("a2111o_1");
+        assert_eq!(row.missing(), ["netlists", "Liberty", "LEF"]);
+        assert_eq!(
+            liberty_entry(&row.liberty),
+            "0 of 3, missing from sky130_fd_sc_hdll__ff_100C_1v95.lib.gz, sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz, sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"
+        );
+    }
+
+    #[test]
     fn pattern_matching_nothing_fails() {
         let mut kit = fixture_kit();
         kit.libraries = vec!["tests/cases/kit_check/none_*.lib".into()];

@@ -338,6 +338,28 @@ mod tests {
     }
 
     #[test]
+    fn hdll_header_is_written_back() {
+        let kit = crate::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let hdll = kit.header("tt").unwrap();
+        let mut library = pin_model(&[("A", 2.5e-15, 1.5e-15)]);
+        library.header = hdll.clone();
+        let text = render(&library).unwrap();
+        assert!(text.contains("\n    slew_derate_from_library : 0.75;\n"), "{text}");
+        for name in ["slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"] {
+            assert!(text.contains(&format!("\n    {name} : 20;\n")), "{text}");
+        }
+
+        let folder = std::env::temp_dir().join(format!("pirb-liberty-hdll-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("tt.lib");
+        write(&path, &library).unwrap();
+        let read = crate::kit::read_header(&path).unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert_eq!(read, hdll);
+        assert_ne!(read.slew_derate, crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap().slew_derate);
+    }
+
+    #[test]
     fn write_replaces_the_file() {
         let folder = std::env::temp_dir().join(format!("pirb-liberty-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);

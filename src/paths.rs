@@ -519,6 +519,45 @@ mod tests {
     }
 
     #[test]
+    fn hdll_deck_takes_the_converted_a21oi_2() {
+        let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let header = kit.header("tt").unwrap();
+
+        // render reads the converted netlist and does not write it, so it is converted
+        // here as the setup of a run would do
+        kit.write_netlist("a21oi_2").unwrap();
+        let deck = render(&kit, "tt", &header).unwrap();
+
+        let root = std::env::current_dir().unwrap().canonicalize().unwrap();
+        let includes: Vec<&str> = deck.lines().filter(|line| line.starts_with(".include ")).collect();
+        assert_eq!(
+            includes,
+            [
+                format!(".include \"{}\"", root.join("build/netlists/sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice").display()),
+                format!(".include \"{}\"", root.join("build/extracted/sky130_fd_sc_hdll__inv_8.spice").display()),
+            ],
+            "{deck}"
+        );
+        assert!(deck.contains("\nxu1 in vgnd vnb vpb vpwr n1 sky130_fd_sc_hdll__inv_8\n"), "{deck}");
+        assert!(deck.contains("\nxu2 n1 one zero vgnd vnb vpb vpwr n2 sky130_fd_sc_hdll__a21oi_2\n"), "{deck}");
+        assert!(!deck.contains("sky130_fd_sc_hd__"), "{deck}");
+
+        // an 80 ps slew derated by 0.75 ramps over 100 ps
+        assert!(deck.contains("\nv_in in 0 pwl(0 0 1.000000e-10 0 2.000000e-10 1.8 2.100000e-9 1.8 2.200000e-9 0)\n"), "{deck}");
+    }
+
+    #[test]
+    fn hdll_cdl_that_is_not_there_fails_with_its_name() {
+        let mut kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        kit.cdl = Some("tests/cases/paths_no_such.cdl".to_string());
+        let header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
+        match render(&kit, "tt", &header) {
+            Ok(deck) => panic!("the deck was rendered without its CDL:\n{deck}"),
+            Err(error) => assert!(format!("{error:#}").contains("tests/cases/paths_no_such.cdl"), "{error:#}"),
+        }
+    }
+
+    #[test]
     fn garbled_liberty_fails() {
         let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
         let folder = scratch("garbled");
@@ -544,5 +583,30 @@ mod tests {
         std::fs::remove_dir_all(folder).unwrap();
         assert!((rise - 0.14e-9).abs() < 1e-15, "{rise:e}");
         assert!((fall - 0.24e-9).abs() < 1e-15, "{fall:e}");
+    }
+
+    #[test]
+    fn hdll_chain_links_to_hdll_cells() {
+        let folder = scratch("when-hdll");
+        std::fs::create_dir_all(&folder).unwrap();
+        let verilog = folder.join("chain.v");
+        std::fs::write(&verilog, kit_chain(&Kit::load(Path::new("kits/sky130hdll.toml")).unwrap()).unwrap()).unwrap();
+
+        // paths_when.lib with the hdll prefix and derate, whose tables do not depend on slew
+        let text = std::fs::read_to_string("tests/cases/paths_when.lib").unwrap();
+        let hdll = text.replace("sky130_fd_sc_hd__", "sky130_fd_sc_hdll__").replace("slew_derate_from_library : 1.0;", "slew_derate_from_library : 0.75;");
+        assert_eq!(hdll.matches("sky130_fd_sc_hdll__").count(), 2);
+        assert!(hdll.contains("slew_derate_from_library : 0.75;"));
+        let library = folder.join("paths_when_hdll.lib");
+        std::fs::write(&library, hdll).unwrap();
+        let hdll_delays = run_sta(&library, &verilog, &folder);
+
+        // the hd cells do not link to the hdll chain
+        let hd_delays = run_sta(Path::new("tests/cases/paths_when.lib"), &verilog, &folder);
+        std::fs::remove_dir_all(folder).unwrap();
+        let (rise, fall) = hdll_delays.unwrap();
+        assert!((rise - 0.14e-9).abs() < 1e-15, "{rise:e}");
+        assert!((fall - 0.24e-9).abs() < 1e-15, "{fall:e}");
+        assert!(hd_delays.is_err(), "{hd_delays:?}");
     }
 }

@@ -570,6 +570,19 @@ mod tests {
     }
 
     #[test]
+    fn hdll_batch_sequence_takes_the_kit_derate() {
+        // a 12 ps slew derated by 0.75 ramps over 15 ps, and a rise follows a fall
+        let header = crate::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap().header("tt").unwrap();
+        let (corners, start, end) = sequence(&header, 1.8, true, 12e-12);
+        let expected = [(0.0, 1.8), (20e-12, 1.8), (35e-12, 0.0), (60.035e-9, 0.0), (60.05e-9, 1.8)];
+        assert_eq!(corners.len(), expected.len());
+        for ((time, volts), (want_time, want_volts)) in corners.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{corners:?}");
+        }
+        assert!((start - 60.035e-9).abs() < 1e-18 && (end - 60.05e-9).abs() < 1e-18);
+    }
+
+    #[test]
     fn garbled_batch_output_fails() {
         assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\n").unwrap().len(), 2);
         assert!(parse("energy_u0_0rise = nan\n").is_err());

@@ -89,3 +89,71 @@ fn a_missing_include_fails() {
     assert!(Setup::with_kit(&plan, job, &cells, "simulator", kit).is_err());
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+/// The key of a timed case of hdll a21oi_2, which is converted from the kit's CDL, and
+/// the converted netlist it was set up from.
+fn plain_key(plan: &Plan, kit: &Kit) -> (String, String) {
+    let cells = CellsFile::load(Path::new(&plan.file.cells)).unwrap();
+    let job = plan.jobs.iter().find(|job| job.kit == "sky130hdll" && job.cell == "a21oi_2").unwrap();
+    let setup = Setup::with_kit(plan, job, &cells, "simulator", kit.clone()).unwrap();
+    let arc = setup.arcs.iter().find(|arc| !arc.is_hidden()).unwrap().name();
+    let point = Point { arc, rising: true, slew: 1e-10, load: 1e-14, expected: Some(5e-11) };
+    let key = setup.case(&point).unwrap().0.key;
+    (key, std::fs::read_to_string(&setup.netlist).unwrap())
+}
+
+/// Replaces `from` by `to` once inside the subcircuit `cell` of a CDL text.
+fn edit_subckt(text: &str, cell: &str, from: &str, to: &str) -> String {
+    let start = text.find(&format!("\n.SUBCKT {cell} ")).unwrap();
+    let end = start + text[start..].find(&format!("\n.ENDS {cell}\n")).unwrap();
+    let inside = &text[start..end];
+    assert_eq!(inside.matches(from).count(), 1, "{inside}");
+    format!("{}{}{}", &text[..start], inside.replace(from, to), &text[end..])
+}
+
+#[test]
+fn a_plain_cell_follows_its_cdl() {
+    let plan = Plan::load(Path::new("plans/ci.toml")).unwrap();
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT");
+    let folder = std::env::temp_dir().join(format!("pirb-keys-cdl-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+
+    // a copy of the kit's CDL, named by a copy of the kit file whose converted netlists
+    // go to build/netlists/nokit and not over those of sky130hdll
+    let cdl = folder.join("sky130_fd_sc_hdll.cdl");
+    let original = std::fs::read_to_string(Path::new(&root).join("sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl")).unwrap();
+    std::fs::write(&cdl, &original).unwrap();
+    let kit_text = std::fs::read_to_string("kits/sky130hdll.toml").unwrap();
+    let cdl_line = "cdl = \"$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl\"\n";
+    assert!(kit_text.contains(cdl_line) && kit_text.starts_with("name = \"sky130hdll\"\n"), "{kit_text}");
+    let kit_text = kit_text.replacen("name = \"sky130hdll\"\n", "name = \"nokit\"\n", 1).replace(cdl_line, &format!("cdl = \"{}\"\n", cdl.display()));
+    let kit_file = folder.join("nokit.toml");
+    std::fs::write(&kit_file, kit_text).unwrap();
+    let kit = Kit::load(&kit_file).unwrap();
+    assert!(kit.is_plain("a21oi_2"));
+    assert_eq!(kit.netlist("a21oi_2").unwrap(), Path::new("build/netlists/nokit/sky130_fd_sc_hdll__a21oi_2.spice"));
+
+    let (before, netlist) = plain_key(&plan, &kit);
+    assert_eq!((before.clone(), netlist.clone()), plain_key(&plan, &kit), "the key must repeat");
+
+    // another subcircuit of the CDL is not converted for a21oi_2
+    let other = edit_subckt(&original, "sky130_fd_sc_hdll__a21oi_1", "MMNB0 Y B1 VGND VNB nfet_01v8 m=1 w=0.65", "MMNB0 Y B1 VGND VNB nfet_01v8 m=1 w=0.74");
+    std::fs::write(&cdl, &other).unwrap();
+    assert_eq!((before.clone(), netlist.clone()), plain_key(&plan, &kit));
+
+    // a wider nfet in a21oi_2
+    let wider = edit_subckt(&original, "sky130_fd_sc_hdll__a21oi_2", "MMNB0 Y B1 VGND VNB nfet_01v8 m=2 w=0.65", "MMNB0 Y B1 VGND VNB nfet_01v8 m=2 w=0.74");
+    std::fs::write(&cdl, &wider).unwrap();
+    let (after, changed) = plain_key(&plan, &kit);
+    assert!(changed.contains("\nXMNB0 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.74 "), "{changed}");
+    assert_ne!(changed, netlist);
+    assert_ne!(after, before);
+
+    // and back
+    std::fs::write(&cdl, &original).unwrap();
+    assert_eq!((before, netlist), plain_key(&plan, &kit));
+
+    std::fs::remove_dir_all(&folder).unwrap();
+    std::fs::remove_dir_all("build/netlists/nokit").unwrap();
+}
