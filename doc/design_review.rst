@@ -43,8 +43,8 @@ Findings of the design review
    * - R6
      - The hdll a21oi_2 CDL reader drops ``sa``, ``sb`` and ``sd``, so signoff and Pirb simulate different devices.
      - medium
-     - Not built yet. The reader must keep every parameter but ``topography``, ``area`` and ``perim`` and write the netlist that signoff then includes.
-     - Not covered yet (``pirb:cells:sky130hdll/a21oi_2``).
+     - The CDL reader keeps every parameter but ``topography``, ``area`` and ``perim``, writes ``build/netlists/sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice`` when the cell is set up, and ``signoff/hdll.toml`` names that file for the cell with ``netlist =``.
+     - ``cdl::tests::a21oi_2_of_hdll_by_hand`` on the committed CDL fixture, ``garbled_lines_fail_with_file_and_line``, ``tests/keys.rs`` ``a_plain_cell_follows_its_cdl``, and signoff's ``arcs`` check of hdll a21oi_2 in CI.
    * - R7
      - The plan's per-case budget was measured on a two-device netlist, far below the extracted cells' cost.
      - high

@@ -235,9 +235,9 @@ pub fn read_liberty(path: &Path) -> Result<Group> {
     let mut bytes = Vec::new();
     let file = std::fs::File::open(path).with_context(|| format!("Liberty file {}", path.display()))?;
     if path.extension().is_some_and(|extension| extension == "gz") {
-        flate2::read::GzDecoder::new(file).read_to_end(&mut bytes)?;
+        flate2::read::GzDecoder::new(file).read_to_end(&mut bytes).with_context(|| format!("decompressing {}", path.display()))?;
     } else {
-        std::io::BufReader::new(file).read_to_end(&mut bytes)?;
+        std::io::BufReader::new(file).read_to_end(&mut bytes).with_context(|| format!("reading {}", path.display()))?;
     }
     let group = liberty_io::read_liberty_bytes(&mut &bytes[..])
         .map_err(|error| anyhow::anyhow!("cannot read {}: {error:?}", path.display()))?;

@@ -269,6 +269,7 @@ pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
     let mut ports = BTreeMap::new();
     for cell in chain.iter().map(|instance| instance.cell.as_str()).collect::<BTreeSet<_>>() {
         let short = cell.strip_prefix(&kit.prefix).with_context(|| format!("{cell} is not a cell of kit {}", kit.name))?;
+        kit.write_netlist(short)?;
         let path = kit.netlist(short)?;
         let path = path.canonicalize().with_context(|| format!("the netlist {} of {cell} is missing", path.display()))?;
         ports.insert(cell.to_string(), crate::deck::subckt_ports(&path, cell)?);
