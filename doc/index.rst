@@ -6,11 +6,11 @@ Design
 ======
 
 Pirb is a power regression bench for standard cells. It characterises cells of
-sky130_fd_sc_hd, and later of sky130_fd_sc_hdll, with ngspice, which it drives
+sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice, which it drives
 through the libngspice shared library from Rust. It writes Liberty with delay,
 output slew, pin capacitance, internal power and hidden power tables that
-OpenSTA and Yosys read. The first library holds inv_8 and a21oi_2 of the
-sky130hd kit at corner tt (1.80 V, 25 C).
+OpenSTA and Yosys read. The CI sample holds inv_8 and a21oi_2 of both kits at
+corner tt (1.80 V, 25 C).
 
 A run is a sweep of cases. A case is one transient of one cell for one input
 edge, and it is fixed by the kit, corner, option set, cell, arc or hidden-power

@@ -1,8 +1,8 @@
 # Pirb
 
-Pirb is a power regression bench for standard cells. It characterises cells of sky130_fd_sc_hd (and later sky130_fd_sc_hdll) with ngspice, driven through the libngspice shared API from Rust, and writes Liberty with timing, pin capacitance, internal power and hidden power that OpenSTA and Yosys read. A foundation IP team reruns it when a model drop, a simulator option or a corner changes, and reads which cells, arcs and tags moved.
+Pirb is a power regression bench for standard cells. It characterises cells of sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice, driven through the libngspice shared API from Rust, and writes Liberty with timing, pin capacitance, internal power and hidden power that OpenSTA and Yosys read. A foundation IP team reruns it when a model drop, a simulator option or a corner changes, and reads which cells, arcs and tags moved.
 
-The first library holds sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_2 at tt (1.80 V, 25 C). The reference manual is in `doc/`, starting at `doc/index.rst`.
+The CI sample holds inv_8 and a21oi_2 of both kits at tt (1.80 V, 25 C). The reference manual is in `doc/`, starting at `doc/index.rst`.
 
 ## Setting up
 
@@ -13,7 +13,7 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make run` | builds the crate, extracts the cells' netlists with `signoff extract`, and characterises the CI plan (`plans/ci.toml`) |
-| `make check` | the test command: unit and integration tests, the characterisation, Pirb's own checks and `signoff run signoff/hd.toml` |
+| `make check` | the test command: unit and integration tests, the characterisation, Pirb's own checks and `signoff run` of `signoff/hd.toml` and `signoff/hdll.toml` |
 
 `make run JOBS=N` sets the number of workers (default: one per core). `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
 
