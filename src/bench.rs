@@ -105,6 +105,8 @@ pub struct Step {
     pub cases: usize,
     pub hidden_cases: usize,
     pub case_seconds: f64,
+    /// Accepted time points over the run's cases, which the load of the machine does not move.
+    pub points: u64,
     pub sessions: Option<usize>,
     pub load_seconds: Option<f64>,
 }
@@ -134,6 +136,17 @@ pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
     let hidden: i64 = connection
         .query_row("select count(*) from cases where run = ?1 and status = 'ok' and arc like '%:hidden:%'", params![run], |row| row.get(0))
         .with_context(context)?;
+    let (counted, points): (i64, Option<i64>) = connection
+        .query_row(
+            "select count(results.raw), sum(json_extract(results.raw, '$.points')) from cases join results using (key) where cases.run = ?1 and cases.status = 'ok'",
+            params![run],
+            |row| Ok((row.get(0)?, row.get(1)?)),
+        )
+        .with_context(context)?;
+    if counted != cases {
+        bail!("run {run} of {} has {cases} passing cases but {counted} results", store_path.display());
+    }
+    let points = points.with_context(|| format!("run {run} of {} has no time points", store_path.display()))? as u64;
     let has = |table: &str| -> Result<bool> {
         Ok(connection.query_row("select count(*) from sqlite_master where type = 'table' and name = ?1", params![table], |row| row.get::<_, i64>(0))? > 0)
     };
@@ -158,7 +171,7 @@ pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
         None
     };
     let label = store_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
-    Ok(Step { label, run, axis_points, cases: cases as usize, hidden_cases: hidden as usize, case_seconds, sessions, load_seconds })
+    Ok(Step { label, run, axis_points, cases: cases as usize, hidden_cases: hidden as usize, case_seconds, points, sessions, load_seconds })
 }
 
 #[derive(Clone, Debug, Default)]
@@ -899,6 +912,7 @@ pub fn render(summary: &Summary) -> String {
                     step.axis_points.map_or("not recorded".into(), |points| points.to_string()),
                     step.cases.to_string(),
                     step.hidden_cases.to_string(),
+                    format!("{:.2}", step.points as f64 / 1e6),
                     format!("{:.0}", step.case_seconds),
                     step.sessions.map_or("not recorded".into(), |count| count.to_string()),
                     step.load_seconds.map_or("not recorded".into(), |seconds| format!("{seconds:.0}")),
@@ -907,13 +921,15 @@ pub fn render(summary: &Summary) -> String {
             })
             .collect();
         text.push_str(&rst_table(
-            &["store", "run", "axis points", "cases", "hidden cases", "cases (CPU s)", "sessions", "model loads (CPU s)", &format!("on {CI_CORES} cores (min)")],
+            &["store", "run", "axis points", "cases", "hidden cases", "time points (M)", "cases (CPU s)", "sessions", "model loads (CPU s)", &format!("on {CI_CORES} cores (min)")],
             &rows,
         ));
         text.push_str(
             "\nEach row is the latest run of the plan in a store of its own, made from scratch by one version of the method, \
              so that each step that cuts the cost shows beside the one before it. Sessions and model loads are those the run \
-             recorded. The time on 2 cores assumes the chunks share out evenly.\n\n",
+             recorded. The CPU seconds were taken on a machine shared with other runs, so the accepted time points of the \
+             cases, which no load moves, compare the steps more fairly. The time on 2 cores assumes the chunks share out \
+             evenly.\n\n",
         );
     }
 
@@ -1039,7 +1055,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let path = folder.join("sessions-kept.sqlite");
         let mut store = Store::open(&path).unwrap();
-        let raw = Raw { window: 1e-9, ..Raw::default() };
+        let raw = Raw { window: 1e-9, points: 100, ..Raw::default() };
         let first = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
         store.record(&case_row("a", "A1:Y:A2.1-B1.0"), first, &Ok(raw.clone()), 5.0).unwrap();
         store.record_load(first, "sky130hd tt a21oi_2", 9.0).unwrap();
@@ -1060,6 +1076,7 @@ mod tests {
             cases: 2,
             hidden_cases: 1,
             case_seconds: 0.75,
+            points: 200,
             sessions: Some(2),
             load_seconds: Some(22.0),
         };
