@@ -16,6 +16,10 @@ V_RAMP_BREAK ramp_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
 R_RAMP_BREAK ramp_break 0 1k
 V_OUTPUT_BREAK output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
 R_OUTPUT_BREAK output_break 0 1k
+V_SECOND_BREAK second_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
+R_SECOND_BREAK second_break 0 1k
+V_SECOND_OUTPUT_BREAK second_output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
+R_SECOND_OUTPUT_BREAK second_output_break 0 1k
 V_PRIOR_BREAK prior_break 0 pulse(0 0 0 1p 1p 1p 4p 1)
 R_PRIOR_BREAK prior_break 0 1k
 V_PRIOR_OUTPUT_BREAK prior_output_break 0 pulse(0 0 0 1p 1p 1p 4p 1)

@@ -1,4 +1,4 @@
-* timed path in > inv_8 > a21oi_2 > inv_8 > a21oi_2 > out, corner {{ corner }}
+* timed path through the chain of chain.v, corner {{ corner }}
 .lib "{{ models }}" {{ section }}
 {% for netlist in netlists %}
 .include "{{ netlist }}"

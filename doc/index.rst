@@ -387,13 +387,15 @@ from rail to rail, where *s* is the table slew, *d* the derate, and *u* and *l*
 the upper and lower slew thresholds in percent. The other inputs are held at
 their side-state levels.
 
-Every measured edge follows the opposite edge of the same input. The input
-starts at the measured edge's final level, makes the opposite edge at 20 ps
-over that edge's own ramp, and holds. The measured edge starts the settle
-allowance after the opposite edge ends (50 ns plus 10 expected output slews, the
-same allowance that the measured edge gets before the stop). The opposite edge
-must meet the settle rule of the integration window before the measured edge is
-due, or the case fails. An internal node that the held output leaves floating
+Every measured edge follows the opposite edge of the same input, and one
+transient measures both edges of a point. The input starts high at the
+operating point, falls at 20 ps, and then rises and falls again. Each of the
+two measured edges starts the settle allowance after the edge before it ends
+(50 ns plus 10 expected output slews, the same allowance that the last edge
+gets before the stop). The edge before must meet the settle rule of the
+integration window when the next window is due, or both cases of the transient
+fail. Three edges thus give two results, where a preceding edge for each
+measured edge would take four. An internal node that the held output leaves floating
 therefore starts where switching left it. From an operating point such a node
 sits at a level set by a ratio of leakages, which describes a first edge after
 an unbounded idle time and moves with every model drop. On a21oi_2 with A1 and
@@ -515,7 +517,8 @@ and no sparser.
    * - quantity
      - rule
    * - edge start
-     - 20 ps, or, after a preceding edge, the end of that edge's ramp plus
+     - 20 ps for the preceding edge (or for the one edge from the operating
+       point), and for each measured edge the end of the edge before plus
        50 ns plus 10 times the expected output slew
    * - expected output slew
      - timed arcs: the largest of 1.5 ns times the load over the load limit,
@@ -529,13 +532,13 @@ and no sparser.
      - the expected output slew divided by 20 and held between 1 ps and 20 ps,
        with a breakpoint every fine step from the end of the ramp to the larger
        of 3 expected output slews and 200 ps after it
-   * - preceding edge
-     - the same two sets of breakpoints over its own ramp, from 20 ps, and over
-       its output edge. With the tail step alone, the trapezoidal rule leaves the
-       supply current of a preceding edge that moves the output ringing, and the
-       settle rule does not hold before the measured edge is due
+   * - each edge of a transient
+     - its own two sets of breakpoints, from its own pulse sources, the
+       preceding edge's included. With the tail step alone, the trapezoidal
+       rule leaves the supply current of a preceding edge that moves the output
+       ringing, and the settle rule does not hold before the next edge is due
    * - maximum step
-     - 200 ps
+     - 500 ps
    * - stop
      - end of the ramp, plus 50 ns, plus 10 times the expected output slew
 
@@ -701,18 +704,21 @@ stall.
    * - session (first line in)
      - ``deck``, ``init``, ``options``
    * - case (each further line in)
-     - ``key``, ``settle`` (``alter`` lines that hold the inputs at their final
-       levels), ``before`` (lines that hold them at their levels before the
-       measured edge, given only with a preceding edge), ``alter``, ``tran``,
-       ``watch`` (output, sources, powered sources, levels, edge start and end,
-       final output level, supply, point limit, and the preceding edge's start,
-       end, output level and window opening), ``required`` (the crossings that
-       must occur)
+     - ``key`` (of the case the line was sent for), ``transient`` (the key that
+       the edges of the transient share), ``edge`` (the index of that case's
+       edge), ``settle`` (for each measured edge, ``alter`` lines that hold the
+       inputs at their levels after it), ``before`` (lines that hold them after
+       the preceding edge), ``alter``, ``tran``, ``watch`` (output, sources,
+       powered sources, supply, point limit, the preceding edge's start, end and
+       output level, and for each measured edge its levels, start, end, final
+       output level and window opening), ``required`` (for each measured edge,
+       the crossings that must occur)
    * - ``Loaded`` (first line out)
      - ``seconds`` spent loading the deck
-   * - ``Case`` (one per case out)
-     - ``key``, ``error`` or ``raw``, ``seconds``, and ``analysis`` (the seconds
-       spent in the transient)
+   * - ``Case`` (one per transient out)
+     - ``key``, ``error`` or ``raws`` (the raw figures of each measured edge),
+       ``seconds``, and ``analysis`` (the seconds spent in the transient). The
+       coordinator records each edge as a case with its share of the seconds
 
 Limits
 ------
@@ -769,8 +775,9 @@ deletes any earlier result under the same key.
 Case key
 --------
 
-The case key is the SHA-256 over these fields, each labelled and prefixed with
-its length:
+The transient key is the SHA-256 over these fields, each labelled and prefixed
+with its length, and a case's key is the transient key followed by the case's
+edge (``-rise`` or ``-fall``):
 
 * the rendered session deck,
 * the option set's ``commands`` and its ``init`` lines,
@@ -779,8 +786,9 @@ its length:
 * the measurement version, the SHA-256 of ``src/measure.rs`` up to its tests,
   taken at build time,
 * the digest of every file that ngspice reads for the deck,
-* the case line, which holds the ``settle`` and ``alter`` lines, the ``tran``
-  line, the watch and the required crossings.
+* the case line without its keys and edge index, which holds the ``settle``,
+  ``before`` and ``alter`` lines, the ``tran`` line, the watch and the required
+  crossings.
 
 The files are found by following ``.lib`` and ``.include`` from the deck,
 through the model library's section and the netlist. Each file enters the

@@ -117,10 +117,15 @@ impl Step {
     }
 }
 
-/// The latest run of a plan in a store, read without changing the store.
-pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
+/// The latest run of a plan in a store, read without changing the store, over the cases
+/// and model loads of the given jobs (kit, tag and cell) alone, so that a store made on a
+/// larger sample can stand beside one made on the plan's own.
+pub fn step(store_path: &Path, plan: &str, jobs: &[Job]) -> Result<Step> {
     if !store_path.is_file() {
         bail!("there is no store at {}", store_path.display());
+    }
+    if jobs.is_empty() {
+        bail!("no job to count in {}", store_path.display());
     }
     let connection = Connection::open_with_flags(store_path, OpenFlags::SQLITE_OPEN_READ_ONLY)
         .with_context(|| format!("opening {} to read", store_path.display()))?;
@@ -129,35 +134,48 @@ pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
         .query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))
         .with_context(context)?
         .with_context(|| format!("{} has no run of plan {plan}", store_path.display()))?;
-    let (cases, case_seconds): (i64, Option<f64>) = connection
-        .query_row("select count(*), sum(seconds) from cases where run = ?1 and status = 'ok'", params![run], |row| Ok((row.get(0)?, row.get(1)?)))
-        .with_context(context)?;
-    let case_seconds = case_seconds.with_context(|| format!("run {run} of {} timed no case", store_path.display()))?;
-    let hidden: i64 = connection
-        .query_row("select count(*) from cases where run = ?1 and status = 'ok' and arc like '%:hidden:%'", params![run], |row| row.get(0))
-        .with_context(context)?;
-    let (counted, points): (i64, Option<i64>) = connection
-        .query_row(
-            "select count(results.raw), sum(json_extract(results.raw, '$.points')) from cases join results using (key) where cases.run = ?1 and cases.status = 'ok'",
-            params![run],
-            |row| Ok((row.get(0)?, row.get(1)?)),
+
+    let (mut cases, mut hidden, mut case_seconds, mut points) = (0usize, 0usize, 0.0, 0u64);
+    let mut statement = connection
+        .prepare(
+            "select cases.arc, cases.seconds, json_extract(results.raw, '$.points') from cases left join results using (key) \
+             where cases.run = ?1 and cases.status = 'ok' and cases.kit = ?2 and cases.corner = ?3 and cases.options = ?4 and cases.cell = ?5",
         )
         .with_context(context)?;
-    if counted != cases {
-        bail!("run {run} of {} has {cases} passing cases but {counted} results", store_path.display());
+    for job in jobs {
+        let rows = statement
+            .query_map(params![run, job.kit, job.corner, job.options, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, Option<f64>>(1)?, row.get::<_, Option<i64>>(2)?)))
+            .with_context(context)?;
+        for row in rows {
+            let (arc, seconds, count) = row.with_context(context)?;
+            let seconds = seconds.with_context(|| format!("a case of run {run} in {} was not timed", store_path.display()))?;
+            let count = count.with_context(|| format!("a passing case of run {run} in {} has no result", store_path.display()))?;
+            cases += 1;
+            hidden += usize::from(arc.contains(":hidden:"));
+            case_seconds += seconds;
+            points += count as u64;
+        }
     }
-    let points = points.with_context(|| format!("run {run} of {} has no time points", store_path.display()))? as u64;
+    if cases == 0 {
+        bail!("run {run} of {} has no passing case of the plan's jobs", store_path.display());
+    }
+
     let has = |table: &str| -> Result<bool> {
         Ok(connection.query_row("select count(*) from sqlite_master where type = 'table' and name = ?1", params![table], |row| row.get::<_, i64>(0))? > 0)
     };
     let (sessions, load_seconds) = if has("sessions")? {
-        let (count, seconds): (i64, Option<f64>) = connection
-            .query_row("select count(*), sum(seconds) from sessions where run = ?1", params![run], |row| Ok((row.get(0)?, row.get(1)?)))
-            .with_context(context)?;
-        if count == 0 {
-            bail!("run {run} of {} recorded no model load", store_path.display());
+        let mut statement = connection.prepare("select seconds from sessions where run = ?1 and job = ?2").with_context(context)?;
+        let (mut count, mut seconds) = (0usize, 0.0);
+        for job in jobs {
+            for loaded in statement.query_map(params![run, job_label(job)], |row| row.get::<_, f64>(0)).with_context(context)? {
+                count += 1;
+                seconds += loaded.with_context(context)?;
+            }
         }
-        (Some(count as usize), seconds)
+        if count == 0 {
+            bail!("run {run} of {} recorded no model load of the plan's jobs", store_path.display());
+        }
+        (Some(count), Some(seconds))
     } else {
         (None, None)
     };
@@ -171,7 +189,7 @@ pub fn step(store_path: &Path, plan: &str) -> Result<Step> {
         None
     };
     let label = store_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
-    Ok(Step { label, run, axis_points, cases: cases as usize, hidden_cases: hidden as usize, case_seconds, points, sessions, load_seconds })
+    Ok(Step { label, run, axis_points, cases, hidden_cases: hidden, case_seconds, points, sessions, load_seconds })
 }
 
 #[derive(Clone, Debug, Default)]
@@ -302,13 +320,17 @@ fn fine_case(setup: &Setup, mut spec: CaseSpec, mut row: CaseRow) -> Result<(Cas
     spec.tran = tran;
 
     // the reference steps on the 1 ps maximum alone, without the edges' breakpoints
-    let breaks = [crate::cases::RAMP_BREAK, crate::cases::OUTPUT_BREAK, crate::cases::PRIOR_BREAK, crate::cases::PRIOR_OUTPUT_BREAK]
-        .map(|source| format!("alter @{source}[pulse]"));
+    let breaks = crate::cases::BREAK_SOURCES.map(|source| format!("alter @{source}[pulse]"));
     spec.alter.retain(|line| !breaks.iter().any(|prefix| line.starts_with(prefix)));
-    spec.alter.extend(crate::cases::NO_BREAKS.iter().map(|line| line.to_string()));
+    spec.alter.extend(crate::cases::BREAK_SOURCES.map(crate::cases::no_breaks));
     spec.watch.max_points = spec.watch.max_points.max((FINE_POINTS_FACTOR * stop / FINE_STEP).ceil() as usize);
-    spec.key = String::new();
-    spec.key = setup.session.case(&[serde_json::to_string(&spec)?]);
+    let (key, edge) = (std::mem::take(&mut spec.key), spec.edge);
+    let suffix = key.rsplit('-').next().context("a case key without its edge")?.to_string();
+    spec.transient = String::new();
+    spec.edge = 0;
+    spec.transient = setup.session.case(&[serde_json::to_string(&spec)?]);
+    spec.edge = edge;
+    spec.key = format!("{}-{suffix}", spec.transient);
     row.key = spec.key.clone();
     Ok((spec, row))
 }
@@ -965,9 +987,12 @@ pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, 
     if let Err(error) = measure(plan_path, store_path, folder, &mut summary) {
         summary.misses.push(format!("{error:#}"));
     }
-    let name = Plan::load(plan_path).map(|plan| plan.file.name).unwrap_or_default();
+    let (name, jobs) = match Plan::load(plan_path) {
+        Ok(plan) => (plan.file.name.clone(), plan.jobs.clone()),
+        Err(_) => (String::new(), Vec::new()),
+    };
     for step_path in steps.iter().map(|path| path.as_path()).chain([store_path]) {
-        match step(step_path, &name) {
+        match step(step_path, &name, &jobs) {
             Ok(found) => summary.steps.push(found),
             Err(error) => summary.misses.push(format!("cost step {}: {error:#}", step_path.display())),
         }
@@ -1064,11 +1089,15 @@ mod tests {
         store.record(&case_row("b", "A1:Y:A2.1-B1.0"), second, &Ok(raw.clone()), 0.5).unwrap();
         store.record(&case_row("c", "B1:hidden:A1.1-A2.1"), second, &Ok(raw.clone()), 0.25).unwrap();
         store.record(&case_row("d", "B1:hidden:A1.1-A2.1"), second, &Err("timestep too small".into()), 7.0).unwrap();
+        let other_cell = CaseRow { cell: "inv_8".into(), ..case_row("f", "A:Y:-") };
+        store.record(&other_cell, second, &Ok(raw.clone()), 3.0).unwrap();
         store.record_load(second, "sky130hd tt a21oi_2", 10.0).unwrap();
-        store.record_load(second, "sky130hd tt inv_8", 12.0).unwrap();
+        store.record_load(second, "sky130hd tt a21oi_2", 12.0).unwrap();
+        store.record_load(second, "sky130hd tt inv_8", 14.0).unwrap();
 
-        // the failed case and the first run are not counted
-        let found = step(&path, "ci").unwrap();
+        // the failed case, the first run and the cell outside the jobs are not counted
+        let jobs = [Job { kit: "sky130hd".into(), corner: "tt".into(), options: "default".into(), cell: "a21oi_2".into(), tag: "tt".into() }];
+        let found = step(&path, "ci", &jobs).unwrap();
         let expected = Step {
             label: "sessions-kept".into(),
             run: second,
@@ -1087,9 +1116,10 @@ mod tests {
         store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
         let third = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
         store.record(&case_row("e", "A1:Y:A2.1-B1.0"), third, &Ok(raw), 0.5).unwrap();
-        assert!(step(&path, "ci").is_err());
-        assert!(step(&path, "release").is_err());
-        assert!(step(&folder.join("nokit.sqlite"), "ci").is_err());
+        assert!(step(&path, "ci", &jobs).is_err());
+        assert!(step(&path, "release", &jobs).is_err());
+        assert!(step(&folder.join("nokit.sqlite"), "ci", &jobs).is_err());
+        assert!(step(&path, "ci", &[]).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -7,7 +7,7 @@ use crate::deck::{self, InputPin, Supply};
 use crate::includes;
 use crate::key::{self, SessionKey};
 use crate::kit::{Corner, Header, Kit};
-use crate::measure::{Level, Prior, Watch};
+use crate::measure::{Level, Measured, Prior, Watch};
 use crate::store::CaseRow;
 use crate::sweep::{Job, Limits, OptionSet, Plan};
 use crate::worker::{CaseSpec, Required, SessionSpec};
@@ -23,24 +23,25 @@ pub const RAMP_STEP_MIN: f64 = 0.5e-12;
 /// Points per ramp or output slew.
 pub const STEPS_PER_EDGE: f64 = 20.0;
 /// Largest step once the breakpoints of the edge are past.
-pub const TAIL_STEP: f64 = 200e-12;
+pub const TAIL_STEP: f64 = 500e-12;
 /// Breakpoints last this many expected output slews after the ramp, and no less than
 /// the time after it.
 pub const BREAK_SLEWS: f64 = 3.0;
 pub const BREAK_AFTER: f64 = 200e-12;
 /// The zero-volt pulse sources that set the breakpoints of the ramp and of the output's
-/// edge, the same two for the preceding edge, and the lines that take their breakpoints
-/// away.
+/// edge, for the first measured edge, the second and the preceding one.
 pub const RAMP_BREAK: &str = "v_ramp_break";
 pub const OUTPUT_BREAK: &str = "v_output_break";
+pub const SECOND_BREAK: &str = "v_second_break";
+pub const SECOND_OUTPUT_BREAK: &str = "v_second_output_break";
 pub const PRIOR_BREAK: &str = "v_prior_break";
 pub const PRIOR_OUTPUT_BREAK: &str = "v_prior_output_break";
-pub const NO_BREAKS: [&str; 4] = [
-    "alter @v_ramp_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
-    "alter @v_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
-    "alter @v_prior_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
-    "alter @v_prior_output_break[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]",
-];
+pub const BREAK_SOURCES: [&str; 6] = [RAMP_BREAK, OUTPUT_BREAK, SECOND_BREAK, SECOND_OUTPUT_BREAK, PRIOR_BREAK, PRIOR_OUTPUT_BREAK];
+
+/// The line that takes a pulse source's breakpoints away.
+pub fn no_breaks(source: &str) -> String {
+    format!("alter @{source}[pulse] = [ 0 0 0 1e-12 1e-12 1e-12 4e-12 1 ]")
+}
 
 /// An alter line that makes a zero-volt pulse source break every `gap` from `from` to `until`.
 pub fn breaks(source: &str, from: f64, until: f64, gap: f64) -> String {
@@ -190,117 +191,76 @@ impl Setup {
 
 }
 
-/// The alter lines that set up an input edge and the load, the lines that hold the
-/// inputs at their final levels and at their levels before the edge, the edge's start
-/// and end, and the start and end of the preceding edge where there is one.
-pub struct Stimulus {
-    pub alter: Vec<String>,
-    pub settle: Vec<String>,
-    pub before: Vec<String>,
+/// One edge of an input's waveform: its direction, start and end, and where its window
+/// opens.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Edge {
+    pub rising: bool,
     pub start: f64,
     pub end: f64,
-    pub prior: Option<(f64, f64)>,
+    pub measure_from: f64,
 }
 
-/// Corners of an input's PWL from `from` to `to` over `ramp`, the measured edge's start,
-/// and the preceding edge's start and end. With `prior`, the input first goes the other
-/// way over that edge's own ramp, and the measured edge starts the gap after it ends, with
-/// a corner where the measured window opens so that a time point falls there.
-pub fn input_levels(from: f64, to: f64, ramp: f64, prior: Option<(f64, f64)>) -> (Vec<(f64, f64)>, f64, Option<(f64, f64)>) {
-    match prior {
-        None => (vec![(0.0, from), (EDGE_START, from), (EDGE_START + ramp, to)], EDGE_START, None),
-        Some((prior_ramp, gap)) => {
-            let prior_end = EDGE_START + prior_ramp;
-            let start = prior_end + gap;
-            let levels = vec![(0.0, to), (EDGE_START, to), (prior_end, from), (start - EDGE_START, from), (start, from), (start + ramp, to)];
-            (levels, start, Some((EDGE_START, prior_end)))
-        }
+/// An input's waveform: a preceding edge where there is one, then the measured edges.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Waveform {
+    pub corners: Vec<(f64, f64)>,
+    pub prior: Option<Edge>,
+    pub edges: Vec<Edge>,
+}
+
+/// The waveform of a point. From the operating point, the input makes the one edge of
+/// `rising` at 20 ps. After a preceding edge, the input starts high, falls at 20 ps, and
+/// then rises and falls again, each edge starting `gap` after the one before has ended.
+/// Both measured edges thus follow the opposite edge of the input, and one transient gives
+/// the point's rise and fall. A corner is placed where each window opens, so that a time
+/// point falls there.
+pub fn waveform(vdd: f64, rise_ramp: f64, fall_ramp: f64, rising: bool, gap: Option<f64>) -> Waveform {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let ramp = |up: bool| if up { rise_ramp } else { fall_ramp };
+    let Some(gap) = gap else {
+        let edge = Edge { rising, start: EDGE_START, end: EDGE_START + ramp(rising), measure_from: 0.0 };
+        return Waveform { corners: vec![(0.0, level(!rising)), (edge.start, level(!rising)), (edge.end, level(rising))], prior: None, edges: vec![edge] };
+    };
+    let prior = Edge { rising: false, start: EDGE_START, end: EDGE_START + fall_ramp, measure_from: 0.0 };
+    let mut corners = vec![(0.0, vdd), (prior.start, vdd), (prior.end, 0.0)];
+    let mut edges = Vec::new();
+    let mut ended = prior.end;
+    for up in [true, false] {
+        let start = ended + gap;
+        let edge = Edge { rising: up, start, end: start + ramp(up), measure_from: start - EDGE_START };
+        corners.extend([(edge.measure_from, level(!up)), (edge.start, level(!up)), (edge.end, level(up))]);
+        ended = edge.end;
+        edges.push(edge);
     }
+    Waveform { corners, prior: Some(prior), edges }
+}
+
+/// The index of a point's edge among the measured edges of its waveform.
+pub fn edge_index(rising: bool, prior: bool) -> usize {
+    usize::from(prior && !rising)
 }
 
 impl Setup {
-    /// The stimulus of an edge. With `gap`, the input first makes the opposite edge at the
-    /// usual start, and the measured edge starts `gap` after that edge has ended.
-    pub fn stimulus(&self, arc: &Arc, rising: bool, slew: f64, load: f64, gap: Option<f64>) -> Stimulus {
-        let vdd = self.corner.vdd;
-        let ramp = self.header.ramp(slew, rising);
-        let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-        let mut alter = Vec::new();
-        let mut settle = Vec::new();
-        let mut before = Vec::new();
-        let prior_ramp = gap.map(|gap| (self.header.ramp(slew, !rising), gap));
-        let (levels, start, prior) = input_levels(from, to, ramp, prior_ramp);
-        let end = start + ramp;
-        alter.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&levels)));
-        settle.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, to), (1.0, to)])));
-        before.push(format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&[(0.0, from), (1.0, from)])));
-        for (pin, high) in &arc.side.0 {
-            let level = if *high { vdd } else { 0.0 };
-            let line = format!("alter @{}[pwl] = [ {} ]", deck::source(pin), pwl(&[(0.0, level), (1.0, level)]));
-            alter.push(line.clone());
-            settle.push(line.clone());
-            before.push(line);
-        }
-        alter.push(format!("alter {} = {:e}", deck::LOAD_CAPACITOR, load));
-        Stimulus { alter, settle, before, start, end, prior }
+    fn hold(&self, pin: &str, high: bool) -> String {
+        let level = if high { self.corner.vdd } else { 0.0 };
+        format!("alter @{}[pwl] = [ {} ]", deck::source(pin), pwl(&[(0.0, level), (1.0, level)]))
     }
 
-    /// A case whose edge follows the opposite edge of its input, so that a node that the
-    /// side state leaves floating or weakly driven starts where switching left it and not
-    /// at its leakage-set operating point.
-    pub fn case(&self, point: &Point) -> Result<(CaseSpec, CaseRow)> {
-        self.case_with(point, true)
+    /// Lines that hold the arc's input at a level and its side inputs at theirs.
+    fn held(&self, arc: &Arc, input_high: bool) -> Vec<String> {
+        let mut lines = vec![self.hold(&arc.input, input_high)];
+        lines.extend(arc.side.0.iter().map(|(pin, high)| self.hold(pin, *high)));
+        lines
     }
 
-    /// A case that follows the opposite edge or, for the bench's comparison, starts from
-    /// the operating point.
-    pub fn case_with(&self, point: &Point, prior: bool) -> Result<(CaseSpec, CaseRow)> {
-        let arc = self.arc(&point.arc)?;
-        let vdd = self.corner.vdd;
-
-        // The preceding edge gets the same allowance to settle as the measured one, and
-        // its settle rule must hold before the measured edge starts.
-        let expected = point.expected.unwrap_or(LAST_SLEW);
-        let allowance = SETTLE_ALLOWANCE + 10.0 * expected;
-        let Stimulus { alter, settle, before, start, end, prior } =
-            self.stimulus(arc, point.rising, point.slew, point.load, prior.then_some(allowance));
-        let ramp = end - start;
-
-        // step and stop
-        let ramp_gap = (ramp.min(expected) / STEPS_PER_EDGE).clamp(RAMP_STEP_MIN, STEP_MAX);
-        let output_gap = (expected / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX);
-        let stop = end + allowance;
-        let tran = format!("tran {ramp_gap:e} {stop:e} 0 {TAIL_STEP:e}");
-
-        // Zero-volt pulses put a breakpoint every fine step over the ramp and then over a
-        // few output slews, and ngspice steps no more than a tenth of the gap after each
-        // breakpoint. The crossings are thus taken on a fine step while the settling tail
-        // runs on a coarse one, which a maximum step alone can't give. Sparser pulses are
-        // no cheaper in accuracy, because each breakpoint drops ngspice to a first-order
-        // step that integrates the fast edge's well currents poorly.
-        let after = (BREAK_SLEWS * expected).max(BREAK_AFTER);
-        let mut alter = alter;
-        alter.push(breaks(RAMP_BREAK, start, end, ramp_gap));
-        alter.push(breaks(OUTPUT_BREAK, end, end + after, output_gap));
-
-        // The preceding edge steps as finely as the measured one. With the coarse tail
-        // step alone the trapezoidal rule leaves its supply current ringing, and the
-        // settle rule cannot hold before the measured edge is due.
-        match prior {
-            Some((prior_start, prior_end)) => {
-                alter.push(breaks(PRIOR_BREAK, prior_start, prior_end, ramp_gap));
-                alter.push(breaks(PRIOR_OUTPUT_BREAK, prior_end, prior_end + after, output_gap));
-            }
-            None => alter.extend(NO_BREAKS[2..].iter().map(|line| line.to_string())),
-        }
-
-        // watched levels
-        let input_node = deck::node(&arc.input);
-        let input_level = self.volts(if point.rising { self.header.input_rise } else { self.header.input_fall });
-        let mut levels = vec![Level { signal: "input".into(), node: input_node, volts: input_level }];
-        let mut required = vec![Required { signal: "input".into(), volts: input_level, rising: point.rising }];
-        let output_high = arc.output_after(point.rising);
+    /// The levels whose crossings an edge keeps, and those it must cross.
+    fn watched(&self, arc: &Arc, rising: bool) -> (Vec<Level>, Vec<Required>) {
+        let input_level = self.volts(if rising { self.header.input_rise } else { self.header.input_fall });
+        let mut levels = vec![Level { signal: "input".into(), node: deck::node(&arc.input), volts: input_level }];
+        let mut required = vec![Required { signal: "input".into(), volts: input_level, rising }];
         if !arc.is_hidden() {
+            let output_high = arc.output_after(rising);
             let (delay, lower, upper) = if output_high {
                 (self.header.output_rise, self.header.slew_lower_rise, self.header.slew_upper_rise)
             } else {
@@ -314,29 +274,102 @@ impl Setup {
                 required.push(Required { signal: "output".into(), volts, rising: output_high });
             }
         }
+        (levels, required)
+    }
 
+    /// A point's case. Its edge follows the opposite edge of its input, so that a node
+    /// that the side state leaves floating or weakly driven starts where switching left it
+    /// and not at its leakage-set operating point. The rise and fall of a point share one
+    /// transient.
+    pub fn case(&self, point: &Point) -> Result<(CaseSpec, CaseRow)> {
+        self.case_with(point, true)
+    }
+
+    /// A case that follows the opposite edge or, for the bench's comparison, starts from
+    /// the operating point.
+    pub fn case_with(&self, point: &Point, prior: bool) -> Result<(CaseSpec, CaseRow)> {
+        let arc = self.arc(&point.arc)?;
+        let vdd = self.corner.vdd;
+
+        // Each edge gets the same allowance to settle, and the settle rule of the edge
+        // before must hold when the next window opens.
+        let expected = point.expected.unwrap_or(LAST_SLEW);
+        let allowance = SETTLE_ALLOWANCE + 10.0 * expected;
+        let rise_ramp = self.header.ramp(point.slew, true);
+        let fall_ramp = self.header.ramp(point.slew, false);
+        let wave = waveform(vdd, rise_ramp, fall_ramp, point.rising, prior.then_some(allowance));
+        let last = wave.edges.last().context("a waveform without a measured edge")?;
+        let stop = last.end + allowance;
+
+        // inputs and load
+        let mut alter = vec![format!("alter @{}[pwl] = [ {} ]", deck::source(&arc.input), pwl(&wave.corners))];
+        alter.extend(arc.side.0.iter().map(|(pin, high)| self.hold(pin, *high)));
+        alter.push(format!("alter {} = {:e}", deck::LOAD_CAPACITOR, point.load));
+
+        // Zero-volt pulses put a breakpoint every fine step over each ramp and then over a
+        // few output slews, and ngspice steps no more than a tenth of the gap after each
+        // breakpoint. The crossings are thus taken on a fine step while the settling tail
+        // runs on a coarse one, which a maximum step alone can't give. Sparser pulses are
+        // no cheaper in accuracy, because each breakpoint drops ngspice to a first-order
+        // step that integrates the fast edge's well currents poorly. The preceding edge
+        // steps as finely as the measured ones, because with the coarse tail step alone the
+        // trapezoidal rule leaves its supply current ringing and the settle rule cannot hold.
+        let gaps = |edge: &Edge| {
+            let ramp = edge.end - edge.start;
+            ((ramp.min(expected) / STEPS_PER_EDGE).clamp(RAMP_STEP_MIN, STEP_MAX), (expected / STEPS_PER_EDGE).clamp(STEP_MIN, STEP_MAX))
+        };
+        let after = (BREAK_SLEWS * expected).max(BREAK_AFTER);
+        let sources = [(PRIOR_BREAK, PRIOR_OUTPUT_BREAK), (RAMP_BREAK, OUTPUT_BREAK), (SECOND_BREAK, SECOND_OUTPUT_BREAK)];
+        let edges: Vec<Option<&Edge>> = vec![wave.prior.as_ref(), wave.edges.first(), wave.edges.get(1)];
+        for ((ramp_source, output_source), edge) in sources.iter().zip(edges) {
+            match edge {
+                Some(edge) => {
+                    let (ramp_gap, output_gap) = gaps(edge);
+                    alter.push(breaks(ramp_source, edge.start, edge.end, ramp_gap));
+                    alter.push(breaks(output_source, edge.end, edge.end + after, output_gap));
+                }
+                None => alter.extend([no_breaks(ramp_source), no_breaks(output_source)]),
+            }
+        }
+        let first_gap = gaps(&wave.edges[0]).0;
+        let tran = format!("tran {first_gap:e} {stop:e} 0 {TAIL_STEP:e}");
+
+        // watched edges
+        let mut measured = Vec::new();
+        let mut settle = Vec::new();
+        let mut required = Vec::new();
+        for edge in &wave.edges {
+            let (levels, wanted) = self.watched(arc, edge.rising);
+            measured.push(Measured {
+                levels,
+                edge_start: edge.start,
+                edge_end: edge.end,
+                final_output: if arc.output_after(edge.rising) { vdd } else { 0.0 },
+                static_after: Default::default(),
+                measure_from: edge.measure_from,
+            });
+            settle.push(self.held(arc, edge.rising));
+            required.push(wanted);
+        }
         let watch = Watch {
             output: deck::node(&arc.output),
             sources: Self::source_names(&self.kit, &self.cell),
             powered: self.kit.power.iter().map(|pin| deck::source(pin)).collect(),
-            levels,
-            edge_start: start,
-            edge_end: end,
-            final_output: if output_high { vdd } else { 0.0 },
             vdd,
-            static_after: Default::default(),
             max_points: self.limits.max_points,
-            prior: prior.map(|(prior_start, prior_end)| Prior {
-                edge_start: prior_start,
-                edge_end: prior_end,
-                final_output: if arc.output_after(!point.rising) { vdd } else { 0.0 },
+            prior: wave.prior.map(|edge| Prior {
+                edge_start: edge.start,
+                edge_end: edge.end,
+                final_output: if arc.output_after(edge.rising) { vdd } else { 0.0 },
                 static_after: Default::default(),
-                measure_from: start - EDGE_START,
             }),
+            edges: measured,
         };
-        let before = if prior.is_some() { before } else { Vec::new() };
-        let mut spec = CaseSpec { key: String::new(), settle, before, alter, tran, watch, required };
-        spec.key = self.session.case(&[serde_json::to_string(&spec)?]);
+        let before = if prior { self.held(arc, false) } else { Vec::new() };
+        let mut spec = CaseSpec { key: String::new(), transient: String::new(), edge: 0, settle, before, alter, tran, watch, required };
+        spec.transient = self.session.case(&[serde_json::to_string(&spec)?]);
+        spec.edge = edge_index(point.rising, prior);
+        spec.key = format!("{}-{}", spec.transient, edge_name(point.rising));
         let row = CaseRow {
             key: spec.key.clone(),
             kit: self.job.kit.clone(),
@@ -473,10 +506,14 @@ mod tests {
         // 0.75, a 12.5 ps ramp in hdll
         for (kit, ramp) in [("sky130hd", 10e-12 / 0.6), ("sky130hdll", 10e-12 * 0.75 / 0.6)] {
             let setup = two_kits(kit, "inv_8");
-            let arc = setup.arc("A:Y:-").unwrap();
             for rising in [true, false] {
-                let stimulus = setup.stimulus(arc, rising, 10e-12, 1e-15, None);
-                assert!((stimulus.end - stimulus.start - ramp).abs() < 1e-21, "{kit}: {:e}", stimulus.end - stimulus.start);
+                let point = Point { arc: "A:Y:-".into(), rising, slew: 10e-12, load: 1e-15, expected: Some(5e-12) };
+                let (spec, _) = setup.case(&point).unwrap();
+                let prior = spec.watch.prior.as_ref().unwrap();
+                assert!((prior.edge_end - prior.edge_start - ramp).abs() < 1e-21, "{kit}");
+                for edge in &spec.watch.edges {
+                    assert!((edge.edge_end - edge.edge_start - ramp).abs() < 1e-21, "{kit}: {:e}", edge.edge_end - edge.edge_start);
+                }
             }
         }
     }
@@ -497,22 +534,35 @@ mod tests {
     }
 
     #[test]
-    fn an_edge_after_its_opposite_edge() {
-        // a 16.7 ps rise after a 20 ps fall and a 50 ns gap: the fall runs from 20 to 40 ps,
-        // the window opens at 50.02 ns and the rise runs from 50.04 to 50.0567 ns
-        let (levels, start, prior) = input_levels(0.0, 1.8, 16.7e-12, Some((20e-12, 50e-9)));
-        let expected = [(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0), (50.02e-9, 0.0), (50.04e-9, 0.0), (50.0567e-9, 1.8)];
-        assert_eq!(levels.len(), expected.len());
-        for ((time, volts), (want_time, want_volts)) in levels.iter().zip(expected) {
-            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{levels:?}");
+    fn a_rise_and_a_fall_after_a_preceding_fall() {
+        // a 20 ps fall from 20 to 40 ps, then a 16.7 ps rise 50 ns later, whose window opens
+        // at 50.02 ns, and a fall 50 ns after the rise ends at 50.0567 ns
+        let wave = waveform(1.8, 16.7e-12, 20e-12, true, Some(50e-9));
+        let expected = [
+            (0.0, 1.8),
+            (20e-12, 1.8),
+            (40e-12, 0.0),
+            (50.02e-9, 0.0),
+            (50.04e-9, 0.0),
+            (50.0567e-9, 1.8),
+            (100.0367e-9, 1.8),
+            (100.0567e-9, 1.8),
+            (100.0767e-9, 0.0),
+        ];
+        assert_eq!(wave.corners.len(), expected.len());
+        for ((time, volts), (want_time, want_volts)) in wave.corners.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{:?}", wave.corners);
         }
-        assert!((start - 50.04e-9).abs() < 1e-18);
-        assert_eq!(prior, Some((20e-12, 40e-12)));
+        assert_eq!(wave.prior, Some(Edge { rising: false, start: 20e-12, end: 40e-12, measure_from: 0.0 }));
+        let [rise, fall] = wave.edges.as_slice() else { panic!("{:?}", wave.edges) };
+        assert!(rise.rising && !fall.rising);
+        assert!((rise.measure_from - 50.02e-9).abs() < 1e-18 && (fall.measure_from - 100.0367e-9).abs() < 1e-18);
+        assert_eq!((edge_index(true, true), edge_index(false, true)), (0, 1));
 
         // a fall from the operating point
-        let (levels, start, prior) = input_levels(1.8, 0.0, 16.7e-12, None);
-        assert_eq!(levels, vec![(0.0, 1.8), (20e-12, 1.8), (20e-12 + 16.7e-12, 0.0)]);
-        assert_eq!((start, prior), (20e-12, None));
+        let wave = waveform(1.8, 16.7e-12, 20e-12, false, None);
+        assert_eq!(wave.corners, vec![(0.0, 1.8), (20e-12, 1.8), (40e-12, 0.0)]);
+        assert_eq!((wave.prior, wave.edges.len(), edge_index(false, false)), (None, 1, 0));
     }
 
     #[test]
@@ -525,9 +575,16 @@ mod tests {
                     let point = Point { arc: arc.name(), rising, slew: 10e-12, load: 0.5e-15, expected: None };
                     let (spec, _) = setup.case(&point).unwrap();
                     let prior = spec.watch.prior.as_ref().unwrap_or_else(|| panic!("{} {} has no preceding edge", setup.job.cell, arc.name()));
-                    assert!(prior.edge_end < prior.measure_from && !spec.before.is_empty());
+                    assert!(prior.edge_end < spec.watch.edges[0].measure_from && !spec.before.is_empty());
+                    assert_eq!(spec.watch.edges[spec.edge].edge_start, spec.watch.edges[usize::from(!rising)].edge_start);
+
+                    // the rise and the fall of a point share their transient
+                    let other = Point { rising: !rising, ..point.clone() };
+                    let (partner, _) = setup.case(&other).unwrap();
+                    assert!(partner.transient == spec.transient && partner.key != spec.key && partner.edge != spec.edge);
+
                     let (spec, _) = setup.case_with(&point, false).unwrap();
-                    assert!(spec.watch.prior.is_none() && spec.before.is_empty());
+                    assert!(spec.watch.prior.is_none() && spec.before.is_empty() && spec.watch.edges.len() == 1);
                 }
             }
         }

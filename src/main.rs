@@ -238,7 +238,12 @@ fn check(kind: CheckKind) -> Result<()> {
                     continue;
                 }
                 let folder = PathBuf::from(format!("build/runs/paths/{}-{}", setup.job.kit, setup.job.tag));
-                if let Err(error) = pirb::paths::check(&flow::library_path(&setup.job.kit, &setup.job.tag), &setup.kit, &setup.job.corner, &folder) {
+                let cells: Vec<pirb::cells::Cell> = setups
+                    .iter()
+                    .filter(|other| other.job.kit == setup.job.kit && other.job.tag == setup.job.tag)
+                    .map(|other| other.cell.clone())
+                    .collect();
+                if let Err(error) = pirb::paths::check(&flow::library_path(&setup.job.kit, &setup.job.tag), &setup.kit, &cells, &setup.job.corner, &folder) {
                     failures.push(format!("{} {}: {error:#}", setup.job.kit, setup.job.tag));
                 }
             }

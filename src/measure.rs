@@ -27,11 +27,23 @@ pub struct Level {
     pub volts: f64,
 }
 
-/// The opposite edge of the same input that comes before the measured one. Its settle
-/// rule must hold before `measure_from`, where the integration of the measured edge starts,
-/// so that floating internal nodes begin where switching leaves them.
+/// The opposite edge of the same input that comes before the first measured one. Its
+/// settle rule must hold before that edge's window opens, so that floating internal nodes
+/// begin where switching leaves them.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Prior {
+    pub edge_start: f64,
+    pub edge_end: f64,
+    pub final_output: f64,
+    pub static_after: BTreeMap<String, f64>,
+}
+
+/// One measured edge of a transient: the levels whose crossings are kept, the edge's
+/// times, the output's final rail and the static currents after it. The window opens at
+/// `measure_from`, which is 0 for an edge that starts from the operating point.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Measured {
+    pub levels: Vec<Level>,
     pub edge_start: f64,
     pub edge_end: f64,
     pub final_output: f64,
@@ -39,20 +51,16 @@ pub struct Prior {
     pub measure_from: f64,
 }
 
-/// What the data callback watches in one case.
+/// What the data callback watches in one transient.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Watch {
     pub output: String,
     pub sources: Vec<String>,
     pub powered: Vec<String>,
-    pub levels: Vec<Level>,
-    pub edge_start: f64,
-    pub edge_end: f64,
-    pub final_output: f64,
     pub vdd: f64,
-    pub static_after: BTreeMap<String, f64>,
     pub max_points: usize,
     pub prior: Option<Prior>,
+    pub edges: Vec<Measured>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -63,9 +71,11 @@ pub struct Crossing {
     pub time: f64,
 }
 
-/// Raw figures of one transient. Charges are the time integrals of ngspice's branch
+/// Raw figures of one measured edge. Charges are the time integrals of ngspice's branch
 /// currents, so a source that delivers current to the circuit integrates negative. The
-/// window is the length of the integration, which starts at `start`.
+/// window is the length of the integration, which starts at `start`. Points are the
+/// accepted time points since the previous edge's window closed, so that the points of a
+/// transient's edges add up to its own.
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq, Default)]
 pub struct Raw {
     pub crossings: Vec<Crossing>,
@@ -84,8 +94,10 @@ pub enum Outcome {
     Running,
     Closed,
     TooManyPoints,
-    PriorUnsettled,
-    MissedStart,
+    /// The edge before a measured one, the preceding edge or an earlier measured edge,
+    /// had not settled when that edge's window was due, which the index names.
+    Unsettled(usize),
+    MissedStart(usize),
 }
 
 /// The settle rule of one edge: the output near its final rail and the mean supply
@@ -121,20 +133,33 @@ impl Settle {
     }
 }
 
+/// Where the integrator stands: following the preceding edge, measuring an edge, or
+/// waiting for the next edge's window once the one before has settled.
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Phase {
+    Conditioning,
+    Measuring(usize),
+    Waiting(usize),
+}
+
 pub struct Integrator {
     watch: Watch,
     time_index: usize,
     output_index: usize,
     source_index: Vec<usize>,
-    static_after: Vec<Option<f64>>,
+    statics: Vec<Vec<Option<f64>>>,
     prior_static: Vec<Option<f64>>,
-    level_index: Vec<usize>,
+    level_index: Vec<Vec<usize>>,
     previous: Option<Vec<f64>>,
-    pub raw: Raw,
+    pub raws: Vec<Raw>,
     pub outcome: Outcome,
+    phase: Phase,
     settle: Settle,
-    prior_settle: Settle,
-    measuring: bool,
+    points: usize,
+    counted: usize,
+    settled_before: Option<f64>,
+    /// Where the transient stood when it ended, for the error of a case that failed.
+    pub last_time: f64,
 }
 
 fn normalise(name: &str) -> String {
@@ -158,19 +183,22 @@ fn find(names: &[String], wanted: &str) -> Result<usize, String> {
 impl Integrator {
     pub fn new(watch: Watch) -> Integrator {
         Integrator {
-            measuring: watch.prior.is_none(),
+            phase: if watch.prior.is_some() { Phase::Conditioning } else { Phase::Measuring(0) },
+            raws: vec![Raw::default(); watch.edges.len()],
             watch,
             time_index: 0,
             output_index: 0,
             source_index: Vec::new(),
-            static_after: Vec::new(),
+            statics: Vec::new(),
             prior_static: Vec::new(),
             level_index: Vec::new(),
             previous: None,
-            raw: Raw::default(),
             outcome: Outcome::Running,
             settle: Settle::default(),
-            prior_settle: Settle::default(),
+            points: 0,
+            counted: 0,
+            settled_before: None,
+            last_time: 0.0,
         }
     }
 
@@ -187,7 +215,7 @@ impl Integrator {
         (values[self.output_index] - rail).abs() <= OUTPUT_SETTLE_SHARE * self.watch.vdd
     }
 
-    fn statics(&self, currents: &BTreeMap<String, f64>, which: &str) -> Result<Vec<Option<f64>>, String> {
+    fn statics_of(&self, currents: &BTreeMap<String, f64>, which: &str) -> Result<Vec<Option<f64>>, String> {
         let mut statics = Vec::new();
         for source in &self.watch.sources {
             if !self.watch.powered.contains(source) {
@@ -202,53 +230,108 @@ impl Integrator {
         Ok(statics)
     }
 
-    /// Follows the preceding edge until the measured one is about to start, then starts
-    /// the integration there. Returns false once the case has failed.
-    fn before_measuring(&mut self, values: &[f64]) -> bool {
-        let Some(prior) = &self.watch.prior else { return false };
-        let (edge_start, edge_end, final_output, measure_from) = (prior.edge_start, prior.edge_end, prior.final_output, prior.measure_from);
+    /// Opens the window of edge `index` at this point, with the static currents before it.
+    fn open(&mut self, index: usize, values: &[f64], before: Option<BTreeMap<String, f64>>) {
         let time = values[self.time_index];
-        if let Some(previous) = self.previous.take() {
-            let step = time - previous[self.time_index];
-            let charge = 0.5 * (self.supply_excess(&self.prior_static, &previous) + self.supply_excess(&self.prior_static, values)) * step;
-            let near_rail = self.near(values, final_output);
-            if self.raw.prior_settled_at.is_none() {
-                if let Some(since) = self.prior_settle.step(time, charge, near_rail, edge_start, edge_end) {
-                    self.raw.prior_settled_at = Some(since);
+        let raw = &mut self.raws[index];
+        raw.start = time;
+        raw.prior_settled_at = self.settled_before;
+        for (source, position) in self.watch.sources.iter().zip(&self.source_index) {
+            raw.charges.insert(source.clone(), 0.0);
+            let current = match &before {
+                Some(currents) => currents.get(source).copied(),
+                None => Some(values[*position]),
+            };
+            if let Some(current) = current {
+                raw.static_before.insert(source.clone(), current);
+            }
+        }
+        self.phase = Phase::Measuring(index);
+        self.settle = Settle::default();
+        self.settled_before = None;
+        self.previous = Some(values.to_vec());
+    }
+
+    /// Opens edge `index`'s window once its time has come, failing where the edge before
+    /// has not settled or no point fell between the two.
+    fn due(&mut self, index: usize, values: &[f64]) -> Option<bool> {
+        let time = values[self.time_index];
+        let edge = &self.watch.edges[index];
+        if time < edge.measure_from {
+            return None;
+        }
+        if self.settled_before.is_none() {
+            self.outcome = Outcome::Unsettled(index);
+            return Some(false);
+        }
+        if time > edge.edge_start {
+            self.outcome = Outcome::MissedStart(index);
+            return Some(false);
+        }
+        let before = if index == 0 { self.watch.prior.as_ref().map(|prior| prior.static_after.clone()) } else { Some(self.watch.edges[index - 1].static_after.clone()) };
+        self.open(index, values, before);
+        Some(true)
+    }
+
+    fn measure(&mut self, index: usize, values: &[f64]) -> bool {
+        let time = values[self.time_index];
+        if self.watch.edges.get(index + 1).is_some_and(|next| time >= next.measure_from) {
+            self.outcome = Outcome::Unsettled(index + 1);
+            return false;
+        }
+        let previous = self.previous.take().expect("an open window has a previous point");
+        let step = time - previous[self.time_index];
+
+        // trapezoidal charges
+        for (source, position) in self.watch.sources.iter().zip(&self.source_index) {
+            *self.raws[index].charges.get_mut(source).unwrap() += 0.5 * (previous[*position] + values[*position]) * step;
+        }
+
+        // threshold crossings
+        for (level, position) in self.watch.edges[index].levels.iter().zip(&self.level_index[index]) {
+            let (before, after) = (previous[*position], values[*position]);
+            let rising = before < level.volts && after >= level.volts;
+            let falling = before > level.volts && after <= level.volts;
+            if (rising || falling) && after != before {
+                let raw = &mut self.raws[index];
+                let kept = raw.crossings.iter().filter(|crossing| crossing.signal == level.signal && crossing.volts == level.volts).count();
+                if kept < CROSSINGS_KEPT {
+                    let share = (level.volts - before) / (after - before);
+                    raw.crossings.push(Crossing { signal: level.signal.clone(), volts: level.volts, rising, time: previous[self.time_index] + share * step });
                 }
             }
         }
-        if time < measure_from {
-            self.previous = Some(values.to_vec());
-            return true;
-        }
-        self.raw.window = time;
-        if self.raw.prior_settled_at.is_none() {
-            self.outcome = Outcome::PriorUnsettled;
-            return false;
-        }
-        if time > self.watch.edge_start {
-            self.outcome = Outcome::MissedStart;
-            return false;
-        }
 
-        // the measured edge's integration starts at this point
-        self.measuring = true;
-        self.raw.start = time;
-        let statics = self.watch.prior.as_ref().map(|prior| &prior.static_after);
-        for source in &self.watch.sources {
-            self.raw.charges.insert(source.clone(), 0.0);
-            if let Some(current) = statics.and_then(|statics| statics.get(source)) {
-                self.raw.static_before.insert(source.clone(), *current);
-            }
-        }
+        // settle rule
+        let statics = &self.statics[index];
+        let charge = 0.5 * (self.supply_excess(statics, &previous) + self.supply_excess(statics, values)) * step;
+        let edge = &self.watch.edges[index];
+        let near_rail = self.near(values, edge.final_output);
+        let settled = self.settle.step(time, charge, near_rail, edge.edge_start, edge.edge_end);
+        let raw = &mut self.raws[index];
+        raw.window = time - raw.start;
         self.previous = Some(values.to_vec());
+        if let Some(since) = settled {
+            let raw = &mut self.raws[index];
+            raw.settled_at = since;
+            raw.points = self.points - self.counted;
+            self.counted = self.points;
+            self.settled_before = Some(since);
+            if index + 1 == self.watch.edges.len() {
+                self.outcome = Outcome::Closed;
+                return false;
+            }
+            self.phase = Phase::Waiting(index + 1);
+        }
         true
     }
 }
 
 impl Probe for Integrator {
     fn start(&mut self, names: &[String]) -> Result<(), String> {
+        if self.watch.edges.is_empty() {
+            return Err("the case measures no edge".to_string());
+        }
         self.time_index = find(names, "time")?;
         self.output_index = find(names, &self.watch.output.to_lowercase())?;
         self.source_index = self
@@ -257,22 +340,33 @@ impl Probe for Integrator {
             .iter()
             .map(|source| find(names, &format!("{}#branch", source.to_lowercase())))
             .collect::<Result<_, _>>()?;
-        self.static_after = self.statics(&self.watch.static_after, "after the edge")?;
-        if let Some(prior) = &self.watch.prior {
-            if !(prior.edge_start < prior.edge_end && prior.edge_end <= prior.measure_from && prior.measure_from <= self.watch.edge_start) {
+
+        // edges in order, each window opening after the edge before has ended
+        let mut ended = match &self.watch.prior {
+            Some(prior) if prior.edge_start < prior.edge_end => prior.edge_end,
+            Some(prior) => return Err(format!("the preceding edge runs from {:e} s to {:e} s", prior.edge_start, prior.edge_end)),
+            None => 0.0,
+        };
+        for (index, edge) in self.watch.edges.iter().enumerate() {
+            let first_alone = index == 0 && self.watch.prior.is_none();
+            if !(edge.edge_start < edge.edge_end && edge.measure_from <= edge.edge_start && (first_alone || ended <= edge.measure_from)) {
                 return Err(format!(
-                    "the preceding edge ({:e} s to {:e} s) does not end before the measured one starts at {:e} s",
-                    prior.edge_start, prior.edge_end, prior.measure_from
+                    "measured edge {index} ({:e} s to {:e} s, window from {:e} s) does not follow the edge before, which ends at {ended:e} s",
+                    edge.edge_start, edge.edge_end, edge.measure_from
                 ));
             }
-            self.prior_static = self.statics(&prior.static_after, "before the edge")?;
+            ended = edge.edge_end;
         }
-        self.level_index = self
-            .watch
-            .levels
-            .iter()
-            .map(|level| find(names, &level.node.to_lowercase()))
-            .collect::<Result<_, _>>()?;
+
+        self.statics = Vec::new();
+        self.level_index = Vec::new();
+        for edge in &self.watch.edges {
+            self.statics.push(self.statics_of(&edge.static_after, "after the edge")?);
+            self.level_index.push(edge.levels.iter().map(|level| find(names, &level.node.to_lowercase())).collect::<Result<_, _>>()?);
+        }
+        if let Some(prior) = &self.watch.prior {
+            self.prior_static = self.statics_of(&prior.static_after, "before the edge")?;
+        }
         Ok(())
     }
 
@@ -280,69 +374,41 @@ impl Probe for Integrator {
         if self.outcome != Outcome::Running {
             return false;
         }
-        self.raw.points += 1;
-        if self.raw.points > self.watch.max_points {
+        self.points += 1;
+        if self.points > self.watch.max_points {
             self.outcome = Outcome::TooManyPoints;
             return false;
         }
-        if !self.measuring {
-            return self.before_measuring(values);
-        }
         let time = values[self.time_index];
-
-        // static currents at the operating point
-        if self.previous.is_none() {
-            for (source, index) in self.watch.sources.iter().zip(&self.source_index) {
-                self.raw.static_before.insert(source.clone(), values[*index]);
-                self.raw.charges.insert(source.clone(), 0.0);
-            }
-            self.previous = Some(values.to_vec());
-            return true;
-        }
-        let previous = self.previous.take().unwrap();
-        let step = time - previous[self.time_index];
-
-        // trapezoidal charges
-        for (source, index) in self.watch.sources.iter().zip(&self.source_index) {
-            *self.raw.charges.get_mut(source).unwrap() += 0.5 * (previous[*index] + values[*index]) * step;
-        }
-
-        // threshold crossings
-        for (level, index) in self.watch.levels.iter().zip(&self.level_index) {
-            let (before, after) = (previous[*index], values[*index]);
-            let rising = before < level.volts && after >= level.volts;
-            let falling = before > level.volts && after <= level.volts;
-            if (rising || falling) && after != before {
-                let kept = self
-                    .raw
-                    .crossings
-                    .iter()
-                    .filter(|crossing| crossing.signal == level.signal && crossing.volts == level.volts)
-                    .count();
-                if kept < CROSSINGS_KEPT {
-                    let share = (level.volts - before) / (after - before);
-                    self.raw.crossings.push(Crossing {
-                        signal: level.signal.clone(),
-                        volts: level.volts,
-                        rising,
-                        time: previous[self.time_index] + share * step,
-                    });
+        self.last_time = time;
+        match self.phase {
+            Phase::Measuring(index) => {
+                if self.previous.is_none() {
+                    // the operating point opens the window of an edge that has no preceding edge
+                    self.open(index, values, None);
+                    return true;
                 }
+                self.measure(index, values)
+            }
+            Phase::Conditioning => {
+                let prior = self.watch.prior.as_ref().expect("a preceding edge");
+                let (edge_start, edge_end, final_output) = (prior.edge_start, prior.edge_end, prior.final_output);
+                if let Some(previous) = self.previous.take() {
+                    let step = time - previous[self.time_index];
+                    let charge = 0.5 * (self.supply_excess(&self.prior_static, &previous) + self.supply_excess(&self.prior_static, values)) * step;
+                    let near_rail = self.near(values, final_output);
+                    if self.settled_before.is_none() {
+                        self.settled_before = self.settle.step(time, charge, near_rail, edge_start, edge_end);
+                    }
+                }
+                self.previous = Some(values.to_vec());
+                self.due(0, values).unwrap_or(true)
+            }
+            Phase::Waiting(index) => {
+                self.previous = Some(values.to_vec());
+                self.due(index, values).unwrap_or(true)
             }
         }
-
-        // settle rule
-        let charge = 0.5 * (self.supply_excess(&self.static_after, &previous) + self.supply_excess(&self.static_after, values)) * step;
-        let near_rail = self.near(values, self.watch.final_output);
-        let settled = self.settle.step(time, charge, near_rail, self.watch.edge_start, self.watch.edge_end);
-        self.raw.window = time - self.raw.start;
-        self.previous = Some(values.to_vec());
-        if let Some(since) = settled {
-            self.raw.settled_at = since;
-            self.outcome = Outcome::Closed;
-            return false;
-        }
-        true
     }
 
     fn into_any(self: Box<Self>) -> Box<dyn std::any::Any> {
@@ -385,22 +451,29 @@ impl Probe for Snapshot {
 mod tests {
     use super::*;
 
+    fn edge(_rising: bool, edge_start: f64, edge_end: f64, final_output: f64, after: f64, measure_from: f64) -> Measured {
+        Measured {
+            levels: vec![
+                Level { signal: "input".into(), node: "a".into(), volts: 0.9 },
+                Level { signal: "output".into(), node: "y".into(), volts: 0.9 },
+            ],
+            edge_start,
+            edge_end,
+            final_output,
+            static_after: [("v_vpwr".to_string(), after)].into_iter().collect(),
+            measure_from,
+        }
+    }
+
     fn watch(max_points: usize) -> Watch {
         Watch {
             output: "y".into(),
             sources: vec!["v_vpwr".into(), "v_load".into()],
             powered: vec!["v_vpwr".into()],
-            levels: vec![
-                Level { signal: "input".into(), node: "a".into(), volts: 0.9 },
-                Level { signal: "output".into(), node: "y".into(), volts: 0.9 },
-            ],
-            edge_start: 1e-9,
-            edge_end: 2e-9,
-            final_output: 0.0,
             vdd: 1.8,
-            static_after: [("v_vpwr".to_string(), -1e-9)].into_iter().collect(),
             max_points,
             prior: None,
+            edges: vec![edge(true, 1e-9, 2e-9, 0.0, -1e-9, 0.0)],
         }
     }
 
@@ -435,7 +508,7 @@ mod tests {
         let mut integrator = Integrator::new(watch(100_000));
         run(&mut integrator, 1e-12, 20e-9);
         assert_eq!(integrator.outcome, Outcome::Closed);
-        let raw = &integrator.raw;
+        let raw = &integrator.raws[0];
         let input: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "input").collect();
         assert_eq!(input.len(), 1);
         assert!(input[0].rising && (input[0].time - 1.5e-9).abs() < 1e-15);
@@ -452,39 +525,27 @@ mod tests {
         // the output is within 1% of ground from 2.99 ns, held for a fifth of the time since the edge
         assert!((raw.settled_at - 2.99e-9).abs() < 2e-12, "{}", raw.settled_at);
         assert!(raw.window > raw.settled_at && raw.window < 3.5e-9, "{}", raw.window);
+        assert_eq!(raw.points, (raw.window / 1e-12).round() as usize + 1);
     }
 
     #[test]
     fn a_tail_above_the_settle_current_keeps_the_window_open() {
-        let mut integrator = Integrator::new(watch(100_000));
-        integrator.start(&names()).unwrap();
-        let mut time = 0.0;
-        while time <= 20e-9 {
-            let mut values = point(time);
-            if time > 3e-9 {
-                values[3] = -1e-9 - 2.0 * SETTLE_CURRENT;
+        for (tail, outcome) in [(2.0 * SETTLE_CURRENT, Outcome::Running), (0.5 * SETTLE_CURRENT, Outcome::Closed)] {
+            let mut integrator = Integrator::new(watch(100_000));
+            integrator.start(&names()).unwrap();
+            let mut time = 0.0;
+            while time <= 20e-9 {
+                let mut values = point(time);
+                if time > 3e-9 {
+                    values[3] = -1e-9 - tail;
+                }
+                if !integrator.point(&values) {
+                    break;
+                }
+                time += 1e-12;
             }
-            if !integrator.point(&values) {
-                break;
-            }
-            time += 1e-12;
+            assert_eq!(integrator.outcome, outcome);
         }
-        assert_eq!(integrator.outcome, Outcome::Running);
-
-        let mut integrator = Integrator::new(watch(100_000));
-        integrator.start(&names()).unwrap();
-        let mut time = 0.0;
-        while time <= 20e-9 {
-            let mut values = point(time);
-            if time > 3e-9 {
-                values[3] = -1e-9 - 0.5 * SETTLE_CURRENT;
-            }
-            if !integrator.point(&values) {
-                break;
-            }
-            time += 1e-12;
-        }
-        assert_eq!(integrator.outcome, Outcome::Closed);
     }
 
     #[test]
@@ -496,35 +557,36 @@ mod tests {
         let mut integrator = Integrator::new(watch(100));
         assert!(integrator.start(&["time".to_string(), "v(y)".to_string()]).is_err());
         let mut without_static = watch(100);
-        without_static.static_after.clear();
+        without_static.edges[0].static_after.clear();
         assert!(Integrator::new(without_static).start(&names()).is_err());
+        let mut no_edge = watch(100);
+        no_edge.edges.clear();
+        assert!(Integrator::new(no_edge).start(&names()).is_err());
     }
 
-    // a hidden-power rise of the input at 5 to 5.1 ns after a fall at 1 to 1.1 ns, the
-    // output held low; the supply draws 1 mA over the fall and 2 mA over the rise, 2 nA
-    // between them and 1 nA before and after, plus `tail` after the fall until 4 ns
+    // The input falls at 1 to 1.1 ns, rises at 5 to 5.1 ns and falls at 9 to 9.1 ns with
+    // the output held low. The supply draws 1 mA over the first fall, 2 mA over the rise
+    // and 3 mA over the second fall. It draws 2 nA with the input low and 1 nA with it
+    // high, plus `tail` from the end of the first fall until 4 ns.
     fn prior_watch() -> Watch {
         let mut watch = watch(100_000);
-        watch.edge_start = 5e-9;
-        watch.edge_end = 5.1e-9;
-        watch.prior = Some(Prior {
-            edge_start: 1e-9,
-            edge_end: 1.1e-9,
-            final_output: 0.0,
-            static_after: [("v_vpwr".to_string(), -2e-9)].into_iter().collect(),
-            measure_from: 4.98e-9,
-        });
+        watch.edges = vec![edge(true, 5e-9, 5.1e-9, 0.0, -1e-9, 4.98e-9), edge(false, 9e-9, 9.1e-9, 0.0, -2e-9, 8.98e-9)];
+        watch.prior = Some(Prior { edge_start: 1e-9, edge_end: 1.1e-9, final_output: 0.0, static_after: [("v_vpwr".to_string(), -2e-9)].into_iter().collect() });
         watch
     }
 
     fn prior_point(time: f64, tail: f64) -> Vec<f64> {
         let ns = time * 1e9;
-        let input = 1.8 * (1.0 - (ns - 1.0).clamp(0.0, 0.1) / 0.1 + (ns - 5.0).clamp(0.0, 0.1) / 0.1);
+        let ramp = |from: f64| (ns - from).clamp(0.0, 0.1) / 0.1;
+        let input = 1.8 * (1.0 - ramp(1.0) + ramp(5.0) - ramp(9.0));
         let supply = match ns {
             ns if (1.0..1.1).contains(&ns) => -1e-3,
             ns if (1.1..4.0).contains(&ns) => -2e-9 - tail,
             ns if (4.0..5.0).contains(&ns) => -2e-9,
             ns if (5.0..5.1).contains(&ns) => -2e-3,
+            ns if (5.1..9.0).contains(&ns) => -1e-9,
+            ns if (9.0..9.1).contains(&ns) => -3e-3,
+            ns if ns >= 9.1 => -2e-9,
             _ => -1e-9,
         };
         vec![time, 0.0, input, supply, 0.0]
@@ -542,57 +604,72 @@ mod tests {
     }
 
     #[test]
-    fn the_preceding_edge_settles_before_the_window() {
+    fn both_edges_follow_the_one_before() {
         let integrator = run_prior(prior_watch(), 1, 0.0);
         assert_eq!(integrator.outcome, Outcome::Closed);
-        let raw = &integrator.raw;
+        let [rise, fall] = integrator.raws.as_slice() else { panic!("{:?}", integrator.raws) };
 
-        // only the rise is integrated: 2 mA for 0.1 ns is 0.2 pC, and 2 nA over the 20 ps before it
-        assert!((raw.start - 4.98e-9).abs() < 1e-15, "{}", raw.start);
-        let supply = raw.charges["v_vpwr"];
-        assert!((supply + 0.2e-12).abs() < 1e-15, "{supply}");
-        assert_eq!(raw.static_before["v_vpwr"], -2e-9);
-        assert!((raw.prior_settled_at.unwrap() - 1.1e-9).abs() < 2e-12, "{:?}", raw.prior_settled_at);
-        assert!(raw.window > 0.1e-9 && raw.window < 1e-9, "{}", raw.window);
+        // the rise alone is in its window: 2 mA for 0.1 ns is 0.2 pC, and 2 nA over the 20 ps before it
+        assert!((rise.start - 4.98e-9).abs() < 1e-15, "{}", rise.start);
+        assert!((rise.charges["v_vpwr"] + 0.2e-12).abs() < 1e-15, "{}", rise.charges["v_vpwr"]);
+        assert_eq!(rise.static_before["v_vpwr"], -2e-9);
+        assert!((rise.prior_settled_at.unwrap() - 1.1e-9).abs() < 2e-12, "{:?}", rise.prior_settled_at);
+        assert!(rise.window > 0.1e-9 && rise.window < 1e-9, "{}", rise.window);
 
-        // the fall's input crossing is not kept, the rise's is
-        let input: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "input").collect();
-        assert_eq!(input.len(), 1);
-        assert!(input[0].rising && (input[0].time - 5.05e-9).abs() < 1e-15);
+        // the fall takes 0.3 pC and starts from the rise's static current
+        assert!((fall.start - 8.98e-9).abs() < 1e-15, "{}", fall.start);
+        assert!((fall.charges["v_vpwr"] + 0.3e-12).abs() < 1e-15, "{}", fall.charges["v_vpwr"]);
+        assert_eq!(fall.static_before["v_vpwr"], -1e-9);
+        assert!((fall.prior_settled_at.unwrap() - 5.1e-9).abs() < 2e-12, "{:?}", fall.prior_settled_at);
+
+        // each window keeps its own edge's crossings, and the points add up
+        for (raw, rising, time) in [(rise, true, 5.05e-9), (fall, false, 9.05e-9)] {
+            let input: Vec<&Crossing> = raw.crossings.iter().filter(|crossing| crossing.signal == "input").collect();
+            assert_eq!(input.len(), 1);
+            assert!(input[0].rising == rising && (input[0].time - time).abs() < 1e-15, "{input:?}");
+        }
+        let last = fall.start + fall.window;
+        assert_eq!(rise.points + fall.points, (last / 1e-12).round() as usize + 1);
     }
 
     #[test]
-    fn an_unsettled_preceding_edge_fails() {
+    fn an_unsettled_edge_before_fails() {
         // a tail of twice the settle current up to 4 ns still settles in the second before 4.98 ns
         assert_eq!(run_prior(prior_watch(), 1, 2.0 * SETTLE_CURRENT).outcome, Outcome::Closed);
 
         let mut late = prior_watch();
-        late.prior.as_mut().unwrap().measure_from = 3.9e-9;
-        late.edge_start = 3.92e-9;
-        late.edge_end = 4.02e-9;
-        assert_eq!(run_prior(late.clone(), 1, 2.0 * SETTLE_CURRENT).outcome, Outcome::PriorUnsettled);
+        late.edges[0] = edge(true, 3.92e-9, 4.02e-9, 0.0, -1e-9, 3.9e-9);
+        assert_eq!(run_prior(late.clone(), 1, 2.0 * SETTLE_CURRENT).outcome, Outcome::Unsettled(0));
 
-        // a tail of half the settle current lets the measured window open at 3.9 ns
+        // a tail of half the settle current lets the window open at 3.9 ns
         let settled = run_prior(late, 1, 0.5 * SETTLE_CURRENT);
-        assert_ne!(settled.outcome, Outcome::PriorUnsettled);
-        assert!((settled.raw.start - 3.9e-9).abs() < 1e-15, "{}", settled.raw.start);
+        assert_ne!(settled.outcome, Outcome::Unsettled(0));
+        assert!((settled.raws[0].start - 3.9e-9).abs() < 1e-15, "{}", settled.raws[0].start);
+
+        // the rise's hold has not passed when a fall's window opens 10 ps after it ends
+        let mut crowded = prior_watch();
+        crowded.edges[1] = edge(false, 5.13e-9, 5.23e-9, 0.0, -2e-9, 5.11e-9);
+        assert_eq!(run_prior(crowded, 1, 0.0).outcome, Outcome::Unsettled(1));
     }
 
     #[test]
     fn a_window_that_opens_after_the_edge_fails() {
         let mut tight = prior_watch();
-        tight.edge_start = 4.99e-9;
-        assert_eq!(run_prior(tight, 50, 0.0).outcome, Outcome::MissedStart);
+        tight.edges[0].edge_start = 4.99e-9;
+        assert_eq!(run_prior(tight, 50, 0.0).outcome, Outcome::MissedStart(0));
     }
 
     #[test]
-    fn a_garbled_preceding_edge_fails_at_the_start() {
+    fn garbled_edges_fail_at_the_start() {
         let mut after = prior_watch();
-        after.prior.as_mut().unwrap().measure_from = 5.01e-9;
+        after.edges[0].measure_from = 5.01e-9;
         assert!(Integrator::new(after).start(&names()).is_err());
         let mut overlapping = prior_watch();
         overlapping.prior.as_mut().unwrap().edge_end = 4.99e-9;
         assert!(Integrator::new(overlapping).start(&names()).is_err());
+        let mut crossed = prior_watch();
+        crossed.edges[1].measure_from = 5.05e-9;
+        assert!(Integrator::new(crossed).start(&names()).is_err());
         let mut without_static = prior_watch();
         without_static.prior.as_mut().unwrap().static_after.clear();
         assert!(Integrator::new(without_static).start(&names()).is_err());

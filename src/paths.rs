@@ -6,6 +6,7 @@ use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment, UndefinedBehavior};
 use serde::Serialize;
 
+use crate::cells::Cell;
 use crate::kit::{read_header, Header, Kit};
 use crate::ngspice::error_lines;
 
@@ -18,7 +19,6 @@ pub const SLEW: f64 = 0.08e-9;
 pub const LOAD: f64 = 10e-15;
 
 const SCRIPT: &str = "sta/paths.tcl";
-const VERILOG: &str = "sta/chain.v";
 const DECK: &str = "decks/path.sp";
 
 // transient
@@ -88,14 +88,15 @@ impl Summary {
 /// Times the chain in OpenSTA from `lib` and in ngspice from the extracted
 /// netlists, prints both delays per edge and fails past `BOUND_PCT`. The run
 /// files are written to `folder`.
-pub fn check(lib: &Path, kit: &Kit, corner: &str, folder: &Path) -> Result<Summary> {
+pub fn check(lib: &Path, kit: &Kit, cells: &[Cell], corner: &str, folder: &Path) -> Result<Summary> {
     let lib = lib.canonicalize().with_context(|| format!("Liberty file {}", lib.display()))?;
     let header = read_header(&lib)?;
-    let deck = render(kit, corner, &header)?;
+    let verilog_text = chain(kit, cells)?;
+    let deck = render(kit, &verilog_text, corner, &header)?;
 
     std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
     let verilog = folder.join("chain.v");
-    std::fs::write(&verilog, kit_chain(kit)?).with_context(|| format!("writing {}", verilog.display()))?;
+    std::fs::write(&verilog, &verilog_text).with_context(|| format!("writing {}", verilog.display()))?;
     let (sta_rise, sta_fall) = run_sta(&lib, &verilog, folder)?;
     let measures = run_spice(&deck, folder)?;
 
@@ -186,22 +187,46 @@ pub struct Instance {
     pub pins: BTreeMap<String, String>,
 }
 
-/// sta/chain.v with the kit's prefix on every cell, since the chain names cells as
-/// cells.toml does.
-pub fn kit_chain(kit: &Kit) -> Result<String> {
-    let verilog = std::fs::read_to_string(VERILOG).with_context(|| format!("chain netlist {VERILOG}"))?;
-    let cells: BTreeSet<String> = instances(&verilog)?.into_iter().map(|instance| instance.cell).collect();
-    let mut text = String::new();
-    for line in verilog.lines() {
-        let indent = &line[..line.len() - line.trim_start().len()];
-        let first = line.split_whitespace().next().unwrap_or("");
-        if cells.contains(first) {
-            text.push_str(&format!("{indent}{}{}", kit.prefix, line.trim_start()));
-        } else {
-            text.push_str(line);
+/// Stages that the chain holds at the least.
+pub const LEAST_STAGES: usize = 4;
+
+/// The chain of a library's cells: for each cell in turn, a stage for each input that
+/// has a timed arc, switching it in that arc's first side state with the other inputs
+/// tied to `one` or `zero`. The stages repeat until there are at least `LEAST_STAGES` of
+/// them and an even number of each, so that the chain has the sense of its input
+/// whatever the senses of its cells.
+pub fn chain(kit: &Kit, cells: &[Cell]) -> Result<String> {
+    let mut stages = Vec::new();
+    for cell in cells {
+        let arcs = cell.arcs()?;
+        for input in &cell.inputs {
+            if let Some(arc) = arcs.iter().find(|arc| !arc.is_hidden() && arc.input == *input) {
+                stages.push((cell, arc.clone()));
+            }
         }
-        text.push('\n');
     }
+    if stages.is_empty() {
+        bail!("no cell of the library has a timed arc to chain");
+    }
+    let mut chain = stages.clone();
+    while chain.len() < LEAST_STAGES || chain.len() % (2 * stages.len()) != 0 {
+        chain.extend(stages.iter().cloned());
+    }
+
+    let mut text = String::from("module chain (in, one, zero, out);\n  input in;\n  input one;\n  input zero;\n  output out;\n");
+    for index in 1..chain.len() {
+        text.push_str(&format!("  wire n{index};\n"));
+    }
+    text.push('\n');
+    for (index, (cell, arc)) in chain.iter().enumerate() {
+        let from = if index == 0 { "in".to_string() } else { format!("n{index}") };
+        let to = if index + 1 == chain.len() { "out".to_string() } else { format!("n{}", index + 1) };
+        let mut pins = vec![format!(".{}({from})", arc.input)];
+        pins.extend(arc.side.0.iter().map(|(pin, high)| format!(".{pin}({})", if *high { "one" } else { "zero" })));
+        pins.push(format!(".{}({to})", cell.output));
+        text.push_str(&format!("  {}{} u{} ({});\n", kit.prefix, cell.name, index + 1, pins.join(", ")));
+    }
+    text.push_str("endmodule\n");
     Ok(text)
 }
 
@@ -259,10 +284,10 @@ fn seconds(value: f64) -> String {
 }
 
 /// Renders decks/path.sp for the chain of sta/chain.v at one corner of the kit.
-pub fn render(kit: &Kit, corner: &str, header: &Header) -> Result<String> {
+pub fn render(kit: &Kit, verilog: &str, corner: &str, header: &Header) -> Result<String> {
     let facts = kit.corner(corner)?;
     let vdd = facts.vdd;
-    let chain = instances(&kit_chain(kit)?)?;
+    let chain = instances(verilog)?;
 
     // netlists and port orders
     let mut netlists = Vec::new();
@@ -487,13 +512,39 @@ mod tests {
         std::fs::remove_dir_all(folder).unwrap();
     }
 
+    fn cells(names: &[&str]) -> Vec<Cell> {
+        let file = crate::cells::CellsFile::load(Path::new("cells.toml")).unwrap();
+        names.iter().map(|name| file.get(name).unwrap().clone()).collect()
+    }
+
+    // the chain that paths_when.lib was written for, which its side-state test needs
+    const WHEN_CHAIN: &str = "module chain (in, one, zero, out);
+  input in;
+  input one;
+  input zero;
+  output out;
+  wire n1;
+  wire n2;
+  wire n3;
+
+  sky130_fd_sc_hd__inv_8 u1 (.A(in), .Y(n1));
+  sky130_fd_sc_hd__a21oi_2 u2 (.A1(n1), .A2(one), .B1(zero), .Y(n2));
+  sky130_fd_sc_hd__inv_8 u3 (.A(n2), .Y(n3));
+  sky130_fd_sc_hd__a21oi_2 u4 (.A1(zero), .A2(zero), .B1(n3), .Y(out));
+endmodule
+";
+
     #[test]
     fn chain_netlist() {
-        let chain = instances(&std::fs::read_to_string(VERILOG).unwrap()).unwrap();
+        let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        let chain = instances(&chain(&kit, &cells(&["inv_8", "a21oi_2"])).unwrap()).unwrap();
         let names: Vec<&str> = chain.iter().map(|instance| instance.name.as_str()).collect();
-        assert_eq!(names, ["u1", "u2", "u3", "u4"]);
-        assert_eq!(chain[3].pins["B1"], "n3");
-        assert_eq!(chain[3].pins["A2"], "zero");
+        assert_eq!(names, ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8"]);
+        let inputs: Vec<(&str, &str)> = chain.iter().map(|instance| (instance.cell.as_str(), instance.pins.iter().find(|(_, net)| net.starts_with('n') || *net == "in").unwrap().0.as_str())).collect();
+        assert_eq!(inputs[..4], [("sky130_fd_sc_hd__inv_8", "A"), ("sky130_fd_sc_hd__a21oi_2", "A1"), ("sky130_fd_sc_hd__a21oi_2", "A2"), ("sky130_fd_sc_hd__a21oi_2", "B1")]);
+        assert_eq!((chain[1].pins["A2"].as_str(), chain[1].pins["B1"].as_str()), ("one", "zero"));
+        assert_eq!((chain[3].pins["A1"].as_str(), chain[3].pins["A2"].as_str(), chain[3].pins["B1"].as_str()), ("zero", "zero", "n3"));
+        assert_eq!((chain[0].pins["A"].as_str(), chain[7].pins["Y"].as_str()), ("in", "out"));
         assert!(instances("module m (a);\n  input a;\nendmodule\n").is_err());
         assert!(instances("cell u1 (.A(a), .Y(y);\n").is_err());
     }
@@ -501,11 +552,14 @@ mod tests {
     #[test]
     fn the_chain_takes_each_kit_prefix() {
         for (file, prefix) in [("kits/sky130hd.toml", "sky130_fd_sc_hd__"), ("kits/sky130hdll.toml", "sky130_fd_sc_hdll__")] {
-            let chain = instances(&kit_chain(&Kit::load(Path::new(file)).unwrap()).unwrap()).unwrap();
-            let cells: Vec<String> = chain.iter().map(|instance| instance.cell.clone()).collect();
-            assert_eq!(cells, [format!("{prefix}inv_8"), format!("{prefix}a21oi_2"), format!("{prefix}inv_8"), format!("{prefix}a21oi_2")]);
-            assert_eq!(chain[1].pins["A2"], "one");
+            let kit = Kit::load(Path::new(file)).unwrap();
+            let inverters = instances(&chain(&kit, &cells(&["inv_8"])).unwrap()).unwrap();
+            assert_eq!(inverters.iter().map(|instance| instance.cell.clone()).collect::<Vec<_>>(), vec![format!("{prefix}inv_8"); 4]);
+            let gates = instances(&chain(&kit, &cells(&["a21oi_2"])).unwrap()).unwrap();
+            assert_eq!(gates.len(), 6);
+            assert!(gates.iter().all(|instance| instance.cell == format!("{prefix}a21oi_2")));
         }
+        assert!(chain(&Kit::load(Path::new("kits/sky130hd.toml")).unwrap(), &[]).is_err());
     }
 
     #[test]
@@ -513,10 +567,11 @@ mod tests {
         let mut kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
         kit.netlist = "tests/cases/paths_no_such_folder/{cell}.spice".to_string();
         let header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
-        let error = render(&kit, "tt", &header).unwrap_err();
+        let both = cells(&["inv_8", "a21oi_2"]);
+        let error = render(&kit, &chain(&kit, &both).unwrap(), "tt", &header).unwrap_err();
         assert!(format!("{error:#}").contains("paths_no_such_folder/sky130_fd_sc_hd__"), "{error:#}");
         let folder = scratch("missing-netlist");
-        assert!(check(Path::new("tests/cases/paths_when.lib"), &kit, "tt", &folder).is_err());
+        assert!(check(Path::new("tests/cases/paths_when.lib"), &kit, &both, "tt", &folder).is_err());
     }
 
     #[test]
@@ -524,10 +579,8 @@ mod tests {
         let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
         let header = kit.header("tt").unwrap();
 
-        // render reads the converted netlist and does not write it, so it is converted
-        // here as the setup of a run would do
         kit.write_netlist("a21oi_2").unwrap();
-        let deck = render(&kit, "tt", &header).unwrap();
+        let deck = render(&kit, &chain(&kit, &cells(&["inv_8", "a21oi_2"])).unwrap(), "tt", &header).unwrap();
 
         let root = std::env::current_dir().unwrap().canonicalize().unwrap();
         let includes: Vec<&str> = deck.lines().filter(|line| line.starts_with(".include ")).collect();
@@ -552,7 +605,7 @@ mod tests {
         let mut kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
         kit.cdl = Some("tests/cases/paths_no_such.cdl".to_string());
         let header = read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
-        match render(&kit, "tt", &header) {
+        match render(&kit, &chain(&kit, &cells(&["inv_8", "a21oi_2"])).unwrap(), "tt", &header) {
             Ok(deck) => panic!("the deck was rendered without its CDL:\n{deck}"),
             Err(error) => assert!(format!("{error:#}").contains("tests/cases/paths_no_such.cdl"), "{error:#}"),
         }
@@ -564,10 +617,11 @@ mod tests {
         let folder = scratch("garbled");
         std::fs::create_dir_all(&folder).unwrap();
         let verilog = folder.join("chain.v");
-        std::fs::write(&verilog, kit_chain(&kit).unwrap()).unwrap();
+        std::fs::write(&verilog, WHEN_CHAIN).unwrap();
+        let both = cells(&["inv_8", "a21oi_2"]);
         assert!(run_sta(Path::new("tests/cases/paths_garbled.lib"), &verilog, &folder).is_err());
-        assert!(check(Path::new("tests/cases/paths_garbled.lib"), &kit, "tt", &folder).is_err());
-        assert!(check(Path::new("tests/cases/paths_no_such.lib"), &kit, "tt", &folder).is_err());
+        assert!(check(Path::new("tests/cases/paths_garbled.lib"), &kit, &both, "tt", &folder).is_err());
+        assert!(check(Path::new("tests/cases/paths_no_such.lib"), &kit, &both, "tt", &folder).is_err());
         std::fs::remove_dir_all(folder).unwrap();
     }
 
@@ -579,7 +633,7 @@ mod tests {
         let folder = scratch("when");
         std::fs::create_dir_all(&folder).unwrap();
         let verilog = folder.join("chain.v");
-        std::fs::write(&verilog, kit_chain(&Kit::load(Path::new("kits/sky130hd.toml")).unwrap()).unwrap()).unwrap();
+        std::fs::write(&verilog, WHEN_CHAIN).unwrap();
         let (rise, fall) = run_sta(Path::new("tests/cases/paths_when.lib"), &verilog, &folder).unwrap();
         std::fs::remove_dir_all(folder).unwrap();
         assert!((rise - 0.14e-9).abs() < 1e-15, "{rise:e}");
@@ -591,7 +645,7 @@ mod tests {
         let folder = scratch("when-hdll");
         std::fs::create_dir_all(&folder).unwrap();
         let verilog = folder.join("chain.v");
-        std::fs::write(&verilog, kit_chain(&Kit::load(Path::new("kits/sky130hdll.toml")).unwrap()).unwrap()).unwrap();
+        std::fs::write(&verilog, WHEN_CHAIN.replace("sky130_fd_sc_hd__", "sky130_fd_sc_hdll__")).unwrap();
 
         // paths_when.lib with the hdll prefix and derate, whose tables do not depend on slew
         let text = std::fs::read_to_string("tests/cases/paths_when.lib").unwrap();

@@ -30,8 +30,19 @@ struct Chunk {
     identity: String,
     job: String,
     label: String,
-    requests: Vec<Request>,
+    /// The requests of each transient, which share its spec but for the edge they take.
+    transients: Vec<Vec<Request>>,
     estimate: f64,
+}
+
+impl Chunk {
+    fn requests(&self) -> Vec<Request> {
+        self.transients.iter().flatten().cloned().collect()
+    }
+
+    fn cases(&self) -> usize {
+        self.transients.iter().map(Vec::len).sum()
+    }
 }
 
 /// A worker process with its session loaded, kept for the next chunk of the same
@@ -103,7 +114,7 @@ impl Runner {
     /// Any failed case makes this return an error that lists each failure's text.
     pub fn execute(&mut self, setups: &[Setup], requests: Vec<Request>) -> Result<BTreeMap<String, Raw>> {
         let mut answers = BTreeMap::new();
-        let mut misses: BTreeMap<usize, Vec<Request>> = BTreeMap::new();
+        let mut misses: BTreeMap<usize, Vec<Vec<Request>>> = BTreeMap::new();
         for request in requests {
             if answers.contains_key(&request.spec.key) {
                 continue;
@@ -114,9 +125,14 @@ impl Runner {
                     answers.insert(request.spec.key.clone(), raw);
                 }
                 None => {
-                    let list = misses.entry(request.setup).or_default();
-                    if !list.iter().any(|other| other.spec.key == request.spec.key) {
-                        list.push(request);
+                    let groups = misses.entry(request.setup).or_default();
+                    match groups.iter_mut().find(|group| group[0].spec.transient == request.spec.transient) {
+                        Some(group) => {
+                            if !group.iter().any(|other| other.spec.key == request.spec.key) {
+                                group.push(request);
+                            }
+                        }
+                        None => groups.push(vec![request]),
                     }
                 }
             }
@@ -125,14 +141,16 @@ impl Runner {
             return Ok(answers);
         }
 
-        // chunks of about a minute, longest first
+        // chunks of about a minute, longest first, never splitting a transient
         let mut chunks = Vec::new();
-        for (setup_index, list) in misses {
+        for (setup_index, groups) in misses {
             let setup = &setups[setup_index];
             let per_case = self.seconds.get(&setup.job.cell).copied().unwrap_or(FIRST_CASE_SECONDS);
-            let sizes = chunk_sizes(list.len(), per_case, setup.limits.chunk_seconds);
+            let cases: usize = groups.iter().map(Vec::len).sum();
+            let per_transient = per_case * cases as f64 / groups.len() as f64;
+            let sizes = chunk_sizes(groups.len(), per_transient, setup.limits.chunk_seconds);
             let count = sizes.len();
-            let mut rest = list.as_slice();
+            let mut rest = groups.as_slice();
             for (index, size) in sizes.into_iter().enumerate() {
                 let (part, after) = rest.split_at(size);
                 rest = after;
@@ -144,14 +162,19 @@ impl Runner {
                     identity,
                     job: format!("{} {} {}", setup.job.kit, setup.job.tag, setup.job.cell),
                     label: format!("{} {} {} chunk {}/{}", setup.job.kit, setup.job.tag, setup.job.cell, index + 1, count),
-                    requests: part.to_vec(),
-                    estimate: part.len() as f64 * per_case,
+                    estimate: part.iter().map(Vec::len).sum::<usize>() as f64 * per_case,
+                    transients: part.to_vec(),
                 });
             }
         }
         chunks.sort_by(|a, b| b.estimate.total_cmp(&a.estimate));
-        let total: usize = chunks.iter().map(|chunk| chunk.requests.len()).sum();
-        eprintln!("pirb: {total} cases to simulate in {} sessions on {} workers", chunks.len(), self.jobs.min(chunks.len()));
+        let total: usize = chunks.iter().map(Chunk::cases).sum();
+        let transients: usize = chunks.iter().map(|chunk| chunk.transients.len()).sum();
+        eprintln!(
+            "pirb: {total} cases in {transients} transients to simulate in {} sessions on {} workers",
+            chunks.len(),
+            self.jobs.min(chunks.len())
+        );
 
         // each slot keeps its worker, and takes a chunk of that worker's session first
         let queue = Shared::new(Mutex::new(chunks.into_iter().collect::<VecDeque<_>>()));
@@ -312,8 +335,8 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
             match start(executable, folder, &chunk, sender) {
                 Ok(worker) => worker,
                 Err(message) => {
-                    fail_all(&chunk.requests, &message, sender);
-                    let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+                    fail_all(&chunk.requests(), &message, sender);
+                    let _ = sender.send(Event::Ended { cases: chunk.cases(), label: chunk.label, seconds: started.elapsed().as_secs_f64() });
                     return None;
                 }
             }
@@ -322,7 +345,7 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
 
     // cases go in from their own thread, so that neither pipe can fill and stall
     let mut stdin = worker.stdin.take().expect("a live worker's stdin");
-    let lines: Vec<String> = chunk.requests.iter().map(|request| serde_json::to_string(&request.spec).expect("case line")).collect();
+    let lines: Vec<String> = chunk.transients.iter().map(|group| serde_json::to_string(&group[0].spec).expect("case line")).collect();
     let writer = std::thread::spawn(move || {
         for line in lines {
             if writeln!(stdin, "{line}").is_err() {
@@ -333,7 +356,7 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
         stdin
     });
 
-    let mut pending: BTreeMap<String, Request> = chunk.requests.iter().map(|request| (request.spec.key.clone(), request.clone())).collect();
+    let mut pending: BTreeMap<String, Vec<Request>> = chunk.transients.iter().map(|group| (group[0].spec.key.clone(), group.clone())).collect();
     let mut lost = None;
     while !pending.is_empty() {
         let Some(Ok(line)) = worker.replies.next() else {
@@ -345,13 +368,18 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
         };
         match serde_json::from_str::<Reply>(&line) {
             Ok(Reply::Case(result)) => {
-                let Some(request) = pending.remove(&result.key) else { continue };
-                let outcome = match (result.error, result.raw) {
-                    (None, Some(raw)) => Ok(raw),
-                    (Some(message), _) => Err(message),
-                    (None, None) => Err("the worker sent neither a result nor an error".to_string()),
-                };
-                let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds, analysis: result.analysis });
+                let Some(group) = pending.remove(&result.key) else { continue };
+
+                // the edges of a transient share its time
+                let share = group.len() as f64;
+                for request in group {
+                    let outcome = match (&result.error, result.raws.get(request.spec.edge)) {
+                        (Some(message), _) => Err(message.clone()),
+                        (None, Some(raw)) => Ok(raw.clone()),
+                        (None, None) => Err(format!("the worker sent {} edges where edge {} was wanted", result.raws.len(), request.spec.edge)),
+                    };
+                    let _ = sender.send(Event::Done { request, outcome, seconds: result.seconds / share, analysis: result.analysis / share });
+                }
             }
             Ok(Reply::Loaded { .. }) => {
                 lost = Some(format!("the worker loaded its session twice: {line}"));
@@ -367,12 +395,12 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
     }
     let stdin = writer.join().ok();
     if let Some(message) = lost {
-        fail_all(&pending.values().cloned().collect::<Vec<_>>(), &message, sender);
-        let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+        fail_all(&pending.values().flatten().cloned().collect::<Vec<_>>(), &message, sender);
+        let _ = sender.send(Event::Ended { cases: chunk.cases(), label: chunk.label, seconds: started.elapsed().as_secs_f64() });
         return None;
     }
     worker.stdin = stdin;
-    let _ = sender.send(Event::Ended { label: chunk.label, seconds: started.elapsed().as_secs_f64(), cases: chunk.requests.len() });
+    let _ = sender.send(Event::Ended { cases: chunk.cases(), label: chunk.label, seconds: started.elapsed().as_secs_f64() });
     worker.stdin.is_some().then_some(worker)
 }
 
@@ -387,7 +415,7 @@ mod tests {
             identity: identity.to_string(),
             job: String::new(),
             label: label.to_string(),
-            requests: Vec::new(),
+            transients: Vec::new(),
             estimate: 0.0,
         }
     }

@@ -24,24 +24,30 @@ pub struct Required {
     pub rising: bool,
 }
 
-/// One case as the worker runs it.
+/// One case: an edge of a transient that may measure more than one edge. `key` is the
+/// case's own key and `edge` the index of its edge, while `transient` keys the transient
+/// that every edge of it shares, so that the runner simulates it once.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CaseSpec {
     pub key: String,
-    pub settle: Vec<String>,
-    /// Levels before the measured edge, for the static currents of a preceding edge.
+    pub transient: String,
+    pub edge: usize,
+    /// Lines that hold the inputs at their levels after each measured edge.
+    pub settle: Vec<Vec<String>>,
+    /// Lines that hold them at their levels after a preceding edge.
     pub before: Vec<String>,
     pub alter: Vec<String>,
     pub tran: String,
     pub watch: Watch,
-    pub required: Vec<Required>,
+    pub required: Vec<Vec<Required>>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct CaseResult {
     pub key: String,
     pub error: Option<String>,
-    pub raw: Option<Raw>,
+    /// The raw figures of each measured edge of the transient.
+    pub raws: Vec<Raw>,
     pub seconds: f64,
     /// Seconds spent in the transient itself, the rest being the session's own work.
     pub analysis: f64,
@@ -124,11 +130,16 @@ impl Session {
         Ok(currents)
     }
 
-    pub fn run(&mut self, case: &CaseSpec) -> Result<Raw> {
+    pub fn run(&mut self, case: &CaseSpec) -> Result<Vec<Raw>> {
         let mut watch = case.watch.clone();
-        watch.static_after = self.static_currents(&case.settle, &watch.powered)?;
+        if watch.edges.len() != case.settle.len() || watch.edges.len() != case.required.len() {
+            bail!("the case has {} edges, {} sets of settled levels and {} sets of crossings", watch.edges.len(), case.settle.len(), case.required.len());
+        }
+        for (edge, settle) in watch.edges.iter_mut().zip(&case.settle) {
+            edge.static_after = self.static_currents(settle, &case.watch.powered)?;
+        }
         if let Some(prior) = watch.prior.as_mut() {
-            prior.static_after = self.static_currents(&case.before, &watch.powered)?;
+            prior.static_after = self.static_currents(&case.before, &case.watch.powered)?;
         }
         self.alter(&case.alter)?;
         let started = Instant::now();
@@ -145,32 +156,35 @@ impl Session {
             Outcome::Closed => {}
             Outcome::TooManyPoints => bail!("more than {} accepted time points", watch.max_points),
             Outcome::Running => bail!(
-                "the run ended {:.4e} s into the window before the output was within 1% of its rail and the supply current had settled",
-                integrator.raw.window
+                "the run ended at {:.4e} s before every measured edge's output was within 1% of its rail and the supply current had settled",
+                integrator.last_time
             ),
-            Outcome::PriorUnsettled => bail!(
-                "the preceding edge had not settled when the measured edge was due at {:.4e} s",
-                integrator.raw.window
-            ),
-            Outcome::MissedStart => bail!("no time point fell between the preceding edge and the start of the measured one"),
-        }
-        let mut raw = integrator.raw;
-        for wanted in &case.required {
-            let found = raw
-                .crossings
-                .iter()
-                .any(|crossing| crossing.signal == wanted.signal && crossing.volts == wanted.volts && crossing.rising == wanted.rising);
-            if !found {
-                bail!(
-                    "{} never crossed {:.4} V {}",
-                    wanted.signal,
-                    wanted.volts,
-                    if wanted.rising { "rising" } else { "falling" }
-                );
+            Outcome::Unsettled(0) if watch.prior.is_some() => {
+                bail!("the preceding edge had not settled when the measured edge was due at {:.4e} s", integrator.last_time)
             }
+            Outcome::Unsettled(index) => bail!("measured edge {} had not settled when edge {index} was due at {:.4e} s", index.saturating_sub(1), integrator.last_time),
+            Outcome::MissedStart(index) => bail!("no time point fell between the edge before and the start of measured edge {index}"),
         }
-        raw.static_after = watch.static_after;
-        Ok(raw)
+        let mut raws = integrator.raws;
+        for ((raw, required), edge) in raws.iter_mut().zip(&case.required).zip(&watch.edges) {
+            for wanted in required {
+                let found = raw
+                    .crossings
+                    .iter()
+                    .any(|crossing| crossing.signal == wanted.signal && crossing.volts == wanted.volts && crossing.rising == wanted.rising);
+                if !found {
+                    bail!(
+                        "{} never crossed {:.4} V {} in the window from {:.4e} s",
+                        wanted.signal,
+                        wanted.volts,
+                        if wanted.rising { "rising" } else { "falling" },
+                        raw.start
+                    );
+                }
+            }
+            raw.static_after = edge.static_after.clone();
+        }
+        Ok(raws)
     }
 }
 
@@ -217,8 +231,8 @@ pub fn serve(folder: &Path) -> Result<()> {
         let outcome = session.run(&case);
         let seconds = started.elapsed().as_secs_f64();
         let result = match outcome {
-            Ok(raw) => CaseResult { key: case.key.clone(), error: None, raw: Some(raw), seconds, analysis: session.analysis },
-            Err(error) => CaseResult { key: case.key.clone(), error: Some(format!("{error:#}")), raw: None, seconds, analysis: session.analysis },
+            Ok(raws) => CaseResult { key: case.key.clone(), error: None, raws, seconds, analysis: session.analysis },
+            Err(error) => CaseResult { key: case.key.clone(), error: Some(format!("{error:#}")), raws: Vec::new(), seconds, analysis: session.analysis },
         };
         send(&mut out, &Reply::Case(result))?;
     }
