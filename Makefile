@@ -1,10 +1,11 @@
 PLAN ?= plans/ci.toml
+DIFF_PLAN ?= plans/diff.toml
 JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
 CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
 HDLL_CELLS = sky130_fd_sc_hdll__inv_8
 
-.PHONY: build test extract run liberty check-unseen check-shipped check-paths checks signoff check bench kits
+.PHONY: build test extract run diff liberty check-unseen check-shipped check-paths checks signoff check bench kits
 
 build:
 	cargo build --release --locked
@@ -18,6 +19,9 @@ extract:
 
 run: build extract
 	$(PIRB) run $(PLAN) --jobs $(JOBS)
+
+diff: build extract
+	$(PIRB) run $(DIFF_PLAN) --jobs $(JOBS)
 
 liberty: build
 	$(PIRB) liberty $(PLAN)
@@ -36,7 +40,7 @@ checks: check-unseen check-shipped check-paths
 signoff:
 	status=0; for name in hd hdll; do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
-check: extract test run checks signoff
+check: extract test run diff checks signoff
 
 bench: build extract
 	$(PIRB) bench $(PLAN) --report doc/bench.rst

@@ -229,7 +229,7 @@ pub fn sample_job(store: &Store, job: &Job, arcs: &[Arc]) -> Result<Vec<Point>> 
     let mut points = Vec::new();
     for arc in arcs {
         let (grid, _) = store
-            .grid(&job.kit, &job.corner, &job.options, &job.cell, &arc.name())?
+            .grid(&job.kit, &job.tag, &job.cell, &arc.name())?
             .with_context(|| format!("the store has no grid for {} {} {} (run pirb run first)", job.kit, job.cell, arc.name()))?;
         points.extend(sample(arc, &grid)?);
     }
@@ -572,10 +572,10 @@ pub fn most_rounds(limits: &crate::sweep::Limits) -> usize {
 pub fn coverage(connection: &Connection, run: i64, job: &Job, grids: &[(Arc, Grid)]) -> Result<(usize, usize, usize)> {
     let mut statement = connection.prepare(
         "select arc, edge, slew, load, coalesce(max(run = ?1), 0) from cases \
-         where kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 and status = 'ok' group by arc, edge, slew, load",
+         where kit = ?2 and tag = ?3 and cell = ?4 and status = 'ok' group by arc, edge, slew, load",
     )?;
     let found: BTreeMap<(String, String, u64, u64), bool> = statement
-        .query_map(params![run, job.kit, job.corner, job.options, job.cell], |row| {
+        .query_map(params![run, job.kit, job.tag, job.cell], |row| {
             Ok(((row.get(0)?, row.get(1)?, row.get::<_, f64>(2)?.to_bits(), row.get::<_, f64>(3)?.to_bits()), row.get(4)?))
         })?
         .collect::<rusqlite::Result<_>>()?;
@@ -605,11 +605,11 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
         let job = &setup.job;
         let label = job_label(job);
         let mut statement = connection.prepare(
-            "select status, count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 group by status",
+            "select status, count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 group by status",
         )?;
         let mut spent = BTreeMap::new();
         let counts: BTreeMap<String, i64> = statement
-            .query_map(params![run, job.kit, job.corner, job.options, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, i64>(1)?, row.get::<_, f64>(2)?)))?
+            .query_map(params![run, job.kit, job.tag, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, i64>(1)?, row.get::<_, f64>(2)?)))?
             .map(|row| row.map(|(status, count, seconds)| {
                 spent.insert(status.clone(), seconds);
                 (status, count)
@@ -626,7 +626,7 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
         let mut grids = Vec::new();
         for arc in &setup.arcs {
             let (grid, _) = store
-                .grid(&job.kit, &job.corner, &job.options, &job.cell, &arc.name())?
+                .grid(&job.kit, &job.tag, &job.cell, &arc.name())?
                 .with_context(|| format!("the store has no grid for {} {} (run pirb run first)", job.cell, arc.name()))?;
             grids.push((arc.clone(), grid));
         }
@@ -652,9 +652,9 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
             }
         };
         let (hidden_cases, hidden_seconds): (i64, Option<f64>) = connection.query_row(
-            "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and corner = ?3 and options = ?4 and cell = ?5 \
+            "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 \
              and status = 'ok' and arc like '%:hidden:%'",
-            params![run, job.kit, job.corner, job.options, job.cell],
+            params![run, job.kit, job.tag, job.cell],
             |row| Ok((row.get(0)?, row.get(1)?)),
         )?;
         summary.sizing.push(Sizing {
@@ -1007,11 +1007,19 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("pirb-bench-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
-        let job = Job { kit: "sky130hd".into(), corner: "tt".into(), options: "default".into(), cell: "inv_8".into(), tag: "tt".into() };
+        let job = Job {
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            models: "default".into(),
+            cell: "inv_8".into(),
+            tag: "tt".into(),
+            library: true,
+        };
         let inverter = arcs("inv_8");
         assert!(sample_job(&store, &job, &inverter).is_err());
         let grid = Grid { slews: vec![10e-12, 20e-12, 40e-12], loads: vec![1e-15, 2e-15, 4e-15] };
-        store.save_grid("sky130hd", "tt", "default", "inv_8", &inverter[0].name(), &grid, None).unwrap();
+        store.save_grid(&job, &inverter[0].name(), &grid, None).unwrap();
         assert_eq!(sample_job(&store, &job, &inverter).unwrap().len(), 8);
         let other = Job { kit: "nokit".into(), ..job };
         assert!(sample_job(&store, &other, &inverter).is_err());
@@ -1022,8 +1030,10 @@ mod tests {
         CaseRow {
             key: key.into(),
             kit: "sky130hd".into(),
+            tag: "tt".into(),
             corner: "tt".into(),
             options: "default".into(),
+            models: "default".into(),
             cell: "a21oi_2".into(),
             arc: arc.into(),
             edge: "rise".into(),
@@ -1081,7 +1091,15 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let path = folder.join("pirb.sqlite");
         let mut store = Store::open(&path).unwrap();
-        let job = Job { kit: "sky130hd".into(), corner: "tt".into(), options: "default".into(), cell: "inv_8".into(), tag: "tt".into() };
+        let job = Job {
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            models: "default".into(),
+            cell: "inv_8".into(),
+            tag: "tt".into(),
+            library: true,
+        };
         let arc = arcs("inv_8").into_iter().find(|arc| !arc.is_hidden()).unwrap();
         let grid = Grid { slews: vec![10e-12, 20e-12], loads: vec![1e-15, 2e-15] };
         let first = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
@@ -1092,8 +1110,10 @@ mod tests {
             let row = |key: String| CaseRow {
                 key,
                 kit: job.kit.clone(),
+                tag: job.tag.clone(),
                 corner: job.corner.clone(),
                 options: job.options.clone(),
+                models: job.models.clone(),
                 cell: job.cell.clone(),
                 arc: point.arc.clone(),
                 edge: edge_name(point.rising).to_string(),

@@ -109,6 +109,7 @@ impl Setup {
     }
 
     pub fn with_kit(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str, kit: Kit) -> Result<Setup> {
+        let kit = kit.with_models(&job.models)?;
         let corner = kit.corner(&job.corner)?.clone();
         let header = kit.header(&job.corner)?;
         let cell = cells.get(&job.cell)?.clone();
@@ -330,8 +331,10 @@ impl Setup {
         let row = CaseRow {
             key: spec.key.clone(),
             kit: self.job.kit.clone(),
+            tag: self.job.tag.clone(),
             corner: self.job.corner.clone(),
             options: self.job.options.clone(),
+            models: self.job.models.clone(),
             cell: self.job.cell.clone(),
             arc: point.arc.clone(),
             edge: edge_name(point.rising).to_string(),

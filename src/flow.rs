@@ -9,7 +9,7 @@ use crate::grid::{self, Characterised};
 use crate::liberty::{self, CellModel, LibraryModel};
 use crate::run::Runner;
 use crate::store::Store;
-use crate::sweep::{Job, Plan};
+use crate::sweep::Plan;
 use crate::table::{self, ArcTables};
 
 pub const STORE: &str = "build/pirb.sqlite";
@@ -23,14 +23,28 @@ pub fn library_path(kit: &str, tag: &str) -> PathBuf {
     PathBuf::from(format!("build/lib/{kit}/{tag}.lib"))
 }
 
-/// Removes each library that the jobs would write, so that a run that fails leaves none
+/// The libraries and diff files that a run of the plan writes: a library for each tag
+/// it builds in full, and a diff for each changed tag, by kit.
+pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
+    let mut paths = BTreeSet::new();
+    for job in &plan.jobs {
+        if job.library {
+            paths.insert(library_path(&job.kit, &job.tag));
+        }
+        if plan.pair_of(&job.tag).is_some() {
+            paths.insert(crate::diff::csv_path(&job.kit, &job.tag));
+        }
+    }
+    paths
+}
+
+/// Removes each file that the run would write, so that a run that fails leaves none
 /// behind for the checks to read.
-pub fn remove_libraries(jobs: &[Job]) -> Result<()> {
-    let paths: BTreeSet<PathBuf> = jobs.iter().map(|job| library_path(&job.kit, &job.tag)).collect();
-    for path in paths {
+pub fn remove_outputs(plan: &Plan) -> Result<()> {
+    for path in outputs(plan) {
         match std::fs::remove_file(&path) {
             Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("removing the old library {}", path.display()));
+                return Err(error).with_context(|| format!("removing the old {}", path.display()));
             }
             _ => {}
         }
@@ -124,16 +138,17 @@ pub fn write_libraries(setups: &[Setup], done: Vec<Characterised>, generator: &s
     Ok((written, left_out))
 }
 
-/// Tables of every job from the stored grids and results, with no simulation.
+/// Tables of every job that builds a library, from the stored grids and results, with no
+/// simulation.
 pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>> {
     let mut done = Vec::new();
-    for (index, setup) in setups.iter().enumerate() {
+    for (index, setup) in setups.iter().enumerate().filter(|(_, setup)| setup.job.library) {
         let mut tables = Vec::new();
         let mut left_out = Vec::new();
         for arc in &setup.arcs {
             let (grid, reason) = store
-                .grid(&setup.job.kit, &setup.job.corner, &setup.job.options, &setup.job.cell, &arc.name())?
-                .with_context(|| format!("the store has no grid for {} {} (run pirb run first)", setup.job.cell, arc.name()))?;
+                .grid(&setup.job.kit, &setup.job.tag, &setup.job.cell, &arc.name())?
+                .with_context(|| format!("the store has no grid for {} {} {} {} (run pirb run first)", setup.job.kit, setup.job.tag, setup.job.cell, arc.name()))?;
             left_out.extend(reason);
             let expected = grid::expected(&grid, arc);
             let mut answers = BTreeMap::new();
@@ -156,9 +171,26 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
     grid::characterise(runner, setups)
 }
 
+/// Simulates each changed job at its baseline's grid points, once the jobs that build a
+/// library have their grids.
+pub fn diff_points(runner: &mut Runner, setups: &[Setup], links: &[crate::diff::Link]) -> Result<()> {
+    let requests = crate::diff::requests(links, setups, &runner.store)?;
+    runner.execute(setups, requests)?;
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_diff_only_tag_writes_no_library() {
+        let outputs = |plan: &str| -> Vec<String> {
+            outputs(&Plan::load(Path::new(plan)).unwrap()).iter().map(|path| path.display().to_string()).collect()
+        };
+        assert_eq!(outputs("plans/diff.toml"), ["build/lib/sky130hd/tt-gear.diff.csv", "build/lib/sky130hd/tt-older-models.diff.csv"]);
+        assert_eq!(outputs("plans/ci.toml"), ["build/lib/sky130hd/tt.lib", "build/lib/sky130hdll/tt.lib"]);
+    }
 
     #[test]
     fn run_folders_follow_the_store() {

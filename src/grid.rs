@@ -88,10 +88,14 @@ pub fn next_load(history: &[(f64, f64)]) -> Result<f64> {
     Ok(next.clamp(load_b / 8.0, load_b * 8.0))
 }
 
-pub fn search_loads(runner: &mut Runner, setups: &[Setup], rounds: usize) -> Result<Vec<(f64, Vec<(f64, f64)>)>> {
+/// A job's load limit and the (load, worst slew) points of its search.
+pub type LoadLimit = (f64, Vec<(f64, f64)>);
+
+/// Load limits of the jobs that build a library, by setup; other jobs get none.
+pub fn search_loads(runner: &mut Runner, setups: &[Setup], rounds: usize) -> Result<Vec<Option<LoadLimit>>> {
     let mut history: Vec<Vec<(f64, f64)>> = vec![Vec::new(); setups.len()];
     let mut trying: Vec<Vec<f64>> = vec![SEARCH_LOADS.to_vec(); setups.len()];
-    let mut found: Vec<Option<f64>> = vec![None; setups.len()];
+    let mut found: Vec<Option<f64>> = setups.iter().map(|setup| (!setup.job.library).then_some(f64::NAN)).collect();
     for _ in 0..rounds {
         let mut requests = Vec::new();
         for (index, setup) in setups.iter().enumerate() {
@@ -129,10 +133,14 @@ pub fn search_loads(runner: &mut Runner, setups: &[Setup], rounds: usize) -> Res
     }
     let mut limits = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
+        if !setup.job.library {
+            limits.push(None);
+            continue;
+        }
         let Some(load) = found[index] else {
             bail!("the load search of {} did not reach {} ns within {rounds} rounds: {:?}", setup.job.cell, LAST_SLEW * 1e9, history[index]);
         };
-        limits.push((load, history[index].clone()));
+        limits.push(Some((load, history[index].clone())));
     }
     Ok(limits)
 }
@@ -264,7 +272,7 @@ fn insert_sorted(axis: &mut Vec<f64>, value: f64) {
 }
 
 /// First pass on seven points per axis, then midpoints and splits until every centre is
-/// met or an axis is full.
+/// met or an axis is full. Only the jobs that build a library are characterised.
 pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Characterised>> {
     let rounds = setups.iter().map(|setup| setup.limits.load_search_rounds).max().unwrap_or(0);
     let limits = search_loads(runner, setups, rounds)?;
@@ -272,8 +280,9 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
     let slews = geometric(FIRST_SLEW, LAST_SLEW, FIRST_POINTS);
     let mut states = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
+        let Some((load_limit, _)) = &limits[index] else { continue };
         for arc in &setup.arcs {
-            let loads = if arc.is_hidden() { vec![FIRST_LOAD] } else { geometric(FIRST_LOAD, limits[index].0, FIRST_POINTS) };
+            let loads = if arc.is_hidden() { vec![FIRST_LOAD] } else { geometric(FIRST_LOAD, *load_limit, FIRST_POINTS) };
             states.push(ArcState {
                 setup: index,
                 arc: arc.clone(),
@@ -432,17 +441,11 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
     }
 
     // tables from the final grids
-    let mut done: Vec<Characterised> = setups
+    let mut done: Vec<Characterised> = limits
         .iter()
         .enumerate()
-        .map(|(index, _)| Characterised {
-            setup: index,
-            load_limit: limits[index].0,
-            tables: Vec::new(),
-            left_out: Vec::new(),
-            search: limits[index].1.clone(),
-            midpoints: Vec::new(),
-        })
+        .filter_map(|(index, limit)| limit.as_ref().map(|(load_limit, search)| (index, *load_limit, search.clone())))
+        .map(|(index, load_limit, search)| Characterised { setup: index, load_limit, tables: Vec::new(), left_out: Vec::new(), search, midpoints: Vec::new() })
         .collect();
     for state in states {
         let setup = &setups[state.setup];
@@ -455,8 +458,8 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 reason = Some(format!("{} {}: refinement stopped after {refine_rounds} rounds with centres unjudged", setup.job.cell, state.arc.name()));
             }
         }
-        runner.store.save_grid(&setup.job.kit, &setup.job.corner, &setup.job.options, &setup.job.cell, &state.arc.name(), &state.grid, reason.as_deref())?;
-        let entry = &mut done[state.setup];
+        runner.store.save_grid(&setup.job, &state.arc.name(), &state.grid, reason.as_deref())?;
+        let entry = done.iter_mut().find(|entry| entry.setup == state.setup).context("a characterised job without its entry")?;
         entry.left_out.extend(reason);
         entry.tables.push(tables);
         if let Some((share, what)) = state.worst_spec {

@@ -7,6 +7,9 @@ use anyhow::{bail, Context, Result};
 use liberty_io::Group;
 use serde::Deserialize;
 
+/// The model set that stands for a kit's `models`.
+pub const DEFAULT_MODELS: &str = "default";
+
 /// Where the netlists that Pirb converts from a kit's CDL are written, by kit.
 pub const CONVERTED: &str = "build/netlists";
 
@@ -16,7 +19,11 @@ pub const CONVERTED: &str = "build/netlists";
 pub struct Kit {
     pub name: String,
     pub prefix: String,
+    /// The baseline model library, and other model libraries of the same process by
+    /// the name that a plan's `models` variable gives.
     pub models: String,
+    #[serde(default)]
+    pub model_sets: BTreeMap<String, String>,
     pub netlist: String,
     pub lef: String,
     pub power: Vec<String>,
@@ -130,6 +137,9 @@ impl Kit {
         if !kit.plain.is_empty() && kit.cdl.is_none() {
             bail!("kit file {}: plain cells need a cdl file", path.display());
         }
+        if kit.model_sets.contains_key(DEFAULT_MODELS) {
+            bail!("kit file {}: a model set may not be named {DEFAULT_MODELS}, which stands for models", path.display());
+        }
         for kind in ["primary_power", "primary_ground"] {
             if !kit.pg_types.values().any(|value| value == kind) {
                 bail!("kit file {}: pg_types names no {kind} pin", path.display());
@@ -149,6 +159,25 @@ impl Kit {
 
     pub fn models(&self) -> Result<PathBuf> {
         Ok(PathBuf::from(self.expand("models", &self.models)?))
+    }
+
+    /// The kit with a model set in place of its baseline models, so that every deck
+    /// rendered from it reads that set.
+    pub fn with_models(&self, set: &str) -> Result<Kit> {
+        if set == DEFAULT_MODELS {
+            return Ok(self.clone());
+        }
+        let Some(models) = self.model_sets.get(set) else {
+            let known: Vec<&str> = self.model_sets.keys().map(String::as_str).collect();
+            bail!(
+                "kit file {} has no model set {set} (its model_sets: {})",
+                self.file.display(),
+                if known.is_empty() { "none".to_string() } else { known.join(", ") }
+            );
+        };
+        let mut kit = self.clone();
+        kit.models = models.clone();
+        Ok(kit)
     }
 
     pub fn cell_name(&self, cell: &str) -> String {
@@ -371,6 +400,17 @@ mod tests {
         assert!(models.contains("key models") && models.contains("$PIRB_UNSET_ROOT is not set"), "{models}");
         let header = format!("{:#}", kit.header("tt").unwrap_err());
         assert!(header.contains("tests/cases/kit_unset_variable.toml") && header.contains("key corner.tt.header"), "{header}");
+    }
+
+    #[test]
+    fn model_sets_by_name() {
+        let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        assert_eq!(kit.with_models("default").unwrap().models, kit.models);
+        let older = kit.with_models("older-models").unwrap();
+        assert_eq!(older.models, "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice");
+        assert_eq!(older.model_sets, kit.model_sets);
+        let error = format!("{:#}", kit.with_models("newer-models").unwrap_err());
+        assert!(error.contains("kit file kits/sky130hd.toml has no model set newer-models (its model_sets: older-models)"), "{error}");
     }
 
     #[test]

@@ -3,6 +3,7 @@ pub mod cases;
 pub mod cdl;
 pub mod cells;
 pub mod deck;
+pub mod diff;
 pub mod flow;
 pub mod grid;
 pub mod includes;

@@ -5,6 +5,7 @@ use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
 use pirb::cells::CellsFile;
+use pirb::diff;
 use pirb::flow;
 use pirb::run::Runner;
 use pirb::store::Store;
@@ -31,6 +32,15 @@ enum Action {
     /// Write the plan's Liberty again from the store, simulating nothing
     Liberty {
         plan: PathBuf,
+        #[arg(long, default_value = flow::STORE)]
+        store: PathBuf,
+    },
+    /// Compare each changed tag of a plan with its baseline, from the store
+    Diff {
+        plan: PathBuf,
+        /// Exit non-zero when any figure's worst change passes this many percent
+        #[arg(long)]
+        fail_above: Option<f64>,
         #[arg(long, default_value = flow::STORE)]
         store: PathBuf,
     },
@@ -93,18 +103,20 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     let started = Instant::now();
     let _lock = pirb::store::lock(store_path)?;
     let plan = Plan::load(plan_path)?;
-    flow::remove_libraries(&plan.jobs)?;
+    flow::remove_outputs(&plan)?;
 
     // inputs, all checked before the first case
     let simulator = pirb::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(store_path)?;
+    let links = diff::links(&plan, &setups, &store, &simulator)?;
 
     let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
     store.record_axis_points(run, plan.file.limits.axis_points)?;
     let mut runner = Runner::new(store, run, jobs, flow::run_folder(store_path, run))?;
     let done = flow::characterise(&mut runner, &setups)?;
+    flow::diff_points(&mut runner, &setups, &links)?;
 
     for entry in &done {
         let setup = &setups[entry.setup];
@@ -137,6 +149,40 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     for reason in &left_out {
         println!("left out {reason}");
     }
+    if !links.is_empty() {
+        let rows = diff::compare(&runner.store, &links, &setups)?;
+        print!("{}", diff::print(&rows));
+        for path in diff::write_csv(&rows)? {
+            println!("wrote {}", path.display());
+        }
+    }
+    Ok(())
+}
+
+fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
+    if plan.file.pairs.is_empty() {
+        bail!("plan {} names no pair to diff", plan_path.display());
+    }
+    if !store_path.is_file() {
+        bail!("there is no store at {}", store_path.display());
+    }
+    let simulator = pirb::ngspice::library_identity()?;
+    let setups = flow::setups(&plan, &simulator)?;
+    let store = Store::open(store_path)?;
+    let links = diff::links(&plan, &setups, &store, &simulator)?;
+    let rows = diff::compare(&store, &links, &setups)?;
+    print!("{}", diff::print(&rows));
+    for path in diff::write_csv(&rows)? {
+        println!("wrote {}", path.display());
+    }
+    if let Some(percent) = fail_above {
+        let failures = diff::failures(&rows, percent);
+        if !failures.is_empty() {
+            bail!("{} figures changed by more than {percent}%:\n{}", failures.len(), failures.join("\n"));
+        }
+        println!("every figure's worst change is within {percent}%");
+    }
     Ok(())
 }
 
@@ -147,6 +193,9 @@ fn liberty(plan_path: &Path, store_path: &Path) -> Result<()> {
     let store = Store::open(store_path)?;
     let done = flow::from_store(&store, &setups)?;
     let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
+    if written.is_empty() && left_out.is_empty() {
+        println!("plan {} builds no library", plan_path.display());
+    }
     for path in &written {
         println!("wrote {}", path.display());
     }
@@ -195,7 +244,10 @@ fn check(kind: CheckKind) -> Result<()> {
     let (CheckKind::Unseen { plan: path } | CheckKind::Shipped { plan: path } | CheckKind::Paths { plan: path }) = &kind;
     let plan = Plan::load(path)?;
     let simulator = pirb::ngspice::library_identity()?;
-    let setups = flow::setups(&plan, &simulator)?;
+    let setups: Vec<_> = flow::setups(&plan, &simulator)?.into_iter().filter(|setup| setup.job.library).collect();
+    if setups.is_empty() {
+        bail!("plan {} builds no library to check", path.display());
+    }
     let mut failures = Vec::new();
     match kind {
         CheckKind::Unseen { .. } => {
@@ -255,6 +307,7 @@ fn main() -> Result<()> {
         Action::Check { check: kind } => check(kind),
         Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
         Action::Liberty { plan, store } => liberty(&plan, &store),
+        Action::Diff { plan, fail_above, store } => diff(&plan, fail_above, &store),
         Action::Bench { plan, report, store, folder, step } => pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),

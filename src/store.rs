@@ -2,9 +2,10 @@ use std::os::fd::AsRawFd;
 use std::path::Path;
 
 use anyhow::{bail, Context, Result};
-use rusqlite::{params, Connection, OptionalExtension};
+use rusqlite::{params, Connection, OptionalExtension, TransactionBehavior};
 
 use crate::measure::Raw;
+use crate::sweep::Job;
 
 pub struct Store {
     connection: Connection,
@@ -15,8 +16,10 @@ pub struct Store {
 pub struct CaseRow {
     pub key: String,
     pub kit: String,
+    pub tag: String,
     pub corner: String,
     pub options: String,
+    pub models: String,
     pub cell: String,
     pub arc: String,
     pub edge: String,
@@ -30,6 +33,10 @@ pub struct Grid {
     pub loads: Vec<f64>,
 }
 
+/// The store's layout, kept in SQLite's user_version. Version 2 keys grids and cases by
+/// the job's whole tag; the stores of earlier versions key them by corner and options.
+pub const SCHEMA_VERSION: i64 = 2;
+
 const SCHEMA: &str = "
 create table if not exists runs (
     id integer primary key,
@@ -41,20 +48,24 @@ create table if not exists runs (
 );
 create table if not exists grids (
     kit text not null,
+    tag text not null,
     corner text not null,
     options text not null,
+    models text not null,
     cell text not null,
     arc text not null,
     slews text not null,
     loads text not null,
     left_out text,
-    primary key (kit, corner, options, cell, arc)
+    primary key (kit, tag, cell, arc)
 );
 create table if not exists cases (
     key text primary key,
     kit text not null,
+    tag text not null,
     corner text not null,
     options text not null,
+    models text not null,
     cell text not null,
     arc text not null,
     edge text not null,
@@ -118,9 +129,23 @@ impl Store {
             std::fs::create_dir_all(folder)?;
         }
         let context = || format!("opening the store {}", path.display());
-        let connection = Connection::open(path).with_context(context)?;
+        let mut connection = Connection::open(path).with_context(context)?;
         connection.pragma_update(None, "journal_mode", "wal").with_context(context)?;
-        connection.execute_batch(SCHEMA).with_context(context)?;
+
+        // a store of another layout is refused, because its rows would be read wrongly
+        let transaction = connection.transaction_with_behavior(TransactionBehavior::Immediate).with_context(context)?;
+        let version: i64 = transaction.pragma_query_value(None, "user_version", |row| row.get(0)).with_context(context)?;
+        let tables: i64 =
+            transaction.query_row("select count(*) from sqlite_master where type = 'table'", [], |row| row.get(0)).with_context(context)?;
+        if tables > 0 && version != SCHEMA_VERSION {
+            bail!(
+                "the store {} has layout {version}, not {SCHEMA_VERSION}: it was made by an earlier pirb that keys grids and cases by corner and options, not by tag, and it must be made again (move it away and run pirb run)",
+                path.display()
+            );
+        }
+        transaction.execute_batch(SCHEMA).with_context(context)?;
+        transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
+        transaction.commit().with_context(context)?;
         Ok(Store { connection })
     }
 
@@ -167,10 +192,23 @@ impl Store {
             Err(message) => ("failed", Some(message.clone())),
         };
         transaction.execute(
-            "insert or replace into cases (key, kit, corner, options, cell, arc, edge, slew, load, status, error, run, seconds)
-             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11, ?12, ?13)",
+            "insert or replace into cases (key, kit, tag, corner, options, models, cell, arc, edge, slew, load, status, error, run, seconds)
+             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11, ?12, ?13, ?14, ?15)",
             params![
-                case.key, case.kit, case.corner, case.options, case.cell, case.arc, case.edge, case.slew, case.load, status, error, run,
+                case.key,
+                case.kit,
+                case.tag,
+                case.corner,
+                case.options,
+                case.models,
+                case.cell,
+                case.arc,
+                case.edge,
+                case.slew,
+                case.load,
+                status,
+                error,
+                run,
                 seconds
             ],
         )?;
@@ -186,34 +224,67 @@ impl Store {
         Ok(())
     }
 
-    #[allow(clippy::too_many_arguments)]
-    pub fn save_grid(&self, kit: &str, corner: &str, options: &str, cell: &str, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
+    pub fn save_grid(&self, job: &Job, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
         self.connection.execute(
-            "insert or replace into grids (kit, corner, options, cell, arc, slews, loads, left_out) values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8)",
-            params![kit, corner, options, cell, arc, serde_json::to_string(&grid.slews)?, serde_json::to_string(&grid.loads)?, left_out],
+            "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
+             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10)",
+            params![
+                job.kit,
+                job.tag,
+                job.corner,
+                job.options,
+                job.models,
+                job.cell,
+                arc,
+                serde_json::to_string(&grid.slews)?,
+                serde_json::to_string(&grid.loads)?,
+                left_out
+            ],
         )?;
         Ok(())
     }
 
-    /// A stored grid and, where its table missed, the reason it was left out.
-    pub fn grid(&self, kit: &str, corner: &str, options: &str, cell: &str, arc: &str) -> Result<Option<(Grid, Option<String>)>> {
+    /// A stored grid of a tag and, where its table missed, the reason it was left out.
+    pub fn grid(&self, kit: &str, tag: &str, cell: &str, arc: &str) -> Result<Option<(Grid, Option<String>)>> {
         let row: Option<(String, String, Option<String>)> = self
             .connection
             .query_row(
-                "select slews, loads, left_out from grids where kit = ?1 and corner = ?2 and options = ?3 and cell = ?4 and arc = ?5",
-                params![kit, corner, options, cell, arc],
+                "select slews, loads, left_out from grids where kit = ?1 and tag = ?2 and cell = ?3 and arc = ?4",
+                params![kit, tag, cell, arc],
                 |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)),
             )
             .optional()?;
         match row {
             Some((slews, loads, left_out)) => {
-                let grid = Grid { slews: serde_json::from_str(&slews)?, loads: serde_json::from_str(&loads)? };
+                let garbled = || format!("the stored grid of {kit} {tag} {cell} {arc} is garbled");
+                let grid = Grid { slews: serde_json::from_str(&slews).with_context(garbled)?, loads: serde_json::from_str(&loads).with_context(garbled)? };
                 if grid.slews.len() < 2 || grid.loads.is_empty() {
-                    bail!("the stored grid of {cell} {arc} is incomplete");
+                    bail!("the stored grid of {kit} {tag} {cell} {arc} is incomplete");
                 }
                 Ok(Some((grid, left_out)))
             }
             None => Ok(None),
+        }
+    }
+
+    /// The corner, option set and model set of the job whose grids a tag of a cell has,
+    /// if the store holds any.
+    pub fn grid_job(&self, kit: &str, tag: &str, cell: &str) -> Result<Option<Job>> {
+        let mut statement = self.connection.prepare("select distinct corner, options, models from grids where kit = ?1 and tag = ?2 and cell = ?3")?;
+        let found: Vec<(String, String, String)> =
+            statement.query_map(params![kit, tag, cell], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?.collect::<rusqlite::Result<_>>()?;
+        match found.as_slice() {
+            [] => Ok(None),
+            [(corner, options, models)] => Ok(Some(Job {
+                kit: kit.to_string(),
+                corner: corner.clone(),
+                options: options.clone(),
+                models: models.clone(),
+                cell: cell.to_string(),
+                tag: tag.to_string(),
+                library: true,
+            })),
+            _ => bail!("the grids of {kit} {tag} {cell} record {} different jobs", found.len()),
         }
     }
 
@@ -243,8 +314,10 @@ mod tests {
         CaseRow {
             key: key.into(),
             kit: "sky130hd".into(),
+            tag: "tt".into(),
             corner: "tt".into(),
             options: "default".into(),
+            models: "default".into(),
             cell: "inv_8".into(),
             arc: "A:Y:-".into(),
             edge: "rise".into(),
@@ -266,6 +339,62 @@ mod tests {
         assert_eq!(store.result("b").unwrap(), None);
         store.record(&row("a"), run, &Err("halted".into()), 0.1).unwrap();
         assert_eq!(store.result("a").unwrap(), None);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn job(tag: &str, models: &str) -> Job {
+        Job {
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            models: models.into(),
+            cell: "inv_8".into(),
+            tag: tag.into(),
+            library: true,
+        }
+    }
+
+    #[test]
+    fn two_tags_of_one_cell_keep_their_grids() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-tags-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
+        let baseline = Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1.1e-12] };
+        let changed = Grid { slews: vec![1e-11, 3e-10, 1.5e-9], loads: vec![5e-16, 9e-13] };
+        store.save_grid(&job("tt", "default"), "A:Y:-", &baseline, None).unwrap();
+        store.save_grid(&job("tt-older-models", "older-models"), "A:Y:-", &changed, Some("missed")).unwrap();
+        assert_eq!(store.grid("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), Some((baseline, None)));
+        assert_eq!(store.grid("sky130hd", "tt-older-models", "inv_8", "A:Y:-").unwrap(), Some((changed, Some("missed".into()))));
+        assert_eq!(store.grid("sky130hd", "tt-gear", "inv_8", "A:Y:-").unwrap(), None);
+        assert_eq!(store.grid_job("sky130hd", "tt-older-models", "inv_8").unwrap(), Some(job("tt-older-models", "older-models")));
+        assert_eq!(store.grid_job("sky130hd", "tt-gear", "inv_8").unwrap(), None);
+        drop(store);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_store_of_the_earlier_layout_must_be_made_again() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-layout-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("pirb.sqlite");
+        let earlier = Connection::open(&path).unwrap();
+        earlier
+            .execute_batch(
+                "create table grids (kit text not null, corner text not null, options text not null, cell text not null, arc text not null,
+                 slews text not null, loads text not null, left_out text, primary key (kit, corner, options, cell, arc));
+                 insert into grids values ('sky130hd', 'tt', 'default', 'inv_8', 'A:Y:-', '[1e-11,1.5e-9]', '[5e-16]', null);",
+            )
+            .unwrap();
+        drop(earlier);
+        let error = format!("{:#}", Store::open(&path).err().expect("a store of the earlier layout opened"));
+        assert!(error.contains(&format!("the store {} has layout 0, not 2", path.display())) && error.contains("must be made again"), "{error}");
+
+        // an empty file is a new store
+        let fresh = folder.join("fresh.sqlite");
+        std::fs::write(&fresh, "").unwrap();
+        drop(Store::open(&fresh).unwrap());
+        drop(Store::open(&fresh).unwrap());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -137,6 +137,18 @@ pub struct PlanFile {
     pub sweep: SweepSteps,
     pub options: BTreeMap<String, OptionSet>,
     pub limits: Limits,
+    #[serde(default, rename = "pair")]
+    pub pairs: Vec<Pair>,
+}
+
+/// A changed tag and the baseline tag that the diff compares it with. A changed tag
+/// without a library of its own is simulated on the baseline's grid points alone.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Pair {
+    pub baseline: String,
+    pub changed: String,
+    pub library: bool,
 }
 
 fn default_kits() -> String {
@@ -147,14 +159,19 @@ fn default_deck() -> String {
     "decks/arc.sp".to_string()
 }
 
-/// One session's worth of work: a cell of a kit at a corner under an option set.
+/// One session's worth of work: a cell of a kit at a corner under an option set and a
+/// model set.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Job {
     pub kit: String,
     pub corner: String,
     pub options: String,
+    pub models: String,
     pub cell: String,
     pub tag: String,
+    /// Whether the job gets its own load search and refinement and goes into its tag's
+    /// library, which every job does but those of a changed tag without a library.
+    pub library: bool,
 }
 
 pub struct Plan {
@@ -164,18 +181,25 @@ pub struct Plan {
 }
 
 pub const VARIABLES: [&str; 4] = ["kit", "corner", "options", "cell"];
+/// Sweep variables that a plan may leave out, and the value each then takes.
+pub const OPTIONAL: [(&str, &str); 1] = [("models", crate::kit::DEFAULT_MODELS)];
 
 fn pairs(map: &BTreeMap<String, Vec<String>>) -> Vec<(String, Vec<String>)> {
     map.iter().map(|(name, values)| (name.clone(), values.clone())).collect()
 }
 
-/// Readable tag of a row: the corner, with the option set after it unless it is the default.
+/// Readable tag of a row: the corner, then the option set and the model set where
+/// they are not the default.
 pub fn tag(row: &BTreeMap<String, String>) -> String {
-    match (row.get("corner"), row.get("options").map(String::as_str)) {
-        (Some(corner), Some("default") | None) => corner.clone(),
-        (Some(corner), Some(options)) => format!("{corner}-{options}"),
-        (None, _) => "untagged".to_string(),
+    let Some(corner) = row.get("corner") else { return "untagged".to_string() };
+    let mut words = vec![corner.as_str()];
+    for variable in ["options", "models"] {
+        match row.get(variable).map(String::as_str) {
+            Some("default") | None => {}
+            Some(value) => words.push(value),
+        }
     }
+    words.join("-")
 }
 
 impl Plan {
@@ -194,17 +218,21 @@ impl Plan {
                 bail!("plan {}: the sweep must name {name}", path.display());
             }
         }
-        if let Some(name) = sweep.variables.iter().find(|name| !VARIABLES.contains(&name.as_str())) {
+        let known = |name: &str| VARIABLES.contains(&name) || OPTIONAL.iter().any(|(optional, _)| *optional == name);
+        if let Some(name) = sweep.variables.iter().find(|name| !known(name)) {
             bail!("plan {}: unknown sweep variable {name}", path.display());
         }
         let tags = sweep.tags(tag);
-        let mut jobs = Vec::new();
+        let mut jobs: Vec<Job> = Vec::new();
         for (row, tag) in sweep.rows.iter().zip(tags) {
+            let models = if sweep.variables.iter().any(|name| name == "models") { sweep.value(row, "models")? } else { OPTIONAL[0].1 };
             let job = Job {
                 kit: sweep.value(row, "kit")?.to_string(),
                 corner: sweep.value(row, "corner")?.to_string(),
                 options: sweep.value(row, "options")?.to_string(),
+                models: models.to_string(),
                 cell: sweep.value(row, "cell")?.to_string(),
+                library: !file.pairs.iter().any(|pair| pair.changed == tag && !pair.library),
                 tag,
             };
             if !file.options.contains_key(&job.options) {
@@ -214,8 +242,32 @@ impl Plan {
                 jobs.push(job);
             }
         }
+        check_pairs(&file.pairs, &jobs).with_context(|| format!("plan {}", path.display()))?;
         Ok(Plan { file, sweep, jobs })
     }
+
+    /// The pair whose changed tag this is.
+    pub fn pair_of(&self, tag: &str) -> Option<&Pair> {
+        self.file.pairs.iter().find(|pair| pair.changed == tag)
+    }
+}
+
+fn check_pairs(pairs: &[Pair], jobs: &[Job]) -> Result<()> {
+    for (index, pair) in pairs.iter().enumerate() {
+        if !jobs.iter().any(|job| job.tag == pair.changed) {
+            bail!("the changed tag {} of a pair is not a tag of the sweep", pair.changed);
+        }
+        if pair.baseline == pair.changed {
+            bail!("the pair of {} names it as its own baseline", pair.changed);
+        }
+        if pairs[..index].iter().any(|other| other.changed == pair.changed) {
+            bail!("the changed tag {} is in two pairs", pair.changed);
+        }
+        if let Some(other) = pairs.iter().find(|other| other.changed == pair.baseline && !other.library) {
+            bail!("the baseline {} of {} has no grids of its own, since it is a changed tag without a library against {}", pair.baseline, pair.changed, other.baseline);
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -244,5 +296,53 @@ mod tests {
         let mut sweep = Sweep::new(&[values("corner", &["tt"]), values("options", &["default", "gear"])]).unwrap();
         sweep.multiply(&[values("kit", &["sky130hd"])]).unwrap();
         assert_eq!(sweep.tags(tag), ["tt", "tt-gear"]);
+    }
+
+    #[test]
+    fn tags_name_the_model_set_last() {
+        let mut sweep = Sweep::new(&[values("models", &["default", "older-models"]), values("corner", &["tt"])]).unwrap();
+        sweep.multiply(&[values("options", &["default", "gear"])]).unwrap();
+        assert_eq!(sweep.tags(tag), ["tt", "tt-older-models", "tt-gear", "tt-gear-older-models"]);
+    }
+
+    #[test]
+    fn a_diff_plan_pairs_its_tags() {
+        let plan = Plan::load(Path::new("plans/diff.toml")).unwrap();
+        let tags: Vec<(&str, &str, &str, bool)> =
+            plan.jobs.iter().map(|job| (job.tag.as_str(), job.options.as_str(), job.models.as_str(), job.library)).collect();
+        assert_eq!(tags, [("tt-gear", "gear", "default", false), ("tt-older-models", "default", "older-models", false)]);
+        assert_eq!(plan.pair_of("tt-gear").unwrap().baseline, "tt");
+        assert!(plan.pair_of("tt").is_none());
+
+        // every job of a plan without pairs is built in full, with the kit's own models
+        let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        assert!(ci.jobs.iter().all(|job| job.library && job.models == "default" && job.tag == "tt"));
+    }
+
+    #[test]
+    fn pairs_that_cannot_be_diffed_fail() {
+        let jobs = |tags: &[&str]| -> Vec<Job> {
+            tags.iter()
+                .map(|tag| Job {
+                    kit: "sky130hd".into(),
+                    corner: "tt".into(),
+                    options: "default".into(),
+                    models: "default".into(),
+                    cell: "inv_8".into(),
+                    tag: tag.to_string(),
+                    library: true,
+                })
+                .collect()
+        };
+        let pair = |baseline: &str, changed: &str, library: bool| Pair { baseline: baseline.into(), changed: changed.into(), library };
+        assert!(check_pairs(&[pair("tt", "tt-gear", false)], &jobs(&["tt-gear"])).is_ok());
+        let error = check_pairs(&[pair("tt", "tt-gear", false)], &jobs(&["tt"])).unwrap_err().to_string();
+        assert!(error.contains("tt-gear of a pair is not a tag of the sweep"), "{error}");
+        assert!(check_pairs(&[pair("tt", "tt", true)], &jobs(&["tt"])).is_err());
+        assert!(check_pairs(&[pair("tt", "tt-gear", false), pair("ff", "tt-gear", false)], &jobs(&["tt-gear"])).is_err());
+        let error = check_pairs(&[pair("tt", "tt-gear", false), pair("tt-gear", "tt-older-models", true)], &jobs(&["tt-gear", "tt-older-models"]))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("the baseline tt-gear of tt-older-models has no grids of its own"), "{error}");
     }
 }

@@ -89,3 +89,31 @@ fn a_missing_include_fails() {
     assert!(Setup::with_kit(&plan, job, &cells, "simulator", kit).is_err());
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn one_case_under_two_option_sets_simulates_twice() {
+    use pirb::run::{Request, Runner};
+
+    let folder = std::env::temp_dir().join(format!("pirb-keys-options-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let simulator = pirb::ngspice::library_identity().unwrap();
+    let plain = Plan::load(Path::new("plans/ci.toml")).unwrap();
+    let mut gear = Plan::load(Path::new("plans/ci.toml")).unwrap();
+    gear.file.options.get_mut("default").unwrap().commands.push("option method=gear".into());
+    let cells = CellsFile::load(Path::new(&plain.file.cells)).unwrap();
+    let job = plain.jobs.iter().find(|job| job.kit == "sky130hd" && job.cell == "inv_8").unwrap();
+
+    let store = pirb::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let run = store.begin_run("options", "plans/ci.toml", "default", &simulator).unwrap();
+    let mut runner = Runner::new(store, run, 1, folder.join("runs")).unwrap();
+    runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
+    let point = Point { arc: "A:Y:-".into(), rising: true, slew: 10e-12, load: 0.5e-15, expected: Some(5e-12) };
+    for plan in [&plain, &gear] {
+        let setup = Setup::new(plan, job, &cells, &simulator).unwrap();
+        let (spec, row) = setup.case(&point).unwrap();
+        runner.execute(std::slice::from_ref(&setup), vec![Request { setup: 0, spec, row }]).unwrap();
+    }
+    assert_eq!(runner.simulated, 2, "the case under the second option set was served from the store ({} from the store)", runner.cached);
+    drop(runner);
+    std::fs::remove_dir_all(folder).unwrap();
+}

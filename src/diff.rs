@@ -1,0 +1,625 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::cases::{edge_name, Point, Setup};
+use crate::cells::{Arc, CellsFile};
+use crate::grid;
+use crate::interp::Table;
+use crate::run::Request;
+use crate::store::{Grid, Store};
+use crate::sweep::{Pair, Plan};
+use crate::table::{self, ArcTables, Quantity};
+
+/// A relative change divides by the larger of the baseline's magnitude and the floor of
+/// its kind, because delays cross zero inside a grid and hidden energies near it.
+pub const TIME_FLOOR: f64 = 2e-12;
+pub const ENERGY_FLOOR: f64 = 1e-15;
+/// Input pins of the CI sample lie between about 2 fF and 20 fF, so this floor only
+/// keeps a pin of no capacitance from dividing by zero.
+pub const CAPACITANCE_FLOOR: f64 = 0.1e-15;
+
+/// Unpaired points that an error lists before it counts the rest.
+const LISTED: usize = 10;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Kind {
+    Energy,
+    Delay,
+    Transition,
+    Capacitance,
+}
+
+impl Kind {
+    pub fn floor(self) -> f64 {
+        match self {
+            Kind::Energy => ENERGY_FLOOR,
+            Kind::Delay | Kind::Transition => TIME_FLOOR,
+            Kind::Capacitance => CAPACITANCE_FLOOR,
+        }
+    }
+
+    /// The unit that the printout and the CSV give absolute values in, and its size.
+    pub fn unit(self) -> (&'static str, f64) {
+        match self {
+            Kind::Energy => ("fJ", 1e-15),
+            Kind::Delay | Kind::Transition => ("ps", 1e-12),
+            Kind::Capacitance => ("fF", 1e-15),
+        }
+    }
+}
+
+/// Where a figure was compared: the input edge, slew and load of a grid point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Place {
+    pub input: String,
+    pub rising: bool,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// One baseline value and its partner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sample {
+    pub place: Option<Place>,
+    pub baseline: f64,
+    pub changed: f64,
+}
+
+pub fn change(baseline: f64, changed: f64, floor: f64) -> f64 {
+    (changed - baseline) / baseline.abs().max(floor)
+}
+
+/// The changes of one figure: median and worst, relative and absolute.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Summary {
+    pub points: usize,
+    pub median: f64,
+    pub median_absolute: f64,
+    pub worst: f64,
+    pub worst_absolute: f64,
+    pub at: Sample,
+}
+
+/// The worst change is the largest in magnitude, and the first of equal ones.
+pub fn summarise(samples: &[Sample], floor: f64) -> Result<Summary> {
+    let mut relative = Vec::new();
+    let mut absolute = Vec::new();
+    let mut worst: Option<(f64, &Sample)> = None;
+    for sample in samples {
+        let share = change(sample.baseline, sample.changed, floor);
+        if !share.is_finite() {
+            bail!("a change that is not finite ({} against {})", sample.changed, sample.baseline);
+        }
+        if worst.is_none_or(|(most, _)| share.abs() > most.abs()) {
+            worst = Some((share, sample));
+        }
+        relative.push(share);
+        absolute.push(sample.changed - sample.baseline);
+    }
+    let (worst, at) = worst.context("a figure without points")?;
+    Ok(Summary {
+        points: samples.len(),
+        median: table::median(&mut relative)?,
+        median_absolute: table::median(&mut absolute)?,
+        worst,
+        worst_absolute: at.changed - at.baseline,
+        at: at.clone(),
+    })
+}
+
+/// One printed line: a figure of a cell's arc, hidden-power side state or pin.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub baseline: String,
+    pub changed: String,
+    pub kit: String,
+    pub cell: String,
+    /// The arc's or side state's name, or `pin A` for a capacitance.
+    pub arc: String,
+    pub figure: String,
+    pub kind: Kind,
+    pub summary: Summary,
+}
+
+/// A changed job and the setup of its baseline: the plan's own job of the baseline tag
+/// where the sweep has one, else the job that the store's grids of that tag record.
+pub struct Link {
+    pub pair: Pair,
+    pub changed: usize,
+    pub baseline: Setup,
+}
+
+pub fn links(plan: &Plan, setups: &[Setup], store: &Store, simulator: &str) -> Result<Vec<Link>> {
+    let cells = CellsFile::load(Path::new(&plan.file.cells))?;
+    let mut links = Vec::new();
+    for pair in &plan.file.pairs {
+        for (index, setup) in setups.iter().enumerate().filter(|(_, setup)| setup.job.tag == pair.changed) {
+            let job = &setup.job;
+            let own = plan.jobs.iter().find(|other| other.kit == job.kit && other.cell == job.cell && other.tag == pair.baseline);
+            let baseline = match own {
+                Some(own) => own.clone(),
+                None => store.grid_job(&job.kit, &pair.baseline, &job.cell)?.with_context(|| {
+                    format!(
+                        "the store holds no grids of {} {} {}, the baseline of {} (run the plan that builds {} first)",
+                        job.kit, pair.baseline, job.cell, pair.changed, pair.baseline
+                    )
+                })?,
+            };
+            if !plan.file.options.contains_key(&baseline.options) {
+                bail!("the plan does not define the option set {} of the baseline {} of {} {}", baseline.options, pair.baseline, job.kit, job.cell);
+            }
+            let baseline = Setup::new(plan, &baseline, &cells, simulator)
+                .with_context(|| format!("the baseline {} of {} {} {}", pair.baseline, pair.changed, job.kit, job.cell))?;
+            links.push(Link { pair: pair.clone(), changed: index, baseline });
+        }
+    }
+    Ok(links)
+}
+
+fn baseline_grid(store: &Store, link: &Link, arc: &Arc) -> Result<Grid> {
+    let job = &link.baseline.job;
+    let (grid, _) = store
+        .grid(&job.kit, &job.tag, &job.cell, &arc.name())?
+        .with_context(|| format!("the store holds no grid of {} {} {} {}, the baseline of {}", job.kit, job.tag, job.cell, arc.name(), link.pair.changed))?;
+    Ok(grid)
+}
+
+fn points(arc: &Arc, grid: &Grid) -> Vec<Point> {
+    table::grid_points(arc, grid, grid::expected(grid, arc))
+}
+
+/// The changed tags' cases at their baselines' grid points. Each point keeps the step
+/// and stop of the baseline's case, so that only the pair's own difference remains.
+pub fn requests(links: &[Link], setups: &[Setup], store: &Store) -> Result<Vec<Request>> {
+    let mut requests = Vec::new();
+    for link in links {
+        let changed = &setups[link.changed];
+        for arc in &changed.arcs {
+            let grid = baseline_grid(store, link, arc)?;
+            for point in points(arc, &grid) {
+                let (spec, row) = changed.case(&point)?;
+                requests.push(Request { setup: link.changed, spec, row });
+            }
+        }
+    }
+    Ok(requests)
+}
+
+fn describe(setup: &Setup, point: &Point) -> String {
+    format!(
+        "{} {} {} {} {} edge, slew {:.1} ps, load {:.2} fF",
+        setup.job.kit,
+        setup.job.tag,
+        setup.job.cell,
+        point.arc,
+        edge_name(point.rising),
+        point.slew * 1e12,
+        point.load * 1e15
+    )
+}
+
+/// Samples of a table pair, by grid point, with the input edge that drives them.
+fn table_samples(arc: &Arc, grid: &Grid, rising: bool, baseline: &Table, changed: &Table) -> Vec<Sample> {
+    let mut samples = Vec::new();
+    for (i, slew) in grid.slews.iter().enumerate() {
+        for (j, load) in grid.loads.iter().enumerate() {
+            samples.push(Sample {
+                place: Some(Place { input: arc.input.clone(), rising, slew: *slew, load: *load }),
+                baseline: baseline.values[i][j],
+                changed: changed.values[i][j],
+            });
+        }
+    }
+    samples
+}
+
+/// A figure of an arc as Liberty names it, with the input edge it comes from and the
+/// tables of both tags.
+struct ArcFigure {
+    name: &'static str,
+    kind: Kind,
+    rising: bool,
+    baseline: Table,
+    changed: Table,
+}
+
+fn arc_figures(baseline: &ArcTables, changed: &ArcTables) -> Result<Vec<ArcFigure>> {
+    let arc = &baseline.arc;
+    let mut figures = Vec::new();
+    for (name, output_rises) in [("rise_power", true), ("fall_power", false)] {
+        let rising = if arc.is_hidden() { output_rises } else { arc.output_after(true) == output_rises };
+        figures.push(ArcFigure { name, kind: Kind::Energy, rising, baseline: baseline.power(output_rises)?, changed: changed.power(output_rises)? });
+    }
+    if !arc.is_hidden() {
+        for (name, quantity, kind, output_rises) in [
+            ("cell_rise", Quantity::Delay, Kind::Delay, true),
+            ("cell_fall", Quantity::Delay, Kind::Delay, false),
+            ("rise_transition", Quantity::Transition, Kind::Transition, true),
+            ("fall_transition", Quantity::Transition, Kind::Transition, false),
+        ] {
+            let rising = arc.output_after(true) == output_rises;
+            figures.push(ArcFigure { name, kind, rising, baseline: baseline.timing(quantity, output_rises)?, changed: changed.timing(quantity, output_rises)? });
+        }
+    }
+    Ok(figures)
+}
+
+/// Compares every changed job with its baseline on the baseline's grid points, from the
+/// stored raw results. A baseline point whose partner the store lacks fails the diff.
+pub fn compare(store: &Store, links: &[Link], setups: &[Setup]) -> Result<Vec<Row>> {
+    let mut rows = Vec::new();
+    let mut unpaired = Vec::new();
+    let mut total = 0;
+    for link in links {
+        let changed = &setups[link.changed];
+        let baseline = &link.baseline;
+        let mut tables = Vec::new();
+        for arc in &changed.arcs {
+            let grid = baseline_grid(store, link, arc)?;
+            let expected = grid::expected(&grid, arc);
+            let mut baseline_answers = BTreeMap::new();
+            let mut changed_answers = BTreeMap::new();
+            let mut paired = true;
+            for point in points(arc, &grid) {
+                total += 1;
+                let (spec, _) = baseline.case(&point)?;
+                let raw = store.result(&spec.key)?.with_context(|| format!("the store has no result of the baseline point {}", describe(baseline, &point)))?;
+                baseline_answers.insert(spec.key, raw);
+                let (spec, _) = changed.case(&point)?;
+                match store.result(&spec.key)? {
+                    Some(raw) => {
+                        changed_answers.insert(spec.key, raw);
+                    }
+                    None => {
+                        paired = false;
+                        unpaired.push(describe(changed, &point));
+                    }
+                }
+            }
+            if paired {
+                let before = table::assemble(baseline, arc, &grid, &baseline_answers, &expected)?;
+                let after = table::assemble(changed, arc, &grid, &changed_answers, &expected)?;
+                tables.push((before, after));
+            }
+        }
+        if tables.len() < changed.arcs.len() {
+            continue;
+        }
+
+        let row = |arc: String, figure: &str, kind: Kind, samples: &[Sample]| -> Result<Row> {
+            Ok(Row {
+                baseline: link.pair.baseline.clone(),
+                changed: link.pair.changed.clone(),
+                kit: changed.job.kit.clone(),
+                cell: changed.job.cell.clone(),
+                arc,
+                figure: figure.to_string(),
+                kind,
+                summary: summarise(samples, kind.floor()).with_context(|| format!("{} {} {figure}", changed.job.cell, link.pair.changed))?,
+            })
+        };
+        for (before, after) in &tables {
+            for figure in arc_figures(before, after)? {
+                let samples = table_samples(&before.arc, &before.grid, figure.rising, &figure.baseline, &figure.changed);
+                rows.push(row(before.arc.name(), figure.name, figure.kind, &samples)?);
+            }
+        }
+
+        // pin capacitance as the library gives it, the median of each pin's lightest-load cases
+        for input in &changed.cell.inputs {
+            let timed: Vec<&(ArcTables, ArcTables)> = tables.iter().filter(|(before, _)| !before.arc.is_hidden() && before.arc.input == *input).collect();
+            let before: Vec<&ArcTables> = timed.iter().map(|(before, _)| before).collect();
+            let after: Vec<&ArcTables> = timed.iter().map(|(_, after)| after).collect();
+            let (old_rise, old_fall) = table::pin_capacitance(&before, baseline.corner.vdd)?;
+            let (new_rise, new_fall) = table::pin_capacitance(&after, changed.corner.vdd)?;
+            let cases = before.iter().map(|tables| tables.grid.slews.len()).sum();
+            for (figure, old, new) in [("rise_capacitance", old_rise, new_rise), ("fall_capacitance", old_fall, new_fall)] {
+                let mut pin = row(format!("pin {input}"), figure, Kind::Capacitance, &[Sample { place: None, baseline: old, changed: new }])?;
+                pin.summary.points = cases;
+                rows.push(pin);
+            }
+        }
+    }
+    if !unpaired.is_empty() {
+        let listed: Vec<&String> = unpaired.iter().take(LISTED).collect();
+        bail!(
+            "{} of {total} baseline points have no partner in the store:\n{}{}",
+            unpaired.len(),
+            listed.iter().map(|line| format!("  {line}\n")).collect::<String>(),
+            if unpaired.len() > LISTED { format!("  and {} more\n", unpaired.len() - LISTED) } else { String::new() }
+        );
+    }
+    Ok(rows)
+}
+
+fn signed(value: f64) -> String {
+    format!("{value:+.3}")
+}
+
+fn change_text(row: &Row, relative: f64, absolute: f64) -> String {
+    let (unit, size) = row.kind.unit();
+    format!("{:+.2}% ({} {unit})", 100.0 * relative, signed(absolute / size))
+}
+
+fn place_text(row: &Row) -> String {
+    match &row.summary.at.place {
+        Some(place) => format!("{} {}, slew {:.1} ps, load {:.2} fF", place.input, edge_name(place.rising), place.slew * 1e12, place.load * 1e15),
+        None => "median of the pin's lightest-load cases".to_string(),
+    }
+}
+
+/// The printed diff, one block per pair.
+pub fn print(rows: &[Row]) -> String {
+    let mut out = String::new();
+    let mut pairs: Vec<(&str, &str)> = Vec::new();
+    for row in rows {
+        if !pairs.contains(&(row.baseline.as_str(), row.changed.as_str())) {
+            pairs.push((&row.baseline, &row.changed));
+        }
+    }
+    for (baseline, changed) in pairs {
+        let mine: Vec<&Row> = rows.iter().filter(|row| row.baseline == baseline && row.changed == changed).collect();
+        let _ = writeln!(out, "diff of {changed} against {baseline}");
+        let _ = writeln!(
+            out,
+            "  relative change = (changed - baseline) / max(|baseline|, floor), floors {:.1} ps for delay and slew, {:.1} fJ for energy, {:.1} fF for capacitance",
+            TIME_FLOOR * 1e12,
+            ENERGY_FLOOR * 1e15,
+            CAPACITANCE_FLOOR * 1e15
+        );
+        let _ = writeln!(
+            out,
+            "  the absolute change (changed - baseline) stands in brackets beside each relative change; medians of each are taken over the baseline's grid points"
+        );
+        let widths = [
+            mine.iter().map(|row| row.kit.len()).max().unwrap_or(0).max(3),
+            mine.iter().map(|row| row.cell.len()).max().unwrap_or(0).max(4),
+            mine.iter().map(|row| row.arc.len()).max().unwrap_or(0).max(3),
+            16,
+            6,
+            22,
+            22,
+        ];
+        let line = |cells: [&str; 8]| -> String {
+            let mut text = String::from(" ");
+            for (cell, width) in cells.iter().zip(widths.iter().chain([&0])) {
+                let _ = write!(text, " {cell:<width$}");
+            }
+            text.trim_end().to_string()
+        };
+        let _ = writeln!(out, "{}", line(["kit", "cell", "arc", "figure", "points", "median", "worst", "at the worst"]));
+        for row in &mine {
+            let summary = &row.summary;
+            let points = summary.points.to_string();
+            let median = change_text(row, summary.median, summary.median_absolute);
+            let worst = change_text(row, summary.worst, summary.worst_absolute);
+            let _ = writeln!(out, "{}", line([&row.kit, &row.cell, &row.arc, &row.figure, &points, &median, &worst, &place_text(row)]));
+        }
+        if let Some(row) = worst_row(&mine) {
+            let _ = writeln!(
+                out,
+                "  worst change of {changed}: {} in {} of {} {} {}, at {}",
+                change_text(row, row.summary.worst, row.summary.worst_absolute),
+                row.figure,
+                row.kit,
+                row.cell,
+                row.arc,
+                place_text(row)
+            );
+        }
+    }
+    out
+}
+
+fn worst_row<'a>(rows: &[&'a Row]) -> Option<&'a Row> {
+    let mut worst: Option<&Row> = None;
+    for row in rows {
+        if worst.is_none_or(|most| row.summary.worst.abs() > most.summary.worst.abs()) {
+            worst = Some(row);
+        }
+    }
+    worst
+}
+
+/// Rows whose worst change passes a bound given in percent.
+pub fn above(rows: &[Row], percent: f64) -> Vec<&Row> {
+    rows.iter().filter(|row| 100.0 * row.summary.worst.abs() > percent).collect()
+}
+
+pub fn failures(rows: &[Row], percent: f64) -> Vec<String> {
+    above(rows, percent)
+        .iter()
+        .map(|row| {
+            format!(
+                "{} against {}: {} {} {} {} changed by {}, past {percent}%, at {}",
+                row.changed,
+                row.baseline,
+                row.kit,
+                row.cell,
+                row.arc,
+                row.figure,
+                change_text(row, row.summary.worst, row.summary.worst_absolute),
+                place_text(row)
+            )
+        })
+        .collect()
+}
+
+/// The CSV of a changed tag in one kit, beside that kit's libraries.
+pub fn csv_path(kit: &str, changed: &str) -> PathBuf {
+    PathBuf::from(format!("build/lib/{kit}/{changed}.diff.csv"))
+}
+
+pub fn csv(rows: &[&Row]) -> String {
+    let mut out = String::from(
+        "baseline,changed,kit,cell,arc,figure,unit,points,median_pct,median_abs,worst_pct,worst_abs,input,edge,slew_ps,load_ff,baseline_at_worst,changed_at_worst\n",
+    );
+    for row in rows {
+        let summary = &row.summary;
+        let (unit, size) = row.kind.unit();
+        let (input, edge, slew, load) = match &summary.at.place {
+            Some(place) => (place.input.clone(), edge_name(place.rising).to_string(), format!("{:.4}", place.slew * 1e12), format!("{:.4}", place.load * 1e15)),
+            None => (row.arc.trim_start_matches("pin ").to_string(), String::new(), String::new(), String::new()),
+        };
+        let _ = writeln!(
+            out,
+            "{},{},{},{},{},{},{unit},{},{:.4},{:.6},{:.4},{:.6},{input},{edge},{slew},{load},{:.6},{:.6}",
+            row.baseline,
+            row.changed,
+            row.kit,
+            row.cell,
+            row.arc,
+            row.figure,
+            summary.points,
+            100.0 * summary.median,
+            summary.median_absolute / size,
+            100.0 * summary.worst,
+            summary.worst_absolute / size,
+            summary.at.baseline / size,
+            summary.at.changed / size
+        );
+    }
+    out
+}
+
+/// Writes one CSV per changed tag and kit, and returns the paths.
+pub fn write_csv(rows: &[Row]) -> Result<Vec<PathBuf>> {
+    let mut files: BTreeMap<PathBuf, Vec<&Row>> = BTreeMap::new();
+    for row in rows {
+        files.entry(csv_path(&row.kit, &row.changed)).or_default().push(row);
+    }
+    let mut written = Vec::new();
+    for (path, rows) in files {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+        }
+        std::fs::write(&path, csv(&rows)).with_context(|| format!("writing {}", path.display()))?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample(slew: f64, baseline: f64, changed: f64) -> Sample {
+        Sample { place: Some(Place { input: "A".into(), rising: true, slew, load: 0.5e-15 }), baseline, changed }
+    }
+
+    #[test]
+    fn the_worst_change_in_either_order() {
+        // 20 fJ to 21 fJ is +5%, 10 fJ to 9.2 fJ is -8%
+        let small = sample(10e-12, 20e-15, 21e-15);
+        let large = sample(20e-12, 10e-15, 9.2e-15);
+        for samples in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let summary = summarise(&samples, ENERGY_FLOOR).unwrap();
+            assert!((summary.worst + 0.08).abs() < 1e-12, "{summary:?}");
+            assert!((summary.worst_absolute + 0.8e-15).abs() < 1e-27, "{summary:?}");
+            assert_eq!(summary.at, large);
+            assert!((summary.median + 0.015).abs() < 1e-12, "{summary:?}");
+        }
+
+        // the worst row of a pair, in either order
+        let row = |worst: f64| Row {
+            baseline: "tt".into(),
+            changed: "tt-gear".into(),
+            kit: "sky130hd".into(),
+            cell: "inv_8".into(),
+            arc: "A:Y:-".into(),
+            figure: format!("figure {worst}"),
+            kind: Kind::Delay,
+            summary: Summary { points: 1, median: worst, median_absolute: 0.0, worst, worst_absolute: 0.0, at: small.clone() },
+        };
+        let (low, high) = (row(0.03), row(-0.04));
+        assert_eq!(worst_row(&[&low, &high]).unwrap().figure, high.figure);
+        assert_eq!(worst_row(&[&high, &low]).unwrap().figure, high.figure);
+    }
+
+    #[test]
+    fn fail_above_just_inside_and_just_past() {
+        let row = |changed: f64| {
+            let summary = summarise(&[sample(10e-12, 100e-12, changed)], TIME_FLOOR).unwrap();
+            Row {
+                baseline: "tt".into(),
+                changed: "tt-gear".into(),
+                kit: "sky130hd".into(),
+                cell: "inv_8".into(),
+                arc: "A:Y:-".into(),
+                figure: "cell_rise".into(),
+                kind: Kind::Delay,
+                summary,
+            }
+        };
+        // 100 ps moved by 9.99 ps and by 10.01 ps, up and down, against 10%
+        for moved in [9.99e-12, -9.99e-12] {
+            assert!(above(&[row(100e-12 + moved)], 10.0).is_empty());
+        }
+        for moved in [10.01e-12, -10.01e-12] {
+            let rows = [row(100e-12 + moved)];
+            assert_eq!(above(&rows, 10.0).len(), 1);
+            let text = failures(&rows, 10.0).join("\n");
+            assert!(text.contains("inv_8 A:Y:- cell_rise changed by") && text.contains("past 10%"), "{text}");
+        }
+    }
+
+    #[test]
+    fn the_floor_keeps_a_delay_near_zero_from_dominating() {
+        // a cell_fall of 0.5 ps moved by 0.3 ps is 60% of itself, but 15% of the 2 ps floor
+        assert!((change(0.5e-12, 0.8e-12, TIME_FLOOR) - 0.15).abs() < 1e-9);
+        assert!((change(0.5e-12, 0.8e-12, 0.0) - 0.6).abs() < 1e-9);
+
+        // against a 10% bound, a move of 0.19 ps stays under and one of 0.21 ps passes
+        let row = |moved: f64| Row {
+            baseline: "tt".into(),
+            changed: "tt-gear".into(),
+            kit: "sky130hd".into(),
+            cell: "inv_8".into(),
+            arc: "A:Y:-".into(),
+            figure: "cell_fall".into(),
+            kind: Kind::Delay,
+            summary: summarise(&[sample(1.5e-9, 0.5e-12, 0.5e-12 + moved)], TIME_FLOOR).unwrap(),
+        };
+        assert!(above(&[row(0.19e-12)], 10.0).is_empty());
+        assert!(above(&[row(-0.19e-12)], 10.0).is_empty());
+        assert_eq!(above(&[row(0.21e-12)], 10.0).len(), 1);
+        assert!(above(&[row(0.3e-12)], 20.0).is_empty());
+
+        // a delay that crosses zero: -1 ps to +1 ps is 2 ps over the floor, 100%
+        assert!((change(-1e-12, 1e-12, TIME_FLOOR) - 1.0).abs() < 1e-9);
+        // and the energy floor: 0.2 fJ moved by 0.05 fJ is 5%
+        assert!((change(0.2e-15, 0.25e-15, ENERGY_FLOOR) - 0.05).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_figure_without_points_or_with_a_value_that_is_not_finite_fails() {
+        assert!(summarise(&[], TIME_FLOOR).is_err());
+        assert!(summarise(&[sample(10e-12, 1e-12, f64::NAN)], TIME_FLOOR).is_err());
+        assert!(summarise(&[sample(10e-12, 0.0, 1e-15)], 0.0).is_err());
+    }
+
+    #[test]
+    fn csv_gives_every_row_in_the_printed_units() {
+        let summary = summarise(&[sample(10e-12, 20e-15, 21e-15), sample(20e-12, 10e-15, 9.2e-15)], ENERGY_FLOOR).unwrap();
+        let row = Row {
+            baseline: "tt".into(),
+            changed: "tt-older-models".into(),
+            kit: "sky130hd".into(),
+            cell: "inv_8".into(),
+            arc: "A:Y:-".into(),
+            figure: "rise_power".into(),
+            kind: Kind::Energy,
+            summary,
+        };
+        let text = csv(&[&row]);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 2);
+        assert_eq!(lines[1], "tt,tt-older-models,sky130hd,inv_8,A:Y:-,rise_power,fJ,2,-1.5000,0.100000,-8.0000,-0.800000,A,rise,20.0000,0.5000,10.000000,9.200000");
+        let printed = print(&[row]);
+        assert!(printed.contains("absolute change (changed - baseline) stands in brackets"), "{printed}");
+        assert!(printed.contains("-8.00% (-0.800 fJ)") && printed.contains("A rise, slew 20.0 ps, load 0.50 fF"), "{printed}");
+    }
+}

@@ -1,0 +1,16 @@
+name = "unknown-models"
+cells = "cells.toml"
+kits = "tests/cases/kits_diff"
+
+[sweep]
+new = { kit = ["nokit"], corner = ["tt"], options = ["default"], models = ["newer-models"], cell = ["inv_8"] }
+
+[options.default]
+init = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+[limits]
+max_points = 50000
+load_search_rounds = 8
+refine_rounds = 6
+axis_points = 16
+chunk_seconds = 60
