@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the Pirb architecture found ten failing cases (R1 to R10), and a second reading of the plan found five more (P1 to P5). This page gives each case, its severity, the fix in Pirb and the test or run that covers it. A case whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The design review of the Pirb architecture found ten failing cases (R1 to R10), a second reading of the plan found five more (P1 to P5), and a review of the plan after it gained model sets and the diff found another five (D1 to D5). This page gives each case, its severity, the fix in Pirb and the test or run that covers it. A case whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -28,8 +28,8 @@ Findings of the design review
    * - R3
      - A diff of two runs pairs almost no points, because each run searches its own loads and refines its own grid.
      - high
-     - Not built yet. The diff must pair points on the baseline's stored grids and fail on an unpaired baseline point.
-     - Not covered yet (``pirb:method:diff`` in ``signoff/pending``).
+     - A plan pairs each changed tag with its baseline tag. Every job of a changed tag is simulated at each stored grid point of its baseline with the baseline's step and stop, and the diff pairs the two tags through the case keys of those points. A baseline point without a partner fails the diff, which prints the count and the points.
+     - ``tests/diff.rs``: ``every_baseline_point_is_asked_of_the_changed_tag`` (each of the baseline's four points gets a case of the changed tag under the key that the diff reads), ``an_unpaired_baseline_point_fails`` (one partner removed fails with the point named), and ``a_diff_only_tag_leaves_the_baseline_library_alone``, whose ``pirb run`` pairs all eight points of a simulated baseline under a second option set. The CI diff of ``plans/diff.toml`` on the refined inv_8 grid has not been run.
    * - R4
      - A floored ratio makes the unseen-point bound much tighter than 1 fJ for small references.
      - medium
@@ -91,13 +91,13 @@ Cases from a second reading of the plan
    * - P3
      - A changed corner simulated on the baseline's grid writes the baseline's ``max_capacitance``, which lets a slower corner drive output slews far past its own tables.
      - medium
-     - Each run makes its own load search and refinement for the library it writes, which is how ``pirb run`` works now. When the diff is built, the baseline's points must be extra cases used only by the diff.
-     - Not covered yet (``pirb:method:diff``).
+     - A changed tag whose pair has ``library = true`` is characterised like any other job, with its own load search and refinement, and writes its own library. The baseline's points are simulated afterwards as extra cases that enter no table. A changed tag with ``library = false`` writes no library at all.
+     - ``tests/diff.rs``: ``a_changed_tag_with_a_library_is_built_in_full`` (both tags of such a plan are built in full and write their libraries, and the baseline is the plan's own job). No run of a changed tag with a library has been made.
    * - P4
      - The diff compares only internal energy and delay, so a moved pin capacitance or output slew is reported as unchanged.
      - medium
-     - Not built yet. The diff must also compare output slew per arc and rise and fall capacitance per pin, and apply ``--fail-above`` to them.
-     - Not covered yet (``pirb:method:diff``).
+     - The diff compares ``rise_power`` and ``fall_power``, ``cell_rise`` and ``cell_fall``, ``rise_transition`` and ``fall_transition`` at every grid point, and ``rise_capacitance`` and ``fall_capacitance`` of every input, and ``--fail-above`` applies to the worst change of each.
+     - ``tests/diff.rs``: ``a_diff_figure_by_hand`` (every figure of inv_8 from hand-written raw results, eight rows); ``diff::tests::fail_above_just_inside_and_just_past``.
    * - P5
      - Shards start without the baseline's grids, so their points do not pair with the baseline, and refinement breaks when a table's points lie in several stores.
      - medium
@@ -121,3 +121,41 @@ Cases found after the first landing
      - high
      - A hidden-power edge follows the opposite edge of the same input, which must meet the settle rule before the measured edge starts. The integration opens 20 ps before the measured edge, and the static current before it comes from an operating point with the inputs at the levels before the edge. The unseen-point batch follows the same sequence with code of its own. ``pirb bench`` ran the timed points of its sample both ways, found that the same node moves a21oi_2's A1 and A2 arcs with B1 low by up to 2.7 ps and 1.3 % of energy, so timed edges follow the opposite edge too, and the bench keeps reporting the difference.
      - ``tests/hidden.rs``: the B1 rise and fall and the A1 rise against a hand-written ngspice sequence in ``tests/cases/hidden_sequence.sp``, within 5 % or 1 fJ, which the operating-point figures and a swapped edge miss. ``measure::tests::the_preceding_edge_settles_before_the_window``, ``an_unsettled_preceding_edge_fails``, ``a_window_that_opens_after_the_edge_fails``, ``cases::tests::an_edge_after_its_opposite_edge`` and ``unseen::tests::batch_sequences_by_hand``.
+
+Cases from the review of the changed plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - ``tt`` and ``tt-older-models`` of inv_8 shared the grid key (kit, corner, options, cell, arc), so the changed run's own grid overwrote the baseline's, and a diff plan whose baseline held only inv_8 rewrote ``build/lib/sky130hd/tt.lib`` with one cell.
+     - high
+     - Grids and case rows are keyed by the job's whole tag, and case rows and grids record the corner, option set and model set too. A plan writes and removes only the libraries of the tags it builds in full, and a baseline outside the plan's sweep is read from the store. A store of the earlier layout is refused with its name and the advice that it must be made again.
+     - ``store::tests::two_tags_of_one_cell_keep_their_grids``, ``store::tests::a_store_of_the_earlier_layout_must_be_made_again``, ``flow::tests::a_diff_only_tag_writes_no_library`` (the files of ``plans/diff.toml`` are its two diffs alone), and ``tests/diff.rs``: ``a_diff_only_tag_leaves_the_baseline_library_alone``, whose run leaves a baseline library of the same kit as it was and writes no library of the changed tag. signoff's ``rebuilt`` check after the CI diff has not been run.
+   * - D2
+     - Two changed tags of inv_8 with their own load search, each loading the older models round after round, brought CI to about 68 minutes on 2 cores.
+     - high
+     - ``plans/diff.toml`` holds diff-only tags, which simulate the baseline's points alone, and gives each tag one session, so the older models are loaded once per CI run.
+     - Not measured: the CI time on 2 cores with the diff has not been taken, because ``make run`` of ``plans/ci.toml`` fails on this branch before the diff (40 cases whose preceding edge had not settled).
+   * - D3
+     - inv_8's ``cell_fall`` crosses zero inside its grid, so a 0.3 ps move printed as 60 % and ``--fail-above 10`` failed on noise.
+     - medium-high
+     - A relative change divides by the larger of the baseline's magnitude and a floor, 2 ps for delay and slew and 1 fJ for energy (0.1 fF for capacitance), and the absolute change is printed beside it.
+     - ``diff::tests::the_floor_keeps_a_delay_near_zero_from_dominating``. The review asked that 0.5 ps moved by 0.3 ps stay under a 10 % bound, but against the 2 ps floor that move is 15 %. The test shows 15 % in place of 60 %, a 0.19 ps move inside 10 % and a 0.21 ps move past it.
+   * - D4
+     - The cache-key fault drops the options from every key, so ``make liberty`` in the fault's copy finds no stored result and stops, which signoff counts as a crash.
+     - medium
+     - The fault's build is ``make build``, and its command runs the test that runs one case under two option sets and expects two simulations.
+     - ``tests/keys.rs``: ``one_case_under_two_option_sets_simulates_twice``, with ``cache_ignores_options`` in signoff's faults check.
+   * - D5
+     - A table that missed the 2 % split target by 1.01 times at the cap left its whole cell out, although it lay well inside the specification's bound.
+     - medium
+     - 2 % stays the target for splitting. A table is left out only when a checked midpoint misses the specification's bound (5 % or 2 ps, 5 % or 1 fJ), and its arc then stands under ``pirb:left_out:`` with its error.
+     - ``grid::tests::a_table_is_left_out_past_the_specification_alone`` (a centre past 2 % but inside 5 % is written, one 1.007 times past 5 % is left out).

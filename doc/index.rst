@@ -13,10 +13,10 @@ OpenSTA and Yosys read. The first library holds inv_8 and a21oi_2 of the
 sky130hd kit at corner tt (1.80 V, 25 C).
 
 A run is a sweep of cases. A case is one transient of one cell for one input
-edge, and it is fixed by the kit, corner, option set, cell, arc or hidden-power
-edge, input direction, input slew and output load. Cases follow from the kit
-file, the library-level attributes of the kit's Liberty header and the cell's
-function in ``cells.toml``. Each case has a key, the SHA-256 hash of everything
+edge, and it is fixed by the kit, corner, option set, model set, cell, arc or
+hidden-power edge, input direction, input slew and output load. Cases follow
+from the kit file, the library-level attributes of the kit's Liberty header and
+the cell's function in ``cells.toml``. Each case has a key, the SHA-256 hash of everything
 that decides its result. A case whose key has a passing result in the store is
 not simulated again. The other cases go to worker processes, each of which runs
 one ngspice session, and their raw results go into the store. Delay, slew,
@@ -45,24 +45,37 @@ simulations.
 3. The first pass simulates 7 slews by 7 loads per timed arc and 7 slews per
    hidden-power side state, and refinement adds points where interpolation
    misses.
-4. Tables are assembled from the stored results, the final grids are saved,
-   and one Liberty file is written per kit and tag.
+4. Each job of a changed tag is simulated at its baseline's stored grid points
+   (see Diff).
+5. Tables are assembled from the stored results, the final grids are saved,
+   and one Liberty file is written per kit and tag that the plan builds in
+   full.
+6. When the plan names pairs, the diff of each changed tag against its
+   baseline is printed and written as CSV.
 
-``pirb liberty`` repeats the last step from the stored grids and results and
-simulates nothing.
+Steps 2 and 3 are left out for the jobs of a changed tag that writes no library.
+``pirb liberty`` repeats step 5 from the stored grids and results and simulates
+nothing.
 
 Plans
 -----
 
-A plan names the cells file, the sweep, the option sets and the limits. The
-sweep uses the three verbs of the reference (Automating Circuit Simulations,
-Defining Sweeps (1), (2) and (3)). ``new`` forms the cartesian product of value
-lists, ``multiply`` crosses the set with new variables, and ``add`` appends rows
-over the variables the set already has. The variables must be kit, corner,
-options and cell, and each row is a job. A job's tag is its corner, followed by
-the option set's name when that is not ``default`` (for example ``tt`` and
-``tt-gear``), after the sweep tags of Automating Circuit Simulations, Attaching
-Sweep Tags.
+A plan names the cells file, the sweep, the option sets, the limits and, for a
+diff, its pairs. The sweep uses the three verbs of the reference (Automating
+Circuit Simulations, Defining Sweeps (1), (2) and (3)). ``new`` forms the
+cartesian product of value lists, ``multiply`` crosses the set with new
+variables, and ``add`` appends rows over the variables the set already has. The
+variables must be kit, corner, options and cell, and may include models, and
+each row is a job. A value of models is ``default``, which stands for the kit's
+``models``, or a name from the kit's ``model_sets``. A plan without the
+variable runs every job on ``default``. A model set that the kit file does not
+name fails the run with the kit file's name before any case is simulated.
+
+A job's tag names what differs from the baseline in readable words, after the
+sweep tags of Automating Circuit Simulations, Attaching Sweep Tags. It is the
+corner, followed by the option set's name and then the model set's name, each
+left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
+``tt-gear`` and ``tt-older-models``, against the baseline ``tt``.
 
 .. list-table:: Plan keys
    :header-rows: 1
@@ -107,6 +120,14 @@ Sweep Tags.
    * - ``limits.chunk_seconds``
      - 60
      - estimated simulation time of one session
+   * - ``pair.baseline``, ``pair.changed``
+     - none (``tt`` against ``tt-gear`` and ``tt-older-models`` in
+       ``plans/diff.toml``)
+     - a changed tag of the sweep and the baseline tag that the diff compares
+       it with
+   * - ``pair.library``
+     - none (false in ``plans/diff.toml``)
+     - whether the changed tag is built in full and writes a library
 
 Kits and cells
 ==============
@@ -134,7 +155,13 @@ variable is an error that names the kit file and the key.
        names
    * - ``models``
      - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
-     - model library, read with ``.lib`` at the corner's section
+     - model library, read with ``.lib`` at the corner's section, and the
+       baseline model set ``default``
+   * - ``model_sets.NAME``
+     - ``older-models`` is
+       ``$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice``
+     - another model library of the same process, which a plan picks by name
+       (a set may not be named ``default``)
    * - ``netlist``
      - ``build/extracted/{cell}.spice``
      - the cell's netlist, ``{cell}`` being the full cell name (the C-only
@@ -744,13 +771,13 @@ lock.
      - ``tag`` (the plan's name), ``plan`` (its path), ``options`` (the option
        sets of its jobs), ``simulator`` (libngspice identity), ``started``
    * - ``grids``
-     - kit, corner, options, cell, arc
-     - ``slews`` and ``loads`` in seconds and farads, and ``left_out``, the
-       reason a table was left out
+     - kit, tag, cell, arc
+     - corner, options and models of the job, ``slews`` and ``loads`` in
+       seconds and farads, and ``left_out``, the reason a table was left out
    * - ``cases``
      - ``key``
-     - kit, corner, options, cell, arc, edge, slew, load, ``status`` (``ok`` or
-       ``failed``), ``error``, ``run``, ``seconds``
+     - kit, tag, corner, options, models, cell, arc, edge, slew, load,
+       ``status`` (``ok`` or ``failed``), ``error``, ``run``, ``seconds``
    * - ``results``
      - ``key``
      - ``raw``: the crossings, the charge of every source, the static currents
@@ -763,6 +790,14 @@ lock.
 
 A result is served only for a case whose status is ``ok``. Recording a failure
 deletes any earlier result under the same key.
+
+Grids and case rows are kept by the job's whole tag, so the grids of ``tt`` and
+``tt-older-models`` of one cell stand side by side and neither overwrites the
+other. The store's layout is numbered in SQLite's ``user_version``, which is 2
+for this layout. A store of the earlier layout, whose grids were keyed by
+corner and options, is refused with a message that names the store and says
+that it must be made again, because its grid of a cell could stand for more
+than one tag. An empty file is made into a new store.
 
 Case key
 --------
@@ -801,8 +836,10 @@ the stored output.
 Liberty
 =======
 
-``pirb run`` and ``pirb liberty`` write one library per kit and tag,
-``build/lib/KIT/TAG.lib``, with the kit's cell names. It holds:
+``pirb run`` and ``pirb liberty`` write one library per kit and tag that the plan
+builds in full, ``build/lib/KIT/TAG.lib``, with the kit's cell names. A changed
+tag without a library of its own (see Diff) writes none, and the libraries of a
+baseline that the plan reads from the store are left alone. A library holds:
 
 * a comment naming the Pirb version and the plan, and the library name
   ``pirb_KIT_TAG``,
@@ -852,6 +889,164 @@ and are indexed by input slew alone.
 ``max_capacitance`` is the last load index of the cell's timed arcs (the
 smallest, should they differ). ``max_transition`` is 1.5 ns on every pin, the
 last slew index.
+
+Diff
+====
+
+A diff compares a changed tag with its baseline tag, cell by cell and arc by
+arc, on the baseline's grid points. A model drop, a simulator option set and a
+corner are all sweep variables, so the changed tag is a job of the same kit and
+cell that differs from its baseline in one of them, and a plan names each
+changed tag with its baseline in a ``[[pair]]``.
+
+Pairs
+-----
+
+Every job of a changed tag is simulated at each stored grid point of its
+baseline, on both input edges. Each such case is made by the changed job's own
+``Setup::case`` from the baseline's point, with the expected output slew that
+the baseline's grid gives. The case therefore has the baseline's step, stop and
+preceding edge, and differs from the baseline's case only in what the pair
+changes. These cases serve the diff alone and enter no table.
+
+.. list-table:: Changed tags
+   :header-rows: 1
+   :widths: 22 78
+
+   * - ``library``
+     - the changed tag's jobs
+   * - true
+     - get their own load search and refinement, and the tag writes its own
+       library, so that a slower corner or a weaker model set does not take
+       the baseline's ``max_capacitance``. The baseline's points are simulated
+       as well, after the tag's own grids.
+   * - false
+     - are simulated at the baseline's points alone, with no load search and no
+       refinement, and write no library. CI runs its diff this way.
+
+The baseline of a changed job is the plan's own job of the baseline tag for the
+same kit and cell, which the run characterises first. Where the sweep has no
+such job, the baseline is read from the store. Its grids are looked up by kit,
+baseline tag and cell, and they record the baseline job's corner, option set
+and model set, so that the job's cases and their keys can be formed again. The
+plan must define that option set. A baseline that is neither in the plan nor in
+the store fails the run before any case is simulated. ``plans/diff.toml``
+sweeps only its two changed tags, so its baseline ``tt`` is the hd inv_8 job
+that ``plans/ci.toml`` builds, read from the store that ``make run`` fills, and
+``build/lib/sky130hd/tt.lib`` is neither removed nor written by it.
+
+A changed tag may be the baseline of another pair only if it writes a library,
+since a diff-only tag has no grids. A changed tag belongs to one pair, and a
+pair whose changed tag is not a tag of the sweep fails the plan.
+
+Figures
+-------
+
+The diff is derived from the stored raw results of both tags with the code
+that builds the tables (``table::figures`` and ``table::pin_capacitance``),
+never from a written library. A point is paired by its arc, edge, slew and load
+through the case keys of both jobs.
+
+.. list-table:: Figures of the diff
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - figure
+     - compared
+     - floor
+   * - ``rise_power``, ``fall_power``
+     - at every grid point of each timed arc (by the output's edge) and each
+       hidden-power side state (by the input's edge)
+     - 1 fJ
+   * - ``cell_rise``, ``cell_fall``
+     - at every grid point of each timed arc
+     - 2 ps
+   * - ``rise_transition``, ``fall_transition``
+     - at every grid point of each timed arc
+     - 2 ps
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - once per input, each the median of the pin's lightest-load cases as the
+       library gives it
+     - 0.1 fF
+
+A change is the changed figure less the baseline figure, divided by the larger
+of the baseline's magnitude and the floor. The floors keep figures near zero
+from dominating. inv_8's ``cell_fall`` crosses zero inside its grid, and a move
+of 0.3 ps on a delay of 0.5 ps is 60 % of itself but 15 % of the 2 ps floor.
+The capacitance floor lies far below the input pins of the committed hd sample
+(4.7 fF to 19.2 fF), and only keeps a pin without capacitance from dividing by
+zero.
+
+For each pair, kit, cell, arc or hidden-power side state and figure, the diff
+prints the number of points, the median and the worst change, and the point of
+the worst (the input, its edge, the slew and the load). The worst is the change
+of largest magnitude, with its sign. Each relative change is followed by the
+absolute change (changed less baseline) in brackets, in ps, fJ or fF, and the
+median's absolute change is the median of the absolute changes. The printout's
+header states both rules. The last line of each pair gives the pair's worst
+change.
+
+Failures
+--------
+
+The diff fails, and ``pirb run`` or ``pirb diff`` exits non-zero, when:
+
+* a baseline point has no partner in the store (the count and the first ten
+  points are printed),
+* the store holds no grid of the baseline tag for a cell or arc, or no result
+  at one of the baseline's grid points,
+* the store is missing, is not a database, has the earlier layout, or holds a
+  grid or result that can't be read,
+* with ``--fail-above PCT``, the worst change of any figure is larger in
+  magnitude than PCT percent (a change equal to the bound passes).
+
+Output
+------
+
+The diff of a changed tag in one kit is written as
+``build/lib/KIT/CHANGED.diff.csv``, beside the libraries of that kit (for
+example ``build/lib/sky130hd/tt-older-models.diff.csv``), one line per printed
+row. ``pirb run`` removes the file before its first case, with the libraries.
+
+.. list-table:: Columns of the diff CSV
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - contents
+   * - ``baseline``, ``changed``, ``kit``, ``cell``
+     - the pair and the job
+   * - ``arc``
+     - the arc or side state, or ``pin A`` for a capacitance
+   * - ``figure``, ``unit``
+     - the figure's Liberty name, and ps, fJ or fF for the absolute columns
+   * - ``points``
+     - grid points compared, or the cases behind a capacitance's median
+   * - ``median_pct``, ``median_abs``, ``worst_pct``, ``worst_abs``
+     - the changes
+   * - ``input``, ``edge``, ``slew_ps``, ``load_ff``
+     - the point of the worst (empty for a capacitance but the input)
+   * - ``baseline_at_worst``, ``changed_at_worst``
+     - both figures there
+
+The diff in CI
+--------------
+
+``plans/diff.toml`` compares hd inv_8 at tt with two diff-only tags:
+``tt-gear``, whose option set adds ``option method=gear`` (Gear integration in
+place of the trapezoidal rule), and ``tt-older-models``, which reads the older
+model set. Its baseline is the hd inv_8 job of ``plans/ci.toml``, so
+``make check`` runs it with ``make diff`` after ``make run``. ``--fail-above`` is
+left off, because no bound that holds for both tags has been measured. The plan
+gives each tag one session (``chunk_seconds`` of 600), so the older models,
+which load several times slower than the baseline's, are loaded once per run,
+and the two tags run side by side on two workers.
+
+The CI diff on the refined inv_8 grid has not been run yet, and no figure of it
+is given here. ``make run JOBS=2`` of ``plans/ci.toml`` on a fresh store stopped
+in its first refinement round with 40 failed cases, each because the preceding
+edge had not settled when the measured edge was due, so the store held no
+grids for the diff to read.
 
 Checks
 ======
@@ -988,8 +1183,12 @@ Planted faults
 
 Each fault is a patch under ``tests/faults/`` whose first lines say it is a
 deliberate test bug. signoff applies it in a copy of the project and its build
-folder, store included, and runs ``make liberty``, so the crate is rebuilt and
-the Liberty is written again from the stored results.
+folder, store included, and runs the fault's build. For the faults of the table
+builder and the writer the build is ``make liberty``, so the crate is rebuilt
+and the Liberty is written again from the stored results. The cache key fault
+changes every key, so no stored result matches in its copy and ``make liberty``
+would stop on a missing result, which signoff counts as a crash. Its build is
+``make build``, and its command runs the one test that catches it.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1008,6 +1207,12 @@ the Liberty is written again from the stored results.
    * - ``load_charge_kept``
      - the table builder's energy formula, which keeps the load's charge
      - ``make check-unseen``, which must print MISS
+   * - ``cache_ignores_options``
+     - the case key, which leaves out the option set's commands
+     - the test ``one_case_under_two_option_sets_simulates_twice``, which runs
+       one inv_8 case under ``plans/ci.toml``'s default option set and again
+       with ``option method=gear`` added, and must count two simulations. It
+       must print "was served from the store"
 
 Commands
 ========
@@ -1021,8 +1226,14 @@ Commands
    * - ``pirb run PLAN [--jobs N] [--store FILE]``
      - characterises the plan's cells and writes their Liberty. It exits
        non-zero if any case fails, and prints the cells left out. Before the
-       first case it removes every library that it will write and reads every
-       input (see below)
+       first case it removes every library and diff that it will write and
+       reads every input (see below). When the plan names pairs, it simulates
+       the baseline's points of each changed tag and ends with the diff
+   * - ``pirb diff PLAN [--fail-above PCT] [--store FILE]``
+     - prints the diff of each pair of the plan from the stored results and
+       writes its CSV, simulating nothing. It exits non-zero on a failure of
+       the diff and, with ``--fail-above``, when a worst change is larger than
+       PCT percent (see Diff)
    * - ``pirb liberty PLAN [--store FILE]``
      - writes the plan's Liberty again from the stored grids and results,
        simulating nothing
@@ -1047,7 +1258,9 @@ Commands
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
-``--store`` defaults to ``build/pirb.sqlite``, which the checks always use.
+``--store`` defaults to ``build/pirb.sqlite``, which the checks always use. The
+checks judge the libraries of the tags that a plan builds in full, and fail on
+a plan that builds none.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit
@@ -1075,6 +1288,9 @@ advice to run ``signoff extract``.
        sky130_fd_sc_hdll__inv_8
    * - ``run``
      - build, extract and ``pirb run $(PLAN) --jobs $(JOBS)``
+   * - ``diff``
+     - build, extract and ``pirb run $(DIFF_PLAN) --jobs $(JOBS)``, which
+       simulates the diff's points and prints the diff
    * - ``liberty``
      - build and ``pirb liberty $(PLAN)``
    * - ``check-unseen``, ``check-shipped``, ``check-paths``
@@ -1082,15 +1298,18 @@ advice to run ``signoff extract``.
    * - ``checks``
      - the three checks
    * - ``signoff``
-     - ``signoff run signoff/hd.toml``
+     - ``signoff run`` of ``signoff/hd.toml`` and ``signoff/hdll.toml``
    * - ``check``
-     - the test command: ``test``, ``run``, ``checks`` and ``signoff``
+     - the test command: ``test``, ``run``, ``diff``, ``checks`` and
+       ``signoff``
    * - ``bench``
      - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
    * - ``kits``
      - build and ``pirb kits --report doc/kits.rst``
 
-``PLAN`` defaults to ``plans/ci.toml`` and ``JOBS`` to the number of cores.
+``PLAN`` defaults to ``plans/ci.toml``, ``DIFF_PLAN`` to ``plans/diff.toml`` and
+``JOBS`` to the number of cores. The ``diff`` target reads the baseline from the
+store, so it follows ``run``.
 ``.ci/run`` installs what it uses, runs ``make check``, prints
 ``signoff/pending`` and fails if a row there names an accuracy check.
 
@@ -1111,6 +1330,9 @@ advice to run ``signoff extract``.
        ``worker.err``
    * - ``build/lib/KIT/TAG.lib``
      - the written library, for example ``build/lib/sky130hd/tt.lib``
+   * - ``build/lib/KIT/CHANGED.diff.csv``
+     - the diff of a changed tag, for example
+       ``build/lib/sky130hd/tt-older-models.diff.csv``
    * - ``build/reports/``
      - ``shipped_KIT_TAG.csv`` and ``shipped_KIT_TAG.png`` of the shipped-table
        check
@@ -1126,7 +1348,7 @@ Parts not built yet
 
 The parts below stand in ``signoff/pending``. Each must keep the rule given
 here when it is built, because a reading of the plan found the failing case
-that the rule prevents (see the design review, P2 to P5).
+that the rule prevents (see the design review, P2 and P5).
 
 .. list-table::
    :header-rows: 1
@@ -1140,12 +1362,7 @@ that the rule prevents (see the design review, P2 to P5).
        D equal to Q, so that a power tool does not count the clock's own energy
        twice on an edge that toggles Q. OpenSTA's power of one toggling
        flip-flop is compared with ngspice.
-   * - the diff
-     - A changed run keeps its own load search and refinement for the library it
-       writes, and the baseline's points are simulated as extra cases used only
-       by the diff. The diff compares output slew per arc and rise and fall
-       capacitance per pin as well as energy and delay, and ``--fail-above``
-       applies to each.
    * - shards
      - ``pirb plan --shards`` writes the baseline's grids into each shard's plan
-       and keeps every case of one arc in one shard.
+       and keeps every case of one arc in one shard, so that the diff's points
+       pair across shards.

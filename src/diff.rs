@@ -17,8 +17,8 @@ use crate::table::{self, ArcTables, Quantity};
 /// its kind, because delays cross zero inside a grid and hidden energies near it.
 pub const TIME_FLOOR: f64 = 2e-12;
 pub const ENERGY_FLOOR: f64 = 1e-15;
-/// Input pins of the CI sample lie between about 2 fF and 20 fF, so this floor only
-/// keeps a pin of no capacitance from dividing by zero.
+/// The input pins of the committed hd sample lie between 4.7 fF and 19.2 fF, so this
+/// floor only keeps a pin of no capacitance from dividing by zero.
 pub const CAPACITANCE_FLOOR: f64 = 0.1e-15;
 
 /// Unpaired points that an error lists before it counts the rest.

@@ -334,3 +334,22 @@ fn a_diff_only_tag_leaves_the_baseline_library_alone() {
     let _ = std::fs::remove_dir(library.parent().unwrap());
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn a_changed_tag_with_a_library_is_built_in_full() {
+    let plan = Plan::load(Path::new("tests/cases/plan_changed_library.toml")).unwrap();
+    let jobs: Vec<(&str, bool)> = plan.jobs.iter().map(|job| (job.tag.as_str(), job.library)).collect();
+    assert_eq!(jobs, [("tt", true), ("tt-gear", true)]);
+    let outputs: Vec<String> = pirb::flow::outputs(&plan).iter().map(|path| path.display().to_string()).collect();
+    assert_eq!(outputs, ["build/lib/nokit/tt-gear.diff.csv", "build/lib/nokit/tt-gear.lib", "build/lib/nokit/tt.lib"]);
+
+    // the baseline is the plan's own job, which needs nothing from the store
+    let folder = folder("changed-library");
+    let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let setups = pirb::flow::setups(&plan, "simulator").unwrap();
+    let links = diff::links(&plan, &setups, &store, "simulator").unwrap();
+    assert_eq!(links.len(), 1);
+    assert_eq!((setups[links[0].changed].job.tag.as_str(), &links[0].baseline.job), ("tt-gear", &baseline_job()));
+    drop(store);
+    std::fs::remove_dir_all(folder).unwrap();
+}

@@ -13,7 +13,7 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make run` | builds the crate, extracts the cells' netlists with `signoff extract`, and characterises the CI plan (`plans/ci.toml`) |
-| `make check` | the test command: unit and integration tests, the characterisation, Pirb's own checks and `signoff run signoff/hd.toml` |
+| `make check` | the test command: unit and integration tests, the characterisation, the diff of `plans/diff.toml`, Pirb's own checks and `signoff run` of `signoff/hd.toml` and `signoff/hdll.toml` |
 
 `make run JOBS=N` sets the number of workers (default: one per core). `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
 
@@ -30,6 +30,7 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/pirb.sqlite.lock` | the store's lock file, held by a live `pirb run` |
 | `build/runs/RUN/wN/` | each worker's run folder: session deck, `.spiceinit`, ngspice log (a store elsewhere keeps its run folders in `runs/` beside it) |
 | `build/lib/KIT/TAG.lib` | the written Liberty, for example `build/lib/sky130hd/tt.lib` |
+| `build/lib/KIT/CHANGED.diff.csv` | the diff of a changed tag against its baseline, for example `build/lib/sky130hd/tt-older-models.diff.csv` |
 | `build/runs/batch/` | the unseen-point batch decks and their ngspice logs |
 | `build/runs/paths/` | the timed-path decks, OpenSTA and ngspice logs |
 | `build/reports/` | reports of Pirb's checks (CSV, PNG) |
