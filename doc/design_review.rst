@@ -97,7 +97,7 @@ Cases from a second reading of the plan
      - The diff compares only internal energy and delay, so a moved pin capacitance or output slew is reported as unchanged.
      - medium
      - The diff compares ``rise_power`` and ``fall_power``, ``cell_rise`` and ``cell_fall``, ``rise_transition`` and ``fall_transition`` at every grid point, and ``rise_capacitance`` and ``fall_capacitance`` of every input, and ``--fail-above`` applies to the worst change of each.
-     - ``tests/diff.rs``: ``a_diff_figure_by_hand`` (every figure of inv_8 from hand-written raw results, eight rows); ``diff::tests::fail_above_just_inside_and_just_past``.
+     - ``tests/diff.rs``: ``a_diff_figure_by_hand`` (every figure of inv_8 from hand-written raw results, eight rows); ``diff::tests::each_figure_takes_its_own_edge`` (hidden power by the input's edge, an arc's figures by the output's) and ``diff::tests::fail_above_just_inside_and_just_past``.
    * - P5
      - Shards start without the baseline's grids, so their points do not pair with the baseline, and refinement breaks when a table's points lie in several stores.
      - medium

@@ -594,6 +594,53 @@ mod tests {
         assert!((change(0.2e-15, 0.25e-15, ENERGY_FLOOR) - 0.05).abs() < 1e-9);
     }
 
+    fn tables(arc: &Arc, loads: usize, rise: [f64; 2], fall: [f64; 2]) -> ArcTables {
+        let figures = |energy: f64| table::Figures { delay: Some(energy * 1e3), transition: Some(energy * 2e3), energy, input_charge: 0.0 };
+        let rows = |values: [f64; 2]| values.iter().map(|value| vec![figures(*value); loads]).collect();
+        let grid = Grid { slews: vec![10e-12, 100e-12], loads: (0..loads).map(|index| 0.5e-15 * (index + 1) as f64).collect() };
+        ArcTables { arc: arc.clone(), grid, rise: rows(rise), fall: rows(fall) }
+    }
+
+    #[test]
+    fn each_figure_takes_its_own_edge() {
+        let cells = CellsFile::load(Path::new("cells.toml")).unwrap();
+        let arcs = cells.get("a21oi_2").unwrap().arcs().unwrap();
+
+        // hidden power by the input's edge, and no timing
+        let hidden = arcs.iter().find(|arc| arc.is_hidden()).unwrap();
+        let before = tables(hidden, 1, [1e-15, 2e-15], [3e-15, 4e-15]);
+        let after = tables(hidden, 1, [5e-15, 6e-15], [7e-15, 8e-15]);
+        let figures = arc_figures(&before, &after).unwrap();
+        let names: Vec<(&str, bool)> = figures.iter().map(|figure| (figure.name, figure.rising)).collect();
+        assert_eq!(names, [("rise_power", true), ("fall_power", false)]);
+        assert_eq!((figures[0].baseline.values[1][0], figures[0].changed.values[1][0]), (2e-15, 6e-15));
+        assert_eq!((figures[1].baseline.values[0][0], figures[1].changed.values[0][0]), (3e-15, 7e-15));
+
+        // a negative unate arc: the output rises on the falling input
+        let timed = arcs.iter().find(|arc| !arc.is_hidden()).unwrap();
+        let before = tables(timed, 2, [1e-15, 2e-15], [3e-15, 4e-15]);
+        let after = tables(timed, 2, [5e-15, 6e-15], [7e-15, 8e-15]);
+        let figures = arc_figures(&before, &after).unwrap();
+        let names: Vec<(&str, bool)> = figures.iter().map(|figure| (figure.name, figure.rising)).collect();
+        assert_eq!(
+            names,
+            [
+                ("rise_power", false),
+                ("fall_power", true),
+                ("cell_rise", false),
+                ("cell_fall", true),
+                ("rise_transition", false),
+                ("fall_transition", true)
+            ]
+        );
+        assert_eq!(figures[0].changed.values[0][1], 7e-15);
+        assert_eq!(figures[3].baseline.values[1][0], 2e-12);
+        let samples = table_samples(timed, &before.grid, figures[0].rising, &figures[0].baseline, &figures[0].changed);
+        assert_eq!(samples.len(), 4);
+        assert_eq!(samples[3].place, Some(Place { input: timed.input.clone(), rising: false, slew: 100e-12, load: 1e-15 }));
+        assert_eq!((samples[3].baseline, samples[3].changed), (4e-15, 8e-15));
+    }
+
     #[test]
     fn a_figure_without_points_or_with_a_value_that_is_not_finite_fails() {
         assert!(summarise(&[], TIME_FLOOR).is_err());

@@ -160,6 +160,11 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
 }
 
 fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<()> {
+    if let Some(percent) = fail_above {
+        if !percent.is_finite() || percent < 0.0 {
+            bail!("--fail-above takes a percentage of zero or more, not {percent}");
+        }
+    }
     let plan = Plan::load(plan_path)?;
     if plan.file.pairs.is_empty() {
         bail!("plan {} names no pair to diff", plan_path.display());
