@@ -113,6 +113,7 @@ impl Setup {
     }
 
     pub fn with_kit(plan: &Plan, job: &Job, cells: &CellsFile, simulator: &str, kit: Kit) -> Result<Setup> {
+        let kit = kit.with_models(&job.models)?;
         let corner = kit.corner(&job.corner)?.clone();
         let header = kit.header(&job.corner)?;
         let cell = cells.get(&job.cell)?.clone();
@@ -373,8 +374,10 @@ impl Setup {
         let row = CaseRow {
             key: spec.key.clone(),
             kit: self.job.kit.clone(),
+            tag: self.job.tag.clone(),
             corner: self.job.corner.clone(),
             options: self.job.options.clone(),
+            models: self.job.models.clone(),
             cell: self.job.cell.clone(),
             arc: point.arc.clone(),
             edge: edge_name(point.rising).to_string(),
@@ -390,7 +393,7 @@ mod tests {
     use super::*;
 
     fn setup_error(cells: &str, cell: &str, kit: Kit) -> String {
-        let plan = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml")).unwrap();
         let cells = CellsFile::load(Path::new(cells)).unwrap();
         let job = plan.jobs.iter().find(|job| job.cell == cell && job.kit == kit.name).unwrap();
         match Setup::with_kit(&plan, job, &cells, "simulator", kit) {

@@ -82,7 +82,7 @@ fn sessions_are_kept_across_rounds() {
 
     let folder = std::env::temp_dir().join(format!("pirb-runs-sessions-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let plan = pirb::sweep::Plan::load(std::path::Path::new("plans/ci.toml")).unwrap();
+    let plan = pirb::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
     let simulator = pirb::ngspice::library_identity().unwrap();
     let setups = pirb::flow::setups(&plan, &simulator).unwrap();
     let store = pirb::store::Store::open(&folder.join("pirb.sqlite")).unwrap();

@@ -135,10 +135,13 @@ fn good() -> String {
 /// Pirb's hidden energy of a21oi_2 at a 10 ps slew and 0.5 fF, after the opposite edge
 /// and from the operating point, by arc, input edge and start.
 fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool), f64>> {
-    let plan = Plan::load(Path::new("plans/ci.toml"))?;
+    let plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml"))?;
     let simulator = pirb::ngspice::library_identity()?;
-    let setups: Vec<Setup> = pirb::flow::setups(&plan, &simulator)?.into_iter().filter(|setup| setup.cell.name == "a21oi_2").collect();
-    let setup = setups.first().context("plans/ci.toml has no a21oi_2")?;
+    let setups: Vec<Setup> = pirb::flow::setups(&plan, &simulator)?
+        .into_iter()
+        .filter(|setup| setup.job.kit == "sky130hd" && setup.cell.name == "a21oi_2")
+        .collect();
+    let setup = setups.first().context("the plan has no a21oi_2 of sky130hd")?;
     let mut requests = Vec::new();
     let mut keys = Vec::new();
     for arc in ["B1:hidden:A1.1-A2.1", "A1:hidden:A2.0-B1.0"] {
@@ -152,7 +155,7 @@ fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool),
         }
     }
     let store = Store::open(&folder.join("pirb.sqlite"))?;
-    let run = store.begin_run("sequence", "plans/ci.toml", "default", &simulator)?;
+    let run = store.begin_run("sequence", "tests/cases/plan_two_kits.toml", "default", &simulator)?;
     let mut runner = Runner::new(store, run, 1, folder.join("runs"))?;
     runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
     let answers = runner.execute(&setups, requests)?;
