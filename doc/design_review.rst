@@ -142,8 +142,8 @@ Cases from the review of the changed plan
    * - D2
      - Two changed tags of inv_8 with their own load search, each loading the older models round after round, brought CI to about 68 minutes on 2 cores.
      - high
-     - ``plans/diff.toml`` holds diff-only tags, which simulate the baseline's points alone, and gives each tag one session, so the older models are loaded once per CI run.
-     - Not measured: the CI time on 2 cores with the diff has not been taken, because ``make run`` of ``plans/ci.toml`` fails on this branch before the diff (40 cases whose preceding edge had not settled).
+     - ``plans/diff.toml`` holds diff-only tags, which simulate the baseline's points alone, and gives each tag one session, so the older models are loaded once per CI run. A worker keeps its session for its job across the rounds of the load search and refinement. The tail of each transient steps at 500 ps, and the two edges of a point share one transient after one preceding edge.
+     - ``run::tests::a_slot_takes_its_own_session_first`` and ``tests/runs.rs`` ``sessions_are_kept_across_rounds``. The cost steps of the bench report (Cost and time step of plan ci, Cost steps) and the CI time on 2 cores in the closing note of the landing that built them.
    * - D3
      - inv_8's ``cell_fall`` crosses zero inside its grid, so a 0.3 ps move printed as 60 % and ``--fail-above 10`` failed on noise.
      - medium-high
@@ -158,4 +158,4 @@ Cases from the review of the changed plan
      - A table that missed the 2 % split target by 1.01 times at the cap left its whole cell out, although it lay well inside the specification's bound.
      - medium
      - 2 % stays the target for splitting. A table is left out only when a checked midpoint misses the specification's bound (5 % or 2 ps, 5 % or 1 fJ), and its arc then stands under ``pirb:left_out:`` with its error.
-     - ``grid::tests::a_table_is_left_out_past_the_specification_alone`` (a centre past 2 % but inside 5 % is written, one 1.007 times past 5 % is left out).
+     - ``grid::tests::a_table_is_left_out_past_the_specification_alone`` (a centre past 2 % but inside 5 % is written, one 1.007 times past 5 % is left out) and ``grid::tests::the_worst_interval_is_one_of_the_final_grid``. The cap of 16 points per axis was chosen from the worst final interval of hd inv_8 at caps of 10, 12 and 16 (the manual, Grids, Tables that still miss).

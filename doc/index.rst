@@ -643,19 +643,53 @@ points added by the last round are simulated but not judged.
 Tables that still miss
 ----------------------
 
-A table is left out when an interval misses and neither axis can be split, or
-when refinement stops with centres unjudged. Its cell is then left out of the
-library, ``pirb run`` and ``pirb liberty`` print a ``left out`` line with the
-reason (for a miss, the worst share and its point), and the grid is stored with
-that reason.
+The 2 % target only decides where to split. A table is left out only when an
+interval whose axes can no longer be split misses the specification's bound,
+5 % or 2 ps for delay and output slew and 5 % or 1 fJ for energy, at its
+simulated centre, or when refinement stops with centres unjudged. A table that
+ends between the target and the bound is written, and the unseen-point check
+judges it. A table left out leaves its cell out of the library. ``pirb run`` and
+``pirb liberty`` print a ``left out`` line with the reason (for a miss, its share
+of the bound and its point), the grid is stored with that reason, and the arc
+stands in ``signoff/pending`` under ``pirb:left_out:`` with its error.
+``pirb run`` prints, for every table, the worst miss of the intervals of its
+final grid as a share of the specification's bound.
 
-The architecture (Pirb architecture, Grids) caps refinement at 12 points per
-axis. ``plans/ci.toml`` raises the cap to 16 because at 12 points the cell_fall
-table of inv_8 misses the bound of 2 % or 1 ps. In ``pirb run`` of
-``plans/ci.toml`` with inv_8 alone and ``axis_points = 12``, on a store of its
-own, the worst remaining miss was 1.02 times the allowance, on the delay at
-slew 355 ps and load 34.6 fF. With 16 points per axis both cells of
-``plans/ci.toml`` settle without a left-out table.
+The cap on points per axis was chosen from those misses and the cost of the
+runs that measured them. The hd inv_8 job of ``plans/ci.toml`` was run alone on
+a fresh store at each cap, with the method of commit f5581e3 (both edges of a
+point in one transient):
+
+.. list-table:: Cap on points per axis, hd inv_8 alone
+   :header-rows: 1
+   :widths: 14 14 20 22 30
+
+   * - cap
+     - cases
+     - time points
+     - worst final interval
+     - result
+   * - 10
+     - 580
+     - 1.45 million
+     - 2.05 of the bound
+     - left out (delay at slew 1.08 ns)
+   * - 12
+     - 832
+     - 2.19 million
+     - 1.08 of the bound
+     - left out (delay at slew 1.24 ns)
+   * - 16
+     - 1332
+     - 3.56 million
+     - 0.40 of the bound
+     - written
+
+The misses lie on the delay of slow input edges into light loads, where the
+delay is a few tens of ps and bends sharply with slew. The cap stays at 16,
+which is the least of the three whose worst interval lies inside the bound. It
+costs 1.6 times the points of a cap of 12, but a cap of 12 leaves inv_8 out of
+the library.
 
 Sessions, workers and the store
 ===============================

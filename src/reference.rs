@@ -168,8 +168,28 @@ fn check_axes(library: &Library, cell: &Group, cell_name: &str) -> Result<()> {
     Ok(())
 }
 
+/// A `when` without blanks and without parentheses around the whole of it, which the
+/// hdll Liberty files put on their power groups' conditions.
 fn squeezed(when: &Option<String>) -> Option<String> {
-    when.as_ref().map(|text| text.chars().filter(|c| !c.is_whitespace()).collect())
+    when.as_ref().map(|text| {
+        let mut squeezed: String = text.chars().filter(|c| !c.is_whitespace()).collect();
+        while let Some(inner) = squeezed.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+            // the outer pair goes only if it encloses the whole, as in (A)&(B) it does not
+            let mut depth = 0i32;
+            if inner.chars().any(|c| {
+                depth += match c {
+                    '(' => 1,
+                    ')' => -1,
+                    _ => 0,
+                };
+                depth < 0
+            }) {
+                break;
+            }
+            squeezed = inner.to_string();
+        }
+        squeezed
+    })
 }
 
 fn partner<'a>(ours: &PowerGroup, kit: &'a [PowerGroup], input: bool) -> Result<&'a PowerGroup> {
@@ -472,6 +492,16 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn conditions_match_with_or_without_outer_parentheses() {
+        let squeeze = |text: &str| squeezed(&Some(text.to_string())).unwrap();
+        assert_eq!(squeeze("(A2&!B1)"), "A2&!B1");
+        assert_eq!(squeeze(" ( (A2 & !B1) ) "), "A2&!B1");
+        assert_eq!(squeeze("A2&!B1"), "A2&!B1");
+        assert_eq!(squeeze("(A1)&(B1)"), "(A1)&(B1)");
+        assert_eq!(squeezed(&None), None);
+    }
 
     #[test]
     fn bands_hold_their_upper_edge() {
