@@ -120,7 +120,7 @@ Cases found after the first landing
      - Every hidden-power case started from an operating point, where a node left floating by the held output sits at a leakage-set level. On a21oi_2 with A1 and A2 high, the falling B1 edge drew 7.88 fJ in the library against about 3 fJ when B1 toggles, and the rising A1 edge with A2 and B1 low drew -5.99 fJ against about -8.1 fJ. Power analysis multiplies these tables by toggle rates, and a model drop that moves leakage would move them in the diff.
      - high
      - A hidden-power edge follows the opposite edge of the same input, which must meet the settle rule before the measured edge starts. The integration opens 20 ps before the measured edge, and the static current before it comes from an operating point with the inputs at the levels before the edge. The unseen-point batch follows the same sequence with code of its own. ``pirb bench`` ran the timed points of its sample both ways, found that the same node moves a21oi_2's A1 and A2 arcs with B1 low by up to 2.7 ps and 1.3 % of energy, so timed edges follow the opposite edge too, and the bench keeps reporting the difference.
-     - ``tests/hidden.rs``: the B1 rise and fall and the A1 rise against a hand-written ngspice sequence in ``tests/cases/hidden_sequence.sp``, within 5 % or 1 fJ, which the operating-point figures and a swapped edge miss. ``measure::tests::the_preceding_edge_settles_before_the_window``, ``an_unsettled_preceding_edge_fails``, ``a_window_that_opens_after_the_edge_fails``, ``cases::tests::an_edge_after_its_opposite_edge`` and ``unseen::tests::batch_sequences_by_hand``.
+     - ``tests/sequence.rs``: the B1 rise and fall and the A1 rise against a hand-written ngspice sequence in ``tests/cases/hidden_sequence.sp``, within 5 % or 1 fJ, which the operating-point figures and a swapped edge miss. ``measure::tests::both_edges_follow_the_one_before``, ``an_unsettled_edge_before_fails``, ``a_window_that_opens_after_the_edge_fails``, ``cases::tests::a_rise_and_a_fall_after_a_preceding_fall``, ``every_case_follows_its_opposite_edge``, ``unseen::tests::batch_sequences_by_hand``, and ``tests/sequence.rs`` ``the_pull_up_node_remembers_the_edge`` for the node's level.
 
 Cases from the review of the changed plan
 -----------------------------------------

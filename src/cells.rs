@@ -307,8 +307,35 @@ mod tests {
     #[test]
     fn xor_is_positive_and_negative() {
         let arcs = cell(&["A", "B"], "A^B").arcs().unwrap();
-        let senses: Vec<_> = arcs.iter().filter(|arc| arc.input == "A").map(|arc| arc.sense.clone().unwrap()).collect();
-        assert_eq!(senses, [Sense::Positive, Sense::Negative]);
+        assert!(arcs.iter().all(|arc| !arc.is_hidden()));
+        let found: Vec<(String, String, Sense)> = arcs.iter().map(|arc| (arc.input.clone(), arc.side.when(), arc.sense.clone().unwrap())).collect();
+        assert_eq!(
+            found,
+            [
+                ("A".into(), "!B".into(), Sense::Positive),
+                ("A".into(), "B".into(), Sense::Negative),
+                ("B".into(), "!A".into(), Sense::Positive),
+                ("B".into(), "A".into(), Sense::Negative),
+            ]
+        );
+        assert_eq!(arcs[1].side.sdf_cond(), "B == 1'b1");
+        assert!(arcs[0].output_after(true) && !arcs[1].output_after(true));
+    }
+
+    #[test]
+    fn mux_select_arcs_only_where_the_data_differ() {
+        let arcs = cell(&["A0", "A1", "S"], "!((A0&!S)|(A1&S))").arcs().unwrap();
+        let select: Vec<(String, Option<Sense>)> = arcs.iter().filter(|arc| arc.input == "S").map(|arc| (arc.side.when(), arc.sense.clone())).collect();
+        assert_eq!(
+            select,
+            [("!A0&!A1".into(), None), ("!A0&A1".into(), Some(Sense::Negative)), ("A0&!A1".into(), Some(Sense::Positive)), ("A0&A1".into(), None)]
+        );
+        let held: Vec<Option<bool>> = arcs.iter().filter(|arc| arc.input == "S" && arc.is_hidden()).map(|arc| arc.output_when_still).collect();
+        assert_eq!(held, [Some(true), Some(false)]);
+
+        // each data input is timed where the select passes it, both levels of the other
+        let data: Vec<String> = arcs.iter().filter(|arc| arc.input != "S" && !arc.is_hidden()).map(|arc| format!("{} {}", arc.input, arc.side.when())).collect();
+        assert_eq!(data, ["A0 !A1&!S", "A0 A1&!S", "A1 !A0&S", "A1 A0&S"]);
     }
 
     #[test]

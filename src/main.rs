@@ -43,6 +43,9 @@ enum Action {
         fail_above: Option<f64>,
         #[arg(long, default_value = flow::STORE)]
         store: PathBuf,
+        /// Also write the printed diff as a short reStructuredText page
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
     /// Pirb's own checks of the written Liberty
     Check {
@@ -159,7 +162,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     Ok(())
 }
 
-fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<()> {
+fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path, report: Option<&Path>) -> Result<()> {
     if let Some(percent) = fail_above {
         if !percent.is_finite() || percent < 0.0 {
             bail!("--fail-above takes a percentage of zero or more, not {percent}");
@@ -177,7 +180,18 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
     let rows = diff::compare(&store, &links, &setups)?;
-    print!("{}", diff::print(&rows));
+    let printed = diff::print(&rows);
+    print!("{printed}");
+    if let Some(report) = report {
+        let mut command = format!("pirb diff {}", plan_path.display());
+        if store_path != Path::new(flow::STORE) {
+            command.push_str(&format!(" --store {}", store_path.display()));
+        }
+        command.push_str(&format!(" --report {}", report.display()));
+        let run = store.latest_run(&plan.file.name)?.with_context(|| format!("the store holds no run of plan {}", plan.file.name))?;
+        std::fs::write(report, diff::report(&plan.file.name, &command, run, &printed)).with_context(|| format!("writing {}", report.display()))?;
+        println!("wrote {}", report.display());
+    }
     for path in diff::write_csv(&rows)? {
         println!("wrote {}", path.display());
     }
@@ -317,7 +331,7 @@ fn main() -> Result<()> {
         Action::Check { check: kind } => check(kind),
         Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
         Action::Liberty { plan, store } => liberty(&plan, &store),
-        Action::Diff { plan, fail_above, store } => diff(&plan, fail_above, &store),
+        Action::Diff { plan, fail_above, store, report } => diff(&plan, fail_above, &store, report.as_deref()),
         Action::Bench { plan, report, store, folder, step } => pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),

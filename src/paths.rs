@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment, UndefinedBehavior};
 use serde::Serialize;
 
-use crate::cells::Cell;
+use crate::cells::{Cell, Sense};
 use crate::kit::{read_header, Header, Kit};
 use crate::ngspice::error_lines;
 
@@ -190,9 +190,9 @@ pub struct Instance {
 /// Stages that the chain holds at the least.
 pub const LEAST_STAGES: usize = 4;
 
-/// The chain of a library's cells: for each cell in turn, a stage for each input that
-/// has a timed arc, switching it in that arc's first side state with the other inputs
-/// tied to `one` or `zero`. The stages repeat until there are at least `LEAST_STAGES` of
+/// The chain of a library's cells: for each cell in turn, a stage for each input and
+/// sense of its timed arcs, switching the input in the first side state of that sense
+/// with the other inputs tied to `one` or `zero`. The stages repeat until there are at least `LEAST_STAGES` of
 /// them and an even number of each, so that the chain has the sense of its input
 /// whatever the senses of its cells.
 pub fn chain(kit: &Kit, cells: &[Cell]) -> Result<String> {
@@ -200,8 +200,10 @@ pub fn chain(kit: &Kit, cells: &[Cell]) -> Result<String> {
     for cell in cells {
         let arcs = cell.arcs()?;
         for input in &cell.inputs {
-            if let Some(arc) = arcs.iter().find(|arc| !arc.is_hidden() && arc.input == *input) {
-                stages.push((cell, arc.clone()));
+            for sense in [Sense::Negative, Sense::Positive] {
+                if let Some(arc) = arcs.iter().find(|arc| arc.input == *input && arc.sense.as_ref() == Some(&sense)) {
+                    stages.push((cell, arc.clone()));
+                }
             }
         }
     }
@@ -560,6 +562,20 @@ endmodule
             assert!(gates.iter().all(|instance| instance.cell == format!("{prefix}a21oi_2")));
         }
         assert!(chain(&Kit::load(Path::new("kits/sky130hd.toml")).unwrap(), &[]).is_err());
+    }
+
+    #[test]
+    fn each_sense_of_an_input_is_a_stage() {
+        let kit = Kit::load(Path::new("kits/sky130hd.toml")).unwrap();
+        let stages = instances(&chain(&kit, &cells(&["xor2_1", "mux2i_1"])).unwrap()).unwrap();
+        let ties: Vec<String> = stages[..9]
+            .iter()
+            .map(|stage| stage.pins.iter().filter(|(_, net)| *net == "one" || *net == "zero").map(|(pin, net)| format!("{pin}={net}")).collect::<Vec<_>>().join(" "))
+            .collect();
+        // xor2_1: A inverting with B high, then following with B low, and the same for B;
+        // mux2i_1: A0 and A1 once each, and S inverting and following
+        assert_eq!(ties, ["B=one", "B=zero", "A=one", "A=zero", "A1=zero S=zero", "A0=zero S=one", "A0=zero A1=one", "A0=one A1=zero", "B=one"]);
+        assert_eq!(stages.len(), 16);
     }
 
     #[test]

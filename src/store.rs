@@ -158,6 +158,11 @@ impl Store {
         Ok(self.connection.last_insert_rowid())
     }
 
+    /// The newest run of a plan by its name.
+    pub fn latest_run(&self, plan: &str) -> Result<Option<i64>> {
+        Ok(self.connection.query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))?)
+    }
+
     /// Records one model load of a run's worker sessions.
     pub fn record_load(&self, run: i64, job: &str, seconds: f64) -> Result<()> {
         self.connection.execute("insert into sessions (run, job, seconds) values (?1, ?2, ?3)", params![run, job, seconds])?;
