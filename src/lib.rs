@@ -13,6 +13,7 @@ pub mod kit;
 pub mod kits;
 pub mod liberty;
 pub mod libread;
+pub mod mapping;
 pub mod measure;
 pub mod ngspice;
 pub mod paths;
