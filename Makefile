@@ -5,7 +5,7 @@ PIRB = build/target/release/pirb
 CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
 HDLL_CELLS = sky130_fd_sc_hdll__inv_8
 
-.PHONY: build test extract run diff liberty check-unseen check-shipped check-paths checks signoff check bench kits
+.PHONY: build test extract run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check bench kits
 
 build:
 	cargo build --release --locked
@@ -35,7 +35,10 @@ check-shipped: build
 check-paths: build
 	$(PIRB) check paths $(PLAN)
 
-checks: check-unseen check-shipped check-paths
+check-mapping: build
+	$(PIRB) check mapping $(PLAN)
+
+checks: check-unseen check-shipped check-paths check-mapping
 
 signoff:
 	status=0; for name in hd hdll; do signoff run signoff/$$name.toml || status=1; done; exit $$status

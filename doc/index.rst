@@ -1146,6 +1146,13 @@ run together in ``pirb check unseen``.
        inputs set by ``set_case_analysis``, and ngspice runs ``decks/path.sp``
        on the extracted netlists at a 1 ps step. The output must be within
        1 % of its rail before each edge and at the end.
+   * - mapping and SDF
+     - no Yosys or OpenSTA message, every cell mapped to the library, every
+       arc annotated from the SDF read back, and one SDF delay within 1 fs
+       of OpenSTA's on each edge
+     - ``synth/adder.v`` mapped by Yosys to each written library and timed
+       by OpenSTA, which writes its SDF and reads it back (see Mapping and
+       SDF).
 
 The batch deck builds its input waveforms with code of its own, apart from the
 worker's stimulus, so that a fault in one is not copied into the other. Each
@@ -1156,6 +1163,99 @@ output slew divided by 20, held between 0.5 ps and 10 ps, as both the step and
 the maximum step. Its static currents are the mean supply current over the
 2 ns before the window up to 2 ps before the edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
+
+Mapping and SDF
+---------------
+
+``pirb check mapping PLAN`` maps a small design of its own to every library
+that the plan writes. The design is a 4-bit adder in plain Verilog,
+``synth/adder.v`` (module ``adder``), with no flip-flop.
+
+.. list-table:: Ports of ``adder``
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - port
+     - direction
+     - width
+   * - ``a``, ``b``
+     - input
+     - 4
+   * - ``carry_in``
+     - input
+     - 1
+   * - ``sum``
+     - output
+     - 4
+   * - ``carry_out``
+     - output
+     - 1
+
+For each library the check renders ``synth/map.ys`` into
+``build/runs/mapping/KIT-TAG/`` and runs Yosys there. The script reads the
+Liberty with ``read_liberty -lib``, runs ``synth -flatten``, maps the result
+with ``abc -liberty``, removes unused wires, runs ``check -assert``, prints
+``stat -liberty`` and writes ``adder.v``. Yosys keeps an on-disk SCL form of
+each Liberty file under its path and modification time, and a library
+rewritten within the same second was mapped to its old cells, so the script
+turns that cache off with ``libcache -scl -disable``. Yosys runs with
+``TMPDIR=/tmp`` and ``TERM=dumb``, because ABC can hang when the temporary
+folder's path is long or TERM is unset.
+
+The mapping fails on a non-zero exit, which is reported with Yosys's ERROR
+line and ABC's own lines from standard error, on any ``Warning:``, ABC error
+or ABC warning in the log (except ABC's note that the network is
+combinational, which it prints for every design without registers), on a log
+that does not reach the end of its script, and on any line of the last
+statistics table that does not parse. The counts are taken from that table.
+The cells must add up to the total, and a cell that is internal to Yosys
+(``$_NAND_``, ``$_XOR_`` and so on) or not in the library fails the check.
+The check prints the count of each cell.
+
+ABC needs a two-input NAND, and its ``read_lib`` refuses a library whose cells
+have fewer than three distinct functions, printing "Library with only 2 cell
+classes cannot be used." An inverter and a NAND2 alone therefore cannot map
+the design, and neither can inv_8 and a21oi_2. A library that cannot map fails
+the check with these messages.
+
+OpenSTA then runs ``sta/link.tcl`` on the same Liberty and the mapped netlist.
+It links ``adder``, sets an 80 ps transition on every input and 10 fF on every
+output, and prints the start, end and arrival of the worst path. It takes the
+stage of that path nearest the output whose input has exactly one timing group
+to the output, so that the SDF holds a single IOPATH for the arc whatever its
+``sdf_cond``, and prints OpenSTA's rise and fall delay of that arc in ps with
+six decimals. It writes ``adder.sdf`` with ``write_sdf -digits 6``, reads it
+back with ``read_sdf``, prints the arc's delays again and prints
+``report_annotated_delay``. Every line of OpenSTA's output is read, and a line
+that the script does not print, a warning or error among them, fails the
+check, as does a missing figure or an arc of any kind that the SDF left
+unannotated.
+
+The check reads the SDF itself, finds the instance's one IOPATH between the two
+pins, and takes its max rise and fall delays in the SDF's timescale. Each must
+lie within 1 fs of OpenSTA's figure before the SDF was read back and of the
+figure after. Both come from one table at one slew and load, so they differ
+only by the SDF's rounding to six decimals of 1 ns, which is at most 0.5 fs.
+A swapped rise and fall or a delay off by a factor of 2 moves the figure of a
+characterised cell by picoseconds.
+
+The check has been run on the committed case libraries of its tests only (see
+Tests of the mapping). It has not been run on the libraries of
+``plans/ci.toml`` or ``plans/release.toml``.
+
+Tests of the mapping
+~~~~~~~~~~~~~~~~~~~~
+
+The parsers are tested on case logs under ``tests/cases/`` that were cut from
+the check's own run files by hand: a clean Yosys and OpenSTA log, each with a
+warning, each with internal cells left unmapped, and a garbled one of each.
+The SDF reader is tested on ``tests/cases/mapping_small.sdf``, whose arcs were
+picked out by hand, and the comparison on one of them at 1 fs either side of
+the bound, with rise and fall swapped and with a factor of 2. Two runs of the
+whole check use hand-written libraries with constant tables.
+``mapping_nand2_inv_buf.lib`` (inv_8, buf_1 and nand2_1) maps, and the
+compared arc's SDF and OpenSTA delays equal its table values.
+``mapping_nand2_inv.lib`` (inv_8 and nand2_1) fails with ABC's message.
 
 Shipped tables before and after the preceding edge
 --------------------------------------------------
@@ -1287,6 +1387,10 @@ Commands
      - rise plus fall energy against the kit's tables
    * - ``pirb check paths PLAN``
      - chain delays in OpenSTA against ngspice
+   * - ``pirb check mapping PLAN``
+     - maps ``synth/adder.v`` to each written library with Yosys, prints the
+       cell counts, times the netlist in OpenSTA and compares one delay of
+       the SDF it writes and reads back (see Mapping and SDF)
    * - ``pirb cells [FILE]``
      - prints the arcs and hidden-power edges of ``cells.toml``
    * - ``pirb kits [--cells FILE] [--kits FOLDER] [--report FILE]``
@@ -1337,10 +1441,11 @@ advice to run ``signoff extract``.
        simulates the diff's points and prints the diff
    * - ``liberty``
      - build and ``pirb liberty $(PLAN)``
-   * - ``check-unseen``, ``check-shipped``, ``check-paths``
+   * - ``check-unseen``, ``check-shipped``, ``check-paths``,
+       ``check-mapping``
      - build and the one check
    * - ``checks``
-     - the three checks
+     - the four checks
    * - ``signoff``
      - ``signoff run`` of ``signoff/hd.toml`` and ``signoff/hdll.toml``
    * - ``check``
@@ -1384,6 +1489,9 @@ store, so it follows ``run``.
      - the unseen-point batch: ``batch.sp``, ``.spiceinit``, ``batch.log``
    * - ``build/runs/paths/KIT-TAG/``
      - the timed path: ``path.sp``, ``.spiceinit``, ``ngspice.log``, ``sta.log``
+   * - ``build/runs/mapping/KIT-TAG/``
+     - the mapping: ``map.ys``, ``yosys.log``, the mapped ``adder.v``,
+       ``adder.sdf`` and ``sta.log``
    * - ``build/signoff/hd/``
      - signoff's ``report.json``, scripts and tool logs
 

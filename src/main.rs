@@ -93,6 +93,8 @@ enum CheckKind {
     Shipped { plan: PathBuf },
     /// Chains of written cells timed by OpenSTA against ngspice
     Paths { plan: PathBuf },
+    /// A small design mapped by Yosys to each written library, timed by OpenSTA, and its SDF read back
+    Mapping { plan: PathBuf },
 }
 
 fn generator(plan: &Path) -> String {
@@ -246,7 +248,7 @@ fn kits(cells: &Path, folder: &Path, report: Option<&Path>) -> Result<()> {
 }
 
 fn check(kind: CheckKind) -> Result<()> {
-    let (CheckKind::Unseen { plan: path } | CheckKind::Shipped { plan: path } | CheckKind::Paths { plan: path }) = &kind;
+    let (CheckKind::Unseen { plan: path } | CheckKind::Shipped { plan: path } | CheckKind::Paths { plan: path } | CheckKind::Mapping { plan: path }) = &kind;
     let plan = Plan::load(path)?;
     let simulator = pirb::ngspice::library_identity()?;
     let setups: Vec<_> = flow::setups(&plan, &simulator)?.into_iter().filter(|setup| setup.job.library).collect();
@@ -301,6 +303,20 @@ fn check(kind: CheckKind) -> Result<()> {
                     .map(|other| other.cell.clone())
                     .collect();
                 if let Err(error) = pirb::paths::check(&flow::library_path(&setup.job.kit, &setup.job.tag), &setup.kit, &cells, &setup.job.corner, &folder) {
+                    failures.push(format!("{} {}: {error:#}", setup.job.kit, setup.job.tag));
+                }
+            }
+        }
+        CheckKind::Mapping { .. } => {
+            let mut seen = std::collections::BTreeSet::new();
+            for setup in &setups {
+                if !seen.insert((setup.job.kit.clone(), setup.job.tag.clone())) {
+                    continue;
+                }
+                let library = flow::library_path(&setup.job.kit, &setup.job.tag);
+                let folder = PathBuf::from(format!("build/runs/mapping/{}-{}", setup.job.kit, setup.job.tag));
+                println!("mapping of {} with {} {} ({})", pirb::mapping::DESIGN, setup.job.kit, setup.job.tag, library.display());
+                if let Err(error) = pirb::mapping::check(&library, &folder) {
                     failures.push(format!("{} {}: {error:#}", setup.job.kit, setup.job.tag));
                 }
             }

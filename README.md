@@ -33,6 +33,7 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/lib/KIT/CHANGED.diff.csv` | the diff of a changed tag against its baseline, for example `build/lib/sky130hd/tt-older-models.diff.csv` |
 | `build/runs/batch/` | the unseen-point batch decks and their ngspice logs |
 | `build/runs/paths/` | the timed-path decks, OpenSTA and ngspice logs |
+| `build/runs/mapping/` | the mapped design, its SDF, and the Yosys and OpenSTA logs of the mapping check |
 | `build/reports/` | reports of Pirb's checks (CSV, PNG) |
 | `build/signoff/hd/` | signoff's report and logs |
 
