@@ -1147,9 +1147,9 @@ run together in ``pirb check unseen``.
        on the extracted netlists at a 1 ps step. The output must be within
        1 % of its rail before each edge and at the end.
    * - mapping and SDF
-     - no Yosys or OpenSTA message, every cell mapped to the library, every
-       arc annotated from the SDF read back, and one SDF delay within 1 fs
-       of OpenSTA's on each edge
+     - no warning or error from Yosys or OpenSTA, every cell mapped to the
+       library, every arc annotated from the SDF read back, and one SDF delay
+       within 1 fs of OpenSTA's on each edge
      - ``synth/adder.v`` mapped by Yosys to each written library and timed
        by OpenSTA, which writes its SDF and reads it back (see Mapping and
        SDF).
@@ -1239,9 +1239,12 @@ only by the SDF's rounding to six decimals of 1 ns, which is at most 0.5 fs.
 A swapped rise and fall or a delay off by a factor of 2 moves the figure of a
 characterised cell by picoseconds.
 
-The check has been run on the committed case libraries of its tests only (see
-Tests of the mapping). It has not been run on the libraries of
-``plans/ci.toml`` or ``plans/release.toml``.
+The check was run on the two libraries that ``plans/ci.toml`` writes at commit
+5dd222c, and both fail in ABC's ``read_lib``: the hd library (inv_8) has one
+function and the hdll library (inv_8 and a21oi_2) has two. It was also run on
+an hd library of inv_8, nand2_1 and buf_1 written by a plan outside the
+repository, which maps. It has not been run on a CI sample with nand2_1 or on
+the libraries of ``plans/release.toml``.
 
 Tests of the mapping
 ~~~~~~~~~~~~~~~~~~~~
@@ -1255,7 +1258,9 @@ the bound, with rise and fall swapped and with a factor of 2. Two runs of the
 whole check use hand-written libraries with constant tables.
 ``mapping_nand2_inv_buf.lib`` (inv_8, buf_1 and nand2_1) maps, and the
 compared arc's SDF and OpenSTA delays equal its table values.
-``mapping_nand2_inv.lib`` (inv_8 and nand2_1) fails with ABC's message.
+``mapping_nand2_inv.lib`` (inv_8 and nand2_1) fails with ABC's message. A
+third run writes ``mapping_nand2_inv_buf.lib`` again at the same path and
+modification time with nand2_1 renamed, and the mapping must use the new name.
 
 Shipped tables before and after the preceding edge
 --------------------------------------------------
