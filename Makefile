@@ -2,8 +2,8 @@ PLAN ?= plans/ci.toml
 DIFF_PLAN ?= plans/diff.toml
 JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
-CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nand2_1
-HDLL_CELLS = sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hdll__nand2_1
+CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1
+HDLL_CELLS = sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hdll__nand2_1 sky130_fd_sc_hdll__buf_1
 
 .PHONY: build test extract run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check bench kits
 
