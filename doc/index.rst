@@ -9,8 +9,8 @@ Pirb is a power regression bench for standard cells. It characterises cells of
 sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice, which it drives
 through the libngspice shared library from Rust. It writes Liberty with delay,
 output slew, pin capacitance, internal power and hidden power tables that
-OpenSTA and Yosys read. The CI sample holds inv_8 and a21oi_2 of both kits at
-corner tt (1.80 V, 25 C).
+OpenSTA and Yosys read. The CI sample holds inv_8, nand2_1 and buf_1 of both
+kits and a21oi_2 of sky130hdll, at corner tt (1.80 V, 25 C).
 
 A run is a sweep of cases. A case is one transient of one cell for one input
 edge, and it is fixed by the kit, corner, option set, model set, cell, arc or
@@ -1215,8 +1215,13 @@ The check prints the count of each cell.
 ABC needs a two-input NAND, and its ``read_lib`` refuses a library whose cells
 have fewer than three distinct functions, printing "Library with only 2 cell
 classes cannot be used." An inverter and a NAND2 alone therefore cannot map
-the design, and neither can inv_8 and a21oi_2. A library that cannot map fails
-the check with these messages.
+the design, and neither can inv_8 and a21oi_2. With exactly the three
+functions of inv_8, a21oi_2 and nand2_1, the ABC of Yosys 0.69 stops with a
+segmentation fault, which Yosys reports as "ABC failed with status B". It does
+so on the kit's own hdll Liberty cut down to those three cells as well as on
+Pirb's, and maps once buf_1 is added. The CI sample therefore holds nand2_1
+and buf_1 in both kits. A library that cannot map fails the check with these
+messages.
 
 OpenSTA then runs ``sta/link.tcl`` on the same Liberty and the mapped netlist.
 It links ``adder``, sets an 80 ps transition on every input and 10 fF on every
