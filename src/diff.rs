@@ -449,8 +449,8 @@ pub fn failures(rows: &[Row], percent: f64) -> Vec<String> {
 }
 
 /// The CSV of a changed tag in one kit, beside that kit's libraries.
-pub fn csv_path(kit: &str, changed: &str) -> PathBuf {
-    PathBuf::from(format!("build/lib/{kit}/{changed}.diff.csv"))
+pub fn csv_path(libraries: &Path, kit: &str, changed: &str) -> PathBuf {
+    libraries.join(kit).join(format!("{changed}.diff.csv"))
 }
 
 pub fn csv(rows: &[&Row]) -> String {
@@ -485,11 +485,11 @@ pub fn csv(rows: &[&Row]) -> String {
     out
 }
 
-/// Writes one CSV per changed tag and kit, and returns the paths.
-pub fn write_csv(rows: &[Row]) -> Result<Vec<PathBuf>> {
+/// Writes one CSV per changed tag and kit in the plan's libraries folder, and returns the paths.
+pub fn write_csv(libraries: &Path, rows: &[Row]) -> Result<Vec<PathBuf>> {
     let mut files: BTreeMap<PathBuf, Vec<&Row>> = BTreeMap::new();
     for row in rows {
-        files.entry(csv_path(&row.kit, &row.changed)).or_default().push(row);
+        files.entry(csv_path(libraries, &row.kit, &row.changed)).or_default().push(row);
     }
     let mut written = Vec::new();
     for (path, rows) in files {

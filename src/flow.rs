@@ -19,8 +19,28 @@ pub fn setups(plan: &Plan, simulator: &str) -> Result<Vec<Setup>> {
     plan.jobs.iter().map(|job| Setup::new(plan, job, &cells, simulator)).collect()
 }
 
-pub fn library_path(kit: &str, tag: &str) -> PathBuf {
-    PathBuf::from(format!("build/lib/{kit}/{tag}.lib"))
+/// The store of a plan's runs and checks, unless a command names another.
+pub fn store_path(plan: &Plan) -> PathBuf {
+    Path::new(&plan.file.output).join("pirb.sqlite")
+}
+
+pub fn libraries_folder(plan: &Plan) -> PathBuf {
+    Path::new(&plan.file.output).join("lib")
+}
+
+pub fn library_path(plan: &Plan, kit: &str, tag: &str) -> PathBuf {
+    libraries_folder(plan).join(kit).join(format!("{tag}.lib"))
+}
+
+/// Reports of the plan's checks: the shipped-table points and histograms and the
+/// per-cell figures that `pirb report` reads.
+pub fn reports_folder(plan: &Plan) -> PathBuf {
+    Path::new(&plan.file.output).join("reports")
+}
+
+/// The run folder of one of the plan's checks, such as `batch` or `paths`.
+pub fn check_folder(plan: &Plan, check: &str) -> PathBuf {
+    Path::new(&plan.file.output).join("runs").join(check)
 }
 
 /// The libraries and diff files that a run of the plan writes: a library for each tag
@@ -29,10 +49,10 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
     let mut paths = BTreeSet::new();
     for job in &plan.jobs {
         if job.library {
-            paths.insert(library_path(&job.kit, &job.tag));
+            paths.insert(library_path(plan, &job.kit, &job.tag));
         }
         if plan.pair_of(&job.tag).is_some() {
-            paths.insert(crate::diff::csv_path(&job.kit, &job.tag));
+            paths.insert(crate::diff::csv_path(&libraries_folder(plan), &job.kit, &job.tag));
         }
     }
     paths
@@ -42,14 +62,17 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
 /// behind for the checks to read.
 pub fn remove_outputs(plan: &Plan) -> Result<()> {
     for path in outputs(plan) {
-        match std::fs::remove_file(&path) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("removing the old {}", path.display()));
-            }
-            _ => {}
-        }
+        remove_file(&path)?;
     }
     Ok(())
+}
+
+/// Removes a file that a command is about to write again, if it is there.
+pub fn remove_file(path: &Path) -> Result<()> {
+    match std::fs::remove_file(path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("removing the old {}", path.display())),
+        _ => Ok(()),
+    }
 }
 
 /// The folder of a run's workers, in `runs` beside the store. A store named other than
@@ -93,7 +116,7 @@ fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
 
 /// Writes one library per kit and tag from characterised cells, leaving out any cell
 /// with a table that missed, and returns the paths and the left-out reasons.
-pub fn write_libraries(setups: &[Setup], done: Vec<Characterised>, generator: &str) -> Result<(Vec<PathBuf>, Vec<String>)> {
+pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, generator: &str) -> Result<(Vec<PathBuf>, Vec<String>)> {
     let mut libraries: BTreeMap<(String, String), Vec<(usize, Characterised)>> = BTreeMap::new();
     for entry in done {
         let setup = &setups[entry.setup];
@@ -131,7 +154,7 @@ pub fn write_libraries(setups: &[Setup], done: Vec<Characterised>, generator: &s
             cells,
             generator: generator.to_string(),
         };
-        let path = library_path(&kit, &tag);
+        let path = library_path(plan, &kit, &tag);
         liberty::write(&path, &library)?;
         written.push(path);
     }
@@ -190,6 +213,22 @@ mod tests {
         };
         assert_eq!(outputs("plans/diff.toml"), ["build/lib/sky130hd/tt-gear.diff.csv", "build/lib/sky130hd/tt-older-models.diff.csv"]);
         assert_eq!(outputs("plans/ci.toml"), ["build/lib/sky130hd/tt.lib", "build/lib/sky130hdll/tt.lib"]);
+    }
+
+    #[test]
+    fn the_release_plan_writes_apart_from_the_ci_plan() {
+        let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let release = Plan::load(Path::new("plans/release.toml")).unwrap();
+        assert_eq!(store_path(&ci), Path::new("build/pirb.sqlite"));
+        assert_eq!(store_path(&release), Path::new("build/release/pirb.sqlite"));
+        assert_eq!(reports_folder(&ci), Path::new("build/reports"));
+        assert_eq!(reports_folder(&release), Path::new("build/release/reports"));
+        assert_eq!(check_folder(&ci, "batch"), Path::new("build/runs/batch"));
+        assert_eq!(check_folder(&release, "paths"), Path::new("build/release/runs/paths"));
+        assert_eq!(run_folder(&store_path(&release), 2), Path::new("build/release/runs/2"));
+        let written: Vec<String> = outputs(&release).iter().map(|path| path.display().to_string()).collect();
+        assert_eq!(written, ["build/release/lib/sky130hd/tt.lib", "build/release/lib/sky130hdll/tt.lib"]);
+        assert!(outputs(&ci).is_disjoint(&outputs(&release)));
     }
 
     #[test]

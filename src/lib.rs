@@ -17,6 +17,7 @@ pub mod measure;
 pub mod ngspice;
 pub mod paths;
 pub mod reference;
+pub mod report;
 pub mod run;
 pub mod store;
 pub mod sweep;

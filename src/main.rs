@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -26,14 +27,16 @@ enum Action {
         /// Workers at once (default: one per core)
         #[arg(long)]
         jobs: Option<usize>,
-        #[arg(long, default_value = flow::STORE)]
-        store: PathBuf,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
     },
     /// Write the plan's Liberty again from the store, simulating nothing
     Liberty {
         plan: PathBuf,
-        #[arg(long, default_value = flow::STORE)]
-        store: PathBuf,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
     },
     /// Compare each changed tag of a plan with its baseline, from the store
     Diff {
@@ -41,8 +44,9 @@ enum Action {
         /// Exit non-zero when any figure's worst change passes this many percent
         #[arg(long)]
         fail_above: Option<f64>,
-        #[arg(long, default_value = flow::STORE)]
-        store: PathBuf,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
     },
     /// Pirb's own checks of the written Liberty
     Check {
@@ -54,13 +58,26 @@ enum Action {
         plan: PathBuf,
         #[arg(long)]
         report: PathBuf,
-        #[arg(long, default_value = flow::STORE)]
-        store: PathBuf,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
         #[arg(long, default_value = pirb::bench::FOLDER)]
         folder: PathBuf,
         /// Stores whose latest run of the plan is listed as an earlier cost step
         #[arg(long)]
         step: Vec<PathBuf>,
+    },
+    /// Write the page of a plan's latest run: cost, Pirb's checks and signoff's verdict per cell
+    Report {
+        plan: PathBuf,
+        /// signoff's output folder of a configuration that judged one of the plan's libraries
+        #[arg(long, required = true)]
+        signoff: Vec<PathBuf>,
+        #[arg(long)]
+        report: PathBuf,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
     },
     /// Print the arcs and hidden-power edges of cells.toml
     Cells {
@@ -99,10 +116,11 @@ fn generator(plan: &Path) -> String {
     format!("written by pirb {} from plan {}", env!("CARGO_PKG_VERSION"), plan.display())
 }
 
-fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
+fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Result<()> {
     let started = Instant::now();
-    let _lock = pirb::store::lock(store_path)?;
     let plan = Plan::load(plan_path)?;
+    let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
+    let _lock = pirb::store::lock(store_path)?;
     flow::remove_outputs(&plan)?;
 
     // inputs, all checked before the first case
@@ -131,7 +149,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
             println!("  worst checked midpoint: {share:.2} of the specification's bound, {arc} {what}");
         }
     }
-    let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
+    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
     println!("run {run}: {} cases simulated, {} from the store, in {:.1} s", runner.simulated, runner.cached, started.elapsed().as_secs_f64());
     for (cell, (count, seconds, analysis)) in &runner.spent {
         println!(
@@ -152,14 +170,14 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: &Path) -> Result<()> {
     if !links.is_empty() {
         let rows = diff::compare(&runner.store, &links, &setups)?;
         print!("{}", diff::print(&rows));
-        for path in diff::write_csv(&rows)? {
+        for path in diff::write_csv(&flow::libraries_folder(&plan), &rows)? {
             println!("wrote {}", path.display());
         }
     }
     Ok(())
 }
 
-fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<()> {
+fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>) -> Result<()> {
     if let Some(percent) = fail_above {
         if !percent.is_finite() || percent < 0.0 {
             bail!("--fail-above takes a percentage of zero or more, not {percent}");
@@ -169,6 +187,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<
     if plan.file.pairs.is_empty() {
         bail!("plan {} names no pair to diff", plan_path.display());
     }
+    let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     if !store_path.is_file() {
         bail!("there is no store at {}", store_path.display());
     }
@@ -178,7 +197,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<
     let links = diff::links(&plan, &setups, &store, &simulator)?;
     let rows = diff::compare(&store, &links, &setups)?;
     print!("{}", diff::print(&rows));
-    for path in diff::write_csv(&rows)? {
+    for path in diff::write_csv(&flow::libraries_folder(&plan), &rows)? {
         println!("wrote {}", path.display());
     }
     if let Some(percent) = fail_above {
@@ -191,13 +210,13 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: &Path) -> Result<
     Ok(())
 }
 
-fn liberty(plan_path: &Path, store_path: &Path) -> Result<()> {
+fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
     let simulator = pirb::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    let store = Store::open(store_path)?;
+    let store = Store::open(&store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan)))?;
     let done = flow::from_store(&store, &setups)?;
-    let (written, left_out) = flow::write_libraries(&setups, done, &generator(plan_path))?;
+    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
     if written.is_empty() && left_out.is_empty() {
         println!("plan {} builds no library", plan_path.display());
     }
@@ -207,6 +226,16 @@ fn liberty(plan_path: &Path, store_path: &Path) -> Result<()> {
     for reason in &left_out {
         println!("left out {reason}");
     }
+    Ok(())
+}
+
+fn report(plan_path: &Path, signoff: &[PathBuf], report: &Path, store: Option<&Path>) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
+    let store = store.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
+    let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let release = pirb::report::gather(plan_path, &plan, &store, signoff, &command)?;
+    std::fs::write(report, pirb::report::render(&release)).with_context(|| format!("cannot write {}", report.display()))?;
+    println!("wrote {} from run {} of plan {}", report.display(), release.run.id, plan.file.name);
     Ok(())
 }
 
@@ -253,22 +282,49 @@ fn check(kind: CheckKind) -> Result<()> {
     if setups.is_empty() {
         bail!("plan {} builds no library to check", path.display());
     }
+    let mut libraries: BTreeMap<(String, String), Vec<&pirb::cases::Setup>> = BTreeMap::new();
+    for setup in &setups {
+        libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup);
+    }
+    let reports = flow::reports_folder(&plan);
     let mut failures = Vec::new();
     match kind {
         CheckKind::Unseen { .. } => {
-            let store = Store::open(Path::new(flow::STORE))?;
+            for (kit, tag) in libraries.keys() {
+                flow::remove_file(&pirb::unseen::worst_path(&reports, kit, tag))?;
+            }
+            let store = Store::open(&flow::store_path(&plan))?;
+            let batches = flow::check_folder(&plan, "batch");
             let mut worst: Option<(f64, String)> = None;
-            for setup in &setups {
-                let library = flow::library_path(&setup.job.kit, &setup.job.tag);
-                let folder = pirb::unseen::folder(&setup.job.kit, &setup.job.tag, &setup.cell.name);
-                let report = pirb::unseen::check(setup, &library, &store, &folder)?;
-                println!("unseen points of {} {} {} ({})", setup.job.kit, setup.job.tag, setup.cell.name, if report.simulated { "simulated" } else { "batch results from the store" });
-                print!("{}", pirb::unseen::print(&report));
-                for line in report.lines.iter().filter(|line| !line.passed) {
-                    failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));
+            for ((kit, tag), members) in &libraries {
+                let library = flow::library_path(&plan, kit, tag);
+                let mut cells = Vec::new();
+                for setup in members {
+                    let folder = pirb::unseen::folder(&batches, kit, tag, &setup.cell.name);
+                    let report = match pirb::unseen::check(setup, &library, &store, &folder) {
+                        Ok(report) => report,
+                        Err(error) => {
+                            failures.push(format!("{kit} {tag} {}: {error:#}", setup.cell.name));
+                            continue;
+                        }
+                    };
+                    println!("unseen points of {kit} {tag} {} ({})", setup.cell.name, if report.simulated { "simulated" } else { "batch results from the store" });
+                    print!("{}", pirb::unseen::print(&report));
+                    for line in report.lines.iter().filter(|line| !line.passed) {
+                        failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));
+                    }
+                    match report.worst_unseen {
+                        Some((share, what)) => {
+                            cells.push(pirb::unseen::CellWorst { cell: setup.kit.cell_name(&setup.cell.name), share, point: what.clone() });
+                            pirb::unseen::keep_worst(&mut worst, share, || what);
+                        }
+                        None => failures.push(format!("{kit} {tag} {}: no unseen point was judged", setup.cell.name)),
+                    }
                 }
-                if let Some((share, what)) = report.worst_unseen {
-                    pirb::unseen::keep_worst(&mut worst, share, || what);
+                if !cells.is_empty() {
+                    let path = pirb::unseen::worst_path(&reports, kit, tag);
+                    pirb::unseen::write_worst(&path, &library, &cells)?;
+                    println!("wrote {}", path.display());
                 }
             }
             if let Some((share, what)) = worst {
@@ -276,32 +332,27 @@ fn check(kind: CheckKind) -> Result<()> {
             }
         }
         CheckKind::Shipped { .. } => {
-            let mut libraries: std::collections::BTreeMap<(String, String), Vec<String>> = Default::default();
-            for setup in &setups {
-                libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup.kit.cell_name(&setup.cell.name));
+            for (kit, tag) in libraries.keys() {
+                for path in pirb::reference::report_paths(&reports, &format!("{kit}_{tag}")) {
+                    flow::remove_file(&path)?;
+                }
             }
-            for ((kit, tag), cells) in libraries {
-                let setup = setups.iter().find(|setup| setup.job.kit == kit && setup.job.tag == tag).expect("a setup of the library");
+            for ((kit, tag), members) in &libraries {
+                let setup = members[0];
+                let cells: Vec<String> = members.iter().map(|member| member.kit.cell_name(&member.cell.name)).collect();
                 let kit_lib = setup.kit.header_path(&setup.job.corner)?;
-                if let Err(error) = pirb::reference::check(&flow::library_path(&kit, &tag), &kit_lib, &cells, Path::new("build/reports"), &format!("{kit}_{tag}")) {
+                if let Err(error) = pirb::reference::check(&flow::library_path(&plan, kit, tag), &kit_lib, &cells, &reports, &format!("{kit}_{tag}")) {
                     failures.push(format!("{kit} {tag}: {error:#}"));
                 }
             }
         }
         CheckKind::Paths { .. } => {
-            let mut seen = std::collections::BTreeSet::new();
-            for setup in &setups {
-                if !seen.insert((setup.job.kit.clone(), setup.job.tag.clone())) {
-                    continue;
-                }
-                let folder = PathBuf::from(format!("build/runs/paths/{}-{}", setup.job.kit, setup.job.tag));
-                let cells: Vec<pirb::cells::Cell> = setups
-                    .iter()
-                    .filter(|other| other.job.kit == setup.job.kit && other.job.tag == setup.job.tag)
-                    .map(|other| other.cell.clone())
-                    .collect();
-                if let Err(error) = pirb::paths::check(&flow::library_path(&setup.job.kit, &setup.job.tag), &setup.kit, &cells, &setup.job.corner, &folder) {
-                    failures.push(format!("{} {}: {error:#}", setup.job.kit, setup.job.tag));
+            for ((kit, tag), members) in &libraries {
+                let setup = members[0];
+                let folder = flow::check_folder(&plan, "paths").join(format!("{kit}-{tag}"));
+                let cells: Vec<pirb::cells::Cell> = members.iter().map(|member| member.cell.clone()).collect();
+                if let Err(error) = pirb::paths::check(&flow::library_path(&plan, kit, tag), &setup.kit, &cells, &setup.job.corner, &folder) {
+                    failures.push(format!("{kit} {tag}: {error:#}"));
                 }
             }
         }
@@ -315,10 +366,15 @@ fn check(kind: CheckKind) -> Result<()> {
 fn main() -> Result<()> {
     match Command::parse().action {
         Action::Check { check: kind } => check(kind),
-        Action::Run { plan, jobs, store } => run(&plan, jobs, &store),
-        Action::Liberty { plan, store } => liberty(&plan, &store),
-        Action::Diff { plan, fail_above, store } => diff(&plan, fail_above, &store),
-        Action::Bench { plan, report, store, folder, step } => pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ()),
+        Action::Run { plan, jobs, store } => run(&plan, jobs, store.as_deref()),
+        Action::Liberty { plan, store } => liberty(&plan, store.as_deref()),
+        Action::Diff { plan, fail_above, store } => diff(&plan, fail_above, store.as_deref()),
+        Action::Bench { plan, report, store, folder, step } => {
+            // an unreadable plan is reported by the bench itself
+            let store = store.unwrap_or_else(|| Plan::load(&plan).map(|loaded| flow::store_path(&loaded)).unwrap_or_else(|_| PathBuf::from(flow::STORE)));
+            pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
+        }
+        Action::Report { plan, signoff, report: page, store } => report(&plan, &signoff, &page, store.as_deref()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),
         Action::Worker { folder } => pirb::worker::serve(&folder),

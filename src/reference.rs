@@ -10,6 +10,7 @@ use plotters::style::{register_font, FontStyle};
 use crate::interp::Table;
 use crate::kit::{header_of, read_liberty, Header};
 use crate::libread::{self, PowerGroup};
+use crate::report::csv_field;
 
 pub const MEDIAN_BOUND_PCT: f64 = 35.0;
 pub const FLOOR_JOULES: f64 = 1e-15;
@@ -40,6 +41,7 @@ pub struct Summary {
     pub largest: String,
     pub csv: PathBuf,
     pub png: PathBuf,
+    pub cells_csv: PathBuf,
 }
 
 /// Edges of the bands of signed rise-plus-fall error, in percent, that the check prints
@@ -300,14 +302,6 @@ fn compare(cell: &str, ours: &PowerGroup, ours_header: &Header, kit: &PowerGroup
     Ok(points)
 }
 
-fn csv_field(text: &str) -> String {
-    if text.contains([',', '"', '\n']) {
-        format!("\"{}\"", text.replace('"', "\"\""))
-    } else {
-        text.to_string()
-    }
-}
-
 fn write_csv(path: &Path, points: &[Point]) -> Result<()> {
     let mut text = String::from(
         "cell,pin,related_pin,when,slew_s,load_f,our_rise_j,our_fall_j,kit_rise_j,kit_fall_j,sum_error_pct\n",
@@ -327,6 +321,34 @@ fn write_csv(path: &Path, points: &[Point]) -> Result<()> {
             point.kit_rise,
             point.kit_fall,
             point.sum_pct(),
+        );
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// The files that the check writes for one library: its points, its histogram and its
+/// per-cell medians.
+pub fn report_paths(reports: &Path, tag: &str) -> [PathBuf; 3] {
+    [reports.join(format!("shipped_{tag}.csv")), reports.join(format!("shipped_{tag}.png")), reports.join(format!("shipped_{tag}_cells.csv"))]
+}
+
+pub const CELLS_HEADER: &str = "cell,points,sum_median_pct,rise_median_pct,fall_median_pct,library,library_sha256";
+
+/// Writes the per-cell medians with the SHA-256 of the library judged, which `pirb report`
+/// compares with the library it names.
+fn write_cells_csv(path: &Path, ours: &Path, cells: &[CellMedians]) -> Result<()> {
+    let digest = crate::report::file_digest(ours)?;
+    let mut text = format!("{CELLS_HEADER}\n");
+    for cell in cells {
+        let _ = writeln!(
+            text,
+            "{},{},{:.6},{:.6},{:.6},{},{digest}",
+            csv_field(&cell.cell),
+            cell.points,
+            cell.sum_pct,
+            cell.rise_pct,
+            cell.fall_pct,
+            csv_field(&ours.display().to_string())
         );
     }
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
@@ -464,6 +486,7 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
             )
         })
         .context("no point to judge")?;
+    let paths = report_paths(reports, tag);
     let summary = Summary {
         median_pct: median(points.iter().map(|point| point.sum_pct().abs()).collect()),
         points: points.len(),
@@ -472,10 +495,12 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
         cells: cell_medians,
         bands: bands(&signed),
         largest,
-        csv: reports.join(format!("shipped_{tag}.csv")),
-        png: reports.join(format!("shipped_{tag}.png")),
+        csv: paths[0].clone(),
+        png: paths[1].clone(),
+        cells_csv: paths[2].clone(),
     };
     write_csv(&summary.csv, &points)?;
+    write_cells_csv(&summary.cells_csv, ours, &summary.cells)?;
     draw_histogram(&summary.png, tag, &signed, summary.median_pct)?;
     print_table(tag, ours, kit_lib, &summary);
 
@@ -554,6 +579,12 @@ mod tests {
         let csv = std::fs::read_to_string(&summary.csv).unwrap();
         assert_eq!(csv.lines().count(), 16);
         assert!(csv.lines().skip(1).all(|line| line.ends_with(",34.900000")), "{csv}");
+
+        // the per-cell medians, as the release report reads them
+        let cells = crate::report::read_cell_figures(&summary.cells_csv, "sum_median_pct").unwrap();
+        let digest = crate::report::file_digest(&case("reference_ours_inside.lib")).unwrap();
+        assert_eq!(cells.len(), 1);
+        assert!(near(cells["cell_x"].value, 34.9) && cells["cell_x"].library_sha256 == digest, "{cells:?}");
     }
 
     #[test]
@@ -562,6 +593,8 @@ mod tests {
         let error = run("reference_ours_past.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
         assert!(format!("{error:#}").contains("35.10%"), "{error:#}");
         assert!(reports.folder.join("shipped_past.csv").is_file());
+        let cells = crate::report::read_cell_figures(&reports.folder.join("shipped_past_cells.csv"), "sum_median_pct").unwrap();
+        assert!(near(cells["cell_x"].value, 35.1), "{cells:?}");
     }
 
     #[test]

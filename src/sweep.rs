@@ -134,6 +134,9 @@ pub struct PlanFile {
     pub deck: String,
     #[serde(default = "default_kits")]
     pub kits: String,
+    /// Folder of the plan's store, libraries, reports and check runs.
+    #[serde(default = "default_output")]
+    pub output: String,
     pub sweep: SweepSteps,
     pub options: BTreeMap<String, OptionSet>,
     pub limits: Limits,
@@ -153,6 +156,10 @@ pub struct Pair {
 
 fn default_kits() -> String {
     "kits".to_string()
+}
+
+fn default_output() -> String {
+    "build".to_string()
 }
 
 fn default_deck() -> String {
@@ -317,6 +324,27 @@ mod tests {
         // every job of a plan without pairs is built in full, with the kit's own models
         let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
         assert!(ci.jobs.iter().all(|job| job.library && job.models == "default" && job.tag == "tt"));
+    }
+
+    #[test]
+    fn the_release_plan_covers_every_built_cell_of_both_kits() {
+        let release = Plan::load(Path::new("plans/release.toml")).unwrap();
+        let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let cells = crate::cells::CellsFile::load(Path::new(&release.file.cells)).unwrap();
+        let built: Vec<&str> = cells.cell.iter().filter(|cell| cell.class == "combinational").map(|cell| cell.name.as_str()).collect();
+        assert_eq!(built.len(), 7);
+        for kit in ["sky130hd", "sky130hdll"] {
+            let mut planned: Vec<&str> = release.jobs.iter().filter(|job| job.kit == kit).map(|job| job.cell.as_str()).collect();
+            planned.sort();
+            let mut wanted = built.clone();
+            wanted.sort();
+            assert_eq!(planned, wanted, "{kit}");
+        }
+        assert_eq!(release.jobs.len(), 14);
+        assert!(release.jobs.iter().all(|job| job.library && job.tag == "tt" && job.models == "default"));
+        assert_eq!(format!("{:?}", release.file.limits), format!("{:?}", ci.file.limits));
+        assert_eq!(release.file.output, "build/release");
+        assert_eq!(ci.file.output, "build");
     }
 
     #[test]

@@ -447,8 +447,44 @@ pub fn print(report: &Report) -> String {
     text
 }
 
-pub fn folder(kit: &str, tag: &str, cell: &str) -> PathBuf {
-    PathBuf::from(format!("build/runs/batch/{kit}-{tag}-{cell}"))
+pub fn folder(batches: &Path, kit: &str, tag: &str, cell: &str) -> PathBuf {
+    batches.join(format!("{kit}-{tag}-{cell}"))
+}
+
+/// The worst unseen point of one cell, as a share of its bound.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellWorst {
+    pub cell: String,
+    pub share: f64,
+    pub point: String,
+}
+
+/// The file of one library's worst shares, which `pirb report` reads.
+pub fn worst_path(reports: &Path, kit: &str, tag: &str) -> PathBuf {
+    reports.join(format!("unseen_{kit}_{tag}.csv"))
+}
+
+pub const WORST_HEADER: &str = "cell,worst_share,library,library_sha256,point";
+
+/// Writes one row per cell with the SHA-256 of the library judged, so that a reader can
+/// tell the file from one left by an earlier library.
+pub fn write_worst(path: &Path, library: &Path, cells: &[CellWorst]) -> Result<()> {
+    let digest = crate::report::file_digest(library)?;
+    let mut text = format!("{WORST_HEADER}\n");
+    for cell in cells {
+        let _ = writeln!(
+            text,
+            "{},{:.6},{},{digest},{}",
+            crate::report::csv_field(&cell.cell),
+            cell.share,
+            crate::report::csv_field(&library.display().to_string()),
+            crate::report::csv_field(&cell.point)
+        );
+    }
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
 }
 
 #[cfg(test)]
@@ -580,6 +616,29 @@ mod tests {
             assert!((time - want_time).abs() < 1e-18 && *volts == want_volts, "{corners:?}");
         }
         assert!((start - 60.035e-9).abs() < 1e-18 && (end - 60.05e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn worst_shares_are_read_back_with_the_library_digest() {
+        let folder = std::env::temp_dir().join(format!("pirb-unseen-worst-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let library = Path::new("tests/cases/report/lib/sky130hd/tt.lib");
+        let path = worst_path(&folder.join("reports"), "sky130hd", "tt");
+        let cells = [
+            CellWorst { cell: "sky130_fd_sc_hd__inv_8".into(), share: 0.25, point: "inv_8 A:Y:- fall_power at slew 1e-10 load 1e-15: 1, 2".into() },
+            CellWorst { cell: "sky130_fd_sc_hd__nand2_1".into(), share: 1.5, point: "nand2_1 \"quoted\"".into() },
+        ];
+        write_worst(&path, library, &cells).unwrap();
+        assert_eq!(path, folder.join("reports/unseen_sky130hd_tt.csv"));
+        let read = crate::report::read_cell_figures(&path, "worst_share").unwrap();
+        let digest = crate::report::file_digest(library).unwrap();
+        assert_eq!(read.len(), 2);
+        assert_eq!(read["sky130_fd_sc_hd__inv_8"], crate::report::CellFigure { value: 0.25, library_sha256: digest.clone() });
+        assert_eq!(read["sky130_fd_sc_hd__nand2_1"], crate::report::CellFigure { value: 1.5, library_sha256: digest });
+
+        // a library that is not there can't be named
+        assert!(write_worst(&path, &folder.join("none.lib"), &cells).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

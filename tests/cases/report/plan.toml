@@ -1,0 +1,18 @@
+# the case of pirb report's tests; it is never run, and its output folder holds the
+# files that the report reads
+name = "report_case"
+cells = "cells.toml"
+output = "tests/cases/report"
+
+[sweep]
+new = { kit = ["sky130hd"], corner = ["tt"], options = ["default"], cell = ["inv_8", "nand2_1"] }
+
+[options.default]
+init = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+[limits]
+max_points = 50000
+load_search_rounds = 8
+refine_rounds = 6
+axis_points = 16
+chunk_seconds = 60
