@@ -4,8 +4,13 @@ JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
 CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2
 HDLL_CELLS = sky130_fd_sc_hdll__inv_8
+RELEASE_PLAN = plans/release.toml
+RELEASE_REPORT = doc/release.rst
+RELEASE_HD_CELLS = $(addprefix sky130_fd_sc_hd__,inv_8 a21oi_2 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
+# signoff refuses the hdll a21oi_2 layout, and that cell is read from the kit's CDL instead
+RELEASE_HDLL_CELLS = $(addprefix sky130_fd_sc_hdll__,inv_8 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
 
-.PHONY: build test extract run diff liberty check-unseen check-shipped check-paths checks signoff check bench kits
+.PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths checks signoff check release bench kits
 
 build:
 	cargo build --release --locked
@@ -16,6 +21,10 @@ test: extract
 extract:
 	signoff extract signoff/hd.toml $(CELLS)
 	signoff extract signoff/hdll.toml $(HDLL_CELLS)
+
+extract-release:
+	signoff extract signoff/hd-release.toml $(RELEASE_HD_CELLS)
+	signoff extract signoff/hdll-release.toml $(RELEASE_HDLL_CELLS)
 
 run: build extract
 	$(PIRB) run $(PLAN) --jobs $(JOBS)
@@ -41,6 +50,16 @@ signoff:
 	status=0; for name in hd hdll; do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 check: extract test run diff checks signoff
+
+# a failed run leaves no library to judge, so it stops here; past it every step runs and
+# the report shows what failed, and the target fails if any step did
+release: build extract-release
+	$(PIRB) run $(RELEASE_PLAN) --jobs $(JOBS)
+	status=0; \
+	for name in unseen shipped paths; do $(PIRB) check $$name $(RELEASE_PLAN) || status=1; done; \
+	for name in hd hdll; do signoff run signoff/$$name-release.toml || status=1; done; \
+	$(PIRB) report $(RELEASE_PLAN) --signoff build/signoff/hd-release --signoff build/signoff/hdll-release --report $(RELEASE_REPORT) || status=1; \
+	exit $$status
 
 bench: build extract
 	$(PIRB) bench $(PLAN) --report doc/bench.rst
