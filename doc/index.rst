@@ -33,7 +33,7 @@ simulations.
    plans/PLAN.toml ────┘            lookup  └─(miss)─> workers ─> store ─> tables
                                                       (libngspice)           │
                                                                              v
-                                      checks <── Liberty (build/lib/KIT/TAG.lib)
+                                      checks <── Liberty (OUTPUT/lib/KIT/TAG.lib)
 
 ``pirb run`` works through a plan in these steps:
 
@@ -96,6 +96,9 @@ left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
    * - ``kits``
      - ``kits`` (default)
      - folder of the kit files, one ``KIT.toml`` each
+   * - ``output``
+     - ``build`` (default)
+     - folder of everything the plan's commands write (see Output folder)
    * - ``sweep.new``, ``sweep.multiply``, ``sweep.add``
      - ``new`` over sky130hd, tt, default, inv_8 and a21oi_2
      - the sweep
@@ -128,6 +131,38 @@ left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
    * - ``pair.library``
      - none (false in ``plans/diff.toml``)
      - whether the changed tag is built in full and writes a library
+
+Output folder
+-------------
+
+Each plan writes into its own output folder, so that two plans never share a
+library, a report or a check's run folder. The CI plan and ``plans/diff.toml``
+keep the default ``build``, and ``plans/release.toml`` sets
+``build/release``. The store defaults to the output folder too, because the
+release report counts the cases and CPU time of one run, and those figures
+describe the cells only when the run found none of their results in the store.
+The release run therefore simulates the cells of the CI sample again.
+``--store`` names another store for a single command.
+
+.. list-table:: Files under a plan's output folder OUTPUT
+   :header-rows: 1
+   :widths: 36 64
+
+   * - path
+     - written by
+   * - ``OUTPUT/pirb.sqlite``
+     - the store of ``pirb run``, ``pirb liberty``, ``pirb diff``,
+       ``pirb bench``, ``pirb report`` and the unseen-point check's batches
+   * - ``OUTPUT/runs/RUN/wN/``
+     - the workers of ``pirb run``
+   * - ``OUTPUT/lib/KIT/TAG.lib``
+     - ``pirb run`` and ``pirb liberty``
+   * - ``OUTPUT/lib/KIT/CHANGED.diff.csv``
+     - ``pirb run`` and ``pirb diff``
+   * - ``OUTPUT/reports/``
+     - ``pirb check unseen`` and ``pirb check shipped``
+   * - ``OUTPUT/runs/batch/``, ``OUTPUT/runs/paths/``
+     - ``pirb check unseen`` and ``pirb check paths``
 
 Kits and cells
 ==============
@@ -698,9 +733,9 @@ Workers and run folders
 -----------------------
 
 ``pirb run`` records a run in the store and works in the folder ``runs/RUN/``
-beside the store, where RUN is the run's number, so the default store's runs go
-to ``build/runs/RUN/``. A store with another file name puts that name before
-the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
+beside the store, where RUN is the run's number, so the CI plan's runs go to
+``build/runs/RUN/`` and the release plan's to ``build/release/runs/RUN/``. A
+store with another file name puts that name before the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
 two stores in one folder never share a run folder. The run uses ``--jobs``
 worker slots at once (one per core by default), and slot N uses the folder
 ``wN/`` in the run folder. A slot takes the
@@ -791,8 +826,9 @@ Limits are counts: ``max_points`` per case, ``load_search_rounds``,
 Store
 -----
 
-The store is one SQLite file, ``build/pirb.sqlite``, opened through rusqlite with
-the bundled library in WAL mode.
+The store is one SQLite file, ``pirb.sqlite`` in the plan's output folder
+(``build/pirb.sqlite`` for the CI plan), opened through rusqlite with the
+bundled library in WAL mode.
 
 A run holds its store from start to end with ``flock(2)`` on the file
 ``FILE.lock`` beside it (``build/pirb.sqlite.lock``). A second ``pirb run`` on a
@@ -881,7 +917,8 @@ Liberty
 =======
 
 ``pirb run`` and ``pirb liberty`` write one library per kit and tag that the plan
-builds in full, ``build/lib/KIT/TAG.lib``, with the kit's cell names. A changed
+builds in full, ``OUTPUT/lib/KIT/TAG.lib`` in the plan's output folder (for
+example ``build/lib/sky130hd/tt.lib``), with the kit's cell names. A changed
 tag without a library of its own (see Diff) writes none, and the libraries of a
 baseline that the plan reads from the store are left alone. A library holds:
 
@@ -1048,7 +1085,7 @@ Output
 ------
 
 The diff of a changed tag in one kit is written as
-``build/lib/KIT/CHANGED.diff.csv``, beside the libraries of that kit (for
+``OUTPUT/lib/KIT/CHANGED.diff.csv``, beside the libraries of that kit (for
 example ``build/lib/sky130hd/tt-older-models.diff.csv``), one line per printed
 row. ``pirb run`` removes the file before its first case, with the libraries.
 
@@ -1136,7 +1173,7 @@ run together in ``pirb check unseen``.
        range, against the kit's table interpolated there. The error is taken
        against the larger of the kit's magnitude and 1 fJ. Tables with axes
        other than slew then load are refused. A CSV of the points and a PNG
-       histogram go to ``build/reports/``.
+       histogram go to ``OUTPUT/reports/``.
    * - timed paths
      - \|OpenSTA − ngspice\| at most 10 % of the ngspice path delay, on each
        input edge
@@ -1156,6 +1193,38 @@ output slew divided by 20, held between 0.5 ps and 10 ps, as both the step and
 the maximum step. Its static currents are the mean supply current over the
 2 ns before the window up to 2 ps before the edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
+
+Figures per cell
+----------------
+
+The unseen-point and shipped-table checks also leave one figure per cell in
+``OUTPUT/reports/`` for the release report. ``pirb check unseen`` writes
+``unseen_KIT_TAG.csv`` and ``pirb check shipped`` writes
+``shipped_KIT_TAG_cells.csv`` for each library of the plan. Each check removes
+its files of the plan's libraries before it starts, so a check that stops
+leaves none, and a cell whose batch run fails gets no row. A miss still writes
+the file, since the report is meant to show it.
+
+.. list-table:: Columns of the per-cell files
+   :header-rows: 1
+   :widths: 30 70
+
+   * - column
+     - contents
+   * - ``cell``
+     - the full cell name, for example ``sky130_fd_sc_hd__inv_8``
+   * - ``worst_share`` (unseen)
+     - the cell's worst off-grid energy error as a share of its bound, so a
+       value above 1 is a miss
+   * - ``point`` (unseen)
+     - the table, edge, slew and load of that point, with both energies
+   * - ``points``, ``sum_median_pct``, ``rise_median_pct``,
+       ``fall_median_pct`` (shipped)
+     - the cell's compared points and median \|error\| of rise plus fall,
+       rise and fall energy against the kit's tables, in percent
+   * - ``library``, ``library_sha256``
+     - the library judged and the SHA-256 of its contents, so that a file left
+       by an earlier library is told apart
 
 Shipped tables before and after the preceding edge
 --------------------------------------------------
@@ -1258,6 +1327,136 @@ would stop on a missing result, which signoff counts as a crash. Its build is
        with ``option method=gear`` added, and must count two simulations. It
        must print "was served from the store"
 
+Release run
+===========
+
+Plan and configurations
+-----------------------
+
+``plans/release.toml`` characterises every built cell of both kits at tt:
+inv_8, a21oi_2, nand4_1, mux2i_1, xor2_1, nand2_1 and buf_1. dfrtp_1 is not in
+the plan, because its class is sequential and only combinational cells have
+arcs. The plan has the limits of ``plans/ci.toml`` and the output folder
+``build/release``, so its libraries are ``build/release/lib/sky130hd/tt.lib``
+and ``build/release/lib/sky130hdll/tt.lib``. They are bulk results and are not
+committed. The CI sample's libraries stay in ``build/lib`` and under ``lib/``,
+where signoff's ``rebuilt`` check compares them.
+
+``signoff/hd-release.toml`` and ``signoff/hdll-release.toml`` include the
+locked limits file of their kit and judge that kit's release library with every
+cell of the plan and ``parasitics = "c"``. The a21oi_2 entry of the hdll
+configuration names the converted netlist, as in ``signoff/hdll.toml``. They
+have no ``[[rebuilt]]`` entry, since no release library is committed, and no
+``[[fault]]`` entry, since ``signoff/hd.toml`` plants the faults in the same
+code.
+
+signoff simulates a cell with ``parasitics = "c"`` from the netlist that
+``signoff extract`` writes, so ``make extract-release`` extracts the release
+cells of both kits. The hdll a21oi_2 is left out of its list, since signoff
+refuses that layout and the cell is read from the kit's CDL. signoff 1.6c
+extracted the other thirteen cells.
+
+make release
+------------
+
+``make release`` builds the crate and extracts the release cells, and then
+runs these steps:
+
+.. list-table:: Steps of make release
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - step
+     - command
+     - on a failure
+   * - 1
+     - ``pirb run plans/release.toml --jobs $(JOBS)``
+     - the target stops, since a failed run leaves no library
+   * - 2
+     - ``pirb check unseen``, ``shipped`` and ``paths`` on the release plan
+     - the next steps still run
+   * - 3
+     - ``signoff run`` of ``signoff/hd-release.toml`` and
+       ``signoff/hdll-release.toml``, into ``build/signoff/hd-release/`` and
+       ``build/signoff/hdll-release/``
+     - the next step still runs
+   * - 4
+     - ``pirb report plans/release.toml --signoff build/signoff/hd-release
+       --signoff build/signoff/hdll-release --report doc/release.rst``
+     - the target fails
+
+The target exits non-zero when any step failed. A check's miss and a signoff
+verdict other than PASS appear in the report, while a step that left no file
+makes the report fail with that file's name. The release run takes several CPU
+hours and has not been run yet, so ``doc/release.rst`` is not in the
+repository and no figure of it is given here.
+
+Release report
+--------------
+
+``pirb report`` writes a page of the plan's latest run, which is the run with
+the highest number whose tag is the plan's name in the plan's store. Its first
+paragraph says that the page is generated, by which command, and which run it
+reads, with the run's number, plan, start time in UTC and libngspice identity.
+It has one row per kit and cell of the plan and one row per library.
+
+.. list-table:: Columns of the cells table
+   :header-rows: 1
+   :widths: 25 75
+
+   * - column
+     - contents
+   * - cases, failed
+     - cases of the run for the kit, tag and cell whose status is ``ok``, and
+       those whose status is ``failed``
+   * - CPU (min)
+     - the sum of the ``seconds`` of those cases, as the workers timed them.
+       Model loads are given once for the whole run below the table
+   * - worst unseen share
+     - ``worst_share`` from ``unseen_KIT_TAG.csv``
+   * - signoff
+     - the worst state of the items of signoff's ``report.json`` whose name
+       starts with the cell's full name and a slash: fail when one failed or
+       erred without a pending row, open when one stands under a pending row,
+       and pass otherwise, followed by the checks of those items. A check that
+       could not run gives an item named ``run``, which counts against every
+       cell
+   * - reference median
+     - the median, over the cell's rows of signoff's
+       ``models/reference.CORNER.csv`` whose ``table`` is ``cell_rise``,
+       ``cell_fall``, ``rise_transition`` or ``fall_transition``, of
+       \|own_ps − kit_ps\| / max(\|kit_ps\|, 0.001 ps), in percent, with the
+       number of rows
+   * - energy median
+     - ``sum_median_pct`` from ``shipped_KIT_TAG_cells.csv``
+
+The reference median follows signoff's error, which divides by the larger of
+the kit's magnitude and 1e-15 s, but it is taken from the CSV's values, which
+signoff rounds to six significant digits. signoff's bound of 10 % (25 % for a
+plain netlist) applies to the median over the library, which the libraries
+table gives from signoff's figures, together with the configuration's name and
+verdict. Items of ``report.json`` that name no cell of the library, such as the
+reference median or a pending row, are listed below it when they did not pass.
+
+The signoff folder of a library is the one whose ``report.json`` lists the
+library's path under ``inputs``. Its SHA-256 there must be that of the library
+as it stands, and so must the ``library_sha256`` of the rows read from the
+per-cell files.
+
+The report fails, and writes no page, when:
+
+* the store, a run of the plan or a library of the plan is missing,
+* none of the signoff folders given judged a library, more than one did, or
+  the one that did judged other contents,
+* a file is missing or empty, a line is not CSV or is of another width than the
+  header, a column is missing, a number is not finite or is below zero, a
+  digest is not SHA-256, or a cell has two rows,
+* ``report.json`` is not JSON, lacks its name, verdict, checks, items,
+  figures or inputs, or gives a verdict that signoff does not give,
+* a cell of the plan has no row in a per-cell file or in the reference CSV,
+  no case in the run, or no item in ``report.json``, or a case of the run was
+  not timed.
+
 Commands
 ========
 
@@ -1293,6 +1492,9 @@ Commands
      - looks up each cell in every kit's netlists, Liberty files and LEF,
        prints the table and writes it as a page with ``--report``. It exits
        non-zero when a cell is missing from any file (see Cells in the kits)
+   * - ``pirb report PLAN --signoff FOLDER [--signoff FOLDER ...] --report FILE [--store FILE]``
+     - writes the page of the plan's latest run (see Release report). It
+       exits non-zero, writing nothing, on a missing or garbled input
    * - ``pirb bench PLAN --report FILE [--store FILE]``
      - times a fixed sample of the plan's cases in sessions and as separate
        ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
@@ -1302,9 +1504,9 @@ Commands
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
-``--store`` defaults to ``build/pirb.sqlite``, which the checks always use. The
-checks judge the libraries of the tags that a plan builds in full, and fail on
-a plan that builds none.
+``--store`` defaults to ``pirb.sqlite`` in the plan's output folder, which the
+checks always use. The checks judge the libraries of the tags that a plan
+builds in full, and fail on a plan that builds none.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit
@@ -1346,14 +1548,22 @@ advice to run ``signoff extract``.
    * - ``check``
      - the test command: ``test``, ``run``, ``diff``, ``checks`` and
        ``signoff``
+   * - ``extract-release``
+     - ``signoff extract`` of the release cells, ``$(RELEASE_HD_CELLS)`` with
+       ``signoff/hd-release.toml`` and ``$(RELEASE_HDLL_CELLS)`` with
+       ``signoff/hdll-release.toml``
+   * - ``release``
+     - build, ``extract-release`` and the steps of make release, ending with
+       the report ``$(RELEASE_REPORT)``
    * - ``bench``
      - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
    * - ``kits``
      - build and ``pirb kits --report doc/kits.rst``
 
-``PLAN`` defaults to ``plans/ci.toml``, ``DIFF_PLAN`` to ``plans/diff.toml`` and
-``JOBS`` to the number of cores. The ``diff`` target reads the baseline from the
-store, so it follows ``run``.
+``PLAN`` defaults to ``plans/ci.toml``, ``DIFF_PLAN`` to ``plans/diff.toml``,
+``RELEASE_PLAN`` to ``plans/release.toml``, ``RELEASE_REPORT`` to
+``doc/release.rst`` and ``JOBS`` to the number of cores. The ``diff`` target
+reads the baseline from the store, so it follows ``run``.
 ``.ci/run`` installs what it uses, runs ``make check``, prints
 ``signoff/pending`` and fails if a row there names an accuracy check.
 
@@ -1363,6 +1573,8 @@ store, so it follows ``run``.
 
    * - path
      - contents
+   * - ``build/extracted/``
+     - the C-only extractions that ``signoff extract`` writes
    * - ``build/netlists/KIT/``
      - netlists of the kit's plain cells, converted from its CDL
    * - ``build/pirb.sqlite``
@@ -1378,14 +1590,18 @@ store, so it follows ``run``.
      - the diff of a changed tag, for example
        ``build/lib/sky130hd/tt-older-models.diff.csv``
    * - ``build/reports/``
-     - ``shipped_KIT_TAG.csv`` and ``shipped_KIT_TAG.png`` of the shipped-table
-       check
+     - ``shipped_KIT_TAG.csv``, ``shipped_KIT_TAG.png`` and
+       ``shipped_KIT_TAG_cells.csv`` of the shipped-table check, and
+       ``unseen_KIT_TAG.csv`` of the unseen-point check
    * - ``build/runs/batch/KIT-TAG-CELL/``
      - the unseen-point batch: ``batch.sp``, ``.spiceinit``, ``batch.log``
    * - ``build/runs/paths/KIT-TAG/``
      - the timed path: ``path.sp``, ``.spiceinit``, ``ngspice.log``, ``sta.log``
-   * - ``build/signoff/hd/``
-     - signoff's ``report.json``, scripts and tool logs
+   * - ``build/release/``
+     - the same files of ``plans/release.toml`` (see Output folder)
+   * - ``build/signoff/NAME/``
+     - signoff's ``report.json``, scripts and tool logs for the configuration
+       ``signoff/NAME.toml``, for example ``build/signoff/hd-release/``
 
 Parts not built yet
 ===================

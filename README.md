@@ -8,14 +8,15 @@ The CI sample holds inv_8 and a21oi_2 of both kits at tt (1.80 V, 25 C). The ref
 
 The machine needs Rust (cargo), ngspice 45 with libngspice and its `ngspice.pc`, OpenSTA (`sta`), Yosys, `pkg-config`, the DejaVu fonts and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command: the libraries are signed off only when its last line reads SIGNOFF PASS.
 
-Two commands cover normal work:
+Three commands cover normal work:
 
 | command | what it does |
 |---|---|
 | `make run` | builds the crate, extracts the cells' netlists with `signoff extract`, and characterises the CI plan (`plans/ci.toml`) |
 | `make check` | the test command: unit and integration tests, the characterisation, the diff of `plans/diff.toml`, Pirb's own checks and `signoff run` of `signoff/hd.toml` and `signoff/hdll.toml` |
+| `make release` | extracts every cell of the release, characterises `plans/release.toml` (seven cells of each kit at tt, several CPU hours), runs Pirb's own checks and `signoff run` of `signoff/hd-release.toml` and `signoff/hdll-release.toml`, and writes the release report `doc/release.rst` with `pirb report` |
 
-`make run JOBS=N` sets the number of workers (default: one per core). `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
+`make run JOBS=N` sets the number of workers (default: one per core). The release run has not been run yet, so `doc/release.rst` is not in the repository. `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
 
 The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip decompression), and libngspice is reached through a thin FFI of Pirb's own (`src/ngspice.rs`), linked with the flags that `pkg-config ngspice` gives.
 
@@ -34,6 +35,8 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/runs/batch/` | the unseen-point batch decks and their ngspice logs |
 | `build/runs/paths/` | the timed-path decks, OpenSTA and ngspice logs |
 | `build/reports/` | reports of Pirb's checks (CSV, PNG) |
-| `build/signoff/hd/` | signoff's report and logs |
+| `build/reports/unseen_KIT_TAG.csv`, `build/reports/shipped_KIT_TAG_cells.csv` | each cell's worst unseen-point share and shipped-table medians, which `pirb report` reads |
+| `build/release/` | the same files for `plans/release.toml`, whose output folder it is: its store, run folders, libraries and reports |
+| `build/signoff/NAME/` | signoff's report and logs of `signoff/NAME.toml` |
 
-A committed sample of the written library is kept in `lib/sky130hd/tt.lib`, and signoff's rebuilt check compares it with the one that CI writes.
+A committed sample of the written library is kept in `lib/sky130hd/tt.lib`, and signoff's rebuilt check compares it with the one that CI writes. The release libraries are bulk results and are not committed.
