@@ -10,7 +10,7 @@ RELEASE_HD_CELLS = $(addprefix sky130_fd_sc_hd__,inv_8 a21oi_2 nand4_1 mux2i_1 x
 # signoff refuses the hdll a21oi_2 layout, and that cell is read from the kit's CDL instead
 RELEASE_HDLL_CELLS = $(addprefix sky130_fd_sc_hdll__,inv_8 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
 
-.PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check release bench kits
+.PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check release release-older bench kits
 
 build:
 	cargo build --release --locked
@@ -63,6 +63,11 @@ release: build extract-release
 	for name in hd hdll; do signoff run signoff/$$name-release.toml || status=1; done; \
 	$(PIRB) report $(RELEASE_PLAN) --signoff build/signoff/hd-release --signoff build/signoff/hdll-release --report $(RELEASE_REPORT) || status=1; \
 	exit $$status
+
+# the older model set on the release plan's grid points, after make release
+release-older: build
+	$(PIRB) run plans/release-older.toml --jobs $(JOBS)
+	$(PIRB) diff plans/release-older.toml --report doc/older_models.rst
 
 bench: build extract
 	$(PIRB) bench $(PLAN) --report doc/bench.rst

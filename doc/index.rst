@@ -1123,11 +1123,42 @@ gives each tag one session (``chunk_seconds`` of 600), so the older models,
 which load several times slower than the baseline's, are loaded once per run,
 and the two tags run side by side on two workers.
 
-The CI diff on the refined inv_8 grid has not been run yet, and no figure of it
-is given here. ``make run JOBS=2`` of ``plans/ci.toml`` on a fresh store stopped
-in its first refinement round with 40 failed cases, each because the preceding
-edge had not settled when the measured edge was due, so the store held no
-grids for the diff to read.
+``make diff``, run after ``make run`` of ``plans/ci.toml`` in the main working
+copy (run 2 of its store, after the CI plan's run 1), simulated the 240 grid
+points of inv_8's one table under each changed tag, 960 cases in 480
+transients. It took 4 min 41 s of wall time on two workers, with 469 s of
+session time and model loads of 11.7 s (gear) and 42.5 s (older models).
+
+.. list-table:: Worst change of hd inv_8 per changed tag, run 2
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - tag
+     - figure
+     - worst change
+     - at
+   * - ``tt-gear``
+     - fall_power
+     - +0.78 % (+0.051 fJ)
+     - A rising, slew 10 ps, load 1136.35 fF
+   * - ``tt-older-models``
+     - cell_fall
+     - −614.7 % (−22.06 ps)
+     - A rising, slew 1.5 ns, load 12.52 fF
+   * - ``tt-older-models``
+     - fall_power
+     - +115.4 % (+1.154 fJ)
+     - A rising, slew 1.5 ns, load 17.27 fF
+   * - ``tt-older-models``
+     - rise_power
+     - +10.70 % (+7.285 fJ)
+     - A falling, slew 1.5 ns, load 0.5 fF
+
+Gear integration moves no figure by more than 0.8 %. The older models move
+inv_8's medians by +5.9 % on rise_power, −18.3 % on fall_power, −2.6 % on
+cell_rise, −10.7 % on cell_fall, and +5.1 % on both pin capacitances. The worst
+relative changes sit where a figure crosses zero, since cell_fall of a slow
+input edge into a light load is a few ps either side of zero.
 
 Checks
 ======

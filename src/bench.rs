@@ -714,31 +714,6 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
     Ok(())
 }
 
-fn rst_table(head: &[&str], rows: &[Vec<String>]) -> String {
-    let mut widths: Vec<usize> = head.iter().map(|title| title.len()).collect();
-    for row in rows {
-        for (width, cell) in widths.iter_mut().zip(row) {
-            *width = (*width).max(cell.len());
-        }
-    }
-    let rule = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
-    let line = |cells: Vec<&str>| -> String {
-        cells.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect::<Vec<_>>().join("  ").trim_end().to_string()
-    };
-    let mut text = format!("{rule}\n{}\n{rule}\n", line(head.to_vec()));
-    for row in rows {
-        text.push_str(&line(row.iter().map(String::as_str).collect()));
-        text.push('\n');
-    }
-    text.push_str(&rule);
-    text.push('\n');
-    text
-}
-
-fn heading(text: &str, underline: char) -> String {
-    format!("{text}\n{}\n\n", underline.to_string().repeat(text.chars().count()))
-}
-
 fn differences_table(differences: &Differences, verdicts: (&str, &str)) -> String {
     let verdict = |share: f64| if share <= 1.0 { verdicts.0 } else { verdicts.1 }.to_string();
     let mut rows = Vec::new();
@@ -764,11 +739,11 @@ fn differences_table(differences: &Differences, verdicts: (&str, &str)) -> Strin
         ],
         None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
     });
-    rst_table(&["figure", "worst difference", "bound", "case", "result"], &rows)
+    crate::rst::table(&["figure", "worst difference", "bound", "case", "result"], &rows)
 }
 
 pub fn render(summary: &Summary) -> String {
-    let mut text = heading(&format!("Cost and time step of plan {}", summary.plan), '=');
+    let mut text = crate::rst::heading(&format!("Cost and time step of plan {}", summary.plan), '=');
 
     let simulator = summary.simulator.as_deref().unwrap_or("(not identified)");
     let _ = write!(
@@ -789,7 +764,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // cost
-    text.push_str(&heading("Cost per cell", '-'));
+    text.push_str(&crate::rst::heading("Cost per cell", '-'));
     let rows: Vec<Vec<String>> = summary
         .cells
         .iter()
@@ -806,7 +781,7 @@ pub fn render(summary: &Summary) -> String {
             ]
         })
         .collect();
-    text.push_str(&rst_table(
+    text.push_str(&crate::rst::table(
         &["cell", "cases", "model load (s)", "session (s/case)", "transient (s/case)", "overhead (%)", "with load (s/case)", "ngspice -b (s/case)"],
         &rows,
     ));
@@ -820,7 +795,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // time step
-    text.push_str(&heading("Time step", '-'));
+    text.push_str(&crate::rst::heading("Time step", '-'));
     text.push_str(&differences_table(&summary.step, ("within", "MISS")));
     let _ = writeln!(
         text,
@@ -833,7 +808,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // start of the measured edge
-    text.push_str(&heading("Preceding edge", '-'));
+    text.push_str(&crate::rst::heading("Preceding edge", '-'));
     let _ = writeln!(
         text,
         "Every edge follows the opposite edge of its input, which must settle before the measured edge starts. Each \
@@ -860,7 +835,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&rst_table(&["cell", "cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
+        text.push_str(&crate::rst::table(&["cell", "cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
         text.push_str("\nTimes are the worker's session seconds per case of the sample.");
         let added: f64 = summary
             .sizing
@@ -883,7 +858,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     // sizing
-    text.push_str(&heading("CI sizing", '-'));
+    text.push_str(&crate::rst::heading("CI sizing", '-'));
     if let Some(run) = summary.run {
         let rows: Vec<Vec<String>> = summary
             .sizing
@@ -901,7 +876,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&rst_table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
+        text.push_str(&crate::rst::table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
         let _ = write!(text, "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. ");
         if summary.sizing.iter().any(|sizing| sizing.estimated) {
             let _ = writeln!(
@@ -930,7 +905,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     if !summary.steps.is_empty() {
-        text.push_str(&heading("Cost steps", '-'));
+        text.push_str(&crate::rst::heading("Cost steps", '-'));
         let rows: Vec<Vec<String>> = summary
             .steps
             .iter()
@@ -949,7 +924,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&rst_table(
+        text.push_str(&crate::rst::table(
             &["store", "run", "axis points", "cases", "hidden cases", "time points (M)", "cases (CPU s)", "sessions", "model loads (CPU s)", &format!("on {CI_CORES} cores (min)")],
             &rows,
         ));
@@ -963,7 +938,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     if !summary.misses.is_empty() {
-        text.push_str(&heading("Misses", '-'));
+        text.push_str(&crate::rst::heading("Misses", '-'));
         for miss in &summary.misses {
             let _ = writeln!(text, "- {miss}");
         }
@@ -1285,7 +1260,7 @@ mod tests {
 
     #[test]
     fn tables_line_up() {
-        let text = rst_table(&["cell", "cases"], &[vec!["inv_8".into(), "8".into()], vec!["a21oi_2".into(), "68".into()]]);
+        let text = crate::rst::table(&["cell", "cases"], &[vec!["inv_8".into(), "8".into()], vec!["a21oi_2".into(), "68".into()]]);
         assert_eq!(text, "=======  =====\ncell     cases\n=======  =====\ninv_8    8\na21oi_2  68\n=======  =====\n");
     }
 }

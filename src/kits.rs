@@ -323,27 +323,6 @@ pub fn liberty_entry(presence: &Presence) -> String {
     text
 }
 
-pub fn table(head: &[&str], rows: &[Vec<String>]) -> String {
-    let mut widths: Vec<usize> = head.iter().map(|title| title.chars().count()).collect();
-    for row in rows {
-        for (width, cell) in widths.iter_mut().zip(row) {
-            *width = (*width).max(cell.chars().count());
-        }
-    }
-    let rule = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
-    let line = |cells: &[&str]| -> String {
-        cells.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect::<Vec<_>>().join("  ").trim_end().to_string()
-    };
-    let mut text = format!("{rule}\n{}\n{rule}\n", line(head));
-    for row in rows {
-        text.push_str(&line(&row.iter().map(String::as_str).collect::<Vec<_>>()));
-        text.push('\n');
-    }
-    text.push_str(&rule);
-    text.push('\n');
-    text
-}
-
 impl Survey {
     pub fn presence_table(&self) -> String {
         let rows: Vec<Vec<String>> = self
@@ -351,7 +330,7 @@ impl Survey {
             .iter()
             .map(|row| vec![row.kit.clone(), row.cell.clone(), entry(&row.netlists), liberty_entry(&row.liberty), entry(&row.lef)])
             .collect();
-        table(&["kit", "cell", "netlists", "Liberty", "LEF"], &rows)
+        crate::rst::table(&["kit", "cell", "netlists", "Liberty", "LEF"], &rows)
     }
 
     pub fn files_table(&self) -> String {
@@ -363,7 +342,7 @@ impl Survey {
                 }
             }
         }
-        table(&["kit", "key", "path", "files"], &rows)
+        crate::rst::table(&["kit", "key", "path", "files"], &rows)
     }
 
     pub fn missing(&self) -> Vec<String> {

@@ -19,6 +19,7 @@ pub mod ngspice;
 pub mod paths;
 pub mod reference;
 pub mod report;
+pub mod rst;
 pub mod run;
 pub mod store;
 pub mod sweep;
