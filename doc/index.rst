@@ -1701,6 +1701,10 @@ advice to run ``signoff extract``.
    * - ``release``
      - build, ``extract-release`` and the steps of make release, ending with
        the report ``$(RELEASE_REPORT)``
+   * - ``release-older``
+     - after ``release``, ``pirb run plans/release-older.toml``, which
+       simulates the release grid points under the older model set, and
+       ``pirb diff plans/release-older.toml --report doc/older_models.rst``
    * - ``bench``
      - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
    * - ``kits``
