@@ -738,17 +738,20 @@ beside the store, where RUN is the run's number, so the CI plan's runs go to
 store with another file name puts that name before the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
 two stores in one folder never share a run folder. The run uses ``--jobs``
 worker slots at once (one per core by default), and slot N uses the folder
-``wN/`` in the run folder. A slot takes the
-next chunk, writes the job's session deck there as ``session.sp`` and starts
-``pirb worker --folder`` on it. The worker writes the option set's ``init``
-lines to ``.spiceinit``, which libngspice reads from the working folder, calls
+``wN/`` in the run folder. A slot keeps its worker from one chunk to the next,
+through every round of the load search and refinement, and takes a chunk of its
+worker's session first. For a chunk of another session it ends its worker,
+writes the job's session deck as ``session.sp`` and starts ``pirb worker
+--folder`` on it. The worker writes the option set's ``init`` lines to
+``.spiceinit``, which libngspice reads from the working folder, calls
 ``ngSpice_Init``, sources the session deck and runs the option set's
-``commands``. The models are parsed once per session.
+``commands``. The models are thus parsed once per session, and each model load
+is recorded in the store with its job.
 
-For each case the worker finds I\ :sub:`after` with ``op`` (or reuses it), sends
-the ``alter`` lines, and runs ``tran`` in ngspice's background thread. The data
-callback feeds each accepted time point to the integrator, which halts the
-thread once the window closes. ``destroy all`` follows every analysis. ngspice's
+For each transient the worker finds the static currents with ``op`` (or reuses
+them), sends the ``alter`` lines, and runs ``tran`` in ngspice's background
+thread. The data callback feeds each accepted time point to the integrator,
+which halts the thread once the last measured edge's window closes. ``destroy all`` follows every analysis. ngspice's
 printed output goes to ``ngspice.log`` and the worker's errors to
 ``worker.err`` in the run folder.
 
@@ -778,10 +781,10 @@ printed output goes to ``ngspice.log`` and the worker's errors to
 Chunks
 ------
 
-The cases of a job that miss the store are cut into chunks, each one worker
-process and one model load. A job gets as few chunks as keep each under
-``chunk_seconds`` at the estimated cost per case, with sizes as even as they
-can be. The estimate is the mean time of the cell's cases earlier in the run,
+The cases of a job that miss the store are grouped by transient and cut into
+chunks, each run by one worker session, without splitting a transient. A job
+gets as few chunks as keep each under ``chunk_seconds`` at the estimated cost
+per case, with sizes as even as they can be. The estimate is the mean time of the cell's cases earlier in the run,
 or 0.2 s before any has run. Chunks are handed out longest first.
 
 JSON lines
