@@ -179,18 +179,22 @@ impl Runner {
         // each slot keeps its worker, and takes a chunk of that worker's session first
         let queue = Shared::new(Mutex::new(chunks.into_iter().collect::<VecDeque<_>>()));
         let (sender, receiver) = mpsc::channel();
+        let held = Shared::new(Mutex::new(self.live.iter().map(|live| live.as_ref().map(|worker| worker.identity.clone())).collect::<Vec<_>>()));
         let mut threads = Vec::new();
         for slot in 0..self.jobs {
             let queue = queue.clone();
+            let held = held.clone();
             let sender = sender.clone();
             let folder = self.folder.join(format!("w{slot}"));
             let executable = self.executable.clone();
             let mut live = self.live[slot].take();
             threads.push(std::thread::spawn(move || {
                 loop {
-                    let identity = live.as_ref().map(|worker| worker.identity.clone());
-                    let Some(chunk) = take_chunk(&queue, identity.as_deref()) else { break };
+                    let snapshot = held.lock().unwrap().clone();
+                    let Some(chunk) = take_chunk(&queue, &snapshot, slot) else { break };
+                    held.lock().unwrap()[slot] = Some(chunk.identity.clone());
                     live = run_chunk(&executable, &folder, live, chunk, &sender);
+                    held.lock().unwrap()[slot] = live.as_ref().map(|worker| worker.identity.clone());
                 }
                 live
             }));
@@ -274,13 +278,19 @@ fn tail(path: &Path) -> String {
     lines[lines.len().saturating_sub(8)..].join(" | ")
 }
 
-/// The next chunk of the given session if the queue holds one, else the longest.
-fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, identity: Option<&str>) -> Option<Chunk> {
+/// The next chunk for a slot: one of its own worker's session if the queue holds one,
+/// else the longest whose session no other slot's worker holds, else the longest. A
+/// slot thus leaves another slot's session to it rather than load those models twice.
+fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, held: &[Option<String>], slot: usize) -> Option<Chunk> {
     let mut queue = queue.lock().unwrap();
-    if let Some(identity) = identity {
+    if let Some(identity) = held.get(slot).and_then(Option::as_deref) {
         if let Some(index) = queue.iter().position(|chunk| chunk.identity == identity) {
             return queue.remove(index);
         }
+    }
+    let elsewhere = |identity: &str| held.iter().enumerate().any(|(other, held)| other != slot && held.as_deref() == Some(identity));
+    if let Some(index) = queue.iter().position(|chunk| !elsewhere(&chunk.identity)) {
+        return queue.remove(index);
     }
     queue.pop_front()
 }
@@ -423,10 +433,22 @@ mod tests {
     #[test]
     fn a_slot_takes_its_own_session_first() {
         let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("a", "a1"), chunk("a", "a2")]));
-        assert_eq!(take_chunk(&queue, Some("a")).unwrap().label, "a1");
-        assert_eq!(take_chunk(&queue, Some("c")).unwrap().label, "b1");
-        assert_eq!(take_chunk(&queue, None).unwrap().label, "a2");
-        assert!(take_chunk(&queue, Some("a")).is_none());
+        assert_eq!(take_chunk(&queue, &[Some("a".into())], 0).unwrap().label, "a1");
+        assert_eq!(take_chunk(&queue, &[Some("c".into())], 0).unwrap().label, "b1");
+        assert_eq!(take_chunk(&queue, &[None], 0).unwrap().label, "a2");
+        assert!(take_chunk(&queue, &[Some("a".into())], 0).is_none());
+    }
+
+    #[test]
+    fn a_slot_leaves_another_slot_its_session() {
+        // slot 0 holds a and slot 1 holds b: slot 2 takes c before the longer b
+        let held = [Some("a".to_string()), Some("b".to_string()), None];
+        let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("c", "c1"), chunk("a", "a1")]));
+        assert_eq!(take_chunk(&queue, &held, 2).unwrap().label, "c1");
+
+        // with only other slots' sessions left, the longest goes
+        assert_eq!(take_chunk(&queue, &held, 2).unwrap().label, "b1");
+        assert_eq!(take_chunk(&queue, &held, 1).unwrap().label, "a1");
     }
 
     #[test]
