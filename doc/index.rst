@@ -1199,8 +1199,12 @@ run together in ``pirb check unseen``.
    * - pin capacitance at a grid point
      - 3 %
      - ``rise_capacitance`` and ``fall_capacitance`` of each input against the
-       batch's input charge over the supply, at the middle slew and lightest
-       load of the input's first timed arc.
+       median, over the side states of the input's timed arcs, of the batch's
+       input charge over the supply at each arc's middle slew and lightest load.
+       The written figure is a median over side states too, and they differ:
+       in the release run's first check, which took the first side state alone,
+       xor2_1's B missed by 4.6 % (4.195 fF written against 4.396 fF with A
+       low).
    * - shipped tables
      - median \|error\| of rise plus fall energy at most 35 %
      - Every entry of the written power tables inside the kit table's index

@@ -111,6 +111,7 @@ pub fn sequence(header: &crate::kit::Header, vdd: f64, rising: bool, slew: f64) 
 #[derive(Clone, Debug)]
 enum Compare {
     Energy { table: f64, grid: bool },
+    /// One side state's input charge, which joins the others of its pin and edge.
     Capacitance { table: f64 },
 }
 
@@ -290,27 +291,35 @@ fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
         }
     }
 
-    // pin capacitance of each input at its first arc's lightest load
+    // Pin capacitance of each input: the written figure is a median over the side
+    // states of the input's timed arcs, whose input charge differs (by about 10 % on
+    // xor2_1), so the batch takes each side state at its arc's middle slew and lightest
+    // load and compares the median of those.
     for input in &setup.cell.inputs {
-        let arc = setup.arcs.iter().find(|arc| !arc.is_hidden() && arc.input == *input).context("an input without a timed arc")?;
-        let timing = find_timing(&timings, arc)?;
-        let table = timing.cell_rise.as_ref().context("a timing group without cell_rise")?;
-        let slew = table.index_1[table.index_1.len() / 2] * context.time;
-        let load = table.index_2[0] * context.capacitance;
         let capacitance = libread::pin_capacitance(cell, input)?;
+        let arcs: Vec<&Arc> = setup.arcs.iter().filter(|arc| !arc.is_hidden() && arc.input == *input).collect();
+        if arcs.is_empty() {
+            bail!("{} input {input} has no timed arc", setup.cell.name);
+        }
         for rising in [true, false] {
             let value = if rising { capacitance.rise } else { capacitance.fall };
             let value = value.with_context(|| format!("pin {input} has no {} capacitance", crate::cases::edge_name(rising)))? * context.capacitance;
-            let name = format!("c{}{}", items.len(), crate::cases::edge_name(rising));
             let what = format!("{} {input} {}_capacitance", setup.cell.name, crate::cases::edge_name(rising));
-            let out_slew = context.out_slew(Some(timing), arc, rising, slew, load)?;
-            items.push(Item {
-                point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
-                what,
-                slew,
-                load,
-                compare: Compare::Capacitance { table: value },
-            });
+            for arc in &arcs {
+                let timing = find_timing(&timings, arc)?;
+                let table = timing.cell_rise.as_ref().context("a timing group without cell_rise")?;
+                let slew = table.index_1[table.index_1.len() / 2] * context.time;
+                let load = table.index_2[0] * context.capacitance;
+                let name = format!("c{}{}", items.len(), crate::cases::edge_name(rising));
+                let out_slew = context.out_slew(Some(timing), arc, rising, slew, load)?;
+                items.push(Item {
+                    point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
+                    what: what.clone(),
+                    slew,
+                    load,
+                    compare: Compare::Capacitance { table: value },
+                });
+            }
         }
     }
     Ok(items)
@@ -401,6 +410,7 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
 
     let mut lines = Vec::new();
     let mut worst: Option<(f64, String)> = None;
+    let mut charges: BTreeMap<String, (f64, f64, f64, Vec<f64>)> = BTreeMap::new();
     for item in &items {
         let energy = figures.get(&format!("energy_{}", item.point.name));
         let charge = figures.get(&format!("charge_{}", item.point.name));
@@ -418,12 +428,22 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
             }
             Compare::Capacitance { table } => {
                 let batch = charge.with_context(|| format!("the batch printed no input charge for {}", item.what))?.abs() / setup.corner.vdd;
-                (table, batch, within_grid(table, batch, 0.0), "fF")
+                charges.entry(item.what.clone()).or_insert((table, item.slew, item.load, Vec::new())).3.push(batch);
+                continue;
             }
         };
         lines.push(Line { what: item.what.clone(), slew: item.slew, load: item.load, table, batch, passed, unit });
     }
+    for (what, (table, slew, load, states)) in charges {
+        lines.push(capacitance_line(what, table, slew, load, states)?);
+    }
     Ok(Report { lines, worst_unseen: worst, simulated })
+}
+
+/// The written pin capacitance against the median of the side states' batch figures.
+pub fn capacitance_line(what: String, table: f64, slew: f64, load: f64, mut states: Vec<f64>) -> Result<Line> {
+    let batch = crate::table::median(&mut states).with_context(|| format!("the batch has no input charge for {what}"))?;
+    Ok(Line { what, slew, load, table, batch, passed: within_grid(table, batch, 0.0), unit: "fF" })
 }
 
 pub fn print(report: &Report) -> String {
@@ -521,6 +541,20 @@ mod tests {
         assert!(within(-21.04e-15, -20.04e-15));
         assert!(!within(-43.0e-15, -40.9e-15));
         assert!(within(-42.9e-15, -40.9e-15));
+    }
+
+    #[test]
+    fn pin_capacitance_against_the_median_of_its_states() {
+        // two side states at 4.0 and 4.4 fF: the median is 4.2 fF, whose 3 % is 0.126 fF
+        for states in [vec![4.0e-15, 4.4e-15], vec![4.4e-15, 4.0e-15]] {
+            let line = capacitance_line("xor2_1 B rise_capacitance".into(), 4.3e-15, 1e-10, 5e-16, states.clone()).unwrap();
+            assert!(line.passed && (line.batch - 4.2e-15).abs() < 1e-24, "{}", line.batch);
+            assert!(!capacitance_line("c".into(), 4.33e-15, 1e-10, 5e-16, states.clone()).unwrap().passed);
+            assert!(capacitance_line("c".into(), 4.32e-15, 1e-10, 5e-16, states.clone()).unwrap().passed);
+            // the first state alone, as the check once took it, would miss the written figure
+            assert!(!within_grid(4.2e-15, 4.4e-15, 0.0));
+        }
+        assert!(capacitance_line("c".into(), 4.3e-15, 1e-10, 5e-16, Vec::new()).is_err());
     }
 
     #[test]
