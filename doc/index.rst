@@ -737,12 +737,14 @@ beside the store, where RUN is the run's number, so the CI plan's runs go to
 ``build/runs/RUN/`` and the release plan's to ``build/release/runs/RUN/``. A
 store with another file name puts that name before the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
 two stores in one folder never share a run folder. The run uses ``--jobs``
-worker slots at once (one per core by default), and slot N uses the folder
-``wN/`` in the run folder. A slot keeps its worker from one chunk to the next,
-through every round of the load search and refinement, and takes a chunk of its
-worker's session first. For a chunk of another session it ends its worker,
-writes the job's session deck as ``session.sp`` and starts ``pirb worker
---folder`` on it. The worker writes the option set's ``init`` lines to
+worker slots at once (one per core by default). A worker that ends a chunk
+waits idle with its session loaded, through every round of the load search
+and refinement, and up to four idle workers per slot are kept, the oldest
+ending first. A free slot takes the longest chunk of a session that an idle
+worker holds and runs it on that worker, or else the longest chunk, for which
+it starts a worker in a folder of its own, ``wN/`` in the run folder, where N
+counts the run's workers. It writes the job's session deck there as
+``session.sp`` and starts ``pirb worker --folder`` on it. The worker writes the option set's ``init`` lines to
 ``.spiceinit``, which libngspice reads from the working folder, calls
 ``ngSpice_Init``, sources the session deck and runs the option set's
 ``commands``. The models are thus parsed once per session, and each model load

@@ -21,6 +21,9 @@ pub struct Request {
     pub row: CaseRow,
 }
 
+/// Idle workers kept per worker slot. Each holds its models in memory only.
+pub const IDLE_PER_SLOT: usize = 4;
+
 /// Estimated seconds of one case before the store has timed any of the cell's cases.
 pub const FIRST_CASE_SECONDS: f64 = 0.2;
 
@@ -83,7 +86,9 @@ pub struct Runner {
     pub spent: BTreeMap<String, (usize, f64, f64)>,
     /// Seconds of each simulated case by its key.
     pub case_seconds: BTreeMap<String, f64>,
-    live: Vec<Option<Live>>,
+    /// Idle workers with their sessions loaded, kept for later chunks of their jobs.
+    idle: Vec<Live>,
+    started: Shared<std::sync::atomic::AtomicUsize>,
 }
 
 fn describe(row: &CaseRow) -> String {
@@ -106,7 +111,8 @@ impl Runner {
             loads: Vec::new(),
             spent: BTreeMap::new(),
             case_seconds: BTreeMap::new(),
-            live: (0..jobs.max(1)).map(|_| None).collect(),
+            idle: Vec::new(),
+            started: Shared::new(std::sync::atomic::AtomicUsize::new(0)),
         })
     }
 
@@ -176,27 +182,36 @@ impl Runner {
             self.jobs.min(chunks.len())
         );
 
-        // each slot keeps its worker, and takes a chunk of that worker's session first
+        // Each slot takes a chunk of an idle worker's session first and runs it on that
+        // worker, so that a job's models load once a run wherever the pool holds it. A
+        // new worker gets a run folder of its own.
         let queue = Shared::new(Mutex::new(chunks.into_iter().collect::<VecDeque<_>>()));
         let (sender, receiver) = mpsc::channel();
-        let held = Shared::new(Mutex::new(self.live.iter().map(|live| live.as_ref().map(|worker| worker.identity.clone())).collect::<Vec<_>>()));
+        let pool = Shared::new(Mutex::new(std::mem::take(&mut self.idle)));
+        let keep = IDLE_PER_SLOT * self.jobs;
         let mut threads = Vec::new();
-        for slot in 0..self.jobs {
-            let queue = queue.clone();
-            let held = held.clone();
-            let sender = sender.clone();
-            let folder = self.folder.join(format!("w{slot}"));
-            let executable = self.executable.clone();
-            let mut live = self.live[slot].take();
-            threads.push(std::thread::spawn(move || {
-                loop {
-                    let snapshot = held.lock().unwrap().clone();
-                    let Some(chunk) = take_chunk(&queue, &snapshot, slot) else { break };
-                    held.lock().unwrap()[slot] = Some(chunk.identity.clone());
-                    live = run_chunk(&executable, &folder, live, chunk, &sender);
-                    held.lock().unwrap()[slot] = live.as_ref().map(|worker| worker.identity.clone());
+        for _ in 0..self.jobs {
+            let (queue, pool, sender, started) = (queue.clone(), pool.clone(), sender.clone(), self.started.clone());
+            let (base, executable) = (self.folder.clone(), self.executable.clone());
+            threads.push(std::thread::spawn(move || loop {
+                let (chunk, worker) = {
+                    let mut idle = pool.lock().unwrap();
+                    let identities: Vec<String> = idle.iter().map(|worker| worker.identity.clone()).collect();
+                    let Some(chunk) = take_chunk(&queue, &identities) else { break };
+                    let worker = idle.iter().position(|worker| worker.identity == chunk.identity).map(|index| idle.remove(index));
+                    (chunk, worker)
+                };
+                let folder = match worker {
+                    Some(_) => base.clone(),
+                    None => base.join(format!("w{}", started.fetch_add(1, std::sync::atomic::Ordering::SeqCst))),
+                };
+                if let Some(worker) = run_chunk(&executable, &folder, worker, chunk, &sender) {
+                    let mut idle = pool.lock().unwrap();
+                    idle.push(worker);
+                    while idle.len() > keep {
+                        idle.remove(0);
+                    }
                 }
-                live
             }));
         }
         drop(sender);
@@ -239,9 +254,10 @@ impl Runner {
                 }
             }
         }
-        for (slot, thread) in threads.into_iter().enumerate() {
-            self.live[slot] = thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
+        for thread in threads {
+            thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
         }
+        self.idle = std::mem::take(&mut *pool.lock().unwrap());
         for (cell, (seconds, count)) in per_cell {
             self.seconds.insert(cell, seconds / count as f64);
         }
@@ -278,18 +294,10 @@ fn tail(path: &Path) -> String {
     lines[lines.len().saturating_sub(8)..].join(" | ")
 }
 
-/// The next chunk for a slot: one of its own worker's session if the queue holds one,
-/// else the longest whose session no other slot's worker holds, else the longest. A
-/// slot thus leaves another slot's session to it rather than load those models twice.
-fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, held: &[Option<String>], slot: usize) -> Option<Chunk> {
+/// The next chunk: the longest of a session that an idle worker holds, else the longest.
+fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, idle: &[String]) -> Option<Chunk> {
     let mut queue = queue.lock().unwrap();
-    if let Some(identity) = held.get(slot).and_then(Option::as_deref) {
-        if let Some(index) = queue.iter().position(|chunk| chunk.identity == identity) {
-            return queue.remove(index);
-        }
-    }
-    let elsewhere = |identity: &str| held.iter().enumerate().any(|(other, held)| other != slot && held.as_deref() == Some(identity));
-    if let Some(index) = queue.iter().position(|chunk| !elsewhere(&chunk.identity)) {
+    if let Some(index) = queue.iter().position(|chunk| idle.contains(&chunk.identity)) {
         return queue.remove(index);
     }
     queue.pop_front()
@@ -431,24 +439,13 @@ mod tests {
     }
 
     #[test]
-    fn a_slot_takes_its_own_session_first() {
-        let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("a", "a1"), chunk("a", "a2")]));
-        assert_eq!(take_chunk(&queue, &[Some("a".into())], 0).unwrap().label, "a1");
-        assert_eq!(take_chunk(&queue, &[Some("c".into())], 0).unwrap().label, "b1");
-        assert_eq!(take_chunk(&queue, &[None], 0).unwrap().label, "a2");
-        assert!(take_chunk(&queue, &[Some("a".into())], 0).is_none());
-    }
-
-    #[test]
-    fn a_slot_leaves_another_slot_its_session() {
-        // slot 0 holds a and slot 1 holds b: slot 2 takes c before the longer b
-        let held = [Some("a".to_string()), Some("b".to_string()), None];
-        let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("c", "c1"), chunk("a", "a1")]));
-        assert_eq!(take_chunk(&queue, &held, 2).unwrap().label, "c1");
-
-        // with only other slots' sessions left, the longest goes
-        assert_eq!(take_chunk(&queue, &held, 2).unwrap().label, "b1");
-        assert_eq!(take_chunk(&queue, &held, 1).unwrap().label, "a1");
+    fn a_chunk_of_an_idle_session_goes_first() {
+        let queue = Mutex::new(VecDeque::from([chunk("b", "b1"), chunk("a", "a1"), chunk("c", "c1"), chunk("a", "a2")]));
+        assert_eq!(take_chunk(&queue, &["c".into(), "a".into()]).unwrap().label, "a1");
+        assert_eq!(take_chunk(&queue, &["c".into()]).unwrap().label, "c1");
+        assert_eq!(take_chunk(&queue, &["d".into()]).unwrap().label, "b1");
+        assert_eq!(take_chunk(&queue, &[]).unwrap().label, "a2");
+        assert!(take_chunk(&queue, &["a".into()]).is_none());
     }
 
     #[test]

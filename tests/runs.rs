@@ -101,7 +101,11 @@ fn sessions_are_kept_across_rounds() {
     assert_eq!(runner.loads.len(), 1, "{:?}", runner.loads);
     runner.execute(&setups, vec![request(1, 0.5e-15)]).unwrap();
     assert_eq!(runner.loads.len(), 2, "{:?}", runner.loads);
-    assert_eq!(runner.simulated, 3);
+
+    // the first job's worker waited idle and takes its next round without a load
+    runner.execute(&setups, vec![request(0, 0.7e-15)]).unwrap();
+    assert_eq!(runner.loads.len(), 2, "{:?}", runner.loads);
+    assert_eq!(runner.simulated, 4);
     drop(runner);
     std::fs::remove_dir_all(folder).unwrap();
 }
