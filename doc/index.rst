@@ -1376,6 +1376,71 @@ the file, since the report is meant to show it.
      - the library judged and the SHA-256 of its contents, so that a file left
        by an earlier library is told apart
 
+Figures of the CI sample
+------------------------
+
+The figures below were printed by the CI dry run of commit 1e4dc78: ``.ci/run``
+in a fresh clone with an empty HOME, on two cores, whose characterisation was
+run 1 of its store.
+
+.. list-table:: Kit medians of the CI sample
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - kit
+     - signoff ``reference`` (delay and slew against the kit's tables)
+     - own shipped-energy median
+     - points of the shipped check
+   * - sky130hd
+     - 7.32 % over 2436 entries, extracted netlists, bound 10 %
+     - 10.11 %
+     - 623
+   * - sky130hdll
+     - 7.49 % over 2244 entries for the extracted inv_8, nand2_1 and buf_1,
+       bound 10 %, and 15.88 % over 2428 entries for a21oi_2, bound 25 %
+     - 8.12 %
+     - 1231
+
+signoff judges a cell simulated from a netlist named with ``netlist =`` as a
+plain netlist, with no parasitics, and gives it the bound of plain netlists,
+25 %. It therefore splits the hdll reference into ``tt/plain`` (a21oi_2, from
+the kit's CDL) and ``tt/extracted`` (the other cells), each with its own
+figure. The plain a21oi_2 lies further from the kit's tables than the extracted
+cells, since the kit characterised its layout with parasitics.
+
+.. list-table:: Own shipped-energy median per cell, rise plus fall
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - cell
+     - points
+     - sky130hd
+     - sky130hdll
+   * - inv_8
+     - 225 and 210
+     - 6.01 %
+     - 5.33 %
+   * - a21oi_2
+     - 656
+     - not in the CI sample
+     - 7.55 %
+   * - nand2_1
+     - 326 and 302
+     - 20.36 %
+     - 15.82 %
+   * - buf_1
+     - 72 and 63
+     - 8.26 %
+     - 7.20 %
+
+The worst unseen point was 0.07 of its bound (inv_8 fall_power at slew
+218 ps and 13.7 fF). The timed paths chain each library's cells as the timed-path
+check builds them, eight stages in hd and fourteen in hdll, and OpenSTA was
+within +1.60 % (rising input) and −1.26 % (falling) of ngspice in hd and +0.17 %
+and +2.51 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
+3 a21oi_2, 20 inv_8 and 27 nand2_1 in hdll, and each SDF delay lay within
+0.4 fs of OpenSTA's figure.
+
 Shipped tables before and after the preceding edge
 --------------------------------------------------
 
