@@ -1413,23 +1413,23 @@ cells, since the kit characterised its layout with parasitics.
    :widths: 30 20 25 25
 
    * - cell
-     - points
+     - points (hd, hdll)
      - sky130hd
      - sky130hdll
    * - inv_8
-     - 225 and 210
+     - 225, 210
      - 6.01 %
      - 5.33 %
    * - a21oi_2
-     - 656
+     - none, 656
      - not in the CI sample
      - 7.55 %
    * - nand2_1
-     - 326 and 302
+     - 326, 302
      - 20.36 %
      - 15.82 %
    * - buf_1
-     - 72 and 63
+     - 72, 63
      - 8.26 %
      - 7.20 %
 
