@@ -311,6 +311,39 @@ fn check(kind: CheckKind) -> Result<()> {
             }
             let store = Store::open(&flow::store_path(&plan))?;
             let batches = flow::check_folder(&plan, "batch");
+
+            // The batches that the store lacks run side by side, one ngspice -b per core,
+            // and go into the store. A cell whose deck or run fails is left to the loop
+            // below, which runs it again and reports the error.
+            let mut missing = Vec::new();
+            for ((kit, tag), members) in &libraries {
+                for setup in members {
+                    let Ok(deck) = pirb::unseen::batch_deck(setup, &flow::library_path(&plan, kit, tag)) else { continue };
+                    let key = pirb::unseen::batch_key(&deck, &setup.options.init)?;
+                    if store.batch(&key)?.is_none() {
+                        missing.push((key, deck, setup.options.init.clone(), pirb::unseen::folder(&batches, kit, tag, &setup.cell.name)));
+                    }
+                }
+            }
+            let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+            let queue = std::sync::Mutex::new(missing.iter().collect::<Vec<_>>());
+            let outputs = std::sync::Mutex::new(Vec::new());
+            std::thread::scope(|scope| {
+                for _ in 0..cores.min(missing.len()) {
+                    scope.spawn(|| loop {
+                        let Some((key, deck, init, folder)) = queue.lock().unwrap().pop() else { break };
+                        if let Ok(output) = pirb::unseen::simulate(deck, init, folder) {
+                            outputs.lock().unwrap().push((key.clone(), deck.clone(), output));
+                        }
+                    });
+                }
+            });
+            let mut simulated = std::collections::BTreeSet::new();
+            for (key, deck, output) in outputs.into_inner().unwrap() {
+                store.save_batch(&key, &deck, &output)?;
+                simulated.insert(key);
+            }
+
             let mut worst: Option<(f64, String)> = None;
             for ((kit, tag), members) in &libraries {
                 let library = flow::library_path(&plan, kit, tag);
@@ -324,7 +357,8 @@ fn check(kind: CheckKind) -> Result<()> {
                             continue;
                         }
                     };
-                    println!("unseen points of {kit} {tag} {} ({})", setup.cell.name, if report.simulated { "simulated" } else { "batch results from the store" });
+                    let fresh = report.simulated || simulated.contains(&report.key);
+                    println!("unseen points of {kit} {tag} {} ({})", setup.cell.name, if fresh { "simulated" } else { "batch results from the store" });
                     print!("{}", pirb::unseen::print(&report));
                     for line in report.lines.iter().filter(|line| !line.passed) {
                         failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));

@@ -137,6 +137,7 @@ pub struct Line {
 }
 
 pub struct Report {
+    pub key: String,
     pub lines: Vec<Line>,
     pub worst_unseen: Option<(f64, String)>,
     pub simulated: bool,
@@ -369,8 +370,20 @@ pub fn parse(output: &str) -> Result<BTreeMap<String, f64>> {
 /// Runs a batch deck with `ngspice -b`, or takes its output from the store. The key holds
 /// the deck, the .spiceinit lines, the simulator and every file that ngspice reads.
 pub fn run_batch(store: &Store, deck_text: &str, init: &[String], folder: &Path) -> Result<(String, bool)> {
+    let batch_key = batch_key(deck_text, init)?;
+    if let Some(output) = store.batch(&batch_key)? {
+        return Ok((output, false));
+    }
+    let output = simulate(deck_text, init, folder)?;
+    store.save_batch(&batch_key, deck_text, &output)?;
+    Ok((output, true))
+}
+
+/// The key of a batch: the deck, the .spiceinit lines, the ngspice executable and
+/// every file that ngspice reads for the deck.
+pub fn batch_key(deck_text: &str, init: &[String]) -> Result<String> {
     let reads = includes::files_read(deck_text, Path::new("."))?;
-    let batch_key = key::sha256(
+    Ok(key::sha256(
         format!(
             "{}\n--init\n{}\n--simulator\n{}\n--files\n{}",
             key::portable(deck_text)?,
@@ -379,10 +392,19 @@ pub fn run_batch(store: &Store, deck_text: &str, init: &[String], folder: &Path)
             key::files_digest(&reads)?
         )
         .as_bytes(),
-    );
-    if let Some(output) = store.batch(&batch_key)? {
-        return Ok((output, false));
-    }
+    ))
+}
+
+/// The batch deck of a cell of a written library, with the library's figures the check
+/// compares it with left out, so that a fault in them reuses the stored batch.
+pub fn batch_deck(setup: &Setup, library_path: &Path) -> Result<String> {
+    let library = crate::kit::read_liberty(library_path)?;
+    let points: Vec<BatchPoint> = items(setup, &library)?.into_iter().map(|item| item.point).collect();
+    render(setup, &points)
+}
+
+/// Runs a batch deck with `ngspice -b` in its folder and returns what it printed.
+pub fn simulate(deck_text: &str, init: &[String], folder: &Path) -> Result<String> {
     std::fs::create_dir_all(folder)?;
     std::fs::write(folder.join(".spiceinit"), init.join("\n") + "\n")?;
     std::fs::write(folder.join("batch.sp"), deck_text)?;
@@ -396,8 +418,7 @@ pub fn run_batch(store: &Store, deck_text: &str, init: &[String], folder: &Path)
     if !errors.is_empty() {
         bail!("the batch run in {} failed: {}", folder.display(), errors.join(" | "));
     }
-    store.save_batch(&batch_key, deck_text, &output)?;
-    Ok((output, true))
+    Ok(output)
 }
 
 pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -> Result<Report> {
@@ -406,6 +427,7 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
     let points: Vec<BatchPoint> = items.iter().map(|item| item.point.clone()).collect();
     let deck_text = render(setup, &points)?;
     let (output, simulated) = run_batch(store, &deck_text, &setup.options.init, folder)?;
+    let key = batch_key(&deck_text, &setup.options.init)?;
     let figures = parse(&output)?;
 
     let mut lines = Vec::new();
@@ -437,7 +459,7 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
     for (what, (table, slew, load, states)) in charges {
         lines.push(capacitance_line(what, table, slew, load, states)?);
     }
-    Ok(Report { lines, worst_unseen: worst, simulated })
+    Ok(Report { key, lines, worst_unseen: worst, simulated })
 }
 
 /// The written pin capacitance against the median of the side states' batch figures.
