@@ -23,7 +23,10 @@ const DECK: &str = "decks/path.sp";
 
 // transient
 const FIRST_EDGE: f64 = 0.1e-9;
+/// Time between the input's edges and from the second to the end, which grows with
+/// the chain so that the output settles before the next edge.
 const EDGE_SPACING: f64 = 2e-9;
+const SPACING_PER_STAGE: f64 = 0.5e-9;
 const TIME_STEP: f64 = 1e-12;
 
 /// The output must lie within this share of the supply from its rail before each
@@ -336,9 +339,10 @@ pub fn render(kit: &Kit, verilog: &str, corner: &str, header: &Header) -> Result
     // ramps and run length
     let rise_start = FIRST_EDGE;
     let rise_end = rise_start + header.ramp(SLEW, true);
-    let fall_start = rise_start + EDGE_SPACING;
+    let spacing = EDGE_SPACING + SPACING_PER_STAGE * chain.len() as f64;
+    let fall_start = rise_start + spacing;
     let fall_end = fall_start + header.ramp(SLEW, false);
-    let stop = fall_start + EDGE_SPACING;
+    let stop = fall_start + spacing;
 
     let fields = context! {
         corner => corner,
@@ -613,7 +617,8 @@ endmodule
         assert!(!deck.contains("sky130_fd_sc_hd__"), "{deck}");
 
         // an 80 ps slew derated by 0.75 ramps over 100 ps
-        assert!(deck.contains("\nv_in in 0 pwl(0 0 1.000000e-10 0 2.000000e-10 1.8 2.100000e-9 1.8 2.200000e-9 0)\n"), "{deck}");
+        // eight stages leave 2 ns plus 0.5 ns a stage between the edges
+        assert!(deck.contains("\nv_in in 0 pwl(0 0 1.000000e-10 0 2.000000e-10 1.8 6.100000e-9 1.8 6.200000e-9 0)\n"), "{deck}");
     }
 
     #[test]
