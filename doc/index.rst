@@ -1217,12 +1217,17 @@ run together in ``pirb check unseen``.
    * - timed paths
      - \|OpenSTA − ngspice\| at most 10 % of the ngspice path delay, on each
        input edge
-     - The chain in, inv_8, a21oi_2 (A1, with A2 at 1 and B1 at 0), inv_8,
-       a21oi_2 (B1, with A1 and A2 at 0), out, with an 80 ps slew at in and
-       10 fF on out. OpenSTA times it from the written Liberty with the side
-       inputs set by ``set_case_analysis``, and ngspice runs ``decks/path.sp``
-       on the extracted netlists at a 1 ps step. The output must be within
-       1 % of its rail before each edge and at the end.
+     - A chain built from the library's own cells, with one stage for each
+       input and sense of each cell's timed arcs, switched in the first side
+       state of that sense with the other inputs tied high or low. The stages
+       repeat until there are at least four and an even number of each, so
+       that the chain keeps the sense of its input. The input ramps with an
+       80 ps slew and the output drives 10 fF. OpenSTA times the chain from
+       the written Liberty with the side inputs set by
+       ``set_case_analysis``, and ngspice runs ``decks/path.sp`` on the
+       cells' netlists at a 1 ps step, with the edges 2 ns plus 0.5 ns per
+       stage apart. The output must be within 1 % of its rail before each
+       edge and at the end.
    * - mapping and SDF
      - no warning or error from Yosys or OpenSTA, every cell mapped to the
        library, every arc annotated from the SDF read back, and one SDF delay
@@ -1588,7 +1593,8 @@ runs these steps:
      - ``pirb run plans/release.toml --jobs $(JOBS)``
      - the target stops, since a failed run leaves no library
    * - 2
-     - ``pirb check unseen``, ``shipped`` and ``paths`` on the release plan
+     - ``pirb check unseen``, ``shipped``, ``paths`` and ``mapping`` on the
+       release plan
      - the next steps still run
    * - 3
      - ``signoff run`` of ``signoff/hd-release.toml`` and
@@ -1602,9 +1608,56 @@ runs these steps:
 
 The target exits non-zero when any step failed. A check's miss and a signoff
 verdict other than PASS appear in the report, while a step that left no file
-makes the report fail with that file's name. The release run takes several CPU
-hours and has not been run yet, so ``doc/release.rst`` is not in the
-repository and no figure of it is given here.
+makes the report fail with that file's name.
+
+Figures of the release run
+--------------------------
+
+``doc/release.rst`` gives, per kit and cell, the cases, CPU time, worst unseen
+share, signoff verdict, reference median and energy median of run 1 of the
+release store, started 2026-12-20 10:41 UTC. The run simulated 30458 cases in
+1536 s on 5 workers, on cores shared with other runs, and left no table out.
+Its cases took 1.9 CPU hours and its 27 model loads another 3.8 CPU minutes.
+The figures below come from the checks and signoff runs of ``make release``
+that followed it on the same store.
+
+.. list-table:: Release libraries
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - figure
+     - sky130hd
+     - sky130hdll
+   * - signoff
+     - OPEN, on the arcs rows of a21oi_2 B1 and nand4_1 A alone
+     - PASS
+   * - reference median (signoff)
+     - 7.46 %
+     - 7.14 % extracted, 15.88 % plain
+   * - energy median against the kit (points)
+     - 13.97 % (3201)
+     - 14.85 % (2856)
+   * - worst unseen share
+     - 0.50 (nand4_1)
+     - 0.51 (nand4_1)
+   * - timed path, rising and falling input
+     - +0.19 %, +0.61 %
+     - +0.03 %, +0.24 %
+   * - adder mapped to
+     - 12 nand2_1, 8 xor2_1
+     - 12 nand2_1, 8 xor2_1
+   * - largest SDF gap
+     - 0.13 fs
+     - 0.27 fs
+
+The open rows of hd-release are hidden-power sums that signoff takes from an
+operating point, where a node that the held output leaves floating sits at a
+leakage-set level. Pirb takes each edge after the opposite edge, and its
+unseen-point batch follows the same sequence. Both rows stand in
+``signoff/pending`` with the two figures. Each timed path chains 38 stages
+through all seven cells, with both senses of xor2_1. The worst unseen point
+of hdll is nand4_1's hidden B fall with A and D high and C low, 4.40 fJ in the
+table against 4.91 fJ in the batch.
 
 Release report
 --------------
