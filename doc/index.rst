@@ -1094,6 +1094,13 @@ The diff of a changed tag in one kit is written as
 example ``build/lib/sky130hd/tt-older-models.diff.csv``), one line per printed
 row. ``pirb run`` removes the file before its first case, with the libraries.
 
+``pirb diff --report FILE`` also writes a short page for the documentation,
+which names its command and run. It has one table per pair, with a row for each
+kit, cell and figure over the cell's arcs, side states or pins that have the
+figure. The row gives their number, the least and greatest of their median
+changes, and the worst change with its arc and point. ``doc/older_models.rst``
+is such a page.
+
 .. list-table:: Columns of the diff CSV
    :header-rows: 1
    :widths: 30 70
@@ -1164,6 +1171,18 @@ inv_8's medians by +5.9 % on rise_power, −18.3 % on fall_power, −2.6 % on
 cell_rise, −10.7 % on cell_fall, and +5.1 % on both pin capacitances. The worst
 relative changes sit where a figure crosses zero, since cell_fall of a slow
 input edge into a light load is a few ps either side of zero.
+
+``make release-older`` ran the older model set on the grid points of run 1 of
+the release store, as run 2 of that store, and ``doc/older_models.rst`` gives
+its diff per cell and figure. In both kits the older models make every arc
+faster, with arc medians of −2.6 % to −17 % on delay and −5 % to −21 % on
+output slew. They move the two kits' power differently. In hd the arc medians
+of energy lie between −42 % and +20 % and every pin capacitance rises by 4.5 %
+to 5.7 %, while in hdll the energy medians lie between −0.5 % and +10.8 % and
+the pin capacitances rise by 0.2 % to 1.2 %. The extracted hd inv_8 has
+pull-ups of 0.15 µm length and the hdll inv_8 of 0.18 µm. Whether the model
+sets differ by length, and so account for this, was not examined. The largest relative change is −909 % on
+a21oi_2's cell_fall in hd, a move of −18.2 ps on a delay near zero.
 
 Checks
 ======
@@ -1740,9 +1759,9 @@ Commands
        first case it removes every library and diff that it will write and
        reads every input (see below). When the plan names pairs, it simulates
        the baseline's points of each changed tag and ends with the diff
-   * - ``pirb diff PLAN [--fail-above PCT] [--store FILE]``
+   * - ``pirb diff PLAN [--fail-above PCT] [--store FILE] [--report FILE]``
      - prints the diff of each pair of the plan from the stored results and
-       writes its CSV, simulating nothing. It exits non-zero on a failure of
+       writes its CSV, and with ``--report`` its page, simulating nothing. It exits non-zero on a failure of
        the diff and, with ``--fail-above``, when a worst change is larger than
        PCT percent (see Diff)
    * - ``pirb liberty PLAN [--store FILE]``
@@ -1767,7 +1786,7 @@ Commands
    * - ``pirb report PLAN --signoff FOLDER [--signoff FOLDER ...] --report FILE [--store FILE]``
      - writes the page of the plan's latest run (see Release report). It
        exits non-zero, writing nothing, on a missing or garbled input
-   * - ``pirb bench PLAN --report FILE [--store FILE]``
+   * - ``pirb bench PLAN --report FILE [--store FILE] [--step FILE ...]``
      - times a fixed sample of the plan's cases in sessions and as separate
        ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
        the plan's CPU time from its last run, and writes the report. It exits

@@ -210,7 +210,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
         }
         command.push_str(&format!(" --report {}", report.display()));
         let run = store.latest_run(&plan.file.name)?.with_context(|| format!("the store holds no run of plan {}", plan.file.name))?;
-        std::fs::write(report, diff::report(&plan.file.name, &command, run, &printed)).with_context(|| format!("writing {}", report.display()))?;
+        std::fs::write(report, diff::report(&plan.file.name, &command, run, &rows)).with_context(|| format!("writing {}", report.display()))?;
         println!("wrote {}", report.display());
     }
     for path in diff::write_csv(&flow::libraries_folder(&plan), &rows)? {
