@@ -1403,9 +1403,10 @@ the file, since the report is meant to show it.
 Figures of the CI sample
 ------------------------
 
-The figures below were printed by the CI dry run of commit 1e4dc78: ``.ci/run``
+The figures below were printed by the CI dry run of commit dd00c80: ``.ci/run``
 in a fresh clone with an empty HOME, on two cores, whose characterisation was
-run 1 of its store.
+run 1 of its store. The dry run took 41.7 minutes in all, and the
+characterisation 18.6 minutes in 7 sessions.
 
 .. list-table:: Kit medians of the CI sample
    :header-rows: 1
@@ -1460,8 +1461,8 @@ cells, since the kit characterised its layout with parasitics.
 The worst unseen point was 0.07 of its bound (inv_8 fall_power at slew
 218 ps and 13.7 fF). The timed paths chain each library's cells as the timed-path
 check builds them, eight stages in hd and fourteen in hdll, and OpenSTA was
-within +1.60 % (rising input) and −1.26 % (falling) of ngspice in hd and +0.17 %
-and +2.51 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
+within +1.60 % (rising input) and −1.28 % (falling) of ngspice in hd and +0.17 %
+and +2.31 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
 3 a21oi_2, 20 inv_8 and 27 nand2_1 in hdll, and each SDF delay lay within
 0.4 fs of OpenSTA's figure.
 
