@@ -610,6 +610,16 @@ chosen steps with a plain 1 ps maximum step, without the breakpoints, on a
 fixed sample. Its report, with the command and run that made it, is in
 ``doc/bench.rst``.
 
+On the CI sample of both kits the bench finds two points past its time-step
+bounds, both where a fast input drives the load limit: the energy of hdll
+inv_8 and the delay of hd buf_1. They stand in ``signoff/pending`` under
+``pirb:miss:bench/time_step`` with their figures. A probe on those two jobs
+left the energy unchanged with a 200 ps tail step and with breakpoints over
+five output slews, and brought both within their bounds with the output's
+breakpoints at most 5 ps apart in place of 20 ps. That step would add
+breakpoints to every slow output edge, and its cost on the CI plan has not
+been measured, so the method keeps 20 ps.
+
 Failed cases
 ------------
 
@@ -779,6 +789,26 @@ printed output goes to ``ngspice.log`` and the worker's errors to
        watched nodes and the source currents
    * - background thread
      - reports the end of the background run
+
+Cost of the CI plan
+-------------------
+
+The bench report's Cost steps table gives the CI plan's cost as each version of
+the method made it, each in a store of its own from scratch, on the plan's
+seven jobs. The stores were made by ``pirb run plans/ci.toml --jobs 2`` with
+the builds of commits 19e3b6d (sessions-per-chunk), fc46406 (sessions-kept),
+f5581e3 (edges-paired) and 1326046 (slots-apart), and the last row is the CI
+dry run of dd00c80 (sessions-pooled). They ran on cores shared with other runs,
+so the accepted time points compare them better than the CPU seconds.
+
+Keeping a worker's session across the rounds of the load search and
+refinement cut the sessions from 73, as the first run printed them, to 46. The
+next version made timed edges follow the opposite edge as well, with both
+edges of a point in one transient, which raised the accepted time points from
+12.4 M to 20.5 M. Leaving a session to the slot that holds it cut the
+sessions to 39, and keeping idle workers for later chunks of their jobs cut
+them to 7, with 46 CPU s of model loads in place of 556 s. The plan then needs
+about 17.9 minutes on 2 cores.
 
 Chunks
 ------
