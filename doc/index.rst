@@ -615,10 +615,14 @@ bounds, both where a fast input drives the load limit: the energy of hdll
 inv_8 and the delay of hd buf_1. They stand in ``signoff/pending`` under
 ``pirb:miss:bench/time_step`` with their figures. A probe on those two jobs
 left the energy unchanged with a 200 ps tail step and with breakpoints over
-five output slews, and brought both within their bounds with the output's
-breakpoints at most 5 ps apart in place of 20 ps. That step would add
-breakpoints to every slow output edge, and its cost on the CI plan has not
-been measured, so the method keeps 20 ps.
+five output slews. Both came within their bounds when the largest gap between
+breakpoints, over the ramp and over the output, was 5 ps in place of 20 ps.
+That gap adds breakpoints to every slow edge. A build of commit 8118e41 with it characterised the CI plan
+on two workers in 1365 s, against 1019 s to 1117 s for the three CI dry runs of
+the same method with 20 ps, which leaves little of the CI budget. With a
+largest gap of 10 ps the probe's worst differences were −0.28 % on
+energy and −0.030 ps on delay, within both bounds, but that gap's cost on the
+CI plan has not been measured. The method keeps 20 ps until it has.
 
 Failed cases
 ------------
