@@ -1383,8 +1383,9 @@ The check was run on the two libraries that ``plans/ci.toml`` writes at commit
 5dd222c, and both fail in ABC's ``read_lib``: the hd library (inv_8) has one
 function and the hdll library (inv_8 and a21oi_2) has two. It was also run on
 an hd library of inv_8, nand2_1 and buf_1 written by a plan outside the
-repository, which maps. It has not been run on a CI sample with nand2_1 or on
-the libraries of ``plans/release.toml``.
+repository, which maps. Since nand2_1 and buf_1 joined the CI sample, each CI
+dry run maps both of its libraries, and ``make release`` maps both release
+libraries (see Figures of the CI sample and Figures of the release run).
 
 Tests of the mapping
 ~~~~~~~~~~~~~~~~~~~~

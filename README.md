@@ -14,9 +14,9 @@ Three commands cover normal work:
 |---|---|
 | `make run` | builds the crate, extracts the cells' netlists with `signoff extract`, and characterises the CI plan (`plans/ci.toml`) |
 | `make check` | the test command: unit and integration tests, the characterisation, the diff of `plans/diff.toml`, Pirb's own checks and `signoff run` of `signoff/hd.toml` and `signoff/hdll.toml` |
-| `make release` | extracts every cell of the release, characterises `plans/release.toml` (seven cells of each kit at tt, several CPU hours), runs Pirb's own checks and `signoff run` of `signoff/hd-release.toml` and `signoff/hdll-release.toml`, and writes the release report `doc/release.rst` with `pirb report` |
+| `make release` | extracts every cell of the release, characterises `plans/release.toml` (seven cells of each kit at tt), runs Pirb's own checks and `signoff run` of `signoff/hd-release.toml` and `signoff/hdll-release.toml`, and writes the release report `doc/release.rst` with `pirb report` |
 
-`make run JOBS=N` sets the number of workers (default: one per core). The release run has not been run yet, so `doc/release.rst` is not in the repository. `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
+`make run JOBS=N` sets the number of workers (default: one per core). `doc/release.rst` is the report of the last release run. `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
 
 The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip decompression), and libngspice is reached through a thin FFI of Pirb's own (`src/ngspice.rs`), linked with the flags that `pkg-config ngspice` gives.
 
