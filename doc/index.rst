@@ -588,10 +588,10 @@ and no sparser.
        1.5 ns
    * - fine step over the ramp
      - the smaller of the ramp and the expected output slew, divided by 20 and
-       held between 0.5 ps and 20 ps, with a breakpoint every fine step from
+       held between 0.5 ps and 10 ps, with a breakpoint every fine step from
        the edge start to the end of the ramp
    * - fine step over the output
-     - the expected output slew divided by 20 and held between 1 ps and 20 ps,
+     - the expected output slew divided by 20 and held between 1 ps and 10 ps,
        with a breakpoint every fine step from the end of the ramp to the larger
        of 3 expected output slews and 200 ps after it
    * - each edge of a transient

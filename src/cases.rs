@@ -17,7 +17,7 @@ pub const EDGE_START: f64 = 20e-12;
 /// Output slew at which the load axis ends.
 pub const LAST_SLEW: f64 = 1.5e-9;
 /// Largest and smallest fine step, and the smallest over the ramp.
-pub const STEP_MAX: f64 = 20e-12;
+pub const STEP_MAX: f64 = 10e-12;
 pub const STEP_MIN: f64 = 1e-12;
 pub const RAMP_STEP_MIN: f64 = 0.5e-12;
 /// Points per ramp or output slew.
