@@ -610,19 +610,15 @@ chosen steps with a plain 1 ps maximum step, without the breakpoints, on a
 fixed sample. Its report, with the command and run that made it, is in
 ``doc/bench.rst``.
 
-On the CI sample of both kits the bench finds two points past its time-step
-bounds, both where a fast input drives the load limit: the energy of hdll
-inv_8 and the delay of hd buf_1. They stand in ``signoff/pending`` under
-``pirb:miss:bench/time_step`` with their figures. A probe on those two jobs
-left the energy unchanged with a 200 ps tail step and with breakpoints over
-five output slews. Both came within their bounds when the largest gap between
-breakpoints, over the ramp and over the output, was 5 ps in place of 20 ps.
-That gap adds breakpoints to every slow edge. A build of commit 8118e41 with it characterised the CI plan
-on two workers in 1365 s, against 1019 s to 1117 s for the three CI dry runs of
-the same method with 20 ps, which leaves little of the CI budget. With a
-largest gap of 10 ps the probe's worst differences were −0.28 % on
-energy and −0.030 ps on delay, within both bounds, but that gap's cost on the
-CI plan has not been measured. The method keeps 20 ps until it has.
+The largest gap between breakpoints was 20 ps until the bench found two points
+of the CI sample past its time-step bounds, both where a fast input drives the
+load limit. The energy of hdll inv_8 was 0.78 % off the 1 ps step and the
+delay of hd buf_1 0.27 ps. A probe on those two jobs left the energy unchanged
+with a 200 ps tail step and with breakpoints over five output slews, and brought
+both within their bounds with a largest gap of 10 ps or 5 ps. With 5 ps the
+CI plan took 1365 s on two workers against 1019 s to 1117 s with 20 ps, and
+with 10 ps it took 1037 s, so the gap is 10 ps. The bench's figures for it
+are those of ``doc/bench.rst``.
 
 Failed cases
 ------------
@@ -801,8 +797,8 @@ The bench report's Cost steps table gives the CI plan's cost as each version of
 the method made it, each in a store of its own from scratch, on the plan's
 seven jobs. The stores were made by ``pirb run plans/ci.toml --jobs 2`` with
 the builds of commits 19e3b6d (sessions-per-chunk), fc46406 (sessions-kept),
-f5581e3 (edges-paired) and 1326046 (slots-apart), and the last row is the CI
-dry run of dd00c80 (sessions-pooled). They ran on cores shared with other runs,
+f5581e3 (edges-paired) and 1326046 (slots-apart), and sessions-pooled is the
+CI dry run of dd00c80. They ran on cores shared with other runs,
 so the accepted time points compare them better than the CPU seconds.
 
 Keeping a worker's session across the rounds of the load search and
@@ -811,8 +807,11 @@ next version made timed edges follow the opposite edge as well, with both
 edges of a point in one transient, which raised the accepted time points from
 12.4 M to 20.5 M. Leaving a session to the slot that holds it cut the
 sessions to 39, and keeping idle workers for later chunks of their jobs cut
-them to 7, with 46 CPU s of model loads in place of 556 s. The plan then needs
-about 17.9 minutes on 2 cores.
+them to 7, with 46 CPU s of model loads in place of 556 s. The plan then needed
+about 17.9 minutes on 2 cores. The last row, breaks-10ps, is the build of
+commit 8118e41 with breakpoints at most 10 ps apart, whose store was made the
+same way. It adds 15 % to the accepted time points, and the plan needs about
+16.3 minutes on 2 cores.
 
 Chunks
 ------
@@ -1169,13 +1168,13 @@ gives each tag one session (``chunk_seconds`` of 600), so the older models,
 which load several times slower than the baseline's, are loaded once per run,
 and the two tags run side by side on two workers.
 
-``make diff``, run after ``make run`` of ``plans/ci.toml`` in the main working
-copy (run 2 of its store, after the CI plan's run 1), simulated the 240 grid
-points of inv_8's one table under each changed tag, 960 cases in 480
-transients. It took 4 min 41 s of wall time on two workers, with 469 s of
-session time and model loads of 11.7 s (gear) and 42.5 s (older models).
+In the CI dry run of dcffee2, ``make diff`` (run 2 of the store, after the CI
+plan's run 1) simulated the 240 grid points of inv_8's one table under each
+changed tag, 960 cases in 480 transients. It took 272 s on two workers, with
+470 s of session time and model loads of 10.5 s (gear) and 38.5 s (older
+models).
 
-.. list-table:: Worst change of hd inv_8 per changed tag, run 2
+.. list-table:: Worst change of hd inv_8 per changed tag
    :header-rows: 1
    :widths: 20 20 20 40
 
@@ -1184,12 +1183,12 @@ session time and model loads of 11.7 s (gear) and 42.5 s (older models).
      - worst change
      - at
    * - ``tt-gear``
-     - fall_power
-     - +0.78 % (+0.051 fJ)
-     - A rising, slew 10 ps, load 1136.35 fF
+     - rise_power
+     - −0.47 % (−0.256 fJ)
+     - A falling, slew 10 ps, load 62.63 fF
    * - ``tt-older-models``
      - cell_fall
-     - −614.7 % (−22.06 ps)
+     - −614.6 % (−22.06 ps)
      - A rising, slew 1.5 ns, load 12.52 fF
    * - ``tt-older-models``
      - fall_power
@@ -1200,7 +1199,7 @@ session time and model loads of 11.7 s (gear) and 42.5 s (older models).
      - +10.70 % (+7.285 fJ)
      - A falling, slew 1.5 ns, load 0.5 fF
 
-Gear integration moves no figure by more than 0.8 %. The older models move
+Gear integration moves no figure by more than 0.5 %. The older models move
 inv_8's medians by +5.9 % on rise_power, −18.3 % on fall_power, −2.6 % on
 cell_rise, −10.7 % on cell_fall, and +5.1 % on both pin capacitances. The worst
 relative changes sit where a figure crosses zero, since cell_fall of a slow
@@ -1208,7 +1207,9 @@ input edge into a light load is a few ps either side of zero.
 
 ``make release-older`` ran the older model set on the grid points of run 1 of
 the release store, as run 2 of that store, and ``doc/older_models.rst`` gives
-its diff per cell and figure. In both kits the older models make every arc
+its diff per cell and figure. Both runs used the build of commit 4359dd0,
+whose breakpoints were up to 20 ps apart, and they have not been repeated
+with 10 ps. In both kits the older models make every arc
 faster, with arc medians of −2.6 % to −17 % on delay and −5 % to −21 % on
 output slew. They move the two kits' power differently. In hd the arc medians
 of energy lie between −42 % and +20 % and every pin capacitance rises by 4.5 %
@@ -1438,10 +1439,10 @@ the file, since the report is meant to show it.
 Figures of the CI sample
 ------------------------
 
-The figures below were printed by the CI dry run of commit dd00c80: ``.ci/run``
+The figures below were printed by the CI dry run of commit dcffee2: ``.ci/run``
 in a fresh clone with an empty HOME, on two cores, whose characterisation was
-run 1 of its store. The dry run took 41.7 minutes in all, and the
-characterisation 18.6 minutes in 7 sessions.
+run 1 of its store. The characterisation took 20.4 minutes, on a machine whose
+other cores ran the release and the bench meanwhile.
 
 .. list-table:: Kit medians of the CI sample
    :header-rows: 1
@@ -1457,8 +1458,8 @@ characterisation 18.6 minutes in 7 sessions.
      - 623
    * - sky130hdll
      - 7.49 % over 2244 entries for the extracted inv_8, nand2_1 and buf_1,
-       bound 10 %, and 15.88 % over 2428 entries for a21oi_2, bound 25 %
-     - 8.12 %
+       bound 10 %, and 15.89 % over 2428 entries for a21oi_2, bound 25 %
+     - 8.07 %
      - 1231
 
 signoff judges a cell simulated from a netlist named with ``netlist =`` as a
@@ -1479,15 +1480,15 @@ cells, since the kit characterised its layout with parasitics.
    * - inv_8
      - 225, 210
      - 6.01 %
-     - 5.33 %
+     - 5.27 %
    * - a21oi_2
      - none, 656
      - not in the CI sample
      - 7.55 %
    * - nand2_1
      - 326, 302
-     - 20.36 %
-     - 15.82 %
+     - 20.35 %
+     - 15.81 %
    * - buf_1
      - 72, 63
      - 8.26 %
@@ -1496,10 +1497,10 @@ cells, since the kit characterised its layout with parasitics.
 The worst unseen point was 0.07 of its bound (inv_8 fall_power at slew
 218 ps and 13.7 fF). The timed paths chain each library's cells as the timed-path
 check builds them, eight stages in hd and fourteen in hdll, and OpenSTA was
-within +1.60 % (rising input) and −1.28 % (falling) of ngspice in hd and +0.17 %
-and +2.31 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
+within +1.61 % (rising input) and −1.28 % (falling) of ngspice in hd and +0.16 %
+and +2.30 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
 3 a21oi_2, 20 inv_8 and 27 nand2_1 in hdll, and each SDF delay lay within
-0.4 fs of OpenSTA's figure.
+0.43 fs of OpenSTA's figure.
 
 Shipped tables before and after the preceding edge
 --------------------------------------------------
@@ -1670,9 +1671,10 @@ Figures of the release run
 
 ``doc/release.rst`` gives, per kit and cell, the cases, CPU time, worst unseen
 share, signoff verdict, reference median and energy median of run 1 of the
-release store, started 2026-12-20 10:41 UTC. The run simulated 30458 cases in
-1536 s on 5 workers, on cores shared with other runs, and left no table out.
-Its cases took 1.9 CPU hours and its 27 model loads another 3.8 CPU minutes.
+release store, started 2026-12-20 13:56 UTC with the build of commit dcffee2.
+The run simulated 30462 cases in 2039 s on 4 workers, on cores shared with
+other runs, and left no table out. Its cases took 2.0 CPU hours and its 19
+model loads another 2.6 CPU minutes.
 The figures below come from the checks and signoff runs of ``make release``
 that followed it on the same store.
 
@@ -1688,22 +1690,22 @@ that followed it on the same store.
      - PASS
    * - reference median (signoff)
      - 7.46 %
-     - 7.14 % extracted, 15.88 % plain
+     - 7.15 % extracted, 15.89 % plain
    * - energy median against the kit (points)
-     - 13.97 % (3201)
+     - 13.96 % (3201)
      - 14.85 % (2856)
    * - worst unseen share
      - 0.50 (nand4_1)
-     - 0.51 (nand4_1)
+     - 0.50 (nand4_1)
    * - timed path, rising and falling input
      - +0.19 %, +0.61 %
-     - +0.03 %, +0.24 %
+     - +0.02 %, +0.24 %
    * - adder mapped to
      - 12 nand2_1, 8 xor2_1
      - 12 nand2_1, 8 xor2_1
    * - largest SDF gap
-     - 0.13 fs
-     - 0.27 fs
+     - 0.32 fs
+     - 0.15 fs
 
 The open rows of hd-release are hidden-power sums that signoff takes from an
 operating point, where a node that the held output leaves floating sits at a
@@ -1711,7 +1713,7 @@ leakage-set level. Pirb takes each edge after the opposite edge, and its
 unseen-point batch follows the same sequence. Both rows stand in
 ``signoff/pending`` with the two figures. Each timed path chains 38 stages
 through all seven cells, with both senses of xor2_1. The worst unseen point
-of hdll is nand4_1's hidden B fall with A and D high and C low, 4.40 fJ in the
+is hdll nand4_1's hidden B fall with A high and C and D low, 4.41 fJ in the
 table against 4.91 fJ in the batch.
 
 Release report
