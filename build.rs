@@ -3,12 +3,12 @@ use std::process::Command;
 
 fn main() {
     // measurement version, from the code without its tests
-    let source = std::fs::read_to_string("src/measure.rs").expect("src/measure.rs is missing");
+    let source = std::fs::read_to_string("src/simulation/measure.rs").expect("src/simulation/measure.rs is missing");
     let code = source.split("#[cfg(test)]").next().unwrap_or_default();
     let digest = Sha256::digest(code.as_bytes());
     let version: String = digest.iter().map(|byte| format!("{byte:02x}")).collect();
     println!("cargo:rustc-env=PIRB_MEASURE_VERSION={version}");
-    println!("cargo:rerun-if-changed=src/measure.rs");
+    println!("cargo:rerun-if-changed=src/simulation/measure.rs");
 
     // libngspice through pkg-config
     let output = Command::new("pkg-config")

@@ -23,7 +23,7 @@ Findings of the design review
    * - R2
      - An energy fault placed in the worker's formula is invisible when every case hits the store.
      - high
-     - The store keeps raw crossings, charges, static currents and windows. Delay, slew, energy and capacitance are derived when tables are built, and the key carries the measurement version, a hash of ``src/measure.rs`` taken at build time.
+     - The store keeps raw crossings, charges, static currents and windows. Delay, slew, energy and capacitance are derived when tables are built, and the key carries the measurement version, a hash of ``src/simulation/measure.rs`` taken at build time.
      - signoff's faults check in CI: the swapped rise and fall power and the kept load charge are planted in the table builder, the factor of 1000 in the Liberty writer, and each copy rebuilds the crate and rewrites the Liberty from the copied store.
    * - R3
      - A diff of two runs pairs almost no points, because each run searches its own loads and refines its own grid.

@@ -926,7 +926,7 @@ edge (``-rise`` or ``-fall``):
 * the option set's ``commands`` and its ``init`` lines,
 * the simulator, which is the libngspice file name with the SHA-256 of its
   contents,
-* the measurement version, the SHA-256 of ``src/measure.rs`` up to its tests,
+* the measurement version, the SHA-256 of ``src/simulation/measure.rs`` up to its tests,
   taken at build time,
 * the digest of every file that ngspice reads for the deck,
 * the case line without its keys and edge index, which holds the ``settle``,

@@ -3,14 +3,14 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use crate::cases::{Setup, LAST_SLEW};
-use crate::cells::CellsFile;
-use crate::grid::{self, Characterised};
-use crate::liberty::{self, CellModel, LibraryModel};
-use crate::run::Runner;
-use crate::store::Store;
-use crate::sweep::Plan;
-use crate::table::{self, ArcTables};
+use crate::simulation::cases::{Setup, LAST_SLEW};
+use crate::kits::cells::CellsFile;
+use crate::tables::grid::{self, Characterised};
+use crate::tables::liberty::{self, CellModel, LibraryModel};
+use crate::simulation::run::Runner;
+use crate::simulation::store::Store;
+use crate::kits::sweep::Plan;
+use crate::tables::table::{self, ArcTables};
 
 pub const STORE: &str = "build/pirb.sqlite";
 
@@ -52,7 +52,7 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
             paths.insert(library_path(plan, &job.kit, &job.tag));
         }
         if plan.pair_of(&job.tag).is_some() {
-            paths.insert(crate::diff::csv_path(&libraries_folder(plan), &job.kit, &job.tag));
+            paths.insert(crate::reports::diff::csv_path(&libraries_folder(plan), &job.kit, &job.tag));
         }
     }
     paths
@@ -196,8 +196,8 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
 
 /// Simulates each changed job at its baseline's grid points, once the jobs that build a
 /// library have their grids.
-pub fn diff_points(runner: &mut Runner, setups: &[Setup], links: &[crate::diff::Link]) -> Result<()> {
-    let requests = crate::diff::requests(links, setups, &runner.store)?;
+pub fn diff_points(runner: &mut Runner, setups: &[Setup], links: &[crate::reports::diff::Link]) -> Result<()> {
+    let requests = crate::reports::diff::requests(links, setups, &runner.store)?;
     runner.execute(setups, requests)?;
     Ok(())
 }

@@ -5,12 +5,12 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
-use pirb::cells::CellsFile;
-use pirb::diff;
+use pirb::kits::cells::CellsFile;
+use pirb::reports::diff;
 use pirb::flow;
-use pirb::run::Runner;
-use pirb::store::Store;
-use pirb::sweep::Plan;
+use pirb::simulation::run::Runner;
+use pirb::simulation::store::Store;
+use pirb::kits::sweep::Plan;
 
 #[derive(Parser)]
 #[command(name = "pirb", about = "Power regression bench for standard cells")]
@@ -64,7 +64,7 @@ enum Action {
         /// Store (default: pirb.sqlite in the plan's output folder)
         #[arg(long)]
         store: Option<PathBuf>,
-        #[arg(long, default_value = pirb::bench::FOLDER)]
+        #[arg(long, default_value = pirb::checks::bench::FOLDER)]
         folder: PathBuf,
         /// Stores whose latest run of the plan is listed as an earlier cost step
         #[arg(long)]
@@ -125,11 +125,11 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let started = Instant::now();
     let plan = Plan::load(plan_path)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let _lock = pirb::store::lock(store_path)?;
+    let _lock = pirb::simulation::store::lock(store_path)?;
     flow::remove_outputs(&plan)?;
 
     // inputs, all checked before the first case
-    let simulator = pirb::ngspice::library_identity()?;
+    let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
@@ -196,7 +196,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
     if !store_path.is_file() {
         bail!("there is no store at {}", store_path.display());
     }
-    let simulator = pirb::ngspice::library_identity()?;
+    let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
@@ -228,7 +228,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
 
 fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
-    let simulator = pirb::ngspice::library_identity()?;
+    let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(&store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan)))?;
     let done = flow::from_store(&store, &setups)?;
@@ -249,8 +249,8 @@ fn report(plan_path: &Path, signoff: &[PathBuf], report: &Path, store: Option<&P
     let plan = Plan::load(plan_path)?;
     let store = store.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-    let release = pirb::report::gather(plan_path, &plan, &store, signoff, &command)?;
-    std::fs::write(report, pirb::report::render(&release)).with_context(|| format!("cannot write {}", report.display()))?;
+    let release = pirb::reports::report::gather(plan_path, &plan, &store, signoff, &command)?;
+    std::fs::write(report, pirb::reports::report::render(&release)).with_context(|| format!("cannot write {}", report.display()))?;
     println!("wrote {} from run {} of plan {}", report.display(), release.run.id, plan.file.name);
     Ok(())
 }
@@ -276,7 +276,7 @@ fn cells(file: &Path) -> Result<()> {
 }
 
 fn kits(cells: &Path, folder: &Path, report: Option<&Path>) -> Result<()> {
-    let survey = pirb::kits::survey(cells, folder)?;
+    let survey = pirb::kits::survey::survey(cells, folder)?;
     print!("{}", survey.presence_table());
     if let Some(report) = report {
         let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
@@ -293,12 +293,12 @@ fn kits(cells: &Path, folder: &Path, report: Option<&Path>) -> Result<()> {
 fn check(kind: CheckKind) -> Result<()> {
     let (CheckKind::Unseen { plan: path } | CheckKind::Shipped { plan: path } | CheckKind::Paths { plan: path } | CheckKind::Mapping { plan: path }) = &kind;
     let plan = Plan::load(path)?;
-    let simulator = pirb::ngspice::library_identity()?;
+    let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups: Vec<_> = flow::setups(&plan, &simulator)?.into_iter().filter(|setup| setup.job.library).collect();
     if setups.is_empty() {
         bail!("plan {} builds no library to check", path.display());
     }
-    let mut libraries: BTreeMap<(String, String), Vec<&pirb::cases::Setup>> = BTreeMap::new();
+    let mut libraries: BTreeMap<(String, String), Vec<&pirb::simulation::cases::Setup>> = BTreeMap::new();
     for setup in &setups {
         libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup);
     }
@@ -307,7 +307,7 @@ fn check(kind: CheckKind) -> Result<()> {
     match kind {
         CheckKind::Unseen { .. } => {
             for (kit, tag) in libraries.keys() {
-                flow::remove_file(&pirb::unseen::worst_path(&reports, kit, tag))?;
+                flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
             }
             let store = Store::open(&flow::store_path(&plan))?;
             let batches = flow::check_folder(&plan, "batch");
@@ -318,10 +318,10 @@ fn check(kind: CheckKind) -> Result<()> {
             let mut missing = Vec::new();
             for ((kit, tag), members) in &libraries {
                 for setup in members {
-                    let Ok(deck) = pirb::unseen::batch_deck(setup, &flow::library_path(&plan, kit, tag)) else { continue };
-                    let key = pirb::unseen::batch_key(&deck, &setup.options.init)?;
+                    let Ok(deck) = pirb::checks::unseen::batch_deck(setup, &flow::library_path(&plan, kit, tag)) else { continue };
+                    let key = pirb::checks::unseen::batch_key(&deck, &setup.options.init)?;
                     if store.batch(&key)?.is_none() {
-                        missing.push((key, deck, setup.options.init.clone(), pirb::unseen::folder(&batches, kit, tag, &setup.cell.name)));
+                        missing.push((key, deck, setup.options.init.clone(), pirb::checks::unseen::folder(&batches, kit, tag, &setup.cell.name)));
                     }
                 }
             }
@@ -332,7 +332,7 @@ fn check(kind: CheckKind) -> Result<()> {
                 for _ in 0..cores.min(missing.len()) {
                     scope.spawn(|| loop {
                         let Some((key, deck, init, folder)) = queue.lock().unwrap().pop() else { break };
-                        if let Ok(output) = pirb::unseen::simulate(deck, init, folder) {
+                        if let Ok(output) = pirb::checks::unseen::simulate(deck, init, folder) {
                             outputs.lock().unwrap().push((key.clone(), deck.clone(), output));
                         }
                     });
@@ -349,8 +349,8 @@ fn check(kind: CheckKind) -> Result<()> {
                 let library = flow::library_path(&plan, kit, tag);
                 let mut cells = Vec::new();
                 for setup in members {
-                    let folder = pirb::unseen::folder(&batches, kit, tag, &setup.cell.name);
-                    let report = match pirb::unseen::check(setup, &library, &store, &folder) {
+                    let folder = pirb::checks::unseen::folder(&batches, kit, tag, &setup.cell.name);
+                    let report = match pirb::checks::unseen::check(setup, &library, &store, &folder) {
                         Ok(report) => report,
                         Err(error) => {
                             failures.push(format!("{kit} {tag} {}: {error:#}", setup.cell.name));
@@ -359,21 +359,21 @@ fn check(kind: CheckKind) -> Result<()> {
                     };
                     let fresh = report.simulated || simulated.contains(&report.key);
                     println!("unseen points of {kit} {tag} {} ({})", setup.cell.name, if fresh { "simulated" } else { "batch results from the store" });
-                    print!("{}", pirb::unseen::print(&report));
+                    print!("{}", pirb::checks::unseen::print(&report));
                     for line in report.lines.iter().filter(|line| !line.passed) {
                         failures.push(format!("{} at slew {:.4e} load {:.4e}: table {:.4e}, batch {:.4e}", line.what, line.slew, line.load, line.table, line.batch));
                     }
                     match report.worst_unseen {
                         Some((share, what)) => {
-                            cells.push(pirb::unseen::CellWorst { cell: setup.kit.cell_name(&setup.cell.name), share, point: what.clone() });
-                            pirb::unseen::keep_worst(&mut worst, share, || what);
+                            cells.push(pirb::checks::unseen::CellWorst { cell: setup.kit.cell_name(&setup.cell.name), share, point: what.clone() });
+                            pirb::checks::unseen::keep_worst(&mut worst, share, || what);
                         }
                         None => failures.push(format!("{kit} {tag} {}: no unseen point was judged", setup.cell.name)),
                     }
                 }
                 if !cells.is_empty() {
-                    let path = pirb::unseen::worst_path(&reports, kit, tag);
-                    pirb::unseen::write_worst(&path, &library, &cells)?;
+                    let path = pirb::checks::unseen::worst_path(&reports, kit, tag);
+                    pirb::checks::unseen::write_worst(&path, &library, &cells)?;
                     println!("wrote {}", path.display());
                 }
             }
@@ -383,7 +383,7 @@ fn check(kind: CheckKind) -> Result<()> {
         }
         CheckKind::Shipped { .. } => {
             for (kit, tag) in libraries.keys() {
-                for path in pirb::reference::report_paths(&reports, &format!("{kit}_{tag}")) {
+                for path in pirb::checks::reference::report_paths(&reports, &format!("{kit}_{tag}")) {
                     flow::remove_file(&path)?;
                 }
             }
@@ -391,7 +391,7 @@ fn check(kind: CheckKind) -> Result<()> {
                 let setup = members[0];
                 let cells: Vec<String> = members.iter().map(|member| member.kit.cell_name(&member.cell.name)).collect();
                 let kit_lib = setup.kit.header_path(&setup.job.corner)?;
-                if let Err(error) = pirb::reference::check(&flow::library_path(&plan, kit, tag), &kit_lib, &cells, &reports, &format!("{kit}_{tag}")) {
+                if let Err(error) = pirb::checks::reference::check(&flow::library_path(&plan, kit, tag), &kit_lib, &cells, &reports, &format!("{kit}_{tag}")) {
                     failures.push(format!("{kit} {tag}: {error:#}"));
                 }
             }
@@ -400,8 +400,8 @@ fn check(kind: CheckKind) -> Result<()> {
             for ((kit, tag), members) in &libraries {
                 let setup = members[0];
                 let folder = flow::check_folder(&plan, "paths").join(format!("{kit}-{tag}"));
-                let cells: Vec<pirb::cells::Cell> = members.iter().map(|member| member.cell.clone()).collect();
-                if let Err(error) = pirb::paths::check(&flow::library_path(&plan, kit, tag), &setup.kit, &cells, &setup.job.corner, &folder) {
+                let cells: Vec<pirb::kits::cells::Cell> = members.iter().map(|member| member.cell.clone()).collect();
+                if let Err(error) = pirb::checks::paths::check(&flow::library_path(&plan, kit, tag), &setup.kit, &cells, &setup.job.corner, &folder) {
                     failures.push(format!("{kit} {tag}: {error:#}"));
                 }
             }
@@ -410,8 +410,8 @@ fn check(kind: CheckKind) -> Result<()> {
             for (kit, tag) in libraries.keys() {
                 let library = flow::library_path(&plan, kit, tag);
                 let folder = flow::check_folder(&plan, "mapping").join(format!("{kit}-{tag}"));
-                println!("mapping of {} with {kit} {tag} ({})", pirb::mapping::DESIGN, library.display());
-                if let Err(error) = pirb::mapping::check(&library, &folder) {
+                println!("mapping of {} with {kit} {tag} ({})", pirb::checks::mapping::DESIGN, library.display());
+                if let Err(error) = pirb::checks::mapping::check(&library, &folder) {
                     failures.push(format!("{kit} {tag}: {error:#}"));
                 }
             }
@@ -432,11 +432,11 @@ fn main() -> Result<()> {
         Action::Bench { plan, report, store, folder, step } => {
             // an unreadable plan is reported by the bench itself
             let store = store.unwrap_or_else(|| Plan::load(&plan).map(|loaded| flow::store_path(&loaded)).unwrap_or_else(|_| PathBuf::from(flow::STORE)));
-            pirb::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
+            pirb::checks::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
         }
         Action::Report { plan, signoff, report: page, store } => report(&plan, &signoff, &page, store.as_deref()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),
-        Action::Worker { folder } => pirb::worker::serve(&folder),
+        Action::Worker { folder } => pirb::simulation::worker::serve(&folder),
     }
 }

@@ -2,14 +2,14 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use pirb::cases::Setup;
-use pirb::cells::CellsFile;
-use pirb::diff::{self, Row};
-use pirb::grid;
-use pirb::measure::{Crossing, Raw};
-use pirb::store::{Grid, Store};
-use pirb::sweep::{Job, Plan};
-use pirb::table;
+use pirb::simulation::cases::Setup;
+use pirb::kits::cells::CellsFile;
+use pirb::reports::diff::{self, Row};
+use pirb::tables::grid;
+use pirb::simulation::measure::{Crossing, Raw};
+use pirb::simulation::store::{Grid, Store};
+use pirb::kits::sweep::{Job, Plan};
+use pirb::tables::table;
 
 const PLAN: &str = "tests/cases/plan_diff_only.toml";
 const ARC: &str = "A:Y:-";
@@ -272,7 +272,7 @@ fn the_older_models_are_read_for_their_tag() {
 /// the run writes the diff and leaves the baseline's library alone.
 #[test]
 fn a_diff_only_tag_leaves_the_baseline_library_alone() {
-    use pirb::run::{Request, Runner};
+    use pirb::simulation::run::{Request, Runner};
 
     let folder = folder("run");
     let store_path = folder.join("pirb.sqlite");
@@ -280,7 +280,7 @@ fn a_diff_only_tag_leaves_the_baseline_library_alone() {
     // the last load lies near inv_8's load limit, so that the expected output slews
     // that set each case's step and stop are those of a searched grid
     let grid = Grid { slews: vec![10e-12, 100e-12], loads: vec![0.5e-15, 1.1e-12] };
-    let simulator = pirb::ngspice::library_identity().unwrap();
+    let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let plan = Plan::load(Path::new(PLAN)).unwrap();
     let cells = CellsFile::load(Path::new(&plan.file.cells)).unwrap();
     let baseline = Setup::new(&plan, &baseline.job, &cells, &simulator).unwrap();

@@ -1,9 +1,9 @@
 use std::path::{Path, PathBuf};
 
-use pirb::cases::{Point, Setup};
-use pirb::cells::CellsFile;
-use pirb::kit::Kit;
-use pirb::sweep::Plan;
+use pirb::simulation::cases::{Point, Setup};
+use pirb::kits::cells::CellsFile;
+use pirb::kits::kit::Kit;
+use pirb::kits::sweep::Plan;
 
 fn copy_tree(from: &Path, to: &Path) {
     std::fs::create_dir_all(to).unwrap();
@@ -160,18 +160,18 @@ fn a_plain_cell_follows_its_cdl() {
 
 #[test]
 fn one_case_under_two_option_sets_simulates_twice() {
-    use pirb::run::{Request, Runner};
+    use pirb::simulation::run::{Request, Runner};
 
     let folder = std::env::temp_dir().join(format!("pirb-keys-options-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let simulator = pirb::ngspice::library_identity().unwrap();
+    let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let plain = Plan::load(Path::new("tests/cases/plan_two_kits.toml")).unwrap();
     let mut gear = Plan::load(Path::new("tests/cases/plan_two_kits.toml")).unwrap();
     gear.file.options.get_mut("default").unwrap().commands.push("option method=gear".into());
     let cells = CellsFile::load(Path::new(&plain.file.cells)).unwrap();
     let job = plain.jobs.iter().find(|job| job.kit == "sky130hd" && job.cell == "inv_8").unwrap();
 
-    let store = pirb::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let store = pirb::simulation::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
     let run = store.begin_run("options", "plans/ci.toml", "default", &simulator).unwrap();
     let mut runner = Runner::new(store, run, 1, folder.join("runs")).unwrap();
     runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));

@@ -77,15 +77,15 @@ fn a_held_store_refuses_a_second_run() {
 
 #[test]
 fn sessions_are_kept_across_rounds() {
-    use pirb::cases::Point;
-    use pirb::run::{Request, Runner};
+    use pirb::simulation::cases::Point;
+    use pirb::simulation::run::{Request, Runner};
 
     let folder = std::env::temp_dir().join(format!("pirb-runs-sessions-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let plan = pirb::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
-    let simulator = pirb::ngspice::library_identity().unwrap();
+    let plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let setups = pirb::flow::setups(&plan, &simulator).unwrap();
-    let store = pirb::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let store = pirb::simulation::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
     let run = store.begin_run("sessions", "plans/ci.toml", "default", &simulator).unwrap();
     let mut runner = Runner::new(store, run, 1, folder.join("runs")).unwrap();
     runner.executable = std::path::PathBuf::from(env!("CARGO_BIN_EXE_pirb"));

@@ -3,11 +3,11 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
-use pirb::cases::{edge_name, Point, Setup};
-use pirb::kit::Kit;
-use pirb::run::{Request, Runner};
-use pirb::store::Store;
-use pirb::sweep::Plan;
+use pirb::simulation::cases::{edge_name, Point, Setup};
+use pirb::kits::kit::Kit;
+use pirb::simulation::run::{Request, Runner};
+use pirb::simulation::store::Store;
+use pirb::kits::sweep::Plan;
 
 pub const EDGES: [&str; 7] = [
     "energy_b1_1_fall",
@@ -58,7 +58,7 @@ fn run_deck(deck_path: &str, folder: &Path) -> Result<String> {
     if !output.status.success() {
         bail!("ngspice exited with {}:\n{log}", output.status);
     }
-    let errors = pirb::ngspice::error_lines(&log.lines().map(str::to_string).collect::<Vec<_>>());
+    let errors = pirb::simulation::ngspice::error_lines(&log.lines().map(str::to_string).collect::<Vec<_>>());
     if !errors.is_empty() {
         bail!("ngspice reported {}:\n{log}", errors.join(" | "));
     }
@@ -96,7 +96,7 @@ fn the_pull_up_node_remembers_the_edge() {
 /// figure, or a missing edge fails with the log.
 pub fn energies(log: &str) -> Result<BTreeMap<String, f64>> {
     let lines: Vec<String> = log.lines().map(str::to_string).collect();
-    let errors = pirb::ngspice::error_lines(&lines);
+    let errors = pirb::simulation::ngspice::error_lines(&lines);
     if !errors.is_empty() {
         bail!("ngspice reported {}:\n{log}", errors.join(" | "));
     }
@@ -136,7 +136,7 @@ fn good() -> String {
 /// and from the operating point, by arc, input edge and start.
 fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool), f64>> {
     let plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml"))?;
-    let simulator = pirb::ngspice::library_identity()?;
+    let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups: Vec<Setup> = pirb::flow::setups(&plan, &simulator)?
         .into_iter()
         .filter(|setup| setup.job.kit == "sky130hd" && setup.cell.name == "a21oi_2")
@@ -161,7 +161,7 @@ fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool),
     let answers = runner.execute(&setups, requests)?;
     let mut energies = BTreeMap::new();
     for (name, key) in keys {
-        energies.insert(name, pirb::table::energy(setup, answers.get(&key).context("a case has no result")?)?);
+        energies.insert(name, pirb::tables::table::energy(setup, answers.get(&key).context("a case has no result")?)?);
     }
     Ok(energies)
 }

@@ -8,10 +8,10 @@ use std::time::Instant;
 
 use anyhow::{bail, Result};
 
-use crate::cases::Setup;
-use crate::measure::Raw;
-use crate::store::{CaseRow, Store};
-use crate::worker::{CaseSpec, Reply, SessionSpec};
+use crate::simulation::cases::Setup;
+use crate::simulation::measure::Raw;
+use crate::simulation::store::{CaseRow, Store};
+use crate::simulation::worker::{CaseSpec, Reply, SessionSpec};
 
 /// A case to be answered from the store or simulated.
 #[derive(Clone, Debug)]

@@ -8,15 +8,15 @@ use liberty_io::Group;
 use minijinja::context;
 use serde::Serialize;
 
-use crate::cases::Setup;
-use crate::cells::Arc;
-use crate::deck::{self, InputPin, Supply};
-use crate::grid::FIRST_LOAD;
-use crate::includes;
-use crate::interp::Table;
-use crate::key;
-use crate::libread::{self, PowerGroup, TimingGroup};
-use crate::store::Store;
+use crate::simulation::cases::Setup;
+use crate::kits::cells::Arc;
+use crate::simulation::deck::{self, InputPin, Supply};
+use crate::tables::grid::FIRST_LOAD;
+use crate::kits::includes;
+use crate::tables::interp::Table;
+use crate::simulation::key;
+use crate::tables::libread::{self, PowerGroup, TimingGroup};
+use crate::simulation::store::Store;
 
 /// Off-grid points drawn per power table, from a fixed seed.
 pub const POINTS_PER_TABLE: usize = 3;
@@ -95,7 +95,7 @@ struct BatchPoint {
 /// The input waveform of a batch point, kept apart from the worker's stimulus so that a
 /// fault in one is not copied into the other: the PWL corners and the measured edge's
 /// start and end. The measured edge follows the opposite edge of the input by a gap.
-pub fn sequence(header: &crate::kit::Header, vdd: f64, rising: bool, slew: f64) -> (Vec<(f64, f64)>, f64, f64) {
+pub fn sequence(header: &crate::kits::kit::Header, vdd: f64, rising: bool, slew: f64) -> (Vec<(f64, f64)>, f64, f64) {
     let span = |up: bool| {
         let (lower, upper) = if up { (header.slew_lower_rise, header.slew_upper_rise) } else { (header.slew_lower_fall, header.slew_upper_fall) };
         slew * header.slew_derate * 100.0 / (upper - lower)
@@ -235,7 +235,7 @@ fn energy_table(group: &PowerGroup, rises: bool) -> Result<&Table> {
 }
 
 fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
-    let header = crate::kit::header_of(library)?;
+    let header = crate::kits::kit::header_of(library)?;
     let context = Units { setup, time: header.time_seconds, capacitance: header.capacitance_farads, energy: header.energy_joules() };
     let cell = libread::cell(library, &setup.kit.cell_name(&setup.cell.name))?;
     let powers = libread::power_groups(cell)?;
@@ -259,7 +259,7 @@ fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
                 let rises = if arc.is_hidden() { rising } else { arc.output_after(rising) };
                 let table = energy_table(group, rises)?.at(slew / context.time, load / context.capacitance)? * context.energy;
                 let out_slew = context.out_slew(timing, arc, rising, slew, load)?;
-                let name = format!("u{}_{}{}", items.len(), index, crate::cases::edge_name(rising));
+                let name = format!("u{}_{}{}", items.len(), index, crate::simulation::cases::edge_name(rising));
                 let what = format!("{} {} {}", setup.cell.name, arc.name(), if rises { "rise_power" } else { "fall_power" });
                 items.push(Item {
                     point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
@@ -280,7 +280,7 @@ fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
             let middle = table.index_1.len() / 2;
             let slew = table.index_1[middle] * context.time;
             let value = table.values[middle][0] * context.energy;
-            let name = format!("g{}{}", items.len(), crate::cases::edge_name(rising));
+            let name = format!("g{}{}", items.len(), crate::simulation::cases::edge_name(rising));
             let what = format!("{} {} {} at a grid point", setup.cell.name, arc.name(), if rising { "rise_power" } else { "fall_power" });
             items.push(Item {
                 point: context.point(arc, rising, slew, FIRST_LOAD, None, name, what.clone()),
@@ -304,14 +304,14 @@ fn items(setup: &Setup, library: &Group) -> Result<Vec<Item>> {
         }
         for rising in [true, false] {
             let value = if rising { capacitance.rise } else { capacitance.fall };
-            let value = value.with_context(|| format!("pin {input} has no {} capacitance", crate::cases::edge_name(rising)))? * context.capacitance;
-            let what = format!("{} {input} {}_capacitance", setup.cell.name, crate::cases::edge_name(rising));
+            let value = value.with_context(|| format!("pin {input} has no {} capacitance", crate::simulation::cases::edge_name(rising)))? * context.capacitance;
+            let what = format!("{} {input} {}_capacitance", setup.cell.name, crate::simulation::cases::edge_name(rising));
             for arc in &arcs {
                 let timing = find_timing(&timings, arc)?;
                 let table = timing.cell_rise.as_ref().context("a timing group without cell_rise")?;
                 let slew = table.index_1[table.index_1.len() / 2] * context.time;
                 let load = table.index_2[0] * context.capacitance;
-                let name = format!("c{}{}", items.len(), crate::cases::edge_name(rising));
+                let name = format!("c{}{}", items.len(), crate::simulation::cases::edge_name(rising));
                 let out_slew = context.out_slew(Some(timing), arc, rising, slew, load)?;
                 items.push(Item {
                     point: context.point(arc, rising, slew, load, out_slew, name, what.clone()),
@@ -398,7 +398,7 @@ pub fn batch_key(deck_text: &str, init: &[String]) -> Result<String> {
 /// The batch deck of a cell of a written library, with the library's figures the check
 /// compares it with left out, so that a fault in them reuses the stored batch.
 pub fn batch_deck(setup: &Setup, library_path: &Path) -> Result<String> {
-    let library = crate::kit::read_liberty(library_path)?;
+    let library = crate::kits::kit::read_liberty(library_path)?;
     let points: Vec<BatchPoint> = items(setup, &library)?.into_iter().map(|item| item.point).collect();
     render(setup, &points)
 }
@@ -414,7 +414,7 @@ pub fn simulate(deck_text: &str, init: &[String], folder: &Path) -> Result<Strin
     if !result.status.success() {
         bail!("ngspice -b exited with {} in {}", result.status, folder.display());
     }
-    let errors = crate::ngspice::error_lines(&output.lines().map(str::to_string).collect::<Vec<_>>());
+    let errors = crate::simulation::ngspice::error_lines(&output.lines().map(str::to_string).collect::<Vec<_>>());
     if !errors.is_empty() {
         bail!("the batch run in {} failed: {}", folder.display(), errors.join(" | "));
     }
@@ -422,7 +422,7 @@ pub fn simulate(deck_text: &str, init: &[String], folder: &Path) -> Result<Strin
 }
 
 pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -> Result<Report> {
-    let library = crate::kit::read_liberty(library_path)?;
+    let library = crate::kits::kit::read_liberty(library_path)?;
     let items = items(setup, &library)?;
     let points: Vec<BatchPoint> = items.iter().map(|item| item.point.clone()).collect();
     let deck_text = render(setup, &points)?;
@@ -464,7 +464,7 @@ pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -
 
 /// The written pin capacitance against the median of the side states' batch figures.
 pub fn capacitance_line(what: String, table: f64, slew: f64, load: f64, mut states: Vec<f64>) -> Result<Line> {
-    let batch = crate::table::median(&mut states).with_context(|| format!("the batch has no input charge for {what}"))?;
+    let batch = crate::tables::table::median(&mut states).with_context(|| format!("the batch has no input charge for {what}"))?;
     Ok(Line { what, slew, load, table, batch, passed: within_grid(table, batch, 0.0), unit: "fF" })
 }
 
@@ -511,16 +511,16 @@ pub const WORST_HEADER: &str = "cell,worst_share,library,library_sha256,point";
 /// Writes one row per cell with the SHA-256 of the library judged, so that a reader can
 /// tell the file from one left by an earlier library.
 pub fn write_worst(path: &Path, library: &Path, cells: &[CellWorst]) -> Result<()> {
-    let digest = crate::report::file_digest(library)?;
+    let digest = crate::reports::report::file_digest(library)?;
     let mut text = format!("{WORST_HEADER}\n");
     for cell in cells {
         let _ = writeln!(
             text,
             "{},{:.6},{},{digest},{}",
-            crate::report::csv_field(&cell.cell),
+            crate::reports::report::csv_field(&cell.cell),
             cell.share,
-            crate::report::csv_field(&library.display().to_string()),
-            crate::report::csv_field(&cell.point)
+            crate::reports::report::csv_field(&library.display().to_string()),
+            crate::reports::report::csv_field(&cell.point)
         );
     }
     if let Some(folder) = path.parent() {
@@ -639,7 +639,7 @@ mod tests {
 
     #[test]
     fn batch_sequences_by_hand() {
-        let mut header = crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
+        let mut header = crate::kits::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap();
 
         // hd: 20% to 80% with no derate, so a 12 ps slew is a 20 ps ramp, and a rise follows a fall
         let (corners, start, end) = sequence(&header, 1.8, true, 12e-12);
@@ -664,7 +664,7 @@ mod tests {
     #[test]
     fn hdll_batch_sequence_takes_the_kit_derate() {
         // a 12 ps slew derated by 0.75 ramps over 15 ps, and a rise follows a fall
-        let header = crate::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap().header("tt").unwrap();
+        let header = crate::kits::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap().header("tt").unwrap();
         let (corners, start, end) = sequence(&header, 1.8, true, 12e-12);
         let expected = [(0.0, 1.8), (20e-12, 1.8), (35e-12, 0.0), (60.035e-9, 0.0), (60.05e-9, 1.8)];
         assert_eq!(corners.len(), expected.len());
@@ -686,11 +686,11 @@ mod tests {
         ];
         write_worst(&path, library, &cells).unwrap();
         assert_eq!(path, folder.join("reports/unseen_sky130hd_tt.csv"));
-        let read = crate::report::read_cell_figures(&path, "worst_share").unwrap();
-        let digest = crate::report::file_digest(library).unwrap();
+        let read = crate::reports::report::read_cell_figures(&path, "worst_share").unwrap();
+        let digest = crate::reports::report::file_digest(library).unwrap();
         assert_eq!(read.len(), 2);
-        assert_eq!(read["sky130_fd_sc_hd__inv_8"], crate::report::CellFigure { value: 0.25, library_sha256: digest.clone() });
-        assert_eq!(read["sky130_fd_sc_hd__nand2_1"], crate::report::CellFigure { value: 1.5, library_sha256: digest });
+        assert_eq!(read["sky130_fd_sc_hd__inv_8"], crate::reports::report::CellFigure { value: 0.25, library_sha256: digest.clone() });
+        assert_eq!(read["sky130_fd_sc_hd__nand2_1"], crate::reports::report::CellFigure { value: 1.5, library_sha256: digest });
 
         // a library that is not there can't be named
         assert!(write_worst(&path, &folder.join("none.lib"), &cells).is_err());

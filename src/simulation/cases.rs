@@ -2,15 +2,15 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use crate::cells::{Arc, Cell, CellsFile};
-use crate::deck::{self, InputPin, Supply};
-use crate::includes;
-use crate::key::{self, SessionKey};
-use crate::kit::{Corner, Header, Kit};
-use crate::measure::{Level, Measured, Prior, Watch};
-use crate::store::CaseRow;
-use crate::sweep::{Job, Limits, OptionSet, Plan};
-use crate::worker::{CaseSpec, Required, SessionSpec};
+use crate::kits::cells::{Arc, Cell, CellsFile};
+use crate::simulation::deck::{self, InputPin, Supply};
+use crate::kits::includes;
+use crate::simulation::key::{self, SessionKey};
+use crate::kits::kit::{Corner, Header, Kit};
+use crate::simulation::measure::{Level, Measured, Prior, Watch};
+use crate::simulation::store::CaseRow;
+use crate::kits::sweep::{Job, Limits, OptionSet, Plan};
+use crate::simulation::worker::{CaseSpec, Required, SessionSpec};
 
 /// Time before the input edge, so that the operating point is taken on a still circuit.
 pub const EDGE_START: f64 = 20e-12;
@@ -570,7 +570,7 @@ mod tests {
 
     #[test]
     fn every_case_follows_its_opposite_edge() {
-        let plan = crate::sweep::Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let plan = crate::kits::sweep::Plan::load(Path::new("plans/ci.toml")).unwrap();
         let setups = crate::flow::setups(&plan, "case").unwrap();
         for setup in &setups {
             for arc in &setup.arcs {

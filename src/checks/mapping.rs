@@ -663,8 +663,8 @@ impl Report {
 
 /// The names of the cells of a Liberty file.
 pub fn library_cells(liberty: &Path) -> Result<Vec<String>> {
-    let library = crate::kit::read_liberty(liberty)?;
-    let names: Vec<String> = library.groups.iter().filter(|group| group.name == "cell").filter_map(crate::libread::name_of).collect();
+    let library = crate::kits::kit::read_liberty(liberty)?;
+    let names: Vec<String> = library.groups.iter().filter(|group| group.name == "cell").filter_map(crate::tables::libread::name_of).collect();
     if names.is_empty() {
         bail!("{} holds no cell", liberty.display());
     }

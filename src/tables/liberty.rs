@@ -4,10 +4,10 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
-use crate::cells::Sense;
-use crate::interp::Table;
-use crate::kit::Header;
-use crate::table::{ArcTables, Quantity};
+use crate::kits::cells::Sense;
+use crate::tables::interp::Table;
+use crate::kits::kit::Header;
+use crate::tables::table::{ArcTables, Quantity};
 
 /// What the writer needs of one characterised cell.
 pub struct CellModel {
@@ -304,7 +304,7 @@ mod tests {
         };
         LibraryModel {
             name: "pin_case".to_string(),
-            header: crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
+            header: crate::kits::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
             vdd: 1.8,
             temp: 25.0,
             corner: "tt".to_string(),
@@ -321,13 +321,13 @@ mod tests {
         let pins = [("A", 2.5e-15, 1.5e-15), ("B", 1.2e-15, 2.0e-15)];
         let text = render(&pin_model(&pins)).unwrap();
         let library = liberty_io::read_liberty_bytes(&mut text.as_bytes()).unwrap();
-        let header = crate::kit::header_of(&library).unwrap();
+        let header = crate::kits::kit::header_of(&library).unwrap();
         assert_eq!(header.capacitance_farads, 1e-12);
-        let cell = crate::libread::cell(&library, "cell_c").unwrap();
+        let cell = crate::tables::libread::cell(&library, "cell_c").unwrap();
 
         let same = |read: f64, farads: f64| (read * header.capacitance_farads - farads).abs() < 1e-9 * farads;
         for (pin, rise, fall) in pins {
-            let read = crate::libread::pin_capacitance(cell, pin).unwrap();
+            let read = crate::tables::libread::pin_capacitance(cell, pin).unwrap();
             let (Some(read_rise), Some(read_fall)) = (read.rise, read.fall) else {
                 panic!("pin {pin} lacks rise_capacitance or fall_capacitance: {text}");
             };
@@ -339,7 +339,7 @@ mod tests {
 
     #[test]
     fn hdll_header_is_written_back() {
-        let kit = crate::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let kit = crate::kits::kit::Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
         let hdll = kit.header("tt").unwrap();
         let mut library = pin_model(&[("A", 2.5e-15, 1.5e-15)]);
         library.header = hdll.clone();
@@ -353,10 +353,10 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let path = folder.join("tt.lib");
         write(&path, &library).unwrap();
-        let read = crate::kit::read_header(&path).unwrap();
+        let read = crate::kits::kit::read_header(&path).unwrap();
         std::fs::remove_dir_all(&folder).unwrap();
         assert_eq!(read, hdll);
-        assert_ne!(read.slew_derate, crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap().slew_derate);
+        assert_ne!(read.slew_derate, crate::kits::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap().slew_derate);
     }
 
     #[test]
@@ -370,7 +370,7 @@ mod tests {
         std::fs::hard_link(&path, &held).unwrap();
         let library = LibraryModel {
             name: "pirb_case_tt".into(),
-            header: crate::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
+            header: crate::kits::kit::read_header(Path::new("tests/cases/header_hd.lib")).unwrap(),
             vdd: 1.8,
             temp: 25.0,
             corner: "tt".into(),

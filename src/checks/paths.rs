@@ -6,9 +6,9 @@ use anyhow::{bail, Context, Result};
 use minijinja::{context, Environment, UndefinedBehavior};
 use serde::Serialize;
 
-use crate::cells::{Cell, Sense};
-use crate::kit::{read_header, Header, Kit};
-use crate::ngspice::error_lines;
+use crate::kits::cells::{Cell, Sense};
+use crate::kits::kit::{read_header, Header, Kit};
+use crate::simulation::ngspice::error_lines;
 
 /// Largest accepted gap between the OpenSTA and ngspice path delays, in percent
 /// of the ngspice delay.
@@ -302,7 +302,7 @@ pub fn render(kit: &Kit, verilog: &str, corner: &str, header: &Header) -> Result
         kit.write_netlist(short)?;
         let path = kit.netlist(short)?;
         let path = path.canonicalize().with_context(|| format!("the netlist {} of {cell} is missing", path.display()))?;
-        ports.insert(cell.to_string(), crate::deck::subckt_ports(&path, cell)?);
+        ports.insert(cell.to_string(), crate::simulation::deck::subckt_ports(&path, cell)?);
         netlists.push(path.display().to_string());
     }
 
@@ -519,7 +519,7 @@ mod tests {
     }
 
     fn cells(names: &[&str]) -> Vec<Cell> {
-        let file = crate::cells::CellsFile::load(Path::new("cells.toml")).unwrap();
+        let file = crate::kits::cells::CellsFile::load(Path::new("cells.toml")).unwrap();
         names.iter().map(|name| file.get(name).unwrap().clone()).collect()
     }
 

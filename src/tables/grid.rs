@@ -2,11 +2,11 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{bail, Context, Result};
 
-use crate::cases::{Point, Setup, LAST_SLEW};
-use crate::cells::Arc;
-use crate::run::{Request, Runner};
-use crate::store::Grid;
-use crate::table::{self, ArcTables, Figures};
+use crate::simulation::cases::{Point, Setup, LAST_SLEW};
+use crate::kits::cells::Arc;
+use crate::simulation::run::{Request, Runner};
+use crate::simulation::store::Grid;
+use crate::tables::table::{self, ArcTables, Figures};
 
 pub const FIRST_SLEW: f64 = 10e-12;
 pub const FIRST_LOAD: f64 = 0.5e-15;
@@ -60,7 +60,7 @@ pub struct Characterised {
     pub midpoints: Vec<(String, f64, String)>,
 }
 
-fn worst_slew(setup: &Setup, answers: &BTreeMap<String, crate::measure::Raw>, load: f64) -> Result<f64> {
+fn worst_slew(setup: &Setup, answers: &BTreeMap<String, crate::simulation::measure::Raw>, load: f64) -> Result<f64> {
     let mut worst: Option<f64> = None;
     for arc in setup.arcs.iter().filter(|arc| !arc.is_hidden()) {
         for rising in [true, false] {
@@ -231,7 +231,7 @@ fn edge_shares(
     grid: &Grid,
     i: usize,
     j: usize,
-    answers: &BTreeMap<String, crate::measure::Raw>,
+    answers: &BTreeMap<String, crate::simulation::measure::Raw>,
     expected: &impl Fn(f64, f64) -> Option<f64>,
 ) -> Result<(f64, f64)> {
     if grid.loads.len() == 1 {
@@ -359,7 +359,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                     let rows = if rising { &tables.rise } else { &tables.fall };
                     let j1 = if state.grid.loads.len() == 1 { j } else { j + 1 };
                     let corners = [&rows[i][j], &rows[i][j1], &rows[i + 1][j], &rows[i + 1][j1]];
-                    let place = format!("{} edge at slew {:.4e} load {:.4e}", crate::cases::edge_name(rising), point.slew, load);
+                    let place = format!("{} edge at slew {:.4e} load {:.4e}", crate::simulation::cases::edge_name(rising), point.slew, load);
                     let (share, what) = miss(corners, &centre);
                     if share > worst.0 {
                         worst = (share, format!("{place}: {what}"));

@@ -7,17 +7,17 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OpenFlags, OptionalExtension};
 
-use crate::cases::{edge_name, Point, Setup};
-use crate::cells::Arc;
+use crate::simulation::cases::{edge_name, Point, Setup};
+use crate::kits::cells::Arc;
 use crate::flow;
-use crate::grid;
-use crate::measure::Raw;
-use crate::ngspice;
-use crate::run::{Request, Runner};
-use crate::store::{CaseRow, Grid, Store};
-use crate::sweep::{Job, Plan};
-use crate::table::{self, Figures};
-use crate::worker::CaseSpec;
+use crate::tables::grid;
+use crate::simulation::measure::Raw;
+use crate::simulation::ngspice;
+use crate::simulation::run::{Request, Runner};
+use crate::simulation::store::{CaseRow, Grid, Store};
+use crate::kits::sweep::{Job, Plan};
+use crate::tables::table::{self, Figures};
+use crate::simulation::worker::CaseSpec;
 
 pub const STEP_TIME_BOUND: f64 = 0.2e-12;
 pub const STEP_ENERGY_SHARE: f64 = 0.005;
@@ -327,9 +327,9 @@ fn fine_case(setup: &Setup, mut spec: CaseSpec, mut row: CaseRow) -> Result<(Cas
     spec.tran = tran;
 
     // the reference steps on the 1 ps maximum alone, without the edges' breakpoints
-    let breaks = crate::cases::BREAK_SOURCES.map(|source| format!("alter @{source}[pulse]"));
+    let breaks = crate::simulation::cases::BREAK_SOURCES.map(|source| format!("alter @{source}[pulse]"));
     spec.alter.retain(|line| !breaks.iter().any(|prefix| line.starts_with(prefix)));
-    spec.alter.extend(crate::cases::BREAK_SOURCES.map(crate::cases::no_breaks));
+    spec.alter.extend(crate::simulation::cases::BREAK_SOURCES.map(crate::simulation::cases::no_breaks));
     spec.watch.max_points = spec.watch.max_points.max((FINE_POINTS_FACTOR * stop / FINE_STEP).ceil() as usize);
     let (key, edge) = (std::mem::take(&mut spec.key), spec.edge);
     let suffix = key.rsplit('-').next().context("a case key without its edge")?.to_string();
@@ -605,7 +605,7 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
 
 /// Rounds of simulation that `pirb run` may start for a plan: the load search, the grid
 /// and centre rounds, and the midpoint rounds between them.
-pub fn most_rounds(limits: &crate::sweep::Limits) -> usize {
+pub fn most_rounds(limits: &crate::kits::sweep::Limits) -> usize {
     limits.load_search_rounds + 2 * limits.refine_rounds + 1
 }
 
@@ -739,11 +739,11 @@ fn differences_table(differences: &Differences, verdicts: (&str, &str)) -> Strin
         ],
         None => vec!["energy".into(), "not compared".into(), "-".into(), "-".into(), "-".into()],
     });
-    crate::rst::table(&["figure", "worst difference", "bound", "case", "result"], &rows)
+    crate::reports::rst::table(&["figure", "worst difference", "bound", "case", "result"], &rows)
 }
 
 pub fn render(summary: &Summary) -> String {
-    let mut text = crate::rst::heading(&format!("Cost and time step of plan {}", summary.plan), '=');
+    let mut text = crate::reports::rst::heading(&format!("Cost and time step of plan {}", summary.plan), '=');
 
     let simulator = summary.simulator.as_deref().unwrap_or("(not identified)");
     let _ = write!(
@@ -764,7 +764,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // cost
-    text.push_str(&crate::rst::heading("Cost per cell", '-'));
+    text.push_str(&crate::reports::rst::heading("Cost per cell", '-'));
     let rows: Vec<Vec<String>> = summary
         .cells
         .iter()
@@ -781,7 +781,7 @@ pub fn render(summary: &Summary) -> String {
             ]
         })
         .collect();
-    text.push_str(&crate::rst::table(
+    text.push_str(&crate::reports::rst::table(
         &["cell", "cases", "model load (s)", "session (s/case)", "transient (s/case)", "overhead (%)", "with load (s/case)", "ngspice -b (s/case)"],
         &rows,
     ));
@@ -795,7 +795,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // time step
-    text.push_str(&crate::rst::heading("Time step", '-'));
+    text.push_str(&crate::reports::rst::heading("Time step", '-'));
     text.push_str(&differences_table(&summary.step, ("within", "MISS")));
     let _ = writeln!(
         text,
@@ -808,7 +808,7 @@ pub fn render(summary: &Summary) -> String {
     );
 
     // start of the measured edge
-    text.push_str(&crate::rst::heading("Preceding edge", '-'));
+    text.push_str(&crate::reports::rst::heading("Preceding edge", '-'));
     let _ = writeln!(
         text,
         "Every edge follows the opposite edge of its input, which must settle before the measured edge starts. Each \
@@ -835,7 +835,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&crate::rst::table(&["cell", "cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
+        text.push_str(&crate::reports::rst::table(&["cell", "cases", "after the opposite edge (s/case)", "from the operating point (s/case)", "added (%)"], &rows));
         text.push_str("\nTimes are the worker's session seconds per case of the sample.");
         let added: f64 = summary
             .sizing
@@ -858,7 +858,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     // sizing
-    text.push_str(&crate::rst::heading("CI sizing", '-'));
+    text.push_str(&crate::reports::rst::heading("CI sizing", '-'));
     if let Some(run) = summary.run {
         let rows: Vec<Vec<String>> = summary
             .sizing
@@ -876,7 +876,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&crate::rst::table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
+        text.push_str(&crate::reports::rst::table(&["cell", &format!("cases in run {run}"), "cases (CPU s)", "hidden cases", "hidden (CPU s)", "sessions", "model loads (CPU s)", "total (CPU s)"], &rows));
         let _ = write!(text, "\nCases are those that run {run} of the plan simulated, at the seconds each took in that run. ");
         if summary.sizing.iter().any(|sizing| sizing.estimated) {
             let _ = writeln!(
@@ -905,7 +905,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     if !summary.steps.is_empty() {
-        text.push_str(&crate::rst::heading("Cost steps", '-'));
+        text.push_str(&crate::reports::rst::heading("Cost steps", '-'));
         let rows: Vec<Vec<String>> = summary
             .steps
             .iter()
@@ -924,7 +924,7 @@ pub fn render(summary: &Summary) -> String {
                 ]
             })
             .collect();
-        text.push_str(&crate::rst::table(
+        text.push_str(&crate::reports::rst::table(
             &["store", "run", "axis points", "cases", "hidden cases", "time points (M)", "cases (CPU s)", "sessions", "model loads (CPU s)", &format!("on {CI_CORES} cores (min)")],
             &rows,
         ));
@@ -938,7 +938,7 @@ pub fn render(summary: &Summary) -> String {
     }
 
     if !summary.misses.is_empty() {
-        text.push_str(&crate::rst::heading("Misses", '-'));
+        text.push_str(&crate::reports::rst::heading("Misses", '-'));
         for miss in &summary.misses {
             let _ = writeln!(text, "- {miss}");
         }
@@ -994,7 +994,7 @@ pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::CellsFile;
+    use crate::kits::cells::CellsFile;
 
     fn arcs(cell: &str) -> Vec<Arc> {
         CellsFile::load(Path::new("cells.toml")).unwrap().get(cell).unwrap().arcs().unwrap()
@@ -1260,7 +1260,7 @@ mod tests {
 
     #[test]
     fn tables_line_up() {
-        let text = crate::rst::table(&["cell", "cases"], &[vec!["inv_8".into(), "8".into()], vec!["a21oi_2".into(), "68".into()]]);
+        let text = crate::reports::rst::table(&["cell", "cases"], &[vec!["inv_8".into(), "8".into()], vec!["a21oi_2".into(), "68".into()]]);
         assert_eq!(text, "=======  =====\ncell     cases\n=======  =====\ninv_8    8\na21oi_2  68\n=======  =====\n");
     }
 }

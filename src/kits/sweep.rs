@@ -189,7 +189,7 @@ pub struct Plan {
 
 pub const VARIABLES: [&str; 4] = ["kit", "corner", "options", "cell"];
 /// Sweep variables that a plan may leave out, and the value each then takes.
-pub const OPTIONAL: [(&str, &str); 1] = [("models", crate::kit::DEFAULT_MODELS)];
+pub const OPTIONAL: [(&str, &str); 1] = [("models", crate::kits::kit::DEFAULT_MODELS)];
 
 fn pairs(map: &BTreeMap<String, Vec<String>>) -> Vec<(String, Vec<String>)> {
     map.iter().map(|(name, values)| (name.clone(), values.clone())).collect()
@@ -330,7 +330,7 @@ mod tests {
     fn the_release_plan_covers_every_built_cell_of_both_kits() {
         let release = Plan::load(Path::new("plans/release.toml")).unwrap();
         let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
-        let cells = crate::cells::CellsFile::load(Path::new(&release.file.cells)).unwrap();
+        let cells = crate::kits::cells::CellsFile::load(Path::new(&release.file.cells)).unwrap();
         let built: Vec<&str> = cells.cell.iter().filter(|cell| cell.class == "combinational").map(|cell| cell.name.as_str()).collect();
         assert_eq!(built.len(), 7);
         for kit in ["sky130hd", "sky130hdll"] {

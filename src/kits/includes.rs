@@ -15,7 +15,7 @@ fn unquote(word: &str) -> &str {
 }
 
 fn resolve(base: &Path, name: &str) -> Result<PathBuf> {
-    let expanded = crate::kit::expand(name)?;
+    let expanded = crate::kits::kit::expand(name)?;
     let path = Path::new(&expanded);
     let path = if path.is_absolute() { path.to_path_buf() } else { base.join(path) };
     path.canonicalize().with_context(|| format!("cannot resolve {} (from {})", name, base.display()))

@@ -4,8 +4,8 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OptionalExtension, TransactionBehavior};
 
-use crate::measure::Raw;
-use crate::sweep::Job;
+use crate::simulation::measure::Raw;
+use crate::kits::sweep::Job;
 
 pub struct Store {
     connection: Connection,

@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use crate::cells::CellsFile;
-use crate::kit::{self, Kit};
+use crate::kits::cells::CellsFile;
+use crate::kits::kit::{self, Kit};
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Kind {
@@ -330,7 +330,7 @@ impl Survey {
             .iter()
             .map(|row| vec![row.kit.clone(), row.cell.clone(), entry(&row.netlists), liberty_entry(&row.liberty), entry(&row.lef)])
             .collect();
-        crate::rst::table(&["kit", "cell", "netlists", "Liberty", "LEF"], &rows)
+        crate::reports::rst::table(&["kit", "cell", "netlists", "Liberty", "LEF"], &rows)
     }
 
     pub fn files_table(&self) -> String {
@@ -342,7 +342,7 @@ impl Survey {
                 }
             }
         }
-        crate::rst::table(&["kit", "key", "path", "files"], &rows)
+        crate::reports::rst::table(&["kit", "key", "path", "files"], &rows)
     }
 
     pub fn missing(&self) -> Vec<String> {

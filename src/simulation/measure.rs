@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
-use crate::ngspice::Probe;
+use crate::simulation::ngspice::Probe;
 
 /// The settle rule closes the window once the output is within this share of the
 /// supply from its final rail.

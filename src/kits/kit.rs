@@ -205,7 +205,7 @@ impl Kit {
         }
         let source = self.cdl.as_deref().with_context(|| format!("kit file {} has no cdl", self.file.display()))?;
         let cdl = PathBuf::from(self.expand("cdl", source)?);
-        let text = crate::cdl::read(&cdl, &self.cell_name(cell))?.spice(source);
+        let text = crate::kits::cdl::read(&cdl, &self.cell_name(cell))?.spice(source);
         let path = self.netlist(cell)?;
         if std::fs::read_to_string(&path).is_ok_and(|old| old == text) {
             return Ok(());

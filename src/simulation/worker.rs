@@ -6,8 +6,8 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::measure::{Integrator, Outcome, Raw, Snapshot, Watch};
-use crate::ngspice::{error_lines, Ngspice};
+use crate::simulation::measure::{Integrator, Outcome, Raw, Snapshot, Watch};
+use crate::simulation::ngspice::{error_lines, Ngspice};
 
 /// The first line a worker reads: the session deck and the lines run before it.
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -1,7 +1,7 @@
 use anyhow::{bail, Context, Result};
 use liberty_io::Group;
 
-use crate::interp::Table;
+use crate::tables::interp::Table;
 
 /// An internal_power group with the pin that holds it.
 #[derive(Clone, Debug)]

@@ -2,12 +2,12 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Context, Result};
 
-use crate::cases::{Point, Setup};
-use crate::cells::Arc;
-use crate::deck;
-use crate::interp::Table;
-use crate::measure::{Crossing, Raw};
-use crate::store::Grid;
+use crate::simulation::cases::{Point, Setup};
+use crate::kits::cells::Arc;
+use crate::simulation::deck;
+use crate::tables::interp::Table;
+use crate::simulation::measure::{Crossing, Raw};
+use crate::simulation::store::Grid;
 
 /// Figures of one case, derived from its raw crossings and charges.
 #[derive(Clone, Debug, PartialEq)]

@@ -1,0 +1,5 @@
+pub mod grid;
+pub mod interp;
+pub mod liberty;
+pub mod libread;
+pub mod table;
