@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod figures;
 pub mod mapping;
 pub mod paths;
 pub mod reference;

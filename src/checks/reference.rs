@@ -10,7 +10,7 @@ use plotters::style::{register_font, FontStyle};
 use crate::tables::interp::Table;
 use crate::kits::kit::{header_of, read_liberty, Header};
 use crate::tables::libread::{self, PowerGroup};
-use crate::reports::report::csv_field;
+use crate::checks::figures::csv_field;
 
 pub const MEDIAN_BOUND_PCT: f64 = 35.0;
 pub const FLOOR_JOULES: f64 = 1e-15;
@@ -337,7 +337,7 @@ pub const CELLS_HEADER: &str = "cell,points,sum_median_pct,rise_median_pct,fall_
 /// Writes the per-cell medians with the SHA-256 of the library judged, which `pirb report`
 /// compares with the library it names.
 fn write_cells_csv(path: &Path, ours: &Path, cells: &[CellMedians]) -> Result<()> {
-    let digest = crate::reports::report::file_digest(ours)?;
+    let digest = crate::checks::figures::file_digest(ours)?;
     let mut text = format!("{CELLS_HEADER}\n");
     for cell in cells {
         let _ = writeln!(
@@ -581,8 +581,8 @@ mod tests {
         assert!(csv.lines().skip(1).all(|line| line.ends_with(",34.900000")), "{csv}");
 
         // the per-cell medians, as the release report reads them
-        let cells = crate::reports::report::read_cell_figures(&summary.cells_csv, "sum_median_pct").unwrap();
-        let digest = crate::reports::report::file_digest(&case("reference_ours_inside.lib")).unwrap();
+        let cells = crate::checks::figures::read_cell_figures(&summary.cells_csv, "sum_median_pct").unwrap();
+        let digest = crate::checks::figures::file_digest(&case("reference_ours_inside.lib")).unwrap();
         assert_eq!(cells.len(), 1);
         assert!(near(cells["cell_x"].value, 34.9) && cells["cell_x"].library_sha256 == digest, "{cells:?}");
     }
@@ -593,7 +593,7 @@ mod tests {
         let error = run("reference_ours_past.lib", "reference_kit.lib", "cell_x", &reports).unwrap_err();
         assert!(format!("{error:#}").contains("35.10%"), "{error:#}");
         assert!(reports.folder.join("shipped_past.csv").is_file());
-        let cells = crate::reports::report::read_cell_figures(&reports.folder.join("shipped_past_cells.csv"), "sum_median_pct").unwrap();
+        let cells = crate::checks::figures::read_cell_figures(&reports.folder.join("shipped_past_cells.csv"), "sum_median_pct").unwrap();
         assert!(near(cells["cell_x"].value, 35.1), "{cells:?}");
     }
 

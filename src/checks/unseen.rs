@@ -511,16 +511,16 @@ pub const WORST_HEADER: &str = "cell,worst_share,library,library_sha256,point";
 /// Writes one row per cell with the SHA-256 of the library judged, so that a reader can
 /// tell the file from one left by an earlier library.
 pub fn write_worst(path: &Path, library: &Path, cells: &[CellWorst]) -> Result<()> {
-    let digest = crate::reports::report::file_digest(library)?;
+    let digest = crate::checks::figures::file_digest(library)?;
     let mut text = format!("{WORST_HEADER}\n");
     for cell in cells {
         let _ = writeln!(
             text,
             "{},{:.6},{},{digest},{}",
-            crate::reports::report::csv_field(&cell.cell),
+            crate::checks::figures::csv_field(&cell.cell),
             cell.share,
-            crate::reports::report::csv_field(&library.display().to_string()),
-            crate::reports::report::csv_field(&cell.point)
+            crate::checks::figures::csv_field(&library.display().to_string()),
+            crate::checks::figures::csv_field(&cell.point)
         );
     }
     if let Some(folder) = path.parent() {
@@ -686,11 +686,11 @@ mod tests {
         ];
         write_worst(&path, library, &cells).unwrap();
         assert_eq!(path, folder.join("reports/unseen_sky130hd_tt.csv"));
-        let read = crate::reports::report::read_cell_figures(&path, "worst_share").unwrap();
-        let digest = crate::reports::report::file_digest(library).unwrap();
+        let read = crate::checks::figures::read_cell_figures(&path, "worst_share").unwrap();
+        let digest = crate::checks::figures::file_digest(library).unwrap();
         assert_eq!(read.len(), 2);
-        assert_eq!(read["sky130_fd_sc_hd__inv_8"], crate::reports::report::CellFigure { value: 0.25, library_sha256: digest.clone() });
-        assert_eq!(read["sky130_fd_sc_hd__nand2_1"], crate::reports::report::CellFigure { value: 1.5, library_sha256: digest });
+        assert_eq!(read["sky130_fd_sc_hd__inv_8"], crate::checks::figures::CellFigure { value: 0.25, library_sha256: digest.clone() });
+        assert_eq!(read["sky130_fd_sc_hd__nand2_1"], crate::checks::figures::CellFigure { value: 1.5, library_sha256: digest });
 
         // a library that is not there can't be named
         assert!(write_worst(&path, &folder.join("none.lib"), &cells).is_err());
