@@ -10,7 +10,7 @@ RELEASE_HD_CELLS = $(addprefix sky130_fd_sc_hd__,inv_8 a21oi_2 nand4_1 mux2i_1 x
 # signoff refuses the hdll a21oi_2 layout, and that cell is read from the kit's CDL instead
 RELEASE_HDLL_CELLS = $(addprefix sky130_fd_sc_hdll__,inv_8 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
 
-.PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check release release-older bench kits
+.PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check release release-older bench kits release-preceding
 
 build:
 	cargo build --release --locked
@@ -74,3 +74,7 @@ bench: build extract
 
 kits: build
 	$(PIRB) kits --report doc/kits.rst
+
+# every timed grid point of the release libraries from the operating point, after make release
+release-preceding: build
+	$(PIRB) preceding $(RELEASE_PLAN) --jobs $(JOBS) --report doc/preceding_edge.rst

@@ -70,6 +70,18 @@ enum Action {
         #[arg(long)]
         step: Vec<PathBuf>,
     },
+    /// Every timed grid point of a plan's libraries again from the operating point, against the stored result after the opposite edge
+    Preceding {
+        plan: PathBuf,
+        #[arg(long)]
+        report: PathBuf,
+        /// Workers at once (default: one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Store (default: pirb.sqlite in the plan's output folder)
+        #[arg(long)]
+        store: Option<PathBuf>,
+    },
     /// Write the page of a plan's latest run: cost, Pirb's checks and signoff's verdict per cell
     Report {
         plan: PathBuf,
@@ -255,6 +267,23 @@ fn report(plan_path: &Path, signoff: &[PathBuf], report: &Path, store: Option<&P
     Ok(())
 }
 
+fn preceding(plan_path: &Path, report: &Path, jobs: Option<usize>, store: Option<&Path>) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
+    let store = store.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
+    let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+    let comparison = pirb::checks::preceding::compare(plan_path, &store, jobs, &command)?;
+    let text = pirb::checks::preceding::render(&comparison);
+    print!("{text}");
+    std::fs::write(report, &text).with_context(|| format!("cannot write {}", report.display()))?;
+    println!("wrote {}", report.display());
+    let failed: usize = comparison.jobs.iter().map(|job| job.failed.len()).sum();
+    if failed > 0 {
+        bail!("{failed} points failed from the operating point, listed in {}", report.display());
+    }
+    Ok(())
+}
+
 fn cells(file: &Path) -> Result<()> {
     let cells = CellsFile::load(file)?;
     for cell in &cells.cell {
@@ -435,6 +464,7 @@ fn main() -> Result<()> {
             pirb::checks::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
         }
         Action::Report { plan, signoff, report: page, store } => report(&plan, &signoff, &page, store.as_deref()),
+        Action::Preceding { plan, report: page, jobs, store } => preceding(&plan, &page, jobs, store.as_deref()),
         Action::Cells { file } => cells(&file),
         Action::Kits { cells, kits: folder, report } => kits(&cells, &folder, report.as_deref()),
         Action::Worker { folder } => pirb::simulation::worker::serve(&folder),

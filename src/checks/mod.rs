@@ -2,5 +2,6 @@ pub mod bench;
 pub mod figures;
 pub mod mapping;
 pub mod paths;
+pub mod preceding;
 pub mod reference;
 pub mod unseen;

@@ -1,0 +1,209 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::checks::bench::{self, Differences};
+use crate::flow;
+use crate::kits::sweep::Plan;
+use crate::reports::rst;
+use crate::simulation::cases::{edge_name, Setup};
+use crate::simulation::run::{Request, Runner};
+use crate::simulation::store::Store;
+use crate::tables::{grid, table};
+
+/// The timed points of one job, each compared after the opposite edge and from the
+/// operating point.
+#[derive(Clone, Debug, Default)]
+pub struct JobComparison {
+    pub kit: String,
+    pub tag: String,
+    pub cell: String,
+    pub points: usize,
+    pub differences: Differences,
+    pub failed: Vec<String>,
+}
+
+pub struct Comparison {
+    pub plan: String,
+    pub command: String,
+    pub store: PathBuf,
+    pub run: i64,
+    pub simulator: String,
+    pub jobs: Vec<JobComparison>,
+}
+
+/// The store of the operating-point cases, beside the plan's store, so that the plan's
+/// own runs and their cost figures stay apart from them.
+pub fn store_path(plan_store: &Path) -> PathBuf {
+    plan_store.with_file_name("preceding.sqlite")
+}
+
+fn point_name(setup: &Setup, point: &crate::simulation::cases::Point) -> String {
+    format!(
+        "{} {} {} edge, slew {:.1} ps, load {:.2} fF",
+        setup.job.cell,
+        point.arc,
+        edge_name(point.rising),
+        point.slew * 1e12,
+        point.load * 1e15
+    )
+}
+
+/// Runs every stored grid point of every timed arc of the plan's libraries again from the
+/// operating point, and compares each with the stored result after the opposite edge.
+pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &str) -> Result<Comparison> {
+    let plan = Plan::load(plan_path)?;
+    if !plan_store.is_file() {
+        bail!("there is no store at {} (run pirb run first)", plan_store.display());
+    }
+    let _lock = crate::simulation::store::lock(plan_store)?;
+    let simulator = crate::simulation::ngspice::library_identity()?;
+    let setups: Vec<Setup> = flow::setups(&plan, &simulator)?;
+    let stored = Store::open(plan_store)?;
+
+    let own_path = store_path(plan_store);
+    let _own_lock = crate::simulation::store::lock(&own_path)?;
+    let own = Store::open(&own_path)?;
+    let run = own.begin_run(&format!("{}-preceding", plan.file.name), &plan_path.display().to_string(), "default", &simulator)?;
+    let mut runner = Runner::new(own, run, workers, flow::run_folder(&own_path, run))?;
+
+    let mut requests = Vec::new();
+    let mut compared = Vec::new();
+    for (index, setup) in setups.iter().enumerate().filter(|(_, setup)| setup.job.library) {
+        let mut pairs = Vec::new();
+        for arc in setup.arcs.iter().filter(|arc| !arc.is_hidden()) {
+            let (grid, _) = stored
+                .grid(&setup.job.kit, &setup.job.tag, &setup.job.cell, &arc.name())?
+                .with_context(|| format!("{} has no grid for {} {} {}", plan_store.display(), setup.job.kit, setup.job.cell, arc.name()))?;
+            for point in table::grid_points(arc, &grid, grid::expected(&grid, arc)) {
+                let (after, _) = setup.case(&point)?;
+                let raw = stored.result(&after.key)?.with_context(|| format!("{} has no result for {}", plan_store.display(), point_name(setup, &point)))?;
+                let (operating, row) = setup.case_with(&point, false)?;
+                pairs.push((point, raw, operating.key.clone()));
+                requests.push(Request { setup: index, spec: operating, row });
+            }
+        }
+        compared.push((index, pairs));
+    }
+
+    // A point that fails from the operating point is listed with its job, and the
+    // command fails once the page is written.
+    let answers = match runner.execute(&setups, requests) {
+        Ok(answers) => answers,
+        Err(_) => {
+            let mut answers = BTreeMap::new();
+            for (_, pairs) in &compared {
+                for (_, _, key) in pairs {
+                    if let Some(raw) = runner.store.result(key)? {
+                        answers.insert(key.clone(), raw);
+                    }
+                }
+            }
+            answers
+        }
+    };
+
+    let mut jobs = Vec::new();
+    for (index, pairs) in compared {
+        let setup = &setups[index];
+        let mut job = JobComparison { kit: setup.job.kit.clone(), tag: setup.job.tag.clone(), cell: setup.job.cell.clone(), ..JobComparison::default() };
+        for (point, after, key) in pairs {
+            let name = point_name(setup, &point);
+            let Some(operating) = answers.get(&key) else {
+                job.failed.push(name);
+                continue;
+            };
+            let arc = setup.arc(&point.arc)?;
+            let after = table::figures(setup, arc, point.rising, &after).with_context(|| format!("{name} after the opposite edge"))?;
+            let operating = table::figures(setup, arc, point.rising, operating).with_context(|| format!("{name} from the operating point"))?;
+            bench::compare(&mut job.differences, &name, &after, &operating, ("after the opposite edge", "from the operating point"))?;
+            job.points += 1;
+        }
+        jobs.push(job);
+    }
+    Ok(Comparison { plan: plan.file.name.clone(), command: command.to_string(), store: own_path, run, simulator, jobs })
+}
+
+/// The difference of a figure after the opposite edge less the same figure from the
+/// operating point, with the point where it is largest.
+fn difference(worst: &Option<bench::Worst>, energy: bool) -> (String, String) {
+    match worst {
+        None => ("not compared".to_string(), "-".to_string()),
+        Some(worst) if energy => (
+            format!("{:+.3} fJ ({:+.2}%)", (worst.chosen - worst.fine) * 1e15, 100.0 * (worst.chosen - worst.fine) / worst.fine.abs()),
+            worst.case.clone(),
+        ),
+        Some(worst) => (format!("{:+.2} ps ({:.1} against {:.1})", (worst.chosen - worst.fine) * 1e12, worst.chosen * 1e12, worst.fine * 1e12), worst.case.clone()),
+    }
+}
+
+pub fn render(comparison: &Comparison) -> String {
+    let mut text = rst::heading(&format!("Preceding edge of plan {}", comparison.plan), '=');
+    let points: usize = comparison.jobs.iter().map(|job| job.points).sum();
+    let _ = writeln!(
+        text,
+        "This page was written by ``{}`` from run {} of {}, with libngspice ``{}``. Every grid point of every timed arc of \
+         the plan's libraries, on both input edges, was simulated again from the operating point and compared with the \
+         stored result of the same point after the opposite edge, {points} points in all. Each figure is the value after \
+         the opposite edge less the value from the operating point, at the point where the difference is largest. \
+         Delay and transition are ranked by their difference in ps, and energy by its difference over the larger of \
+         0.5% of the operating-point energy and 0.05 fJ.\n",
+        comparison.command,
+        comparison.run,
+        comparison.store.display(),
+        comparison.simulator
+    );
+    let mut rows = Vec::new();
+    for job in &comparison.jobs {
+        let differences = &job.differences;
+        let mut row = vec![job.kit.clone(), job.cell.clone(), job.points.to_string()];
+        for (worst, energy) in [(&differences.delay, false), (&differences.transition, false), (&differences.energy, true)] {
+            let (figure, case) = difference(worst, energy);
+            row.push(figure);
+            row.push(case);
+        }
+        rows.push(row);
+    }
+    text.push_str(&rst::table(&["kit", "cell", "points", "delay", "at", "transition", "at", "energy", "at"], &rows));
+    let failed: Vec<String> = comparison.jobs.iter().flat_map(|job| job.failed.iter().map(move |point| format!("{} {}", job.kit, point))).collect();
+    if failed.is_empty() {
+        text.push_str("\nNo point failed from the operating point.\n");
+    } else {
+        let _ = writeln!(text, "\n{} points failed from the operating point and were not compared:\n", failed.len());
+        for point in &failed {
+            let _ = writeln!(text, "- {point}");
+        }
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::checks::bench::Worst;
+
+    #[test]
+    fn figures_are_after_less_operating() {
+        let delay = Some(Worst { chosen: 103.7e-12, fine: 114.0e-12, share: 51.5, case: "mux2i_1 A1".into() });
+        assert_eq!(difference(&delay, false).0, "-10.30 ps (103.7 against 114.0)");
+        let energy = Some(Worst { chosen: 2.2e-15, fine: 2.0e-15, share: 4.0, case: "inv_8 A".into() });
+        assert_eq!(difference(&energy, true).0, "+0.200 fJ (+10.00%)");
+        assert_eq!(difference(&None, true).0, "not compared");
+    }
+
+    #[test]
+    fn a_missing_store_fails_and_is_not_made() {
+        let folder = std::env::temp_dir().join(format!("pirb-preceding-{}", std::process::id()));
+        let store = folder.join("pirb.sqlite");
+        let error = compare(Path::new("plans/ci.toml"), &store, 1, "pirb preceding").err().unwrap();
+        assert!(format!("{error:#}").contains(&format!("there is no store at {}", store.display())), "{error:#}");
+        assert!(!folder.exists());
+    }
+
+    #[test]
+    fn the_store_sits_beside_the_plan_store() {
+        assert_eq!(store_path(Path::new("build/release/pirb.sqlite")), Path::new("build/release/preceding.sqlite"));
+    }
+}
