@@ -354,14 +354,7 @@ fn place_text(row: &Row) -> String {
 /// The printed diff, one block per pair.
 pub fn print(rows: &[Row]) -> String {
     let mut out = String::new();
-    let mut pairs: Vec<(&str, &str)> = Vec::new();
-    for row in rows {
-        if !pairs.contains(&(row.baseline.as_str(), row.changed.as_str())) {
-            pairs.push((&row.baseline, &row.changed));
-        }
-    }
-    for (baseline, changed) in pairs {
-        let mine: Vec<&Row> = rows.iter().filter(|row| row.baseline == baseline && row.changed == changed).collect();
+    for ((baseline, changed), mine) in by_pair(rows) {
         let _ = writeln!(out, "diff of {changed} against {baseline}");
         let _ = writeln!(
             out,
@@ -412,6 +405,23 @@ pub fn print(rows: &[Row]) -> String {
         }
     }
     out
+}
+
+/// Rows grouped by a key in their own order, the groups in the order of their first rows.
+fn grouped<'a, K: PartialEq>(rows: impl IntoIterator<Item = &'a Row>, key: impl Fn(&'a Row) -> K) -> Vec<(K, Vec<&'a Row>)> {
+    let mut groups: Vec<(K, Vec<&Row>)> = Vec::new();
+    for row in rows {
+        let name = key(row);
+        match groups.iter_mut().find(|(group, _)| *group == name) {
+            Some((_, members)) => members.push(row),
+            None => groups.push((name, vec![row])),
+        }
+    }
+    groups
+}
+
+fn by_pair(rows: &[Row]) -> Vec<((&str, &str), Vec<&Row>)> {
+    grouped(rows, |row| (row.baseline.as_str(), row.changed.as_str()))
 }
 
 fn worst_row<'a>(rows: &[&'a Row]) -> Option<&'a Row> {
@@ -465,22 +475,9 @@ pub fn report(plan: &str, command: &str, run: i64, rows: &[Row]) -> String {
         ENERGY_FLOOR * 1e15,
         CAPACITANCE_FLOOR * 1e15
     ));
-    let mut pairs: Vec<(&str, &str)> = Vec::new();
-    for row in rows {
-        if !pairs.contains(&(row.baseline.as_str(), row.changed.as_str())) {
-            pairs.push((&row.baseline, &row.changed));
-        }
-    }
-    for (baseline, changed) in pairs {
+    for ((baseline, changed), mine) in by_pair(rows) {
         text.push_str(&crate::reports::rst::heading(&format!("{changed} against {baseline}"), '-'));
-        let mut groups: Vec<((&str, &str, &str), Vec<&Row>)> = Vec::new();
-        for row in rows.iter().filter(|row| row.baseline == baseline && row.changed == changed) {
-            let name = (row.kit.as_str(), row.cell.as_str(), row.figure.as_str());
-            match groups.iter_mut().find(|(group, _)| *group == name) {
-                Some((_, members)) => members.push(row),
-                None => groups.push((name, vec![row])),
-            }
-        }
+        let groups = grouped(mine, |row| (row.kit.as_str(), row.cell.as_str(), row.figure.as_str()));
         let lines: Vec<Vec<String>> = groups
             .iter()
             .map(|((kit, cell, figure), members)| {
