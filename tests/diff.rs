@@ -160,7 +160,18 @@ fn a_diff_figure_by_hand() {
     assert!((capacitance.summary.at.baseline - 16e-15 / 1.8).abs() < 1e-24, "{capacitance:?}");
     assert_eq!(rows.len(), 8);
 
+    // row order in the printout, the CSV and the page
+    let order = ["rise_power", "fall_power", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_capacitance", "fall_capacitance"];
     let printed = diff::print(&rows);
+    let figures: Vec<&str> = printed.lines().filter(|line| line.starts_with("  nokit ")).filter_map(|line| line.split_whitespace().find(|word| order.contains(word))).collect();
+    assert_eq!(figures, order, "{printed}");
+    let csv = diff::csv(&rows.iter().collect::<Vec<&Row>>());
+    let figures: Vec<&str> = csv.lines().skip(1).map(|line| line.split(',').nth(5).unwrap()).collect();
+    assert_eq!(figures, order, "{csv}");
+    let page = diff::report("diff-only", "pirb diff tests/cases/plan_diff_only.toml", 1, &rows);
+    let figures: Vec<&str> = page.lines().filter(|line| line.starts_with("nokit ")).map(|line| line.split_whitespace().nth(2).unwrap()).collect();
+    assert_eq!(figures, order, "{page}");
+
     assert!(printed.contains("worst change of tt-gear: +25.00% (+0.900 fJ) in fall_power of nokit inv_8 A:Y:-, at A rise, slew 100.0 ps, load 5.00 fF"), "{printed}");
     drop(store);
     std::fs::remove_dir_all(folder).unwrap();
