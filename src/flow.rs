@@ -24,6 +24,22 @@ pub fn store_path(plan: &Plan) -> PathBuf {
     Path::new(&plan.file.output).join("pirb.sqlite")
 }
 
+/// The store of a command given no `--store`. A plan that can't be read gets the shared
+/// store, and the command then fails on the plan itself.
+pub fn default_store(plan_path: &Path) -> PathBuf {
+    Plan::load(plan_path).map(|plan| store_path(&plan)).unwrap_or_else(|_| PathBuf::from(STORE))
+}
+
+/// The `--store` option of a command line that a report quotes, left out for the
+/// default store.
+pub fn store_option(store: &Path, default: &Path) -> String {
+    if store == default {
+        String::new()
+    } else {
+        format!(" --store {}", store.display())
+    }
+}
+
 pub fn libraries_folder(plan: &Plan) -> PathBuf {
     Path::new(&plan.file.output).join("lib")
 }

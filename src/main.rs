@@ -205,9 +205,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
     print!("{printed}");
     if let Some(report) = report {
         let mut command = format!("pirb diff {}", plan_path.display());
-        if *store_path != flow::store_path(&plan) {
-            command.push_str(&format!(" --store {}", store_path.display()));
-        }
+        command.push_str(&flow::store_option(store_path, &flow::store_path(&plan)));
         command.push_str(&format!(" --report {}", report.display()));
         let run = store.latest_run(&plan.file.name)?.with_context(|| format!("the store holds no run of plan {}", plan.file.name))?;
         std::fs::write(report, diff::report(&plan.file.name, &command, run, &rows)).with_context(|| format!("writing {}", report.display()))?;
@@ -430,8 +428,7 @@ fn main() -> Result<()> {
         Action::Liberty { plan, store } => liberty(&plan, store.as_deref()),
         Action::Diff { plan, fail_above, store, report } => diff(&plan, fail_above, store.as_deref(), report.as_deref()),
         Action::Bench { plan, report, store, folder, step } => {
-            // an unreadable plan is reported by the bench itself
-            let store = store.unwrap_or_else(|| Plan::load(&plan).map(|loaded| flow::store_path(&loaded)).unwrap_or_else(|_| PathBuf::from(flow::STORE)));
+            let store = store.unwrap_or_else(|| flow::default_store(&plan));
             pirb::checks::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
         }
         Action::Report { plan, signoff, report: page, store } => report(&plan, &signoff, &page, store.as_deref()),

@@ -947,20 +947,23 @@ pub fn render(summary: &Summary) -> String {
     text
 }
 
-pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, steps: &[std::path::PathBuf]) -> Result<Summary> {
+/// The command line that the report quotes, with the options that differ from their defaults.
+pub fn command_line(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, steps: &[std::path::PathBuf]) -> String {
     let mut command = format!("pirb bench {} --report {}", plan_path.display(), report.display());
-    if store_path != Path::new(flow::STORE) {
-        let _ = write!(command, " --store {}", store_path.display());
-    }
+    command.push_str(&flow::store_option(store_path, &flow::default_store(plan_path)));
     if folder != Path::new(FOLDER) {
         let _ = write!(command, " --folder {}", folder.display());
     }
     for step in steps {
         let _ = write!(command, " --step {}", step.display());
     }
+    command
+}
+
+pub fn bench(plan_path: &Path, store_path: &Path, folder: &Path, report: &Path, steps: &[std::path::PathBuf]) -> Result<Summary> {
     let mut summary = Summary {
         plan: plan_path.display().to_string(),
-        command,
+        command: command_line(plan_path, store_path, folder, report, steps),
         cores: std::thread::available_parallelism().context("the number of cores")?.get(),
         load_average: std::fs::read_to_string("/proc/loadavg").ok().and_then(|text| text.split_whitespace().next().map(str::to_string)),
         ..Summary::default()
@@ -1256,6 +1259,24 @@ mod tests {
         assert!(separate_rows(true, "No. of Data Rows : 10\nNo. of Data Rows : 12\n").is_err());
         assert!(separate_rows(true, "doAnalyses: TRAN:  Timestep too small\nNo. of Data Rows : 10\n").is_err());
         assert!(separate_rows(true, "Error: unknown subckt: x_dut\nNo. of Data Rows : 10\n").is_err());
+    }
+
+    #[test]
+    fn the_command_line_names_a_store_other_than_the_default() {
+        let line = |plan: &str, store: &str| command_line(Path::new(plan), Path::new(store), Path::new(FOLDER), Path::new("doc/bench.rst"), &[]);
+        assert_eq!(line("plans/ci.toml", "build/pirb.sqlite"), "pirb bench plans/ci.toml --report doc/bench.rst");
+        assert_eq!(line("plans/ci.toml", "/tmp/other.sqlite"), "pirb bench plans/ci.toml --report doc/bench.rst --store /tmp/other.sqlite");
+
+        // the release plan's default store lies in its own output folder
+        assert_eq!(line("plans/release.toml", "build/release/pirb.sqlite"), "pirb bench plans/release.toml --report doc/bench.rst");
+        assert_eq!(line("plans/release.toml", "build/pirb.sqlite"), "pirb bench plans/release.toml --report doc/bench.rst --store build/pirb.sqlite");
+
+        // a plan that can't be read falls back on the shared store
+        assert_eq!(line("tests/cases/missing.toml", "build/pirb.sqlite"), "pirb bench tests/cases/missing.toml --report doc/bench.rst");
+
+        let steps = [std::path::PathBuf::from("build/old.sqlite")];
+        let text = command_line(Path::new("plans/ci.toml"), Path::new("build/pirb.sqlite"), Path::new("/tmp/bench"), Path::new("doc/bench.rst"), &steps);
+        assert_eq!(text, "pirb bench plans/ci.toml --report doc/bench.rst --folder /tmp/bench --step build/old.sqlite");
     }
 
     #[test]
