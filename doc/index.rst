@@ -77,6 +77,9 @@ corner, followed by the option set's name and then the model set's name, each
 left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
 ``tt-gear`` and ``tt-older-models``, against the baseline ``tt``.
 
+The values in the table below are read from ``plans/ci.toml`` itself, and
+"(default)" marks a key that the file leaves out.
+
 .. list-table:: Plan keys
    :header-rows: 1
    :widths: 28 32 40
@@ -100,7 +103,9 @@ left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
      - ``build`` (default)
      - folder of everything the plan's commands write (see Output folder)
    * - ``sweep.new``, ``sweep.multiply``, ``sweep.add``
-     - ``new`` over sky130hd, tt, default, inv_8 and a21oi_2
+     - ``new`` over sky130hdll, tt, default and the cells inv_8, a21oi_2,
+       nand2_1 and buf_1, and ``add`` of sky130hd, tt, default and the cells
+       inv_8, nand2_1 and buf_1
      - the sweep
    * - ``options.NAME.init``
      - ``set ngbehavior=hsa``, ``set ng_nomodcheck``, ``set num_threads=1``
@@ -163,6 +168,56 @@ The release run therefore simulates the cells of the CI sample again.
      - ``pirb check unseen`` and ``pirb check shipped``
    * - ``OUTPUT/runs/batch/``, ``OUTPUT/runs/paths/``
      - ``pirb check unseen`` and ``pirb check paths``
+
+Source layout
+-------------
+
+The source is placed in five folders of modules and two files at the top of
+``src``.
+
+.. list-table:: Source layout
+   :header-rows: 1
+   :widths: 22 78
+
+   * - path
+     - contents
+   * - ``src/kits``
+     - the inputs of a run: the cells file with its functions, arcs and
+       hidden-power side states (``cells``), kit files, corners and the
+       Liberty header (``kit``), the CDL reader of plain cells (``cdl``), the
+       files that a deck makes ngspice read (``includes``), plans with their
+       sweep, jobs, tags and pairs (``sweep``) and the cell survey of
+       ``pirb kits`` (``survey``)
+   * - ``src/simulation``
+     - everything from a case to its raw result: case setup, waveforms and
+       breakpoints (``cases``), the session deck (``deck``), case keys
+       (``key``), crossings and charge integration in ngspice's data callback
+       (``measure``), the libngspice binding (``ngspice``), the runner with its
+       store lookup and worker processes (``run``), the SQLite store and its
+       lock (``store``) and the worker's session (``worker``)
+   * - ``src/tables``
+     - load search, first grid and refinement (``grid``), table interpolation
+       (``interp``), figures and table assembly from raw results, pin
+       capacitance included (``table``), the Liberty writer (``liberty``) and
+       the reader of cells, pins and tables of a written or shipped Liberty
+       file (``libread``)
+   * - ``src/checks``
+     - the unseen-point check (``unseen``), the shipped-table check
+       (``reference``), the timed-path check (``paths``), the mapping check
+       (``mapping``), ``pirb bench`` (``bench``) and the CSV helpers of the
+       per-cell figures that the checks write and the release report reads
+       (``figures``)
+   * - ``src/reports``
+     - the diff (``diff``), the release report of ``pirb report``
+       (``report``) and the reStructuredText tables and headings of every
+       page (``rst``)
+   * - ``src/flow.rs``
+     - the parts of a run that several commands share: job setup, the paths
+       under the output folder and the default store, removal of old outputs,
+       Liberty from characterised cells or from the store, and the diff's
+       points
+   * - ``src/main.rs``
+     - the ``pirb`` command line and the sequence of each subcommand
 
 Kits and cells
 ==============
@@ -1824,7 +1879,7 @@ Commands
    * - ``pirb report PLAN --signoff FOLDER [--signoff FOLDER ...] --report FILE [--store FILE]``
      - writes the page of the plan's latest run (see Release report). It
        exits non-zero, writing nothing, on a missing or garbled input
-   * - ``pirb bench PLAN --report FILE [--store FILE] [--step FILE ...]``
+   * - ``pirb bench PLAN --report FILE [--store FILE] [--folder DIR] [--step FILE ...]``
      - times a fixed sample of the plan's cases in sessions and as separate
        ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
        the plan's CPU time from its last run, and writes the report. It exits
@@ -1834,7 +1889,8 @@ Commands
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
 ``--store`` defaults to ``pirb.sqlite`` in the plan's output folder, which the
-checks always use. The checks judge the libraries of the tags that a plan
+checks always use. The command line that the diff page and the bench report
+quote names ``--store`` only for a store other than that default. The checks judge the libraries of the tags that a plan
 builds in full, and fail on a plan that builds none.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
@@ -1858,9 +1914,10 @@ advice to run ``signoff extract``.
    * - ``test``
      - ``cargo test --release --locked``
    * - ``extract``
-     - ``signoff extract signoff/hd.toml`` of sky130_fd_sc_hd__inv_8 and
-       sky130_fd_sc_hd__a21oi_2, and ``signoff extract signoff/hdll.toml`` of
-       sky130_fd_sc_hdll__inv_8
+     - ``signoff extract signoff/hd.toml`` of sky130_fd_sc_hd__inv_8,
+       a21oi_2, nand2_1 and buf_1 (``$(CELLS)``), and
+       ``signoff extract signoff/hdll.toml`` of sky130_fd_sc_hdll__inv_8,
+       nand2_1 and buf_1 (``$(HDLL_CELLS)``)
    * - ``run``
      - build, extract and ``pirb run $(PLAN) --jobs $(JOBS)``
    * - ``diff``
@@ -1876,8 +1933,8 @@ advice to run ``signoff extract``.
    * - ``signoff``
      - ``signoff run`` of ``signoff/hd.toml`` and ``signoff/hdll.toml``
    * - ``check``
-     - the test command: ``test``, ``run``, ``diff``, ``checks`` and
-       ``signoff``
+     - the test command: ``extract``, ``test``, ``run``, ``diff``,
+       ``checks`` and ``signoff``
    * - ``extract-release``
      - ``signoff extract`` of the release cells, ``$(RELEASE_HD_CELLS)`` with
        ``signoff/hd-release.toml`` and ``$(RELEASE_HDLL_CELLS)`` with
