@@ -1,5 +1,5 @@
 use std::os::fd::AsRawFd;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OptionalExtension, TransactionBehavior};
@@ -9,6 +9,7 @@ use crate::kits::sweep::Job;
 
 pub struct Store {
     connection: Connection,
+    path: PathBuf,
 }
 
 /// A case as the store keeps it.
@@ -96,17 +97,46 @@ create table if not exists run_limits (
 );
 ";
 
-/// A store held by a live run. The lock file stays after the run, and the operating
-/// system drops the lock when the process ends, so a crashed run never leaves the store held.
+/// A store held by a live run or unseen-point check. The lock file stays after the run,
+/// and the operating system drops the lock when the process ends, so a crashed run never
+/// leaves the store held.
 pub struct Lock {
     _file: std::fs::File,
 }
 
-pub fn lock(store: &Path) -> Result<Lock> {
-    let path = store.with_file_name(format!("{}.lock", store.file_name().context("a store path without a file name")?.to_string_lossy()));
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder)?;
+/// The store's own path with every link resolved. A store that does not exist yet is
+/// resolved through the links that do, so that a first run and a run through a link to
+/// its folder or file share one lock.
+fn resolve(store: &Path) -> Result<PathBuf> {
+    let mut path = std::path::absolute(store).with_context(|| format!("resolving the store path {}", store.display()))?;
+
+    // a dangling link is followed by hand, as far as the kernel would follow it
+    for _ in 0..40 {
+        match path.canonicalize() {
+            Ok(found) => return Ok(found),
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("resolving the store path {}", path.display()));
+            }
+            Err(_) => {}
+        }
+        let (Some(folder), Some(name)) = (path.parent(), path.file_name()) else { break };
+        match std::fs::read_link(&path) {
+            Ok(target) => path = folder.join(target),
+            Err(_) => {
+                let folder = folder.canonicalize().with_context(|| format!("resolving the store's folder {}", folder.display()))?;
+                return Ok(folder.join(name));
+            }
+        }
     }
+    bail!("the store path {} has too many levels of links", store.display())
+}
+
+pub fn lock(store: &Path) -> Result<Lock> {
+    if let Some(folder) = store.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create the store's folder {}", folder.display()))?;
+    }
+    let resolved = resolve(store)?;
+    let path = resolved.with_file_name(format!("{}.lock", resolved.file_name().context("a store path without a file name")?.to_string_lossy()));
     let file = std::fs::OpenOptions::new()
         .create(true)
         .truncate(false)
@@ -116,7 +146,7 @@ pub fn lock(store: &Path) -> Result<Lock> {
     if unsafe { libc::flock(file.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
         let error = std::io::Error::last_os_error();
         if error.raw_os_error() == Some(libc::EWOULDBLOCK) {
-            bail!("the store {} is held by another pirb run (lock file {})", store.display(), path.display());
+            bail!("the store {} is held by another pirb run or unseen-point check (lock file {})", store.display(), path.display());
         }
         return Err(error).with_context(|| format!("locking {}", path.display()));
     }
@@ -146,168 +176,199 @@ impl Store {
         transaction.execute_batch(SCHEMA).with_context(context)?;
         transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
         transaction.commit().with_context(context)?;
-        Ok(Store { connection })
+        Ok(Store { connection, path: path.to_path_buf() })
     }
 
     pub fn begin_run(&self, tag: &str, plan: &str, options: &str, simulator: &str) -> Result<i64> {
-        let started = format!("{:?}", std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?);
-        self.connection.execute(
-            "insert into runs (tag, plan, options, simulator, started) values (?1, ?2, ?3, ?4, ?5)",
-            params![tag, plan, options, simulator, started],
-        )?;
-        Ok(self.connection.last_insert_rowid())
+        self.named(|connection| {
+            let started = format!("{:?}", std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?);
+            connection.execute(
+                "insert into runs (tag, plan, options, simulator, started) values (?1, ?2, ?3, ?4, ?5)",
+                params![tag, plan, options, simulator, started],
+            )?;
+            Ok(connection.last_insert_rowid())
+        })
     }
 
     /// The newest run of a plan by its name.
     pub fn latest_run(&self, plan: &str) -> Result<Option<i64>> {
-        Ok(self.connection.query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))?)
+        self.named(|connection| {
+            Ok(connection.query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))?)
+        })
     }
 
     /// Records one model load of a run's worker sessions.
     pub fn record_load(&self, run: i64, job: &str, seconds: f64) -> Result<()> {
-        self.connection.execute("insert into sessions (run, job, seconds) values (?1, ?2, ?3)", params![run, job, seconds])?;
-        Ok(())
+        self.named(|connection| {
+            connection.execute("insert into sessions (run, job, seconds) values (?1, ?2, ?3)", params![run, job, seconds])?;
+            Ok(())
+        })
     }
 
     pub fn record_axis_points(&self, run: i64, axis_points: usize) -> Result<()> {
-        self.connection.execute("insert or replace into run_limits (run, axis_points) values (?1, ?2)", params![run, axis_points as i64])?;
-        Ok(())
+        self.named(|connection| {
+            connection.execute("insert or replace into run_limits (run, axis_points) values (?1, ?2)", params![run, axis_points as i64])?;
+            Ok(())
+        })
     }
 
     /// The raw result of a case that passed, if the store has one.
     pub fn result(&self, key: &str) -> Result<Option<Raw>> {
-        let text: Option<String> = self
-            .connection
-            .query_row(
-                "select results.raw from results join cases using (key) where key = ?1 and cases.status = 'ok'",
-                params![key],
-                |row| row.get(0),
-            )
-            .optional()?;
-        match text {
-            Some(text) => Ok(Some(serde_json::from_str(&text).with_context(|| format!("garbled result of case {key}"))?)),
-            None => Ok(None),
-        }
+        self.named(|connection| {
+            let text: Option<String> = connection
+                .query_row(
+                    "select results.raw from results join cases using (key) where key = ?1 and cases.status = 'ok'",
+                    params![key],
+                    |row| row.get(0),
+                )
+                .optional()?;
+            match text {
+                Some(text) => Ok(Some(serde_json::from_str(&text).with_context(|| format!("garbled result of case {key}"))?)),
+                None => Ok(None),
+            }
+        })
     }
 
     pub fn record(&mut self, case: &CaseRow, run: i64, outcome: &std::result::Result<Raw, String>, seconds: f64) -> Result<()> {
-        let transaction = self.connection.transaction()?;
-        let (status, error) = match outcome {
-            Ok(_) => ("ok", None),
-            Err(message) => ("failed", Some(message.clone())),
-        };
-        transaction.execute(
-            "insert or replace into cases (key, kit, tag, corner, options, models, cell, arc, edge, slew, load, status, error, run, seconds)
-             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11, ?12, ?13, ?14, ?15)",
-            params![
-                case.key,
-                case.kit,
-                case.tag,
-                case.corner,
-                case.options,
-                case.models,
-                case.cell,
-                case.arc,
-                case.edge,
-                case.slew,
-                case.load,
-                status,
-                error,
-                run,
-                seconds
-            ],
-        )?;
-        match outcome {
-            Ok(raw) => {
-                transaction.execute("insert or replace into results (key, raw) values (?1, ?2)", params![case.key, serde_json::to_string(raw)?])?;
+        self.named_mut(|connection| {
+            let transaction = connection.transaction()?;
+            let (status, error) = match outcome {
+                Ok(_) => ("ok", None),
+                Err(message) => ("failed", Some(message.clone())),
+            };
+            transaction.execute(
+                "insert or replace into cases (key, kit, tag, corner, options, models, cell, arc, edge, slew, load, status, error, run, seconds)
+                 values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11, ?12, ?13, ?14, ?15)",
+                params![
+                    case.key,
+                    case.kit,
+                    case.tag,
+                    case.corner,
+                    case.options,
+                    case.models,
+                    case.cell,
+                    case.arc,
+                    case.edge,
+                    case.slew,
+                    case.load,
+                    status,
+                    error,
+                    run,
+                    seconds
+                ],
+            )?;
+            match outcome {
+                Ok(raw) => {
+                    transaction.execute("insert or replace into results (key, raw) values (?1, ?2)", params![case.key, serde_json::to_string(raw)?])?;
+                }
+                Err(_) => {
+                    transaction.execute("delete from results where key = ?1", params![case.key])?;
+                }
             }
-            Err(_) => {
-                transaction.execute("delete from results where key = ?1", params![case.key])?;
-            }
-        }
-        transaction.commit()?;
-        Ok(())
+            transaction.commit()?;
+            Ok(())
+        })
     }
 
     pub fn save_grid(&self, job: &Job, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
-        self.connection.execute(
-            "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
-             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10)",
-            params![
-                job.kit,
-                job.tag,
-                job.corner,
-                job.options,
-                job.models,
-                job.cell,
-                arc,
-                serde_json::to_string(&grid.slews)?,
-                serde_json::to_string(&grid.loads)?,
-                left_out
-            ],
-        )?;
-        Ok(())
+        self.named(|connection| {
+            connection.execute(
+                "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
+                 values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10)",
+                params![
+                    job.kit,
+                    job.tag,
+                    job.corner,
+                    job.options,
+                    job.models,
+                    job.cell,
+                    arc,
+                    serde_json::to_string(&grid.slews)?,
+                    serde_json::to_string(&grid.loads)?,
+                    left_out
+                ],
+            )?;
+            Ok(())
+        })
     }
 
     /// A stored grid of a tag and, where its table missed, the reason it was left out.
     pub fn grid(&self, kit: &str, tag: &str, cell: &str, arc: &str) -> Result<Option<(Grid, Option<String>)>> {
-        let row: Option<(String, String, Option<String>)> = self
-            .connection
-            .query_row(
-                "select slews, loads, left_out from grids where kit = ?1 and tag = ?2 and cell = ?3 and arc = ?4",
-                params![kit, tag, cell, arc],
-                |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)),
-            )
-            .optional()?;
-        match row {
-            Some((slews, loads, left_out)) => {
-                let garbled = || format!("the stored grid of {kit} {tag} {cell} {arc} is garbled");
-                let grid = Grid { slews: serde_json::from_str(&slews).with_context(garbled)?, loads: serde_json::from_str(&loads).with_context(garbled)? };
-                if grid.slews.len() < 2 || grid.loads.is_empty() {
-                    bail!("the stored grid of {kit} {tag} {cell} {arc} is incomplete");
+        self.named(|connection| {
+            let row: Option<(String, String, Option<String>)> = connection
+                .query_row(
+                    "select slews, loads, left_out from grids where kit = ?1 and tag = ?2 and cell = ?3 and arc = ?4",
+                    params![kit, tag, cell, arc],
+                    |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)),
+                )
+                .optional()?;
+            match row {
+                Some((slews, loads, left_out)) => {
+                    let garbled = || format!("the stored grid of {kit} {tag} {cell} {arc} is garbled");
+                    let grid = Grid { slews: serde_json::from_str(&slews).with_context(garbled)?, loads: serde_json::from_str(&loads).with_context(garbled)? };
+                    if grid.slews.len() < 2 || grid.loads.is_empty() {
+                        bail!("the stored grid of {kit} {tag} {cell} {arc} is incomplete");
+                    }
+                    Ok(Some((grid, left_out)))
                 }
-                Ok(Some((grid, left_out)))
+                None => Ok(None),
             }
-            None => Ok(None),
-        }
+        })
     }
 
     /// The corner, option set and model set of the job whose grids a tag of a cell has,
     /// if the store holds any.
     pub fn grid_job(&self, kit: &str, tag: &str, cell: &str) -> Result<Option<Job>> {
-        let mut statement = self.connection.prepare("select distinct corner, options, models from grids where kit = ?1 and tag = ?2 and cell = ?3")?;
-        let found: Vec<(String, String, String)> =
-            statement.query_map(params![kit, tag, cell], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?.collect::<rusqlite::Result<_>>()?;
-        match found.as_slice() {
-            [] => Ok(None),
-            [(corner, options, models)] => Ok(Some(Job {
-                kit: kit.to_string(),
-                corner: corner.clone(),
-                options: options.clone(),
-                models: models.clone(),
-                cell: cell.to_string(),
-                tag: tag.to_string(),
-                library: true,
-            })),
-            _ => bail!("the grids of {kit} {tag} {cell} record {} different jobs", found.len()),
-        }
+        self.named(|connection| {
+            let mut statement = connection.prepare("select distinct corner, options, models from grids where kit = ?1 and tag = ?2 and cell = ?3")?;
+            let found: Vec<(String, String, String)> =
+                statement.query_map(params![kit, tag, cell], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?.collect::<rusqlite::Result<_>>()?;
+            match found.as_slice() {
+                [] => Ok(None),
+                [(corner, options, models)] => Ok(Some(Job {
+                    kit: kit.to_string(),
+                    corner: corner.clone(),
+                    options: options.clone(),
+                    models: models.clone(),
+                    cell: cell.to_string(),
+                    tag: tag.to_string(),
+                    library: true,
+                })),
+                _ => bail!("the grids of {kit} {tag} {cell} record {} different jobs", found.len()),
+            }
+        })
     }
 
     pub fn batch(&self, key: &str) -> Result<Option<String>> {
-        Ok(self.connection.query_row("select output from batches where key = ?1", params![key], |row| row.get(0)).optional()?)
+        self.named(|connection| {
+            Ok(connection.query_row("select output from batches where key = ?1", params![key], |row| row.get(0)).optional()?)
+        })
     }
 
     pub fn save_batch(&self, key: &str, deck: &str, output: &str) -> Result<()> {
-        self.connection.execute("insert or replace into batches (key, deck, output) values (?1, ?2, ?3)", params![key, deck, output])?;
-        Ok(())
+        self.named(|connection| {
+            connection.execute("insert or replace into batches (key, deck, output) values (?1, ?2, ?3)", params![key, deck, output])?;
+            Ok(())
+        })
     }
 
     /// Seconds spent per cell in the cases of a run, with the count of cases.
     pub fn run_costs(&self, run: i64) -> Result<Vec<(String, i64, f64)>> {
-        let mut statement =
-            self.connection.prepare("select cell, count(*), sum(seconds) from cases where run = ?1 group by cell order by cell")?;
-        let rows = statement.query_map(params![run], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?;
-        Ok(rows.collect::<rusqlite::Result<_>>()?)
+        self.named(|connection| {
+            let mut statement =
+                connection.prepare("select cell, count(*), sum(seconds) from cases where run = ?1 group by cell order by cell")?;
+            let rows = statement.query_map(params![run], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))?;
+            Ok(rows.collect::<rusqlite::Result<_>>()?)
+        })
+    }
+
+    /// Runs a step on the connection and names the store in its error, such as a full disk.
+    fn named<T>(&self, step: impl FnOnce(&Connection) -> Result<T>) -> Result<T> {
+        step(&self.connection).with_context(|| format!("the store {}", self.path.display()))
+    }
+
+    fn named_mut<T>(&mut self, step: impl FnOnce(&mut Connection) -> Result<T>) -> Result<T> {
+        step(&mut self.connection).with_context(|| format!("the store {}", self.path.display()))
     }
 }
 
@@ -425,6 +486,59 @@ mod tests {
         assert!(error.contains(&format!("the store {} is held by", path.display())), "{error}");
         drop(held);
         lock(&path).unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_held_store_is_refused_through_links() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-links-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("real")).unwrap();
+        let path = folder.join("real").join("pirb.sqlite");
+        std::os::unix::fs::symlink(folder.join("real"), folder.join("linked")).unwrap();
+        std::os::unix::fs::symlink(&path, folder.join("alias.sqlite")).unwrap();
+        let others = [folder.join("linked").join("pirb.sqlite"), folder.join("alias.sqlite"), folder.join("linked").join("..").join("real").join("pirb.sqlite")];
+
+        // before the first run the link to the file dangles, after it the store exists
+        let held = lock(&path).unwrap();
+        for round in ["no store", "a store"] {
+            for other in &others {
+                match lock(other) {
+                    Ok(_) => panic!("{} was locked beside {} with {round}", other.display(), path.display()),
+                    Err(error) => assert!(format!("{error:#}").contains(&format!("the store {} is held by", other.display())), "{error:#}"),
+                }
+            }
+            drop(Store::open(&path).unwrap());
+        }
+        drop(held);
+        for other in &others {
+            drop(lock(other).unwrap());
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_full_store_names_its_file() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-full-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("pirb.sqlite");
+        let mut store = Store::open(&path).unwrap();
+        let run = store.begin_run("tt", "case", "default", "none").unwrap();
+
+        // the store may grow no further than it is, as on a full disk
+        let pages: i64 = store.connection.pragma_query_value(None, "page_count", |row| row.get(0)).unwrap();
+        store.connection.pragma_update(None, "max_page_count", pages).unwrap();
+        let raw = Raw { window: 1e-9, ..Raw::default() };
+        let mut failed = None;
+        for index in 0..100 {
+            if let Err(error) = store.record(&row(&format!("{index}{}", "k".repeat(2000))), run, &Ok(raw.clone()), 0.1) {
+                failed = Some(format!("{error:#}"));
+                break;
+            }
+        }
+        let error = failed.expect("100 cases went into a store that cannot grow");
+        assert!(error.contains(&format!("the store {}", path.display())) && error.contains("database or disk is full"), "{error}");
+        drop(store);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
