@@ -109,3 +109,68 @@ fn sessions_are_kept_across_rounds() {
     drop(runner);
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+fn runner_in(folder: &std::path::Path, jobs: usize) -> (Vec<pirb::simulation::cases::Setup>, pirb::simulation::run::Runner) {
+    let _ = std::fs::remove_dir_all(folder);
+    let plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    let simulator = pirb::simulation::ngspice::library_identity().unwrap();
+    let setups = pirb::flow::setups(&plan, &simulator).unwrap();
+    let store = pirb::simulation::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
+    let run = store.begin_run("faults", "plans/ci.toml", "default", &simulator).unwrap();
+    let mut runner = pirb::simulation::run::Runner::new(store, run, jobs, folder.join("runs")).unwrap();
+    runner.executable = std::path::PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
+    (setups, runner)
+}
+
+fn timed_request(setups: &[pirb::simulation::cases::Setup], setup: usize, load: f64) -> pirb::simulation::run::Request {
+    let arc = setups[setup].arcs.iter().find(|arc| !arc.is_hidden()).unwrap().name();
+    let point = pirb::simulation::cases::Point { arc, rising: true, slew: 10e-12, load, expected: Some(5e-12) };
+    let (spec, row) = setups[setup].case(&point).unwrap();
+    pirb::simulation::run::Request { setup, spec, row }
+}
+
+#[test]
+fn a_failing_store_ends_the_workers() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-failing-{}", std::process::id()));
+    let (setups, mut runner) = runner_in(&folder, 2);
+    let store = folder.join("pirb.sqlite");
+    let requests = [0, 1].into_iter().flat_map(|setup| [0.5e-15, 0.6e-15, 0.7e-15].map(|load| timed_request(&setups, setup, load))).collect();
+
+    // another connection makes every case row fail, as a full disk would
+    let other = rusqlite::Connection::open(&store).unwrap();
+    other.execute_batch("create trigger refuse before insert on cases begin select raise(abort, 'no room for the case'); end;").unwrap();
+    let error = format!("{:#}", runner.execute(&setups, requests).expect_err("the run wrote into a store that refuses cases"));
+    assert!(error.contains(&format!("the store {}", store.display())) && error.contains("no room for the case"), "{error}");
+
+    // each worker names its pid on the first line of its worker.err
+    let mut pids = Vec::new();
+    for entry in std::fs::read_dir(&runner.folder).unwrap() {
+        let text = std::fs::read_to_string(entry.unwrap().path().join("worker.err")).unwrap_or_default();
+        if let Some(pid) = text.lines().next().and_then(|line| line.strip_prefix("pirb worker ")).and_then(|rest| rest.split(' ').next()) {
+            pids.push(pid.to_string());
+        }
+    }
+    let alive: Vec<&String> = pids.iter().filter(|pid| std::path::Path::new("/proc").join(pid).exists()).collect();
+    assert!(!pids.is_empty(), "no worker named itself in {}", runner.folder.display());
+    assert!(alive.is_empty(), "workers {alive:?} of {pids:?} outlived the failed run");
+    drop(runner);
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+#[test]
+fn a_lost_worker_names_its_folder_and_log() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-lost-{}", std::process::id()));
+    let (setups, mut runner) = runner_in(&folder, 1);
+
+    // the case's own alter lines kill the worker while it runs the case
+    let mut doomed = timed_request(&setups, 0, 0.5e-15);
+    let script = std::env::current_dir().unwrap().join("tests/cases/kill_worker.sh");
+    doomed.spec.alter.push(format!("shell sh {}", script.display()));
+    let error = format!("{:#}", runner.execute(&setups, vec![doomed.clone()]).expect_err("a killed worker passed its case"));
+    let worker = runner.folder.join("w0");
+    assert!(error.contains(&format!("the worker in {}", worker.display())), "{error}");
+    assert!(error.contains("SIGKILL"), "{error}");
+    assert!(error.contains(&format!("case {}", doomed.spec.key)), "{error}");
+    drop(runner);
+    std::fs::remove_dir_all(folder).unwrap();
+}

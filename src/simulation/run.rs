@@ -1,9 +1,9 @@
-use std::collections::{BTreeMap, VecDeque};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::io::{BufRead, BufReader, Lines, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::process::{Child, ChildStdin, ChildStdout, Command, ExitStatus, Stdio};
 use std::sync::mpsc;
-use std::sync::{Arc as Shared, Mutex};
+use std::sync::{Arc as Shared, Mutex, PoisonError};
 use std::time::Instant;
 
 use anyhow::{bail, Result};
@@ -48,20 +48,61 @@ impl Chunk {
     }
 }
 
+/// The pids of a runner's live workers. A stop kills every listed worker, and a worker
+/// that starts after it is killed as it is listed.
+#[derive(Default)]
+struct Workers {
+    stopped: bool,
+    pids: BTreeSet<u32>,
+}
+
+impl Workers {
+    fn stop(&mut self) {
+        self.stopped = true;
+        for pid in &self.pids {
+            unsafe { libc::kill(*pid as libc::pid_t, libc::SIGKILL) };
+        }
+    }
+}
+
 /// A worker process with its session loaded, kept for the next chunk of the same
-/// session. Dropping it closes its stdin, which ends the worker after its current case.
+/// session. Dropping it kills and reaps the worker.
 struct Live {
     child: Child,
     stdin: Option<ChildStdin>,
     replies: Lines<BufReader<ChildStdout>>,
     identity: String,
-    errors: PathBuf,
+    folder: PathBuf,
+    workers: Shared<Mutex<Workers>>,
+}
+
+impl Live {
+    /// Takes the worker off the list before waiting for it, so that a stop never
+    /// signals a reaped pid that the system may have given to another process.
+    fn reap(&mut self) -> std::io::Result<ExitStatus> {
+        self.workers.lock().unwrap_or_else(PoisonError::into_inner).pids.remove(&self.child.id());
+        self.child.wait()
+    }
+
+    /// The end of the worker's own log, for the message of a worker that was lost.
+    fn last_words(&self) -> String {
+        let path = self.folder.join("worker.err");
+        match std::fs::read_to_string(&path) {
+            Err(error) => format!("its worker.err cannot be read ({error})"),
+            Ok(text) if text.trim().is_empty() => "its worker.err is empty".to_string(),
+            Ok(text) => {
+                let lines: Vec<&str> = text.lines().collect();
+                format!("its worker.err ends: {}", lines[lines.len().saturating_sub(8)..].join(" | "))
+            }
+        }
+    }
 }
 
 impl Drop for Live {
     fn drop(&mut self) {
         drop(self.stdin.take());
-        let _ = self.child.wait();
+        let _ = self.child.kill();
+        let _ = self.reap();
     }
 }
 
@@ -88,6 +129,7 @@ pub struct Runner {
     pub case_seconds: BTreeMap<String, f64>,
     /// Idle workers with their sessions loaded, kept for later chunks of their jobs.
     idle: Vec<Live>,
+    workers: Shared<Mutex<Workers>>,
     started: Shared<std::sync::atomic::AtomicUsize>,
 }
 
@@ -112,13 +154,23 @@ impl Runner {
             spent: BTreeMap::new(),
             case_seconds: BTreeMap::new(),
             idle: Vec::new(),
+            workers: Shared::new(Mutex::new(Workers::default())),
             started: Shared::new(std::sync::atomic::AtomicUsize::new(0)),
         })
     }
 
     /// Answers every request, from the store where it can and by workers otherwise.
-    /// Any failed case makes this return an error that lists each failure's text.
+    /// Any failed case makes this return an error that lists each failure's text. On
+    /// every error the runner's workers are killed and reaped before it returns.
     pub fn execute(&mut self, setups: &[Setup], requests: Vec<Request>) -> Result<BTreeMap<String, Raw>> {
+        let answered = self.answer(setups, requests);
+        if answered.is_err() {
+            self.idle.clear();
+        }
+        answered
+    }
+
+    fn answer(&mut self, setups: &[Setup], requests: Vec<Request>) -> Result<BTreeMap<String, Raw>> {
         let mut answers = BTreeMap::new();
         let mut misses: BTreeMap<usize, Vec<Vec<Request>>> = BTreeMap::new();
         for request in requests {
@@ -189,9 +241,10 @@ impl Runner {
         let (sender, receiver) = mpsc::channel();
         let pool = Shared::new(Mutex::new(std::mem::take(&mut self.idle)));
         let keep = IDLE_PER_SLOT * self.jobs;
+        self.workers.lock().unwrap().stopped = false;
         let mut threads = Vec::new();
         for _ in 0..self.jobs {
-            let (queue, pool, sender, started) = (queue.clone(), pool.clone(), sender.clone(), self.started.clone());
+            let (queue, pool, sender, started, workers) = (queue.clone(), pool.clone(), sender.clone(), self.started.clone(), self.workers.clone());
             let (base, executable) = (self.folder.clone(), self.executable.clone());
             threads.push(std::thread::spawn(move || loop {
                 let (chunk, worker) = {
@@ -205,7 +258,7 @@ impl Runner {
                     Some(_) => base.clone(),
                     None => base.join(format!("w{}", started.fetch_add(1, std::sync::atomic::Ordering::SeqCst))),
                 };
-                if let Some(worker) = run_chunk(&executable, &folder, worker, chunk, &sender) {
+                if let Some(worker) = run_chunk(&executable, &folder, worker, chunk, &sender, &workers) {
                     let mut idle = pool.lock().unwrap();
                     idle.push(worker);
                     while idle.len() > keep {
@@ -216,9 +269,37 @@ impl Runner {
         }
         drop(sender);
 
-        // record results as they arrive
-        let mut done = 0;
+        // A store that fails ends the round at once. No further chunk starts and the
+        // running workers are killed, which would otherwise finish their chunks unheard.
         let mut per_cell: BTreeMap<String, (f64, usize)> = BTreeMap::new();
+        let recorded = self.record_events(receiver, total, &mut answers, &mut per_cell);
+        if recorded.is_err() {
+            queue.lock().unwrap_or_else(PoisonError::into_inner).clear();
+            self.workers.lock().unwrap_or_else(PoisonError::into_inner).stop();
+        }
+        let panicked = threads.into_iter().map(std::thread::JoinHandle::join).filter(Result::is_err).count();
+        self.idle = std::mem::take(&mut *pool.lock().unwrap_or_else(PoisonError::into_inner));
+        recorded?;
+        if panicked > 0 {
+            bail!("{panicked} worker threads panicked");
+        }
+        for (cell, (seconds, count)) in per_cell {
+            self.seconds.insert(cell, seconds / count as f64);
+        }
+        if !self.failures.is_empty() {
+            bail!("{} cases failed:\n{}", self.failures.len(), self.failures.join("\n"));
+        }
+        Ok(answers)
+    }
+
+    fn record_events(
+        &mut self,
+        receiver: mpsc::Receiver<Event>,
+        total: usize,
+        answers: &mut BTreeMap<String, Raw>,
+        per_cell: &mut BTreeMap<String, (f64, usize)>,
+    ) -> Result<()> {
+        let mut done = 0;
         for event in receiver {
             match event {
                 Event::Loaded { job, label, seconds } => {
@@ -254,17 +335,7 @@ impl Runner {
                 }
             }
         }
-        for thread in threads {
-            thread.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))?;
-        }
-        self.idle = std::mem::take(&mut *pool.lock().unwrap());
-        for (cell, (seconds, count)) in per_cell {
-            self.seconds.insert(cell, seconds / count as f64);
-        }
-        if !self.failures.is_empty() {
-            bail!("{} cases failed:\n{}", self.failures.len(), self.failures.join("\n"));
-        }
-        Ok(answers)
+        Ok(())
     }
 }
 
@@ -285,15 +356,6 @@ fn fail_all(requests: &[Request], message: &str, sender: &mpsc::Sender<Event>) {
     }
 }
 
-fn tail(path: &Path) -> String {
-    let text = match std::fs::read_to_string(path) {
-        Ok(text) => text,
-        Err(error) => return format!("no worker log at {}: {error}", path.display()),
-    };
-    let lines: Vec<&str> = text.lines().collect();
-    lines[lines.len().saturating_sub(8)..].join(" | ")
-}
-
 /// The next chunk: the longest of a session that an idle worker holds, else the longest.
 fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, idle: &[String]) -> Option<Chunk> {
     let mut queue = queue.lock().unwrap();
@@ -304,7 +366,7 @@ fn take_chunk(queue: &Mutex<VecDeque<Chunk>>, idle: &[String]) -> Option<Chunk> 
 }
 
 /// Starts a worker on a chunk's session and waits for its model load.
-fn start(executable: &Path, folder: &Path, chunk: &Chunk, sender: &mpsc::Sender<Event>) -> std::result::Result<Live, String> {
+fn start(executable: &Path, folder: &Path, chunk: &Chunk, sender: &mpsc::Sender<Event>, workers: &Shared<Mutex<Workers>>) -> std::result::Result<Live, String> {
     std::fs::create_dir_all(folder)
         .and_then(|_| std::fs::write(folder.join("session.sp"), &chunk.deck_text))
         .map_err(|error| format!("cannot write the session deck: {error}"))?;
@@ -319,9 +381,25 @@ fn start(executable: &Path, folder: &Path, chunk: &Chunk, sender: &mpsc::Sender<
         .stderr(stderr)
         .spawn()
         .map_err(|error| format!("cannot start a worker: {error}"))?;
+    {
+        let mut listed = workers.lock().unwrap_or_else(PoisonError::into_inner);
+        if listed.stopped {
+            let _ = child.kill();
+            let _ = child.wait();
+            return Err("the round was stopped as the worker started".to_string());
+        }
+        listed.pids.insert(child.id());
+    }
     let stdin = child.stdin.take().expect("worker stdin");
     let stdout = child.stdout.take().expect("worker stdout");
-    let mut worker = Live { child, stdin: Some(stdin), replies: BufReader::new(stdout).lines(), identity: chunk.identity.clone(), errors };
+    let mut worker = Live {
+        child,
+        stdin: Some(stdin),
+        replies: BufReader::new(stdout).lines(),
+        identity: chunk.identity.clone(),
+        folder: folder.to_path_buf(),
+        workers: workers.clone(),
+    };
 
     let session = serde_json::to_string(&chunk.session).expect("session line");
     if let Some(stdin) = worker.stdin.as_mut() {
@@ -336,21 +414,28 @@ fn start(executable: &Path, folder: &Path, chunk: &Chunk, sender: &mpsc::Sender<
             _ => Err(format!("the worker answered its session with '{line}'")),
         },
         _ => {
-            let status = worker.child.wait();
-            Err(format!("the worker exited ({status:?}) while loading its session: {}", tail(&worker.errors)))
+            let status = worker.reap().map(|status| status.to_string()).unwrap_or_else(|error| error.to_string());
+            Err(format!("the worker in {} exited ({status}) while loading its session, and {}", worker.folder.display(), worker.last_words()))
         }
     }
 }
 
 /// Runs a chunk on the slot's worker, starting one where the slot has none of the
 /// chunk's session, and returns the worker for the next chunk unless it was lost.
-fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk, sender: &mpsc::Sender<Event>) -> Option<Live> {
+fn run_chunk(
+    executable: &Path,
+    folder: &Path,
+    live: Option<Live>,
+    chunk: Chunk,
+    sender: &mpsc::Sender<Event>,
+    workers: &Shared<Mutex<Workers>>,
+) -> Option<Live> {
     let started = Instant::now();
     let mut worker = match live {
         Some(worker) if worker.identity == chunk.identity => worker,
         other => {
             drop(other);
-            match start(executable, folder, &chunk, sender) {
+            match start(executable, folder, &chunk, sender, workers) {
                 Ok(worker) => worker,
                 Err(message) => {
                     fail_all(&chunk.requests(), &message, sender);
@@ -378,9 +463,9 @@ fn run_chunk(executable: &Path, folder: &Path, live: Option<Live>, chunk: Chunk,
     let mut lost = None;
     while !pending.is_empty() {
         let Some(Ok(line)) = worker.replies.next() else {
-            lost = Some(match worker.child.wait() {
-                Ok(status) => format!("the worker exited ({status}) before this case: {}", tail(&worker.errors)),
-                Err(error) => format!("the worker was lost: {error}"),
+            lost = Some(match worker.reap() {
+                Ok(status) => format!("the worker in {} exited ({status}) before this case, and {}", worker.folder.display(), worker.last_words()),
+                Err(error) => format!("the worker in {} was lost: {error}", worker.folder.display()),
             });
             break;
         };

@@ -77,7 +77,7 @@ impl Session {
         if !errors.is_empty() {
             bail!(".spiceinit failed: {}", errors.join(" | "));
         }
-                let output = spice.command(&format!("source {}", deck.display()))?;
+        let output = spice.command(&format!("source {}", deck.display()))?;
         let errors = error_lines(&output);
         if !errors.is_empty() {
             bail!("loading {} failed: {}", deck.display(), errors.join(" | "));
@@ -198,7 +198,12 @@ fn send(out: &mut impl Write, reply: &Reply) -> Result<()> {
 /// The worker process: one session, cases from stdin, one JSON line each on stdout.
 /// ngspice writes to the process's stdout too, so the replies go to a duplicate of it
 /// and the process's own stdout is pointed at the run folder's log.
+///
+/// Its stderr is the run folder's `worker.err`. The worker names itself there and each
+/// case as it starts, so that a worker killed from outside (out of memory, say), which
+/// can print nothing, still leaves its pid and last case for the runner's message.
 pub fn serve(folder: &Path) -> Result<()> {
+    eprintln!("pirb worker {} in {}", std::process::id(), folder.display());
     std::fs::create_dir_all(folder)?;
     let replies = unsafe { libc::dup(1) };
     if replies < 0 {
@@ -218,7 +223,9 @@ pub fn serve(folder: &Path) -> Result<()> {
     let spec: SessionSpec = serde_json::from_str(&header).context("garbled session line")?;
     let started = Instant::now();
     let mut session = Session::open(&spec)?;
-    send(&mut out, &Reply::Loaded { seconds: started.elapsed().as_secs_f64() })?;
+    let seconds = started.elapsed().as_secs_f64();
+    eprintln!("session {} loaded in {seconds:.1} s", spec.deck.display());
+    send(&mut out, &Reply::Loaded { seconds })?;
 
     for line in lines {
         let line = line?;
@@ -226,6 +233,7 @@ pub fn serve(folder: &Path) -> Result<()> {
             continue;
         }
         let case: CaseSpec = serde_json::from_str(&line).context("garbled case line")?;
+        eprintln!("case {}", case.key);
         let started = Instant::now();
         session.analysis = 0.0;
         let outcome = session.run(&case);
