@@ -306,6 +306,7 @@ fn check(kind: CheckKind) -> Result<()> {
     let mut failures = Vec::new();
     match kind {
         CheckKind::Unseen { .. } => {
+            let _lock = pirb::simulation::store::lock(&flow::store_path(&plan))?;
             for (kit, tag) in libraries.keys() {
                 flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
             }

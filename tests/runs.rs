@@ -174,3 +174,22 @@ fn a_lost_worker_names_its_folder_and_log() {
     drop(runner);
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn a_held_store_refuses_the_unseen_check() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-unseen-held-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let plan = folder.join("plan.toml");
+    let text = std::fs::read_to_string("tests/cases/plan_two_kits.toml").unwrap();
+    std::fs::write(&plan, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
+    let store = folder.join("pirb.sqlite");
+    let held = pirb::simulation::store::lock(&store).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["check", "unseen"]).arg(&plan).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(!output.status.success());
+    assert!(text.contains(&format!("the store {} is held by", store.display())), "{text}");
+    assert!(!folder.join("runs").exists(), "the refused check ran batches");
+    drop(held);
+    std::fs::remove_dir_all(folder).unwrap();
+}
