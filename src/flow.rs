@@ -58,6 +58,17 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
     paths
 }
 
+/// Makes the folders of each file that the run would write, so that a folder that
+/// cannot be made fails the run before any case is simulated.
+pub fn make_output_folders(plan: &Plan) -> Result<()> {
+    for path in outputs(plan) {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot create the library folder {}", folder.display()))?;
+        }
+    }
+    Ok(())
+}
+
 /// Removes each file that the run would write, so that a run that fails leaves none
 /// behind for the checks to read.
 pub fn remove_outputs(plan: &Plan) -> Result<()> {

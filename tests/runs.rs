@@ -193,3 +193,22 @@ fn a_held_store_refuses_the_unseen_check() {
     drop(held);
     std::fs::remove_dir_all(folder).unwrap();
 }
+
+#[test]
+fn a_library_folder_that_cannot_be_made_fails_the_run_first() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-library-folder-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+
+    // a regular file stands where the plan's lib folder would go
+    std::fs::write(folder.join("lib"), "in the way\n").unwrap();
+    let plan = folder.join("plan.toml");
+    let text = std::fs::read_to_string("tests/cases/missing_netlist.toml").unwrap();
+    std::fs::write(&plan, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["run", "--jobs", "1"]).arg(&plan).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(!output.status.success());
+    assert!(text.contains(&format!("cannot create the library folder {}", folder.join("lib").join("nokit").display())), "{text}");
+    assert!(!text.contains("netlist"), "the run read its inputs past the library folder: {text}");
+    std::fs::remove_dir_all(folder).unwrap();
+}

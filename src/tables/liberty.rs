@@ -265,7 +265,7 @@ fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales
 pub fn write(path: &Path, library: &LibraryModel) -> Result<()> {
     let text = render(library)?;
     if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder)?;
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create the library folder {}", folder.display()))?;
     }
     let name = path.file_name().with_context(|| format!("{} has no file name", path.display()))?;
     let temporary = path.with_file_name(format!(".{}.{}.tmp", name.to_string_lossy(), std::process::id()));
@@ -387,6 +387,11 @@ mod tests {
         let mut names: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
         names.sort();
         assert_eq!(names, ["held.lib", "tt.lib"]);
+
+        // a regular file where the library's folder would go
+        let blocked = folder.join("held.lib").join("sky130hd");
+        let error = format!("{:#}", write(&blocked.join("tt.lib"), &library).unwrap_err());
+        assert!(error.contains(&format!("cannot create the library folder {}", blocked.display())), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
