@@ -268,12 +268,51 @@ pub fn read_liberty(path: &Path) -> Result<Group> {
     } else {
         std::io::BufReader::new(file).read_to_end(&mut bytes).with_context(|| format!("reading {}", path.display()))?;
     }
-    let group = liberty_io::read_liberty_bytes(&mut &bytes[..])
-        .map_err(|error| anyhow::anyhow!("cannot read {}: {error:?}", path.display()))?;
+
+    // The reader stops just past the token it cannot take, so the fault is on the line
+    // of the last visible character it read. The reader itself does not say.
+    let place = std::cell::Cell::new((1, 1));
+    let chars = bytes.iter().map(|byte| *byte as char).inspect(|character| {
+        let (line, visible) = place.get();
+        match character {
+            '\n' => place.set((line + 1, visible)),
+            other if other.is_whitespace() => {}
+            _ => place.set((line, line)),
+        }
+    });
+    let read = liberty_io::read_liberty_chars(chars);
+    let group = read.map_err(|error| {
+        let line = place.get().1;
+        let text = String::from_utf8_lossy(bytes.split(|byte| *byte == b'\n').nth(line - 1).unwrap_or_default());
+        anyhow::anyhow!("cannot read {} at line {line} ({}): {}", path.display(), text.trim(), readable(&format!("{error:?}")))
+    })?;
     if group.name != "library" {
         bail!("{} does not hold a library group", path.display());
     }
     Ok(group)
+}
+
+/// The reader's error with its tokens, which it prints as lists of characters
+/// (`['p', 'f']`), written as words (`'pf'`).
+fn readable(debug: &str) -> String {
+    let mut out = String::new();
+    let mut rest = debug;
+    while let Some(start) = rest.find("['") {
+        out.push_str(&rest[..start]);
+        let list = &rest[start + 1..];
+        let Some(end) = list.find("']") else { break };
+        let items: Vec<&str> = list[..end + 1].split(", ").collect();
+        if items.iter().all(|item| item.chars().count() == 3 && item.starts_with('\'') && item.ends_with('\'')) {
+            out.push('\'');
+            out.extend(items.iter().filter_map(|item| item.chars().nth(1)));
+            out.push('\'');
+        } else {
+            out.push_str(&rest[start..start + 1 + end + 2]);
+        }
+        rest = &list[end + 2..];
+    }
+    out.push_str(rest);
+    out
 }
 
 fn number(group: &Group, name: &str) -> Result<f64> {
@@ -386,7 +425,13 @@ mod tests {
 
     #[test]
     fn garbled_header_fails() {
-        assert!(read_header(Path::new("tests/cases/header_garbled.lib")).is_err());
+        let garbled = Path::new("tests/cases/header_garbled.lib");
+        let error = format!("{:#}", read_header(garbled).unwrap_err());
+        assert!(error.contains(&format!("cannot read {} at line 8 (input_threshold_pct_fall : 50.000000000;)", garbled.display())), "{error}");
+        assert!(error.contains("'input_threshold_pct_fall'"), "{error}");
+        assert_eq!(readable("UnexpectedToken([','], ['p', 'f'])"), "UnexpectedToken(',', 'pf')");
+        assert_eq!(readable("InvalidLiteral(['1', '\\n'])"), "InvalidLiteral(['1', '\\n'])");
+        assert_eq!(readable("UnexpectedEndOfFile"), "UnexpectedEndOfFile");
         assert!(read_header(Path::new("tests/cases/no_such_header.lib")).is_err());
         let error = format!("{:#}", read_header(Path::new("tests/cases/header_no_derate.lib")).unwrap_err());
         assert!(error.contains("tests/cases/header_no_derate.lib") && error.contains("slew_derate_from_library"), "{error}");
