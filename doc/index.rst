@@ -37,9 +37,11 @@ simulations.
 
 ``pirb run`` works through a plan in these steps:
 
-1. Each job of the plan is set up. The kit file and the corner's Liberty
-   header are read, the cell's arcs are enumerated, the session deck is
-   rendered, and the files that ngspice will read for it are collected.
+1. The folders of the libraries and diff files are made, and a folder that
+   cannot be made fails the run with its name. Each job of the plan is set up.
+   The kit file and the corner's Liberty header are read, the cell's arcs are
+   enumerated, the session deck is rendered, and the files that ngspice will
+   read for it are collected.
 2. The load search finds, for each job, the load at which the worst output
    slew reaches the last slew of the table.
 3. The first pass simulates 7 slews by 7 loads per timed arc and 7 slews per
@@ -292,7 +294,8 @@ liberty-io crate (a file ending in ``.gz`` is decompressed first). Only
 library-level attributes are read, and no table, index or cell of the kit's
 Liberty is copied into Pirb's output. A missing attribute, a threshold outside 0
 to 100 %, an upper slew threshold at or below the lower one, or a derate outside
-(0, 1] fails the run.
+(0, 1] fails the run. A file that the reader cannot parse fails it with the
+file's path and the line where the reader stopped.
 
 .. list-table:: Header attributes
    :header-rows: 1
@@ -637,7 +640,9 @@ A case fails when:
 * the input does not cross its threshold in its direction, or the output of a
   timed arc does not cross its delay threshold and both slew thresholds in its
   direction,
-* the worker exits or sends a garbled line before answering the case.
+* the worker exits or sends a garbled line before answering the case. The
+  message of a worker that exits gives its run folder, its exit status and the
+  last eight lines of its ``worker.err``.
 
 A failed case is stored with its error text and no result. Any failed case makes
 ``pirb run`` exit non-zero with a list of the failures.
@@ -764,8 +769,19 @@ For each transient the worker finds the static currents with ``op`` (or reuses
 them), sends the ``alter`` lines, and runs ``tran`` in ngspice's background
 thread. The data callback feeds each accepted time point to the integrator,
 which halts the thread once the last measured edge's window closes. ``destroy all`` follows every analysis. ngspice's
-printed output goes to ``ngspice.log`` and the worker's errors to
-``worker.err`` in the run folder.
+printed lines come through the output callback and are searched for errors,
+and the process's own stdout, where anything printed past the callback would
+land, goes to ``ngspice.log`` in the run folder. The worker's stderr
+goes to ``worker.err`` there, where the worker writes its pid, the load of its
+session and the key of each case as it starts, followed by any panic or error
+that stops it. A worker killed from outside (by the kernel when memory runs
+out, for example) can print nothing, and these lines then give its last case.
+
+When the store refuses a write (on a full disk, for example), the round stops
+at once. No further chunk is started, and every worker is killed and reaped
+before the error is returned. A round that ends with failed cases also kills
+its idle workers, and a runner that is dropped kills and reaps the idle workers
+it keeps, so no worker outlives ``pirb run``.
 
 .. list-table:: libngspice callbacks
    :header-rows: 1
@@ -869,11 +885,18 @@ The store is one SQLite file, ``pirb.sqlite`` in the plan's output folder
 bundled library in WAL mode.
 
 A run holds its store from start to end with ``flock(2)`` on the file
-``FILE.lock`` beside it (``build/pirb.sqlite.lock``). A second ``pirb run`` on a
-store that a live run holds is refused with a message naming the store, and
-simulates nothing. The operating system drops the lock when the run's process
-ends, so a crashed run never leaves the store held. The other commands take no
-lock.
+``FILE.lock`` beside it (``build/pirb.sqlite.lock``). The lock file is named
+from the store's path with every symbolic link resolved, so a store reached
+through a link to its file or to its folder has the same lock. A store that does
+not exist yet is resolved through the part of its path that does.
+``pirb check unseen``, which writes its batch outputs into the store, holds the
+same lock. A second ``pirb run`` or ``pirb check unseen`` on a held store is
+refused with a message naming the store, and simulates nothing. The operating system drops the
+lock when the process ends, so a crashed run never leaves the store held. The
+other commands take no lock.
+
+An error that SQLite returns, such as ``database or disk is full``, is given
+with the store's path.
 
 .. list-table:: Store tables
    :header-rows: 1
@@ -1914,7 +1937,8 @@ reads the baseline from the store, so it follows ``run``.
    * - ``build/pirb.sqlite``
      - the store
    * - ``build/pirb.sqlite.lock``
-     - the lock file of the store, held by a live ``pirb run``
+     - the lock file of the store, held by a live ``pirb run`` or
+       ``pirb check unseen``
    * - ``build/runs/RUN/wN/``
      - a worker's folder: ``session.sp``, ``.spiceinit``, ``ngspice.log``,
        ``worker.err``
