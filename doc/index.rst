@@ -37,8 +37,9 @@ simulations.
 
 ``pirb run`` works through a plan in these steps:
 
-1. The folders of the libraries and diff files are made, and a folder that
-   cannot be made fails the run with its name. Each job of the plan is set up.
+1. A folder of the libraries and diff files that cannot be made (where a
+   regular file stands in its path, or in a folder that cannot be written)
+   fails the run with its name. Each job of the plan is set up.
    The kit file and the corner's Liberty header are read, the cell's arcs are
    enumerated, the session deck is rendered, and the files that ngspice will
    read for it are collected.

@@ -58,12 +58,32 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
     paths
 }
 
-/// Makes the folders of each file that the run would write, so that a folder that
-/// cannot be made fails the run before any case is simulated.
-pub fn make_output_folders(plan: &Plan) -> Result<()> {
+/// Fails with its name on a folder of the run's outputs that cannot be made, so that the
+/// run stops before any case is simulated. The folders are not made here, because a run
+/// that fails on its inputs should leave nothing in the output folder.
+pub fn check_output_folders(plan: &Plan) -> Result<()> {
     for path in outputs(plan) {
-        if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder).with_context(|| format!("cannot create the library folder {}", folder.display()))?;
+        let Some(folder) = path.parent() else { continue };
+        let cannot = || format!("cannot create the library folder {}", folder.display());
+
+        // the nearest part of the path that exists must be a folder that can be written
+        let mut existing = folder;
+        loop {
+            let shown = if existing.as_os_str().is_empty() { Path::new(".") } else { existing };
+            match std::fs::metadata(shown) {
+                Ok(found) if !found.is_dir() => bail!("{}: {} is not a folder", cannot(), shown.display()),
+                Ok(_) => {
+                    let name = std::ffi::CString::new(shown.as_os_str().as_encoded_bytes()).with_context(cannot)?;
+                    if unsafe { libc::access(name.as_ptr(), libc::W_OK) } != 0 {
+                        return Err(std::io::Error::last_os_error()).with_context(|| format!("{}: {} cannot be written", cannot(), shown.display()));
+                    }
+                    break;
+                }
+                Err(error) if matches!(error.kind(), std::io::ErrorKind::NotFound | std::io::ErrorKind::NotADirectory) => {
+                    existing = existing.parent().with_context(cannot)?;
+                }
+                Err(error) => return Err(error).with_context(cannot),
+            }
         }
     }
     Ok(())

@@ -126,7 +126,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let plan = Plan::load(plan_path)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     let _lock = pirb::simulation::store::lock(store_path)?;
-    flow::make_output_folders(&plan)?;
+    flow::check_output_folders(&plan)?;
     flow::remove_outputs(&plan)?;
 
     // inputs, all checked before the first case
