@@ -298,9 +298,9 @@ fn readable(debug: &str) -> String {
     let mut out = String::new();
     let mut rest = debug;
     while let Some(start) = rest.find("['") {
-        out.push_str(&rest[..start]);
         let list = &rest[start + 1..];
         let Some(end) = list.find("']") else { break };
+        out.push_str(&rest[..start]);
         let items: Vec<&str> = list[..end + 1].split(", ").collect();
         if items.iter().all(|item| item.chars().count() == 3 && item.starts_with('\'') && item.ends_with('\'')) {
             out.push('\'');
@@ -432,6 +432,7 @@ mod tests {
         assert_eq!(readable("UnexpectedToken([','], ['p', 'f'])"), "UnexpectedToken(',', 'pf')");
         assert_eq!(readable("InvalidLiteral(['1', '\\n'])"), "InvalidLiteral(['1', '\\n'])");
         assert_eq!(readable("UnexpectedEndOfFile"), "UnexpectedEndOfFile");
+        assert_eq!(readable("UnknownToken(['a'], ['b'"), "UnknownToken('a', ['b'");
         assert!(read_header(Path::new("tests/cases/no_such_header.lib")).is_err());
         let error = format!("{:#}", read_header(Path::new("tests/cases/header_no_derate.lib")).unwrap_err());
         assert!(error.contains("tests/cases/header_no_derate.lib") && error.contains("slew_derate_from_library"), "{error}");
