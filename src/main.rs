@@ -138,6 +138,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let plan = Plan::load(plan_path)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     let _lock = pirb::simulation::store::lock(store_path)?;
+    flow::check_output_folders(&plan)?;
     flow::remove_outputs(&plan)?;
 
     // inputs, all checked before the first case
@@ -333,6 +334,7 @@ fn check(kind: CheckKind) -> Result<()> {
     let mut failures = Vec::new();
     match kind {
         CheckKind::Unseen { .. } => {
+            let _lock = pirb::simulation::store::lock(&flow::store_path(&plan))?;
             for (kit, tag) in libraries.keys() {
                 flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
             }
