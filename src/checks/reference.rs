@@ -438,6 +438,7 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
 
     let mut points = Vec::new();
     let mut cell_medians = Vec::new();
+    let mut unjudged = Vec::new();
     for cell in cells {
         let ours_cell = libread::cell(&ours_library.group, cell).with_context(|| format!("in {}", ours.display()))?;
         let kit_cell = libread::cell(&kit_library.group, cell).with_context(|| format!("in {}", kit_lib.display()))?;
@@ -457,6 +458,10 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
             points.extend(compare(cell, group, &ours_library.header, kit_group, &kit_library.header).with_context(place)?);
         }
         let own = &points[first..];
+        if own.is_empty() {
+            unjudged.push(cell.clone());
+            continue;
+        }
         cell_medians.push(CellMedians {
             cell: cell.clone(),
             points: own.len(),
@@ -504,6 +509,9 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
     draw_histogram(&summary.png, tag, &signed, summary.median_pct)?;
     print_table(tag, ours, kit_lib, &summary);
 
+    if !unjudged.is_empty() {
+        bail!("no point of {} in {} was compared with the kit, since it has no internal_power group", unjudged.join(", "), ours.display());
+    }
     if summary.median_pct > MEDIAN_BOUND_PCT {
         bail!(
             "the median error of rise plus fall energy against {} is {:.2}%, past the {MEDIAN_BOUND_PCT}% bound",
@@ -645,6 +653,31 @@ mod tests {
         }
         let nothing = check(&case("reference_kit.lib"), &case("reference_kit.lib"), &[], &reports.folder, "empty");
         assert!(nothing.is_err());
+    }
+
+    #[test]
+    fn a_cell_without_power_tables_fails() {
+        // cell_z, with pins but no internal_power, added to both libraries
+        let reports = scratch("unpowered");
+        let folder = std::env::temp_dir().join(format!("pirb-reference-unpowered-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let cell_z = "    cell (\"cell_z\") {\n        area : 1.0;\n        pin (\"A\") {\n            direction : \"input\";\n            capacitance : 0.002;\n        }\n        pin (\"Y\") {\n            direction : \"output\";\n            function : \"!A\";\n        }\n    }\n}\n";
+        let with_z = |name: &str| {
+            let text = std::fs::read_to_string(case(name)).unwrap();
+            let path = folder.join(name);
+            std::fs::write(&path, format!("{}{cell_z}", text.trim_end().strip_suffix('}').unwrap())).unwrap();
+            path
+        };
+        let (ours, kit) = (with_z("reference_ours_inside.lib"), with_z("reference_kit.lib"));
+        for cells in [["cell_x", "cell_z"], ["cell_z", "cell_x"]] {
+            let cells: Vec<String> = cells.iter().map(|cell| cell.to_string()).collect();
+            let error = format!("{:#}", check(&ours, &kit, &cells, &reports.folder, &reports.tag).unwrap_err());
+            assert!(error.contains("no point of cell_z in") && error.contains("no internal_power group"), "{cells:?}: {error}");
+            let medians = crate::checks::figures::read_cell_figures(&reports.folder.join("shipped_unpowered_cells.csv"), "sum_median_pct").unwrap();
+            assert_eq!(medians.keys().collect::<Vec<_>>(), ["cell_x"]);
+        }
+        assert!(check(&ours, &kit, &["cell_x".to_string()], &reports.folder, &reports.tag).is_ok());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
