@@ -115,28 +115,45 @@ fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
 }
 
 /// Writes one library per kit and tag from characterised cells, leaving out any cell
-/// with a table that missed, and returns the paths and the left-out reasons.
+/// with a table that missed, and returns the paths and the left-out reasons. When a
+/// library would hold no cell, no library is written and the reasons of its cells are
+/// the error.
 pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, generator: &str) -> Result<(Vec<PathBuf>, Vec<String>)> {
     let mut libraries: BTreeMap<(String, String), Vec<(usize, Characterised)>> = BTreeMap::new();
     for entry in done {
         let setup = &setups[entry.setup];
         libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push((entry.setup, entry));
     }
-    let mut written = Vec::new();
+    let mut models = Vec::new();
     let mut left_out = Vec::new();
+    let mut empty = Vec::new();
     for ((kit, tag), entries) in libraries {
-        let first = &setups[entries[0].0];
+        let first = entries[0].0;
         let mut cells = Vec::new();
+        let mut reasons = Vec::new();
         for (index, entry) in entries {
             let setup = &setups[index];
             if !entry.left_out.is_empty() {
                 for reason in &entry.left_out {
-                    left_out.push(format!("{kit}/{tag} {}: {reason}", setup.cell.name));
+                    reasons.push(format!("{kit}/{tag} {}: {reason}", setup.cell.name));
                 }
                 continue;
             }
             cells.push(model(setup, entry.tables)?);
         }
+        if cells.is_empty() {
+            empty.push(format!("no library of {kit} {tag} is written, since every cell of it is left out:\n{}", reasons.join("\n")));
+        }
+        left_out.extend(reasons);
+        models.push((kit, tag, first, cells));
+    }
+    if !empty.is_empty() {
+        bail!("{}", empty.join("\n"));
+    }
+
+    let mut written = Vec::new();
+    for (kit, tag, first, cells) in models {
+        let first = &setups[first];
         let library = LibraryModel {
             name: format!("pirb_{kit}_{tag}"),
             header: first.header.clone(),
