@@ -99,6 +99,10 @@ left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
    * - ``output``
      - ``build`` (default)
      - folder of everything the plan's commands write (see Output folder)
+   * - ``pending``
+     - ``signoff/pending`` (default)
+     - the pending file whose rows name the cells left out of a library (see
+       Left-out cells)
    * - ``sweep.new``, ``sweep.multiply``, ``sweep.add``
      - ``new`` over sky130hd, tt, default, inv_8 and a21oi_2
      - the sweep
@@ -695,8 +699,10 @@ simulated centre, or when refinement stops with centres unjudged. A table that
 ends between the target and the bound is written, and the unseen-point check
 judges it. A table left out leaves its cell out of the library. ``pirb run`` and
 ``pirb liberty`` print a ``left out`` line with the reason (for a miss, its share
-of the bound and its point), the grid is stored with that reason, and the arc
-stands in ``signoff/pending`` under ``pirb:left_out:`` with its error.
+of the bound and its point), the grid is stored with that reason, and the cell
+stands in the plan's pending file with its error (see Left-out cells). When
+every cell of a kit and tag is left out, no library is written at all, and
+``pirb run`` and ``pirb liberty`` exit non-zero naming each cell with its reason.
 ``pirb run`` prints, for every table, the worst miss of the intervals of its
 final grid as a share of the specification's bound.
 
@@ -1228,7 +1234,8 @@ Pirb's checks
 Pirb's checks cover what signoff leaves to the project. Each exits non-zero on a
 miss, on a missing or unreadable input, and on a simulation that failed. The
 unseen-point check, the two grid-point comparisons and the pin capacitance check
-run together in ``pirb check unseen``.
+run together in ``pirb check unseen``. Every check reads the plan's store and
+passes over the cells left out of their library (see Left-out cells).
 
 .. list-table:: Pirb's checks
    :header-rows: 1
@@ -1299,6 +1306,34 @@ output slew divided by 20, held between 0.5 ps and 10 ps, as both the step and
 the maximum step. Its static currents are the mean supply current over the
 2 ns before the window up to 2 ps before the edge, and over the last 2 ns of the window. The unseen-point bound is judged as
 written, and the worst point is printed as a share of its bound.
+
+A cell of a written library without any internal_power group has no point to
+compare with the kit's tables, and it fails the shipped-table check by name.
+
+Left-out cells
+--------------
+
+A cell whose stored grid carries a left-out reason for any of its arcs is not
+in its library. ``pirb check`` and ``pirb report`` read those reasons from the
+plan's store, print each with its measured error, and pass over the cell. The
+cell must stand in the plan's pending file (the plan key ``pending``, by default
+``signoff/pending``), which is read as one row per line, a key and its reason,
+with blank lines and ``#`` comments passed over. A row names the cell when its
+key is ``pirb:left_out:KIT/TAG/CELL`` or starts with
+``pirb:left_out:KIT/TAG/CELL/`` (a row of one arc), for example
+``pirb:left_out:sky130hd/tt/buf_1``. A key that holds ``*`` names no cell. The
+check or report fails on a left-out cell that no row names, on a pending file
+that is missing or has a key without a reason, and on a cell of the plan with
+no stored grid for one of its arcs, since whether it was left out is then not
+known. A check also fails when every cell of the plan is left out, because it
+then judged nothing. A kit and tag whose every cell is left out has no library,
+and the checks pass over it with a printed line.
+
+The test plan ``tests/cases/left_out/plan.toml`` leaves the hdll nand2_1 out by
+a cap of 7 points per axis, the first grid's count, so that no interval can be
+split, and keeps buf_1. Its checks and report pass with a pending file that
+names nand2_1 by one of its arcs and fail with one that holds only a wildcard
+and the rows of other cells, kits and tags.
 
 Mapping and SDF
 ---------------
@@ -1412,8 +1447,8 @@ The unseen-point and shipped-table checks also leave one figure per cell in
 ``unseen_KIT_TAG.csv`` and ``pirb check shipped`` writes
 ``shipped_KIT_TAG_cells.csv`` for each library of the plan. Each check removes
 its files of the plan's libraries before it starts, so a check that stops
-leaves none, and a cell whose batch run fails gets no row. A miss still writes
-the file, since the report is meant to show it.
+leaves none. A cell whose batch run fails, or that is left out, gets no row. A
+miss still writes the file, since the report is meant to show it.
 
 .. list-table:: Columns of the per-cell files
    :header-rows: 1
@@ -1723,7 +1758,10 @@ Release report
 the highest number whose tag is the plan's name in the plan's store. Its first
 paragraph says that the page is generated, by which command, and which run it
 reads, with the run's number, plan, start time in UTC and libngspice identity.
-It has one row per kit and cell of the plan and one row per library.
+It has one row per kit and cell of the plan and one row per library. A cell
+left out of its library has no row and is listed below the cells table with its
+reason and the key of the pending row that names it, and a kit and tag whose
+every cell is left out has no library row (see Left-out cells).
 
 .. list-table:: Columns of the cells table
    :header-rows: 1
@@ -1762,6 +1800,7 @@ plain netlist) applies to the median over the library, which the libraries
 table gives from signoff's figures, together with the configuration's name and
 verdict. Items of ``report.json`` that name no cell of the library, such as the
 reference median or a pending row, are listed below it when they did not pass.
+Items that name a left-out cell are not listed.
 
 The signoff folder of a library is the one whose ``report.json`` lists the
 library's path under ``inputs``. Its SHA-256 there must be that of the library
@@ -1780,7 +1819,9 @@ The report fails, and writes no page, when:
   figures or inputs, or gives a verdict that signoff does not give,
 * a cell of the plan has no row in a per-cell file or in the reference CSV,
   no case in the run, or no item in ``report.json``, or a case of the run was
-  not timed.
+  not timed,
+* a cell is left out of its library and no row of the plan's pending file
+  names it, or the pending file cannot be read.
 
 Commands
 ========
@@ -1793,8 +1834,8 @@ Commands
      - action
    * - ``pirb run PLAN [--jobs N] [--store FILE]``
      - characterises the plan's cells and writes their Liberty. It exits
-       non-zero if any case fails, and prints the cells left out. Before the
-       first case it removes every library and diff that it will write and
+       non-zero if any case fails or a library would hold no cell, and prints
+       the cells left out. Before the first case it removes every library and diff that it will write and
        reads every input (see below). When the plan names pairs, it simulates
        the baseline's points of each changed tag and ends with the diff
    * - ``pirb diff PLAN [--fail-above PCT] [--store FILE] [--report FILE]``

@@ -298,18 +298,49 @@ fn check(kind: CheckKind) -> Result<()> {
     if setups.is_empty() {
         bail!("plan {} builds no library to check", path.display());
     }
+
+    // cells left out of their libraries
+    let store_path = flow::store_path(&plan);
+    if !store_path.is_file() {
+        bail!("there is no store at {}", store_path.display());
+    }
+    let store = Store::open(&store_path)?;
+    let left_out = pirb::checks::left_out::find(&plan, &store, &store_path)?;
+    let mut failures = pirb::checks::left_out::judge(&left_out, &plan.file.pending);
+
     let mut libraries: BTreeMap<(String, String), Vec<&pirb::simulation::cases::Setup>> = BTreeMap::new();
     for setup in &setups {
-        libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup);
+        let members = libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default();
+        if !left_out.iter().any(|cell| cell.is(&setup.job.kit, &setup.job.tag, &setup.job.cell)) {
+            members.push(setup);
+        }
     }
     let reports = flow::reports_folder(&plan);
-    let mut failures = Vec::new();
+    if let CheckKind::Unseen { .. } = kind {
+        for (kit, tag) in libraries.keys() {
+            flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
+        }
+    }
+    if let CheckKind::Shipped { .. } = kind {
+        for (kit, tag) in libraries.keys() {
+            for path in pirb::checks::reference::report_paths(&reports, &format!("{kit}_{tag}")) {
+                flow::remove_file(&path)?;
+            }
+        }
+    }
+    libraries.retain(|(kit, tag), members| {
+        if members.is_empty() {
+            println!("{kit} {tag}: every cell is left out, so there is no library to check");
+        }
+        !members.is_empty()
+    });
+    if libraries.is_empty() {
+        failures.push(format!("every cell of plan {} is left out, so nothing was checked", path.display()));
+        bail!("the check failed:\n{}", failures.join("\n"));
+    }
+
     match kind {
         CheckKind::Unseen { .. } => {
-            for (kit, tag) in libraries.keys() {
-                flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
-            }
-            let store = Store::open(&flow::store_path(&plan))?;
             let batches = flow::check_folder(&plan, "batch");
 
             // The batches that the store lacks run side by side, one ngspice -b per core,
@@ -382,11 +413,6 @@ fn check(kind: CheckKind) -> Result<()> {
             }
         }
         CheckKind::Shipped { .. } => {
-            for (kit, tag) in libraries.keys() {
-                for path in pirb::checks::reference::report_paths(&reports, &format!("{kit}_{tag}")) {
-                    flow::remove_file(&path)?;
-                }
-            }
             for ((kit, tag), members) in &libraries {
                 let setup = members[0];
                 let cells: Vec<String> = members.iter().map(|member| member.kit.cell_name(&member.cell.name)).collect();

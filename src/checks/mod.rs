@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod figures;
+pub mod left_out;
 pub mod mapping;
 pub mod paths;
 pub mod reference;

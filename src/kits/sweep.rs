@@ -137,6 +137,9 @@ pub struct PlanFile {
     /// Folder of the plan's store, libraries, reports and check runs.
     #[serde(default = "default_output")]
     pub output: String,
+    /// Rows that may stand open, among them the cells left out of a library.
+    #[serde(default = "default_pending")]
+    pub pending: String,
     pub sweep: SweepSteps,
     pub options: BTreeMap<String, OptionSet>,
     pub limits: Limits,
@@ -160,6 +163,10 @@ fn default_kits() -> String {
 
 fn default_output() -> String {
     "build".to_string()
+}
+
+fn default_pending() -> String {
+    "signoff/pending".to_string()
 }
 
 fn default_deck() -> String {

@@ -277,14 +277,22 @@ pub struct Release {
     pub loads: (usize, f64),
     pub rows: Vec<Row>,
     pub libraries: Vec<LibraryRow>,
+    pub left_out: Vec<crate::checks::left_out::LeftOut>,
+    pub pending: String,
 }
 
 /// Gathers every figure of the report, and fails on the first input that is missing,
-/// garbled or lacks a cell of the plan.
+/// garbled or lacks a cell of the plan. A cell left out of its library has no row, and
+/// it fails the report unless the plan's pending file names it.
 pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[PathBuf], command: &str) -> Result<Release> {
     let run = latest_run(store, &plan.file.name)?;
     let signoffs = signoff_folders.iter().map(|folder| read_signoff(folder)).collect::<Result<Vec<_>>>()?;
     let reports = crate::flow::reports_folder(plan);
+    let left_out = crate::checks::left_out::find(plan, &crate::simulation::store::Store::open(store)?, store)?;
+    let unnamed = crate::checks::left_out::judge(&left_out, &plan.file.pending);
+    if !unnamed.is_empty() {
+        bail!("{}", unnamed.join("\n"));
+    }
 
     let mut libraries: BTreeMap<(String, String), Vec<&crate::kits::sweep::Job>> = BTreeMap::new();
     for job in plan.jobs.iter().filter(|job| job.library) {
@@ -296,10 +304,16 @@ pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[Pa
 
     let mut rows = Vec::new();
     let mut library_rows = Vec::new();
-    for ((kit, tag), jobs) in &libraries {
+    for ((kit, tag), all_jobs) in &libraries {
+        let kit_file = crate::kits::kit::Kit::load(&Path::new(&plan.file.kits).join(format!("{kit}.toml")))?;
+        let planned: Vec<String> = all_jobs.iter().map(|job| kit_file.cell_name(&job.cell)).collect();
+        let jobs: Vec<&crate::kits::sweep::Job> =
+            all_jobs.iter().copied().filter(|job| !left_out.iter().any(|cell| cell.is(kit, tag, &job.cell))).collect();
+        if jobs.is_empty() {
+            continue;
+        }
         let library = crate::flow::library_path(plan, kit, tag);
         let digest = file_digest(&library)?;
-        let kit_file = crate::kits::kit::Kit::load(&Path::new(&plan.file.kits).join(format!("{kit}.toml")))?;
         let names: Vec<String> = jobs.iter().map(|job| kit_file.cell_name(&job.cell)).collect();
 
         // the signoff run that judged this very library
@@ -353,7 +367,7 @@ pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[Pa
             .map(|(figure, value)| (figure.clone(), *value))
             .collect();
         let misses = signoff
-            .library_misses(&names)
+            .library_misses(&planned)
             .iter()
             .map(|item| format!("{} {} ({}{})", item.check, item.name, item.status, if item.pending { ", pending" } else { "" }))
             .collect();
@@ -376,6 +390,8 @@ pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[Pa
         run,
         rows,
         libraries: library_rows,
+        left_out,
+        pending: plan.file.pending.clone(),
     })
 }
 
@@ -427,6 +443,15 @@ pub fn render(release: &Release) -> String {
         text,
         "The worst unseen share is the cell's worst off-grid energy error as a share of the unseen-point bound (the larger of 5% of the batch figure and 1 fJ), as ``pirb check unseen`` wrote it, so a share above 1 is a miss. The signoff column is the worst state of the items of signoff's report that name the cell, followed by the checks they belong to. The reference median is the median over the cell's rows of signoff's ``models/reference.CORNER.csv`` whose table is cell_rise, cell_fall, rise_transition or fall_transition, of \\|own_ps − kit_ps\\| divided by \\|kit_ps\\|, with the number of rows in parentheses. It is the per-cell part of signoff's reference figure, whose bound of 10% (25% for a plain netlist) applies to the median over the library. The energy median is the median \\|error\\| of rise plus fall energy against the kit's tables over the cell's points, as ``pirb check shipped`` wrote it, whose bound of 35% applies to the median over the library.\n"
     );
+
+    if !release.left_out.is_empty() {
+        let _ = writeln!(text, "Cells left out of their library have no row. Each stands in ``{}`` under the key given:\n", release.pending);
+        for cell in &release.left_out {
+            let key = cell.pending.as_ref().map(|row| row.key.as_str()).unwrap_or("none");
+            let _ = writeln!(text, "- {} {} {} (``{key}``): {}", cell.kit, cell.tag, cell.cell, cell.reasons.join("; "));
+        }
+        text.push('\n');
+    }
 
     text.push_str(&crate::reports::rst::heading("Libraries", '-'));
     let head = ["kit", "tag", "library", "signoff", "verdict", "reference figures"];
@@ -611,9 +636,32 @@ mod tests {
     const CASE: &str = "tests/cases/report";
     const CASE_PLAN: &str = "tests/cases/report/plan.toml";
 
+    fn job(cell: &str) -> crate::kits::sweep::Job {
+        crate::kits::sweep::Job {
+            kit: "sky130hd".into(),
+            corner: "tt".into(),
+            options: "default".into(),
+            models: "default".into(),
+            cell: cell.into(),
+            tag: "tt".into(),
+            library: true,
+        }
+    }
+
     fn case_store(folder: &Path) -> PathBuf {
+        case_store_leaving_out(folder, None)
+    }
+
+    /// The case's store, with nand2_1's A:Y:B.1 table left out for the reason given.
+    fn case_store_leaving_out(folder: &Path, reason: Option<&str>) -> PathBuf {
         let path = folder.join("pirb.sqlite");
         let mut store = Store::open(&path).unwrap();
+        let grid = crate::simulation::store::Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1e-13] };
+        store.save_grid(&job("inv_8"), "A:Y:-", &grid, None).unwrap();
+        for arc in ["A:hidden:B.0", "B:Y:A.1", "B:hidden:A.0"] {
+            store.save_grid(&job("nand2_1"), arc, &grid, None).unwrap();
+        }
+        store.save_grid(&job("nand2_1"), "A:Y:B.1", &grid, reason).unwrap();
         let raw = crate::simulation::measure::Raw { window: 1e-9, ..Default::default() };
         let run = store.begin_run("report_case", CASE_PLAN, "default", "libngspice.so.0:case").unwrap();
         store.record(&case("a", "inv_8"), run, &Ok(raw.clone()), 30.0).unwrap();
@@ -711,6 +759,43 @@ mod tests {
         assert!(first.contains(&format!("run {} of plan ``{CASE_PLAN}`` in the store ``{}``", release.run.id, store.display())), "{first}");
         assert!(page.contains("sky130hd  nand2_1  1      1       2.0        1.25                open (arcs, liberty, logic)  10.0% (3)"), "{page}");
         assert!(page.contains("- sky130hd tt: reference tt/extracted (fail)"), "{page}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_left_out_cell_stands_in_the_pending_file() {
+        let folder = scratch("left-out");
+        let reason = "nand2_1 A:Y:B.1: interpolation misses a midpoint by 1.51 times the specification's bound with 7 points per axis";
+        let store = case_store_leaving_out(&folder, Some(reason));
+        let plan_text = std::fs::read_to_string(CASE_PLAN).unwrap();
+        let gather_with = |pending: &str| {
+            std::fs::write(folder.join("pending"), pending).unwrap();
+            let plan_path = folder.join("plan.toml");
+            std::fs::write(&plan_path, format!("pending = \"{}\"\n{plan_text}", folder.join("pending").display())).unwrap();
+            let plan = Plan::load(&plan_path).unwrap();
+            gather(&plan_path, &plan, &store, &[PathBuf::from(format!("{CASE}/signoff"))], "pirb report")
+        };
+
+        // named by an arc row, nand2_1 has no row and its signoff items are not the library's misses
+        let release = gather_with("# rows
+pirb:left_out:* any table
+pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses
+").unwrap();
+        let cells: Vec<&str> = release.rows.iter().map(|row| row.cell.as_str()).collect();
+        assert_eq!(cells, ["inv_8"]);
+        assert_eq!(release.libraries[0].misses, ["reference tt/extracted (fail)"]);
+        let page = render(&release);
+        assert!(page.contains(&format!("- sky130hd tt nand2_1 (``pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1``): {reason}")), "{page}");
+
+        // a wildcard row, a row of another cell, and no pending file at all fail
+        for pending in ["pirb:left_out:* any table\n", "pirb:left_out:sky130hd/tt/nand2_12 another cell\npirb:left_out:sky130hd/tt/inv_8 another cell\n"] {
+            let error = format!("{:#}", gather_with(pending).err().expect("an unnamed left-out cell gave a report"));
+            assert!(error.contains("sky130hd tt nand2_1 is left out of its library") && error.contains("pirb:left_out:sky130hd/tt/nand2_1 (") && error.contains(reason), "{error}");
+        }
+        std::fs::write(folder.join("plan.toml"), format!("pending = \"{}\"\n{plan_text}", folder.join("none").display())).unwrap();
+        let plan = Plan::load(&folder.join("plan.toml")).unwrap();
+        let error = format!("{:#}", gather(&folder.join("plan.toml"), &plan, &store, &[PathBuf::from(format!("{CASE}/signoff"))], "pirb report").err().unwrap());
+        assert!(error.contains("cannot read the pending file"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
