@@ -184,6 +184,7 @@ fn a_held_store_refuses_the_unseen_check() {
     let text = std::fs::read_to_string("tests/cases/plan_two_kits.toml").unwrap();
     std::fs::write(&plan, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
     let store = folder.join("pirb.sqlite");
+    drop(pirb::simulation::store::Store::open(&store).unwrap());
     let held = pirb::simulation::store::lock(&store).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["check", "unseen"]).arg(&plan).output().unwrap();
     let text = String::from_utf8_lossy(&output.stderr).into_owned();
