@@ -2,9 +2,11 @@ use sha2::{Digest, Sha256};
 use std::process::Command;
 
 fn main() {
-    // measurement version, from the code without its tests
+    // Measurement version, from the code without its tests and use lines. A module that
+    // moves changes the use lines, and would otherwise change every case key.
     let source = std::fs::read_to_string("src/simulation/measure.rs").expect("src/simulation/measure.rs is missing");
     let code = source.split("#[cfg(test)]").next().unwrap_or_default();
+    let code: String = code.lines().filter(|line| !line.starts_with("use ")).map(|line| format!("{line}\n")).collect();
     let digest = Sha256::digest(code.as_bytes());
     let version: String = digest.iter().map(|byte| format!("{byte:02x}")).collect();
     println!("cargo:rustc-env=PIRB_MEASURE_VERSION={version}");

@@ -1011,8 +1011,8 @@ edge (``-rise`` or ``-fall``):
 * the option set's ``commands`` and its ``init`` lines,
 * the simulator, which is the libngspice file name with the SHA-256 of its
   contents,
-* the measurement version, the SHA-256 of ``src/simulation/measure.rs`` up to its tests,
-  taken at build time,
+* the measurement version, the SHA-256 of ``src/simulation/measure.rs`` up to
+  its tests and without its ``use`` lines, taken at build time,
 * the digest of every file that ngspice reads for the deck,
 * the case line without its keys and edge index, which holds the ``settle``,
   ``before`` and ``alter`` lines, the ``tran`` line, the watch and the required
@@ -1025,6 +1025,12 @@ modification times are left out, so a moved but equal model tree keeps its
 keys, and an include that can't be resolved fails the setup. The crate's tests
 edit a nested model file in a copied model tree and change an option, and each
 must change the key.
+
+The ``use`` lines are left out of the measurement version because a module
+that moves changes them and nothing that the file computes. They were left out
+when the source was moved into its folders, and that move and this change
+together changed every key once, so a store made before them is simulated
+again in full.
 
 Batch key
 ---------
