@@ -889,7 +889,8 @@ lock.
    * - ``grids``
      - kit, tag, cell, arc
      - corner, options and models of the job, ``slews`` and ``loads`` in
-       seconds and farads, and ``left_out``, the reason a table was left out
+       seconds and farads, ``left_out``, the reason a table was left out, and
+       ``run``, the run that saved the grid
    * - ``cases``
      - ``key``
      - kit, tag, corner, options, models, cell, arc, edge, slew, load,
@@ -903,6 +904,10 @@ lock.
    * - ``batches``
      - batch key
      - the batch deck and ngspice's output, for ``pirb check unseen``
+   * - ``run_limits``
+     - ``run``
+     - the plan's ``axis_points``, ``load_search_rounds`` and
+       ``refine_rounds`` at the run
 
 A result is served only for a case whose status is ``ok``. Recording a failure
 deletes any earlier result under the same key.
@@ -914,6 +919,13 @@ for this layout. A store of the earlier layout, whose grids were keyed by
 corner and options, is refused with a message that names the store and says
 that it must be made again, because its grid of a cell could stand for more
 than one tag. An empty file is made into a new store.
+
+The grids' ``run`` column and the rounds of ``run_limits`` were added to
+layout 2 after its first stores were made. Opening a store adds any of these
+columns that it lacks, empty, so the layout number is unchanged and an earlier
+pirb can still write the store. Only ``pirb run`` makes a store that is not
+there. Every other command refuses a missing store with a message naming its
+path, and creates neither the file nor its folder.
 
 Case key
 --------
@@ -1804,7 +1816,9 @@ Commands
        PCT percent (see Diff)
    * - ``pirb liberty PLAN [--store FILE]``
      - writes the plan's Liberty again from the stored grids and results,
-       simulating nothing
+       simulating nothing. It first removes the libraries it will write, so
+       that a failure leaves none behind. It refuses grids made by a run of
+       another plan or under other limits (see below)
    * - ``pirb check unseen PLAN``
      - off-grid energies, hidden energy and pin capacitance against batch runs
    * - ``pirb check shipped PLAN``
@@ -1835,7 +1849,18 @@ Commands
 
 ``--store`` defaults to ``pirb.sqlite`` in the plan's output folder, which the
 checks always use. The checks judge the libraries of the tags that a plan
-builds in full, and fail on a plan that builds none.
+builds in full, and fail on a plan that builds none. Every command but
+``pirb run`` refuses a store that is not there.
+
+Because one store can hold the runs of several plans (``plans/diff.toml``
+reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``), ``pirb
+liberty`` judges each grid of a library by the run that saved it. That run
+must carry the plan's name and its ``axis_points``, and its rounds where the
+run recorded them. A grid saved by an earlier pirb names no run, and then the
+run of each stored case that its table reads is judged in the same way, and a
+case without a run fails. The message names the plan with its path and points
+per axis, the store, and each run at fault with its plan and limits. Every
+grid is judged before any result is read.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit

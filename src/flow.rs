@@ -43,14 +43,16 @@ pub fn check_folder(plan: &Plan, check: &str) -> PathBuf {
     Path::new(&plan.file.output).join("runs").join(check)
 }
 
+/// The library of each kit and tag that the plan builds in full.
+pub fn libraries(plan: &Plan) -> BTreeSet<PathBuf> {
+    plan.jobs.iter().filter(|job| job.library).map(|job| library_path(plan, &job.kit, &job.tag)).collect()
+}
+
 /// The libraries and diff files that a run of the plan writes: a library for each tag
 /// it builds in full, and a diff for each changed tag, by kit.
 pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
-    let mut paths = BTreeSet::new();
+    let mut paths = libraries(plan);
     for job in &plan.jobs {
-        if job.library {
-            paths.insert(library_path(plan, &job.kit, &job.tag));
-        }
         if plan.pair_of(&job.tag).is_some() {
             paths.insert(crate::reports::diff::csv_path(&libraries_folder(plan), &job.kit, &job.tag));
         }
@@ -62,6 +64,14 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
 /// behind for the checks to read.
 pub fn remove_outputs(plan: &Plan) -> Result<()> {
     for path in outputs(plan) {
+        remove_file(&path)?;
+    }
+    Ok(())
+}
+
+/// Removes the plan's libraries, so that `pirb liberty` leaves none behind when it fails.
+pub fn remove_libraries(plan: &Plan) -> Result<()> {
+    for path in libraries(plan) {
         remove_file(&path)?;
     }
     Ok(())
@@ -159,6 +169,75 @@ pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, 
         written.push(path);
     }
     Ok((written, left_out))
+}
+
+/// Refuses grids that the plan's own runs did not make. The run that saved a grid must
+/// carry the plan's name and its limits. A grid saved by an earlier pirb has no run, and
+/// then every stored case that its table reads is judged by the run that simulated it.
+pub fn check_grid_runs(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path, setups: &[Setup]) -> Result<()> {
+    let mut runs: BTreeMap<i64, Vec<String>> = BTreeMap::new();
+    let mut unknown = Vec::new();
+    for setup in setups.iter().filter(|setup| setup.job.library) {
+        for arc in &setup.arcs {
+            let name = format!("{} {} {} {}", setup.job.kit, setup.job.tag, setup.job.cell, arc.name());
+            let Some((grid, _)) = store.grid(&setup.job.kit, &setup.job.tag, &setup.job.cell, &arc.name())? else { continue };
+            if let Some(run) = store.grid_run(&setup.job.kit, &setup.job.tag, &setup.job.cell, &arc.name())? {
+                runs.entry(run).or_default().push(name);
+                continue;
+            }
+            let expected = grid::expected(&grid, arc);
+            let keys = table::grid_points(arc, &grid, &expected).iter().map(|point| Ok(setup.case(point)?.0.key)).collect::<Result<Vec<_>>>()?;
+            let case_runs = store.case_runs(&keys)?;
+            if case_runs.is_empty() || case_runs.contains(&None) {
+                unknown.push(name);
+                continue;
+            }
+            for run in case_runs.into_iter().flatten().collect::<BTreeSet<_>>() {
+                runs.entry(run).or_default().push(name.clone());
+            }
+        }
+    }
+
+    let limits = &plan.file.limits;
+    let wanted = format!("plan {} ({}) with {} points per axis", plan.file.name, plan_path.display(), limits.axis_points);
+    let mut problems = Vec::new();
+    if !unknown.is_empty() {
+        problems.push(format!("the store records no run for {}, nor for each of the cases read from it", grids_text(&unknown)));
+    }
+    for (run, grids) in &runs {
+        let Some(record) = store.run_record(*run)? else {
+            problems.push(format!("run {run}, which made {}, is not among the store's runs", grids_text(grids)));
+            continue;
+        };
+        let points = record.axis_points.map_or("no recorded".to_string(), |points| points.to_string());
+        let mut made = format!("run {run} of plan {} ({}) made {} with {points} points per axis", record.plan_name, record.plan, grids_text(grids));
+        let mut foreign = record.plan_name != plan.file.name || record.axis_points != Some(limits.axis_points);
+
+        // rounds are recorded since layout 2 gained their columns, and compared where they are
+        for (label, recorded, planned) in
+            [("load search rounds", record.load_search_rounds, limits.load_search_rounds), ("refine rounds", record.refine_rounds, limits.refine_rounds)]
+        {
+            if let Some(count) = recorded.filter(|count| *count != planned) {
+                made.push_str(&format!(" and {count} {label} where the plan has {planned}"));
+                foreign = true;
+            }
+        }
+        if foreign {
+            problems.push(made);
+        }
+    }
+    if !problems.is_empty() {
+        bail!("the store {} does not hold the grids of {wanted}:\n{}", store_path.display(), problems.join("\n"));
+    }
+    Ok(())
+}
+
+fn grids_text(grids: &[String]) -> String {
+    match grids {
+        [one] => format!("the grid of {one}"),
+        [first, rest @ ..] => format!("the grids of {first} and {} more", rest.len()),
+        [] => "no grid".to_string(),
+    }
 }
 
 /// Tables of every job that builds a library, from the stored grids and results, with no

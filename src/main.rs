@@ -136,7 +136,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
 
     let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
-    store.record_axis_points(run, plan.file.limits.axis_points)?;
+    store.record_limits(run, &plan.file.limits)?;
     let mut runner = Runner::new(store, run, jobs, flow::run_folder(store_path, run))?;
     let done = flow::characterise(&mut runner, &setups)?;
     flow::diff_points(&mut runner, &setups, &links)?;
@@ -193,12 +193,9 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
         bail!("plan {} names no pair to diff", plan_path.display());
     }
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    if !store_path.is_file() {
-        bail!("there is no store at {}", store_path.display());
-    }
+    let store = Store::open_existing(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
     let rows = diff::compare(&store, &links, &setups)?;
     let printed = diff::print(&rows);
@@ -228,9 +225,12 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
 
 fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
+    flow::remove_libraries(&plan)?;
+    let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
+    let store = Store::open_existing(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    let store = Store::open(&store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan)))?;
+    flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
     let done = flow::from_store(&store, &setups)?;
     let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
     if written.is_empty() && left_out.is_empty() {
@@ -298,6 +298,7 @@ fn check(kind: CheckKind) -> Result<()> {
     if setups.is_empty() {
         bail!("plan {} builds no library to check", path.display());
     }
+    pirb::simulation::store::check_exists(&flow::store_path(&plan))?;
     let mut libraries: BTreeMap<(String, String), Vec<&pirb::simulation::cases::Setup>> = BTreeMap::new();
     for setup in &setups {
         libraries.entry((setup.job.kit.clone(), setup.job.tag.clone())).or_default().push(setup);
@@ -309,7 +310,7 @@ fn check(kind: CheckKind) -> Result<()> {
             for (kit, tag) in libraries.keys() {
                 flow::remove_file(&pirb::checks::unseen::worst_path(&reports, kit, tag))?;
             }
-            let store = Store::open(&flow::store_path(&plan))?;
+            let store = Store::open_existing(&flow::store_path(&plan))?;
             let batches = flow::check_folder(&plan, "batch");
 
             // The batches that the store lacks run side by side, one ngspice -b per core,
@@ -432,6 +433,7 @@ fn main() -> Result<()> {
         Action::Bench { plan, report, store, folder, step } => {
             // an unreadable plan is reported by the bench itself
             let store = store.unwrap_or_else(|| Plan::load(&plan).map(|loaded| flow::store_path(&loaded)).unwrap_or_else(|_| PathBuf::from(flow::STORE)));
+            pirb::simulation::store::check_exists(&store)?;
             pirb::checks::bench::bench(&plan, &store, &folder, &report, &step).map(|_| ())
         }
         Action::Report { plan, signoff, report: page, store } => report(&plan, &signoff, &page, store.as_deref()),

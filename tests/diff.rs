@@ -85,8 +85,8 @@ fn record(store: &mut Store, setup: &Setup, grid: &Grid, rising: bool, slew: f64
 fn hand_store(path: &Path, leave_out: Option<(bool, f64)>) -> (Vec<Setup>, Vec<diff::Link>, Store) {
     let (plan, setups, baseline, grid) = parts();
     let mut store = Store::open(path).unwrap();
-    store.begin_run("diff", PLAN, "default gear", "simulator").unwrap();
-    store.save_grid(&baseline.job, ARC, &grid, None).unwrap();
+    let run = store.begin_run("diff", PLAN, "default gear", "simulator").unwrap();
+    store.save_grid(run, &baseline.job, ARC, &grid, None).unwrap();
     let changed = &setups[0];
     assert_eq!(changed.job.tag, "tt-gear");
 
@@ -289,7 +289,7 @@ fn a_diff_only_tag_leaves_the_baseline_library_alone() {
     {
         let store = Store::open(&store_path).unwrap();
         let run = store.begin_run("baseline", PLAN, "default", &simulator).unwrap();
-        store.save_grid(&baseline.job, ARC, &grid, None).unwrap();
+        store.save_grid(run, &baseline.job, ARC, &grid, None).unwrap();
         let mut runner = Runner::new(store, run, 1, folder.join("runs/baseline")).unwrap();
         runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
         let requests: Vec<Request> = table::grid_points(&baseline.arcs[0], &grid, grid::expected(&grid, &baseline.arcs[0]))

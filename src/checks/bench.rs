@@ -1043,7 +1043,7 @@ mod tests {
         let inverter = arcs("inv_8");
         assert!(sample_job(&store, &job, &inverter).is_err());
         let grid = Grid { slews: vec![10e-12, 20e-12, 40e-12], loads: vec![1e-15, 2e-15, 4e-15] };
-        store.save_grid(&job, &inverter[0].name(), &grid, None).unwrap();
+        store.save_grid(1, &job, &inverter[0].name(), &grid, None).unwrap();
         assert_eq!(sample_job(&store, &job, &inverter).unwrap().len(), 8);
         let other = Job { kit: "nokit".into(), ..job };
         assert!(sample_job(&store, &other, &inverter).is_err());

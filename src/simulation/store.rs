@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use rusqlite::{params, Connection, OptionalExtension, TransactionBehavior};
 
 use crate::simulation::measure::Raw;
-use crate::kits::sweep::Job;
+use crate::kits::sweep::{Job, Limits};
 
 pub struct Store {
     connection: Connection,
@@ -57,6 +57,7 @@ create table if not exists grids (
     slews text not null,
     loads text not null,
     left_out text,
+    run integer,
     primary key (kit, tag, cell, arc)
 );
 create table if not exists cases (
@@ -92,9 +93,26 @@ create table if not exists sessions (
 );
 create table if not exists run_limits (
     run integer primary key,
-    axis_points integer not null
+    axis_points integer not null,
+    load_search_rounds integer,
+    refine_rounds integer
 );
 ";
+
+/// Columns added to layout 2 after its first stores were made. They are nullable, so a
+/// store without them is brought up to date in place and an earlier pirb still writes it.
+const ADDED_COLUMNS: [(&str, &str); 3] = [("grids", "run"), ("run_limits", "load_search_rounds"), ("run_limits", "refine_rounds")];
+
+/// A run as the store records it, with the limits of its plan where they were recorded.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RunRecord {
+    pub id: i64,
+    pub plan_name: String,
+    pub plan: String,
+    pub axis_points: Option<usize>,
+    pub load_search_rounds: Option<usize>,
+    pub refine_rounds: Option<usize>,
+}
 
 /// A store held by a live run. The lock file stays after the run, and the operating
 /// system drops the lock when the process ends, so a crashed run never leaves the store held.
@@ -123,7 +141,16 @@ pub fn lock(store: &Path) -> Result<Lock> {
     Ok(Lock { _file: file })
 }
 
+/// Refuses a store file that is not there, for the commands that only read a store.
+pub fn check_exists(path: &Path) -> Result<()> {
+    if !path.is_file() {
+        bail!("there is no store at {}", path.display());
+    }
+    Ok(())
+}
+
 impl Store {
+    /// Opens a store, making it and its folder if they are not there.
     pub fn open(path: &Path) -> Result<Store> {
         if let Some(folder) = path.parent() {
             std::fs::create_dir_all(folder)?;
@@ -144,9 +171,23 @@ impl Store {
             );
         }
         transaction.execute_batch(SCHEMA).with_context(context)?;
+        for (table, column) in ADDED_COLUMNS {
+            let present: i64 = transaction
+                .query_row(&format!("select count(*) from pragma_table_info('{table}') where name = ?1"), params![column], |row| row.get(0))
+                .with_context(context)?;
+            if present == 0 {
+                transaction.execute_batch(&format!("alter table {table} add column {column} integer")).with_context(context)?;
+            }
+        }
         transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
         transaction.commit().with_context(context)?;
         Ok(Store { connection })
+    }
+
+    /// Opens a store that must already be there, creating neither the file nor its folder.
+    pub fn open_existing(path: &Path) -> Result<Store> {
+        check_exists(path)?;
+        Store::open(path)
     }
 
     pub fn begin_run(&self, tag: &str, plan: &str, options: &str, simulator: &str) -> Result<i64> {
@@ -172,6 +213,48 @@ impl Store {
     pub fn record_axis_points(&self, run: i64, axis_points: usize) -> Result<()> {
         self.connection.execute("insert or replace into run_limits (run, axis_points) values (?1, ?2)", params![run, axis_points as i64])?;
         Ok(())
+    }
+
+    /// Records the plan's limits that shape its grids.
+    pub fn record_limits(&self, run: i64, limits: &Limits) -> Result<()> {
+        self.connection.execute(
+            "insert or replace into run_limits (run, axis_points, load_search_rounds, refine_rounds) values (?1, ?2, ?3, ?4)",
+            params![run, limits.axis_points as i64, limits.load_search_rounds as i64, limits.refine_rounds as i64],
+        )?;
+        Ok(())
+    }
+
+    pub fn run_record(&self, run: i64) -> Result<Option<RunRecord>> {
+        let row: Option<(String, String, Option<i64>, Option<i64>, Option<i64>)> = self
+            .connection
+            .query_row(
+                "select runs.tag, runs.plan, run_limits.axis_points, run_limits.load_search_rounds, run_limits.refine_rounds
+                 from runs left join run_limits on run_limits.run = runs.id where runs.id = ?1",
+                params![run],
+                |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?, row.get(4)?)),
+            )
+            .optional()?;
+        let count = |value: Option<i64>| value.map(|value| value as usize);
+        Ok(row.map(|(plan_name, plan, axis_points, load_search_rounds, refine_rounds)| RunRecord {
+            id: run,
+            plan_name,
+            plan,
+            axis_points: count(axis_points),
+            load_search_rounds: count(load_search_rounds),
+            refine_rounds: count(refine_rounds),
+        }))
+    }
+
+    /// The run recorded with each stored case of the keys, for the cases the store has.
+    pub fn case_runs(&self, keys: &[String]) -> Result<Vec<Option<i64>>> {
+        let mut statement = self.connection.prepare("select run from cases where key = ?1")?;
+        let mut runs = Vec::new();
+        for key in keys {
+            if let Some(run) = statement.query_row(params![key], |row| row.get::<_, Option<i64>>(0)).optional()? {
+                runs.push(run);
+            }
+        }
+        Ok(runs)
     }
 
     /// The raw result of a case that passed, if the store has one.
@@ -229,10 +312,10 @@ impl Store {
         Ok(())
     }
 
-    pub fn save_grid(&self, job: &Job, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
+    pub fn save_grid(&self, run: i64, job: &Job, arc: &str, grid: &Grid, left_out: Option<&str>) -> Result<()> {
         self.connection.execute(
-            "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
-             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10)",
+            "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out, run)
+             values (?1, ?2, ?3, ?4, ?5, ?6, ?7, ?8, ?9, ?10, ?11)",
             params![
                 job.kit,
                 job.tag,
@@ -243,7 +326,8 @@ impl Store {
                 arc,
                 serde_json::to_string(&grid.slews)?,
                 serde_json::to_string(&grid.loads)?,
-                left_out
+                left_out,
+                run
             ],
         )?;
         Ok(())
@@ -270,6 +354,15 @@ impl Store {
             }
             None => Ok(None),
         }
+    }
+
+    /// The run that saved a grid, unless an earlier pirb saved it without one.
+    pub fn grid_run(&self, kit: &str, tag: &str, cell: &str, arc: &str) -> Result<Option<i64>> {
+        let run = self
+            .connection
+            .query_row("select run from grids where kit = ?1 and tag = ?2 and cell = ?3 and arc = ?4", params![kit, tag, cell, arc], |row| row.get(0))
+            .optional()?;
+        Ok(run.flatten())
     }
 
     /// The corner, option set and model set of the job whose grids a tag of a cell has,
@@ -366,8 +459,8 @@ mod tests {
         let store = Store::open(&folder.join("pirb.sqlite")).unwrap();
         let baseline = Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1.1e-12] };
         let changed = Grid { slews: vec![1e-11, 3e-10, 1.5e-9], loads: vec![5e-16, 9e-13] };
-        store.save_grid(&job("tt", "default"), "A:Y:-", &baseline, None).unwrap();
-        store.save_grid(&job("tt-older-models", "older-models"), "A:Y:-", &changed, Some("missed")).unwrap();
+        store.save_grid(1, &job("tt", "default"), "A:Y:-", &baseline, None).unwrap();
+        store.save_grid(1, &job("tt-older-models", "older-models"), "A:Y:-", &changed, Some("missed")).unwrap();
         assert_eq!(store.grid("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), Some((baseline, None)));
         assert_eq!(store.grid("sky130hd", "tt-older-models", "inv_8", "A:Y:-").unwrap(), Some((changed, Some("missed".into()))));
         assert_eq!(store.grid("sky130hd", "tt-gear", "inv_8", "A:Y:-").unwrap(), None);
@@ -400,6 +493,65 @@ mod tests {
         std::fs::write(&fresh, "").unwrap();
         drop(Store::open(&fresh).unwrap());
         drop(Store::open(&fresh).unwrap());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_store_without_the_added_columns_gains_them() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-columns-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("pirb.sqlite");
+
+        // layout 2 as the first pirb of that layout made it, with one run and one grid
+        let mut earlier = SCHEMA.replace("    run integer,\n    primary key", "    primary key");
+        earlier = earlier.replace("    axis_points integer not null,\n    load_search_rounds integer,\n    refine_rounds integer\n", "    axis_points integer not null\n");
+        assert!(!earlier.contains("refine_rounds") && !earlier.contains("run integer,\n    primary"));
+        let connection = Connection::open(&path).unwrap();
+        connection.execute_batch(&earlier).unwrap();
+        connection.pragma_update(None, "user_version", SCHEMA_VERSION).unwrap();
+        connection
+            .execute_batch(
+                "insert into runs (tag, plan, options, simulator, started) values ('release', 'plans/release.toml', 'default', 'none', '1s');
+                 insert into run_limits (run, axis_points) values (1, 16);
+                 insert into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
+                 values ('sky130hd', 'tt', 'tt', 'default', 'default', 'inv_8', 'A:Y:-', '[1e-11,1.5e-9]', '[5e-16]', null);",
+            )
+            .unwrap();
+
+        let store = Store::open(&path).unwrap();
+        assert_eq!(store.grid_run("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), None);
+        let record = store.run_record(1).unwrap().unwrap();
+        assert_eq!((record.plan_name.as_str(), record.axis_points, record.refine_rounds), ("release", Some(16), None));
+        assert_eq!(store.run_record(2).unwrap(), None);
+
+        // the earlier pirb's own statements still run on the store
+        connection.execute("insert or replace into run_limits (run, axis_points) values (1, 16)", []).unwrap();
+        connection
+            .execute(
+                "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
+                 values ('sky130hd', 'tt', 'tt', 'default', 'default', 'inv_8', 'A:Y:-', '[1e-11,1.5e-9]', '[5e-16]', null)",
+                [],
+            )
+            .unwrap();
+        store.save_grid(1, &job("tt", "default"), "A:Y:-", &Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16] }, None).unwrap();
+        assert_eq!(store.grid_run("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), Some(1));
+        drop(store);
+        drop(Store::open(&path).unwrap());
+        drop(connection);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_missing_store_is_not_made() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-missing-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("pirb.sqlite");
+        let error = format!("{:#}", Store::open_existing(&path).err().expect("a missing store opened"));
+        assert_eq!(error, format!("there is no store at {}", path.display()));
+        assert!(!folder.exists());
+        std::fs::create_dir_all(&path).unwrap();
+        assert!(Store::open_existing(&path).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -467,7 +467,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 reason = Some(format!("{} {}: refinement stopped after {refine_rounds} rounds with centres unjudged", setup.job.cell, state.arc.name()));
             }
         }
-        runner.store.save_grid(&setup.job, &state.arc.name(), &state.grid, reason.as_deref())?;
+        runner.store.save_grid(runner.run, &setup.job, &state.arc.name(), &state.grid, reason.as_deref())?;
         let entry = done.iter_mut().find(|entry| entry.setup == state.setup).context("a characterised job without its entry")?;
         entry.left_out.extend(reason);
         entry.tables.push(tables);

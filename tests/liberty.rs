@@ -1,0 +1,186 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use pirb::kits::sweep::Plan;
+use pirb::simulation::cases::Setup;
+use pirb::simulation::measure::{Crossing, Raw};
+use pirb::simulation::store::{Grid, Store};
+use pirb::tables::{grid, table};
+
+const PLAN: &str = "tests/cases/plan_liberty.toml";
+
+/// A temporary folder with a copy of the plan whose output folder lies inside it.
+fn plan_in(name: &str) -> (PathBuf, PathBuf, Plan) {
+    let folder = std::env::temp_dir().join(format!("pirb-liberty-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let text = std::fs::read_to_string(PLAN).unwrap();
+    let output = folder.join("out");
+    let text = text.replacen("cells = ", &format!("output = \"{}\"\ncells = ", output.display()), 1);
+    let path = folder.join("plan.toml");
+    std::fs::write(&path, text).unwrap();
+    let plan = Plan::load(&path).unwrap();
+    (folder, path, plan)
+}
+
+fn pirb(args: &[&str], paths: &[&Path]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(args).args(paths).output().unwrap();
+    (output.status.success(), format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr)))
+}
+
+/// A result of inv_8 written by hand: the output crosses 0.9 V 30 ps after the input,
+/// with 40 ps between its slew thresholds.
+fn raw(rising_input: bool) -> Raw {
+    let start = 50e-9;
+    let output_rises = !rising_input;
+    let (first, second) = if output_rises { (0.36, 1.44) } else { (1.44, 0.36) };
+    let crossing = |signal: &str, volts: f64, rising: bool, time: f64| Crossing { signal: signal.into(), volts, rising, time };
+    let mut raw = Raw {
+        crossings: vec![
+            crossing("input", 0.9, rising_input, start),
+            crossing("output", first, output_rises, start + 10e-12),
+            crossing("output", 0.9, output_rises, start + 30e-12),
+            crossing("output", second, output_rises, start + 50e-12),
+        ],
+        window: 2e-9,
+        ..Raw::default()
+    };
+    let (supply, load) = if output_rises { (30e-15, 20e-15) } else { (2e-15, -20e-15) };
+    for (source, charge) in [("v_vpwr", -supply), ("v_vpb", 0.0), ("v_vgnd", supply - load), ("v_vnb", 0.0), ("v_load", load), ("v_a", -16e-15)] {
+        raw.charges.insert(source.into(), charge);
+    }
+    for source in ["v_vpwr", "v_vpb"] {
+        raw.static_before.insert(source.into(), 0.0);
+        raw.static_after.insert(source.into(), 0.0);
+    }
+    raw
+}
+
+/// A store with one run of `plan_name` at `axis_points`, which saved the plan's grids,
+/// and, when asked, a hand result at every grid point.
+fn store(path: &Path, plan_path: &Path, plan: &Plan, plan_name: &str, axis_points: usize, results: bool) -> Vec<Setup> {
+    let simulator = pirb::simulation::ngspice::library_identity().unwrap();
+    let setups = pirb::flow::setups(plan, &simulator).unwrap();
+    let mut store = Store::open(path).unwrap();
+    let run = store.begin_run(plan_name, &plan_path.display().to_string(), "default", &simulator).unwrap();
+    store.record_axis_points(run, axis_points).unwrap();
+    let grid = Grid { slews: vec![10e-12, 100e-12], loads: vec![5e-15, 20e-15] };
+    for setup in &setups {
+        for arc in &setup.arcs {
+            store.save_grid(run, &setup.job, &arc.name(), &grid, None).unwrap();
+            if results {
+                for point in table::grid_points(arc, &grid, grid::expected(&grid, arc)) {
+                    let (_, row) = setup.case(&point).unwrap();
+                    store.record(&row, run, &Ok(raw(point.rising)), 0.1).unwrap();
+                }
+            }
+        }
+    }
+    setups
+}
+
+#[test]
+fn a_failed_liberty_leaves_no_library() {
+    let (folder, plan_path, plan) = plan_in("stale");
+    let store_path = folder.join("pirb.sqlite");
+    store(&store_path, &plan_path, &plan, "liberty", 16, false);
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    std::fs::write(&library, "a stale library\n").unwrap();
+
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(!passed && text.contains("the store has no result for inv_8"), "{text}");
+    assert!(!library.exists(), "the stale library was kept:\n{text}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn grids_of_another_plan_are_refused() {
+    let (folder, plan_path, plan) = plan_in("foreign");
+    let store_path = folder.join("other.sqlite");
+    store(&store_path, Path::new("plans/other.toml"), &plan, "other", 16, true);
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    let wanted = format!("the store {} does not hold the grids of plan liberty ({}) with 16 points per axis", store_path.display(), plan_path.display());
+    assert!(!passed && text.contains(&wanted), "{text}");
+    assert!(text.contains("run 1 of plan other (plans/other.toml) made the grid of nokit tt inv_8 A:Y:- with 16 points per axis"), "{text}");
+    assert!(!pirb::flow::library_path(&plan, "nokit", "tt").exists());
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn grids_made_under_other_limits_are_refused() {
+    let (folder, plan_path, plan) = plan_in("limits");
+    let store_path = folder.join("pirb.sqlite");
+    store(&store_path, &plan_path, &plan, "liberty", 5, true);
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    let wanted = format!("the store {} does not hold the grids of plan liberty ({}) with 16 points per axis", store_path.display(), plan_path.display());
+    assert!(!passed && text.contains(&wanted), "{text}");
+    assert!(text.contains(&format!("run 1 of plan liberty ({}) made the grid of nokit tt inv_8 A:Y:- with 5 points per axis", plan_path.display())), "{text}");
+
+    // a run that recorded more rounds than the plan has
+    let connection = rusqlite::Connection::open(&store_path).unwrap();
+    connection.execute("update run_limits set axis_points = 16, refine_rounds = 7", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(!passed && text.contains("with 16 points per axis and 7 refine rounds where the plan has 6"), "{text}");
+    connection.execute("update run_limits set refine_rounds = 6", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(passed, "{text}");
+    drop(connection);
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_store_of_the_plan_is_accepted() {
+    let (folder, plan_path, plan) = plan_in("own");
+    let store_path = folder.join("pirb.sqlite");
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    store(&store_path, &plan_path, &plan, "liberty", 16, true);
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(passed && text.contains(&format!("wrote {}", library.display())), "{text}");
+    assert!(std::fs::read_to_string(&library).unwrap().contains("cell (sky130_fd_sc_hd__inv_8)"));
+
+    // grids saved by an earlier pirb name no run, and their cases' runs are judged
+    let connection = rusqlite::Connection::open(&store_path).unwrap();
+    connection.execute("update grids set run = null", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(passed, "{text}");
+    connection.execute("insert into runs (tag, plan, options, simulator, started) values ('other', 'plans/other.toml', 'default', 'none', '0s')", []).unwrap();
+    connection.execute("insert into run_limits (run, axis_points) values (2, 16)", []).unwrap();
+    connection.execute("update cases set run = 2 where rowid = (select min(rowid) from cases)", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(!passed && text.contains("run 2 of plan other (plans/other.toml) made the grid of nokit tt inv_8 A:Y:- with 16 points per axis"), "{text}");
+    assert!(!library.exists());
+    connection.execute("update cases set run = null", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(!passed && text.contains("the store records no run for the grid of nokit tt inv_8 A:Y:-, nor for each of the cases read from it"), "{text}");
+    drop(connection);
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_missing_store_is_refused_and_not_made() {
+    let (folder, plan_path, plan) = plan_in("missing");
+    let missing = folder.join("none").join("pirb.sqlite");
+    let plan_store = pirb::flow::store_path(&plan);
+    let signoff = folder.join("signoff");
+    let page = folder.join("page.rst");
+    let bench = folder.join("bench");
+    let store = Path::new("--store");
+    let commands: [(&[&str], Vec<&Path>, &Path); 7] = [
+        (&["liberty"], vec![&plan_path, store, &missing], &missing),
+        (&["diff", "tests/cases/plan_diff_only.toml"], vec![store, &missing], &missing),
+        (&["check", "unseen"], vec![&plan_path], &plan_store),
+        (&["check", "shipped"], vec![&plan_path], &plan_store),
+        (&["check", "mapping"], vec![&plan_path], &plan_store),
+        (&["report"], vec![&plan_path, Path::new("--signoff"), &signoff, Path::new("--report"), &page, store, &missing], &missing),
+        (&["bench"], vec![&plan_path, Path::new("--report"), &page, Path::new("--folder"), &bench, store, &missing], &missing),
+    ];
+    for (args, paths, absent) in commands {
+        let (passed, text) = pirb(args, &paths);
+        assert!(!passed && text.contains(&format!("there is no store at {}", absent.display())), "pirb {args:?}: {text}");
+        let mut left: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        left.sort();
+        assert_eq!(left, ["plan.toml"], "pirb {args:?}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
