@@ -923,9 +923,7 @@ than one tag. An empty file is made into a new store.
 The grids' ``run`` column and the rounds of ``run_limits`` were added to
 layout 2 after its first stores were made. Opening a store adds any of these
 columns that it lacks, empty, so the layout number is unchanged and an earlier
-pirb can still write the store. Only ``pirb run`` makes a store that is not
-there. Every other command refuses a missing store with a message naming its
-path, and creates neither the file nor its folder.
+pirb can still write the store.
 
 Case key
 --------
@@ -1849,16 +1847,18 @@ Commands
 
 ``--store`` defaults to ``pirb.sqlite`` in the plan's output folder, which the
 checks always use. The checks judge the libraries of the tags that a plan
-builds in full, and fail on a plan that builds none. Every command but
-``pirb run`` refuses a store that is not there.
+builds in full, and fail on a plan that builds none. Only ``pirb run`` makes a
+store that is not there, apart from the bench's own store in its folder. The
+other commands refuse a missing store with a message naming its path, and
+create neither the file nor its folder.
 
 Because one store can hold the runs of several plans (``plans/diff.toml``
-reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``), ``pirb
-liberty`` judges each grid of a library by the run that saved it. That run
+reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``),
+``pirb liberty`` judges each grid of a library by the run that saved it. That run
 must carry the plan's name and its ``axis_points``, and its rounds where the
-run recorded them. A grid saved by an earlier pirb names no run, and then the
-run of each stored case that its table reads is judged in the same way, and a
-case without a run fails. The message names the plan with its path and points
+run recorded them. A grid saved by an earlier pirb names no run. It is then
+judged by the run of each stored case that its table reads, and a case without
+a run fails the command. The message names the plan with its path and points
 per axis, the store, and each run at fault with its plan and limits. Every
 grid is judged before any result is read.
 
