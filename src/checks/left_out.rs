@@ -204,20 +204,20 @@ mod tests {
         let store_path = folder.join("pirb.sqlite");
         let store = Store::open(&store_path).unwrap();
         let grid = crate::simulation::store::Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1e-13] };
-        store.save_grid(&job("inv_8"), "A:Y:-", &grid, None).unwrap();
+        store.save_grid(1, &job("inv_8"), "A:Y:-", &grid, None).unwrap();
 
         // nand2_1's grids are not all there
         let error = find(&plan, &store, &store_path).unwrap_err().to_string();
         assert!(error.contains("has no grid of sky130hd tt nand2_1") && error.contains(&store_path.display().to_string()), "{error}");
 
         for arc in ["A:Y:B.1", "A:hidden:B.0", "B:Y:A.1", "B:hidden:A.0"] {
-            store.save_grid(&job("nand2_1"), arc, &grid, None).unwrap();
+            store.save_grid(1, &job("nand2_1"), arc, &grid, None).unwrap();
         }
         assert_eq!(find(&plan, &store, &store_path).unwrap(), []);
 
-        store.save_grid(&job("nand2_1"), "B:Y:A.1", &grid, Some("nand2_1 B:Y:A.1: misses by 1.31")).unwrap();
-        store.save_grid(&job("nand2_1"), "A:Y:B.1", &grid, Some("nand2_1 A:Y:B.1: misses by 1.51")).unwrap();
-        store.save_grid(&job("inv_8"), "A:Y:-", &grid, Some("inv_8 A:Y:-: misses by 1.12")).unwrap();
+        store.save_grid(1, &job("nand2_1"), "B:Y:A.1", &grid, Some("nand2_1 B:Y:A.1: misses by 1.31")).unwrap();
+        store.save_grid(1, &job("nand2_1"), "A:Y:B.1", &grid, Some("nand2_1 A:Y:B.1: misses by 1.51")).unwrap();
+        store.save_grid(1, &job("inv_8"), "A:Y:-", &grid, Some("inv_8 A:Y:-: misses by 1.12")).unwrap();
         let found = find(&plan, &store, &store_path).unwrap();
         assert_eq!(found.len(), 2);
         assert_eq!((found[0].cell.as_str(), found[0].pending.is_none()), ("inv_8", true));

@@ -657,11 +657,11 @@ mod tests {
         let path = folder.join("pirb.sqlite");
         let mut store = Store::open(&path).unwrap();
         let grid = crate::simulation::store::Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1e-13] };
-        store.save_grid(&job("inv_8"), "A:Y:-", &grid, None).unwrap();
+        store.save_grid(1, &job("inv_8"), "A:Y:-", &grid, None).unwrap();
         for arc in ["A:hidden:B.0", "B:Y:A.1", "B:hidden:A.0"] {
-            store.save_grid(&job("nand2_1"), arc, &grid, None).unwrap();
+            store.save_grid(1, &job("nand2_1"), arc, &grid, None).unwrap();
         }
-        store.save_grid(&job("nand2_1"), "A:Y:B.1", &grid, reason).unwrap();
+        store.save_grid(1, &job("nand2_1"), "A:Y:B.1", &grid, reason).unwrap();
         let raw = crate::simulation::measure::Raw { window: 1e-9, ..Default::default() };
         let run = store.begin_run("report_case", CASE_PLAN, "default", "libngspice.so.0:case").unwrap();
         store.record(&case("a", "inv_8"), run, &Ok(raw.clone()), 30.0).unwrap();
