@@ -1968,6 +1968,12 @@ Commands
        the plan's CPU time from its last run, and writes the report. It exits
        non-zero when the per-case overhead reaches 20 % of the transient or a
        step difference passes its bound
+   * - ``pirb preceding PLAN --report FILE [--jobs N] [--store FILE]``
+     - simulates every grid point of every timed arc of the plan's libraries
+       again from the operating point, into ``preceding.sqlite`` beside the
+       store, and writes the largest differences per cell against the stored
+       results after the opposite edge (see Input ramp). It exits non-zero when
+       a point fails, after listing it on the page
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
@@ -2042,6 +2048,9 @@ advice to run ``signoff extract``.
      - after ``release``, ``pirb run plans/release-older.toml``, which
        simulates the release grid points under the older model set, and
        ``pirb diff plans/release-older.toml --report doc/older_models.rst``
+   * - ``release-preceding``
+     - after ``release``, ``pirb preceding $(RELEASE_PLAN) --report
+       doc/preceding_edge.rst`` (see Input ramp)
    * - ``bench``
      - build, extract and ``pirb bench $(PLAN) --report doc/bench.rst``
    * - ``kits``

@@ -405,7 +405,7 @@ fn job_label(job: &Job) -> String {
     format!("{} {} {}", job.kit, job.tag, job.cell)
 }
 
-fn describe(setup: &Setup, point: &Point) -> String {
+pub fn describe(setup: &Setup, point: &Point) -> String {
     format!(
         "{} {} {} edge, slew {:.1} ps, load {:.2} fF",
         setup.job.cell,

@@ -8,7 +8,7 @@ use crate::checks::bench::{self, Differences};
 use crate::flow;
 use crate::kits::sweep::Plan;
 use crate::reports::rst;
-use crate::simulation::cases::{edge_name, Setup};
+use crate::simulation::cases::Setup;
 use crate::simulation::run::{Request, Runner};
 use crate::simulation::store::Store;
 use crate::tables::{grid, table};
@@ -40,17 +40,6 @@ pub fn store_path(plan_store: &Path) -> PathBuf {
     plan_store.with_file_name("preceding.sqlite")
 }
 
-fn point_name(setup: &Setup, point: &crate::simulation::cases::Point) -> String {
-    format!(
-        "{} {} {} edge, slew {:.1} ps, load {:.2} fF",
-        setup.job.cell,
-        point.arc,
-        edge_name(point.rising),
-        point.slew * 1e12,
-        point.load * 1e15
-    )
-}
-
 /// Runs every stored grid point of every timed arc of the plan's libraries again from the
 /// operating point, and compares each with the stored result after the opposite edge.
 pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &str) -> Result<Comparison> {
@@ -79,7 +68,7 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
                 .with_context(|| format!("{} has no grid for {} {} {}", plan_store.display(), setup.job.kit, setup.job.cell, arc.name()))?;
             for point in table::grid_points(arc, &grid, grid::expected(&grid, arc)) {
                 let (after, _) = setup.case(&point)?;
-                let raw = stored.result(&after.key)?.with_context(|| format!("{} has no result for {}", plan_store.display(), point_name(setup, &point)))?;
+                let raw = stored.result(&after.key)?.with_context(|| format!("{} has no result for {}", plan_store.display(), bench::describe(setup, &point)))?;
                 let (operating, row) = setup.case_with(&point, false)?;
                 pairs.push((point, raw, operating.key.clone()));
                 requests.push(Request { setup: index, spec: operating, row });
@@ -110,7 +99,7 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         let setup = &setups[index];
         let mut job = JobComparison { kit: setup.job.kit.clone(), tag: setup.job.tag.clone(), cell: setup.job.cell.clone(), ..JobComparison::default() };
         for (point, after, key) in pairs {
-            let name = point_name(setup, &point);
+            let name = bench::describe(setup, &point);
             let Some(operating) = answers.get(&key) else {
                 job.failed.push(name);
                 continue;
