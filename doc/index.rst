@@ -540,6 +540,73 @@ low level only weakly. It sits at 0.49 V at the operating point and at 0.85 V
 Timed edges therefore follow the opposite edge too. The bench still runs every sample point from the operating point and
 reports the difference (Cost and time step of plan ci, Preceding edge).
 
+The bench's sample holds only the cells of the CI plan. ``pirb preceding``
+runs every grid point of every timed arc of a plan's libraries from the
+operating point as well, and the page Preceding edge of plan release
+(``doc/preceding_edge.rst``) gives, per kit and cell, the largest difference
+in delay, output slew and energy with its point. The page was written from run 1
+of the release store, started 2026-12-20 18:11 UTC with the build of commit
+4ee2630, and run 1 of ``build/release/preceding.sqlite``, started 18:32 UTC
+with the same build, which simulated the 11206 operating-point cases in
+1466 CPU s. No point failed.
+
+.. list-table:: Largest differences after the opposite edge, from the page Preceding edge of plan release
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - cell
+     - delay (hd, hdll)
+     - output slew (hd, hdll)
+     - energy (hd, hdll)
+   * - inv_8
+     - +0.01 ps, −0.01 ps
+     - +0.04 ps, +0.04 ps
+     - −0.46 %, −0.55 %
+   * - a21oi_2
+     - −7.87 ps, −3.76 ps
+     - +6.87 ps, +4.44 ps
+     - −1.35 %, −0.83 %
+   * - nand4_1
+     - −7.92 ps, −7.54 ps
+     - +7.01 ps, +7.83 ps
+     - +4.23 %, +3.01 %
+   * - mux2i_1
+     - −8.59 ps, −10.52 ps
+     - −15.58 ps, −20.80 ps
+     - −1.76 %, −1.81 %
+   * - xor2_1
+     - −11.13 ps, −13.35 ps
+     - +5.65 ps, +8.54 ps
+     - −17.32 %, −17.61 %
+   * - nand2_1
+     - −1.31 ps, −1.50 ps
+     - +1.39 ps, +2.05 ps
+     - +14.72 %, +6.41 %
+   * - buf_1
+     - −0.04 ps, −0.06 ps
+     - −0.04 ps, +0.05 ps
+     - +0.07 %, +0.06 %
+
+Apart from xor2_1's delay and energy, every largest difference of the
+multi-input cells lies at 0.5 fF, most of them at the slowest input slew. mux2i_1's
+output slew with A1 falling, A0 low and S high at 1.5 ns is 328.1 ps after the
+opposite edge against 343.7 ps from the operating point in hd, and 383.8 ps
+against 404.6 ps in hdll. xor2_1's rising B with A low at 10 ps and the load
+limit draws 1.25 fJ less in hd and 1.32 fJ less in hdll after the opposite
+edge, about 17 % of its energy, and its delay there is 11 ps and 13 ps
+shorter. inv_8 and buf_1 move by at most 0.06 ps and 0.55 %. The 14.7 % of
+hd nand2_1 is 0.08 fJ on an energy of 0.53 fJ.
+
+The written tables follow the opposite edge. In a design every edge of a cell
+follows earlier edges, and a node that the held output leaves floating starts
+where that switching left it. From an operating point the same node sits at a
+level set by a ratio of leakages, which describes only the first edge after an
+unbounded idle time and which a model drop moves. signoff's arcs decks start
+each edge from an operating point, so the differences above enter its
+comparison of the tables as error, and two of its hidden-power items on the
+release libraries stand in ``signoff/pending`` as rows of the tool for that
+reason.
+
 Delay and output slew
 ---------------------
 

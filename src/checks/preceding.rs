@@ -28,10 +28,29 @@ pub struct JobComparison {
 pub struct Comparison {
     pub plan: String,
     pub command: String,
+    pub plan_store: PathBuf,
     pub store: PathBuf,
-    pub run: i64,
+    /// The runs that simulated the results after the opposite edge, and those from the
+    /// operating point.
+    pub after_runs: Vec<i64>,
+    pub operating_runs: Vec<i64>,
     pub simulator: String,
     pub jobs: Vec<JobComparison>,
+}
+
+fn runs_of(store: &Store, keys: &[String]) -> Result<Vec<i64>> {
+    let mut runs: Vec<i64> = store.case_runs(keys)?.into_iter().flatten().collect();
+    runs.sort_unstable();
+    runs.dedup();
+    Ok(runs)
+}
+
+fn run_list(runs: &[i64]) -> String {
+    match runs {
+        [] => "no recorded run".to_string(),
+        [run] => format!("run {run}"),
+        _ => format!("runs {}", runs.iter().map(i64::to_string).collect::<Vec<_>>().join(", ")),
+    }
 }
 
 /// The store of the operating-point cases, beside the plan's store, so that the plan's
@@ -94,6 +113,11 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         }
     };
 
+    let after_keys: Vec<String> = compared.iter().flat_map(|(index, pairs)| pairs.iter().map(|(point, _, _)| setups[*index].case(point).map(|(spec, _)| spec.key))).collect::<Result<_>>()?;
+    let operating_keys: Vec<String> = compared.iter().flat_map(|(_, pairs)| pairs.iter().map(|(_, _, key)| key.clone())).collect();
+    let after_runs = runs_of(&stored, &after_keys)?;
+    let operating_runs = runs_of(&runner.store, &operating_keys)?;
+
     let mut jobs = Vec::new();
     for (index, pairs) in compared {
         let setup = &setups[index];
@@ -112,7 +136,16 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         }
         jobs.push(job);
     }
-    Ok(Comparison { plan: plan.file.name.clone(), command: command.to_string(), store: own_path, run, simulator, jobs })
+    Ok(Comparison {
+        plan: plan.file.name.clone(),
+        command: command.to_string(),
+        plan_store: plan_store.to_path_buf(),
+        store: own_path,
+        after_runs,
+        operating_runs,
+        simulator,
+        jobs,
+    })
 }
 
 /// The difference of a figure after the opposite edge less the same figure from the
@@ -133,16 +166,18 @@ pub fn render(comparison: &Comparison) -> String {
     let points: usize = comparison.jobs.iter().map(|job| job.points).sum();
     let _ = writeln!(
         text,
-        "This page was written by ``{}`` from run {} of {}, with libngspice ``{}``. Every grid point of every timed arc of \
-         the plan's libraries, on both input edges, was simulated again from the operating point and compared with the \
-         stored result of the same point after the opposite edge, {points} points in all. Each figure is the value after \
-         the opposite edge less the value from the operating point, at the point where the difference is largest. \
-         Delay and transition are ranked by their difference in ps, and energy by its difference over the larger of \
-         0.5% of the operating-point energy and 0.05 fJ.\n",
+        "This page was written by ``{}`` with libngspice ``{}``. Every grid point of every timed arc of the plan's \
+         libraries, on both input edges, was simulated again from the operating point ({} of {}) and compared with the \
+         stored result of the same point after the opposite edge ({} of {}), {points} points in all. Each figure is the \
+         value after the opposite edge less the value from the operating point, at the point where the difference is \
+         largest. Delay and transition are ranked by their difference in ps, and energy by its difference over the \
+         larger of 0.5% of the operating-point energy and 0.05 fJ.\n",
         comparison.command,
-        comparison.run,
+        comparison.simulator,
+        run_list(&comparison.operating_runs),
         comparison.store.display(),
-        comparison.simulator
+        run_list(&comparison.after_runs),
+        comparison.plan_store.display()
     );
     let mut rows = Vec::new();
     for job in &comparison.jobs {
@@ -189,6 +224,13 @@ mod tests {
         let error = compare(Path::new("plans/ci.toml"), &store, 1, "pirb preceding").err().unwrap();
         assert!(format!("{error:#}").contains(&format!("there is no store at {}", store.display())), "{error:#}");
         assert!(!folder.exists());
+    }
+
+    #[test]
+    fn runs_are_listed_in_words() {
+        assert_eq!(run_list(&[]), "no recorded run");
+        assert_eq!(run_list(&[2]), "run 2");
+        assert_eq!(run_list(&[1, 3]), "runs 1, 3");
     }
 
     #[test]
