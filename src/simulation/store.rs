@@ -183,7 +183,7 @@ impl Store {
     /// Opens a store, making it and its folder if they are not there.
     pub fn open(path: &Path) -> Result<Store> {
         if let Some(folder) = path.parent() {
-            std::fs::create_dir_all(folder)?;
+            std::fs::create_dir_all(folder).with_context(|| format!("creating the folder {} of the store", folder.display()))?;
         }
         let context = || format!("opening the store {}", path.display());
         let mut connection = Connection::open(path).with_context(context)?;
@@ -607,6 +607,18 @@ mod tests {
         drop(Store::open(&path).unwrap());
         drop(connection);
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_store_folder_that_cannot_be_made_is_named() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-blocked-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("file"), "").unwrap();
+        let store = folder.join("file").join("runs").join("pirb.sqlite");
+        let error = format!("{:#}", Store::open(&store).err().unwrap());
+        assert!(error.contains(&format!("creating the folder {} of the store", folder.join("file").join("runs").display())), "{error}");
+        std::fs::remove_dir_all(folder).unwrap();
     }
 
     #[test]

@@ -38,6 +38,7 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/reports/` | reports of Pirb's checks (CSV, PNG) |
 | `build/reports/unseen_KIT_TAG.csv`, `build/reports/shipped_KIT_TAG_cells.csv` | each cell's worst unseen-point share and shipped-table medians, which `pirb report` reads |
 | `build/release/` | the same files for `plans/release.toml`, whose output folder it is: its store, run folders, libraries and reports |
+| `build/release/preceding.sqlite` | the operating-point cases of `make release-preceding`, which writes `doc/preceding_edge.rst` |
 | `build/signoff/NAME/` | signoff's report and logs of `signoff/NAME.toml` |
 
 A committed sample of the written library is kept in `lib/sky130hd/tt.lib`, and signoff's rebuilt check compares it with the one that CI writes. The release libraries are bulk results and are not committed.
