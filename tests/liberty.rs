@@ -1,9 +1,11 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use pirb::kits::sweep::Plan;
 use pirb::simulation::cases::Setup;
-use pirb::simulation::measure::{Crossing, Raw};
+use pirb::simulation::measure::Raw;
 use pirb::simulation::store::{Grid, Store};
 use pirb::tables::{grid, table};
 
@@ -31,29 +33,8 @@ fn pirb(args: &[&str], paths: &[&Path]) -> (bool, String) {
 /// A result of inv_8 written by hand: the output crosses 0.9 V 30 ps after the input,
 /// with 40 ps between its slew thresholds.
 fn raw(rising_input: bool) -> Raw {
-    let start = 50e-9;
-    let output_rises = !rising_input;
-    let (first, second) = if output_rises { (0.36, 1.44) } else { (1.44, 0.36) };
-    let crossing = |signal: &str, volts: f64, rising: bool, time: f64| Crossing { signal: signal.into(), volts, rising, time };
-    let mut raw = Raw {
-        crossings: vec![
-            crossing("input", 0.9, rising_input, start),
-            crossing("output", first, output_rises, start + 10e-12),
-            crossing("output", 0.9, output_rises, start + 30e-12),
-            crossing("output", second, output_rises, start + 50e-12),
-        ],
-        window: 2e-9,
-        ..Raw::default()
-    };
-    let (supply, load) = if output_rises { (30e-15, 20e-15) } else { (2e-15, -20e-15) };
-    for (source, charge) in [("v_vpwr", -supply), ("v_vpb", 0.0), ("v_vgnd", supply - load), ("v_vnb", 0.0), ("v_load", load), ("v_a", -16e-15)] {
-        raw.charges.insert(source.into(), charge);
-    }
-    for source in ["v_vpwr", "v_vpb"] {
-        raw.static_before.insert(source.into(), 0.0);
-        raw.static_after.insert(source.into(), 0.0);
-    }
-    raw
+    let (supply, load) = if rising_input { (2e-15, -20e-15) } else { (30e-15, 20e-15) };
+    common::raw(rising_input, 30e-12, 40e-12, supply, load, 16e-15)
 }
 
 /// A store with one run of `plan_name` at `axis_points`, which saved the plan's grids,

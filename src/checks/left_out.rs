@@ -126,7 +126,7 @@ pub fn judge(left_out: &[LeftOut], pending: &str) -> Vec<String> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
@@ -183,7 +183,7 @@ mod tests {
         Plan::load(&path).unwrap()
     }
 
-    fn job(cell: &str) -> crate::kits::sweep::Job {
+    pub(crate) fn job(cell: &str) -> crate::kits::sweep::Job {
         crate::kits::sweep::Job {
             kit: "sky130hd".into(),
             corner: "tt".into(),

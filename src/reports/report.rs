@@ -491,6 +491,7 @@ pub fn render(release: &Release) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::checks::left_out::tests::job;
     use crate::simulation::store::{CaseRow, Store};
 
     fn scratch(tag: &str) -> PathBuf {
@@ -636,17 +637,6 @@ mod tests {
     const CASE: &str = "tests/cases/report";
     const CASE_PLAN: &str = "tests/cases/report/plan.toml";
 
-    fn job(cell: &str) -> crate::kits::sweep::Job {
-        crate::kits::sweep::Job {
-            kit: "sky130hd".into(),
-            corner: "tt".into(),
-            options: "default".into(),
-            models: "default".into(),
-            cell: cell.into(),
-            tag: "tt".into(),
-            library: true,
-        }
-    }
 
     fn case_store(folder: &Path) -> PathBuf {
         case_store_leaving_out(folder, None)
