@@ -45,7 +45,8 @@ create table if not exists runs (
     plan text not null,
     options text not null,
     simulator text not null,
-    started text not null
+    started text not null,
+    digest text
 );
 create table if not exists grids (
     kit text not null,
@@ -100,9 +101,11 @@ create table if not exists run_limits (
 );
 ";
 
-/// Columns added to layout 2 after its first stores were made. They are nullable, so a
-/// store without them is brought up to date in place and an earlier pirb still writes it.
-const ADDED_COLUMNS: [(&str, &str); 3] = [("grids", "run"), ("run_limits", "load_search_rounds"), ("run_limits", "refine_rounds")];
+/// Columns added to layout 2 after its first stores were made, with their types. They are
+/// nullable, so a store without them is brought up to date in place and an earlier pirb
+/// still writes it.
+const ADDED_COLUMNS: [(&str, &str, &str); 4] =
+    [("grids", "run", "integer"), ("run_limits", "load_search_rounds", "integer"), ("run_limits", "refine_rounds", "integer"), ("runs", "digest", "text")];
 
 /// A run as the store records it, with the limits of its plan where they were recorded.
 #[derive(Clone, Debug, PartialEq)]
@@ -113,6 +116,8 @@ pub struct RunRecord {
     pub axis_points: Option<usize>,
     pub load_search_rounds: Option<usize>,
     pub refine_rounds: Option<usize>,
+    /// The digest of the plan's contents, which runs of an earlier pirb lack.
+    pub digest: Option<String>,
 }
 
 /// A store held by a live run or unseen-point check. The lock file stays after the run,
@@ -201,12 +206,12 @@ impl Store {
             );
         }
         transaction.execute_batch(SCHEMA).with_context(context)?;
-        for (table, column) in ADDED_COLUMNS {
+        for (table, column, kind) in ADDED_COLUMNS {
             let present: i64 = transaction
                 .query_row(&format!("select count(*) from pragma_table_info('{table}') where name = ?1"), params![column], |row| row.get(0))
                 .with_context(context)?;
             if present == 0 {
-                transaction.execute_batch(&format!("alter table {table} add column {column} integer")).with_context(context)?;
+                transaction.execute_batch(&format!("alter table {table} add column {column} {kind}")).with_context(context)?;
             }
         }
         transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
@@ -220,12 +225,24 @@ impl Store {
         Store::open(path)
     }
 
+    /// Records a run without the digest of a plan's contents, as the bench and the
+    /// preceding-edge check do.
     pub fn begin_run(&self, tag: &str, plan: &str, options: &str, simulator: &str) -> Result<i64> {
+        self.insert_run(tag, plan, options, simulator, None)
+    }
+
+    /// Records a run of a plan with the digest of its contents, which the commands that
+    /// read its grids compare with the plan they are given.
+    pub fn begin_plan_run(&self, tag: &str, plan: &str, options: &str, simulator: &str, digest: &str) -> Result<i64> {
+        self.insert_run(tag, plan, options, simulator, Some(digest))
+    }
+
+    fn insert_run(&self, tag: &str, plan: &str, options: &str, simulator: &str, digest: Option<&str>) -> Result<i64> {
         self.named(|connection| {
             let started = format!("{:?}", std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?);
             connection.execute(
-                "insert into runs (tag, plan, options, simulator, started) values (?1, ?2, ?3, ?4, ?5)",
-                params![tag, plan, options, simulator, started],
+                "insert into runs (tag, plan, options, simulator, started, digest) values (?1, ?2, ?3, ?4, ?5, ?6)",
+                params![tag, plan, options, simulator, started, digest],
             )?;
             Ok(connection.last_insert_rowid())
         })
@@ -265,24 +282,26 @@ impl Store {
     }
 
     pub fn run_record(&self, run: i64) -> Result<Option<RunRecord>> {
-        let row: Option<(String, String, Option<i64>, Option<i64>, Option<i64>)> = self.named(|connection| {
+        type Row = (String, String, Option<i64>, Option<i64>, Option<i64>, Option<String>);
+        let row: Option<Row> = self.named(|connection| {
             Ok(connection
                 .query_row(
-                    "select runs.tag, runs.plan, run_limits.axis_points, run_limits.load_search_rounds, run_limits.refine_rounds
+                    "select runs.tag, runs.plan, run_limits.axis_points, run_limits.load_search_rounds, run_limits.refine_rounds, runs.digest
                      from runs left join run_limits on run_limits.run = runs.id where runs.id = ?1",
                     params![run],
-                    |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?, row.get(4)?)),
+                    |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?, row.get(4)?, row.get(5)?)),
                 )
                 .optional()?)
         })?;
         let count = |value: Option<i64>| value.map(|value| value as usize);
-        Ok(row.map(|(plan_name, plan, axis_points, load_search_rounds, refine_rounds)| RunRecord {
+        Ok(row.map(|(plan_name, plan, axis_points, load_search_rounds, refine_rounds, digest)| RunRecord {
             id: run,
             plan_name,
             plan,
             axis_points: count(axis_points),
             load_search_rounds: count(load_search_rounds),
             refine_rounds: count(refine_rounds),
+            digest,
         }))
     }
 
@@ -573,7 +592,8 @@ mod tests {
         // layout 2 as the first pirb of that layout made it, with one run and one grid
         let mut earlier = SCHEMA.replace("    run integer,\n    primary key", "    primary key");
         earlier = earlier.replace("    axis_points integer not null,\n    load_search_rounds integer,\n    refine_rounds integer\n", "    axis_points integer not null\n");
-        assert!(!earlier.contains("refine_rounds") && !earlier.contains("run integer,\n    primary"));
+        earlier = earlier.replace("    started text not null,\n    digest text\n", "    started text not null\n");
+        assert!(!earlier.contains("refine_rounds") && !earlier.contains("run integer,\n    primary") && !earlier.contains("digest"));
         let connection = Connection::open(&path).unwrap();
         connection.execute_batch(&earlier).unwrap();
         connection.pragma_update(None, "user_version", SCHEMA_VERSION).unwrap();
@@ -589,11 +609,14 @@ mod tests {
         let store = Store::open(&path).unwrap();
         assert_eq!(store.grid_run("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), None);
         let record = store.run_record(1).unwrap().unwrap();
-        assert_eq!((record.plan_name.as_str(), record.axis_points, record.refine_rounds), ("release", Some(16), None));
+        assert_eq!((record.plan_name.as_str(), record.axis_points, record.refine_rounds, record.digest), ("release", Some(16), None, None));
         assert_eq!(store.run_record(2).unwrap(), None);
+        let run = store.begin_plan_run("release", "plans/release.toml", "default", "none", "0123456789abcdef").unwrap();
+        assert_eq!(store.run_record(run).unwrap().unwrap().digest.as_deref(), Some("0123456789abcdef"));
 
         // the earlier pirb's own statements still run on the store
         connection.execute("insert or replace into run_limits (run, axis_points) values (1, 16)", []).unwrap();
+        connection.execute("insert into runs (tag, plan, options, simulator, started) values ('release', 'plans/release.toml', 'default', 'none', '2s')", []).unwrap();
         connection
             .execute(
                 "insert or replace into grids (kit, tag, corner, options, models, cell, arc, slews, loads, left_out)
