@@ -33,11 +33,42 @@ pub fn read_pending(path: &Path) -> Result<Vec<PendingRow>> {
     Ok(rows)
 }
 
-/// Whether a pending key names a cell of a kit and tag, whole or by one of its arcs. A
-/// wildcard key names no cell.
-pub fn names(key: &str, kit: &str, tag: &str, cell: &str) -> bool {
+/// Whether a pending key names a cell of a kit and tag whole or by one of the arcs
+/// given, as the store names them. A wildcard key names no cell.
+pub fn names(key: &str, kit: &str, tag: &str, cell: &str, arcs: &[String]) -> bool {
     let whole = format!("pirb:left_out:{kit}/{tag}/{cell}");
-    !key.contains('*') && (key == whole || key.strip_prefix(&whole).is_some_and(|rest| rest.starts_with('/')))
+    key == whole || key.strip_prefix(&whole).and_then(|rest| rest.strip_prefix('/')).is_some_and(|arc| arcs.iter().any(|name| name == arc))
+}
+
+/// Rows of the plan's pending file that name a cell left out of a library but no cell of
+/// the plan's libraries, or an arc that the cell does not have. Wildcard rows and rows
+/// of other kinds are left alone.
+pub fn stray_rows(plan: &Plan) -> Result<Vec<String>> {
+    let pending = read_pending(Path::new(&plan.file.pending))?;
+    let cells = CellsFile::load(Path::new(&plan.file.cells))?;
+    let mut stray = Vec::new();
+    for row in &pending {
+        let Some(rest) = row.key.strip_prefix("pirb:left_out:") else { continue };
+        if rest.contains('*') {
+            continue;
+        }
+        let place = format!("the row {} of the pending file {}", row.key, plan.file.pending);
+        let parts: Vec<&str> = rest.splitn(4, '/').collect();
+        let job = match parts.as_slice() {
+            [kit, tag, cell, ..] => plan.jobs.iter().find(|job| job.library && job.kit == *kit && job.tag == *tag && job.cell == *cell),
+            _ => None,
+        };
+        let Some(job) = job else {
+            stray.push(format!("{place} names no cell of the libraries of plan {}, which are named as KIT/TAG/CELL", plan.file.name));
+            continue;
+        };
+        let Some(arc) = parts.get(3) else { continue };
+        let arcs: Vec<String> = cells.get(&job.cell)?.arcs()?.iter().map(|arc| arc.name()).collect();
+        if !arcs.iter().any(|name| name == arc) {
+            stray.push(format!("{place} names no arc of {} {} {}, whose arcs are {}", job.kit, job.tag, job.cell, arcs.join(", ")));
+        }
+    }
+    Ok(stray)
 }
 
 /// A cell of a plan left out of its library, with the stored reason of each table that
@@ -67,8 +98,9 @@ impl LeftOut {
 }
 
 /// The cells of the plan's libraries that the store's grids leave out, each with the row
-/// of the plan's pending file that names it. A cell of the plan without a stored grid for
-/// one of its arcs fails, since whether it was left out is not known.
+/// of the plan's pending file that names it whole or by one of its arcs. A cell of the
+/// plan without a stored grid for one of its arcs fails, since whether it was left out
+/// is not known.
 pub fn find(plan: &Plan, store: &Store, store_path: &Path) -> Result<Vec<LeftOut>> {
     let pending_path = Path::new(&plan.file.pending);
     let pending = read_pending(pending_path)?;
@@ -81,21 +113,23 @@ pub fn find(plan: &Plan, store: &Store, store_path: &Path) -> Result<Vec<LeftOut
             .find(|cell| cell.name == job.cell)
             .with_context(|| format!("{} has no cell {}", plan.file.cells, job.cell))?;
         let mut reasons = Vec::new();
-        for arc in cell.arcs()? {
-            let (_, reason) = store.grid(&job.kit, &job.tag, &job.cell, &arc.name())?.with_context(|| {
+        let arcs: Vec<String> = cell.arcs()?.iter().map(|arc| arc.name()).collect();
+        for arc in &arcs {
+            let (_, reason) = store.grid(&job.kit, &job.tag, &job.cell, arc)?.with_context(|| {
                 format!(
-                    "the store {} has no grid of {} {} {} {}, so whether the cell was left out of its library is not known",
+                    "the store {} has no grid of {} {} {} {} of plan {}, so whether the cell was left out of its library is not known",
                     store_path.display(),
                     job.kit,
                     job.tag,
                     job.cell,
-                    arc.name()
+                    arc,
+                    plan.file.name
                 )
             })?;
             reasons.extend(reason);
         }
         if !reasons.is_empty() {
-            let row = pending.iter().find(|row| names(&row.key, &job.kit, &job.tag, &job.cell)).cloned();
+            let row = pending.iter().find(|row| names(&row.key, &job.kit, &job.tag, &job.cell, &arcs)).cloned();
             found.push(LeftOut { kit: job.kit.clone(), tag: job.tag.clone(), cell: job.cell.clone(), reasons, pending: row });
         }
     }
@@ -131,9 +165,12 @@ pub(crate) mod tests {
 
     #[test]
     fn keys_that_name_a_cell() {
-        let named = |key: &str| names(key, "sky130hd", "tt", "buf_1");
+        let named = |key: &str| names(key, "sky130hd", "tt", "buf_1", &["A:X:-".to_string()]);
         assert!(named("pirb:left_out:sky130hd/tt/buf_1"));
         assert!(named("pirb:left_out:sky130hd/tt/buf_1/A:X:-"));
+        assert!(!named("pirb:left_out:sky130hd/tt/buf_1/no_such_arc"));
+        assert!(!named("pirb:left_out:sky130hd/tt/buf_1/A:X:-/"));
+        assert!(!named("pirb:left_out:sky130hd/tt/buf_1/"));
         assert!(!named("pirb:left_out:sky130hd/tt/buf_12"));
         assert!(!named("pirb:left_out:sky130hd/tt/buf_1x/A:X:-"));
         assert!(!named("pirb:left_out:sky130hd/tt/buf_"));
@@ -233,6 +270,54 @@ pub(crate) mod tests {
         // a missing pending file fails
         let gone = plan_with(&folder, &folder.join("none"));
         assert!(find(&gone, &store, &store_path).is_err());
+        drop(store);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn rows_that_name_no_cell_or_arc_of_the_plan_fail() {
+        let folder = scratch("stray");
+        let pending = folder.join("pending");
+        let rows = [
+            ("pirb:left_out:*", false),
+            ("pirb:left_out:sky130hd/tt/*", false),
+            ("pirb:left_out:sky130hd/tt/nand2_1/*", false),
+            ("pirb:miss:sky130hd/tt/buf_1", false),
+            ("pirb:left_out:sky130hd/tt/nand2_1", false),
+            ("pirb:left_out:sky130hd/tt/nand2_1/B:hidden:A.0", false),
+            ("pirb:left_out:sky130hd/tt/nand2_1/no_such_arc", true),
+            ("pirb:left_out:sky130hd/tt/inv_8/A:Y:B.1", true),
+            ("pirb:left_out:sky130hd/tt/inv_8/A:Y:-/", true),
+            ("pirb:left_out:sky130hd/tt/buf_1", true),
+            ("pirb:left_out:sky130hdll/tt/inv_8", true),
+            ("pirb:left_out:sky130hd/tt-gear/inv_8", true),
+            ("pirb:left_out:sky130hd/tt", true),
+        ];
+        let text: String = rows.iter().map(|(key, _)| format!("{key} a reason\n")).collect();
+        std::fs::write(&pending, text).unwrap();
+        let plan = plan_with(&folder, &pending);
+        let stray = stray_rows(&plan).unwrap();
+        let wanted: Vec<&str> = rows.iter().filter(|(_, stray)| *stray).map(|(key, _)| *key).collect();
+        assert_eq!(stray.len(), wanted.len(), "{stray:#?}");
+        for (line, key) in stray.iter().zip(wanted) {
+            assert!(line.starts_with(&format!("the row {key} of the pending file {}", pending.display())), "{line}");
+        }
+        assert!(stray[0].ends_with("names no arc of sky130hd tt nand2_1, whose arcs are A:hidden:B.0, A:Y:B.1, B:hidden:A.0, B:Y:A.1"), "{}", stray[0]);
+        assert!(stray[3].ends_with("names no cell of the libraries of plan report_case, which are named as KIT/TAG/CELL"), "{}", stray[3]);
+
+        // a row of an arc the cell lacks does not name it
+        let store_path = folder.join("pirb.sqlite");
+        let store = Store::open(&store_path).unwrap();
+        let grid = crate::simulation::store::Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1e-13] };
+        store.save_grid(1, &job("inv_8"), "A:Y:-", &grid, None).unwrap();
+        for arc in ["A:Y:B.1", "A:hidden:B.0", "B:Y:A.1", "B:hidden:A.0"] {
+            store.save_grid(1, &job("nand2_1"), arc, &grid, Some("misses")).unwrap();
+        }
+        std::fs::write(&pending, "pirb:left_out:sky130hd/tt/nand2_1/no_such_arc a reason\n").unwrap();
+        assert_eq!(find(&plan, &store, &store_path).unwrap()[0].pending, None);
+
+        // a missing pending file fails
+        assert!(stray_rows(&plan_with(&folder, &folder.join("none"))).is_err());
         drop(store);
         std::fs::remove_dir_all(&folder).unwrap();
     }
