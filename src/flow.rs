@@ -3,10 +3,12 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
+use crate::checks::left_out::LeftOut;
 use crate::simulation::cases::{Setup, LAST_SLEW};
 use crate::kits::cells::CellsFile;
+use crate::kits::kit::Kit;
 use crate::tables::grid::{self, Characterised};
-use crate::tables::liberty::{self, CellModel, LibraryModel};
+use crate::tables::liberty::{self, CellModel, Identity, LibraryModel};
 use crate::simulation::run::Runner;
 use crate::simulation::store::Store;
 use crate::kits::sweep::Plan;
@@ -175,7 +177,7 @@ fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
 /// with a table that missed, and returns the paths and the left-out reasons. When a
 /// library would hold no cell, no library is written and the reasons of its cells are
 /// the error.
-pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, generator: &str) -> Result<(Vec<PathBuf>, Vec<String>)> {
+pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, generator: &str, identity: &Identity) -> Result<(Vec<PathBuf>, Vec<String>)> {
     let mut libraries: BTreeMap<(String, String), Vec<(usize, Characterised)>> = BTreeMap::new();
     for entry in done {
         let setup = &setups[entry.setup];
@@ -227,6 +229,7 @@ pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, 
                 .context("the kit names no primary_power pin")?,
             cells,
             generator: generator.to_string(),
+            identity: Some(identity.clone()),
         };
         let path = library_path(plan, &kit, &tag);
         liberty::write(&path, &library)?;
@@ -235,9 +238,56 @@ pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, 
     Ok((written, left_out))
 }
 
+/// The SHA-256 of a canonical form of what the plan's grids and libraries follow from:
+/// its jobs, its limits, the option sets that its jobs use and the model file of each
+/// model set they use, as the kit file gives it. Each run records it.
+pub fn plan_digest(plan: &Plan) -> Result<String> {
+    let mut jobs = plan.jobs.clone();
+    jobs.sort();
+    let mut kits: BTreeMap<String, Kit> = BTreeMap::new();
+    let mut options = BTreeMap::new();
+    let mut models = BTreeMap::new();
+    for job in &jobs {
+        let set = plan.file.options.get(&job.options).with_context(|| format!("plan {}: option set {} is not defined", plan.file.name, job.options))?;
+        options.insert(job.options.clone(), set);
+        if !kits.contains_key(&job.kit) {
+            kits.insert(job.kit.clone(), Kit::load(&Path::new(&plan.file.kits).join(format!("{}.toml", job.kit)))?);
+        }
+        models.insert(format!("{}/{}", job.kit, job.models), kits[&job.kit].with_models(&job.models)?.models);
+    }
+    let jobs: Vec<serde_json::Value> = jobs
+        .iter()
+        .map(|job| {
+            serde_json::json!({
+                "kit": job.kit,
+                "corner": job.corner,
+                "options": job.options,
+                "models": job.models,
+                "cell": job.cell,
+                "tag": job.tag,
+                "library": job.library,
+            })
+        })
+        .collect();
+    let canonical = serde_json::json!({ "jobs": jobs, "limits": plan.file.limits, "options": options, "models": models });
+    Ok(crate::simulation::key::sha256(canonical.to_string().as_bytes()))
+}
+
+/// The first hex digits of a digest, enough to tell two apart in a message.
+fn short(digest: &str) -> &str {
+    &digest[..digest.len().min(12)]
+}
+
+/// The store's path with every link resolved, as a written library names it.
+pub fn resolved_store(store_path: &Path) -> Result<PathBuf> {
+    store_path.canonicalize().with_context(|| format!("resolving the store path {}", store_path.display()))
+}
+
 /// Refuses grids that the plan's own runs did not make. The run that saved a grid must
-/// carry the plan's name and its limits. A grid saved by an earlier pirb has no run, and
-/// then every stored case that its table reads is judged by the run that simulated it.
+/// carry the plan's name, the digest of its contents and its limits. A grid saved by an
+/// earlier pirb has no run, and then every stored case that its table reads is judged
+/// by the run that simulated it. A run of an earlier pirb recorded no digest, so its
+/// grids are refused.
 pub fn check_grid_runs(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path, setups: &[Setup]) -> Result<()> {
     let mut runs: BTreeMap<i64, Vec<String>> = BTreeMap::new();
     let mut unknown = Vec::new();
@@ -263,8 +313,16 @@ pub fn check_grid_runs(plan: &Plan, plan_path: &Path, store: &Store, store_path:
     }
 
     let limits = &plan.file.limits;
-    let wanted = format!("plan {} ({}) with {} points per axis", plan.file.name, plan_path.display(), limits.axis_points);
+    let digest = plan_digest(plan)?;
+    let wanted = format!(
+        "plan {} ({}) with {} points per axis and contents sha256 {}",
+        plan.file.name,
+        plan_path.display(),
+        limits.axis_points,
+        short(&digest)
+    );
     let mut problems = Vec::new();
+    let mut hints = BTreeSet::new();
     if !unknown.is_empty() {
         problems.push(format!("the store records no run for {}, nor for each of the cases read from it", grids_text(&unknown)));
     }
@@ -286,12 +344,29 @@ pub fn check_grid_runs(plan: &Plan, plan_path: &Path, store: &Store, store_path:
                 foreign = true;
             }
         }
+        match &record.digest {
+            Some(recorded) if *recorded == digest => {}
+            Some(recorded) => {
+                made.push_str(&format!(" from plan contents sha256 {}", short(recorded)));
+                hints.insert("The contents of a run's plan (its jobs, limits, option sets and model sets) differ from those of the plan given.".to_string());
+                foreign = true;
+            }
+            None => {
+                made.push_str(" and recorded no digest of its plan's contents");
+                hints.insert("A run without a digest was made by an earlier pirb, so whether it ran the plan as it stands is not known.".to_string());
+                foreign = true;
+            }
+        }
         if foreign {
             problems.push(made);
         }
     }
     if !problems.is_empty() {
-        bail!("the store {} does not hold the grids of {wanted}:\n{}", store_path.display(), problems.join("\n"));
+        let mut text = format!("the store {} does not hold the grids of {wanted}:\n{}", store_path.display(), problems.join("\n"));
+        for hint in hints {
+            text.push_str(&format!("\n{hint} pirb run {} characterises the plan as it stands, taking every case it can from the store.", plan_path.display()));
+        }
+        bail!("{text}");
     }
     Ok(())
 }
@@ -304,9 +379,49 @@ fn grids_text(grids: &[String]) -> String {
     }
 }
 
+/// The plan's latest run in the store, which a library written from the store names. It
+/// must carry the digest of the plan's contents.
+pub fn latest_plan_run(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path) -> Result<i64> {
+    let digest = plan_digest(plan)?;
+    let place = || format!("plan {} in the store {}", plan.file.name, store_path.display());
+    let run = store.latest_run(&plan.file.name)?.with_context(|| format!("there is no run of {}", place()))?;
+    let record = store.run_record(run)?.with_context(|| format!("run {run} of {} is not among the store's runs", place()))?;
+    match record.digest {
+        Some(recorded) if recorded == digest => Ok(run),
+        Some(recorded) => bail!(
+            "the latest run {run} of {} ran plan contents sha256 {}, where {} has {}; pirb run {} characterises the plan as it stands, taking every case it can from the store",
+            place(),
+            short(&recorded),
+            plan_path.display(),
+            short(&digest),
+            plan_path.display()
+        ),
+        None => bail!(
+            "the latest run {run} of {} recorded no digest of its plan's contents, as runs of an earlier pirb do, so whether it ran {} as it stands is not known; pirb run {} records one, taking every case it can from the store",
+            place(),
+            plan_path.display(),
+            plan_path.display()
+        ),
+    }
+}
+
+/// A note for a message on a grid or result that the store lacks, when the plan's
+/// contents are not those of its latest run there.
+fn contents_note(plan: &Plan, store: &Store) -> Result<String> {
+    let Some(run) = store.latest_run(&plan.file.name)? else { return Ok(", and the store holds no run of the plan".to_string()) };
+    let digest = store.run_record(run)?.and_then(|record| record.digest);
+    Ok(match digest {
+        Some(recorded) if recorded == plan_digest(plan)? => String::new(),
+        Some(_) => format!(", and the plan's latest run {run} there ran other contents of it (jobs, limits, option sets or model sets)"),
+        None => format!(", and the plan's latest run {run} there was made by an earlier pirb, which recorded no digest of its contents"),
+    })
+}
+
 /// Tables of every job that builds a library, from the stored grids and results, with no
 /// simulation.
-pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>> {
+pub fn from_store(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path, setups: &[Setup]) -> Result<Vec<Characterised>> {
+    let note = contents_note(plan, store)?;
+    let lacks = |what: String| format!("the store {} has no {what} of plan {} ({}){note}, so run pirb run first", store_path.display(), plan.file.name, plan_path.display());
     let mut done = Vec::new();
     for (index, setup) in setups.iter().enumerate().filter(|(_, setup)| setup.job.library) {
         let mut tables = Vec::new();
@@ -314,15 +429,15 @@ pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>>
         for arc in &setup.arcs {
             let (grid, reason) = store
                 .grid(&setup.job.kit, &setup.job.tag, &setup.job.cell, &arc.name())?
-                .with_context(|| format!("the store has no grid for {} {} {} {} (run pirb run first)", setup.job.kit, setup.job.tag, setup.job.cell, arc.name()))?;
+                .with_context(|| lacks(format!("grid for {} {} {} {}", setup.job.kit, setup.job.tag, setup.job.cell, arc.name())))?;
             left_out.extend(reason);
             let expected = grid::expected(&grid, arc);
             let mut answers = BTreeMap::new();
             for point in table::grid_points(arc, &grid, &expected) {
                 let (spec, row) = setup.case(&point)?;
-                let raw = store.result(&spec.key)?.with_context(|| {
-                    format!("the store has no result for {} {} {} slew {:e} load {:e}", row.cell, row.arc, row.edge, row.slew, row.load)
-                })?;
+                let raw = store
+                    .result(&spec.key)?
+                    .with_context(|| lacks(format!("result for {} {} {} slew {:e} load {:e}", row.cell, row.arc, row.edge, row.slew, row.load)))?;
                 answers.insert(spec.key, raw);
             }
             tables.push(table::assemble(setup, arc, &grid, &answers, &expected)?);
@@ -331,6 +446,88 @@ pub fn from_store(store: &Store, setups: &[Setup]) -> Result<Vec<Characterised>>
         done.push(Characterised { setup: index, load_limit, tables, left_out, search: Vec::new(), midpoints: Vec::new() });
     }
     Ok(done)
+}
+
+/// Refusals of the plan's libraries on disk: one whose identity is not the plan's name
+/// and contents, the store read and the plan's latest run in it, one without an
+/// identity, and one that holds a cell that the store leaves out. A kit and tag whose
+/// every cell is left out may have no library.
+pub fn library_problems(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path, left_out: &[LeftOut]) -> Result<Vec<String>> {
+    let digest = plan_digest(plan)?;
+    let resolved = resolved_store(store_path)?;
+    let latest = store.latest_run(&plan.file.name)?;
+    let reading = format!(
+        "the plan read is {} ({}, contents sha256 {}) with the store {}, whose latest run of it is {}",
+        plan.file.name,
+        plan_path.display(),
+        short(&digest),
+        resolved.display(),
+        latest.map_or("none".to_string(), |run| run.to_string())
+    );
+    let mut libraries: BTreeMap<(&str, &str), Vec<&str>> = BTreeMap::new();
+    for job in plan.jobs.iter().filter(|job| job.library) {
+        libraries.entry((&job.kit, &job.tag)).or_default().push(&job.cell);
+    }
+
+    let mut problems = Vec::new();
+    for ((kit, tag), cells) in libraries {
+        let path = library_path(plan, kit, tag);
+        let omitted: Vec<&LeftOut> = left_out.iter().filter(|cell| cell.kit == kit && cell.tag == tag).collect();
+        if omitted.len() == cells.len() && !path.exists() {
+            continue;
+        }
+        match liberty::read_identity(&path)? {
+            None => problems.push(format!(
+                "the library {} names no plan, store or run, as the libraries of an earlier pirb do, and {reading}; pirb liberty {} writes it again",
+                path.display(),
+                plan_path.display()
+            )),
+            Some(identity) => {
+                let mut differ = Vec::new();
+                for (part, same) in [
+                    ("plan", identity.plan == plan.file.name),
+                    ("plan contents", identity.digest == digest),
+                    ("store", identity.store == resolved),
+                    ("run", Some(identity.run) == latest),
+                ] {
+                    if !same {
+                        differ.push(part);
+                    }
+                }
+                if !differ.is_empty() {
+                    problems.push(format!(
+                        "the library {} was written from run {} of plan {} (contents sha256 {}) in the store {}, and {reading}, so they differ in the {}",
+                        path.display(),
+                        identity.run,
+                        identity.plan,
+                        short(&identity.digest),
+                        identity.store.display(),
+                        differ.join(" and ")
+                    ));
+                }
+            }
+        }
+
+        // cells that the store leaves out must be absent
+        if omitted.is_empty() {
+            continue;
+        }
+        let library = crate::kits::kit::read_liberty(&path)?;
+        let held: BTreeSet<String> = library.groups.iter().filter(|group| group.name == "cell").filter_map(crate::tables::libread::name_of).collect();
+        let kit_file = Kit::load(&Path::new(&plan.file.kits).join(format!("{kit}.toml")))?;
+        for cell in omitted {
+            let name = kit_file.cell_name(&cell.cell);
+            if held.contains(&name) {
+                problems.push(format!(
+                    "{kit} {tag} {} is left out of its library by the store {}, but the library {} holds {name}",
+                    cell.cell,
+                    store_path.display(),
+                    path.display()
+                ));
+            }
+        }
+    }
+    Ok(problems)
 }
 
 pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Characterised>> {
@@ -380,5 +577,47 @@ mod tests {
         assert_eq!(run_folder(Path::new("/tmp/pirb-a/pirb.sqlite"), 1), Path::new("/tmp/pirb-a/runs/1"));
         assert_eq!(run_folder(Path::new("/tmp/pirb-b/pirb.sqlite"), 1), Path::new("/tmp/pirb-b/runs/1"));
         assert_eq!(run_folder(Path::new("build/other.sqlite"), 1), Path::new("build/runs/other.sqlite-1"));
+    }
+
+    #[test]
+    fn the_plan_digest_follows_its_contents_alone() {
+        let folder = std::env::temp_dir().join(format!("pirb-flow-digest-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let text = std::fs::read_to_string("plans/diff.toml").unwrap();
+        let digest = |name: &str, text: String| {
+            let path = folder.join(format!("{name}.toml"));
+            std::fs::write(&path, text).unwrap();
+            plan_digest(&Plan::load(&path).unwrap()).unwrap()
+        };
+        let first = digest("first", text.clone());
+        assert_eq!(first.len(), 64);
+
+        // the name, output folder, pending file and an option set no job uses are not contents
+        let same = text.replace("name = \"diff\"", "name = \"other\"\noutput = \"build/other\"\npending = \"none\"")
+            + "\n[options.unused]\ninit = [\"set num_threads=2\"]\n";
+        assert_eq!(digest("same", same), first);
+
+        // each part of the contents
+        for (name, from, to) in [
+            ("limit", "axis_points = 16", "axis_points = 17"),
+            ("chunk", "chunk_seconds = 600", "chunk_seconds = 60"),
+            ("init", "\"set num_threads=1\"]\n\n[options.gear]", "\"set num_threads=1\", \"set rndseed=1\"]\n\n[options.gear]"),
+            ("commands", "option method=gear", "option method=gear maxord=2"),
+            ("cell", "models = [\"older-models\"], cell = [\"inv_8\"]", "models = [\"older-models\"], cell = [\"buf_1\"]"),
+            ("library", "changed = \"tt-gear\"\nlibrary = false", "changed = \"tt-gear\"\nlibrary = true"),
+        ] {
+            assert!(text.contains(from), "{name}");
+            assert_ne!(digest(name, text.replace(from, to)), first, "{name}");
+        }
+
+        // the model file that a kit file gives a model set
+        std::fs::create_dir_all(folder.join("kits")).unwrap();
+        let kit = std::fs::read_to_string("kits/sky130hd.toml").unwrap();
+        let older = kit.lines().find(|line| line.starts_with("older-models = ")).unwrap();
+        std::fs::write(folder.join("kits/sky130hd.toml"), kit.replace(older, "older-models = \"/elsewhere/sky130.lib.spice\"")).unwrap();
+        let moved = text.replace("cells = ", &format!("kits = \"{}\"\ncells = ", folder.join("kits").display()));
+        assert_ne!(digest("models", moved), first);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

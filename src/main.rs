@@ -11,6 +11,7 @@ use pirb::flow;
 use pirb::simulation::run::Runner;
 use pirb::simulation::store::Store;
 use pirb::kits::sweep::Plan;
+use pirb::tables::liberty::Identity;
 
 #[derive(Parser)]
 #[command(name = "pirb", about = "Power regression bench for standard cells")]
@@ -146,8 +147,10 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let setups = flow::setups(&plan, &simulator)?;
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
+    let digest = flow::plan_digest(&plan)?;
 
-    let run = store.begin_run(&plan.file.name, &plan_path.display().to_string(), &plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" "), &simulator)?;
+    let options = plan.jobs.iter().map(|job| job.options.clone()).collect::<Vec<_>>().join(" ");
+    let run = store.begin_plan_run(&plan.file.name, &plan_path.display().to_string(), &options, &simulator, &digest)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
     store.record_limits(run, &plan.file.limits)?;
     let mut runner = Runner::new(store, run, jobs, flow::run_folder(store_path, run))?;
@@ -167,7 +170,8 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
             println!("  worst checked midpoint: {share:.2} of the specification's bound, {arc} {what}");
         }
     }
-    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
+    let identity = Identity { plan: plan.file.name.clone(), digest, store: flow::resolved_store(store_path)?, run };
+    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)?;
     println!("run {run}: {} cases simulated, {} from the store, in {:.1} s", runner.simulated, runner.cached, started.elapsed().as_secs_f64());
     for (cell, (count, seconds, analysis)) in &runner.spent {
         println!(
@@ -242,8 +246,10 @@ fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
-    let done = flow::from_store(&store, &setups)?;
-    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
+    let done = flow::from_store(&plan, plan_path, &store, store_path, &setups)?;
+    let run = flow::latest_plan_run(&plan, plan_path, &store, store_path)?;
+    let identity = Identity { plan: plan.file.name.clone(), digest: flow::plan_digest(&plan)?, store: flow::resolved_store(store_path)?, run };
+    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)?;
     if written.is_empty() && left_out.is_empty() {
         println!("plan {} builds no library", plan_path.display());
     }
@@ -335,8 +341,10 @@ fn check(kind: CheckKind) -> Result<()> {
         _ => None,
     };
     let store = Store::open(&store_path)?;
+    flow::check_grid_runs(&plan, path, &store, &store_path, &setups)?;
     let left_out = pirb::checks::left_out::find(&plan, &store, &store_path)?;
     let mut failures = pirb::checks::left_out::judge(&left_out, &plan.file.pending);
+    failures.extend(pirb::checks::left_out::stray_rows(&plan)?);
 
     let mut libraries: BTreeMap<(String, String), Vec<&pirb::simulation::cases::Setup>> = BTreeMap::new();
     for setup in &setups {
@@ -357,6 +365,13 @@ fn check(kind: CheckKind) -> Result<()> {
                 flow::remove_file(&path)?;
             }
         }
+    }
+
+    // libraries that another plan, store or run wrote, or that hold a left-out cell
+    let refused = flow::library_problems(&plan, path, &store, &store_path, &left_out)?;
+    if !refused.is_empty() {
+        failures.extend(refused);
+        bail!("the check failed:\n{}", failures.join("\n"));
     }
     libraries.retain(|(kit, tag), members| {
         if members.is_empty() {

@@ -11,6 +11,8 @@ struct Characterised {
     run: String,
     /// A copy of the store taken right after the run, for the commands that write to one.
     copy: PathBuf,
+    /// Another such copy, which no test writes to.
+    pristine: PathBuf,
 }
 
 static FOLDER: OnceLock<PathBuf> = OnceLock::new();
@@ -57,7 +59,9 @@ fn characterised() -> &'static Characterised {
         let copy = folder.join("copy").join("pirb.sqlite");
         std::fs::create_dir_all(copy.parent().unwrap()).unwrap();
         std::fs::copy(folder.join("out").join("pirb.sqlite"), &copy).unwrap();
-        Characterised { folder, run, copy }
+        let pristine = folder.join("pristine.sqlite");
+        std::fs::copy(&copy, &pristine).unwrap();
+        Characterised { folder, run, copy, pristine }
     })
 }
 
@@ -146,5 +150,60 @@ fn a_library_of_left_out_cells_alone_is_not_written() {
         assert!(printed.contains("sky130hdll/tt nand2_1: nand2_1 A:Y:B.1: interpolation misses a midpoint by"), "{command}: {printed}");
         assert!(printed.contains("sky130hdll/tt nand2_1: nand2_1 B:Y:A.1: interpolation misses a midpoint by"), "{command}: {printed}");
         assert!(!library.exists(), "{command} wrote {}", library.display());
+    }
+}
+
+#[test]
+fn checks_refuse_what_is_not_the_plan_and_its_store() {
+    let done = characterised();
+    let output = done.folder.join("other");
+    let own = output.join("pirb.sqlite");
+    std::fs::create_dir_all(&output).unwrap();
+    std::fs::copy(&done.pristine, &own).unwrap();
+    let plan = plan_copy(PLAN, "other.toml", &output, "tests/cases/left_out/pending");
+    let plan = plan.to_str().unwrap();
+    let result = pirb(&["liberty", plan]);
+    assert!(result.status.success(), "{}", text(&result));
+
+    // a row of an arc that nand2_1 does not have excuses nothing
+    let stray = plan_copy(PLAN, "stray.toml", &output, "tests/cases/left_out/pending_no_such_arc");
+    let result = pirb(&["check", "shipped", stray.to_str().unwrap()]);
+    let printed = text(&result);
+    assert!(!result.status.success(), "{printed}");
+    let row = "the row pirb:left_out:sky130hdll/tt/nand2_1/no_such_arc of the pending file tests/cases/left_out/pending_no_such_arc";
+    assert!(printed.contains(&format!("{row} names no arc of sky130hdll tt nand2_1, whose arcs are ")), "{printed}");
+    assert!(printed.contains(&format!("{UNNAMED} tests/cases/left_out/pending_no_such_arc names it")), "{printed}");
+
+    // the plan under its own name with the limits of another plan
+    let text_of_plan = std::fs::read_to_string(plan).unwrap();
+    let limits = done.folder.join("limits.toml");
+    std::fs::write(&limits, text_of_plan.replace("axis_points = 7", "axis_points = 16")).unwrap();
+    for check in ["shipped", "unseen"] {
+        let result = pirb(&["check", check, limits.to_str().unwrap()]);
+        let printed = text(&result);
+        assert!(!result.status.success() && printed.contains("does not hold the grids of plan left_out"), "{check}: {printed}");
+        assert!(printed.contains("with 7 points per axis from plan contents sha256 "), "{check}: {printed}");
+    }
+
+    // a library written from a store that keeps nand2_1, left in place
+    let kept = done.folder.join("kept.sqlite");
+    std::fs::copy(&done.pristine, &kept).unwrap();
+    let connection = rusqlite::Connection::open(&kept).unwrap();
+    connection.execute("update grids set left_out = null where cell = 'nand2_1'", []).unwrap();
+    drop(connection);
+    let result = pirb(&["liberty", plan, "--store", kept.to_str().unwrap()]);
+    assert!(result.status.success(), "{}", text(&result));
+    let library = output.join("lib/sky130hdll/tt.lib");
+    assert!(std::fs::read_to_string(&library).unwrap().contains("cell (sky130_fd_sc_hdll__nand2_1)"));
+    let stores = (
+        format!(") in the store {}, ", kept.canonicalize().unwrap().display()),
+        format!("with the store {}, whose latest run of it is 1, so they differ in the store", own.canonicalize().unwrap().display()),
+    );
+    let held = format!("sky130hdll tt nand2_1 is left out of its library by the store {}, but the library {} holds sky130_fd_sc_hdll__nand2_1", own.display(), library.display());
+    for check in ["shipped", "mapping"] {
+        let result = pirb(&["check", check, plan]);
+        let printed = text(&result);
+        assert!(!result.status.success(), "{check}: {printed}");
+        assert!(printed.contains(&stores.0) && printed.contains(&stores.1) && printed.contains(&held), "{check}: {printed}");
     }
 }

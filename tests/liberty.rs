@@ -43,7 +43,8 @@ fn store(path: &Path, plan_path: &Path, plan: &Plan, plan_name: &str, axis_point
     let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let setups = pirb::flow::setups(plan, &simulator).unwrap();
     let mut store = Store::open(path).unwrap();
-    let run = store.begin_run(plan_name, &plan_path.display().to_string(), "default", &simulator).unwrap();
+    let digest = pirb::flow::plan_digest(plan).unwrap();
+    let run = store.begin_plan_run(plan_name, &plan_path.display().to_string(), "default", &simulator, &digest).unwrap();
     store.record_axis_points(run, axis_points).unwrap();
     let grid = Grid { slews: vec![10e-12, 100e-12], loads: vec![5e-15, 20e-15] };
     for setup in &setups {
@@ -70,7 +71,8 @@ fn a_failed_liberty_leaves_no_library() {
     std::fs::write(&library, "a stale library\n").unwrap();
 
     let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
-    assert!(!passed && text.contains("the store has no result for inv_8"), "{text}");
+    let wanted = format!("the store {} has no result for inv_8 A:Y:- ", store_path.display());
+    assert!(!passed && text.contains(&wanted) && text.contains(&format!("of plan liberty ({}), so run pirb run first", plan_path.display())), "{text}");
     assert!(!library.exists(), "the stale library was kept:\n{text}");
     std::fs::remove_dir_all(&folder).unwrap();
 }
@@ -163,5 +165,141 @@ fn a_missing_store_is_refused_and_not_made() {
         left.sort();
         assert_eq!(left, ["plan.toml"], "pirb {args:?}");
     }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+/// A copy of the plan in the folder under another file name, with one change.
+fn edited(folder: &Path, name: &str, from: &str, to: &str) -> PathBuf {
+    let text = std::fs::read_to_string(folder.join("plan.toml")).unwrap();
+    assert!(text.contains(from), "{from}");
+    let path = folder.join(name);
+    std::fs::write(&path, text.replace(from, to)).unwrap();
+    path
+}
+
+#[test]
+fn an_edited_plan_under_the_same_name_is_refused() {
+    let (folder, plan_path, plan) = plan_in("edited");
+    let store_path = pirb::flow::store_path(&plan);
+    store(&store_path, &plan_path, &plan, "liberty", 16, true);
+    let (passed, text) = pirb(&["liberty"], &[&plan_path]);
+    assert!(passed, "{text}");
+
+    // other option lines under the same name and limits
+    let init = edited(&folder, "init.toml", "\"set num_threads=1\"]", "\"set num_threads=1\", \"set rndseed=2\"]");
+    let wanted = format!("does not hold the grids of plan liberty ({}) with 16 points per axis and contents sha256 ", init.display());
+    let made = format!("run 1 of plan liberty ({}) made the grid of nokit tt inv_8 A:Y:- with 16 points per axis from plan contents sha256 ", plan_path.display());
+    let hint = format!(
+        "The contents of a run's plan (its jobs, limits, option sets and model sets) differ from those of the plan given. pirb run {} characterises the plan as it stands",
+        init.display()
+    );
+    for args in [&["liberty"][..], &["check", "shipped"], &["check", "unseen"], &["check", "paths"], &["check", "mapping"]] {
+        let (passed, text) = pirb(args, &[&init]);
+        assert!(!passed && text.contains(&wanted) && text.contains(&made) && text.contains(&hint), "{args:?}: {text}");
+    }
+
+    // other limits, as the fourth review ran them
+    let limits = edited(&folder, "limits.toml", "axis_points = 16", "axis_points = 7");
+    let made = format!("run 1 of plan liberty ({}) made the grid of nokit tt inv_8 A:Y:- with 16 points per axis from plan contents", plan_path.display());
+    for args in [&["check", "shipped"][..], &["check", "unseen"]] {
+        let (passed, text) = pirb(args, &[&limits]);
+        assert!(!passed && text.contains(&made), "{args:?}: {text}");
+    }
+
+    // a cell that the store has no grid of, under contents that its latest run did not run
+    let other = edited(&folder, "other.toml", "cell = [\"inv_8\"]", "cell = [\"buf_1\"]");
+    let (passed, text) = pirb(&["liberty"], &[&other]);
+    let wanted = format!(
+        "the store {} has no grid for nokit tt buf_1 A:X:- of plan liberty ({}), and the plan's latest run 1 there ran other contents of it (jobs, limits, option sets or model sets), so run pirb run first",
+        store_path.display(),
+        other.display()
+    );
+    assert!(!passed && text.contains(&wanted), "{text}");
+
+    // a later run of the plan's name under other contents, and one of an earlier pirb
+    let connection = rusqlite::Connection::open(&store_path).unwrap();
+    connection.execute("insert into runs (tag, plan, options, simulator, started, digest) values ('liberty', 'init.toml', 'default', 'none', '1s', 'other')", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path]);
+    let wanted = format!("the latest run 2 of plan liberty in the store {} ran plan contents sha256 other, where {} has ", store_path.display(), plan_path.display());
+    assert!(!passed && text.contains(&wanted), "{text}");
+    connection.execute("update runs set digest = null where id = 2", []).unwrap();
+    let (passed, text) = pirb(&["liberty"], &[&plan_path]);
+    let wanted = format!("the latest run 2 of plan liberty in the store {} recorded no digest of its plan's contents, as runs of an earlier pirb do", store_path.display());
+    assert!(!passed && text.contains(&wanted), "{text}");
+
+    // grids of a run of an earlier pirb
+    connection.execute("delete from runs where id = 2", []).unwrap();
+    connection.execute("update runs set digest = null", []).unwrap();
+    let (passed, text) = pirb(&["check", "shipped"], &[&plan_path]);
+    assert!(!passed && text.contains("with 16 points per axis and recorded no digest of its plan's contents"), "{text}");
+    assert!(text.contains("A run without a digest was made by an earlier pirb, so whether it ran the plan as it stands is not known."), "{text}");
+    drop(connection);
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_library_from_another_store_run_or_pirb_is_refused() {
+    let (folder, plan_path, plan) = plan_in("identity");
+    let own = pirb::flow::store_path(&plan);
+    let other = folder.join("other.sqlite");
+    store(&own, &plan_path, &plan, "liberty", 16, true);
+    store(&other, &plan_path, &plan, "liberty", 16, true);
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    let (own_resolved, other_resolved) = (own.canonicalize().unwrap(), other.canonicalize().unwrap());
+    let reading = format!("and the plan read is liberty ({}, contents sha256 ", plan_path.display());
+
+    // the library of another store, left in place
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &other]);
+    assert!(passed, "{text}");
+    let head: Vec<String> = std::fs::read_to_string(&library).unwrap().lines().take(5).map(str::to_string).collect();
+    assert_eq!(head[1..], ["/* plan: liberty */".to_string(), head[2].clone(), format!("/* store: {} */", other_resolved.display()), "/* run: 1 */".to_string()]);
+    assert!(head[2].starts_with("/* plan contents: sha256 "), "{head:?}");
+    let written = format!("the library {} was written from run 1 of plan liberty (contents sha256 ", library.display());
+    for check in ["unseen", "shipped", "paths", "mapping"] {
+        let (passed, text) = pirb(&["check", check], &[&plan_path]);
+        assert!(!passed && text.contains(&written) && text.contains(&format!(") in the store {}, ", other_resolved.display())), "{check}: {text}");
+        assert!(text.contains(&reading) && text.contains(&format!("with the store {}, whose latest run of it is 1, so they differ in the store", own_resolved.display())), "{check}: {text}");
+    }
+
+    // written again from the plan's own store, it passes this stage
+    let (passed, text) = pirb(&["liberty"], &[&plan_path]);
+    assert!(passed, "{text}");
+    let (_, text) = pirb(&["check", "shipped"], &[&plan_path]);
+    assert!(!text.contains("the library") || !text.contains("so they differ"), "{text}");
+
+    // the plan's later run, and a library of an earlier pirb
+    let store = Store::open(&own).unwrap();
+    let digest = pirb::flow::plan_digest(&plan).unwrap();
+    store.begin_plan_run("liberty", &plan_path.display().to_string(), "default", "none", &digest).unwrap();
+    let (passed, text) = pirb(&["check", "mapping"], &[&plan_path]);
+    assert!(!passed && text.contains("whose latest run of it is 2, so they differ in the run"), "{text}");
+    let text = std::fs::read_to_string(&library).unwrap();
+    let bare: Vec<&str> = text.lines().filter(|line| !line.starts_with("/* plan") && !line.starts_with("/* store") && !line.starts_with("/* run")).collect();
+    std::fs::write(&library, bare.join("\n")).unwrap();
+    let (passed, text) = pirb(&["check", "shipped"], &[&plan_path]);
+    let wanted = format!("the library {} names no plan, store or run, as the libraries of an earlier pirb do, and the plan read is liberty", library.display());
+    assert!(!passed && text.contains(&wanted) && text.contains(&format!("pirb liberty {} writes it again", plan_path.display())), "{text}");
+    drop(store);
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_left_out_cell_in_the_library_is_refused() {
+    let (folder, plan_path, plan) = plan_in("held");
+    let own = pirb::flow::store_path(&plan);
+    store(&own, &plan_path, &plan, "liberty", 16, true);
+    let (passed, text) = pirb(&["liberty"], &[&plan_path]);
+    assert!(passed, "{text}");
+
+    // the store now leaves inv_8 out, and the library of the same run still holds it
+    let connection = rusqlite::Connection::open(&own).unwrap();
+    connection.execute("update grids set left_out = 'inv_8 A:Y:-: misses by 1.2'", []).unwrap();
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    let wanted = format!("nokit tt inv_8 is left out of its library by the store {}, but the library {} holds sky130_fd_sc_hd__inv_8", own.display(), library.display());
+    for check in ["unseen", "shipped", "paths", "mapping"] {
+        let (passed, text) = pirb(&["check", check], &[&plan_path]);
+        assert!(!passed && text.contains(&wanted), "{check}: {text}");
+    }
+    drop(connection);
     std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -282,16 +282,22 @@ pub struct Release {
 }
 
 /// Gathers every figure of the report, and fails on the first input that is missing,
-/// garbled or lacks a cell of the plan. A cell left out of its library has no row, and
+/// garbled or lacks a cell of the plan. The grids and libraries must be those of the
+/// plan and the store, as for the checks. A cell left out of its library has no row, and
 /// it fails the report unless the plan's pending file names it.
 pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[PathBuf], command: &str) -> Result<Release> {
     let run = latest_run(store, &plan.file.name)?;
     let signoffs = signoff_folders.iter().map(|folder| read_signoff(folder)).collect::<Result<Vec<_>>>()?;
     let reports = crate::flow::reports_folder(plan);
-    let left_out = crate::checks::left_out::find(plan, &crate::simulation::store::Store::open(store)?, store)?;
-    let unnamed = crate::checks::left_out::judge(&left_out, &plan.file.pending);
-    if !unnamed.is_empty() {
-        bail!("{}", unnamed.join("\n"));
+    let opened = crate::simulation::store::Store::open(store)?;
+    let setups = crate::flow::setups(plan, &crate::simulation::ngspice::library_identity()?)?;
+    crate::flow::check_grid_runs(plan, plan_path, &opened, store, &setups)?;
+    let left_out = crate::checks::left_out::find(plan, &opened, store)?;
+    let mut refused = crate::checks::left_out::judge(&left_out, &plan.file.pending);
+    refused.extend(crate::checks::left_out::stray_rows(plan)?);
+    refused.extend(crate::flow::library_problems(plan, plan_path, &opened, store, &left_out)?);
+    if !refused.is_empty() {
+        bail!("{}", refused.join("\n"));
     }
 
     let mut libraries: BTreeMap<(String, String), Vec<&crate::kits::sweep::Job>> = BTreeMap::new();
@@ -642,7 +648,8 @@ mod tests {
         case_store_leaving_out(folder, None)
     }
 
-    /// The case's store, with nand2_1's A:Y:B.1 table left out for the reason given.
+    /// The case's store, with nand2_1's A:Y:B.1 table left out for the reason given. Its
+    /// one run is of the case's plan as it stands.
     fn case_store_leaving_out(folder: &Path, reason: Option<&str>) -> PathBuf {
         let path = folder.join("pirb.sqlite");
         let mut store = Store::open(&path).unwrap();
@@ -653,7 +660,10 @@ mod tests {
         }
         store.save_grid(1, &job("nand2_1"), "A:Y:B.1", &grid, reason).unwrap();
         let raw = crate::simulation::measure::Raw { window: 1e-9, ..Default::default() };
-        let run = store.begin_run("report_case", CASE_PLAN, "default", "libngspice.so.0:case").unwrap();
+        let plan = Plan::load(Path::new(CASE_PLAN)).unwrap();
+        let digest = crate::flow::plan_digest(&plan).unwrap();
+        let run = store.begin_plan_run("report_case", CASE_PLAN, "default", "libngspice.so.0:case", &digest).unwrap();
+        store.record_limits(run, &plan.file.limits).unwrap();
         store.record(&case("a", "inv_8"), run, &Ok(raw.clone()), 30.0).unwrap();
         store.record(&case("b", "inv_8"), run, &Ok(raw.clone()), 60.0).unwrap();
         store.record(&case("c", "nand2_1"), run, &Ok(raw), 90.0).unwrap();
@@ -661,6 +671,33 @@ mod tests {
         store.record_load(run, "sky130hd tt inv_8", 10.0).unwrap();
         store.record_load(run, "sky130hd tt nand2_1", 14.0).unwrap();
         path
+    }
+
+    /// A copy of the case in `folder`, whose plan writes there and whose library, changed
+    /// by `edit`, names run 1 of the store. The digests that signoff and the checks
+    /// recorded of the committed library are those of the copy's.
+    fn case_copy(folder: &Path, store: &Path, edit: impl Fn(String) -> String) -> PathBuf {
+        let copy = folder.join("case");
+        copy_folder(Path::new(CASE), &copy);
+        let plan_text = std::fs::read_to_string(CASE_PLAN).unwrap().replace(&format!("output = \"{CASE}\""), &format!("output = \"{}\"", copy.display()));
+        std::fs::write(copy.join("plan.toml"), plan_text).unwrap();
+
+        let library = copy.join("lib/sky130hd/tt.lib");
+        let identity = crate::tables::liberty::Identity {
+            plan: "report_case".into(),
+            digest: crate::flow::plan_digest(&Plan::load(Path::new(CASE_PLAN)).unwrap()).unwrap(),
+            store: store.canonicalize().unwrap(),
+            run: 1,
+        };
+        let text = std::fs::read_to_string(&library).unwrap();
+        let (first, rest) = text.split_once('\n').unwrap();
+        std::fs::write(&library, edit(format!("{first}\n{}\n{rest}", identity.lines().unwrap().join("\n")))).unwrap();
+        let (old, new) = (file_digest(Path::new(&format!("{CASE}/lib/sky130hd/tt.lib"))).unwrap(), file_digest(&library).unwrap());
+        for name in ["signoff/report.json", "reports/unseen_sky130hd_tt.csv", "reports/shipped_sky130hd_tt_cells.csv"] {
+            let text = std::fs::read_to_string(copy.join(name)).unwrap().replace(&old, &new).replace(&format!("{CASE}/"), &format!("{}/", copy.display()));
+            std::fs::write(copy.join(name), text).unwrap();
+        }
+        copy.join("plan.toml")
     }
 
     fn copy_folder(from: &Path, to: &Path) {
@@ -679,20 +716,16 @@ mod tests {
     /// `source`, or removed without one, so that no test spoils the committed case.
     fn spoiled(tag: &str, target: &str, source: Option<&str>) -> String {
         let folder = scratch(tag);
-        let copy = folder.join("case");
-        copy_folder(Path::new(CASE), &copy);
-        let plan_text = std::fs::read_to_string(CASE_PLAN).unwrap().replace(&format!("output = \"{CASE}\""), &format!("output = \"{}\"", copy.display()));
-        std::fs::write(copy.join("plan.toml"), plan_text).unwrap();
-        let json = copy.join("signoff/report.json");
-        let text = std::fs::read_to_string(&json).unwrap().replace(&format!("{CASE}/"), &format!("{}/", copy.display()));
-        std::fs::write(&json, text).unwrap();
+        let store = case_store(&folder);
+        let plan_path = case_copy(&folder, &store, |text| text);
+        let copy = plan_path.parent().unwrap();
+        let (old, new) = (file_digest(Path::new(&format!("{CASE}/lib/sky130hd/tt.lib"))).unwrap(), file_digest(&copy.join("lib/sky130hd/tt.lib")).unwrap());
         match source {
-            Some(source) => std::fs::copy(source, copy.join(target)).map(|_| ()).unwrap(),
+            Some(source) => std::fs::write(copy.join(target), std::fs::read_to_string(source).unwrap().replace(&old, &new)).unwrap(),
             None => std::fs::remove_file(copy.join(target)).unwrap(),
         }
-        let plan_path = copy.join("plan.toml");
         let plan = Plan::load(&plan_path).unwrap();
-        let result = gather(&plan_path, &plan, &case_store(&folder), &[copy.join("signoff")], "pirb report");
+        let result = gather(&plan_path, &plan, &store, &[copy.join("signoff")], "pirb report");
         std::fs::remove_dir_all(&folder).unwrap();
         format!("{:#}", result.err().expect("a spoiled case gave a report"))
     }
@@ -701,9 +734,10 @@ mod tests {
     fn the_report_of_the_case_by_hand() {
         let folder = scratch("gather");
         let store = case_store(&folder);
-        let plan = Plan::load(Path::new(CASE_PLAN)).unwrap();
+        let plan_path = case_copy(&folder, &store, |text| text);
+        let plan = Plan::load(&plan_path).unwrap();
         let command = "pirb report tests/cases/report/plan.toml --signoff tests/cases/report/signoff --report case.rst";
-        let release = gather(Path::new(CASE_PLAN), &plan, &store, &[PathBuf::from(format!("{CASE}/signoff"))], command).unwrap();
+        let release = gather(&plan_path, &plan, &store, &[folder.join("case/signoff")], command).unwrap();
         let expected = [
             Row {
                 kit: "sky130hd".into(),
@@ -757,13 +791,14 @@ mod tests {
         let folder = scratch("left-out");
         let reason = "nand2_1 A:Y:B.1: interpolation misses a midpoint by 1.51 times the specification's bound with 7 points per axis";
         let store = case_store_leaving_out(&folder, Some(reason));
-        let plan_text = std::fs::read_to_string(CASE_PLAN).unwrap();
+        let plan_path = case_copy(&folder, &store, |text| text);
+        let plan_text = std::fs::read_to_string(&plan_path).unwrap();
+        let signoff = folder.join("case/signoff");
         let gather_with = |pending: &str| {
             std::fs::write(folder.join("pending"), pending).unwrap();
-            let plan_path = folder.join("plan.toml");
             std::fs::write(&plan_path, format!("pending = \"{}\"\n{plan_text}", folder.join("pending").display())).unwrap();
             let plan = Plan::load(&plan_path).unwrap();
-            gather(&plan_path, &plan, &store, &[PathBuf::from(format!("{CASE}/signoff"))], "pirb report")
+            gather(&plan_path, &plan, &store, &[signoff.clone()], "pirb report")
         };
 
         // named by an arc row, nand2_1 has no row and its signoff items are not the library's misses
@@ -782,9 +817,15 @@ pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses
             let error = format!("{:#}", gather_with(pending).err().expect("an unnamed left-out cell gave a report"));
             assert!(error.contains("sky130hd tt nand2_1 is left out of its library") && error.contains("pirb:left_out:sky130hd/tt/nand2_1 (") && error.contains(reason), "{error}");
         }
-        std::fs::write(folder.join("plan.toml"), format!("pending = \"{}\"\n{plan_text}", folder.join("none").display())).unwrap();
-        let plan = Plan::load(&folder.join("plan.toml")).unwrap();
-        let error = format!("{:#}", gather(&folder.join("plan.toml"), &plan, &store, &[PathBuf::from(format!("{CASE}/signoff"))], "pirb report").err().unwrap());
+
+        // a row of an arc that nand2_1 does not have names it not, and fails by itself
+        let error = format!("{:#}", gather_with("pirb:left_out:sky130hd/tt/nand2_1/no_such_arc delay misses\n").err().unwrap());
+        let row = format!("the row pirb:left_out:sky130hd/tt/nand2_1/no_such_arc of the pending file {}", folder.join("pending").display());
+        assert!(error.contains(&format!("{row} names no arc of sky130hd tt nand2_1, whose arcs are A:hidden:B.0, A:Y:B.1, B:hidden:A.0, B:Y:A.1")), "{error}");
+        assert!(error.contains("sky130hd tt nand2_1 is left out of its library"), "{error}");
+        std::fs::write(&plan_path, format!("pending = \"{}\"\n{plan_text}", folder.join("none").display())).unwrap();
+        let plan = Plan::load(&plan_path).unwrap();
+        let error = format!("{:#}", gather(&plan_path, &plan, &store, &[signoff.clone()], "pirb report").err().unwrap());
         assert!(error.contains("cannot read the pending file"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
@@ -819,11 +860,89 @@ pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses
         }
     }
 
+    /// The error of the report of a case copy whose library `edit` changes.
+    fn edited(folder: &Path, store: &Path, pending: Option<&str>, edit: impl Fn(String) -> String) -> String {
+        let plan_path = case_copy(folder, store, edit);
+        if let Some(pending) = pending {
+            std::fs::write(folder.join("pending"), pending).unwrap();
+            let text = std::fs::read_to_string(&plan_path).unwrap();
+            std::fs::write(&plan_path, format!("pending = \"{}\"\n{text}", folder.join("pending").display())).unwrap();
+        }
+        let plan = Plan::load(&plan_path).unwrap();
+        format!("{:#}", gather(&plan_path, &plan, store, &[folder.join("case/signoff")], "pirb report").err().expect("an edited case gave a report"))
+    }
+
     #[test]
     fn another_library_fails_the_report() {
-        // the stand-in's digest no longer matches what signoff and the checks judged
-        let error = spoiled("library", "lib/sky130hd/tt.lib", Some("tests/cases/report/signoff/models/reference.tt.csv"));
+        // the library names the plan, store and run, but signoff and the checks judged another
+        let folder = scratch("library");
+        let store = case_store(&folder);
+        let plan_path = case_copy(&folder, &store, |text| text);
+        let library = folder.join("case/lib/sky130hd/tt.lib");
+        std::fs::write(&library, format!("{}\n", std::fs::read_to_string(&library).unwrap())).unwrap();
+        let plan = Plan::load(&plan_path).unwrap();
+        let error = format!("{:#}", gather(&plan_path, &plan, &store, &[folder.join("case/signoff")], "pirb report").err().unwrap());
         assert!(error.contains("judged another") && error.contains("lib/sky130hd/tt.lib than the one there now"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_library_of_another_plan_store_or_run_fails_the_report() {
+        let folder = scratch("identity");
+        let store = case_store(&folder);
+        let resolved = store.canonicalize().unwrap();
+        let library = folder.join("case/lib/sky130hd/tt.lib");
+        let reading = format!("and the plan read is report_case ({}, contents sha256 ", folder.join("case/plan.toml").display());
+
+        // written by an earlier pirb, from another store, from other plan contents, garbled
+        let committed = std::fs::read_to_string(format!("{CASE}/lib/sky130hd/tt.lib")).unwrap();
+        let error = edited(&folder, &store, None, |_| committed.clone());
+        assert!(error.contains(&format!("the library {} names no plan, store or run, as the libraries of an earlier pirb do", library.display())), "{error}");
+        assert!(error.contains(&reading) && error.contains(&format!("with the store {}, whose latest run of it is 1", resolved.display())), "{error}");
+        let error = edited(&folder, &store, None, |text| text.replace(&format!("/* store: {} */", resolved.display()), "/* store: /elsewhere/pirb.sqlite */"));
+        assert!(error.contains("was written from run 1 of plan report_case (contents sha256 ") && error.contains("in the store /elsewhere/pirb.sqlite, "), "{error}");
+        assert!(error.contains(&reading) && error.contains(&format!("with the store {}, whose", resolved.display())) && error.ends_with("so they differ in the store"), "{error}");
+        let error = edited(&folder, &store, None, |text| text.replace("/* plan contents: sha256 ", "/* plan contents: sha256 0"));
+        assert!(error.contains("not a SHA-256 digest"), "{error}");
+        let digest = crate::flow::plan_digest(&Plan::load(Path::new(CASE_PLAN)).unwrap()).unwrap();
+        let error = edited(&folder, &store, None, |text| text.replace(&digest, &"0".repeat(64)).replace("/* plan: report_case */", "/* plan: ci */"));
+        assert!(error.contains("run 1 of plan ci (contents sha256 000000000000)") && error.ends_with("so they differ in the plan and plan contents"), "{error}");
+        let error = edited(&folder, &store, None, |text| text.replace("/* run: 1 */", "/* run: one */"));
+        assert!(error.contains("gives the run \"one\", not a run number"), "{error}");
+
+        // a later run of the plan in the store
+        let later = Store::open(&store).unwrap();
+        let run = later.begin_plan_run("report_case", CASE_PLAN, "default", "libngspice.so.0:case", &digest).unwrap();
+        let error = edited(&folder, &store, None, |text| text);
+        assert!(error.contains(&format!("whose latest run of it is {run}")) && error.ends_with("so they differ in the run"), "{error}");
+        drop(later);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_left_out_cell_in_the_library_fails_the_report() {
+        let folder = scratch("held");
+        let store = case_store_leaving_out(&folder, Some("nand2_1 A:Y:B.1: misses by 1.51"));
+        let pending = "pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses\n";
+        let error = edited(&folder, &store, Some(pending), |text| text.replace("library (pirb_sky130hd_tt) {\n", "library (pirb_sky130hd_tt) {\n    cell (sky130_fd_sc_hd__nand2_1) {\n    }\n"));
+        let library = folder.join("case/lib/sky130hd/tt.lib");
+        let wanted = format!("sky130hd tt nand2_1 is left out of its library by the store {}, but the library {} holds sky130_fd_sc_hd__nand2_1", store.display(), library.display());
+        assert!(error.contains(&wanted), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn grids_of_other_plan_contents_fail_the_report() {
+        let folder = scratch("contents");
+        let store = case_store(&folder);
+        let plan_path = case_copy(&folder, &store, |text| text);
+        let text = std::fs::read_to_string(&plan_path).unwrap();
+        std::fs::write(&plan_path, text.replace("axis_points = 16", "axis_points = 7")).unwrap();
+        let plan = Plan::load(&plan_path).unwrap();
+        let error = format!("{:#}", gather(&plan_path, &plan, &store, &[folder.join("case/signoff")], "pirb report").err().unwrap());
+        assert!(error.contains(&format!("the store {} does not hold the grids of plan report_case ({}) with 7 points per axis", store.display(), plan_path.display())), "{error}");
+        assert!(error.contains("with 16 points per axis from plan contents sha256 "), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

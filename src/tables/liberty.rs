@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::Path;
+use std::io::BufRead;
+use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::kits::cells::Sense;
 use crate::tables::interp::Table;
@@ -32,6 +33,63 @@ pub struct LibraryModel {
     pub primary_power: String,
     pub cells: Vec<CellModel>,
     pub generator: String,
+    pub identity: Option<Identity>,
+}
+
+/// What a written library was made from: the plan by name and by the digest of its
+/// contents, the store by its path with every link resolved, and the plan's run in it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Identity {
+    pub plan: String,
+    pub digest: String,
+    pub store: PathBuf,
+    pub run: i64,
+}
+
+const IDENTITY_KEYS: [&str; 4] = ["plan", "plan contents", "store", "run"];
+
+impl Identity {
+    pub fn lines(&self) -> Result<Vec<String>> {
+        let store = self.store.display().to_string();
+        for (key, value) in [("plan", &self.plan), ("store", &store)] {
+            if value.contains("*/") || value.contains('\n') {
+                bail!("the {key} {value:?} cannot be named in a Liberty comment");
+            }
+        }
+        Ok(vec![
+            format!("/* plan: {} */", self.plan),
+            format!("/* plan contents: sha256 {} */", self.digest),
+            format!("/* store: {store} */"),
+            format!("/* run: {} */", self.run),
+        ])
+    }
+}
+
+/// The identity in the comments at the head of a written library, or None for a library
+/// without one, such as those of an earlier pirb. Part of an identity fails.
+pub fn read_identity(path: &Path) -> Result<Option<Identity>> {
+    let file = std::fs::File::open(path).with_context(|| format!("cannot read the library {}", path.display()))?;
+    let mut fields: BTreeMap<&str, String> = BTreeMap::new();
+    for line in std::io::BufReader::new(file).lines() {
+        let line = line.with_context(|| format!("cannot read the library {}", path.display()))?;
+        let Some(inner) = line.trim().strip_prefix("/*").and_then(|rest| rest.strip_suffix("*/")) else { break };
+        let Some((key, value)) = inner.trim().split_once(": ") else { continue };
+        if let Some(key) = IDENTITY_KEYS.iter().find(|known| **known == key) {
+            if fields.insert(key, value.to_string()).is_some() {
+                bail!("the library {} gives its {key} twice", path.display());
+            }
+        }
+    }
+    if fields.is_empty() {
+        return Ok(None);
+    }
+    if let Some(key) = IDENTITY_KEYS.iter().find(|key| !fields.contains_key(*key)) {
+        bail!("the identity at the head of the library {} has no {key}", path.display());
+    }
+    let digest = fields["plan contents"].strip_prefix("sha256 ").filter(|hex| hex.len() == 64 && hex.chars().all(|c| c.is_ascii_hexdigit()));
+    let digest = digest.with_context(|| format!("the library {} gives the plan contents {:?}, not a SHA-256 digest", path.display(), fields["plan contents"]))?;
+    let run = fields["run"].parse().with_context(|| format!("the library {} gives the run {:?}, not a run number", path.display(), fields["run"]))?;
+    Ok(Some(Identity { plan: fields["plan"].clone(), digest: digest.to_string(), store: PathBuf::from(&fields["store"]), run }))
 }
 
 pub fn number(value: f64) -> String {
@@ -110,6 +168,11 @@ pub fn render(library: &LibraryModel) -> Result<String> {
     let scales = Scales { time: header.time_seconds, capacitance: header.capacitance_farads, energy: energy_scale(header) };
     let mut out = String::new();
     let _ = writeln!(out, "/* {} */", library.generator);
+    if let Some(identity) = &library.identity {
+        for line in identity.lines()? {
+            let _ = writeln!(out, "{line}");
+        }
+    }
     let _ = writeln!(out, "library ({}) {{", library.name);
     let _ = writeln!(out, "    technology (cmos);");
     let _ = writeln!(out, "    delay_model : table_lookup;");
@@ -312,6 +375,7 @@ mod tests {
             primary_power: "VPWR".to_string(),
             cells: vec![cell],
             generator: "pirb liberty test".to_string(),
+            identity: None,
         }
     }
 
@@ -378,6 +442,7 @@ mod tests {
             primary_power: "VPWR".into(),
             cells: Vec::new(),
             generator: "case".into(),
+            identity: None,
         };
         write(&path, &library).unwrap();
         assert!(std::fs::read_to_string(&path).unwrap().contains("library (pirb_case_tt)"));
@@ -392,6 +457,47 @@ mod tests {
         let blocked = folder.join("held.lib").join("sky130hd");
         let error = format!("{:#}", write(&blocked.join("tt.lib"), &library).unwrap_err());
         assert!(error.contains(&format!("cannot create the library folder {}", blocked.display())), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn the_identity_is_read_back_and_a_part_of_one_fails() {
+        let folder = std::env::temp_dir().join(format!("pirb-liberty-identity-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("tt.lib");
+        let identity = Identity { plan: "ci: hd".into(), digest: "0a".repeat(32), store: folder.join("pirb.sqlite"), run: 12 };
+        let mut library = pin_model(&[("A", 2.5e-15, 1.5e-15)]);
+        library.identity = Some(identity.clone());
+        write(&path, &library).unwrap();
+        assert_eq!(read_identity(&path).unwrap(), Some(identity.clone()));
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("/* pirb liberty test */\n/* plan: ci: hd */\n"), "{text}");
+        liberty_io::read_liberty_bytes(&mut text.as_bytes()).unwrap();
+
+        // no identity, as an earlier pirb wrote, and a missing library
+        library.identity = None;
+        write(&path, &library).unwrap();
+        assert_eq!(read_identity(&path).unwrap(), None);
+        let error = format!("{:#}", read_identity(&folder.join("none.lib")).unwrap_err());
+        assert!(error.contains("cannot read the library") && error.contains("none.lib"), "{error}");
+
+        // a part left out, given twice or garbled
+        let read = |text: String| {
+            std::fs::write(&path, text).unwrap();
+            format!("{:#}", read_identity(&path).unwrap_err())
+        };
+        let line = |key: &str| text.lines().find(|line| line.starts_with(&format!("/* {key}: "))).unwrap().to_string();
+        assert!(read(text.replace(&format!("{}\n", line("store")), "")).contains("has no store"));
+        assert!(read(text.replace(&line("run"), &format!("{}\n{}", line("run"), line("run")))).contains("gives its run twice"));
+        assert!(read(text.replace(&line("run"), "/* run: 12a */")).contains("gives the run \"12a\", not a run number"));
+        let short = read(text.replace(&line("plan contents"), &format!("/* plan contents: sha256 {} */", "0a".repeat(31))));
+        assert!(short.contains("not a SHA-256 digest"), "{short}");
+        assert!(read(text.replace(&line("plan contents"), &format!("/* plan contents: {} */", "0a".repeat(32)))).contains("not a SHA-256 digest"));
+
+        // a value that would end the comment is refused
+        library.identity = Some(Identity { plan: "ci */ x".into(), ..identity });
+        let error = render(&library).unwrap_err().to_string();
+        assert!(error.contains("the plan \"ci */ x\" cannot be named in a Liberty comment"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
