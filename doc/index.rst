@@ -1037,7 +1037,8 @@ with the store's path.
    * - ``runs``
      - ``id``
      - ``tag`` (the plan's name), ``plan`` (its path), ``options`` (the option
-       sets of its jobs), ``simulator`` (libngspice identity), ``started``
+       sets of its jobs), ``simulator`` (libngspice identity), ``started``,
+       ``digest`` (the SHA-256 of the plan's contents, see Commands)
    * - ``grids``
      - kit, tag, cell, arc
      - corner, options and models of the job, ``slews`` and ``loads`` in
@@ -1072,10 +1073,12 @@ corner and options, is refused with a message that names the store and says
 that it must be made again, because its grid of a cell could stand for more
 than one tag. An empty file is made into a new store.
 
-The grids' ``run`` column and the rounds of ``run_limits`` were added to
-layout 2 after its first stores were made. Opening a store adds any of these
-columns that it lacks, empty, so the layout number is unchanged and an earlier
-pirb can still write the store.
+The grids' ``run`` column, the rounds of ``run_limits`` and the runs'
+``digest`` were added to layout 2 after its first stores were made. Opening a
+store adds any of these columns that it lacks, empty, so the layout number is
+unchanged and an earlier pirb can still write the store. A run that an earlier
+pirb recorded has no digest, and the commands that judge grids refuse its grids
+(see Commands).
 
 Case key
 --------
@@ -1128,8 +1131,8 @@ example ``build/lib/sky130hd/tt.lib``), with the kit's cell names. A changed
 tag without a library of its own (see Diff) writes none, and the libraries of a
 baseline that the plan reads from the store are left alone. A library holds:
 
-* a comment naming the Pirb version and the plan, and the library name
-  ``pirb_KIT_TAG``,
+* a comment naming the Pirb version and the plan, four comment lines of the
+  library's identity (below), and the library name ``pirb_KIT_TAG``,
 * ``technology (cmos)``, ``delay_model : table_lookup``, the units and the nine
   threshold and derate attributes of the kit's header,
 * ``nom_process``, ``nom_temperature`` and ``nom_voltage``, one
@@ -1153,6 +1156,20 @@ baseline that the plan reads from the store are left alone. A library holds:
 The library holds no leakage power. It is written to a temporary file in the
 same folder and renamed into place, so a tool that reads it meanwhile sees
 either the old library or the whole new one.
+
+The identity names the plan, the digest of its contents (see Commands), the
+store by its path with every symbolic link resolved, and the run:
+
+.. code-block:: text
+
+   /* plan: NAME */
+   /* plan contents: sha256 DIGEST */
+   /* store: STORE */
+   /* run: RUN */
+
+``pirb run`` names its own run, and ``pirb liberty`` the plan's latest run in
+the store. OpenSTA and Yosys read these lines as comments. Every check and
+``pirb report`` compare them with the plan and store they read.
 
 Index values are written in the header's ``time_unit`` and
 ``capacitive_load_unit``, capacitances in ``capacitive_load_unit``, and energies
@@ -1397,7 +1414,9 @@ Pirb's checks cover what signoff leaves to the project. Each exits non-zero on a
 miss, on a missing or unreadable input, and on a simulation that failed. The
 unseen-point check, the two grid-point comparisons and the pin capacitance check
 run together in ``pirb check unseen``. Every check reads the plan's store and
-passes over the cells left out of their library (see Left-out cells).
+passes over the cells left out of their library (see Left-out cells). Before
+it judges anything, it refuses grids and libraries that are not those of the
+plan and its store, by the rules of Commands.
 
 .. list-table:: Pirb's checks
    :header-rows: 1
@@ -1481,21 +1500,31 @@ plan's store, print each with its measured error, and pass over the cell. The
 cell must stand in the plan's pending file (the plan key ``pending``, by default
 ``signoff/pending``), which is read as one row per line, a key and its reason,
 with blank lines and ``#`` comments passed over. A row names the cell when its
-key is ``pirb:left_out:KIT/TAG/CELL`` or starts with
-``pirb:left_out:KIT/TAG/CELL/`` (a row of one arc), for example
-``pirb:left_out:sky130hd/tt/buf_1``. A key that holds ``*`` names no cell. The
-check or report fails on a left-out cell that no row names, on a pending file
-that is missing or has a key without a reason, and on a cell of the plan with
-no stored grid for one of its arcs, since whether it was left out is then not
-known. A check also fails when every cell of the plan is left out, because it
-then judged nothing. A kit and tag whose every cell is left out has no library,
-and the checks pass over it with a printed line.
+key is ``pirb:left_out:KIT/TAG/CELL`` or ``pirb:left_out:KIT/TAG/CELL/ARC``
+with ARC one of the cell's arcs as the store names them (a row of one arc), for
+example ``pirb:left_out:sky130hd/tt/buf_1`` or
+``pirb:left_out:sky130hdll/tt/nand2_1/A:Y:B.1``. A key that holds ``*`` names
+no cell. The check or report fails on a left-out cell that no row names, on a
+pending file that is missing or has a key without a reason, and on a cell of
+the plan with no stored grid for one of its arcs, since whether it was left out
+is then not known. A check also fails when every cell of the plan is left out,
+because it then judged nothing. A kit and tag whose every cell is left out has
+no library, and the checks pass over it with a printed line.
+
+A ``pirb:left_out:`` row without ``*`` that names no cell of the plan's
+libraries, or an arc that its cell does not have, fails the check or report by
+itself, and the message names the row. A mistyped row therefore never excuses
+a cell, and a pending file holds the rows of one plan. Two plans that leave out
+different cells name their own files with ``pending``. A cell that the store
+leaves out must also be absent from the library on disk, and a library that
+holds it fails the check or report with the cell, the store and the library.
 
 The test plan ``tests/cases/left_out/plan.toml`` leaves the hdll nand2_1 out by
 a cap of 7 points per axis, the first grid's count, so that no interval can be
 split, and keeps buf_1. Its checks and report pass with a pending file that
 names nand2_1 by one of its arcs and fail with one that holds only a wildcard
-and the rows of other cells, kits and tags.
+and the rows of other cells, kits and tags, and with one that names nand2_1 by
+an arc that it does not have.
 
 Mapping and SDF
 ---------------
@@ -1771,7 +1800,8 @@ Each fault is a patch under ``tests/faults/`` whose first lines say it is a
 deliberate test bug. signoff applies it in a copy of the project and its build
 folder, store included, and runs the fault's build. For the faults of the table
 builder and the writer the build is ``make liberty``, so the crate is rebuilt
-and the Liberty is written again from the stored results. The cache key fault
+and the Liberty is written again from the stored results. It then names the
+copy's store, which the copy's checks read. The cache key fault
 changes every key, so no stored result matches in its copy and ``make liberty``
 would stop on a missing result, which signoff counts as a crash. Its build is
 ``make build``, and its command runs the one test that catches it.
@@ -1983,7 +2013,10 @@ The report fails, and writes no page, when:
   no case in the run, or no item in ``report.json``, or a case of the run was
   not timed,
 * a cell is left out of its library and no row of the plan's pending file
-  names it, or the pending file cannot be read.
+  names it, a row names no cell or arc of the plan's libraries, or the
+  pending file cannot be read,
+* the store's grids or the plan's libraries are refused by the rules of
+  Commands, or a library holds a cell that the store leaves out.
 
 Commands
 ========
@@ -2008,8 +2041,8 @@ Commands
    * - ``pirb liberty PLAN [--store FILE]``
      - writes the plan's Liberty again from the stored grids and results,
        simulating nothing. It first removes the libraries it will write, so
-       that a failure leaves none behind. It refuses grids made by a run of
-       another plan or under other limits (see below)
+       that a failure leaves none behind. It refuses grids that the plan as
+       it stands did not make (see below)
    * - ``pirb check unseen PLAN``
      - off-grid energies, hidden energy and pin capacitance against batch runs
    * - ``pirb check shipped PLAN``
@@ -2053,14 +2086,36 @@ other commands refuse a missing store with a message naming its path, and
 create neither the file nor its folder.
 
 Because one store can hold the runs of several plans (``plans/diff.toml``
-reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``),
-``pirb liberty`` judges each grid of a library by the run that saved it. That run
-must carry the plan's name and its ``axis_points``, and its rounds where the
-run recorded them. A grid saved by an earlier pirb names no run. It is then
-judged by the run of each stored case that its table reads, and a case without
-a run fails the command. The message names the plan with its path and points
-per axis, the store, and each run at fault with its plan and limits. Every
-grid is judged before any result is read.
+reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``), and a plan
+can be edited under the same name, ``pirb liberty``, every check and
+``pirb report`` judge each grid of the plan's libraries by the run that saved
+it. That run must carry the plan's name, its ``axis_points``, its rounds where
+the run recorded them, and the digest of the plan's contents. The digest is the
+SHA-256 of a canonical form of the plan's jobs (kit, corner, option set, model
+set, cell, tag and whether the job builds a library), its limits, the ``init``
+and ``commands`` of the option sets that its jobs use, and the model file that
+the kit file gives each model set they use. The plan's name, path, output
+folder and pending file are not part of it. A run that an earlier pirb recorded
+has no digest, and its grids are refused, since whether it ran the plan as it
+stands is not known. ``pirb run`` then characterises the plan again and takes
+every case whose key is unchanged from the store. A grid saved by an earlier
+pirb names no run. It is then judged by the run of each stored case that its
+table reads, and a case without a run fails the command. The message names the
+plan with its path, points per axis and digest, the store, and each run at
+fault with its plan, limits and digest. Every grid is judged before any result
+is read. A grid or result that the store lacks is named with the store and the
+plan, and with a note when the plan's latest run in the store ran other
+contents.
+
+A written library names the plan, the digest of its contents, the store and
+the run (see Liberty). ``pirb liberty`` names the plan's latest run in the
+store, which must carry the plan's digest. Every check and ``pirb report``
+refuse a library whose plan, digest, store or run differs from those they read,
+the run being the plan's latest in the store, and a library without these
+lines, which an earlier pirb wrote. The message gives both sides and the parts
+that differ, and ``pirb liberty`` writes the library again. Because the store
+is named by its resolved path, a copy of the project and its store in another
+folder writes its libraries again before its checks run.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit
