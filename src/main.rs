@@ -247,12 +247,13 @@ fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let setups = flow::setups(&plan, &simulator)?;
     flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
     let done = flow::from_store(&plan, plan_path, &store, store_path, &setups)?;
+    if done.is_empty() {
+        println!("plan {} builds no library", plan_path.display());
+        return Ok(());
+    }
     let run = flow::latest_plan_run(&plan, plan_path, &store, store_path)?;
     let identity = Identity { plan: plan.file.name.clone(), digest: flow::plan_digest(&plan)?, store: flow::resolved_store(store_path)?, run };
     let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)?;
-    if written.is_empty() && left_out.is_empty() {
-        println!("plan {} builds no library", plan_path.display());
-    }
     for path in &written {
         println!("wrote {}", path.display());
     }

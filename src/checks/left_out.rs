@@ -40,9 +40,9 @@ pub fn names(key: &str, kit: &str, tag: &str, cell: &str, arcs: &[String]) -> bo
     key == whole || key.strip_prefix(&whole).and_then(|rest| rest.strip_prefix('/')).is_some_and(|arc| arcs.iter().any(|name| name == arc))
 }
 
-/// Rows of the plan's pending file that name a cell left out of a library but no cell of
-/// the plan's libraries, or an arc that the cell does not have. Wildcard rows and rows
-/// of other kinds are left alone.
+/// Left-out rows of the plan's pending file that name no cell of the plan's libraries,
+/// or an arc that the cell does not have. Wildcard rows and rows of other kinds are left
+/// alone.
 pub fn stray_rows(plan: &Plan) -> Result<Vec<String>> {
     let pending = read_pending(Path::new(&plan.file.pending))?;
     let cells = CellsFile::load(Path::new(&plan.file.cells))?;
