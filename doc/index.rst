@@ -2115,7 +2115,7 @@ the run being the plan's latest in the store, and a library without these
 lines, which an earlier pirb wrote. The message gives both sides and the parts
 that differ, and ``pirb liberty`` writes the library again. Because the store
 is named by its resolved path, a copy of the project and its store in another
-folder writes its libraries again before its checks run.
+folder must write its libraries again before its checks run.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit
