@@ -267,6 +267,7 @@ fn report(plan_path: &Path, signoff: &[PathBuf], report: &Path, store: Option<&P
 }
 
 fn preceding(plan_path: &Path, report: &Path, jobs: Option<usize>, store: Option<&Path>) -> Result<()> {
+    pirb::checks::preceding::check_report(report)?;
     let plan = Plan::load(plan_path)?;
     let store = store.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     let command = std::iter::once("pirb".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
@@ -277,8 +278,9 @@ fn preceding(plan_path: &Path, report: &Path, jobs: Option<usize>, store: Option
     std::fs::write(report, &text).with_context(|| format!("cannot write {}", report.display()))?;
     println!("wrote {}", report.display());
     let failed: usize = comparison.jobs.iter().map(|job| job.failed.len()).sum();
+    let compared: usize = comparison.jobs.iter().map(|job| job.points).sum();
     if failed > 0 {
-        bail!("{failed} points failed from the operating point, listed in {}", report.display());
+        bail!("{failed} of {} points failed from the operating point, listed in {}", failed + compared, report.display());
     }
     Ok(())
 }

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::checks::bench::{self, Differences};
+use crate::checks::left_out::{self, LeftOut};
 use crate::flow;
 use crate::kits::sweep::Plan;
 use crate::reports::rst;
@@ -22,7 +23,8 @@ pub struct JobComparison {
     pub cell: String,
     pub points: usize,
     pub differences: Differences,
-    pub failed: Vec<String>,
+    /// Points that failed from the operating point, each with its error.
+    pub failed: Vec<(String, String)>,
 }
 
 pub struct Comparison {
@@ -36,6 +38,8 @@ pub struct Comparison {
     pub operating_runs: Vec<i64>,
     pub simulator: String,
     pub jobs: Vec<JobComparison>,
+    /// Cells left out of their libraries, which were not simulated.
+    pub left_out: Vec<LeftOut>,
 }
 
 fn runs_of(store: &Store, keys: &[String]) -> Result<Vec<i64>> {
@@ -59,6 +63,25 @@ pub fn store_path(plan_store: &Path) -> PathBuf {
     plan_store.with_file_name("preceding.sqlite")
 }
 
+/// Fails on a page that can't be written, before anything is simulated.
+pub fn check_report(page: &Path) -> Result<()> {
+    let folder = page.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let cannot = || format!("cannot write the page {}", page.display());
+    let found = std::fs::metadata(folder).with_context(|| format!("{}: its folder {} cannot be read", cannot(), folder.display()))?;
+    if !found.is_dir() {
+        bail!("{}: {} is not a folder", cannot(), folder.display());
+    }
+    if page.is_dir() {
+        bail!("{}: it is a folder", cannot());
+    }
+    let target = if page.exists() { page } else { folder };
+    let name = std::ffi::CString::new(target.as_os_str().as_encoded_bytes()).with_context(cannot)?;
+    if unsafe { libc::access(name.as_ptr(), libc::W_OK) } != 0 {
+        return Err(std::io::Error::last_os_error()).with_context(|| format!("{}: {} cannot be written", cannot(), target.display()));
+    }
+    Ok(())
+}
+
 /// Runs every stored grid point of every timed arc of the plan's libraries again from the
 /// operating point, and compares each with the stored result after the opposite edge.
 pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &str) -> Result<Comparison> {
@@ -70,16 +93,29 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
     let simulator = crate::simulation::ngspice::library_identity()?;
     let setups: Vec<Setup> = flow::setups(&plan, &simulator)?;
     let stored = Store::open(plan_store)?;
+    flow::check_grid_runs(&plan, plan_path, &stored, plan_store, &setups)?;
 
-    let own_path = store_path(plan_store);
-    let _own_lock = crate::simulation::store::lock(&own_path)?;
-    let own = Store::open(&own_path)?;
-    let run = own.begin_run(&format!("{}-preceding", plan.file.name), &plan_path.display().to_string(), "default", &simulator)?;
-    let mut runner = Runner::new(own, run, workers, flow::run_folder(&own_path, run))?;
+    // cells left out of their libraries
+    let left_out = left_out::find(&plan, &stored, plan_store)?;
+    let unnamed = left_out::judge(&left_out, &plan.file.pending);
+    if !unnamed.is_empty() {
+        bail!("{}", unnamed.join("\n"));
+    }
+    let kept: Vec<usize> = (0..setups.len())
+        .filter(|index| {
+            let job = &setups[*index].job;
+            job.library && !left_out.iter().any(|cell| cell.is(&job.kit, &job.tag, &job.cell))
+        })
+        .collect();
+    if kept.is_empty() {
+        bail!("every cell of plan {} is left out, so no point was compared", plan_path.display());
+    }
 
+    // stored points after the opposite edge
     let mut requests = Vec::new();
     let mut compared = Vec::new();
-    for (index, setup) in setups.iter().enumerate().filter(|(_, setup)| setup.job.library) {
+    for index in kept {
+        let setup = &setups[index];
         let mut pairs = Vec::new();
         for arc in setup.arcs.iter().filter(|arc| !arc.is_hidden()) {
             let (grid, _) = stored
@@ -96,25 +132,36 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         compared.push((index, pairs));
     }
 
-    // A point that fails from the operating point is listed with its job, and the
-    // command fails once the page is written.
+    let own_path = store_path(plan_store);
+    let _own_lock = crate::simulation::store::lock(&own_path)?;
+    let own = Store::open(&own_path)?;
+    let run = own.begin_run(&format!("{}-preceding", plan.file.name), &plan_path.display().to_string(), "default", &simulator)?;
+    let mut runner = Runner::new(own, run, workers, flow::run_folder(&own_path, run))?;
+
+    // A point that fails from the operating point is listed with its error, and the
+    // command fails once the page is written. Any other error of the round ends it.
+    let operating_keys: Vec<String> = compared.iter().flat_map(|(_, pairs)| pairs.iter().map(|(_, _, key)| key.clone())).collect();
     let answers = match runner.execute(&setups, requests) {
         Ok(answers) => answers,
-        Err(_) => {
+        Err(error) => {
             let mut answers = BTreeMap::new();
-            for (_, pairs) in &compared {
-                for (_, _, key) in pairs {
-                    if let Some(raw) = runner.store.result(key)? {
+            for key in &operating_keys {
+                match runner.store.result(key)? {
+                    Some(raw) => {
                         answers.insert(key.clone(), raw);
                     }
+                    None if runner.errors.contains_key(key) => {}
+                    None => return Err(error.context("simulating from the operating point")),
                 }
+            }
+            if runner.errors.is_empty() {
+                return Err(error.context("simulating from the operating point"));
             }
             answers
         }
     };
 
     let after_keys: Vec<String> = compared.iter().flat_map(|(index, pairs)| pairs.iter().map(|(point, _, _)| setups[*index].case(point).map(|(spec, _)| spec.key))).collect::<Result<_>>()?;
-    let operating_keys: Vec<String> = compared.iter().flat_map(|(_, pairs)| pairs.iter().map(|(_, _, key)| key.clone())).collect();
     let after_runs = runs_of(&stored, &after_keys)?;
     let operating_runs = runs_of(&runner.store, &operating_keys)?;
 
@@ -125,7 +172,8 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         for (point, after, key) in pairs {
             let name = bench::describe(setup, &point);
             let Some(operating) = answers.get(&key) else {
-                job.failed.push(name);
+                let error = runner.errors.get(&key).with_context(|| format!("{name} has neither a result nor an error from the operating point"))?;
+                job.failed.push((name, error.clone()));
                 continue;
             };
             let arc = setup.arc(&point.arc)?;
@@ -145,6 +193,7 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         operating_runs,
         simulator,
         jobs,
+        left_out,
     })
 }
 
@@ -191,13 +240,21 @@ pub fn render(comparison: &Comparison) -> String {
         rows.push(row);
     }
     text.push_str(&rst::table(&["kit", "cell", "points", "delay", "at", "transition", "at", "energy", "at"], &rows));
-    let failed: Vec<String> = comparison.jobs.iter().flat_map(|job| job.failed.iter().map(move |point| format!("{} {}", job.kit, point))).collect();
+    let failed: Vec<String> =
+        comparison.jobs.iter().flat_map(|job| job.failed.iter().map(move |(point, error)| format!("{} {point}: {error}", job.kit))).collect();
     if failed.is_empty() {
         text.push_str("\nNo point failed from the operating point.\n");
     } else {
-        let _ = writeln!(text, "\n{} points failed from the operating point and were not compared:\n", failed.len());
+        let _ = writeln!(text, "\nThese points failed from the operating point and were not compared ({} of {}):\n", failed.len(), failed.len() + points);
         for point in &failed {
             let _ = writeln!(text, "- {point}");
+        }
+    }
+    if !comparison.left_out.is_empty() {
+        let _ = writeln!(text, "\nThese cells are left out of their libraries and were not simulated:\n");
+        for cell in &comparison.left_out {
+            let pending = cell.pending.as_ref().map(|row| format!(", pending as ``{}``", row.key)).unwrap_or_default();
+            let _ = writeln!(text, "- {} {} {} ({}){pending}", cell.kit, cell.tag, cell.cell, cell.reasons.join("; "));
         }
     }
     text
@@ -224,6 +281,64 @@ mod tests {
         let error = compare(Path::new("plans/ci.toml"), &store, 1, "pirb preceding").err().unwrap();
         assert!(format!("{error:#}").contains(&format!("there is no store at {}", store.display())), "{error:#}");
         assert!(!folder.exists());
+    }
+
+    #[test]
+    fn a_page_that_cannot_be_written_is_refused() {
+        let folder = std::env::temp_dir().join(format!("pirb-preceding-page-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("folder")).unwrap();
+        std::fs::write(folder.join("file"), "").unwrap();
+        check_report(&folder.join("page.rst")).unwrap();
+        check_report(&folder.join("file")).unwrap();
+        let refused = |page: &Path| format!("{:#}", check_report(page).err().unwrap_or_else(|| panic!("{} passed", page.display())));
+        let error = refused(&folder.join("file").join("page.rst"));
+        assert!(error.contains(&format!("{} is not a folder", folder.join("file").display())), "{error}");
+        let error = refused(&folder.join("none").join("page.rst"));
+        assert!(error.contains(&format!("its folder {} cannot be read", folder.join("none").display())), "{error}");
+        let error = refused(&folder.join("folder"));
+        assert!(error.contains(&format!("cannot write the page {}: it is a folder", folder.join("folder").display())), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn failed_points_and_left_out_cells_are_listed() {
+        let job = |cell: &str, failed: Vec<(String, String)>| JobComparison {
+            kit: "sky130hdll".into(),
+            tag: "tt".into(),
+            cell: cell.into(),
+            points: 3,
+            differences: Differences::default(),
+            failed,
+        };
+        let mut comparison = Comparison {
+            plan: "left_out".into(),
+            command: "pirb preceding".into(),
+            plan_store: PathBuf::from("pirb.sqlite"),
+            store: PathBuf::from("preceding.sqlite"),
+            after_runs: vec![1],
+            operating_runs: vec![1],
+            simulator: "libngspice".into(),
+            jobs: vec![job("buf_1", Vec::new())],
+            left_out: Vec::new(),
+        };
+        let text = render(&comparison);
+        assert!(text.contains("No point failed from the operating point.") && !text.contains("left out"), "{text}");
+
+        comparison.jobs.push(job("inv_8", vec![("inv_8 A:Y:- rise edge, slew 10.0 ps, load 5.00 fF".into(), "timestep too small".into())]));
+        comparison.left_out.push(LeftOut {
+            kit: "sky130hdll".into(),
+            tag: "tt".into(),
+            cell: "nand2_1".into(),
+            reasons: vec!["nand2_1 A:Y:B.1: misses by 1.26".into(), "nand2_1 B:Y:A.1: misses by 1.15".into()],
+            pending: Some(left_out::PendingRow { key: "pirb:left_out:sky130hdll/tt/nand2_1/A:Y:B.1".into(), reason: "rise delay".into() }),
+        });
+        let text = render(&comparison);
+        assert!(text.contains("were not compared (1 of 7):\n\n- sky130hdll inv_8 A:Y:- rise edge, slew 10.0 ps, load 5.00 fF: timestep too small\n"), "{text}");
+        assert!(
+            text.contains("- sky130hdll tt nand2_1 (nand2_1 A:Y:B.1: misses by 1.26; nand2_1 B:Y:A.1: misses by 1.15), pending as ``pirb:left_out:sky130hdll/tt/nand2_1/A:Y:B.1``"),
+            "{text}"
+        );
     }
 
     #[test]

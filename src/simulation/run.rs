@@ -122,6 +122,8 @@ pub struct Runner {
     pub cached: usize,
     pub seconds: BTreeMap<String, f64>,
     pub failures: Vec<String>,
+    /// The error of each failed case by its key.
+    pub errors: BTreeMap<String, String>,
     pub loads: Vec<f64>,
     /// Cases, seconds and seconds of transient per cell.
     pub spent: BTreeMap<String, (usize, f64, f64)>,
@@ -150,6 +152,7 @@ impl Runner {
             cached: 0,
             seconds: BTreeMap::new(),
             failures: Vec::new(),
+            errors: BTreeMap::new(),
             loads: Vec::new(),
             spent: BTreeMap::new(),
             case_seconds: BTreeMap::new(),
@@ -327,6 +330,7 @@ impl Runner {
                             let text = format!("{}: {message}", describe(&request.row));
                             eprintln!("pirb: FAILED {text}");
                             self.failures.push(text);
+                            self.errors.insert(request.spec.key.clone(), message);
                         }
                     }
                 }
