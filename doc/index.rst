@@ -544,7 +544,11 @@ The bench's sample holds only the cells of the CI plan. ``pirb preceding``
 runs every grid point of every timed arc of a plan's libraries from the
 operating point as well, and the page Preceding edge of plan release
 (``doc/preceding_edge.rst``) gives, per kit and cell, the largest difference
-in delay, output slew and energy with its point. The page was written from run 1
+in delay, output slew and energy with its point. It reads only grids that the
+plan's own runs made, as ``pirb liberty`` does, and passes over the cells left
+out of their libraries, which the page lists with their reasons (see Left-out
+cells). A point that fails from the operating point is listed on the page with
+ngspice's error, and the command then exits non-zero. The page was written from run 1
 of the release store, started 2026-12-20 18:11 UTC with the build of commit
 4ee2630, and run 1 of ``build/release/preceding.sqlite``, started 18:32 UTC
 with the same build, which simulated the 11206 operating-point cases in
@@ -1476,20 +1480,21 @@ Left-out cells
 --------------
 
 A cell whose stored grid carries a left-out reason for any of its arcs is not
-in its library. ``pirb check`` and ``pirb report`` read those reasons from the
-plan's store, print each with its measured error, and pass over the cell. The
-cell must stand in the plan's pending file (the plan key ``pending``, by default
+in its library. ``pirb check``, ``pirb report`` and ``pirb preceding`` read those
+reasons from the plan's store, print each with its measured error, and pass over
+the cell. The cell must stand in the plan's pending file (the plan key ``pending``, by default
 ``signoff/pending``), which is read as one row per line, a key and its reason,
 with blank lines and ``#`` comments passed over. A row names the cell when its
 key is ``pirb:left_out:KIT/TAG/CELL`` or starts with
 ``pirb:left_out:KIT/TAG/CELL/`` (a row of one arc), for example
-``pirb:left_out:sky130hd/tt/buf_1``. A key that holds ``*`` names no cell. The
-check or report fails on a left-out cell that no row names, on a pending file
-that is missing or has a key without a reason, and on a cell of the plan with
-no stored grid for one of its arcs, since whether it was left out is then not
-known. A check also fails when every cell of the plan is left out, because it
-then judged nothing. A kit and tag whose every cell is left out has no library,
-and the checks pass over it with a printed line.
+``pirb:left_out:sky130hd/tt/buf_1``. A key that holds ``*`` names no cell. A
+check, the report or ``pirb preceding`` fails on a left-out cell that no row
+names, on a pending file that is missing or has a key without a reason, and on
+a cell of the plan with no stored grid for one of its arcs, since whether it was
+left out is then not known. A check or ``pirb preceding`` also fails when every
+cell of the plan is left out, because it then judged nothing. A kit and tag
+whose every cell is left out has no library, and the checks pass over it with a
+printed line.
 
 The test plan ``tests/cases/left_out/plan.toml`` leaves the hdll nand2_1 out by
 a cap of 7 points per axis, the first grid's count, so that no interval can be
@@ -2039,8 +2044,10 @@ Commands
      - simulates every grid point of every timed arc of the plan's libraries
        again from the operating point, into ``preceding.sqlite`` beside the
        store, and writes the largest differences per cell against the stored
-       results after the opposite edge (see Input ramp). It exits non-zero when
-       a point fails, after listing it on the page
+       results after the opposite edge (see Input ramp). It refuses a page that
+       cannot be written before it simulates anything, and grids made by a run
+       of another plan or under other limits. It exits non-zero when a point
+       fails, after listing it on the page with its error
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
@@ -2054,8 +2061,8 @@ create neither the file nor its folder.
 
 Because one store can hold the runs of several plans (``plans/diff.toml``
 reads the grids of ``plans/ci.toml`` from ``build/pirb.sqlite``),
-``pirb liberty`` judges each grid of a library by the run that saved it. That run
-must carry the plan's name and its ``axis_points``, and its rounds where the
+``pirb liberty`` and ``pirb preceding`` judge each grid of a library by the run
+that saved it. That run must carry the plan's name and its ``axis_points``, and its rounds where the
 run recorded them. A grid saved by an earlier pirb names no run. It is then
 judged by the run of each stored case that its table reads, and a case without
 a run fails the command. The message names the plan with its path and points
