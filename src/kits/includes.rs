@@ -42,7 +42,7 @@ fn logical_lines(text: &str) -> Vec<String> {
 /// deck text. An include that can't be resolved is an error.
 pub fn files_read(deck_text: &str, deck_folder: &Path) -> Result<BTreeSet<Read>> {
     let mut found = BTreeSet::new();
-    let mut pending: Vec<(String, PathBuf, Option<String>)> = vec![(deck_text.to_string(), deck_folder.to_path_buf(), None)];
+    let mut pending: Vec<(String, PathBuf, Option<(String, PathBuf)>)> = vec![(deck_text.to_string(), deck_folder.to_path_buf(), None)];
     while let Some((text, folder, section)) = pending.pop() {
         let mut inside = section.is_none();
         let mut seen_section = section.is_none();
@@ -52,7 +52,7 @@ pub fn files_read(deck_text: &str, deck_folder: &Path) -> Result<BTreeSet<Read>>
             let directive = first.to_lowercase();
 
             // section bounds of a library file
-            if let Some(wanted) = &section {
+            if let Some((wanted, _)) = &section {
                 if directive == ".lib" && words.len() == 2 {
                     inside = words[1].eq_ignore_ascii_case(wanted);
                     seen_section |= inside;
@@ -78,11 +78,11 @@ pub fn files_read(deck_text: &str, deck_folder: &Path) -> Result<BTreeSet<Read>>
             if found.insert(read) {
                 let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
                 let parent = path.parent().context("a file without a folder")?.to_path_buf();
-                pending.push((text, parent, wanted));
+                pending.push((text, parent, wanted.map(|wanted| (wanted, path))));
             }
         }
-        if !seen_section {
-            bail!("section {} was not found", section.unwrap_or_default());
+        if let (false, Some((wanted, path))) = (seen_section, &section) {
+            bail!("section {wanted} was not found in {}", path.display());
         }
     }
     Ok(found)
@@ -121,5 +121,12 @@ mod tests {
         assert!(files_read(".include missing.spice\n", &folder).is_err());
         assert!(files_read(".lib top.lib nokit\n", &folder).is_err());
         assert!(files_read(".lib top.lib broken\n", &folder).is_err());
+    }
+
+    #[test]
+    fn a_missing_section_names_its_model_file() {
+        let folder = Path::new("tests/cases/includes").canonicalize().unwrap();
+        let error = format!("{:#}", files_read(".lib top.lib zz\n", &folder).unwrap_err());
+        assert_eq!(error, format!("section zz was not found in {}", folder.join("top.lib").display()));
     }
 }
