@@ -698,6 +698,38 @@ mod tests {
     }
 
     #[test]
+    fn hidden_grid_points_are_labelled_by_their_own_edge() {
+        use crate::kits::sweep::Plan;
+
+        let plan = Plan::load(Path::new("plans/ci.toml")).unwrap();
+        let job = plan.jobs.iter().find(|job| job.kit == "sky130hdll" && job.cell == "nand2_1").unwrap();
+        let cells = crate::kits::cells::CellsFile::load(Path::new(&plan.file.cells)).unwrap();
+        let setup = Setup::new(&plan, job, &cells, "simulator").unwrap();
+        let library = crate::kits::kit::read_liberty(Path::new("lib/sky130hdll/tt.lib")).unwrap();
+        let arc = setup.arcs.iter().find(|arc| arc.is_hidden()).unwrap();
+        let cell = libread::cell(&library, "sky130_fd_sc_hdll__nand2_1").unwrap();
+        let powers = libread::power_groups(cell).unwrap();
+        let group = find_power(&powers, arc).unwrap();
+        let energy = crate::kits::kit::header_of(&library).unwrap().energy_joules();
+
+        // the hidden rise and fall energies of nand2_1 differ in sign, so a label and
+        // its figure can be told apart
+        let mut signs = Vec::new();
+        for item in items(&setup, &library).unwrap() {
+            let Compare::Energy { table, grid: true } = item.compare else { continue };
+            let rising = item.point.name.ends_with("rise");
+            let edge = crate::simulation::cases::edge_name(rising);
+            let label = format!("nand2_1 {} {edge}_power at a grid point", arc.name());
+            assert_eq!((item.what.as_str(), item.point.label.as_str()), (label.as_str(), label.as_str()));
+            let written = energy_table(group, rising).unwrap();
+            let middle = written.index_1.len() / 2;
+            assert_eq!(table, written.values[middle][0] * energy, "{label}");
+            signs.push((edge, table > 0.0));
+        }
+        assert_eq!(signs, [("rise", false), ("fall", true)]);
+    }
+
+    #[test]
     fn garbled_batch_output_fails() {
         assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\n").unwrap().len(), 2);
         assert!(parse("energy_u0_0rise = nan\n").is_err());
