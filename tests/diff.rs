@@ -139,6 +139,8 @@ fn a_diff_figure_by_hand() {
     // row order in the printout, the CSV and the page
     let order = ["rise_power", "fall_power", "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_capacitance", "fall_capacitance"];
     let printed = diff::print(&rows);
+    let header = printed.lines().find(|line| line.trim_start().starts_with("kit ")).unwrap_or_else(|| panic!("no header in {printed}"));
+    assert_eq!(header, "  kit   cell  arc   figure           points median                 worst                  at the worst");
     let figures: Vec<&str> = printed.lines().filter(|line| line.starts_with("  nokit ")).filter_map(|line| line.split_whitespace().find(|word| order.contains(word))).collect();
     assert_eq!(figures, order, "{printed}");
     let csv = diff::csv(&rows.iter().collect::<Vec<&Row>>());
