@@ -80,8 +80,17 @@ corner, followed by the option set's name and then the model set's name, each
 left out when it is ``default``. The tags of ``plans/diff.toml`` are therefore
 ``tt-gear`` and ``tt-older-models``, against the baseline ``tt``.
 
+The paths that a plan gives in ``cells``, ``deck``, ``kits``, ``output`` and
+``pending`` are read from the working folder that Pirb is started in, not from
+the plan's folder. The plans in ``plans/`` and ``tests/cases/`` are therefore
+run from the repository's root, as the Makefile and CI do. A message about a
+file at a relative path names that working folder after the path.
+
 The values in the table below are read from ``plans/ci.toml`` itself, and
-"(default)" marks a key that the file leaves out.
+"(default)" marks a key that the file leaves out. A plan whose ``name`` is
+empty, whose ``limits.axis_points`` is below the 7 points of the first grid or
+whose ``limits.chunk_seconds`` is not above zero is refused with the plan's
+path and the key.
 
 .. list-table:: Plan keys
    :header-rows: 1
@@ -881,7 +890,8 @@ beside the store, where RUN is the run's number, so the CI plan's runs go to
 ``build/runs/RUN/`` and the release plan's to ``build/release/runs/RUN/``. A
 store with another file name puts that name before the number (``build/runs/other.sqlite-1/`` for ``build/other.sqlite``), so that
 two stores in one folder never share a run folder. The run uses ``--jobs``
-worker slots at once (one per core by default). A worker that ends a chunk
+worker slots at once (one per core by default), and a count of zero is refused
+here as in ``pirb preceding``. A worker that ends a chunk
 waits idle with its session loaded, through every round of the load search
 and refinement, and up to four idle workers per slot are kept, the oldest
 ending first. A free slot takes the longest chunk of a session that an idle

@@ -82,7 +82,7 @@ pub fn outputs(plan: &Plan) -> BTreeSet<PathBuf> {
 pub fn check_output_folders(plan: &Plan) -> Result<()> {
     for path in outputs(plan) {
         let Some(folder) = path.parent() else { continue };
-        let cannot = || format!("cannot create the library folder {}", folder.display());
+        let cannot = || format!("cannot create the library folder {}", crate::kits::sweep::in_working_folder(folder));
 
         // the nearest part of the path that exists must be a folder that can be written
         let mut existing = folder;

@@ -25,7 +25,7 @@ enum Action {
     Run {
         plan: PathBuf,
         /// Workers at once (default: one per core)
-        #[arg(long)]
+        #[arg(long, value_parser = worker_count)]
         jobs: Option<usize>,
         /// Store (default: pirb.sqlite in the plan's output folder)
         #[arg(long)]
@@ -76,7 +76,7 @@ enum Action {
         #[arg(long)]
         report: PathBuf,
         /// Workers at once (default: one per core)
-        #[arg(long)]
+        #[arg(long, value_parser = worker_count)]
         jobs: Option<usize>,
         /// Store (default: pirb.sqlite in the plan's output folder)
         #[arg(long)]
@@ -127,6 +127,14 @@ enum CheckKind {
     Paths { plan: PathBuf },
     /// A small design mapped by Yosys to each written library, timed by OpenSTA, and its SDF read back
     Mapping { plan: PathBuf },
+}
+
+fn worker_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("at least one worker is needed".to_string()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(format!("a count of workers is needed ({error})")),
+    }
 }
 
 fn generator(plan: &Path) -> String {

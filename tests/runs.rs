@@ -35,21 +35,71 @@ fn a_missing_netlist_fails_the_run() {
 
 #[test]
 fn a_refused_run_leaves_no_library() {
-    // missing_netlist.toml would write build/lib/nokit/tt.lib
-    let library = std::path::Path::new("build/lib/nokit/tt.lib");
-    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
-    std::fs::write(library, "stale\n").unwrap();
     let folder = std::env::temp_dir().join(format!("pirb-runs-library-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let output = Command::new(env!("CARGO_BIN_EXE_pirb"))
-        .args(["run", "tests/cases/missing_netlist.toml", "--jobs", "1", "--store"])
-        .arg(folder.join("pirb.sqlite"))
-        .output()
-        .unwrap();
+    let plan = plan_in(&folder, "tests/cases/missing_netlist.toml");
+
+    // the plan would write lib/nokit/tt.lib
+    let library = folder.join("lib/nokit/tt.lib");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    std::fs::write(&library, "stale\n").unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["run", "--jobs", "1"]).arg(&plan).output().unwrap();
     assert!(!output.status.success());
     assert!(!library.exists(), "the run left {}", library.display());
-    let _ = std::fs::remove_dir(library.parent().unwrap());
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+/// A copy of a plan in `folder` whose output folder is `folder`.
+fn plan_in(folder: &std::path::Path, plan: &str) -> std::path::PathBuf {
+    let text = std::fs::read_to_string(plan).unwrap();
+    assert_eq!(text.matches("cells = \"cells.toml\"").count(), 1, "{text}");
+    let copy = folder.join("plan.toml");
+    std::fs::write(&copy, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
+    copy
+}
+
+#[test]
+fn no_workers_are_refused() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-no-workers-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let plan = plan_in(&folder, "tests/cases/missing_netlist.toml");
+    let report = folder.join("preceding.rst");
+    let store = folder.join("pirb.sqlite");
+    for args in [vec!["run", "--jobs", "0"], vec!["preceding", "--jobs", "0", "--report", report.to_str().unwrap()]] {
+        let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(&args).arg("--store").arg(&store).arg(&plan).output().unwrap();
+        let text = String::from_utf8_lossy(&output.stderr).into_owned();
+        assert!(!output.status.success(), "{args:?}: {text}");
+        assert!(text.contains("invalid value '0' for '--jobs <JOBS>': at least one worker is needed"), "{args:?}: {text}");
+    }
+    assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 1, "a refused command wrote into {}", folder.display());
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+#[test]
+fn relative_paths_name_the_working_folder() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-working-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let folder = folder.canonicalize().unwrap();
+    let plan = std::env::current_dir().unwrap().join("tests/cases/missing_netlist.toml");
+    let pirb = |args: &[&str]| {
+        let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(args).arg(&plan).current_dir(&folder).output().unwrap();
+        assert!(!output.status.success());
+        String::from_utf8_lossy(&output.stderr).into_owned()
+    };
+    let relative = |path: &str| format!("{path} (relative to the working folder {})", folder.display());
+
+    // the plan's output, cells and kits, each from a working folder that lacks them
+    let text = pirb(&["liberty"]);
+    assert!(text.contains(&format!("there is no store at {}", relative("build/pirb.sqlite"))), "{text}");
+    let store = folder.join("store.sqlite");
+    let text = pirb(&["run", "--jobs", "1", "--store", store.to_str().unwrap()]);
+    assert!(text.contains(&format!("cells file {}", relative("cells.toml"))), "{text}");
+    std::fs::copy("cells.toml", folder.join("cells.toml")).unwrap();
+    let text = pirb(&["run", "--jobs", "1", "--store", store.to_str().unwrap()]);
+    assert!(text.contains(&format!("kit file {}", relative("tests/cases/kits/nokit.toml"))), "{text}");
     std::fs::remove_dir_all(folder).unwrap();
 }
 

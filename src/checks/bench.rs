@@ -122,7 +122,7 @@ impl Step {
 /// larger sample can stand beside one made on the plan's own.
 pub fn step(store_path: &Path, plan: &str, jobs: &[Job]) -> Result<Step> {
     if !store_path.is_file() {
-        bail!("there is no store at {}", store_path.display());
+        bail!("there is no store at {}", crate::kits::sweep::in_working_folder(store_path));
     }
     if jobs.is_empty() {
         bail!("no job to count in {}", store_path.display());
@@ -484,7 +484,7 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
     summary.simulator = Some(simulator.clone());
     let setups = flow::setups(&plan, &simulator)?;
     if !store_path.is_file() {
-        bail!("there is no store at {} (run pirb run first)", store_path.display());
+        bail!("there is no store at {} (run pirb run first)", crate::kits::sweep::in_working_folder(store_path));
     }
     let store = Store::open(store_path)?;
     let mut samples = Vec::new();

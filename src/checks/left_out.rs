@@ -16,7 +16,7 @@ pub struct PendingRow {
 /// Reads the rows of a pending file, each a key and its reason, past blank lines and
 /// `#` comments.
 pub fn read_pending(path: &Path) -> Result<Vec<PendingRow>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the pending file {}", path.display()))?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the pending file {}", crate::kits::sweep::in_working_folder(path)))?;
     let mut rows = Vec::new();
     for (index, line) in text.lines().enumerate() {
         let line = line.trim();

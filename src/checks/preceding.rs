@@ -64,7 +64,7 @@ pub fn store_path(plan_store: &Path) -> PathBuf {
 pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &str) -> Result<Comparison> {
     let plan = Plan::load(plan_path)?;
     if !plan_store.is_file() {
-        bail!("there is no store at {} (run pirb run first)", plan_store.display());
+        bail!("there is no store at {} (run pirb run first)", crate::kits::sweep::in_working_folder(plan_store));
     }
     let _lock = crate::simulation::store::lock(plan_store)?;
     let simulator = crate::simulation::ngspice::library_identity()?;

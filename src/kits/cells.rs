@@ -253,10 +253,11 @@ impl Cell {
 
 impl CellsFile {
     pub fn load(path: &Path) -> Result<CellsFile> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cells file {}", path.display()))?;
-        let mut file: CellsFile = toml::from_str(&text).with_context(|| format!("cells file {}", path.display()))?;
+        let named = || format!("cells file {}", crate::kits::sweep::in_working_folder(path));
+        let text = std::fs::read_to_string(path).with_context(named)?;
+        let mut file: CellsFile = toml::from_str(&text).with_context(named)?;
         for cell in &file.cell {
-            cell.expr().with_context(|| format!("cells file {}", path.display()))?;
+            cell.expr().with_context(named)?;
         }
         file.file = path.to_path_buf();
         Ok(file)

@@ -44,6 +44,9 @@ pub struct Kit {
     pub plain: Vec<String>,
     #[serde(skip)]
     pub file: PathBuf,
+    /// Folder of the converted netlists, one folder a kit beneath it.
+    #[serde(skip)]
+    pub converted: PathBuf,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -131,9 +134,11 @@ pub fn expand(text: &str) -> Result<String> {
 
 impl Kit {
     pub fn load(path: &Path) -> Result<Kit> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("kit file {}", path.display()))?;
-        let mut kit: Kit = toml::from_str(&text).with_context(|| format!("kit file {}", path.display()))?;
+        let named = || format!("kit file {}", crate::kits::sweep::in_working_folder(path));
+        let text = std::fs::read_to_string(path).with_context(named)?;
+        let mut kit: Kit = toml::from_str(&text).with_context(named)?;
         kit.file = path.to_path_buf();
+        kit.converted = PathBuf::from(CONVERTED);
         if !kit.plain.is_empty() && kit.cdl.is_none() {
             bail!("kit file {}: plain cells need a cdl file", path.display());
         }

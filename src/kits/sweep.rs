@@ -1,5 +1,5 @@
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
@@ -192,6 +192,8 @@ pub struct Plan {
     pub file: PlanFile,
     pub sweep: Sweep,
     pub jobs: Vec<Job>,
+    /// Folder that the kits' plain cells are converted into, which a test moves to its own.
+    pub converted: PathBuf,
 }
 
 pub const VARIABLES: [&str; 4] = ["kit", "corner", "options", "cell"];
@@ -216,16 +218,29 @@ pub fn tag(row: &BTreeMap<String, String>) -> String {
     words.join("-")
 }
 
+/// A path for a message, with the working folder that a relative path is taken from, as
+/// are those of a plan's `cells`, `deck`, `kits`, `output` and `pending`.
+pub fn in_working_folder(path: &Path) -> String {
+    if path.is_absolute() {
+        return path.display().to_string();
+    }
+    match std::env::current_dir() {
+        Ok(folder) => format!("{} (relative to the working folder {})", path.display(), folder.display()),
+        Err(error) => format!("{} (relative to the working folder, which cannot be read: {error})", path.display()),
+    }
+}
+
 impl Plan {
     pub fn load(path: &Path) -> Result<Plan> {
         let text = std::fs::read_to_string(path).with_context(|| format!("plan {}", path.display()))?;
         let file: PlanFile = toml::from_str(&text).with_context(|| format!("plan {}", path.display()))?;
-        let mut sweep = Sweep::new(&pairs(&file.sweep.new))?;
-        for step in &file.sweep.multiply {
-            sweep.multiply(&pairs(step))?;
+        check_values(&file).with_context(|| format!("plan {}", path.display()))?;
+        let mut sweep = Sweep::new(&pairs(&file.sweep.new)).with_context(|| format!("plan {}, sweep.new", path.display()))?;
+        for (index, step) in file.sweep.multiply.iter().enumerate() {
+            sweep.multiply(&pairs(step)).with_context(|| format!("plan {}, sweep.multiply step {}", path.display(), index + 1))?;
         }
-        for step in &file.sweep.add {
-            sweep.add(&pairs(step))?;
+        for (index, step) in file.sweep.add.iter().enumerate() {
+            sweep.add(&pairs(step)).with_context(|| format!("plan {}, sweep.add step {}", path.display(), index + 1))?;
         }
         for name in VARIABLES {
             if !sweep.variables.iter().any(|variable| variable == name) {
@@ -257,13 +272,27 @@ impl Plan {
             }
         }
         check_pairs(&file.pairs, &jobs).with_context(|| format!("plan {}", path.display()))?;
-        Ok(Plan { file, sweep, jobs })
+        Ok(Plan { file, sweep, jobs, converted: PathBuf::from(crate::kits::kit::CONVERTED) })
     }
 
     /// The pair whose changed tag this is.
     pub fn pair_of(&self, tag: &str) -> Option<&Pair> {
         self.file.pairs.iter().find(|pair| pair.changed == tag)
     }
+}
+
+fn check_values(file: &PlanFile) -> Result<()> {
+    if file.name.trim().is_empty() {
+        bail!("name is empty");
+    }
+    let first = crate::tables::grid::FIRST_POINTS;
+    if file.limits.axis_points < first {
+        bail!("limits.axis_points is {}, below the {first} points of the first grid", file.limits.axis_points);
+    }
+    if !(file.limits.chunk_seconds > 0.0) {
+        bail!("limits.chunk_seconds is {}, and must be above zero", file.limits.chunk_seconds);
+    }
+    Ok(())
 }
 
 fn check_pairs(pairs: &[Pair], jobs: &[Job]) -> Result<()> {
@@ -352,6 +381,70 @@ mod tests {
         assert_eq!(format!("{:?}", release.file.limits), format!("{:?}", ci.file.limits));
         assert_eq!(release.file.output, "build/release");
         assert_eq!(ci.file.output, "build");
+    }
+
+    /// Loads a copy of plan_two_kits.toml with one line replaced, and the copy's path.
+    fn load_changed(folder: &Path, name: &str, from: &str, to: &str) -> (PathBuf, Result<Plan>) {
+        let text = std::fs::read_to_string("tests/cases/plan_two_kits.toml").unwrap();
+        assert_eq!(text.matches(from).count(), 1, "{from}");
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, text.replace(from, to)).unwrap();
+        let plan = Plan::load(&path);
+        (path, plan)
+    }
+
+    fn refusal(folder: &Path, name: &str, from: &str, to: &str) -> String {
+        let (path, plan) = load_changed(folder, name, from, to);
+        let error = format!("{:#}", plan.err().unwrap_or_else(|| panic!("{to} was accepted")));
+        assert!(error.contains(&format!("plan {}", path.display())), "{error}");
+        error
+    }
+
+    #[test]
+    fn values_past_their_limits_are_refused() {
+        let folder = std::env::temp_dir().join(format!("pirb-plan-values-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+
+        // the first grid has 7 points per axis
+        let error = refusal(&folder, "axis_6", "axis_points = 16", "axis_points = 6");
+        assert!(error.ends_with(": limits.axis_points is 6, below the 7 points of the first grid"), "{error}");
+        assert!(load_changed(&folder, "axis_7", "axis_points = 16", "axis_points = 7").1.is_ok());
+
+        for (name, value) in [("chunk_zero", "0"), ("chunk_negative", "-1"), ("chunk_nan", "nan")] {
+            let error = refusal(&folder, name, "chunk_seconds = 60", &format!("chunk_seconds = {value}"));
+            assert!(error.contains("limits.chunk_seconds is ") && error.ends_with(", and must be above zero"), "{error}");
+        }
+        assert!(load_changed(&folder, "chunk_small", "chunk_seconds = 60", "chunk_seconds = 0.001").1.is_ok());
+
+        for (name, value) in [("name_empty", "\"\""), ("name_blank", "\" \"")] {
+            let error = refusal(&folder, name, "name = \"two_kits\"", &format!("name = {value}"));
+            assert!(error.ends_with(": name is empty"), "{error}");
+        }
+
+        let error = refusal(&folder, "no_cells", "cell = [\"inv_8\", \"a21oi_2\"]", "cell = []");
+        assert!(error.ends_with(", sweep.new: sweep variable cell has no values"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_relative_path_names_the_working_folder() {
+        let folder = std::env::current_dir().unwrap();
+        let relative = |path: &str| format!("{path} (relative to the working folder {})", folder.display());
+        assert_eq!(in_working_folder(Path::new("build/pirb.sqlite")), relative("build/pirb.sqlite"));
+        assert_eq!(in_working_folder(Path::new("/tmp/pirb.sqlite")), "/tmp/pirb.sqlite");
+
+        // a missing file of each key of a plan that names one
+        let errors = [
+            ("cells", format!("{:#}", crate::kits::cells::CellsFile::load(Path::new("no_such_cells.toml")).err().unwrap())),
+            ("kits", format!("{:#}", crate::kits::kit::Kit::load(Path::new("tests/cases/no_such_kits/nokit.toml")).unwrap_err())),
+            ("deck", format!("{:#}", crate::simulation::deck::render(Path::new("decks/no_such_deck.sp"), minijinja::context! {}).unwrap_err())),
+            ("output", format!("{:#}", crate::simulation::store::check_exists(Path::new("build/no_such_output/pirb.sqlite")).unwrap_err())),
+            ("pending", format!("{:#}", crate::checks::left_out::read_pending(Path::new("signoff/no_such_pending")).unwrap_err())),
+        ];
+        let paths = ["no_such_cells.toml", "tests/cases/no_such_kits/nokit.toml", "decks/no_such_deck.sp", "build/no_such_output/pirb.sqlite", "signoff/no_such_pending"];
+        let unnamed: Vec<String> = errors.iter().zip(paths).filter(|((_, error), path)| !error.contains(&relative(path))).map(|((key, error), _)| format!("{key}: {error}")).collect();
+        assert!(unnamed.is_empty(), "{}", unnamed.join("\n"));
     }
 
     #[test]

@@ -164,7 +164,7 @@ pub struct Cost {
 
 fn open_store(path: &Path) -> Result<Connection> {
     if !path.is_file() {
-        bail!("there is no store at {}", path.display());
+        bail!("there is no store at {}", crate::kits::sweep::in_working_folder(path));
     }
     Connection::open_with_flags(path, OpenFlags::SQLITE_OPEN_READ_ONLY).with_context(|| format!("opening {} to read", path.display()))
 }

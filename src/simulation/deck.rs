@@ -53,7 +53,7 @@ pub const LOAD_CAPACITOR: &str = "c_load";
 
 /// Renders a deck template with MiniJinja. Undefined fields are errors.
 pub fn render(template_path: &Path, fields: minijinja::Value) -> Result<String> {
-    let template = std::fs::read_to_string(template_path).with_context(|| format!("deck template {}", template_path.display()))?;
+    let template = std::fs::read_to_string(template_path).with_context(|| format!("deck template {}", crate::kits::sweep::in_working_folder(template_path)))?;
     let mut environment = Environment::new();
     environment.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
     environment.set_keep_trailing_newline(true);

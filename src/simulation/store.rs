@@ -174,7 +174,7 @@ pub fn lock(store: &Path) -> Result<Lock> {
 /// Refuses a store file that is not there, for the commands that only read a store.
 pub fn check_exists(path: &Path) -> Result<()> {
     if !path.is_file() {
-        bail!("there is no store at {}", path.display());
+        bail!("there is no store at {}", crate::kits::sweep::in_working_folder(path));
     }
     Ok(())
 }

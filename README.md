@@ -18,7 +18,7 @@ Three commands cover normal work:
 
 `make run JOBS=N` sets the number of workers (default: one per core). `doc/release.rst` is the report of the last release run. `.ci/run` installs the Debian packages it uses and calls `make check`, then prints `signoff/pending` and fails if a row there names an accuracy check.
 
-The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip decompression), and libngspice is reached through a thin FFI of Pirb's own (`src/ngspice.rs`), linked with the flags that `pkg-config ngspice` gives.
+The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip decompression), and libngspice is reached through a thin FFI of Pirb's own (`src/simulation/ngspice.rs`), linked with the flags that `pkg-config ngspice` gives.
 
 ## What a run leaves
 
