@@ -292,35 +292,37 @@ fn a_diff_only_tag_leaves_the_baseline_library_alone() {
         assert_eq!(runner.simulated, 8);
     }
 
-    let library = Path::new("build/lib/nokit/tt.lib");
-    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
-    std::fs::write(library, "the baseline's library\n").unwrap();
+    // a copy of the plan that writes into the test's folder
+    let text = std::fs::read_to_string(PLAN).unwrap();
+    assert_eq!(text.matches("\n[sweep]\n").count(), 1, "{text}");
+    let plan_copy = folder.join("plan.toml");
+    std::fs::write(&plan_copy, text.replace("\n[sweep]\n", &format!("\noutput = \"{}\"\n\n[sweep]\n", folder.display()))).unwrap();
+    let libraries = folder.join("lib/nokit");
+    let library = libraries.join("tt.lib");
+    std::fs::create_dir_all(&libraries).unwrap();
+    std::fs::write(&library, "the baseline's library\n").unwrap();
     let run = |args: &[&str]| {
-        let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(args).arg("--store").arg(&store_path).output().unwrap();
+        let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(&args[..1]).arg(&plan_copy).args(&args[1..]).arg("--store").arg(&store_path).output().unwrap();
         let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         (output.status.success(), text)
     };
-    let (passed, text) = run(&["run", PLAN, "--jobs", "1"]);
+    let (passed, text) = run(&["run", "--jobs", "1"]);
     assert!(passed, "{text}");
     assert!(text.contains("8 cases simulated, 0 from the store"), "{text}");
     assert!(text.contains("diff of tt-gear against tt") && text.contains("cell_fall") && text.contains("pin A"), "{text}");
-    assert_eq!(std::fs::read_to_string(library).unwrap(), "the baseline's library\n");
-    assert!(!Path::new("build/lib/nokit/tt-gear.lib").exists());
-    let csv = std::fs::read_to_string("build/lib/nokit/tt-gear.diff.csv").unwrap();
+    assert_eq!(std::fs::read_to_string(&library).unwrap(), "the baseline's library\n");
+    assert!(!libraries.join("tt-gear.lib").exists());
+    let csv = std::fs::read_to_string(libraries.join("tt-gear.diff.csv")).unwrap();
     assert_eq!(csv.lines().count(), 9, "{csv}");
 
     // the diff again from the store, under a bound it keeps and one it passes
-    let (passed, text) = run(&["diff", PLAN, "--fail-above", "100"]);
+    let (passed, text) = run(&["diff", "--fail-above", "100"]);
     assert!(passed && text.contains("every figure's worst change is within 100%"), "{text}");
-    let (passed, text) = run(&["diff", PLAN, "--fail-above", "0"]);
+    let (passed, text) = run(&["diff", "--fail-above", "0"]);
     assert!(!passed && text.contains("changed by more than 0%"), "{text}");
 
     let values: BTreeMap<&str, &str> = csv.lines().skip(1).map(|line| (line.split(',').nth(5).unwrap(), line)).collect();
     assert_eq!(values.len(), 8, "{csv}");
-    for path in [library, Path::new("build/lib/nokit/tt-gear.diff.csv")] {
-        std::fs::remove_file(path).unwrap();
-    }
-    let _ = std::fs::remove_dir(library.parent().unwrap());
     std::fs::remove_dir_all(folder).unwrap();
 }
 

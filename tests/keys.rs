@@ -119,8 +119,7 @@ fn a_plain_cell_follows_its_cdl() {
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
 
-    // a copy of the kit's CDL, named by a copy of the kit file whose converted netlists
-    // go to build/netlists/nokit and not over those of sky130hdll
+    // a copy of the kit's CDL, named by a copy of the kit file
     let cdl = folder.join("sky130_fd_sc_hdll.cdl");
     let original = std::fs::read_to_string(Path::new(&root).join("sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl")).unwrap();
     std::fs::write(&cdl, &original).unwrap();
@@ -130,9 +129,10 @@ fn a_plain_cell_follows_its_cdl() {
     let kit_text = kit_text.replacen("name = \"sky130hdll\"\n", "name = \"nokit\"\n", 1).replace(cdl_line, &format!("cdl = \"{}\"\n", cdl.display()));
     let kit_file = folder.join("nokit.toml");
     std::fs::write(&kit_file, kit_text).unwrap();
-    let kit = Kit::load(&kit_file).unwrap();
+    let mut kit = Kit::load(&kit_file).unwrap();
+    kit.converted = folder.join("netlists");
     assert!(kit.is_plain("a21oi_2"));
-    assert_eq!(kit.netlist("a21oi_2").unwrap(), Path::new("build/netlists/nokit/sky130_fd_sc_hdll__a21oi_2.spice"));
+    assert_eq!(kit.netlist("a21oi_2").unwrap(), folder.join("netlists/nokit/sky130_fd_sc_hdll__a21oi_2.spice"));
 
     let (before, netlist) = plain_key(&plan, &kit);
     assert_eq!((before.clone(), netlist.clone()), plain_key(&plan, &kit), "the key must repeat");
@@ -155,7 +155,6 @@ fn a_plain_cell_follows_its_cdl() {
     assert_eq!((before, netlist), plain_key(&plan, &kit));
 
     std::fs::remove_dir_all(&folder).unwrap();
-    std::fs::remove_dir_all("build/netlists/nokit").unwrap();
 }
 
 #[test]

@@ -132,7 +132,8 @@ fn sessions_are_kept_across_rounds() {
 
     let folder = std::env::temp_dir().join(format!("pirb-runs-sessions-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    let mut plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    plan.converted = folder.join("netlists");
     let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let setups = pirb::flow::setups(&plan, &simulator).unwrap();
     let store = pirb::simulation::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
@@ -162,7 +163,8 @@ fn sessions_are_kept_across_rounds() {
 
 fn runner_in(folder: &std::path::Path, jobs: usize) -> (Vec<pirb::simulation::cases::Setup>, pirb::simulation::run::Runner) {
     let _ = std::fs::remove_dir_all(folder);
-    let plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    let mut plan = pirb::kits::sweep::Plan::load(std::path::Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+    plan.converted = folder.join("netlists");
     let simulator = pirb::simulation::ngspice::library_identity().unwrap();
     let setups = pirb::flow::setups(&plan, &simulator).unwrap();
     let store = pirb::simulation::store::Store::open(&folder.join("pirb.sqlite")).unwrap();
@@ -230,9 +232,11 @@ fn a_held_store_refuses_the_unseen_check() {
     let folder = std::env::temp_dir().join(format!("pirb-runs-unseen-held-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let plan = folder.join("plan.toml");
-    let text = std::fs::read_to_string("tests/cases/plan_two_kits.toml").unwrap();
-    std::fs::write(&plan, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
+    // the hd jobs alone, whose netlists are all extracted, so that the check converts none
+    let plan = plan_in(&folder, "tests/cases/plan_two_kits.toml");
+    let text = std::fs::read_to_string(&plan).unwrap();
+    assert_eq!(text.matches("kit = [\"sky130hd\", \"sky130hdll\"]").count(), 1, "{text}");
+    std::fs::write(&plan, text.replace("kit = [\"sky130hd\", \"sky130hdll\"]", "kit = [\"sky130hd\"]")).unwrap();
     let store = folder.join("pirb.sqlite");
     drop(pirb::simulation::store::Store::open(&store).unwrap());
     let held = pirb::simulation::store::lock(&store).unwrap();

@@ -135,7 +135,8 @@ fn good() -> String {
 /// Pirb's hidden energy of a21oi_2 at a 10 ps slew and 0.5 fF, after the opposite edge
 /// and from the operating point, by arc, input edge and start.
 fn pirb_energies(folder: &Path) -> Result<BTreeMap<(String, &'static str, bool), f64>> {
-    let plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml"))?;
+    let mut plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml"))?;
+    plan.converted = folder.join("netlists");
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups: Vec<Setup> = pirb::flow::setups(&plan, &simulator)?
         .into_iter()

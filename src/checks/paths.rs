@@ -596,8 +596,11 @@ endmodule
 
     #[test]
     fn hdll_deck_takes_the_converted_a21oi_2() {
-        let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let mut kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
         let header = kit.header("tt").unwrap();
+        let folder = scratch("converted");
+        let _ = std::fs::remove_dir_all(&folder);
+        kit.converted = folder.clone();
 
         kit.write_netlist("a21oi_2").unwrap();
         let deck = render(&kit, &chain(&kit, &cells(&["inv_8", "a21oi_2"])).unwrap(), "tt", &header).unwrap();
@@ -607,7 +610,7 @@ endmodule
         assert_eq!(
             includes,
             [
-                format!(".include \"{}\"", root.join("build/netlists/sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice").display()),
+                format!(".include \"{}\"", folder.canonicalize().unwrap().join("sky130hdll/sky130_fd_sc_hdll__a21oi_2.spice").display()),
                 format!(".include \"{}\"", root.join("build/extracted/sky130_fd_sc_hdll__inv_8.spice").display()),
             ],
             "{deck}"
@@ -619,6 +622,7 @@ endmodule
         // an 80 ps slew derated by 0.75 ramps over 100 ps
         // eight stages leave 2 ns plus 0.5 ns a stage between the edges
         assert!(deck.contains("\nv_in in 0 pwl(0 0 1.000000e-10 0 2.000000e-10 1.8 6.100000e-9 1.8 6.200000e-9 0)\n"), "{deck}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
