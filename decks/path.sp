@@ -29,9 +29,10 @@ c_load out 0 {{ load }}
 .meas tran delay_rise trig v(in) val={{ in_rise }} rise=1 targ v(out) val={{ out_rise }} rise=1
 .meas tran delay_fall trig v(in) val={{ in_fall }} fall=1 targ v(out) val={{ out_fall }} fall=1
 
-* output levels before each edge and at the end
+* output levels before each edge and one step before the end, since a measure
+* at the stop time itself can fall out of the interval that ngspice simulated
 .meas tran out_before_rise find v(out) at={{ rise_start }}
 .meas tran out_before_fall find v(out) at={{ fall_start }}
-.meas tran out_at_end find v(out) at={{ stop }}
+.meas tran out_at_end find v(out) at={{ end }}
 
 .end

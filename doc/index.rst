@@ -1450,7 +1450,7 @@ passes over the cells left out of their library (see Left-out cells).
        ``set_case_analysis``, and ngspice runs ``decks/path.sp`` on the
        cells' netlists at a 1 ps step, with the edges 2 ns plus 0.5 ns per
        stage apart. The output must be within 1 % of its rail before each
-       edge and at the end.
+       edge and one step (1 ps) before the transient ends.
    * - mapping and SDF
      - no warning or error from Yosys or OpenSTA, every cell mapped to the
        library, every arc annotated from the SDF read back, and one SDF delay

@@ -360,6 +360,7 @@ pub fn render(kit: &Kit, verilog: &str, corner: &str, header: &Header) -> Result
         load => format!("{LOAD:e}"),
         step => seconds(TIME_STEP),
         stop => seconds(stop),
+        end => seconds(stop - TIME_STEP),
         in_rise => vdd * header.input_rise / 100.0,
         in_fall => vdd * header.input_fall / 100.0,
         out_rise => vdd * header.output_rise / 100.0,
@@ -619,6 +620,20 @@ endmodule
         // an 80 ps slew derated by 0.75 ramps over 100 ps
         // eight stages leave 2 ns plus 0.5 ns a stage between the edges
         assert!(deck.contains("\nv_in in 0 pwl(0 0 1.000000e-10 0 2.000000e-10 1.8 6.100000e-9 1.8 6.200000e-9 0)\n"), "{deck}");
+    }
+
+    #[test]
+    fn the_end_level_is_measured_inside_the_transient() {
+        let kit = Kit::load(Path::new("kits/sky130hdll.toml")).unwrap();
+        let header = kit.header("tt").unwrap();
+        let deck = render(&kit, &chain(&kit, &cells(&["buf_1", "nand2_1"])).unwrap(), "tt", &header).unwrap();
+        let value = |prefix: &str| -> f64 {
+            let line = deck.lines().find(|line| line.starts_with(prefix)).unwrap_or_else(|| panic!("no line {prefix}:\n{deck}"));
+            line.rsplit([' ', '=']).next().unwrap().parse().unwrap()
+        };
+        let stop = value(".tran ");
+        let end = value(".meas tran out_at_end ");
+        assert!(end < stop && end >= stop - TIME_STEP, "out_at_end at {end:e}, the transient stops at {stop:e}");
     }
 
     #[test]
