@@ -137,13 +137,22 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let started = Instant::now();
     let plan = Plan::load(plan_path)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let _lock = pirb::simulation::store::lock(store_path)?;
     flow::check_output_folders(&plan)?;
-    flow::remove_outputs(&plan)?;
 
-    // inputs, all checked before the first case
-    let simulator = pirb::simulation::ngspice::library_identity()?;
-    let setups = flow::setups(&plan, &simulator)?;
+    // inputs, all checked before the store is made or locked
+    let inputs = pirb::simulation::ngspice::library_identity().and_then(|simulator| Ok((flow::setups(&plan, &simulator)?, simulator)));
+    let (setups, simulator) = match inputs {
+        Ok(inputs) => inputs,
+        Err(error) => {
+            // the old outputs go, unless a live run holds the store and writes them
+            if !pirb::simulation::store::held(store_path)? {
+                flow::remove_outputs(&plan)?;
+            }
+            return Err(error);
+        }
+    };
+    let _lock = pirb::simulation::store::lock(store_path)?;
+    flow::remove_outputs(&plan)?;
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
 
@@ -206,7 +215,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
         bail!("plan {} names no pair to diff", plan_path.display());
     }
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let store = Store::open_existing(store_path)?;
+    let store = Store::open_read_only(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
@@ -238,7 +247,7 @@ fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
     flow::remove_libraries(&plan)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let store = Store::open_existing(store_path)?;
+    let store = Store::open_read_only(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
@@ -334,7 +343,10 @@ fn check(kind: CheckKind) -> Result<()> {
         CheckKind::Unseen { .. } => Some(pirb::simulation::store::lock(&store_path)?),
         _ => None,
     };
-    let store = Store::open(&store_path)?;
+    let store = match kind {
+        CheckKind::Unseen { .. } => Store::open(&store_path)?,
+        _ => Store::open_read_only(&store_path)?,
+    };
     let left_out = pirb::checks::left_out::find(&plan, &store, &store_path)?;
     let mut failures = pirb::checks::left_out::judge(&left_out, &plan.file.pending);
 

@@ -30,6 +30,7 @@ fn a_missing_netlist_fails_the_run() {
     let text = String::from_utf8_lossy(&output.stderr).into_owned();
     assert!(!output.status.success());
     assert!(text.contains("netlist"), "{text}");
+    assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0, "the refused run left a file in {}", folder.display());
     std::fs::remove_dir_all(folder).unwrap();
 }
 
@@ -53,6 +54,14 @@ fn a_refused_run_leaves_no_library() {
     std::fs::remove_dir_all(folder).unwrap();
 }
 
+/// A copy of a plan of the cases whose output folder is `folder`.
+fn plan_in(from: &str, folder: &std::path::Path) -> std::path::PathBuf {
+    let text = std::fs::read_to_string(from).unwrap();
+    let plan = folder.join("plan.toml");
+    std::fs::write(&plan, text.replace("cells = \"cells.toml\"", &format!("cells = \"cells.toml\"\noutput = \"{}\"", folder.display()))).unwrap();
+    plan
+}
+
 #[test]
 fn a_held_store_refuses_a_second_run() {
     use std::os::fd::AsRawFd;
@@ -60,18 +69,53 @@ fn a_held_store_refuses_a_second_run() {
     let folder = std::env::temp_dir().join(format!("pirb-runs-held-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
+    let plan = plan_in("tests/cases/nonconvergent.toml", &folder);
     let store = folder.join("pirb.sqlite");
-    let lock = std::fs::File::create(folder.join("pirb.sqlite.lock")).unwrap();
-    assert_eq!(unsafe { libc::flock(lock.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) }, 0);
-    let output = Command::new(env!("CARGO_BIN_EXE_pirb"))
-        .args(["run", "tests/cases/missing_netlist.toml", "--jobs", "1", "--store"])
-        .arg(&store)
-        .output()
-        .unwrap();
+    let held = std::fs::File::create(&store).unwrap();
+    assert_eq!(unsafe { libc::flock(held.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) }, 0);
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["run", "--jobs", "1"]).arg(&plan).output().unwrap();
     let text = String::from_utf8_lossy(&output.stderr).into_owned();
     assert!(!output.status.success());
-    assert!(text.contains(&format!("the store {} is held by", store.display())), "{text}");
-    drop(lock);
+    assert!(text.contains(&format!("the store {} is held by another pirb command", store.display())), "{text}");
+    assert!(!folder.join("runs").exists(), "the refused run simulated");
+    drop(held);
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+#[test]
+fn a_run_through_a_hard_link_to_a_held_store_is_refused() {
+    let folder = std::env::temp_dir().join(format!("pirb-runs-hard-link-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(folder.join("other")).unwrap();
+    let plan = plan_in("tests/cases/nonconvergent.toml", &folder);
+    let store = folder.join("pirb.sqlite");
+    let opened = pirb::simulation::store::Store::open(&store).unwrap();
+    let run = opened.begin_run("nonconvergent", "plan.toml", "nonconvergent", "none").unwrap();
+    opened.record_axis_points(run, 16).unwrap();
+    drop(opened);
+    let other = folder.join("other").join("pirb.sqlite");
+    std::fs::hard_link(&store, &other).unwrap();
+    let digest = pirb::checks::figures::file_digest(&store).unwrap();
+
+    // the test holds the store as a live run does
+    let held = pirb::simulation::store::lock(&store).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_pirb")).args(["run", "--jobs", "1"]).arg(&plan).arg("--store").arg(&other).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stderr).into_owned();
+    assert!(!output.status.success());
+    assert!(text.contains(&format!("the store {} is held by another pirb command", other.display())), "{text}");
+    drop(held);
+
+    // the store is as it was, with its one run
+    assert_eq!(pirb::checks::figures::file_digest(&store).unwrap(), digest);
+    let mut left: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    left.sort();
+    assert_eq!(left, ["other", "pirb.sqlite", "plan.toml"]);
+    assert_eq!(std::fs::read_dir(folder.join("other")).unwrap().count(), 1);
+    let read = pirb::simulation::store::Store::open_read_only(&other).unwrap();
+    let check: String = read.read(|connection| Ok(connection.query_row("pragma integrity_check", [], |row| row.get(0))?)).unwrap();
+    assert_eq!(check, "ok");
+    assert_eq!(read.latest_run("nonconvergent").unwrap(), Some(run));
+    drop(read);
     std::fs::remove_dir_all(folder).unwrap();
 }
 

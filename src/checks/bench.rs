@@ -5,7 +5,7 @@ use std::process::Command;
 use std::time::Instant;
 
 use anyhow::{bail, Context, Result};
-use rusqlite::{params, Connection, OpenFlags, OptionalExtension};
+use rusqlite::{params, Connection, OptionalExtension};
 
 use crate::simulation::cases::{edge_name, Point, Setup};
 use crate::kits::cells::Arc;
@@ -121,76 +121,75 @@ impl Step {
 /// and model loads of the given jobs (kit, tag and cell) alone, so that a store made on a
 /// larger sample can stand beside one made on the plan's own.
 pub fn step(store_path: &Path, plan: &str, jobs: &[Job]) -> Result<Step> {
-    if !store_path.is_file() {
-        bail!("there is no store at {}", store_path.display());
-    }
+    let store = Store::open_read_only_any_layout(store_path)?;
     if jobs.is_empty() {
-        bail!("no job to count in {}", store_path.display());
+        bail!("no job to count in the store {}", store_path.display());
     }
-    let connection = Connection::open_with_flags(store_path, OpenFlags::SQLITE_OPEN_READ_ONLY)
-        .with_context(|| format!("opening {} to read", store_path.display()))?;
-    let context = || format!("reading {}", store_path.display());
-    let run: i64 = connection
-        .query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))
-        .with_context(context)?
-        .with_context(|| format!("{} has no run of plan {plan}", store_path.display()))?;
+    let shown = store_path.display();
+    let run: i64 = store
+        .read(|connection| Ok(connection.query_row("select max(id) from runs where tag = ?1", params![plan], |row| row.get::<_, Option<i64>>(0))?))?
+        .with_context(|| format!("the store {shown} has no run of plan {plan}"))?;
 
     // stores made before the tag was recorded hold the default model set alone
-    let tagged: bool = connection
-        .query_row("select count(*) from pragma_table_info('cases') where name = 'tag'", [], |row| row.get::<_, i64>(0))
-        .with_context(context)?
-        > 0;
-    let (mut cases, mut hidden, mut case_seconds, mut points) = (0usize, 0usize, 0.0, 0u64);
-    let mut statement = connection
-        .prepare(&format!(
+    let tagged: bool = store.read(|connection| {
+        Ok(connection.query_row("select count(*) from pragma_table_info('cases') where name = 'tag'", [], |row| row.get::<_, i64>(0))? > 0)
+    })?;
+    let rows: Vec<(String, Option<f64>, Option<i64>)> = store.read(|connection| {
+        let mut statement = connection.prepare(&format!(
             "select cases.arc, cases.seconds, json_extract(results.raw, '$.points') from cases left join results using (key) \
              where cases.run = ?1 and cases.status = 'ok' and cases.kit = ?2 and cases.corner = ?3 and cases.options = ?4 and cases.cell = ?5 {}",
             if tagged { "and cases.tag = ?6" } else { "and ?6 = 'default'" }
-        ))
-        .with_context(context)?;
-    for job in jobs {
-        let sixth = if tagged { job.tag.clone() } else { job.models.clone() };
-        let rows = statement
-            .query_map(params![run, job.kit, job.corner, job.options, job.cell, sixth], |row| Ok((row.get::<_, String>(0)?, row.get::<_, Option<f64>>(1)?, row.get::<_, Option<i64>>(2)?)))
-            .with_context(context)?;
-        for row in rows {
-            let (arc, seconds, count) = row.with_context(context)?;
-            let seconds = seconds.with_context(|| format!("a case of run {run} in {} was not timed", store_path.display()))?;
-            let count = count.with_context(|| format!("a passing case of run {run} in {} has no result", store_path.display()))?;
-            cases += 1;
-            hidden += usize::from(arc.contains(":hidden:"));
-            case_seconds += seconds;
-            points += count as u64;
+        ))?;
+        let mut rows = Vec::new();
+        for job in jobs {
+            let sixth = if tagged { job.tag.clone() } else { job.models.clone() };
+            for row in statement.query_map(params![run, job.kit, job.corner, job.options, job.cell, sixth], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)))? {
+                rows.push(row?);
+            }
         }
+        Ok(rows)
+    })?;
+    let (mut cases, mut hidden, mut case_seconds, mut points) = (0usize, 0usize, 0.0, 0u64);
+    for (arc, seconds, count) in rows {
+        let seconds = seconds.with_context(|| format!("a case of run {run} in the store {shown} was not timed"))?;
+        let count = count.with_context(|| format!("a passing case of run {run} in the store {shown} has no result"))?;
+        cases += 1;
+        hidden += usize::from(arc.contains(":hidden:"));
+        case_seconds += seconds;
+        points += count as u64;
     }
     if cases == 0 {
-        bail!("run {run} of {} has no passing case of the plan's jobs", store_path.display());
+        bail!("run {run} of the store {shown} has no passing case of the plan's jobs");
     }
 
     let has = |table: &str| -> Result<bool> {
-        Ok(connection.query_row("select count(*) from sqlite_master where type = 'table' and name = ?1", params![table], |row| row.get::<_, i64>(0))? > 0)
+        store.read(|connection| {
+            Ok(connection.query_row("select count(*) from sqlite_master where type = 'table' and name = ?1", params![table], |row| row.get::<_, i64>(0))? > 0)
+        })
     };
     let (sessions, load_seconds) = if has("sessions")? {
-        let mut statement = connection.prepare("select seconds from sessions where run = ?1 and job = ?2").with_context(context)?;
-        let (mut count, mut seconds) = (0usize, 0.0);
-        for job in jobs {
-            for loaded in statement.query_map(params![run, job_label(job)], |row| row.get::<_, f64>(0)).with_context(context)? {
-                count += 1;
-                seconds += loaded.with_context(context)?;
+        let loads: Vec<f64> = store.read(|connection| {
+            let mut statement = connection.prepare("select seconds from sessions where run = ?1 and job = ?2")?;
+            let mut loads = Vec::new();
+            for job in jobs {
+                for loaded in statement.query_map(params![run, job_label(job)], |row| row.get::<_, f64>(0))? {
+                    loads.push(loaded?);
+                }
             }
+            Ok(loads)
+        })?;
+        if loads.is_empty() {
+            bail!("run {run} of the store {shown} recorded no model load of the plan's jobs");
         }
-        if count == 0 {
-            bail!("run {run} of {} recorded no model load of the plan's jobs", store_path.display());
-        }
-        (Some(count), Some(seconds))
+        (Some(loads.len()), Some(loads.iter().sum()))
     } else {
         (None, None)
     };
     let axis_points = if has("run_limits")? {
-        connection
-            .query_row("select axis_points from run_limits where run = ?1", params![run], |row| row.get::<_, i64>(0))
-            .optional()
-            .with_context(context)?
+        store
+            .read(|connection| {
+                Ok(connection.query_row("select axis_points from run_limits where run = ?1", params![run], |row| row.get::<_, i64>(0)).optional()?)
+            })?
             .map(|points| points as usize)
     } else {
         None
@@ -486,7 +485,7 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
     if !store_path.is_file() {
         bail!("there is no store at {} (run pirb run first)", store_path.display());
     }
-    let store = Store::open(store_path)?;
+    let store = Store::open_read_only(store_path)?;
     let mut samples = Vec::new();
     for setup in &setups {
         samples.push(sample_job(&store, &setup.job, &setup.arcs)?);
@@ -600,7 +599,7 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
         }
     }
 
-    size(summary, &plan, &setups, &store, store_path)
+    size(summary, &plan, &setups, &store)
 }
 
 /// Rounds of simulation that `pirb run` may start for a plan: the load search, the grid
@@ -635,29 +634,30 @@ pub fn coverage(connection: &Connection, run: i64, job: &Job, grids: &[(Arc, Gri
     Ok((simulated, earlier, absent))
 }
 
-fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, store_path: &Path) -> Result<()> {
-    let connection = Connection::open_with_flags(store_path, OpenFlags::SQLITE_OPEN_READ_ONLY)
-        .with_context(|| format!("opening {} to read", store_path.display()))?;
-    let run: i64 = connection
-        .query_row("select max(id) from runs where tag = ?1", params![plan.file.name], |row| row.get::<_, Option<i64>>(0))?
-        .with_context(|| format!("the store has no run of plan {} (run pirb run first)", plan.file.name))?;
+fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store) -> Result<()> {
+    let run: i64 = store
+        .latest_run(&plan.file.name)?
+        .with_context(|| format!("the store {} has no run of plan {} (run pirb run first)", store.path().display(), plan.file.name))?;
     summary.run = Some(run);
     summary.rounds = most_rounds(&plan.file.limits);
 
     for (index, setup) in setups.iter().enumerate() {
         let job = &setup.job;
         let label = job_label(job);
-        let mut statement = connection.prepare(
-            "select status, count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 group by status",
-        )?;
         let mut spent = BTreeMap::new();
-        let counts: BTreeMap<String, i64> = statement
-            .query_map(params![run, job.kit, job.tag, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, i64>(1)?, row.get::<_, f64>(2)?)))?
-            .map(|row| row.map(|(status, count, seconds)| {
-                spent.insert(status.clone(), seconds);
-                (status, count)
-            }))
-            .collect::<rusqlite::Result<_>>()?;
+        let counts: BTreeMap<String, i64> = store.read(|connection| {
+            let mut statement = connection.prepare(
+                "select status, count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 group by status",
+            )?;
+            let counts = statement
+                .query_map(params![run, job.kit, job.tag, job.cell], |row| Ok((row.get::<_, String>(0)?, row.get::<_, i64>(1)?, row.get::<_, f64>(2)?)))?
+                .map(|row| row.map(|(status, count, seconds)| {
+                    spent.insert(status.clone(), seconds);
+                    (status, count)
+                }))
+                .collect::<rusqlite::Result<_>>()?;
+            Ok(counts)
+        })?;
         if let Some(failed) = counts.get("failed") {
             summary.misses.push(format!("run {run} has {failed} failed cases of {label}"));
         }
@@ -670,10 +670,10 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
         for arc in &setup.arcs {
             let (grid, _) = store
                 .grid(&job.kit, &job.tag, &job.cell, &arc.name())?
-                .with_context(|| format!("the store has no grid for {} {} (run pirb run first)", job.cell, arc.name()))?;
+                .with_context(|| format!("the store {} has no grid for {} {} (run pirb run first)", store.path().display(), job.cell, arc.name()))?;
             grids.push((arc.clone(), grid));
         }
-        let (simulated, earlier, absent) = coverage(&connection, run, job, &grids)?;
+        let (simulated, earlier, absent) = store.read(|connection| coverage(connection, run, job, &grids))?;
         if earlier + absent > 0 {
             summary.misses.push(format!(
                 "run {run} simulated {simulated} of the {} grid points of {label} ({earlier} came from earlier runs, {absent} have no result), \
@@ -684,8 +684,9 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
 
         let cost = &summary.cells[index];
         let case_seconds = *spent.get("ok").context("the run's cases have no recorded seconds")?;
-        let recorded: (i64, Option<f64>) = connection
-            .query_row("select count(*), sum(seconds) from sessions where run = ?1 and job = ?2", params![run, label], |row| Ok((row.get(0)?, row.get(1)?)))?;
+        let recorded: (i64, Option<f64>) = store.read(|connection| {
+            Ok(connection.query_row("select count(*), sum(seconds) from sessions where run = ?1 and job = ?2", params![run, label], |row| Ok((row.get(0)?, row.get(1)?)))?)
+        })?;
         let (sessions, load_seconds, estimated) = match recorded {
             (count, Some(seconds)) if count > 0 => (count as usize, seconds, false),
             _ => {
@@ -694,12 +695,14 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store, sto
                 (sessions, sessions as f64 * cost.load, true)
             }
         };
-        let (hidden_cases, hidden_seconds): (i64, Option<f64>) = connection.query_row(
-            "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 \
-             and status = 'ok' and arc like '%:hidden:%'",
-            params![run, job.kit, job.tag, job.cell],
-            |row| Ok((row.get(0)?, row.get(1)?)),
-        )?;
+        let (hidden_cases, hidden_seconds): (i64, Option<f64>) = store.read(|connection| {
+            Ok(connection.query_row(
+                "select count(*), sum(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 \
+                 and status = 'ok' and arc like '%:hidden:%'",
+                params![run, job.kit, job.tag, job.cell],
+                |row| Ok((row.get(0)?, row.get(1)?)),
+            )?)
+        })?;
         summary.sizing.push(Sizing {
             job: label,
             cases,
@@ -1171,7 +1174,7 @@ mod tests {
                 }
             }
         }
-        let connection = Connection::open_with_flags(&path, OpenFlags::SQLITE_OPEN_READ_ONLY).unwrap();
+        let connection = Connection::open_with_flags(&path, rusqlite::OpenFlags::SQLITE_OPEN_READ_ONLY).unwrap();
         let grids = [(arc.clone(), grid.clone())];
         assert_eq!(coverage(&connection, second, &job, &grids).unwrap(), (5, 2, 1));
         assert_eq!(coverage(&connection, first, &job, &grids).unwrap(), (7, 0, 1));

@@ -3,7 +3,9 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
-use rusqlite::{params, Connection, OpenFlags};
+use rusqlite::{params, OptionalExtension};
+
+use crate::simulation::store::Store;
 use serde_json::Value;
 
 use crate::checks::figures::{file_digest, read_cell_figures, CellFigure, Csv};
@@ -162,13 +164,6 @@ pub struct Cost {
     pub seconds: f64,
 }
 
-fn open_store(path: &Path) -> Result<Connection> {
-    if !path.is_file() {
-        bail!("there is no store at {}", path.display());
-    }
-    Connection::open_with_flags(path, OpenFlags::SQLITE_OPEN_READ_ONLY).with_context(|| format!("opening {} to read", path.display()))
-}
-
 /// A UTC date and time from the seconds since 1970, by the civil calendar.
 pub fn utc(seconds: i64) -> String {
     let (days, rest) = (seconds.div_euclid(86_400), seconds.rem_euclid(86_400));
@@ -185,48 +180,46 @@ pub fn utc(seconds: i64) -> String {
 }
 
 /// The latest run of a plan, by the plan's name, which the store keeps with each run.
-pub fn latest_run(store: &Path, plan_name: &str) -> Result<RunInfo> {
-    let connection = open_store(store)?;
-    let found: Option<(i64, String, String, String)> = connection
-        .query_row(
-            "select id, plan, started, simulator from runs where tag = ?1 order by id desc limit 1",
-            params![plan_name],
-            |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?)),
-        )
-        .map(Some)
-        .or_else(|error| if error == rusqlite::Error::QueryReturnedNoRows { Ok(None) } else { Err(error) })
-        .with_context(|| format!("reading the runs of {}", store.display()))?;
-    let (id, plan, started, simulator) = found.with_context(|| format!("{} has no run of plan {plan_name}", store.display()))?;
+pub fn latest_run(store: &Store, plan_name: &str) -> Result<RunInfo> {
+    let found: Option<(i64, String, String, String)> = store.read(|connection| {
+        Ok(connection
+            .query_row(
+                "select id, plan, started, simulator from runs where tag = ?1 order by id desc limit 1",
+                params![plan_name],
+                |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?)),
+            )
+            .optional()?)
+    })?;
+    let (id, plan, started, simulator) = found.with_context(|| format!("the store {} has no run of plan {plan_name}", store.path().display()))?;
 
     // started is kept as the duration since 1970, for example 1720000000.5s
     let seconds: f64 = started
         .strip_suffix('s')
         .and_then(|number| number.parse().ok())
-        .with_context(|| format!("run {id} of {} has a start time {started:?} that is not read", store.display()))?;
+        .with_context(|| format!("run {id} of the store {} has a start time {started:?} that is not read", store.path().display()))?;
     Ok(RunInfo { id, plan, started: utc(seconds.floor() as i64), simulator })
 }
 
-pub fn cost(store: &Path, run: i64, kit: &str, tag: &str, cell: &str) -> Result<Cost> {
-    let connection = open_store(store)?;
-    let mut statement = connection
-        .prepare("select status, count(*), sum(seconds), count(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 group by status")
-        .with_context(|| format!("reading the cases of {}", store.display()))?;
-    let rows: Vec<(String, i64, Option<f64>, i64)> = statement
-        .query_map(params![run, kit, tag, cell], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?)))?
-        .collect::<rusqlite::Result<_>>()
-        .with_context(|| format!("reading the cases of {}", store.display()))?;
+pub fn cost(store: &Store, run: i64, kit: &str, tag: &str, cell: &str) -> Result<Cost> {
+    let rows: Vec<(String, i64, Option<f64>, i64)> = store.read(|connection| {
+        let mut statement = connection
+            .prepare("select status, count(*), sum(seconds), count(seconds) from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 group by status")?;
+        let rows = statement.query_map(params![run, kit, tag, cell], |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?, row.get(3)?)))?;
+        Ok(rows.collect::<rusqlite::Result<_>>()?)
+    })?;
+    let store = store.path().display();
     if rows.is_empty() {
-        bail!("run {run} of {} has no case of {kit} {tag} {cell}", store.display());
+        bail!("run {run} of the store {store} has no case of {kit} {tag} {cell}");
     }
     let mut cost = Cost { cases: 0, failed: 0, seconds: 0.0 };
     for (status, count, seconds, timed) in rows {
         if timed != count {
-            bail!("{} of the {status} cases of {kit} {tag} {cell} in run {run} were not timed", count - timed);
+            bail!("{} of the {status} cases of {kit} {tag} {cell} in run {run} of the store {store} were not timed", count - timed);
         }
         match status.as_str() {
             "ok" => cost.cases = count as usize,
             "failed" => cost.failed = count as usize,
-            _ => bail!("run {run} of {} has cases of {kit} {tag} {cell} with the status {status:?}", store.display()),
+            _ => bail!("run {run} of the store {store} has cases of {kit} {tag} {cell} with the status {status:?}"),
         }
         cost.seconds += seconds.unwrap_or_default();
     }
@@ -234,11 +227,10 @@ pub fn cost(store: &Path, run: i64, kit: &str, tag: &str, cell: &str) -> Result<
 }
 
 /// Seconds of model loads of the run's sessions, over every job.
-pub fn load_seconds(store: &Path, run: i64) -> Result<(usize, f64)> {
-    let connection = open_store(store)?;
-    let (count, seconds): (i64, Option<f64>) = connection
-        .query_row("select count(*), sum(seconds) from sessions where run = ?1", params![run], |row| Ok((row.get(0)?, row.get(1)?)))
-        .with_context(|| format!("reading the sessions of {}", store.display()))?;
+pub fn load_seconds(store: &Store, run: i64) -> Result<(usize, f64)> {
+    let (count, seconds): (i64, Option<f64>) = store.read(|connection| {
+        Ok(connection.query_row("select count(*), sum(seconds) from sessions where run = ?1", params![run], |row| Ok((row.get(0)?, row.get(1)?)))?)
+    })?;
     Ok((count as usize, seconds.unwrap_or_default()))
 }
 
@@ -284,11 +276,12 @@ pub struct Release {
 /// Gathers every figure of the report, and fails on the first input that is missing,
 /// garbled or lacks a cell of the plan. A cell left out of its library has no row, and
 /// it fails the report unless the plan's pending file names it.
-pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[PathBuf], command: &str) -> Result<Release> {
+pub fn gather(plan_path: &Path, plan: &Plan, store_path: &Path, signoff_folders: &[PathBuf], command: &str) -> Result<Release> {
+    let store = &Store::open_read_only(store_path)?;
     let run = latest_run(store, &plan.file.name)?;
     let signoffs = signoff_folders.iter().map(|folder| read_signoff(folder)).collect::<Result<Vec<_>>>()?;
     let reports = crate::flow::reports_folder(plan);
-    let left_out = crate::checks::left_out::find(plan, &crate::simulation::store::Store::open(store)?, store)?;
+    let left_out = crate::checks::left_out::find(plan, store, store_path)?;
     let unnamed = crate::checks::left_out::judge(&left_out, &plan.file.pending);
     if !unnamed.is_empty() {
         bail!("{}", unnamed.join("\n"));
@@ -385,7 +378,7 @@ pub fn gather(plan_path: &Path, plan: &Plan, store: &Path, signoff_folders: &[Pa
         command: command.to_string(),
         plan: plan_path.display().to_string(),
         plan_name: plan.file.name.clone(),
-        store: store.to_path_buf(),
+        store: store_path.to_path_buf(),
         loads: load_seconds(store, run.id)?,
         run,
         rows,
@@ -536,11 +529,13 @@ mod tests {
         let second = store.begin_run("release", "plans/release.toml", "default", "none").unwrap();
         let last = store.begin_run("ci", "plans/ci.toml", "default", "none").unwrap();
         assert!(first < other && other < second && second < last);
-        assert_eq!(latest_run(&path, "release").unwrap().id, second);
-        assert_eq!(latest_run(&path, "ci").unwrap().id, last);
-        let error = latest_run(&path, "diff").unwrap_err().to_string();
-        assert!(error.contains("has no run of plan diff"), "{error}");
-        assert!(latest_run(&folder.join("none.sqlite"), "release").unwrap_err().to_string().contains("there is no store"));
+        drop(store);
+        let store = Store::open_read_only(&path).unwrap();
+        assert_eq!(latest_run(&store, "release").unwrap().id, second);
+        assert_eq!(latest_run(&store, "ci").unwrap().id, last);
+        let error = latest_run(&store, "diff").unwrap_err().to_string();
+        assert!(error.contains(&format!("the store {} has no run of plan diff", path.display())), "{error}");
+        drop(store);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -557,17 +552,22 @@ mod tests {
         store.record(&case("c", "inv_8"), run, &Ok(raw.clone()), 2.5).unwrap();
         store.record(&case("d", "inv_8"), run, &Err("timestep too small".into()), 0.25).unwrap();
         store.record(&case("e", "nand2_1"), run, &Ok(raw), 7.0).unwrap();
-        assert_eq!(cost(&path, run, "sky130hd", "tt", "inv_8").unwrap(), Cost { cases: 2, failed: 1, seconds: 4.25 });
-        assert_eq!(cost(&path, run, "sky130hd", "tt", "nand2_1").unwrap(), Cost { cases: 1, failed: 0, seconds: 7.0 });
+        drop(store);
+        let store = Store::open_read_only(&path).unwrap();
+        assert_eq!(cost(&store, run, "sky130hd", "tt", "inv_8").unwrap(), Cost { cases: 2, failed: 1, seconds: 4.25 });
+        assert_eq!(cost(&store, run, "sky130hd", "tt", "nand2_1").unwrap(), Cost { cases: 1, failed: 0, seconds: 7.0 });
 
         // a cell with no case in the run, and a case without its time, fail
-        let error = cost(&path, run, "sky130hd", "tt", "buf_1").unwrap_err().to_string();
-        assert!(error.contains("has no case of sky130hd tt buf_1"), "{error}");
+        let error = cost(&store, run, "sky130hd", "tt", "buf_1").unwrap_err().to_string();
+        assert!(error.contains(&format!("run {run} of the store {} has no case of sky130hd tt buf_1", path.display())), "{error}");
         drop(store);
-        let connection = Connection::open(&path).unwrap();
+        let connection = rusqlite::Connection::open(&path).unwrap();
         connection.execute("update cases set seconds = null where key = 'c'", []).unwrap();
-        let error = cost(&path, run, "sky130hd", "tt", "inv_8").unwrap_err().to_string();
-        assert!(error.contains("1 of the ok cases of sky130hd tt inv_8") && error.contains("not timed"), "{error}");
+        drop(connection);
+        let store = Store::open_read_only(&path).unwrap();
+        let error = cost(&store, run, "sky130hd", "tt", "inv_8").unwrap_err().to_string();
+        assert!(error.contains("1 of the ok cases of sky130hd tt inv_8") && error.contains(&format!("of the store {} were not timed", path.display())), "{error}");
+        drop(store);
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -2,7 +2,7 @@ use std::os::fd::AsRawFd;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
-use rusqlite::{params, Connection, OptionalExtension, TransactionBehavior};
+use rusqlite::{params, Connection, OpenFlags, OptionalExtension, TransactionBehavior};
 
 use crate::simulation::measure::Raw;
 use crate::kits::sweep::{Job, Limits};
@@ -10,6 +10,8 @@ use crate::kits::sweep::{Job, Limits};
 pub struct Store {
     connection: Connection,
     path: PathBuf,
+    // dropped after the connection
+    _shared: Option<Lock>,
 }
 
 /// A case as the store keeps it.
@@ -115,58 +117,69 @@ pub struct RunRecord {
     pub refine_rounds: Option<usize>,
 }
 
-/// A store held by a live run or unseen-point check. The lock file stays after the run,
-/// and the operating system drops the lock when the process ends, so a crashed run never
-/// leaves the store held.
+/// A flock(2) on the store file itself, so that every name of the file (a hard link, a
+/// symbolic link, or a path through a linked folder) meets the same lock. A run or
+/// unseen-point check holds it alone, and a command that only reads holds it shared. The
+/// operating system drops it when the process ends, so a crashed run never leaves the
+/// store held.
+///
+/// Closing any file of the store drops every fcntl lock that the process holds on it,
+/// SQLite's own among them, so a lock must outlive every connection to its store in the
+/// process.
 pub struct Lock {
     _file: std::fs::File,
 }
 
-/// The store's own path with every link resolved. A store that does not exist yet is
-/// resolved through the links that do, so that a first run and a run through a link to
-/// its folder or file share one lock.
-fn resolve(store: &Path) -> Result<PathBuf> {
-    let mut path = std::path::absolute(store).with_context(|| format!("resolving the store path {}", store.display()))?;
-
-    // a dangling link is followed by hand, as far as the kernel would follow it
-    for _ in 0..40 {
-        match path.canonicalize() {
-            Ok(found) => return Ok(found),
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-                return Err(error).with_context(|| format!("resolving the store path {}", path.display()));
-            }
-            Err(_) => {}
-        }
-        let (Some(folder), Some(name)) = (path.parent(), path.file_name()) else { break };
-        match std::fs::read_link(&path) {
-            Ok(target) => path = folder.join(target),
-            Err(_) => {
-                let folder = folder.canonicalize().with_context(|| format!("resolving the store's folder {}", folder.display()))?;
-                return Ok(folder.join(name));
-            }
-        }
-    }
-    bail!("the store path {} has too many levels of links", store.display())
-}
-
+/// Holds a store alone for a command that writes it, making the store file (an empty
+/// file is a new store to SQLite) and its folder if they are not there.
 pub fn lock(store: &Path) -> Result<Lock> {
     if let Some(folder) = store.parent().filter(|folder| !folder.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot create the store's folder {}", folder.display()))?;
     }
-    let resolved = resolve(store)?;
-    let path = resolved.with_file_name(format!("{}.lock", resolved.file_name().context("a store path without a file name")?.to_string_lossy()));
     let file = std::fs::OpenOptions::new()
+        .read(true)
+        .write(true)
         .create(true)
         .truncate(false)
-        .write(true)
-        .open(&path)
-        .with_context(|| format!("opening the lock file {}", path.display()))?;
-    if unsafe { libc::flock(file.as_raw_fd(), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
+        .open(store)
+        .with_context(|| format!("opening the store {} to lock it", store.display()))?;
+    hold(file, store, libc::LOCK_EX)
+}
+
+/// Whether a live command holds the store alone. A store that is not there is not held.
+pub fn held(store: &Path) -> Result<bool> {
+    if !store.exists() {
+        return Ok(false);
+    }
+    match share(store) {
+        Ok(_) => Ok(false),
+        Err(error) if error.downcast_ref::<Held>().is_some() => Ok(true),
+        Err(error) => Err(error),
+    }
+}
+
+/// Holds a store shared for a command that only reads it.
+fn share(store: &Path) -> Result<Lock> {
+    let file = std::fs::File::open(store).with_context(|| format!("opening the store {} to read", store.display()))?;
+    hold(file, store, libc::LOCK_SH)
+}
+
+#[derive(Debug)]
+struct Held(PathBuf);
+
+impl std::fmt::Display for Held {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(formatter, "the store {} is held by another pirb command", self.0.display())
+    }
+}
+
+fn hold(file: std::fs::File, store: &Path, mode: libc::c_int) -> Result<Lock> {
+    if unsafe { libc::flock(file.as_raw_fd(), mode | libc::LOCK_NB) } != 0 {
         let error = std::io::Error::last_os_error();
         if error.raw_os_error() == Some(libc::EWOULDBLOCK) {
-            bail!("the store {} is held by another pirb run or unseen-point check (lock file {})", store.display(), path.display());
+            return Err(anyhow::Error::msg(Held(store.to_path_buf())));
         }
-        return Err(error).with_context(|| format!("locking {}", path.display()));
+        return Err(error).with_context(|| format!("locking the store {}", store.display()));
     }
     Ok(Lock { _file: file })
 }
@@ -179,6 +192,63 @@ pub fn check_exists(path: &Path) -> Result<()> {
     Ok(())
 }
 
+/// The context of every error that a store's own methods return, which tells a store that
+/// could not be read from one that was read and lacked what a command wanted.
+#[derive(Debug)]
+pub struct StoreError(PathBuf);
+
+impl std::fmt::Display for StoreError {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(formatter, "the store {}", self.0.display())
+    }
+}
+
+pub fn is_store_error(error: &anyhow::Error) -> bool {
+    error.downcast_ref::<StoreError>().is_some()
+}
+
+/// Refuses a store of another layout, because its rows would be read wrongly, and
+/// returns whether the store has any table.
+fn check_layout(connection: &Connection, path: &Path) -> Result<bool> {
+    let context = || format!("reading the layout of the store {}", path.display());
+    let version: i64 = connection.pragma_query_value(None, "user_version", |row| row.get(0)).with_context(context)?;
+    let tables: i64 = connection.query_row("select count(*) from sqlite_master where type = 'table'", [], |row| row.get(0)).with_context(context)?;
+    if tables > 0 && version != SCHEMA_VERSION {
+        bail!(
+            "the store {} has layout {version}, not {SCHEMA_VERSION}: it was made by an earlier pirb that keys grids and cases by corner and options, not by tag, and it must be made again (move it away and run pirb run)",
+            path.display()
+        );
+    }
+    Ok(tables > 0)
+}
+
+/// The added columns that the store's tables lack.
+fn missing_columns(connection: &Connection, path: &Path) -> Result<Vec<(&'static str, &'static str)>> {
+    let mut missing = Vec::new();
+    for (table, column) in ADDED_COLUMNS {
+        let present: i64 = connection
+            .query_row(&format!("select count(*) from pragma_table_info('{table}') where name = ?1"), params![column], |row| row.get(0))
+            .with_context(|| format!("reading the layout of the store {}", path.display()))?;
+        if present == 0 {
+            missing.push((table, column));
+        }
+    }
+    Ok(missing)
+}
+
+/// The path of a store as an SQLite URI, every byte but the unreserved ones escaped.
+fn uri(path: &Path) -> Result<String> {
+    let absolute = std::path::absolute(path).with_context(|| format!("resolving the store path {}", path.display()))?;
+    let mut text = String::from("file://");
+    for byte in absolute.as_os_str().as_encoded_bytes() {
+        match byte {
+            b'A'..=b'Z' | b'a'..=b'z' | b'0'..=b'9' | b'-' | b'.' | b'_' | b'~' | b'/' => text.push(*byte as char),
+            _ => text.push_str(&format!("%{byte:02X}")),
+        }
+    }
+    Ok(text)
+}
+
 impl Store {
     /// Opens a store, making it and its folder if they are not there.
     pub fn open(path: &Path) -> Result<Store> {
@@ -189,35 +259,73 @@ impl Store {
         let mut connection = Connection::open(path).with_context(context)?;
         connection.pragma_update(None, "journal_mode", "wal").with_context(context)?;
 
-        // a store of another layout is refused, because its rows would be read wrongly
         let transaction = connection.transaction_with_behavior(TransactionBehavior::Immediate).with_context(context)?;
-        let version: i64 = transaction.pragma_query_value(None, "user_version", |row| row.get(0)).with_context(context)?;
-        let tables: i64 =
-            transaction.query_row("select count(*) from sqlite_master where type = 'table'", [], |row| row.get(0)).with_context(context)?;
-        if tables > 0 && version != SCHEMA_VERSION {
-            bail!(
-                "the store {} has layout {version}, not {SCHEMA_VERSION}: it was made by an earlier pirb that keys grids and cases by corner and options, not by tag, and it must be made again (move it away and run pirb run)",
-                path.display()
-            );
-        }
+        check_layout(&transaction, path)?;
         transaction.execute_batch(SCHEMA).with_context(context)?;
-        for (table, column) in ADDED_COLUMNS {
-            let present: i64 = transaction
-                .query_row(&format!("select count(*) from pragma_table_info('{table}') where name = ?1"), params![column], |row| row.get(0))
-                .with_context(context)?;
-            if present == 0 {
-                transaction.execute_batch(&format!("alter table {table} add column {column} integer")).with_context(context)?;
-            }
+        for (table, column) in missing_columns(&transaction, path)? {
+            transaction.execute_batch(&format!("alter table {table} add column {column} integer")).with_context(context)?;
         }
         transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
         transaction.commit().with_context(context)?;
-        Ok(Store { connection, path: path.to_path_buf() })
+        Ok(Store { connection, path: path.to_path_buf(), _shared: None })
     }
 
-    /// Opens a store that must already be there, creating neither the file nor its folder.
-    pub fn open_existing(path: &Path) -> Result<Store> {
+    /// Opens a store that must already be there to read, changing nothing on disk, and
+    /// holds it shared, so that no run writes it meanwhile. Tables that lack an added
+    /// column are read through temporary views that give the column as null, as a
+    /// writing open would add it.
+    pub fn open_read_only(path: &Path) -> Result<Store> {
+        let store = Store::open_read_only_any_layout(path)?;
+        if !check_layout(&store.connection, path)? {
+            bail!("the store {} is empty", path.display());
+        }
+        let missing = missing_columns(&store.connection, path)?;
+        for table in ADDED_COLUMNS.map(|(table, _)| table).into_iter().collect::<std::collections::BTreeSet<_>>() {
+            let nulls: Vec<String> = missing.iter().filter(|(owner, _)| *owner == table).map(|(_, column)| format!("null as {column}")).collect();
+            if !nulls.is_empty() {
+                store
+                    .connection
+                    .execute_batch(&format!("create temp view {table} as select *, {} from main.{table}", nulls.join(", ")))
+                    .with_context(|| format!("reading the store {} as layout {SCHEMA_VERSION} with its added columns", path.display()))?;
+            }
+        }
+        Ok(store)
+    }
+
+    /// Opens a store of any layout to read, as open_read_only does, for the figures that
+    /// stores of earlier pirbs still hold.
+    ///
+    /// A store without a write-ahead log, or with an empty one, has every change in its
+    /// own file, and it is opened as immutable. SQLite then reads the file alone, which
+    /// it otherwise does only once it can find or make the -shm and -wal files, and a
+    /// store in a folder that can't be written has neither after a clean close. The
+    /// shared lock keeps every pirb writer out, so the file can't change while it is read.
+    pub fn open_read_only_any_layout(path: &Path) -> Result<Store> {
         check_exists(path)?;
-        Store::open(path)
+        let shared = share(path)?;
+        let log = path.with_file_name(format!("{}-wal", path.file_name().context("a store path without a file name")?.to_string_lossy()));
+        let logged = std::fs::metadata(&log).map(|found| found.len() > 0).unwrap_or(false);
+        let context = || {
+            let mut text = format!("opening the store {} to read", path.display());
+            if logged {
+                text.push_str(&format!(" with the write-ahead log {} that a writer left", log.display()));
+            }
+            text
+        };
+        let address = format!("{}?mode=ro{}", uri(path)?, if logged { "" } else { "&immutable=1" });
+        let connection = Connection::open_with_flags(&address, OpenFlags::SQLITE_OPEN_READ_ONLY | OpenFlags::SQLITE_OPEN_URI | OpenFlags::SQLITE_OPEN_NO_MUTEX)
+            .with_context(context)?;
+        connection.query_row("select count(*) from sqlite_master", [], |row| row.get::<_, i64>(0)).with_context(context)?;
+        Ok(Store { connection, path: path.to_path_buf(), _shared: Some(shared) })
+    }
+
+    pub fn path(&self) -> &Path {
+        &self.path
+    }
+
+    /// Runs a query of the caller's own on the store, naming the store in its error.
+    pub fn read<T>(&self, step: impl FnOnce(&Connection) -> Result<T>) -> Result<T> {
+        self.named(step)
     }
 
     pub fn begin_run(&self, tag: &str, plan: &str, options: &str, simulator: &str) -> Result<i64> {
@@ -390,7 +498,8 @@ impl Store {
                     params![kit, tag, cell, arc],
                     |row| Ok((row.get(0)?, row.get(1)?, row.get(2)?)),
                 )
-                .optional()?;
+                .optional()
+                .with_context(|| format!("reading the stored grid of {kit} {tag} {cell} {arc}"))?;
             match row {
                 Some((slews, loads, left_out)) => {
                     let garbled = || format!("the stored grid of {kit} {tag} {cell} {arc} is garbled");
@@ -410,7 +519,8 @@ impl Store {
         self.named(|connection| {
             let run = connection
                 .query_row("select run from grids where kit = ?1 and tag = ?2 and cell = ?3 and arc = ?4", params![kit, tag, cell, arc], |row| row.get(0))
-                .optional()?;
+                .optional()
+                .with_context(|| format!("reading the run of the stored grid of {kit} {tag} {cell} {arc}"))?;
             Ok(run.flatten())
         })
     }
@@ -463,11 +573,11 @@ impl Store {
 
     /// Runs a step on the connection and names the store in its error, such as a full disk.
     fn named<T>(&self, step: impl FnOnce(&Connection) -> Result<T>) -> Result<T> {
-        step(&self.connection).with_context(|| format!("the store {}", self.path.display()))
+        step(&self.connection).context(StoreError(self.path.clone()))
     }
 
     fn named_mut<T>(&mut self, step: impl FnOnce(&mut Connection) -> Result<T>) -> Result<T> {
-        step(&mut self.connection).with_context(|| format!("the store {}", self.path.display()))
+        step(&mut self.connection).context(StoreError(self.path.clone()))
     }
 }
 
@@ -552,8 +662,10 @@ mod tests {
             )
             .unwrap();
         drop(earlier);
-        let error = format!("{:#}", Store::open(&path).err().expect("a store of the earlier layout opened"));
-        assert!(error.contains(&format!("the store {} has layout 0, not 2", path.display())) && error.contains("must be made again"), "{error}");
+        for open in [Store::open, Store::open_read_only] {
+            let error = format!("{:#}", open(&path).err().expect("a store of the earlier layout opened"));
+            assert!(error.contains(&format!("the store {} has layout 0, not 2", path.display())) && error.contains("must be made again"), "{error}");
+        }
 
         // an empty file is a new store
         let fresh = folder.join("fresh.sqlite");
@@ -585,6 +697,16 @@ mod tests {
                  values ('sky130hd', 'tt', 'tt', 'default', 'default', 'inv_8', 'A:Y:-', '[1e-11,1.5e-9]', '[5e-16]', null);",
             )
             .unwrap();
+
+        // read only, it is read as a writing open would bring it up to date, and stays as it is
+        let reading = Store::open_read_only(&path).unwrap();
+        assert_eq!(reading.grid_run("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), None);
+        assert_eq!(reading.grid("sky130hd", "tt", "inv_8", "A:Y:-").unwrap().unwrap().0.slews, [1e-11, 1.5e-9]);
+        let record = reading.run_record(1).unwrap().unwrap();
+        assert_eq!((record.axis_points, record.load_search_rounds, record.refine_rounds), (Some(16), None, None));
+        drop(reading);
+        let columns: i64 = connection.query_row("select count(*) from pragma_table_info('grids') where name = 'run'", [], |row| row.get(0)).unwrap();
+        assert_eq!(columns, 0);
 
         let store = Store::open(&path).unwrap();
         assert_eq!(store.grid_run("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), None);
@@ -626,11 +748,11 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("pirb-store-missing-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         let path = folder.join("pirb.sqlite");
-        let error = format!("{:#}", Store::open_existing(&path).err().expect("a missing store opened"));
+        let error = format!("{:#}", Store::open_read_only(&path).err().expect("a missing store opened"));
         assert_eq!(error, format!("there is no store at {}", path.display()));
         assert!(!folder.exists());
         std::fs::create_dir_all(&path).unwrap();
-        assert!(Store::open_existing(&path).is_err());
+        assert!(Store::open_read_only(&path).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -641,8 +763,10 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join("pirb.sqlite");
         std::fs::write(&path, "not a store\n".repeat(100)).unwrap();
-        let error = format!("{:#}", Store::open(&path).err().expect("a garbage store opened"));
-        assert!(error.contains(&path.display().to_string()) && error.contains("not a database"), "{error}");
+        for open in [Store::open, Store::open_read_only] {
+            let error = format!("{:#}", open(&path).err().expect("a garbage store opened"));
+            assert!(error.contains(&format!("the store {}", path.display())) && error.contains("not a database"), "{error}");
+        }
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
@@ -667,23 +791,82 @@ mod tests {
         let path = folder.join("real").join("pirb.sqlite");
         std::os::unix::fs::symlink(folder.join("real"), folder.join("linked")).unwrap();
         std::os::unix::fs::symlink(&path, folder.join("alias.sqlite")).unwrap();
-        let others = [folder.join("linked").join("pirb.sqlite"), folder.join("alias.sqlite"), folder.join("linked").join("..").join("real").join("pirb.sqlite")];
 
-        // before the first run the link to the file dangles, after it the store exists
-        let held = lock(&path).unwrap();
-        for round in ["no store", "a store"] {
+        // the lock makes the file that the link to it names, and a hard link can then be made
+        let holder = lock(&path).unwrap();
+        std::fs::hard_link(&path, folder.join("hard.sqlite")).unwrap();
+        let others = [
+            folder.join("linked").join("pirb.sqlite"),
+            folder.join("alias.sqlite"),
+            folder.join("linked").join("..").join("real").join("pirb.sqlite"),
+            folder.join("hard.sqlite"),
+        ];
+        for round in ["an empty store", "a store"] {
             for other in &others {
+                let held_by = format!("the store {} is held by another pirb command", other.display());
                 match lock(other) {
                     Ok(_) => panic!("{} was locked beside {} with {round}", other.display(), path.display()),
-                    Err(error) => assert!(format!("{error:#}").contains(&format!("the store {} is held by", other.display())), "{error:#}"),
+                    Err(error) => assert_eq!(format!("{error:#}"), held_by),
+                }
+                match Store::open_read_only(other) {
+                    Ok(_) => panic!("{} was read beside {} held with {round}", other.display(), path.display()),
+                    Err(error) => assert_eq!(format!("{error:#}"), held_by),
                 }
             }
             drop(Store::open(&path).unwrap());
         }
-        drop(held);
+        drop(holder);
         for other in &others {
             drop(lock(other).unwrap());
         }
+
+        // a store being read can't be written, and can be read beside
+        let reading = Store::open_read_only(&folder.join("hard.sqlite")).unwrap();
+        drop(Store::open_read_only(&path).unwrap());
+        assert!(lock(&path).is_err() && !held(&path).unwrap());
+        drop(reading);
+        let writing = lock(&path).unwrap();
+        assert!(held(&folder.join("alias.sqlite")).unwrap());
+        drop(writing);
+        assert!(!held(&folder.join("none.sqlite")).unwrap());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_read_only_open_changes_nothing() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-read-only-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("pirb.sqlite");
+        let store = Store::open(&path).unwrap();
+        let run = store.begin_run("tt", "case", "default", "none").unwrap();
+        store.record_axis_points(run, 7).unwrap();
+        let grid = Grid { slews: vec![1e-11, 1.5e-9], loads: vec![5e-16, 1.1e-12] };
+        store.save_grid(run, &job("tt", "default"), "A:Y:-", &grid, None).unwrap();
+        drop(store);
+
+        let before = crate::checks::figures::file_digest(&path).unwrap();
+        let store = Store::open_read_only(&path).unwrap();
+        assert_eq!(store.grid("sky130hd", "tt", "inv_8", "A:Y:-").unwrap(), Some((grid, None)));
+        assert_eq!(store.run_record(run).unwrap().unwrap().axis_points, Some(7));
+        let error = format!("{:#}", store.begin_run("tt", "case", "default", "none").unwrap_err());
+        assert!(error.starts_with(&format!("the store {}: ", path.display())) && error.contains("readonly"), "{error}");
+        drop(store);
+        assert_eq!(crate::checks::figures::file_digest(&path).unwrap(), before);
+        let files: Vec<String> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        assert_eq!(files, ["pirb.sqlite"]);
+
+        // a write-ahead log that a writer keeps open is read with the store
+        let writer = Connection::open(&path).unwrap();
+        writer.execute("insert into runs (tag, plan, options, simulator, started) values ('later', 'case', 'default', 'none', '1s')", []).unwrap();
+        let store = Store::open_read_only(&path).unwrap();
+        assert_eq!(store.latest_run("later").unwrap(), Some(run + 1));
+        drop(store);
+        drop(writer);
+
+        let empty = folder.join("empty.sqlite");
+        std::fs::write(&empty, "").unwrap();
+        let error = format!("{:#}", Store::open_read_only(&empty).err().expect("an empty store was read"));
+        assert_eq!(error, format!("the store {} is empty", empty.display()));
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
