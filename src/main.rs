@@ -245,14 +245,26 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
 
 fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
-    flow::remove_libraries(&plan)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
     let store = Store::open_read_only(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
-    let done = flow::from_store(&store, &setups)?;
-    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path))?;
+
+    // The old libraries stay while the store can't be read, and go once it has been read
+    // and lacks the plan's grids or results, or once they are about to be replaced.
+    let done = flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups).and_then(|_| flow::from_store(&store, &setups));
+    let written = match done {
+        Err(error) if pirb::simulation::store::is_store_error(&error) => return Err(error),
+        Err(error) => Err(error),
+        Ok(done) => flow::write_libraries(&plan, &setups, done, &generator(plan_path)),
+    };
+    let (written, left_out) = match written {
+        Ok(written) => written,
+        Err(error) => match flow::remove_libraries(&plan) {
+            Ok(()) => return Err(error),
+            Err(removal) => bail!("{error:#}\n{removal:#}"),
+        },
+    };
     if written.is_empty() && left_out.is_empty() {
         println!("plan {} builds no library", plan_path.display());
     }

@@ -165,3 +165,63 @@ fn a_missing_store_is_refused_and_not_made() {
     }
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+#[test]
+fn a_store_that_cannot_be_read_keeps_the_libraries() {
+    let (folder, plan_path, plan) = plan_in("kept");
+    let store_path = folder.join("pirb.sqlite");
+    store(&store_path, &plan_path, &plan, "liberty", 16, true);
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    std::fs::write(&library, "a kept library\n").unwrap();
+    let mistyped = folder.join("pirb.sqlit");
+    let garbled = folder.join("garbled.sqlite");
+    std::fs::write(&garbled, "not a store\n".repeat(100)).unwrap();
+
+    let refused = |store: &Path, wanted: &str| {
+        let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), store]);
+        assert!(!passed && text.contains(wanted), "{text}");
+        assert_eq!(std::fs::read_to_string(&library).unwrap(), "a kept library\n", "{text}");
+    };
+    refused(&mistyped, &format!("there is no store at {}", mistyped.display()));
+    refused(&garbled, &format!("the store {}", garbled.display()));
+    let held = pirb::simulation::store::lock(&store_path).unwrap();
+    refused(&store_path, &format!("the store {} is held by another pirb command", store_path.display()));
+    drop(held);
+
+    // the store once free replaces the library
+    let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+    assert!(passed && std::fs::read_to_string(&library).unwrap().contains("cell (sky130_fd_sc_hd__inv_8)"), "{text}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_grid_column_of_the_wrong_type_is_an_error() {
+    let (folder, plan_path, plan) = plan_in("blob");
+    let library = pirb::flow::library_path(&plan, "nokit", "tt");
+    std::fs::create_dir_all(library.parent().unwrap()).unwrap();
+    for column in ["slews", "run"] {
+        let store_path = folder.join(format!("{column}.sqlite"));
+        let setups = store(&store_path, &plan_path, &plan, "liberty", 16, true);
+        let connection = rusqlite::Connection::open(&store_path).unwrap();
+        connection.execute(&format!("update grids set {column} = x'5b5d' where arc = 'A:Y:-'"), []).unwrap();
+        drop(connection);
+
+        let wanted = |text: &str| {
+            text.contains(&format!("the store {}", store_path.display()))
+                && text.contains("grid of nokit tt inv_8 A:Y:-")
+                && text.contains(&format!("Invalid column type Blob at index: 0, name: {column}"))
+        };
+        let store = Store::open_read_only(&store_path).unwrap();
+        let error = format!("{:#}", pirb::flow::check_grid_runs(&plan, &plan_path, &store, &store_path, &setups).expect_err("a blob grid was passed over"));
+        assert!(wanted(&error), "{error}");
+        drop(store);
+
+        // a row that can't be read keeps the library, as a store that can't be read does
+        std::fs::write(&library, "a kept library\n").unwrap();
+        let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &store_path]);
+        assert!(!passed && wanted(&text), "{text}");
+        assert_eq!(std::fs::read_to_string(&library).unwrap(), "a kept library\n", "{text}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
