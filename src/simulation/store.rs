@@ -118,8 +118,8 @@ pub struct RunRecord {
 }
 
 /// A flock(2) on the store file itself, so that every name of the file (a hard link, a
-/// symbolic link, or a path through a linked folder) meets the same lock. A run or
-/// unseen-point check holds it alone, and a command that only reads holds it shared. The
+/// symbolic link, or a path through a linked folder) meets the same lock. A command that
+/// writes the store holds it alone, and a command that only reads holds it shared. The
 /// operating system drops it when the process ends, so a crashed run never leaves the
 /// store held.
 ///
@@ -573,11 +573,11 @@ impl Store {
 
     /// Runs a step on the connection and names the store in its error, such as a full disk.
     fn named<T>(&self, step: impl FnOnce(&Connection) -> Result<T>) -> Result<T> {
-        step(&self.connection).context(StoreError(self.path.clone()))
+        step(&self.connection).with_context(|| StoreError(self.path.clone()))
     }
 
     fn named_mut<T>(&mut self, step: impl FnOnce(&mut Connection) -> Result<T>) -> Result<T> {
-        step(&mut self.connection).context(StoreError(self.path.clone()))
+        step(&mut self.connection).with_context(|| StoreError(self.path.clone()))
     }
 }
 
