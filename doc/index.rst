@@ -163,8 +163,9 @@ The release run therefore simulates the cells of the CI sample again.
    * - path
      - written by
    * - ``OUTPUT/pirb.sqlite``
-     - the store of ``pirb run``, ``pirb liberty``, ``pirb diff``,
-       ``pirb bench``, ``pirb report`` and the unseen-point check's batches
+     - ``pirb run`` and the unseen-point check's batches. It is the store that
+       ``pirb liberty``, ``pirb diff``, ``pirb bench``, ``pirb report`` and
+       the checks read
    * - ``OUTPUT/runs/RUN/wN/``
      - the workers of ``pirb run``
    * - ``OUTPUT/lib/KIT/TAG.lib``
@@ -1013,19 +1014,36 @@ The store is one SQLite file, ``pirb.sqlite`` in the plan's output folder
 (``build/pirb.sqlite`` for the CI plan), opened through rusqlite with the
 bundled library in WAL mode.
 
-A run holds its store from start to end with ``flock(2)`` on the file
-``FILE.lock`` beside it (``build/pirb.sqlite.lock``). The lock file is named
-from the store's path with every symbolic link resolved, so a store reached
-through a link to its file or to its folder has the same lock. A store that does
-not exist yet is resolved through the part of its path that does.
-``pirb check unseen``, which writes its batch outputs into the store, holds the
-same lock. A second ``pirb run`` or ``pirb check unseen`` on a held store is
-refused with a message naming the store, and simulates nothing. The operating system drops the
-lock when the process ends, so a crashed run never leaves the store held. The
-other commands take no lock.
+A run holds its store from start to end with ``flock(2)`` on the store file
+itself, so every name of the file (a hard link, a symbolic link or a path
+through a linked folder) meets the same lock. The run reads the plan and every
+input before it makes the store file or takes the lock, so a run refused on its
+inputs leaves neither behind. ``pirb check unseen``, which writes its batch
+outputs into the store, and ``pirb preceding`` hold the lock in the same way.
+The commands that only read the store (``pirb liberty``, ``pirb diff``,
+``pirb report``, ``pirb bench`` and the other checks) share it. A command is
+refused with a message naming the store, and simulates nothing, when the store
+is held in a way that it can't share, so no command reads a store while a run
+writes it and no run starts while a command reads it. The operating system
+drops the lock when the process ends, so a crashed run never leaves the store
+held.
 
-An error that SQLite returns, such as ``database or disk is full``, is given
-with the store's path.
+A command that only reads opens the store read-only and changes nothing on
+disk, so it also reads a store on a read-only mount. A store without a
+write-ahead log (``FILE-wal``), or with an empty one, as SQLite leaves it after a
+clean close, is opened as immutable and read from its own file alone. SQLite
+otherwise reads a store only where it finds or can make the ``FILE-shm`` and
+``FILE-wal`` files. A store whose write-ahead log was left by a writer that did
+not close it is read through the log, and it can't be read where ``FILE-shm`` is
+missing and can't be made. The store's layout is checked as for a writing open.
+A table that lacks a column added to layout 2 is read as if the column were
+there and empty, which is what a writing open would make of it, and the file
+keeps its layout.
+
+Every error that a command meets in the store, such as ``database or disk is
+full`` or a column that holds a value of the wrong type, is given with the
+store's path, and a stored grid that can't be read is named by its kit, tag,
+cell and arc.
 
 .. list-table:: Store tables
    :header-rows: 1
@@ -1997,9 +2015,10 @@ Commands
    * - ``pirb run PLAN [--jobs N] [--store FILE]``
      - characterises the plan's cells and writes their Liberty. It exits
        non-zero if any case fails or a library would hold no cell, and prints
-       the cells left out. Before the first case it removes every library and diff that it will write and
-       reads every input (see below). When the plan names pairs, it simulates
-       the baseline's points of each changed tag and ends with the diff
+       the cells left out. Before the first case it reads every input (see
+       below) and removes every library and diff that it will write. When the
+       plan names pairs, it simulates the baseline's points of each changed tag
+       and ends with the diff
    * - ``pirb diff PLAN [--fail-above PCT] [--store FILE] [--report FILE]``
      - prints the diff of each pair of the plan from the stored results and
        writes its CSV, and with ``--report`` its page, simulating nothing. It exits non-zero on a failure of
@@ -2007,9 +2026,11 @@ Commands
        PCT percent (see Diff)
    * - ``pirb liberty PLAN [--store FILE]``
      - writes the plan's Liberty again from the stored grids and results,
-       simulating nothing. It first removes the libraries it will write, so
-       that a failure leaves none behind. It refuses grids made by a run of
-       another plan or under other limits (see below)
+       simulating nothing. A store that can't be opened or read leaves the old
+       libraries as they are. Once the store has been read, a failure removes
+       them, so a store that lacks the plan's grids or results leaves no
+       library behind. It refuses grids made by a run of another plan or under
+       other limits (see below)
    * - ``pirb check unseen PLAN``
      - off-grid energies, hidden energy and pin capacitance against batch runs
    * - ``pirb check shipped PLAN``
@@ -2066,9 +2087,10 @@ grid is judged before any result is read.
 cells file entry and its arcs (every input must have a timed arc), the kit
 file's paths and ``pg_types``, the corner's Liberty header, the cell's macro and
 ``SIZE`` in the kit's LEF, the netlist and its subcircuit, and the model file.
-A cell without a macro in the LEF is one that the kit does not have. Because the
-old libraries are removed first, a run that fails on an input or a case leaves
-no library behind for the checks to read. The message of each check names the
+A cell without a macro in the LEF is one that the kit does not have. A run that
+fails on an input or a case removes the old libraries, so it leaves none behind
+for the checks to read. Only a run refused because another command holds its
+store keeps them, since they are that command's. The message of each check names the
 file at fault, and a missing netlist in ``build/extracted/`` comes with the
 advice to run ``signoff extract``.
 
@@ -2142,9 +2164,6 @@ reads the baseline from the store, so it follows ``run``.
      - netlists of the kit's plain cells, converted from its CDL
    * - ``build/pirb.sqlite``
      - the store
-   * - ``build/pirb.sqlite.lock``
-     - the lock file of the store, held by a live ``pirb run`` or
-       ``pirb check unseen``
    * - ``build/runs/RUN/wN/``
      - a worker's folder: ``session.sp``, ``.spiceinit``, ``ngspice.log``,
        ``worker.err``

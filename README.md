@@ -28,7 +28,6 @@ The liberty-io crate reads both kits' Liberty headers (the hdll files after gzip
 | `build/extracted/` | C-only extracted netlists from `signoff extract` |
 | `build/netlists/KIT/` | netlists of the kit's plain cells, converted by Pirb from the kit's CDL |
 | `build/pirb.sqlite` | the store: runs, grids, cases with their raw crossings and charges, batch outputs |
-| `build/pirb.sqlite.lock` | the store's lock file, held by a live `pirb run` or `pirb check unseen` |
 | `build/runs/RUN/wN/` | each worker's run folder: session deck, `.spiceinit`, ngspice log (a store elsewhere keeps its run folders in `runs/` beside it) |
 | `build/lib/KIT/TAG.lib` | the written Liberty, for example `build/lib/sky130hd/tt.lib` |
 | `build/lib/KIT/CHANGED.diff.csv` | the diff of a changed tag against its baseline, for example `build/lib/sky130hd/tt-older-models.diff.csv` |
