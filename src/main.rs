@@ -144,8 +144,8 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let (setups, simulator) = match inputs {
         Ok(inputs) => inputs,
         Err(error) => {
-            // the old outputs go, unless a live run holds the store and writes them
-            if !pirb::simulation::store::held(store_path)? {
+            // the old outputs go, unless a live run may hold the store and write them
+            if let Ok(false) = pirb::simulation::store::held(store_path) {
                 flow::remove_outputs(&plan)?;
             }
             return Err(error);
