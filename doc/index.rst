@@ -1021,7 +1021,8 @@ input before it makes the store file or takes the lock, so a run refused on its
 inputs leaves neither behind. ``pirb check unseen``, which writes its batch
 outputs into the store, and ``pirb preceding`` hold the lock in the same way.
 The commands that only read the store (``pirb liberty``, ``pirb diff``,
-``pirb report``, ``pirb bench`` and the other checks) share it. A command is
+``pirb report``, ``pirb bench`` and the other checks) share it for as long as
+they read it. A command is
 refused with a message naming the store, and simulates nothing, when the store
 is held in a way that it can't share, so no command reads a store while a run
 writes it and no run starts while a command reads it. The operating system
@@ -1035,8 +1036,8 @@ clean close, is opened as immutable and read from its own file alone. SQLite
 otherwise reads a store only where it finds or can make the ``FILE-shm`` and
 ``FILE-wal`` files. A store whose write-ahead log was left by a writer that did
 not close it is read through the log, and it can't be read where ``FILE-shm`` is
-missing and can't be made. The store's layout is checked as for a writing open.
-A table that lacks a column added to layout 2 is read as if the column were
+missing and can't be made. The store's layout is checked as for a writing open,
+and a store file without tables is refused as empty. A table that lacks a column added to layout 2 is read as if the column were
 there and empty, which is what a writing open would make of it, and the file
 keeps its layout.
 
