@@ -146,13 +146,22 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
     let started = Instant::now();
     let plan = Plan::load(plan_path)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let _lock = pirb::simulation::store::lock(store_path)?;
     flow::check_output_folders(&plan)?;
-    flow::remove_outputs(&plan)?;
 
-    // inputs, all checked before the first case
-    let simulator = pirb::simulation::ngspice::library_identity()?;
-    let setups = flow::setups(&plan, &simulator)?;
+    // inputs, all checked before the store is made or locked
+    let inputs = pirb::simulation::ngspice::library_identity().and_then(|simulator| Ok((flow::setups(&plan, &simulator)?, simulator)));
+    let (setups, simulator) = match inputs {
+        Ok(inputs) => inputs,
+        Err(error) => {
+            // the old outputs go, unless a live run may hold the store and write them
+            if let Ok(false) = pirb::simulation::store::held(store_path) {
+                flow::remove_outputs(&plan)?;
+            }
+            return Err(error);
+        }
+    };
+    let _lock = pirb::simulation::store::lock(store_path)?;
+    flow::remove_outputs(&plan)?;
     let store = Store::open(store_path)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
     let digest = flow::plan_digest(&plan)?;
@@ -218,7 +227,7 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
         bail!("plan {} names no pair to diff", plan_path.display());
     }
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let store = Store::open_existing(store_path)?;
+    let store = Store::open_read_only(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
     let links = diff::links(&plan, &setups, &store, &simulator)?;
@@ -248,20 +257,34 @@ fn diff(plan_path: &Path, fail_above: Option<f64>, store_path: Option<&Path>, re
 
 fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
     let plan = Plan::load(plan_path)?;
-    flow::remove_libraries(&plan)?;
     let store_path = &store_path.map(Path::to_path_buf).unwrap_or_else(|| flow::store_path(&plan));
-    let store = Store::open_existing(store_path)?;
+    let store = Store::open_read_only(store_path)?;
     let simulator = pirb::simulation::ngspice::library_identity()?;
     let setups = flow::setups(&plan, &simulator)?;
-    flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)?;
-    let done = flow::from_store(&plan, plan_path, &store, store_path, &setups)?;
-    if done.is_empty() {
-        println!("plan {} builds no library", plan_path.display());
-        return Ok(());
-    }
-    let run = flow::latest_plan_run(&plan, plan_path, &store, store_path)?;
-    let identity = Identity { plan: plan.file.name.clone(), digest: flow::plan_digest(&plan)?, store: flow::resolved_store(store_path)?, run };
-    let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)?;
+
+    // The old libraries stay while the store can't be read, and go once it has been read
+    // and lacks the plan's grids, results or run, or once they are about to be replaced.
+    let judged = flow::check_grid_runs(&plan, plan_path, &store, store_path, &setups)
+        .and_then(|_| flow::from_store(&plan, plan_path, &store, store_path, &setups))
+        .and_then(|done| if done.is_empty() { Ok(None) } else { Ok(Some((flow::latest_plan_run(&plan, plan_path, &store, store_path)?, done))) });
+    let written = match judged {
+        Err(error) if pirb::simulation::store::is_store_error(&error) => return Err(error),
+        Err(error) => Err(error),
+        Ok(None) => {
+            println!("plan {} builds no library", plan_path.display());
+            return Ok(());
+        }
+        Ok(Some((run, done))) => flow::plan_digest(&plan)
+            .and_then(|digest| Ok(Identity { plan: plan.file.name.clone(), digest, store: flow::resolved_store(store_path)?, run }))
+            .and_then(|identity| flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)),
+    };
+    let (written, left_out) = match written {
+        Ok(written) => written,
+        Err(error) => match flow::remove_libraries(&plan) {
+            Ok(()) => return Err(error),
+            Err(removal) => bail!("{error:#}\n{removal:#}"),
+        },
+    };
     for path in &written {
         println!("wrote {}", path.display());
     }
@@ -351,7 +374,10 @@ fn check(kind: CheckKind) -> Result<()> {
         CheckKind::Unseen { .. } => Some(pirb::simulation::store::lock(&store_path)?),
         _ => None,
     };
-    let store = Store::open(&store_path)?;
+    let store = match kind {
+        CheckKind::Unseen { .. } => Store::open(&store_path)?,
+        _ => Store::open_read_only(&store_path)?,
+    };
     flow::check_grid_runs(&plan, path, &store, &store_path, &setups)?;
     let left_out = pirb::checks::left_out::find(&plan, &store, &store_path)?;
     let mut failures = pirb::checks::left_out::judge(&left_out, &plan.file.pending);

@@ -89,10 +89,9 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
     if !plan_store.is_file() {
         bail!("there is no store at {} (run pirb run first)", crate::kits::sweep::in_working_folder(plan_store));
     }
-    let _lock = crate::simulation::store::lock(plan_store)?;
     let simulator = crate::simulation::ngspice::library_identity()?;
     let setups: Vec<Setup> = flow::setups(&plan, &simulator)?;
-    let stored = Store::open(plan_store)?;
+    let stored = Store::open_read_only(plan_store)?;
     flow::check_grid_runs(&plan, plan_path, &stored, plan_store, &setups)?;
 
     // cells left out of their libraries
