@@ -1094,6 +1094,11 @@ cell and arc.
      - ``run``
      - the plan's ``axis_points``, ``load_search_rounds`` and
        ``refine_rounds`` at the run
+   * - ``store``
+     - none
+     - ``id``, the store's identifier, 32 random hexadecimal digits from
+       SQLite's ``randomblob`` when the store is made, which written libraries
+       name (see Liberty)
 
 A result is served only for a case whose status is ``ok``. Recording a failure
 deletes any earlier result under the same key.
@@ -1106,10 +1111,13 @@ corner and options, is refused with a message that names the store and says
 that it must be made again, because its grid of a cell could stand for more
 than one tag. An empty file is made into a new store.
 
-The grids' ``run`` column, the rounds of ``run_limits`` and the runs'
-``digest`` were added to layout 2 after its first stores were made. Opening a
-store adds any of these columns that it lacks, empty, so the layout number is
-unchanged and an earlier pirb can still write the store. A run that an earlier
+The grids' ``run`` column, the rounds of ``run_limits``, the runs' ``digest``
+and the ``store`` table were added to layout 2 after its first stores were
+made. A writing open adds any of these columns that a store lacks, empty, and
+the table with a new identifier, so the layout number is unchanged and an
+earlier pirb can still write the store. A read-only open of a store without the
+table reads it as a store without an identifier, from which no library is
+written. A run that an earlier
 pirb recorded has no digest, and the commands that judge grids refuse its grids
 (see Commands).
 
@@ -1191,18 +1199,22 @@ same folder and renamed into place, so a tool that reads it meanwhile sees
 either the old library or the whole new one.
 
 The identity names the plan, the digest of its contents (see Commands), the
-store by its path with every symbolic link resolved, and the run:
+store by the identifier that it was given when it was made (see Store), the
+store's path with every symbolic link resolved, and the run:
 
 .. code-block:: text
 
    /* plan: NAME */
    /* plan contents: sha256 DIGEST */
-   /* store: STORE */
+   /* store: IDENTIFIER */
+   /* store path: PATH */
    /* run: RUN */
 
 ``pirb run`` names its own run, and ``pirb liberty`` the plan's latest run in
 the store. OpenSTA and Yosys read these lines as comments. Every check and
-``pirb report`` compare them with the plan and store they read.
+``pirb report`` compare them with the plan and store they read. The path is
+given for the reader and is not compared, because a copy of the project and
+its store in another folder holds the same results.
 
 Index values are written in the header's ``time_unit`` and
 ``capacitive_load_unit``, capacitances in ``capacitive_load_unit``, and energies
@@ -1833,8 +1845,10 @@ Each fault is a patch under ``tests/faults/`` whose first lines say it is a
 deliberate test bug. signoff applies it in a copy of the project and its build
 folder, store included, and runs the fault's build. For the faults of the table
 builder and the writer the build is ``make liberty``, so the crate is rebuilt
-and the Liberty is written again from the stored results. It then names the
-copy's store, which the copy's checks read. The cache key fault
+and the Liberty is written again from the stored results. The copy's store
+keeps the identifier of the store it was copied from, so the libraries in the
+copy pass the identity check of the copy's checks, whether written again or
+not. The cache key fault
 changes every key, so no stored result matches in its copy and ``make liberty``
 would stop on a missing result, which signoff counts as a crash. Its build is
 ``make build``, and its command runs the one test that catches it.
@@ -2151,9 +2165,11 @@ store, which must carry the plan's digest. Every check and ``pirb report``
 refuse a library whose plan, digest, store or run differs from those they read,
 the run being the plan's latest in the store, and a library without these
 lines, which an earlier pirb wrote. The message gives both sides and the parts
-that differ, and ``pirb liberty`` writes the library again. Because the store
-is named by its resolved path, a copy of the project and its store in another
-folder must write its libraries again before its checks run.
+that differ, and ``pirb liberty`` writes the library again. The store is
+compared by its identifier, which a copy of the store keeps, so a copy of the
+project and its store in another folder runs its checks on the libraries it
+holds. A copy that then goes its own way keeps the identifier too, and only its
+run numbers and grids tell it apart.
 
 ``pirb run`` reads and checks each job's inputs before it simulates a case: the
 cells file entry and its arcs (every input must have a timed arc), the kit

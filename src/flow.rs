@@ -283,6 +283,12 @@ pub fn resolved_store(store_path: &Path) -> Result<PathBuf> {
     store_path.canonicalize().with_context(|| format!("resolving the store path {}", store_path.display()))
 }
 
+/// The identity of a library written from the store at the plan's run.
+pub fn identity(plan: &Plan, store: &Store, store_path: &Path, run: i64) -> Result<Identity> {
+    let id = store.id()?.with_context(|| format!("the store {} has no identifier, as stores that only an earlier pirb wrote, and pirb run gives it one", store_path.display()))?;
+    Ok(Identity { plan: plan.file.name.clone(), digest: plan_digest(plan)?, store: id, store_path: resolved_store(store_path)?, run })
+}
+
 /// Refuses grids that the plan's own runs did not make. The run that saved a grid must
 /// carry the plan's name, the digest of its contents and its limits. A grid saved by an
 /// earlier pirb has no run, and then every stored case that its table reads is judged
@@ -455,12 +461,14 @@ pub fn from_store(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Pat
 pub fn library_problems(plan: &Plan, plan_path: &Path, store: &Store, store_path: &Path, left_out: &[LeftOut]) -> Result<Vec<String>> {
     let digest = plan_digest(plan)?;
     let resolved = resolved_store(store_path)?;
+    let id = store.id()?;
     let latest = store.latest_run(&plan.file.name)?;
     let reading = format!(
-        "the plan read is {} ({}, contents sha256 {}) with the store {}, whose latest run of it is {}",
+        "the plan read is {} ({}, contents sha256 {}) with the store {} ({}), whose latest run of it is {}",
         plan.file.name,
         plan_path.display(),
         short(&digest),
+        id.as_deref().unwrap_or("without an identifier"),
         resolved.display(),
         latest.map_or("none".to_string(), |run| run.to_string())
     );
@@ -487,7 +495,7 @@ pub fn library_problems(plan: &Plan, plan_path: &Path, store: &Store, store_path
                 for (part, same) in [
                     ("plan", identity.plan == plan.file.name),
                     ("plan contents", identity.digest == digest),
-                    ("store", identity.store == resolved),
+                    ("store", Some(&identity.store) == id.as_ref()),
                     ("run", Some(identity.run) == latest),
                 ] {
                     if !same {
@@ -496,12 +504,13 @@ pub fn library_problems(plan: &Plan, plan_path: &Path, store: &Store, store_path
                 }
                 if !differ.is_empty() {
                     problems.push(format!(
-                        "the library {} was written from run {} of plan {} (contents sha256 {}) in the store {}, and {reading}, so they differ in the {}",
+                        "the library {} was written from run {} of plan {} (contents sha256 {}) in the store {} ({}), and {reading}, so they differ in the {}",
                         path.display(),
                         identity.run,
                         identity.plan,
                         short(&identity.digest),
-                        identity.store.display(),
+                        identity.store,
+                        identity.store_path.display(),
                         differ.join(" and ")
                     ));
                 }

@@ -11,7 +11,6 @@ use pirb::flow;
 use pirb::simulation::run::Runner;
 use pirb::simulation::store::Store;
 use pirb::kits::sweep::Plan;
-use pirb::tables::liberty::Identity;
 
 #[derive(Parser)]
 #[command(name = "pirb", about = "Power regression bench for standard cells")]
@@ -187,7 +186,7 @@ fn run(plan_path: &Path, jobs: Option<usize>, store_path: Option<&Path>) -> Resu
             println!("  worst checked midpoint: {share:.2} of the specification's bound, {arc} {what}");
         }
     }
-    let identity = Identity { plan: plan.file.name.clone(), digest, store: flow::resolved_store(store_path)?, run };
+    let identity = flow::identity(&plan, &runner.store, store_path, run)?;
     let (written, left_out) = flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)?;
     println!("run {run}: {} cases simulated, {} from the store, in {:.1} s", runner.simulated, runner.cached, started.elapsed().as_secs_f64());
     for (cell, (count, seconds, analysis)) in &runner.spent {
@@ -274,9 +273,9 @@ fn liberty(plan_path: &Path, store_path: Option<&Path>) -> Result<()> {
             println!("plan {} builds no library", plan_path.display());
             return Ok(());
         }
-        Ok(Some((run, done))) => flow::plan_digest(&plan)
-            .and_then(|digest| Ok(Identity { plan: plan.file.name.clone(), digest, store: flow::resolved_store(store_path)?, run }))
-            .and_then(|identity| flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity)),
+        Ok(Some((run, done))) => {
+            flow::identity(&plan, &store, store_path, run).and_then(|identity| flow::write_libraries(&plan, &setups, done, &generator(plan_path), &identity))
+        }
     };
     let (written, left_out) = match written {
         Ok(written) => written,

@@ -185,20 +185,20 @@ fn checks_refuse_what_is_not_the_plan_and_its_store() {
         assert!(printed.contains("with 7 points per axis from plan contents sha256 "), "{check}: {printed}");
     }
 
-    // a library written from a store that keeps nand2_1, left in place
+    // a library written from another store that keeps nand2_1, left in place; a copy of
+    // the store keeps its identifier, so the other store is given one of its own
     let kept = done.folder.join("kept.sqlite");
     std::fs::copy(&done.pristine, &kept).unwrap();
     let connection = rusqlite::Connection::open(&kept).unwrap();
     connection.execute("update grids set left_out = null where cell = 'nand2_1'", []).unwrap();
+    connection.execute("update store set id = lower(hex(randomblob(16)))", []).unwrap();
     drop(connection);
     let result = pirb(&["liberty", plan, "--store", kept.to_str().unwrap()]);
     assert!(result.status.success(), "{}", text(&result));
     let library = output.join("lib/sky130hdll/tt.lib");
     assert!(std::fs::read_to_string(&library).unwrap().contains("cell (sky130_fd_sc_hdll__nand2_1)"));
-    let stores = (
-        format!(") in the store {}, ", kept.canonicalize().unwrap().display()),
-        format!("with the store {}, whose latest run of it is 1, so they differ in the store", own.canonicalize().unwrap().display()),
-    );
+    let named = |path: &Path| format!("{} ({})", pirb::simulation::store::Store::open_read_only(path).unwrap().id().unwrap().unwrap(), path.canonicalize().unwrap().display());
+    let stores = (format!(") in the store {}, ", named(&kept)), format!("with the store {}, whose latest run of it is 1, so they differ in the store", named(&own)));
     let held = format!("sky130hdll tt nand2_1 is left out of its library by the store {}, but the library {} holds sky130_fd_sc_hdll__nand2_1", own.display(), library.display());
     for check in ["shipped", "mapping"] {
         let result = pirb(&["check", check, plan]);

@@ -274,27 +274,40 @@ fn a_library_from_another_store_run_or_pirb_is_refused() {
     store(&own, &plan_path, &plan, "liberty", 16, true);
     store(&other, &plan_path, &plan, "liberty", 16, true);
     let library = pirb::flow::library_path(&plan, "nokit", "tt");
-    let (own_resolved, other_resolved) = (own.canonicalize().unwrap(), other.canonicalize().unwrap());
+    let named = |path: &Path| format!("{} ({})", Store::open_read_only(path).unwrap().id().unwrap().unwrap(), path.canonicalize().unwrap().display());
+    let (own_named, other_named) = (named(&own), named(&other));
+    assert_ne!(own_named[..32], other_named[..32], "two stores were made with one identifier");
     let reading = format!("and the plan read is liberty ({}, contents sha256 ", plan_path.display());
 
     // the library of another store, left in place
     let (passed, text) = pirb(&["liberty"], &[&plan_path, Path::new("--store"), &other]);
     assert!(passed, "{text}");
-    let head: Vec<String> = std::fs::read_to_string(&library).unwrap().lines().take(5).map(str::to_string).collect();
-    assert_eq!(head[1..], ["/* plan: liberty */".to_string(), head[2].clone(), format!("/* store: {} */", other_resolved.display()), "/* run: 1 */".to_string()]);
+    let head: Vec<String> = std::fs::read_to_string(&library).unwrap().lines().take(6).map(str::to_string).collect();
+    let store_lines = [format!("/* store: {} */", &other_named[..32]), format!("/* store path: {} */", other.canonicalize().unwrap().display())];
+    assert_eq!(head[1..], ["/* plan: liberty */".to_string(), head[2].clone(), store_lines[0].clone(), store_lines[1].clone(), "/* run: 1 */".to_string()]);
     assert!(head[2].starts_with("/* plan contents: sha256 "), "{head:?}");
     let written = format!("the library {} was written from run 1 of plan liberty (contents sha256 ", library.display());
     for check in ["unseen", "shipped", "paths", "mapping"] {
         let (passed, text) = pirb(&["check", check], &[&plan_path]);
-        assert!(!passed && text.contains(&written) && text.contains(&format!(") in the store {}, ", other_resolved.display())), "{check}: {text}");
-        assert!(text.contains(&reading) && text.contains(&format!("with the store {}, whose latest run of it is 1, so they differ in the store", own_resolved.display())), "{check}: {text}");
+        assert!(!passed && text.contains(&written) && text.contains(&format!(") in the store {other_named}, ")), "{check}: {text}");
+        assert!(text.contains(&reading) && text.contains(&format!("with the store {own_named}, whose latest run of it is 1, so they differ in the store")), "{check}: {text}");
     }
 
     // written again from the plan's own store, it passes this stage
     let (passed, text) = pirb(&["liberty"], &[&plan_path]);
     assert!(passed, "{text}");
     let (_, text) = pirb(&["check", "shipped"], &[&plan_path]);
-    assert!(!text.contains("the library") || !text.contains("so they differ"), "{text}");
+    assert!(!text.contains("so they differ"), "{text}");
+
+    // and so does a copy of the output folder, store and library together, in another
+    // folder, as signoff's planted-fault check makes one
+    let copied = folder.join("copied");
+    assert!(Command::new("cp").arg("-a").arg(folder.join("out")).arg(&copied).status().unwrap().success());
+    let copied_plan = folder.join("copied.toml");
+    let plan_text = std::fs::read_to_string(&plan_path).unwrap();
+    std::fs::write(&copied_plan, plan_text.replace(&folder.join("out").display().to_string(), &copied.display().to_string())).unwrap();
+    let (_, text) = pirb(&["check", "shipped"], &[&copied_plan]);
+    assert!(text.contains("median |error|") && !text.contains("so they differ"), "{text}");
 
     // the plan's later run, and a library of an earlier pirb
     let store = Store::open(&own).unwrap();

@@ -685,7 +685,8 @@ mod tests {
         let identity = crate::tables::liberty::Identity {
             plan: "report_case".into(),
             digest: crate::flow::plan_digest(&Plan::load(Path::new(CASE_PLAN)).unwrap()).unwrap(),
-            store: store.canonicalize().unwrap(),
+            store: Store::open_read_only(store).unwrap().id().unwrap().unwrap(),
+            store_path: store.canonicalize().unwrap(),
             run: 1,
         };
         let text = std::fs::read_to_string(&library).unwrap();
@@ -889,7 +890,7 @@ pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses
     fn a_library_of_another_plan_store_or_run_fails_the_report() {
         let folder = scratch("identity");
         let store = case_store(&folder);
-        let resolved = store.canonicalize().unwrap();
+        let resolved = format!("{} ({})", Store::open_read_only(&store).unwrap().id().unwrap().unwrap(), store.canonicalize().unwrap().display());
         let library = folder.join("case/lib/sky130hd/tt.lib");
         let reading = format!("and the plan read is report_case ({}, contents sha256 ", folder.join("case/plan.toml").display());
 
@@ -897,10 +898,11 @@ pirb:left_out:sky130hd/tt/nand2_1/A:Y:B.1 delay misses
         let committed = std::fs::read_to_string(format!("{CASE}/lib/sky130hd/tt.lib")).unwrap();
         let error = edited(&folder, &store, None, |_| committed.clone());
         assert!(error.contains(&format!("the library {} names no plan, store or run, as the libraries of an earlier pirb do", library.display())), "{error}");
-        assert!(error.contains(&reading) && error.contains(&format!("with the store {}, whose latest run of it is 1", resolved.display())), "{error}");
-        let error = edited(&folder, &store, None, |text| text.replace(&format!("/* store: {} */", resolved.display()), "/* store: /elsewhere/pirb.sqlite */"));
-        assert!(error.contains("was written from run 1 of plan report_case (contents sha256 ") && error.contains("in the store /elsewhere/pirb.sqlite, "), "{error}");
-        assert!(error.contains(&reading) && error.contains(&format!("with the store {}, whose", resolved.display())) && error.ends_with("so they differ in the store"), "{error}");
+        assert!(error.contains(&reading) && error.contains(&format!("with the store {resolved}, whose latest run of it is 1")), "{error}");
+        let other = "0f".repeat(16);
+        let error = edited(&folder, &store, None, |text| text.replace(&format!("/* store: {} */", &resolved[..32]), &format!("/* store: {other} */")));
+        assert!(error.contains("was written from run 1 of plan report_case (contents sha256 ") && error.contains(&format!("in the store {other} (")), "{error}");
+        assert!(error.contains(&reading) && error.contains(&format!("with the store {resolved}, whose")) && error.ends_with("so they differ in the store"), "{error}");
         let error = edited(&folder, &store, None, |text| text.replace("/* plan contents: sha256 ", "/* plan contents: sha256 0"));
         assert!(error.contains("not a SHA-256 digest"), "{error}");
         let digest = crate::flow::plan_digest(&Plan::load(Path::new(CASE_PLAN)).unwrap()).unwrap();

@@ -101,6 +101,9 @@ create table if not exists run_limits (
     load_search_rounds integer,
     refine_rounds integer
 );
+create table if not exists store (
+    id text not null
+);
 ";
 
 /// Columns added to layout 2 after its first stores were made, with their types. They are
@@ -270,6 +273,7 @@ impl Store {
         for (table, column, kind) in missing_columns(&transaction, path)? {
             transaction.execute_batch(&format!("alter table {table} add column {column} {kind}")).with_context(context)?;
         }
+        transaction.execute("insert into store (id) select lower(hex(randomblob(16))) where not exists (select 1 from store)", []).with_context(context)?;
         transaction.pragma_update(None, "user_version", SCHEMA_VERSION).with_context(context)?;
         transaction.commit().with_context(context)?;
         Ok(Store { connection, path: path.to_path_buf(), _shared: None })
@@ -353,6 +357,24 @@ impl Store {
                 params![tag, plan, options, simulator, started, digest],
             )?;
             Ok(connection.last_insert_rowid())
+        })
+    }
+
+    /// The identifier that the store was given when it was made, which a copy of its file
+    /// keeps. A store that only an earlier pirb wrote has none.
+    pub fn id(&self) -> Result<Option<String>> {
+        self.named(|connection| {
+            let kept: i64 = connection.query_row("select count(*) from sqlite_master where type = 'table' and name = 'store'", [], |row| row.get(0))?;
+            if kept == 0 {
+                return Ok(None);
+            }
+            let mut statement = connection.prepare("select id from store")?;
+            let ids: Vec<String> = statement.query_map([], |row| row.get(0))?.collect::<rusqlite::Result<_>>()?;
+            match ids.as_slice() {
+                [] => Ok(None),
+                [id] => Ok(Some(id.clone())),
+                _ => bail!("the store holds {} identifiers, where it must hold one", ids.len()),
+            }
         })
     }
 
@@ -764,6 +786,30 @@ mod tests {
         let error = format!("{:#}", Store::open(&store).err().unwrap());
         assert!(error.contains(&format!("creating the folder {} of the store", folder.join("file").join("runs").display())), "{error}");
         std::fs::remove_dir_all(folder).unwrap();
+    }
+
+    #[test]
+    fn a_store_keeps_the_identifier_it_was_made_with() {
+        let folder = std::env::temp_dir().join(format!("pirb-store-id-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let (first, second) = (folder.join("first.sqlite"), folder.join("second.sqlite"));
+        let id = Store::open(&first).unwrap().id().unwrap().unwrap();
+        assert!(id.len() == 32 && id.chars().all(|c| c.is_ascii_hexdigit()), "{id}");
+        assert_eq!(Store::open(&first).unwrap().id().unwrap(), Some(id.clone()));
+        assert_ne!(Store::open(&second).unwrap().id().unwrap(), Some(id.clone()));
+
+        // a copy keeps it, and a store that only an earlier pirb wrote has none
+        let copy = folder.join("copy.sqlite");
+        std::fs::copy(&first, &copy).unwrap();
+        assert_eq!(Store::open_read_only(&copy).unwrap().id().unwrap(), Some(id.clone()));
+        Connection::open(&copy).unwrap().execute_batch("drop table store").unwrap();
+        assert_eq!(Store::open_read_only(&copy).unwrap().id().unwrap(), None);
+
+        // two identifiers can't both stand
+        Connection::open(&first).unwrap().execute("insert into store (id) values ('0f')", []).unwrap();
+        let error = format!("{:#}", Store::open_read_only(&first).unwrap().id().unwrap_err());
+        assert!(error.contains(&format!("the store {}", first.display())) && error.contains("holds 2 identifiers"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -37,21 +37,24 @@ pub struct LibraryModel {
 }
 
 /// What a written library was made from: the plan by name and by the digest of its
-/// contents, the store by its path with every link resolved, and the plan's run in it.
+/// contents, the store by the identifier that it keeps, and the plan's run in it. The
+/// store's path with every link resolved is given for the reader alone, because a copy
+/// of the project and its store in another folder holds the same results.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Identity {
     pub plan: String,
     pub digest: String,
-    pub store: PathBuf,
+    pub store: String,
+    pub store_path: PathBuf,
     pub run: i64,
 }
 
-const IDENTITY_KEYS: [&str; 4] = ["plan", "plan contents", "store", "run"];
+const IDENTITY_KEYS: [&str; 5] = ["plan", "plan contents", "store", "store path", "run"];
 
 impl Identity {
     pub fn lines(&self) -> Result<Vec<String>> {
-        let store = self.store.display().to_string();
-        for (key, value) in [("plan", &self.plan), ("store", &store)] {
+        let store_path = self.store_path.display().to_string();
+        for (key, value) in [("plan", &self.plan), ("store", &self.store), ("store path", &store_path)] {
             if value.contains("*/") || value.contains('\n') {
                 bail!("the {key} {value:?} cannot be named in a Liberty comment");
             }
@@ -59,7 +62,8 @@ impl Identity {
         Ok(vec![
             format!("/* plan: {} */", self.plan),
             format!("/* plan contents: sha256 {} */", self.digest),
-            format!("/* store: {store} */"),
+            format!("/* store: {} */", self.store),
+            format!("/* store path: {store_path} */"),
             format!("/* run: {} */", self.run),
         ])
     }
@@ -88,8 +92,16 @@ pub fn read_identity(path: &Path) -> Result<Option<Identity>> {
     }
     let digest = fields["plan contents"].strip_prefix("sha256 ").filter(|hex| hex.len() == 64 && hex.chars().all(|c| c.is_ascii_hexdigit()));
     let digest = digest.with_context(|| format!("the library {} gives the plan contents {:?}, not a SHA-256 digest", path.display(), fields["plan contents"]))?;
+    let store = Some(fields["store"].as_str()).filter(|hex| hex.len() == 32 && hex.chars().all(|c| c.is_ascii_hexdigit()));
+    let store = store.with_context(|| format!("the library {} gives the store {:?}, not a store's identifier", path.display(), fields["store"]))?;
     let run = fields["run"].parse().with_context(|| format!("the library {} gives the run {:?}, not a run number", path.display(), fields["run"]))?;
-    Ok(Some(Identity { plan: fields["plan"].clone(), digest: digest.to_string(), store: PathBuf::from(&fields["store"]), run }))
+    Ok(Some(Identity {
+        plan: fields["plan"].clone(),
+        digest: digest.to_string(),
+        store: store.to_string(),
+        store_path: PathBuf::from(&fields["store path"]),
+        run,
+    }))
 }
 
 pub fn number(value: f64) -> String {
@@ -465,7 +477,7 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("pirb-liberty-identity-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         let path = folder.join("tt.lib");
-        let identity = Identity { plan: "ci: hd".into(), digest: "0a".repeat(32), store: folder.join("pirb.sqlite"), run: 12 };
+        let identity = Identity { plan: "ci: hd".into(), digest: "0a".repeat(32), store: "1f".repeat(16), store_path: folder.join("pirb.sqlite"), run: 12 };
         let mut library = pin_model(&[("A", 2.5e-15, 1.5e-15)]);
         library.identity = Some(identity.clone());
         write(&path, &library).unwrap();
@@ -488,6 +500,9 @@ mod tests {
         };
         let line = |key: &str| text.lines().find(|line| line.starts_with(&format!("/* {key}: "))).unwrap().to_string();
         assert!(read(text.replace(&format!("{}\n", line("store")), "")).contains("has no store"));
+        assert!(read(text.replace(&format!("{}\n", line("store path")), "")).contains("has no store path"));
+        let garbled = read(text.replace(&line("store"), &format!("/* store: {} */", "1f".repeat(15))));
+        assert!(garbled.contains("not a store's identifier"), "{garbled}");
         assert!(read(text.replace(&line("run"), &format!("{}\n{}", line("run"), line("run")))).contains("gives its run twice"));
         assert!(read(text.replace(&line("run"), "/* run: 12a */")).contains("gives the run \"12a\", not a run number"));
         let short = read(text.replace(&line("plan contents"), &format!("/* plan contents: sha256 {} */", "0a".repeat(31))));
