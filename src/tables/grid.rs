@@ -63,7 +63,7 @@ pub struct Characterised {
 fn worst_slew(setup: &Setup, answers: &BTreeMap<String, crate::simulation::measure::Raw>, load: f64) -> Result<f64> {
     let mut worst: Option<f64> = None;
     for arc in setup.arcs.iter().filter(|arc| !arc.is_hidden()) {
-        for rising in [true, false] {
+        for rising in arc.edges() {
             let point = Point { arc: arc.name(), rising, slew: LAST_SLEW, load, expected: None };
             let (spec, _) = setup.case(&point)?;
             let raw = answers.get(&spec.key).context("a load-search case has no result")?;
@@ -104,7 +104,7 @@ pub fn search_loads(runner: &mut Runner, setups: &[Setup], rounds: usize) -> Res
             }
             for load in &trying[index] {
                 for arc in setup.arcs.iter().filter(|arc| !arc.is_hidden()) {
-                    for rising in [true, false] {
+                    for rising in arc.edges() {
                         let (spec, row) = setup.case(&Point { arc: arc.name(), rising, slew: LAST_SLEW, load: *load, expected: None })?;
                         requests.push(Request { setup: index, spec, row });
                     }
@@ -209,7 +209,7 @@ fn miss_against(corners: [&Figures; 4], centre: &Figures, share: f64, time_floor
 fn edge_points(arc: &Arc, grid: &Grid, i: usize, j: usize, expected: &impl Fn(f64, f64) -> Option<f64>) -> Vec<Point> {
     let slew = 0.5 * (grid.slews[i] + grid.slews[i + 1]);
     let mut points = Vec::new();
-    for rising in [true, false] {
+    for rising in arc.edges() {
         if grid.loads.len() == 1 {
             continue;
         }
@@ -246,7 +246,7 @@ fn edge_shares(
     let (l0, l1) = (grid.loads[j], grid.loads[j + 1]);
     let (slew, load) = (0.5 * (s0 + s1), 0.5 * (l0 + l1));
     let mut shares = (0.0f64, 0.0f64);
-    for rising in [true, false] {
+    for rising in arc.edges() {
         for corner_load in [l0, l1] {
             let (a, b) = (figures(rising, s0, corner_load)?, figures(rising, s1, corner_load)?);
             shares.0 = shares.0.max(miss([&a, &a, &b, &b], &figures(rising, slew, corner_load)?).0);
@@ -323,7 +323,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 if state.checked.contains(&cell_key((s0, s1), (l0, l1))) {
                     continue;
                 }
-                for rising in [true, false] {
+                for rising in state.arc.edges() {
                     let load = 0.5 * (l0 + l1);
                     let slew = 0.5 * (s0 + s1);
                     let point = Point { arc: state.arc.name(), rising, slew, load, expected: expected(slew, load) };
@@ -349,7 +349,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                 }
                 let mut worst = (0.0, String::new());
                 let mut worst_spec = (0.0, String::new());
-                for rising in [true, false] {
+                for rising in state.arc.edges() {
                     let load = 0.5 * (l0 + l1);
                     let slew = 0.5 * (s0 + s1);
                     let point = Point { arc: state.arc.name(), rising, slew, load, expected: expected(slew, load) };

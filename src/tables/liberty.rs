@@ -311,6 +311,7 @@ fn write_cell(out: &mut String, library: &LibraryModel, cell: &CellModel, scales
         let sense = match tables.arc.sense {
             Some(Sense::Positive) => "positive_unate",
             Some(Sense::Negative) => "negative_unate",
+            Some(Sense::NonUnate) => "non_unate",
             None => unreachable!("hidden arcs are filtered out"),
         };
         let _ = writeln!(out, "            timing () {{");

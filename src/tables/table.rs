@@ -59,11 +59,14 @@ pub fn energy(setup: &Setup, raw: &Raw) -> Result<f64> {
     energy_of(setup.corner.vdd, &powered, raw)
 }
 
+/// The figures of one table edge of an arc. The input crosses in its own direction, which
+/// on a flip-flop's clock arc is rising for both of the output's edges.
 pub fn figures(setup: &Setup, arc: &Arc, rising: bool, raw: &Raw) -> Result<Figures> {
     let header = &setup.header;
     let vdd = setup.corner.vdd;
     let volts = |percent: f64| vdd * percent / 100.0;
-    let input = crossing(raw, "input", volts(if rising { header.input_rise } else { header.input_fall }), rising, false)?;
+    let input_rises = arc.input_rises(rising);
+    let input = crossing(raw, "input", volts(if input_rises { header.input_rise } else { header.input_fall }), input_rises, false)?;
     let (delay, transition) = if arc.is_hidden() {
         (None, None)
     } else {
@@ -82,7 +85,8 @@ pub fn figures(setup: &Setup, arc: &Arc, rising: bool, raw: &Raw) -> Result<Figu
     Ok(Figures { delay, transition, energy: energy(setup, raw)?, input_charge })
 }
 
-/// The figures of an arc on a grid, per input edge, in the order slews by loads.
+/// The figures of an arc on a grid, per table edge, in the order slews by loads. A table
+/// edge that the arc lacks, such as the rise of a clear arc, has no rows.
 #[derive(Clone, Debug)]
 pub struct ArcTables {
     pub arc: Arc,
@@ -101,16 +105,32 @@ pub enum Quantity {
 
 impl ArcTables {
     fn edge(&self, output_rises: bool) -> &Vec<Vec<Figures>> {
-        // the input edge that moves the output in the wanted direction
-        let rising_input = self.arc.output_after(true) == output_rises;
-        if rising_input {
+        // the table edge that moves the output in the wanted direction
+        let rising = if self.arc.is_clocked() { output_rises } else { self.arc.output_after(true) == output_rises };
+        if rising {
             &self.rise
         } else {
             &self.fall
         }
     }
 
+    /// The rows of a table edge, which every table edge of the arc has.
+    pub fn rows(&self, rising: bool) -> &Vec<Vec<Figures>> {
+        if rising {
+            &self.rise
+        } else {
+            &self.fall
+        }
+    }
+
+    pub fn has_edge(&self, rising: bool) -> bool {
+        self.arc.edges().contains(&rising)
+    }
+
     fn take(&self, rows: &[Vec<Figures>], quantity: Quantity) -> Result<Table> {
+        if rows.is_empty() {
+            bail!("{} has no table of that edge", self.arc.name());
+        }
         let mut values = Vec::new();
         for row in rows {
             let mut line = Vec::new();
@@ -137,15 +157,7 @@ impl ArcTables {
     /// rise_power and fall_power: on an output by the output's edge, on an input's
     /// hidden power by the input's edge.
     pub fn power(&self, rises: bool) -> Result<Table> {
-        let rows = if self.arc.is_hidden() {
-            if rises {
-                &self.rise
-            } else {
-                &self.fall
-            }
-        } else {
-            self.edge(rises)
-        };
+        let rows = if self.arc.is_hidden() { self.rows(rises) } else { self.edge(rises) };
         self.take(rows, Quantity::Energy)
     }
 }
@@ -153,7 +165,7 @@ impl ArcTables {
 /// The points of an arc's grid, both input edges.
 pub fn grid_points(arc: &Arc, grid: &Grid, expected: impl Fn(f64, f64) -> Option<f64>) -> Vec<Point> {
     let mut points = Vec::new();
-    for rising in [true, false] {
+    for rising in arc.edges() {
         for slew in &grid.slews {
             for load in &grid.loads {
                 points.push(Point { arc: arc.name(), rising, slew: *slew, load: *load, expected: expected(*slew, *load) });
@@ -174,6 +186,10 @@ pub fn assemble(
     let mut edges = Vec::new();
     for rising in [true, false] {
         let mut rows = Vec::new();
+        if !arc.edges().contains(&rising) {
+            edges.push(rows);
+            continue;
+        }
         for slew in &grid.slews {
             let mut row = Vec::new();
             for load in &grid.loads {
@@ -194,7 +210,9 @@ pub fn assemble(
 }
 
 /// Pin capacitance from the lightest-load cases of a pin's arcs: the median over slews
-/// and side states of the input charge over the swing, per input edge.
+/// and side states of the input charge over the swing, per input edge. A flip-flop's
+/// tables are sorted by the input's own direction, which a clock arc's two table edges
+/// share.
 pub fn pin_capacitance(tables: &[&ArcTables], vdd: f64) -> Result<(f64, f64)> {
     let mut rise = Vec::new();
     let mut fall = Vec::new();
@@ -207,11 +225,11 @@ pub fn pin_capacitance(tables: &[&ArcTables], vdd: f64) -> Result<(f64, f64)> {
             .min_by(|a, b| a.1.total_cmp(b.1))
             .map(|(index, _)| index)
             .context("a grid without loads")?;
-        for row in &table.rise {
-            rise.push(row[lightest].input_charge.abs() / vdd);
-        }
-        for row in &table.fall {
-            fall.push(row[lightest].input_charge.abs() / vdd);
+        for edge in table.arc.edges() {
+            let into = if table.arc.input_rises(edge) { &mut rise } else { &mut fall };
+            for row in table.rows(edge) {
+                into.push(row[lightest].input_charge.abs() / vdd);
+            }
         }
     }
     Ok((median(&mut rise)?, median(&mut fall)?))
