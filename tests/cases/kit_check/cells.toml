@@ -17,4 +17,5 @@ name = "dfrtp_1"
 class = "sequential"
 inputs = ["CLK", "D", "RESET_B"]
 output = "Q"
-function = "D"
+function = "IQ"
+ff = { state = "IQ", clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }
