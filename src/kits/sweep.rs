@@ -132,6 +132,9 @@ pub struct PlanFile {
     pub cells: String,
     #[serde(default = "default_deck")]
     pub deck: String,
+    /// The session deck of a sequential cell.
+    #[serde(default = "default_clocked_deck")]
+    pub clocked_deck: String,
     #[serde(default = "default_kits")]
     pub kits: String,
     /// Folder of the plan's store, libraries, reports and check runs.
@@ -171,6 +174,10 @@ fn default_pending() -> String {
 
 fn default_deck() -> String {
     "decks/arc.sp".to_string()
+}
+
+fn default_clocked_deck() -> String {
+    "decks/clocked.sp".to_string()
 }
 
 /// One session's worth of work: a cell of a kit at a corner under an option set and a

@@ -102,7 +102,7 @@ pub fn edge_name(rising: bool) -> &'static str {
     }
 }
 
-fn pwl(levels: &[(f64, f64)]) -> String {
+pub(crate) fn pwl(levels: &[(f64, f64)]) -> String {
     levels.iter().map(|(time, volts)| format!("{time:e} {volts:e}")).collect::<Vec<_>>().join(" ")
 }
 
@@ -119,8 +119,9 @@ impl Setup {
         let header = kit.header(&job.corner)?;
         let cell = cells.get(&job.cell)?.clone();
         let arcs = cell.arcs().with_context(|| format!("cells file {}", cells.file.display()))?;
+        let sequential = arcs.iter().any(Arc::is_clocked);
         for input in &cell.inputs {
-            if !arcs.iter().any(|arc| !arc.is_hidden() && arc.input == *input) {
+            if !sequential && !arcs.iter().any(|arc| !arc.is_hidden() && arc.input == *input) {
                 bail!("{}: {} input {input} has no timed arc to take its capacitance from", cells.file.display(), cell.name);
             }
         }
@@ -159,7 +160,8 @@ impl Setup {
             1e-15,
             &sources,
         );
-        let deck_text = deck::render(Path::new(&plan.file.deck), fields)?;
+        let template = if sequential { &plan.file.clocked_deck } else { &plan.file.deck };
+        let deck_text = deck::render(Path::new(template), fields)?;
         let reads = includes::files_read(&deck_text, Path::new("."))?;
         let session = SessionKey {
             deck: key::portable(&deck_text)?,
@@ -187,7 +189,7 @@ impl Setup {
         SessionSpec { deck: deck_path.to_path_buf(), init: self.options.init.clone(), options: self.options.commands.clone() }
     }
 
-    fn volts(&self, percent: f64) -> f64 {
+    pub(crate) fn volts(&self, percent: f64) -> f64 {
         self.corner.vdd * percent / 100.0
     }
 
@@ -244,7 +246,7 @@ pub fn edge_index(rising: bool, prior: bool) -> usize {
 }
 
 impl Setup {
-    fn hold(&self, pin: &str, high: bool) -> String {
+    pub(crate) fn hold(&self, pin: &str, high: bool) -> String {
         let level = if high { self.corner.vdd } else { 0.0 };
         format!("alter @{}[pwl] = [ {} ]", deck::source(pin), pwl(&[(0.0, level), (1.0, level)]))
     }
@@ -256,11 +258,12 @@ impl Setup {
         lines
     }
 
-    /// The levels whose crossings an edge keeps, and those it must cross.
-    fn watched(&self, arc: &Arc, rising: bool) -> (Vec<Level>, Vec<Required>) {
-        let input_level = self.volts(if rising { self.header.input_rise } else { self.header.input_fall });
+    /// The levels whose crossings a table edge keeps, and those it must cross.
+    pub(crate) fn watched(&self, arc: &Arc, rising: bool) -> (Vec<Level>, Vec<Required>) {
+        let input_rises = arc.input_rises(rising);
+        let input_level = self.volts(if input_rises { self.header.input_rise } else { self.header.input_fall });
         let mut levels = vec![Level { signal: "input".into(), node: deck::node(&arc.input), volts: input_level }];
-        let mut required = vec![Required { signal: "input".into(), volts: input_level, rising }];
+        let mut required = vec![Required { signal: "input".into(), volts: input_level, rising: input_rises }];
         if !arc.is_hidden() {
             let output_high = arc.output_after(rising);
             let (delay, lower, upper) = if output_high {
@@ -291,6 +294,12 @@ impl Setup {
     /// the operating point.
     pub fn case_with(&self, point: &Point, prior: bool) -> Result<(CaseSpec, CaseRow)> {
         let arc = self.arc(&point.arc)?;
+        if arc.is_clocked() {
+            if !prior {
+                bail!("{} {}: a flip-flop's edge is never measured from the operating point, which can settle in either state", self.cell.name, arc.name());
+            }
+            return self.clocked_case(arc, point);
+        }
         let vdd = self.corner.vdd;
 
         // Each edge gets the same allowance to settle, and the settle rule of the edge
@@ -349,6 +358,7 @@ impl Setup {
                 final_output: if arc.output_after(edge.rising) { vdd } else { 0.0 },
                 static_after: Default::default(),
                 measure_from: edge.measure_from,
+                expect: Vec::new(),
             });
             settle.push(self.held(arc, edge.rising));
             required.push(wanted);

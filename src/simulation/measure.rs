@@ -49,6 +49,10 @@ pub struct Measured {
     pub final_output: f64,
     pub static_after: BTreeMap<String, f64>,
     pub measure_from: f64,
+    /// Levels that the inputs and the output must hold just before the edge, which a
+    /// flip-flop's case reads because its sequence sets them.
+    #[serde(default)]
+    pub expect: Vec<Level>,
 }
 
 /// What the data callback watches in one transient.
@@ -87,6 +91,9 @@ pub struct Raw {
     pub points: usize,
     pub start: f64,
     pub prior_settled_at: Option<f64>,
+    /// The expected nodes as read at the last point before the edge.
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub state: BTreeMap<String, f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -150,6 +157,7 @@ pub struct Integrator {
     statics: Vec<Vec<Option<f64>>>,
     prior_static: Vec<Option<f64>>,
     level_index: Vec<Vec<usize>>,
+    expect_index: Vec<Vec<usize>>,
     previous: Option<Vec<f64>>,
     pub raws: Vec<Raw>,
     pub outcome: Outcome,
@@ -192,6 +200,7 @@ impl Integrator {
             statics: Vec::new(),
             prior_static: Vec::new(),
             level_index: Vec::new(),
+            expect_index: Vec::new(),
             previous: None,
             outcome: Outcome::Running,
             settle: Settle::default(),
@@ -250,16 +259,29 @@ impl Integrator {
         self.settle = Settle::default();
         self.settled_before = None;
         self.previous = Some(values.to_vec());
+        self.read_state(index, values);
+    }
+
+    /// Reads the expected nodes while the edge has not started.
+    fn read_state(&mut self, index: usize, values: &[f64]) {
+        if values[self.time_index] > self.watch.edges[index].edge_start {
+            return;
+        }
+        for (level, position) in self.watch.edges[index].expect.iter().zip(&self.expect_index[index]) {
+            self.raws[index].state.insert(level.signal.clone(), values[*position]);
+        }
     }
 
     /// Opens edge `index`'s window once its time has come, failing where the edge before
-    /// has not settled or no point fell between the two.
+    /// has not settled or no point fell between the two. The state is read first, so that
+    /// a case whose sequence went wrong names what it found.
     fn due(&mut self, index: usize, values: &[f64]) -> Option<bool> {
         let time = values[self.time_index];
-        let edge = &self.watch.edges[index];
-        if time < edge.measure_from {
+        if time < self.watch.edges[index].measure_from {
             return None;
         }
+        self.read_state(index, values);
+        let edge = &self.watch.edges[index];
         if self.settled_before.is_none() {
             self.outcome = Outcome::Unsettled(index);
             return Some(false);
@@ -281,6 +303,7 @@ impl Integrator {
         }
         let previous = self.previous.take().expect("an open window has a previous point");
         let step = time - previous[self.time_index];
+        self.read_state(index, values);
 
         // trapezoidal charges
         for (source, position) in self.watch.sources.iter().zip(&self.source_index) {
@@ -363,6 +386,7 @@ impl Probe for Integrator {
         for edge in &self.watch.edges {
             self.statics.push(self.statics_of(&edge.static_after, "after the edge")?);
             self.level_index.push(edge.levels.iter().map(|level| find(names, &level.node.to_lowercase())).collect::<Result<_, _>>()?);
+            self.expect_index.push(edge.expect.iter().map(|level| find(names, &level.node.to_lowercase())).collect::<Result<_, _>>()?);
         }
         if let Some(prior) = &self.watch.prior {
             self.prior_static = self.statics_of(&prior.static_after, "before the edge")?;
@@ -462,6 +486,7 @@ mod tests {
             final_output,
             static_after: [("v_vpwr".to_string(), after)].into_iter().collect(),
             measure_from,
+            expect: Vec::new(),
         }
     }
 
@@ -650,6 +675,35 @@ mod tests {
         let mut crowded = prior_watch();
         crowded.edges[1] = edge(false, 5.13e-9, 5.23e-9, 0.0, -2e-9, 5.11e-9);
         assert_eq!(run_prior(crowded, 1, 0.0).outcome, Outcome::Unsettled(1));
+    }
+
+    #[test]
+    fn the_state_is_read_at_the_last_point_before_the_edge() {
+        // the input is 0.9 V at 5.05 ns, half way up the rise, and 0 V until 5 ns
+        let mut watch = prior_watch();
+        watch.edges[0].expect = vec![Level { signal: "A".into(), node: "a".into(), volts: 0.0 }];
+        let integrator = run_prior(watch.clone(), 1, 0.0);
+        assert_eq!(integrator.outcome, Outcome::Closed);
+        assert_eq!(integrator.raws[0].state["A"], 0.0);
+        assert!(integrator.raws[1].state.is_empty());
+
+        // an edge that starts half way up is read there
+        watch.edges[0].edge_start = 5.05e-9;
+        let integrator = run_prior(watch.clone(), 1, 0.0);
+        assert!((integrator.raws[0].state["A"] - 0.9).abs() < 1e-9, "{:?}", integrator.raws[0].state);
+
+        // an unsettled edge before still leaves the state read when the window was due
+        let mut late = watch;
+        late.edges[0].measure_from = 1.2e-9;
+        late.edges[0].edge_start = 1.25e-9;
+        let integrator = run_prior(late, 1, 2.0 * SETTLE_CURRENT);
+        assert_eq!(integrator.outcome, Outcome::Unsettled(0));
+        assert_eq!(integrator.raws[0].state["A"], 0.0);
+
+        // a node the analysis lacks fails at the start
+        let mut missing = prior_watch();
+        missing.edges[1].expect = vec![Level { signal: "Q".into(), node: "q".into(), volts: 1.8 }];
+        assert!(Integrator::new(missing).start(&names()).is_err());
     }
 
     #[test]

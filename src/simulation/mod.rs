@@ -1,4 +1,5 @@
 pub mod cases;
+pub mod clocked;
 pub mod deck;
 pub mod key;
 pub mod measure;

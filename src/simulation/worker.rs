@@ -6,6 +6,7 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::simulation::clocked::check_state;
 use crate::simulation::measure::{Integrator, Outcome, Raw, Snapshot, Watch};
 use crate::simulation::ngspice::{error_lines, Ngspice};
 
@@ -152,6 +153,11 @@ impl Session {
             bail!("{}", errors.join(" | "));
         }
         let integrator = probe.into_any().downcast::<Integrator>().expect("integrator probe");
+        for (index, (raw, edge)) in integrator.raws.iter().zip(&watch.edges).enumerate() {
+            if !raw.state.is_empty() {
+                check_state(&edge.expect, &raw.state, watch.vdd, index)?;
+            }
+        }
         match integrator.outcome {
             Outcome::Closed => {}
             Outcome::TooManyPoints => bail!("more than {} accepted time points", watch.max_points),
@@ -166,6 +172,9 @@ impl Session {
             Outcome::MissedStart(index) => bail!("no time point fell between the edge before and the start of measured edge {index}"),
         }
         let mut raws = integrator.raws;
+        for (index, (raw, edge)) in raws.iter().zip(&watch.edges).enumerate() {
+            check_state(&edge.expect, &raw.state, watch.vdd, index)?;
+        }
         for ((raw, required), edge) in raws.iter_mut().zip(&case.required).zip(&watch.edges) {
             for wanted in required {
                 let found = raw

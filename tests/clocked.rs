@@ -1,0 +1,53 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result};
+use pirb::kits::sweep::Plan;
+use pirb::simulation::cases::{edge_name, Point, Setup};
+use pirb::simulation::run::{Request, Runner};
+use pirb::simulation::store::Store;
+
+fn setup(folder: &Path) -> Result<(Vec<Setup>, String)> {
+    let mut plan = Plan::load(Path::new("tests/cases/plan_clocked.toml"))?;
+    plan.converted = folder.join("netlists");
+    let simulator = pirb::simulation::ngspice::library_identity()?;
+    Ok((pirb::flow::setups(&plan, &simulator)?, simulator))
+}
+
+fn runner(folder: &Path, simulator: &str) -> Result<Runner> {
+    let store = Store::open(&folder.join("pirb.sqlite"))?;
+    let run = store.begin_run("clocked", "tests/cases/plan_clocked.toml", "default", simulator)?;
+    let mut runner = Runner::new(store, run, 2, folder.join("runs"))?;
+    runner.executable = PathBuf::from(env!("CARGO_BIN_EXE_pirb"));
+    Ok(runner)
+}
+
+#[test]
+fn every_table_edge_reaches_its_state() {
+    let folder = std::env::temp_dir().join(format!("pirb-clocked-states-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let (setups, simulator) = setup(&folder).unwrap();
+    let setup = &setups[0];
+    let mut requests = Vec::new();
+    let mut names = BTreeMap::new();
+    for arc in &setup.arcs {
+        for rising in arc.edges() {
+            let point = Point { arc: arc.name(), rising, slew: 10e-12, load: 2e-15, expected: if arc.is_hidden() { None } else { Some(30e-12) } };
+            let (spec, row) = setup.case(&point).unwrap();
+            names.insert(spec.key.clone(), format!("{} {}", arc.name(), edge_name(rising)));
+            requests.push(Request { setup: 0, spec, row });
+        }
+    }
+    let mut runner = runner(&folder, &simulator).unwrap();
+    let started = std::time::Instant::now();
+    let answers = runner.execute(&setups, requests).unwrap();
+    eprintln!("{} cases in {:.1} s", answers.len(), started.elapsed().as_secs_f64());
+    for (key, raw) in &answers {
+        let arc = setup.arc(names[key].split(' ').next().unwrap()).unwrap();
+        let rising = names[key].ends_with("rise");
+        let figures = pirb::tables::table::figures(setup, arc, rising, raw).with_context(|| names[key].clone()).unwrap();
+        eprintln!("{}: energy {:.3} fJ delay {:?} state {:?}", names[key], figures.energy * 1e15, figures.delay, raw.state);
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
