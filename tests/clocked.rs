@@ -51,3 +51,23 @@ fn every_table_edge_reaches_its_state() {
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
+
+#[test]
+fn a_sequence_that_captures_data_fails_naming_the_state() {
+    let folder = std::env::temp_dir().join(format!("pirb-clocked-capture-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let (setups, simulator) = setup(&folder).unwrap();
+    let setup = &setups[0];
+
+    // falling CLK in D&RESET_B&!Q, with D raised before the clock rise instead of after it,
+    // so that the rise captures it and Q is high when CLK falls
+    let point = Point { arc: "CLK:hidden:D.1-RESET_B.1-Q.0".into(), rising: false, slew: 10e-12, load: 0.5e-15, expected: None };
+    let (mut spec, row) = setup.case(&point).unwrap();
+    let data = spec.alter.iter().position(|line| line.starts_with("alter @v_d[pwl]")).unwrap();
+    assert!(spec.alter[data].starts_with("alter @v_d[pwl] = [ 0e0 0e0 "), "{}", spec.alter[data]);
+    spec.alter[data] = "alter @v_d[pwl] = [ 0 0 1e-9 0 1.05e-9 1.8 ]".to_string();
+    let mut runner = runner(&folder, &simulator).unwrap();
+    let error = format!("{:#}", runner.execute(&setups, vec![Request { setup: 0, spec, row }]).unwrap_err());
+    assert!(error.contains("the state before measured edge 0 was CLK=1 D=1 Q=1 RESET_B=1 where the case was built for CLK=1 D=1 Q=0 RESET_B=1"), "{error}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}

@@ -80,10 +80,20 @@ pub fn steps(pins: &Pins, output: &str, pin: &str, before: &BTreeMap<String, boo
     if !two_edges && measured.len() != 1 {
         bail!("a sequence measures one edge, or a rise and a fall");
     }
-    let mut now: BTreeMap<String, bool> = [(pins.clock.clone(), false), (pins.data.clone(), wanted), (pins.clear.clone(), false)].into_iter().collect();
+    let mut now: BTreeMap<String, bool> =
+        [(pins.clock.clone(), false), (pins.data.clone(), wanted), (pins.clear.clone(), false), (output.to_string(), false)].into_iter().collect();
     let mut steps: Vec<Step> = Vec::new();
+
+    // the output follows the clear, asserted low, and each clock rise
     let step = |now: &mut BTreeMap<String, bool>, steps: &mut Vec<Step>, name: &str, high: bool, role: Role| {
+        let clock_rises = name == pins.clock && high && !now[name];
         now.insert(name.to_string(), high);
+        if !now[&pins.clear] {
+            now.insert(output.to_string(), false);
+        } else if clock_rises {
+            let data = now[&pins.data];
+            now.insert(output.to_string(), data);
+        }
         steps.push(Step { pin: name.to_string(), high, role });
     };
 
@@ -310,5 +320,111 @@ impl Setup {
             load: point.load,
         };
         Ok((spec, row))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kits::cells::CellsFile;
+    use std::path::Path;
+
+    fn pins() -> Pins {
+        Pins { clock: "CLK".into(), data: "D".into(), clear: "RESET_B".into() }
+    }
+
+    fn state(text: &str) -> BTreeMap<String, bool> {
+        text.split(' ').map(|pair| pair.split_once('=').unwrap()).map(|(pin, level)| (pin.to_string(), level == "1")).collect()
+    }
+
+    /// The flip-flop's logic through a list of steps from the clear, with the state before
+    /// each step.
+    fn play(steps: &[Step], start_data: bool) -> Vec<BTreeMap<String, bool>> {
+        let mut now = state(&format!("CLK=0 D={} RESET_B=0 Q=0", u8::from(start_data)));
+        let mut seen = Vec::new();
+        for step in steps {
+            seen.push(now.clone());
+            let clock_rises = step.pin == "CLK" && step.high && !now["CLK"];
+            now.insert(step.pin.clone(), step.high);
+            if !now["RESET_B"] {
+                now.insert("Q".into(), false);
+            } else if clock_rises {
+                let data = now["D"];
+                now.insert("Q".into(), data);
+            }
+        }
+        seen.push(now);
+        seen
+    }
+
+    #[test]
+    fn every_sequence_reaches_its_state_by_the_flip_flops_logic() {
+        let cells = CellsFile::load(Path::new("cells.toml")).unwrap();
+        let arcs = cells.get("dfrtp_1").unwrap().arcs().unwrap();
+        for arc in &arcs {
+            let shared = shares_transient(arc);
+            let edges: Vec<&ClockedEdge> = if shared { arc.clocked.iter().collect() } else { vec![&arc.clocked[0]] };
+            let singles: Vec<Vec<&ClockedEdge>> = if shared { vec![edges] } else { arc.clocked.iter().map(|edge| vec![edge]).collect() };
+            for edges in singles {
+                let measured: Vec<bool> = edges.iter().map(|edge| edge.input_rising).collect();
+                let listed_steps = steps(&pins(), "Q", &arc.input, &edges[0].before, &measured).unwrap();
+                let seen = play(&listed_steps, edges[0].before["Q"]);
+                let first = listed_steps.iter().position(|step| step.role == Role::Measured).unwrap();
+                for (offset, edge) in edges.iter().enumerate() {
+                    assert_eq!(seen[first + offset], edge.before, "{} before measured edge {offset}: {listed_steps:?}", arc.name());
+                    assert_eq!(seen[first + offset + 1]["Q"], edge.output_after, "{}", arc.name());
+                }
+
+                // the measured pin's last edge before it is the opposite one
+                let opposite = listed_steps[..first].iter().rev().find(|step| step.pin == arc.input).unwrap();
+                assert_eq!(opposite.high, !measured[0], "{}", arc.name());
+            }
+        }
+    }
+
+    #[test]
+    fn states_with_data_unlike_the_output_move_data_after_the_clock_rise() {
+        // falling CLK in D&RESET_B&!Q: the rise before it sees D low, and D rises while CLK is high
+        let listed_steps = steps(&pins(), "Q", "CLK", &state("CLK=1 D=1 RESET_B=1 Q=0"), &[false]).unwrap();
+        let listed: Vec<String> = listed_steps.iter().map(|step| format!("{}{}", step.pin, if step.high { "+" } else { "-" })).collect();
+        assert_eq!(listed, ["RESET_B+", "CLK+", "D+", "CLK-"]);
+        assert_eq!(play(&listed_steps, false)[3]["Q"], false);
+
+        // the clear with CLK high and D low
+        let listed_steps = steps(&pins(), "Q", "RESET_B", &state("CLK=1 D=0 RESET_B=1 Q=1"), &[false]).unwrap();
+        let listed: Vec<String> = listed_steps.iter().map(|step| format!("{}{}", step.pin, if step.high { "+" } else { "-" })).collect();
+        assert_eq!(listed, ["RESET_B+", "CLK+", "D-", "RESET_B-"]);
+    }
+
+    #[test]
+    fn a_sequence_that_cannot_be_built_fails() {
+        assert!(steps(&pins(), "Q", "CLK", &state("CLK=0 D=1 RESET_B=1 Q=0"), &[false, true]).is_err());
+        assert!(steps(&pins(), "Q", "CLK", &state("CLK=0 D=1 RESET_B=1 Q=0"), &[]).is_err());
+        assert!(steps(&pins(), "Q", "CLK", &state("CLK=0 D=1 RESET_B=1"), &[true]).unwrap_err().to_string().contains("no level of Q"));
+
+        // a state with the clear asserted and the output high can't be held
+        let error = steps(&pins(), "Q", "D", &state("CLK=1 D=0 RESET_B=0 Q=1"), &[true, false]).unwrap_err().to_string();
+        assert!(error.contains("leaves") && error.contains("where the state wants"), "{error}");
+    }
+
+    fn expect(levels: &[(&str, f64)]) -> Vec<Level> {
+        levels.iter().map(|(name, volts)| Level { signal: name.to_string(), node: name.to_lowercase(), volts: *volts }).collect()
+    }
+
+    #[test]
+    fn a_state_off_its_rail_fails_naming_what_was_found() {
+        let built = expect(&[("CLK", 1.8), ("D", 1.8), ("Q", 0.0), ("RESET_B", 1.8)]);
+        let read = |q: f64| -> BTreeMap<String, f64> { [("CLK", 1.8), ("D", 1.8), ("Q", q), ("RESET_B", 1.79)].into_iter().map(|(name, volts)| (name.to_string(), volts)).collect() };
+        assert!(check_state(&built, &read(0.17), 1.8, 0).is_ok());
+        let error = check_state(&built, &read(0.19), 1.8, 0).unwrap_err().to_string();
+        assert!(error.contains("was CLK=1 D=1 Q=0.190 V RESET_B=1 where the case was built for CLK=1 D=1 Q=0 RESET_B=1"), "{error}");
+        let error = check_state(&built, &read(1.8), 1.8, 1).unwrap_err().to_string();
+        assert!(error.contains("before measured edge 1 was CLK=1 D=1 Q=1 RESET_B=1"), "{error}");
+
+        // a node that was never read, and a case that expects nothing
+        let mut partial = read(0.0);
+        partial.remove("Q");
+        assert!(check_state(&built, &partial, 1.8, 0).unwrap_err().to_string().contains("Q was not read"));
+        assert!(check_state(&[], &BTreeMap::new(), 1.8, 0).is_ok());
     }
 }
