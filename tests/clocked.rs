@@ -39,18 +39,25 @@ fn every_table_edge_reaches_its_state() {
         }
     }
     let mut runner = runner(&folder, &simulator).unwrap();
-    let started = std::time::Instant::now();
     let answers = runner.execute(&setups, requests).unwrap();
-    eprintln!("{} cases in {:.1} s", answers.len(), started.elapsed().as_secs_f64());
+    assert_eq!(answers.len(), names.len());
     for (key, raw) in &answers {
-        let arc = setup.arc(names[key].split(' ').next().unwrap()).unwrap();
-        let rising = names[key].ends_with("rise");
+        let (arc, edge) = names[key].split_once(' ').unwrap();
+        let arc = setup.arc(arc).unwrap();
+        let rising = edge == "rise";
         let figures = pirb::tables::table::figures(setup, arc, rising, raw).with_context(|| names[key].clone()).unwrap();
-        eprintln!("{}: energy {:.3} fJ delay {:?} state {:?}", names[key], figures.energy * 1e15, figures.delay, raw.state);
+        assert!(figures.energy.is_finite() && figures.input_charge.is_finite(), "{}", names[key]);
+        assert_eq!(figures.delay.is_some_and(|delay| delay > 0.0), !arc.is_hidden(), "{}", names[key]);
+
+        // the state read before the edge is the one the case was built for
+        let built = &arc.clocked_edge(rising).unwrap().before;
+        for (pin, high) in built {
+            let volts = raw.state[pin];
+            assert!((volts - if *high { 1.8 } else { 0.0 }).abs() < 0.18, "{} {pin} at {volts} V", names[key]);
+        }
     }
     std::fs::remove_dir_all(&folder).unwrap();
 }
-
 
 #[test]
 fn a_sequence_that_captures_data_fails_naming_the_state() {
