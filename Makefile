@@ -2,13 +2,13 @@ PLAN ?= plans/ci.toml
 DIFF_PLAN ?= plans/diff.toml
 JOBS ?= $(shell nproc)
 PIRB = build/target/release/pirb
-CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1
+CELLS = sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1
 HDLL_CELLS = sky130_fd_sc_hdll__inv_8 sky130_fd_sc_hdll__nand2_1 sky130_fd_sc_hdll__buf_1
 RELEASE_PLAN = plans/release.toml
 RELEASE_REPORT = doc/release.rst
-RELEASE_HD_CELLS = $(addprefix sky130_fd_sc_hd__,inv_8 a21oi_2 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
+RELEASE_HD_CELLS = $(addprefix sky130_fd_sc_hd__,inv_8 a21oi_2 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1 dfrtp_1)
 # signoff refuses the hdll a21oi_2 layout, and that cell is read from the kit's CDL instead
-RELEASE_HDLL_CELLS = $(addprefix sky130_fd_sc_hdll__,inv_8 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1)
+RELEASE_HDLL_CELLS = $(addprefix sky130_fd_sc_hdll__,inv_8 nand4_1 mux2i_1 xor2_1 nand2_1 buf_1 dfrtp_1)
 
 .PHONY: build test extract extract-release run diff liberty check-unseen check-shipped check-paths check-mapping checks signoff check release release-older bench kits release-preceding
 

@@ -393,11 +393,15 @@ cells.toml
 Each ``[[cell]]`` entry gives the cell's name without the kit prefix, its class,
 its inputs in order, its output and its function. The function uses ``!``,
 ``&``, ``^`` and ``|`` in that order of precedence, with parentheses, and may
-name only the listed inputs. Only the class ``combinational`` is enumerated.
-A cell of another class is read with the file, but ``pirb run`` refuses a plan
-that names it, and ``pirb cells`` prints that it has no arcs. The flip-flop
-dfrtp_1 has the class ``sequential``, and its function is ``D``, the input that
-Q takes at a rising CLK, because a function may name only inputs.
+name only the listed inputs. The class is ``combinational`` or
+``sequential``. A sequential cell gives Liberty's ``ff`` group as ``ff = {
+state, clocked_on, next_state, clear }``, each a function of the inputs, and
+its output's function is the group's state. dfrtp_1 is
+
+.. code-block:: toml
+
+   function = "IQ"
+   ff = { state = "IQ", clocked_on = "CLK", next_state = "D", clear = "!RESET_B" }
 
 Arcs and hidden-power edges follow from the function. For each input, in the
 order of ``inputs``, every combination of the other inputs' levels is a side
@@ -428,6 +432,46 @@ For a21oi_2 it reads:
 The cell has five timed arcs and seven hidden-power side states. inv_8 has one
 arc, A to Y, with no side state. Keys, grids and reports name an arc as
 ``A1:Y:A2.1-B1.0`` and a hidden-power side state as ``A1:hidden:A2.0-B1.0``.
+
+A flip-flop's arcs follow from its ``ff`` group. Each edge of each input is
+taken in every side state and in each level of Q that the cell can hold there
+(Q is low while the clear is asserted). The group gives Q after the edge: low
+where the clear is asserted after it, D where ``clocked_on`` rises, and Q's
+prior level otherwise. An edge that moves Q is timed, and an edge that leaves it
+still is hidden power of its input. Where the input moves Q in some level of Q
+in a side state, its hidden groups there are split by Q's prior level and their
+``when`` names it, so that no group holds an edge that can also toggle Q and a
+power tool does not count the clock's energy twice (P2). A side state in which
+the input never moves Q gets one group without Q, measured with Q low. For
+dfrtp_1 this gives the following groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - input
+     - groups
+     - tables
+   * - CLK, timed
+     - ``CLK:Q:-``, ``rising_edge``, non-unate: Q rises from ``D&RESET_B&!Q``
+       and falls from ``!D&RESET_B&Q``, both on a rising CLK
+     - rise and fall
+   * - RESET_B, timed
+     - ``RESET_B:Q:CLK.c-D.d``, ``clear``, positive unate, one per state of
+       CLK and D, with Q high before the fall
+     - fall
+   * - CLK, hidden
+     - ``D&RESET_B&Q``, ``!D&RESET_B&!Q``, ``D&!RESET_B``, ``!D&!RESET_B``
+     - rise and fall
+   * - CLK, hidden
+     - ``D&RESET_B&!Q``, ``!D&RESET_B&Q`` (a rise there toggles Q)
+     - fall
+   * - D, hidden
+     - each state of CLK and RESET_B
+     - rise and fall
+   * - RESET_B, hidden
+     - each state of CLK and D, with ``!Q``
+     - rise and fall
 
 Cells in the kits
 -----------------
@@ -663,6 +707,46 @@ Hidden energy
 Hidden energy is the same formula on an input edge that leaves the output held,
 at a load of 0.5 fF. No output crossing is needed. It is tabled per input edge over the
 input slew.
+
+Flip-flop sequences
+-------------------
+
+A flip-flop's operating point can settle in either state, so no case starts
+from it. Its cases use ``decks/clocked.sp``, which has the supplies, load and
+sense source of ``decks/arc.sp``, and each case drives CLK, D and RESET_B with a
+sequence of edges. The sequence starts with RESET_B and CLK low and D at Q's
+wanted level. RESET_B is released, unless the state keeps it low, and a CLK
+rise sets Q. Any CLK rise captures D, so D then moves to its level while CLK is
+high, and CLK moves last (F1 of the flip-flop review). The measured pin's last
+edge before the measured one is its opposite edge, at the point's slew. Where
+the opposite edge is the CLK rise that sets Q, as for a falling CLK with D
+unlike Q, D moves after it. A hidden group with both table edges shares one
+transient, in which the pin falls, rises and falls, as a combinational point
+does.
+
+Edges that set the state have a slew of 50 ps (``PRESET_SLEW``) and are 2 ns
+plus ten output slews apart. The last edge before the measured window is held to
+the settle rule, and so is each measured edge. The supply's tail after a falling
+CLK, or after the clear with CLK high, stays above the settle current for more
+than 50 ns, so a flip-flop's edge is allowed 100 ns (``CLOCKED_ALLOWANCE``) plus
+ten output slews, against 50 ns for a combinational one.
+
+Each case reads CLK, D, RESET_B and Q at the last accepted time point before its
+measured edge. A node more than 10 % of the supply from the rail that the case
+was built for fails the case with the state it found, as in ``the state before
+measured edge 0 was CLK=1 D=1 Q=1 RESET_B=1 where the case was built for CLK=1
+D=1 Q=0 RESET_B=1``. The state is read when the window is due, before the settle
+rule of the edge before is judged, so a sequence that went wrong is named by the
+state and not by the settle rule. ``tests/clocked.rs`` runs every table edge of
+hd dfrtp_1 and checks the state read, and plants a sequence in which the CLK
+rise sees D high, which must fail with Q high named.
+
+The static currents of a flip-flop's case come from operating points with the
+inputs held, as for a combinational case, and these can settle in either state
+of Q. The test above requires the static current drawn from VPWR and VPB to be
+below 0.1 nA before and after every table edge, so a wrong state moves it by
+less than that, thirty times below the settle current, and moves an energy by
+less than 0.02 fJ over a 100 ns window.
 
 Pin capacitance
 ---------------

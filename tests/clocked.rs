@@ -49,6 +49,13 @@ fn every_table_edge_reaches_its_state() {
         assert!(figures.energy.is_finite() && figures.input_charge.is_finite(), "{}", names[key]);
         assert_eq!(figures.delay.is_some_and(|delay| delay > 0.0), !arc.is_hidden(), "{}", names[key]);
 
+        // the operating points behind the static currents may hold either state of Q,
+        // which the settle rule can bear only while they stay far below its 3 nA
+        for statics in [&raw.static_before, &raw.static_after] {
+            let drawn: f64 = ["v_vpwr", "v_vpb"].iter().map(|source| -statics[*source]).sum();
+            assert!(drawn.abs() < 0.1e-9, "{} draws {drawn:e} A", names[key]);
+        }
+
         // the state read before the edge is the one the case was built for
         let built = &arc.clocked_edge(rising).unwrap().before;
         for (pin, high) in built {
