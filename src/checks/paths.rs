@@ -199,8 +199,9 @@ pub const LEAST_STAGES: usize = 4;
 /// them and an even number of each, so that the chain has the sense of its input
 /// whatever the senses of its cells.
 pub fn chain(kit: &Kit, cells: &[Cell]) -> Result<String> {
+    // a flip-flop's paths start at its clock, which a chain from one input can't drive
     let mut stages = Vec::new();
-    for cell in cells {
+    for cell in cells.iter().filter(|cell| cell.class == "combinational") {
         let arcs = cell.arcs()?;
         for input in &cell.inputs {
             for sense in [Sense::Negative, Sense::Positive] {

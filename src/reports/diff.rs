@@ -207,7 +207,7 @@ fn table_samples(arc: &Arc, grid: &Grid, rising: bool, baseline: &Table, changed
     for (i, slew) in grid.slews.iter().enumerate() {
         for (j, load) in grid.loads.iter().enumerate() {
             samples.push(Sample {
-                place: Some(Place { input: arc.input.clone(), rising, slew: *slew, load: *load }),
+                place: Some(Place { input: arc.input.clone(), rising: arc.input_rises(rising), slew: *slew, load: *load }),
                 baseline: baseline.values[i][j],
                 changed: changed.values[i][j],
             });
@@ -229,8 +229,16 @@ struct ArcFigure {
 fn arc_figures(baseline: &ArcTables, changed: &ArcTables) -> Result<Vec<ArcFigure>> {
     let arc = &baseline.arc;
     let mut figures = Vec::new();
+    // the table edge behind each of Liberty's tables, of which a flip-flop's arc may lack one
+    let edge = |output_rises: bool| -> Option<bool> {
+        if arc.is_hidden() || arc.is_clocked() {
+            arc.edges().contains(&output_rises).then_some(output_rises)
+        } else {
+            Some(arc.output_after(true) == output_rises)
+        }
+    };
     for (name, output_rises) in [("rise_power", true), ("fall_power", false)] {
-        let rising = if arc.is_hidden() { output_rises } else { arc.output_after(true) == output_rises };
+        let Some(rising) = edge(output_rises) else { continue };
         figures.push(ArcFigure { name, kind: Kind::Energy, rising, baseline: baseline.power(output_rises)?, changed: changed.power(output_rises)? });
     }
     if !arc.is_hidden() {
@@ -240,7 +248,7 @@ fn arc_figures(baseline: &ArcTables, changed: &ArcTables) -> Result<Vec<ArcFigur
             ("rise_transition", Quantity::Transition, Kind::Transition, true),
             ("fall_transition", Quantity::Transition, Kind::Transition, false),
         ] {
-            let rising = arc.output_after(true) == output_rises;
+            let Some(rising) = edge(output_rises) else { continue };
             figures.push(ArcFigure { name, kind, rising, baseline: baseline.timing(quantity, output_rises)?, changed: changed.timing(quantity, output_rises)? });
         }
     }
