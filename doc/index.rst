@@ -725,11 +725,20 @@ transient, in which the pin falls, rises and falls, as a combinational point
 does.
 
 Edges that set the state have a slew of 50 ps (``PRESET_SLEW``) and are 2 ns
-plus ten output slews apart. The last edge before the measured window is held to
-the settle rule, and so is each measured edge. The supply's tail after a falling
-CLK, or after the clear with CLK high, stays above the settle current for more
-than 50 ns, so a flip-flop's edge is allowed 100 ns (``CLOCKED_ALLOWANCE``) plus
-ten output slews, against 50 ns for a combinational one.
+plus ten output slews apart. The last edge before the measured window comes 20 ns
+plus ten output slews before it (``CONDITIONING_GAP``) and is held to the settle
+rule, and so is each measured edge, which is allowed 50 ns plus ten output slews
+as a combinational edge is.
+
+A flip-flop's transient steps no more than 20 ps (``CLOCKED_TAIL_STEP``), where a
+combinational one steps up to 500 ps once its edges are past. With 500 ps steps
+the trapezoidal rule left the supply current of the extracted hd dfrtp_1 off by
+up to 400 nA for tens of ns after an edge. For a CLK rise at 87.8 ps and 1.28 fF
+(``ngspice -b`` on the session deck and the case's own lines, with only the
+maximum step changed), the supply charge from 20 ps before the edge to 23 ns
+after it was 22.191 fC at 5 ps, 22.190 fC at 10 ps, 22.233 fC at 20 ps, 21.783 fC
+at 50 ps and 21.829 fC at 500 ps, and the tail from 18 to 23 ns after the edge was
+2.2 nA at 20 ps and below, against 283 nA at 500 ps.
 
 Each case reads CLK, D, RESET_B and Q at the last accepted time point before its
 measured edge. A node more than 10 % of the supply from the rail that the case

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 
 use crate::kits::cells::{Arc, ClockedEdge};
-use crate::simulation::cases::{self, edge_name, Point, Setup, EDGE_START, LAST_SLEW};
+use crate::simulation::cases::{self, edge_name, Point, Setup, EDGE_START, LAST_SLEW, SETTLE_ALLOWANCE};
 use crate::simulation::deck;
 use crate::simulation::measure::{Level, Measured, Prior, Watch};
 use crate::simulation::store::CaseRow;
@@ -15,11 +15,16 @@ pub const PRESET_SLEW: f64 = 50e-12;
 pub const PRESET_GAP: f64 = 2e-9;
 /// Output slew assumed for the gaps of a hidden case, whose load is the lightest.
 pub const HIDDEN_OUTPUT_SLEW: f64 = 100e-12;
-/// Time allowed after the last edge before a measured window and after each measured
-/// edge, beyond ten output slews. After a falling clock, or a clear asserted with the
-/// clock high, the supply's tail stays above the settle current for more than the 50 ns
-/// that a combinational edge is allowed.
-pub const CLOCKED_ALLOWANCE: f64 = 100e-9;
+/// Largest step of a flip-flop's transient. With the 500 ps tail step of a combinational
+/// case, the trapezoidal rule leaves the supply current of the extracted dfrtp_1 off by
+/// hundreds of nA for tens of ns after an edge, which both holds the settle rule open and
+/// moves the edge's charge by about 2 %. At 20 ps the charge is within 0.2 % of its value
+/// at 5 ps and 10 ps.
+pub const CLOCKED_TAIL_STEP: f64 = 20e-12;
+/// Time from the last edge before a measured window to the window, beyond ten output
+/// slews. At the 20 ps step the supply's tail falls below the settle current within
+/// about 15 ns, and the transient runs on that step for the whole gap.
+pub const CONDITIONING_GAP: f64 = 20e-9;
 /// Share of the supply within which a node read before the edge counts as at a rail.
 pub const STATE_SHARE: f64 = 0.1;
 
@@ -200,7 +205,7 @@ impl Setup {
 
         // times
         let expected = point.expected.unwrap_or(LAST_SLEW);
-        let allowance = CLOCKED_ALLOWANCE + 10.0 * expected;
+        let allowance = SETTLE_ALLOWANCE + 10.0 * expected;
         let preset_gap = PRESET_GAP + 10.0 * point.expected.unwrap_or(HIDDEN_OUTPUT_SLEW);
         let first_measured = steps.iter().position(|step| step.role == Role::Measured).context("a sequence without a measured edge")?;
         let opposite = steps[..first_measured].iter().rposition(|step| step.pin == arc.input).context("no opposite edge")?;
@@ -210,7 +215,13 @@ impl Setup {
             let slew = if index == opposite || step.role == Role::Measured { point.slew } else { PRESET_SLEW };
             let ramp = self.header.ramp(slew, step.high);
             timed.push(Timed { step: step.clone(), start: time, end: time + ramp });
-            let gap = if index + 1 >= first_measured { allowance } else { preset_gap };
+            let gap = if index + 1 == first_measured {
+                CONDITIONING_GAP + 10.0 * expected
+            } else if index + 1 > first_measured {
+                allowance
+            } else {
+                preset_gap
+            };
             time += ramp + gap;
         }
         let stop = timed.last().unwrap().end + allowance;
@@ -258,7 +269,7 @@ impl Setup {
             }
         }
         let first_gap = gaps(&timed[first_measured]).0;
-        let tran = format!("tran {first_gap:e} {stop:e} 0 {:e}", cases::TAIL_STEP);
+        let tran = format!("tran {first_gap:e} {stop:e} 0 {CLOCKED_TAIL_STEP:e}");
 
         // watched edges, each with the state it was built for
         let held = |state: &BTreeMap<String, bool>| -> Vec<String> { self.cell.inputs.iter().map(|input| self.hold(input, state[input])).collect() };
