@@ -98,8 +98,23 @@ fn list(group: &Group, name: &str) -> Result<Option<Vec<Vec<f64>>>> {
     Ok(Some(rows))
 }
 
-/// A table group with its own index_1 (and index_2 for two dimensions).
+/// A table group with its own index_1 (and index_2 for two dimensions). A table of
+/// Liberty's `scalar` template has no index and one value, and is returned with empty
+/// indexes, which interpolation refuses.
 pub fn table(group: &Group) -> Result<Table> {
+    if name_of(group).as_deref() == Some("scalar") {
+        if group.attributes.contains_key("index_1") || group.attributes.contains_key("index_2") {
+            bail!("a scalar table has an index");
+        }
+        let values = list(group, "values")?.context("the table has no values")?.concat();
+        let [value] = values[..] else {
+            bail!("a scalar table holds {} values where one is needed", values.len());
+        };
+        if !value.is_finite() {
+            bail!("the table holds a value that is not finite");
+        }
+        return Ok(Table { index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![value]] });
+    }
     let index_1 = list(group, "index_1")?.context("the table has no index_1")?.concat();
     let index_2 = list(group, "index_2")?.map(|rows| rows.concat()).unwrap_or_default();
     let mut values = list(group, "values")?.context("the table has no values")?;
@@ -163,4 +178,28 @@ pub fn pin_capacitance(cell: &Group, name: &str) -> Result<PinCapacitance> {
         rise: number(pin, "rise_capacitance")?,
         fall: number(pin, "fall_capacitance")?,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table_of(text: &str) -> Result<Table> {
+        let library = liberty_io::read_liberty_chars(format!("library (l) {{ {text} }}").chars()).unwrap();
+        table(&library.groups[0])
+    }
+
+    #[test]
+    fn scalar_tables_hold_one_value() {
+        let scalar = table_of("rise_power (\"scalar\") { values (\"0.25\"); }").unwrap();
+        assert_eq!(scalar, Table { index_1: vec![], index_2: vec![], values: vec![vec![0.25]] });
+        assert!(scalar.at(0.1, 0.0).is_err());
+
+        // the same group under a template of its own still needs an index
+        assert!(table_of("rise_power (\"power_inputs_1\") { values (\"0.25\"); }").is_err());
+        assert!(table_of("rise_power (\"scalar\") { index_1 (\"0.1\"); values (\"0.25\"); }").is_err());
+        assert!(table_of("rise_power (\"scalar\") { values (\"0.25, 0.5\"); }").is_err());
+        assert!(table_of("rise_power (\"scalar\") { }").is_err());
+        assert!(table_of("rise_power (\"scalar\") { values (\"x\"); }").is_err());
+    }
 }
