@@ -1220,6 +1220,18 @@ mod tests {
             let expected = (20.0 - (clear + reset)) / (clear + reset) * 100.0;
             assert!((figure(cleared, "sum_error_pct") - expected).abs() < 1e-5, "{kit}: {cleared:?} against {expected}");
             assert_eq!(summary.booked.len(), 2, "{kit}: {:?}", summary.booked);
+
+            // a group of one edge has no part in the other edge's median
+            let errors = |edge: &str| -> Vec<f64> {
+                let (ours, theirs) = (format!("our_{edge}_j"), format!("kit_{edge}_j"));
+                rows.iter()
+                    .filter(|row| !row[&ours].is_empty())
+                    .map(|row| error_pct(figure(row, &ours), figure(row, &theirs)).abs())
+                    .collect()
+            };
+            let (rises, falls) = (errors("rise"), errors("fall"));
+            assert_eq!((summary.points, rises.len(), falls.len()), (48, 28, 48), "{kit}");
+            assert!(near(median(rises), summary.rise_median_pct) && near(median(falls), summary.fall_median_pct), "{kit}: {summary:?}");
         }
         std::fs::remove_dir_all(&folder).unwrap();
     }
