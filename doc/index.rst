@@ -1498,9 +1498,11 @@ plan and its store, by the rules of Commands.
      - median \|error\| of rise plus fall energy at most 35 %
      - Every entry of the written power tables inside the kit table's index
        range, against the kit's table interpolated there. The error is taken
-       against the larger of the kit's magnitude and 1 fJ. Tables with axes
-       other than slew then load are refused. A CSV of the points and a PNG
-       histogram go to ``OUTPUT/reports/``.
+       against the larger of the kit's magnitude and 1 fJ. A flip-flop's
+       clocked and clear arcs are compared with the kit's energy of the
+       related pin's edge added (see Clock and clear energy against the kit).
+       Tables with axes other than slew then load are refused. A CSV of the
+       points and a PNG histogram go to ``OUTPUT/reports/``.
    * - timed paths
      - \|OpenSTA − ngspice\| at most 10 % of the ngspice path delay, on each
        input edge
@@ -1535,6 +1537,76 @@ written, and the worst point is printed as a share of its bound.
 
 A cell of a written library without any internal_power group has no point to
 compare with the kit's tables, and it fails the shipped-table check by name.
+
+Clock and clear energy against the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kits book the energy of a clock edge on the clock pin. Their CLK group of
+dfrtp_1 has no ``when`` and is counted on every clock edge, and Q's groups
+related to CLK leave that energy out. Pirb's Q groups hold the whole energy of
+an edge that moves Q, and its hidden CLK groups hold only edges that leave Q
+still. The kits book RESET_B's falling edge on RESET_B in the same way.
+Compared group to group, the
+same physics would therefore read high: in the hd tt tables at 10 ps and
+0.5 fF, Q's rise and fall related to CLK sum to 35.2 fJ and CLK's rise_power
+is 16.3 fJ, so a library that matched the kit would lie 93 % above it (see the
+design review, F5).
+
+The check takes the booking from the kit's cell. Each timing group of an
+output whose ``timing_type`` is ``rising_edge``, ``falling_edge``, ``clear``
+or ``preset`` marks its related pin as booked, together with the edge of that
+pin which moves the output. That edge is the rising one for ``rising_edge``
+and the falling one for ``falling_edge``. A clear moves the output low and a
+preset high, and ``timing_sense`` gives the pin's edge from that
+(``positive_unate`` the same edge, ``negative_unate`` the opposite). dfrtp_1's
+CLK is thus booked on its rising edge and RESET_B on its falling edge.
+Combinational arcs book nothing apart, so the combinational cells are compared
+group to group exactly as before.
+
+.. list-table:: Groups of a booked pin and what they are compared with
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Pirb's group
+     - kit energy at the same slew (and load)
+   * - output related to a booked pin (Q related to CLK, rise and fall)
+     - the kit's output group on the same edge, plus the booked pin's own
+       group on the booked edge (CLK's rise_power on both of Q's edges, since
+       both follow a rising CLK)
+   * - output related to a booked pin, one edge (Q related to RESET_B in each
+       state of CLK and D, fall_power only)
+     - the kit's Q fall_power related to RESET_B, plus RESET_B's fall_power
+   * - hidden group of a booked pin, with its ``when`` (CLK, RESET_B)
+     - the pin's own kit group, on the edges that Pirb's group holds
+   * - any other group (D, every combinational cell)
+     - the kit's group as for a combinational cell, both edges required
+
+For the output, the kit's group with the same ``when`` is taken, else the one
+without a ``when``, else the only conditional group that holds a table for
+the edge. The hdll kit needs the last rule, because it splits Q's groups
+related to CLK by state (``(D&RESET_B)`` with the rise table and
+``(!D&RESET_B)`` with the fall table, each holding a scalar 0 for the other
+edge). A table of Liberty's ``scalar`` template has no index and is never
+compared. A hidden CLK group holds no rise_power in the states where a rising
+CLK moves Q (``!D&RESET_B&Q`` and ``D&RESET_B&!Q``), so it is compared on the
+fall edge alone against the kit's CLK fall_power. A group of one edge adds
+that edge alone to rise plus fall and no point to the other edge's median.
+
+The points CSV has two columns for this. ``kit_booked_j`` holds the booked
+pin's energy, which is already inside ``kit_rise_j`` and ``kit_fall_j``, and
+``edges`` reads ``rise and fall``, ``fall only`` or ``rise only``. The check
+prints each booked arc and each group of one edge. It fails, naming the
+group, when the booked pin has no kit group, more than one, or one with a
+``when``, when that group lacks a table for the booked edge, when a clear or
+preset arc has another sense, when both edges of a pin move the output, and
+when a group of a pin that is not booked holds one edge.
+
+The rule is tested on a small flip-flop of its own (``tests/cases/flop_*.lib``,
+pins CK, D and RN), booked the kit's way, split by state as in hdll, and
+Pirb's way with the same edge energies. The two bookings agree to within
+1e-9 % at every point, and one moved entry of each kind of group gives the
+hand-calculated error. A Pirb-style dfrtp_1 with tables of its own is also
+compared with each kit's tt Liberty at 10 ps and 0.5 fF.
 
 Left-out cells
 --------------
