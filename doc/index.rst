@@ -1546,11 +1546,11 @@ dfrtp_1 has no ``when`` and is counted on every clock edge, and Q's groups
 related to CLK leave that energy out. Pirb's Q groups hold the whole energy of
 an edge that moves Q, and its hidden CLK groups hold only edges that leave Q
 still. The kits book RESET_B's falling edge on RESET_B in the same way.
-Compared group to group, the
-same physics would therefore read high: in the hd tt tables at 10 ps and
-0.5 fF, Q's rise and fall related to CLK sum to 35.2 fJ and CLK's rise_power
-is 16.3 fJ, so a library that matched the kit would lie 93 % above it (see the
-design review, F5).
+Compared group to group, the same physics would therefore read high. In the hd
+tt tables at 10 ps and 0.5 fF, Q's rise and fall related to CLK sum to 35.2 fJ
+and CLK's rise_power is 16.3 fJ. Both of Q's edges follow a rising CLK, so a
+Pirb library of the same physics holds 35.2 + 2 × 16.3 = 67.8 fJ there, 93 %
+above the kit's Q groups (see the design review, F5).
 
 The check takes the booking from the kit's cell. Each timing group of an
 output whose ``timing_type`` is ``rising_edge``, ``falling_edge``, ``clear``
