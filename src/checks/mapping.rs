@@ -22,25 +22,35 @@ pub const TOP: &str = "adder";
 const SCRIPT: &str = "synth/map.ys";
 const STA_SCRIPT: &str = "sta/link.tcl";
 
+/// A design that the check maps and times: its Verilog, its top module and the Yosys
+/// script that maps it, a template of the library, design, top and netlist.
+pub struct Design<'a> {
+    pub verilog: &'a str,
+    pub top: &'a str,
+    pub script: &'a str,
+}
+
+pub const ADDER: Design<'static> = Design { verilog: DESIGN, top: TOP, script: SCRIPT };
+
 /// The one note that ABC prints on every combinational design, as its `scorr`
 /// has no register to work on.
 const ABC_NOTE: &str = "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").";
 
 // yosys
 
-pub fn render_script(liberty: &Path, design: &Path, netlist: &Path) -> Result<String> {
-    let template = std::fs::read_to_string(SCRIPT).with_context(|| format!("Yosys script {SCRIPT}"))?;
+pub fn render_script(script: &str, liberty: &Path, design: &Path, top: &str, netlist: &Path) -> Result<String> {
+    let template = std::fs::read_to_string(script).with_context(|| format!("Yosys script {script}"))?;
     let mut environment = Environment::new();
     environment.set_undefined_behavior(UndefinedBehavior::Strict);
     environment.set_keep_trailing_newline(true);
-    environment.add_template("map", &template).with_context(|| format!("Yosys script {SCRIPT}"))?;
+    environment.add_template("map", &template).with_context(|| format!("Yosys script {script}"))?;
     let fields = context! {
         liberty => liberty.display().to_string(),
         design => design.display().to_string(),
-        top => TOP,
+        top => top,
         netlist => netlist.display().to_string(),
     };
-    environment.get_template("map")?.render(fields).with_context(|| format!("rendering {SCRIPT}"))
+    environment.get_template("map")?.render(fields).with_context(|| format!("rendering {script}"))
 }
 
 fn tool_output(output: &Output) -> (String, String) {
@@ -79,10 +89,15 @@ pub fn run_yosys(script: &str, folder: &Path) -> Result<String> {
     Ok(log)
 }
 
-/// Cell counts of the mapped design from the last `stat` in a Yosys log. An ERROR
+/// Cell counts of the mapped adder from the last `stat` in a Yosys log.
+pub fn parse_yosys(log: &str, library: &[String]) -> Result<BTreeMap<String, usize>> {
+    parse_yosys_top(log, TOP, library)
+}
+
+/// Cell counts of the mapped design `top` from the last `stat` in a Yosys log. An ERROR
 /// or warning line, a log that does not end its script, an unparsed line in the
 /// statistics, an internal cell or a cell that `library` does not hold fails.
-pub fn parse_yosys(log: &str, library: &[String]) -> Result<BTreeMap<String, usize>> {
+pub fn parse_yosys_top(log: &str, top: &str, library: &[String]) -> Result<BTreeMap<String, usize>> {
     let lines: Vec<&str> = log.lines().collect();
 
     // messages
@@ -108,13 +123,13 @@ pub fn parse_yosys(log: &str, library: &[String]) -> Result<BTreeMap<String, usi
         .rposition(|line| line.trim_start().split_once(' ').is_some_and(|(number, rest)| is_section(number) && rest == "Printing statistics."))
         .context("the Yosys log has no statistics")?;
     let mut rows = lines[start + 1..].iter().map(|line| line.trim()).take_while(|line| !line.split_once(' ').is_some_and(|(number, _)| is_section(number)));
-    let header = format!("=== {TOP} ===");
+    let header = format!("=== {top} ===");
     loop {
         match rows.next() {
             Some(line) if line == header => break,
             Some("") => continue,
-            Some(line) => bail!("unexpected line before the statistics of {TOP}: {line}"),
-            None => bail!("the Yosys statistics have no module {TOP}"),
+            Some(line) => bail!("unexpected line before the statistics of {top}: {line}"),
+            None => bail!("the Yosys statistics have no module {top}"),
         }
     }
     let mut total = None;
@@ -209,19 +224,19 @@ pub struct Timing {
     pub annotation: Vec<(String, usize, usize)>,
 }
 
-/// Runs sta/link.tcl on `liberty` and the mapped `netlist`, writing the SDF into
-/// `folder`, and returns OpenSTA's output.
-pub fn run_sta(liberty: &Path, netlist: &Path, folder: &Path) -> Result<String> {
+/// Runs sta/link.tcl on `liberty` and the mapped `netlist` of the module `top`, writing
+/// the SDF into `folder`, and returns OpenSTA's output.
+pub fn run_sta(liberty: &Path, netlist: &Path, top: &str, folder: &Path) -> Result<String> {
     let script = Path::new(STA_SCRIPT).canonicalize().with_context(|| format!("OpenSTA script {STA_SCRIPT}"))?;
     let output = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
         .arg(&script)
         .env("LINK_LIBERTY", liberty)
         .env("LINK_VERILOG", netlist)
-        .env("LINK_TOP", TOP)
+        .env("LINK_TOP", top)
         .env("LINK_SLEW", format!("{SLEW:e}"))
         .env("LINK_LOAD", format!("{LOAD:e}"))
-        .env("LINK_SDF", folder.join(format!("{TOP}.sdf")))
+        .env("LINK_SDF", folder.join(format!("{top}.sdf")))
         .current_dir(folder)
         .output()
         .context("cannot start sta")?;
@@ -675,31 +690,37 @@ pub fn library_cells(liberty: &Path) -> Result<Vec<String>> {
 /// OpenSTA, writes its SDF and reads it back, and compares one arc's SDF delay with
 /// OpenSTA's. The run files are written to `folder`.
 pub fn check(liberty: &Path, folder: &Path) -> Result<Report> {
+    check_design(liberty, &ADDER, folder)
+}
+
+/// The mapping check of another design.
+pub fn check_design(liberty: &Path, mapped: &Design, folder: &Path) -> Result<Report> {
+    let top = mapped.top;
     let liberty = liberty.canonicalize().with_context(|| format!("Liberty file {}", liberty.display()))?;
-    let design = Path::new(DESIGN).canonicalize().with_context(|| format!("design {DESIGN}"))?;
+    let design = Path::new(mapped.verilog).canonicalize().with_context(|| format!("design {}", mapped.verilog))?;
     let library = library_cells(&liberty)?;
     std::fs::create_dir_all(folder).with_context(|| format!("run folder {}", folder.display()))?;
     let folder = folder.canonicalize()?;
 
     // mapping
-    let netlist = folder.join(format!("{TOP}.v"));
+    let netlist = folder.join(format!("{top}.v"));
     match std::fs::remove_file(&netlist) {
         Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("removing the old {}", netlist.display())),
         _ => {}
     }
-    let log = run_yosys(&render_script(&liberty, &design, &netlist)?, &folder)?;
-    let cells = parse_yosys(&log, &library)?;
+    let log = run_yosys(&render_script(mapped.script, &liberty, &design, top, &netlist)?, &folder)?;
+    let cells = parse_yosys_top(&log, top, &library)?;
     if !netlist.is_file() {
         bail!("Yosys wrote no netlist {}", netlist.display());
     }
 
     // timing and sdf
-    let sdf_path = folder.join(format!("{TOP}.sdf"));
+    let sdf_path = folder.join(format!("{top}.sdf"));
     match std::fs::remove_file(&sdf_path) {
         Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("removing the old {}", sdf_path.display())),
         _ => {}
     }
-    let timing = parse_sta(&run_sta(&liberty, &netlist, &folder)?)?;
+    let timing = parse_sta(&run_sta(&liberty, &netlist, top, &folder)?)?;
     let sdf_text = std::fs::read_to_string(&sdf_path).with_context(|| format!("OpenSTA wrote no SDF {}", sdf_path.display()))?;
     let sdf = parse_sdf(&sdf_text).with_context(|| format!("SDF {}", sdf_path.display()))?;
     let path = sdf.iopath(&timing.arc.instance, &timing.arc.from, &timing.arc.to)?;
