@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::checks::left_out::LeftOut;
 use crate::simulation::cases::{Setup, LAST_SLEW};
-use crate::kits::cells::CellsFile;
+use crate::kits::cells::{Cell, CellsFile};
 use crate::kits::kit::Kit;
 use crate::tables::grid::{self, Characterised};
 use crate::tables::liberty::{self, CellModel, Identity, LibraryModel};
@@ -146,13 +146,22 @@ pub fn run_folder(store: &Path, run: i64) -> PathBuf {
 }
 
 fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
+    cell_model(&setup.cell, setup.kit.cell_name(&setup.cell.name), setup.area, setup.corner.vdd, tables)
+}
+
+/// What the Liberty writer needs of a cell, from its tables. A combinational input takes
+/// its capacitance from its timed arcs. A flip-flop's D has no timed arc, so each input
+/// of a sequential cell takes it from all of its groups, timed and hidden.
+pub fn cell_model(cell: &Cell, name: String, area: f64, vdd: f64, tables: Vec<ArcTables>) -> Result<CellModel> {
+    let sequential = cell.ff.is_some();
     let mut capacitance = BTreeMap::new();
-    for input in &setup.cell.inputs {
-        let arcs: Vec<&ArcTables> = tables.iter().filter(|tables| !tables.arc.is_hidden() && tables.arc.input == *input).collect();
+    for input in &cell.inputs {
+        let arcs: Vec<&ArcTables> = tables.iter().filter(|tables| tables.arc.input == *input && (sequential || !tables.arc.is_hidden())).collect();
         if arcs.is_empty() {
-            bail!("{} input {input} has no timed arc to take its capacitance from", setup.cell.name);
+            let source = if sequential { "group" } else { "timed arc" };
+            bail!("{} input {input} has no {source} to take its capacitance from", cell.name);
         }
-        capacitance.insert(input.clone(), table::pin_capacitance(&arcs, setup.corner.vdd)?);
+        capacitance.insert(input.clone(), table::pin_capacitance(&arcs, vdd)?);
     }
     let max_capacitance = tables
         .iter()
@@ -160,16 +169,20 @@ fn model(setup: &Setup, tables: Vec<ArcTables>) -> Result<CellModel> {
         .map(|tables| *tables.grid.loads.last().unwrap())
         .reduce(f64::min)
         .context("no timed arc")?;
+
+    // a flip-flop's output is its state, which Yosys's dfflibmap matches by name
+    let function = if sequential { cell.function.clone() } else { format!("({})", cell.function) };
     Ok(CellModel {
-        name: setup.kit.cell_name(&setup.cell.name),
-        area: setup.area,
-        function: format!("({})", setup.cell.function),
-        inputs: setup.cell.inputs.clone(),
-        output: setup.cell.output.clone(),
+        name,
+        area,
+        function,
+        inputs: cell.inputs.clone(),
+        output: cell.output.clone(),
         capacitance,
         max_capacitance,
         max_transition: LAST_SLEW,
         tables,
+        ff: cell.ff.clone(),
     })
 }
 
@@ -232,7 +245,9 @@ pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, 
             identity: Some(identity.clone()),
         };
         let path = library_path(plan, &kit, &tag);
-        liberty::write(&path, &library)?;
+        for clear in liberty::write(&path, &library)? {
+            println!("{kit}/{tag} {clear}");
+        }
         written.push(path);
     }
     Ok((written, left_out))
@@ -628,5 +643,78 @@ mod tests {
         let moved = text.replace("cells = ", &format!("kits = \"{}\"\ncells = ", folder.join("kits").display()));
         assert_ne!(digest("models", moved), first);
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// Tables of every arc of a cell of cells.toml on two slews, at two loads (one for
+    /// hidden power), in which arc k's input charge over 1.8 V is k + 1 fF on its rising
+    /// table edge and k + 1.5 fF on its falling one.
+    fn charged(name: &str) -> (Cell, Vec<ArcTables>) {
+        let cells = CellsFile::load(Path::new("cells.toml")).unwrap();
+        let cell = cells.get(name).unwrap().clone();
+        let mut tables = Vec::new();
+        for (k, arc) in cell.arcs().unwrap().into_iter().enumerate() {
+            let loads = if arc.is_hidden() { vec![0.5e-15] } else { vec![0.5e-15, 20e-15] };
+            let grid = crate::simulation::store::Grid { slews: vec![10e-12, 1.5e-9], loads };
+            let rows = |rising: bool| {
+                if !arc.edges().contains(&rising) {
+                    return Vec::new();
+                }
+                let capacitance = k as f64 + if rising { 1.0 } else { 1.5 };
+                let figures = table::Figures { delay: Some(1e-10), transition: Some(1e-10), energy: 1e-15, input_charge: capacitance * 1e-15 * 1.8 };
+                vec![vec![figures; grid.loads.len()]; grid.slews.len()]
+            };
+            tables.push(ArcTables { arc: arc.clone(), grid: grid.clone(), rise: rows(true), fall: rows(false) });
+        }
+        (cell, tables)
+    }
+
+    fn refused(cell: &Cell, name: &str, tables: Vec<ArcTables>) -> String {
+        match cell_model(cell, name.into(), 1.0, 1.8, tables) {
+            Ok(_) => panic!("{name} was modelled"),
+            Err(error) => error.to_string(),
+        }
+    }
+
+    fn capacitance(model: &CellModel, pin: &str) -> (f64, f64) {
+        let (rise, fall) = model.capacitance[pin];
+        (rise * 1e15, fall * 1e15)
+    }
+
+    #[test]
+    fn a_flip_flop_takes_its_pin_capacitance_from_every_group() {
+        // CLK rises in its hidden arcs 0, 2, 3 and 4 (1, 3, 4 and 5 fF) and on both table
+        // edges of its clock arc 6 (7 and 7.5 fF), so the median of the twelve is 4.5 fF.
+        // It falls in the hidden arcs 0 to 5, 1.5 to 6.5 fF, median 4 fF.
+        let (cell, tables) = charged("dfrtp_1");
+        let model = cell_model(&cell, "sky130_fd_sc_hd__dfrtp_1".into(), 25.024, 1.8, tables.clone()).unwrap();
+        let (rise, fall) = capacitance(&model, "CLK");
+        assert!((rise - 4.5).abs() < 1e-9 && (fall - 4.0).abs() < 1e-9, "{rise} {fall}");
+
+        // D has hidden arcs 7 to 10 alone, 8 to 11 fF rising and 8.5 to 11.5 fF falling
+        let (rise, fall) = capacitance(&model, "D");
+        assert!((rise - 9.5).abs() < 1e-9 && (fall - 10.0).abs() < 1e-9, "{rise} {fall}");
+        assert_eq!(model.function, "IQ");
+        assert_eq!(model.ff, cell.ff);
+        assert!((model.max_capacitance - 20e-15).abs() < 1e-27);
+
+        // an input with no group at all
+        let without: Vec<ArcTables> = tables.into_iter().filter(|tables| tables.arc.input != "D").collect();
+        let error = refused(&cell, "sky130_fd_sc_hd__dfrtp_1", without);
+        assert!(error.contains("dfrtp_1 input D has no group to take its capacitance from"), "{error}");
+    }
+
+    #[test]
+    fn a_combinational_cell_takes_its_pin_capacitance_from_timed_arcs() {
+        // A1 is timed in arc 2 alone, 3 fF rising and 3.5 fF falling; with its hidden arcs
+        // 0, 1 and 3 the medians would be 2.5 and 3 fF
+        let (cell, tables) = charged("a21oi_2");
+        let model = cell_model(&cell, "sky130_fd_sc_hd__a21oi_2".into(), 7.5, 1.8, tables.clone()).unwrap();
+        let (rise, fall) = capacitance(&model, "A1");
+        assert!((rise - 3.0).abs() < 1e-9 && (fall - 3.5).abs() < 1e-9, "{rise} {fall}");
+        assert_eq!((model.function.as_str(), model.ff.is_none()), ("(!((A1&A2)|B1))", true));
+
+        let hidden: Vec<ArcTables> = tables.into_iter().filter(|tables| tables.arc.input != "A1" || tables.arc.is_hidden()).collect();
+        let error = refused(&cell, "sky130_fd_sc_hd__a21oi_2", hidden);
+        assert!(error.contains("a21oi_2 input A1 has no timed arc to take its capacitance from"), "{error}");
     }
 }
