@@ -764,13 +764,13 @@ mod tests {
     }
 
     /// Delay of a clear state, in ps, linear in slew (ps) and load (fF), so that each
-    /// grid interpolates it exactly. !CLK&D overtakes !CLK&!D past 25 fF, CLK&!D leads
-    /// it below 250 ps, and CLK&D trails everywhere.
+    /// grid interpolates it exactly. CLK&!D is overtaken by !CLK&D past 25 fF and by
+    /// !CLK&!D below 250 ps, and CLK&D trails everywhere.
     fn clear_delay(state: usize, slew: f64, load: f64) -> f64 {
         match state {
-            0 => 300.0 + 0.10 * slew + 1.0 * load,
+            0 => 305.0 + 0.08 * slew + 1.0 * load,
             1 => 290.0 + 0.10 * slew + 1.4 * load,
-            2 => 305.0 + 0.08 * slew + 1.0 * load,
+            2 => 300.0 + 0.10 * slew + 1.0 * load,
             _ => 250.0 + 0.10 * slew + 0.9 * load,
         }
     }
@@ -889,7 +889,7 @@ mod tests {
         // the templates are those of the tables written, the one-edge clear power tables
         // on their own grids among them, and the clear delays of the other states not
         let templates = |kind: &str| -> Vec<String> { library.groups.iter().filter(|group| group.name == kind).filter_map(crate::tables::libread::name_of).collect() };
-        assert_eq!(templates("lu_table_template"), ["pirb_delay_3x3"]);
+        assert_eq!(templates("lu_table_template"), ["pirb_delay_3x3", "pirb_delay_4x3"]);
         assert_eq!(templates("power_lut_template"), ["pirb_power_3", "pirb_power_3x3", "pirb_power_3x4", "pirb_power_4x3"]);
 
         // every group with its when and the tables it holds
@@ -943,16 +943,17 @@ mod tests {
             ]
         );
 
-        // the clear group holds the tables of !CLK&!D, whose grid it keeps
+        // the clear group holds the tables of CLK&!D, whose grid it keeps: at 100 ps and
+        // 5 fF a delay of 300 + 10 + 5 ps and a transition of 40 + 20 + 5 + 4 ps
         let timings = crate::tables::libread::timing_groups(cell).unwrap();
         let clear = timings.iter().find(|group| group.related_pin == "RESET_B").unwrap();
         let cell_fall = clear.cell_fall.as_ref().unwrap();
-        assert_eq!(cell_fall.index_2, [0.0005, 0.005, 0.05]);
-        assert!(close(cell_fall.values[1][1], 0.315), "{:?}", cell_fall.values);
-        assert!(close(clear.fall_transition.as_ref().unwrap().values[1][1], 0.049));
+        assert_eq!((cell_fall.index_1.as_slice(), cell_fall.index_2.as_slice()), ([0.01, 0.05, 0.1, 1.5].as_slice(), [0.0005, 0.005, 0.05].as_slice()));
+        assert!(close(cell_fall.values[2][1], 0.315), "{:?}", cell_fall.values);
+        assert!(close(clear.fall_transition.as_ref().unwrap().values[2][1], 0.069));
         assert_eq!(rendered.clear.len(), 1);
         let choice = &rendered.clear[0];
-        assert_eq!((choice.cell.as_str(), choice.pin.as_str(), choice.slowest.state.as_str()), ("sky130_fd_sc_hd__dfrtp_1", "RESET_B", "!CLK&!D"));
+        assert_eq!((choice.cell.as_str(), choice.pin.as_str(), choice.slowest.state.as_str()), ("sky130_fd_sc_hd__dfrtp_1", "RESET_B", "CLK&!D"));
 
         // one figure of each kind: CLK to Q at 100 ps and 50 fF (arc 6), i = 1 and j = 2
         let clock = timings.iter().find(|group| group.related_pin == "CLK").unwrap();
@@ -990,13 +991,13 @@ mod tests {
         let names: Vec<String> = states.iter().map(|tables| tables.arc.side.when()).collect();
         assert_eq!(names, ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]);
 
-        // !CLK&!D is furthest behind at its 10 ps and 50 fF, where it is 300 + 1 + 50 =
+        // CLK&!D is furthest behind at its 10 ps and 50 fF, where it is 300 + 1 + 50 =
         // 351 ps and !CLK&D is 290 + 1 + 70 = 361 ps: 10 ps, 2.77% and 10 / 18.05 of the
-        // bound. CLK&!D leads at 6 of its 12 points, more than any other state, but
-        // trails !CLK&D by 35 ps at 1.5 ns and 50 fF.
+        // bound. !CLK&!D leads at 4 of its 9 points, a larger share than any other state,
+        // but trails !CLK&D by 35 ps at 1.5 ns and 50 fF.
         let forward: Vec<&ArcTables> = states.iter().collect();
         let chosen = slowest(&forward, false).unwrap();
-        assert_eq!((chosen.index, chosen.state.as_str(), chosen.largest, chosen.points), (0, "!CLK&!D", 2, 9));
+        assert_eq!((chosen.index, chosen.state.as_str(), chosen.largest, chosen.points), (2, "CLK&!D", 2, 12));
         let behind = chosen.behind.clone().unwrap();
         assert_eq!(behind.state, "!CLK&D");
         assert!(close(behind.slew, 10e-12) && close(behind.load, 50e-15), "{behind:?}");
@@ -1006,18 +1007,18 @@ mod tests {
         // the same state in the other order
         let reversed: Vec<&ArcTables> = states.iter().rev().collect();
         let again = slowest(&reversed, false).unwrap();
-        assert_eq!((again.index, again.state.as_str()), (3, "!CLK&!D"));
+        assert_eq!((again.index, again.state.as_str()), (1, "CLK&!D"));
         assert_eq!(again.behind, chosen.behind);
 
-        // without !CLK&!D, !CLK&D is chosen: 14.6 ps behind CLK&!D at 10 ps and 0.5 fF,
-        // where CLK&!D is 306.3 ps, 0.95 of the bound
-        let without: Vec<&ArcTables> = states[1..].iter().collect();
+        // without CLK&!D, !CLK&D is chosen: 14.6 ps behind !CLK&!D at 10 ps and 0.5 fF,
+        // where !CLK&!D is 306.3 ps, 0.95 of the bound
+        let without: Vec<&ArcTables> = states.iter().filter(|tables| tables.arc.side.when() != "CLK&!D").collect();
         let next = slowest(&without, false).unwrap();
         assert_eq!(next.state, "!CLK&D");
         assert!((next.behind.unwrap().of_bound - 14.6 / (0.05 * 306.3)).abs() < 1e-9);
 
         let line = ClearTable { cell: "sky130_fd_sc_hd__dfrtp_1".into(), pin: "RESET_B".into(), output: "Q".into(), slowest: chosen }.to_string();
-        let wanted = "sky130_fd_sc_hd__dfrtp_1 RESET_B to Q clear: the tables of !CLK&!D, the slowest state at 2 of its 9 grid points and furthest behind !CLK&D at slew 10.0 ps and load 50.000 fF, by 10.000 ps (2.77%, 0.55 of the bound)";
+        let wanted = "sky130_fd_sc_hd__dfrtp_1 RESET_B to Q clear: the tables of CLK&!D, the slowest state at 2 of its 12 grid points and furthest behind !CLK&D at slew 10.0 ps and load 50.000 fF, by 10.000 ps (2.77%, 0.55 of the bound)";
         assert_eq!(line, wanted);
     }
 
