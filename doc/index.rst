@@ -672,6 +672,10 @@ input's source delivers over the window, divided by the supply. For each input
 it is taken on the lightest-load case of each of its timed arcs at every slew,
 and the median over slews and side states is kept separately for the rising
 input edge (``rise_capacitance``) and the falling one (``fall_capacitance``).
+A flip-flop's D has no timed arc, so every input of a sequential cell takes it
+from all of its groups, the timed ones at their lightest load and the hidden
+ones at their one load of 0.5 fF. Each case is sorted by the input's own
+direction, so both table edges of the clock arc count as rising CLK.
 
 Integration window
 ------------------
@@ -1183,13 +1187,16 @@ baseline that the plan reads from the store are left alone. A library holds:
   others at 0 V,
 * Pirb's templates, ``pirb_delay_RxC`` (``input_net_transition`` by
   ``total_output_net_capacitance``), ``pirb_power_RxC`` and, for hidden power,
-  ``pirb_power_R`` (``input_transition_time``), one per table size,
+  ``pirb_power_R`` (``input_transition_time``), one for each size of table that
+  the library holds, a power group with one table among them,
 * for each cell, ``area`` from the kit's LEF and ``pg_pin`` groups with
   ``pg_type``, ``voltage_name`` and, on well pins,
-  ``physical_connection : device_layer``,
-* input pins with ``direction``, ``related_power_pin``, ``related_ground_pin``,
-  ``capacitance`` (the mean of rise and fall), ``rise_capacitance``,
-  ``fall_capacitance``, ``max_transition`` and their hidden power,
+  ``physical_connection : device_layer``, and for a sequential cell its ``ff``
+  group (see Flip-flop below),
+* input pins with ``direction``, ``clock : true`` on a flip-flop's clock,
+  ``related_power_pin``, ``related_ground_pin``, ``capacitance`` (the mean of
+  rise and fall), ``rise_capacitance``, ``fall_capacitance``,
+  ``max_transition`` and their hidden power,
 * the output pin with ``direction``, ``function``, the related pins,
   ``max_capacitance``, ``max_transition``, and the timing and internal power of
   each arc.
@@ -1238,6 +1245,106 @@ and are indexed by input slew alone.
 ``max_capacitance`` is the last load index of the cell's timed arcs (the
 smallest, should they differ). ``max_transition`` is 1.5 ns on every pin, the
 last slew index.
+
+Flip-flop
+---------
+
+dfrtp_1 is written with the ``ff`` group that ``cells.toml`` gives it, as
+``ff (IQ, IQ_N)`` with ``clocked_on : "CLK"``, ``next_state : "D"`` and
+``clear : "!RESET_B"``. CLK carries ``clock : true``, and Q's function is
+``"IQ"`` without the parentheses of a combinational function, because Yosys's
+``dfflibmap`` matches the output to the state by its text and leaves the
+flip-flops unmapped for ``"(IQ)"``. The cell's groups follow from the arcs that
+Pirb enumerates from the ``ff`` group:
+
+.. list-table:: Groups of dfrtp_1
+   :header-rows: 1
+   :widths: 10 26 12 24 28
+
+   * - pin
+     - group
+     - related pin
+     - ``when``
+     - tables
+   * - CLK
+     - ``internal_power``, one per hidden state (six)
+     - none
+     - D and RESET_B, and Q where a rising CLK could move Q
+       (``!D&RESET_B&Q``)
+     - ``rise_power`` and ``fall_power``, or ``fall_power`` alone where a
+       rising CLK would toggle Q
+   * - D
+     - ``internal_power``, four
+     - none
+     - CLK and RESET_B
+     - ``rise_power``, ``fall_power``
+   * - RESET_B
+     - ``internal_power``, four
+     - none
+     - CLK, D and ``!Q``
+     - ``rise_power``, ``fall_power``
+   * - Q
+     - ``timing``, ``rising_edge``, ``non_unate``
+     - CLK
+     - none
+     - ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+   * - Q
+     - ``internal_power``
+     - CLK
+     - none
+     - ``rise_power``, ``fall_power``
+   * - Q
+     - ``timing``, ``clear``, ``positive_unate``
+     - RESET_B
+     - none
+     - ``cell_fall`` and ``fall_transition`` of one state of CLK and D
+   * - Q
+     - ``internal_power``, one per state of CLK and D (four)
+     - RESET_B
+     - CLK and D
+     - ``fall_power``
+
+A group holds a table for each table edge that its arc has, and no other. A
+flip-flop's groups carry no ``sdf_cond``, since its timing groups have no
+``when`` and the ``when`` of its power groups may name Q. A table edge that the
+arc has but the tables lack stops the library with the cell and the group, for
+example ``writing sky130_fd_sc_hd__dfrtp_1: the timing group of Q related to
+CLK: cell_fall: CLK:Q:- has no table of that edge``.
+
+The clear timing group has no ``when``, so its delay must be that of the slowest
+state of CLK and D at each grid point, within the bound of signoff's arcs check
+(5% or 2 ps). The four clear arcs are refined separately and each has its own
+grid, so the group takes both tables of one state, chosen as follows. Each
+state is judged at its own grid points against the other three, which are
+interpolated there from their own tables. At each point the gap to the slowest
+of them is divided by the bound at that point (5% of the slower delay or 2 ps,
+whichever is larger), and the state whose largest share is least is written. A tie goes to the state that is the slowest at the larger share of its
+points, and then to the first in the order of the arcs. A state whose grid does
+not reach a point of another fails the library. The least share is chosen,
+rather than the state that is the slowest at the most points, because such a
+state can trail another by more than the bound where it is not the slowest.
+
+``pirb run`` and ``pirb liberty`` print one line for each clear group written:
+
+.. code-block:: text
+
+   KIT/TAG CELL RESET_B to Q clear: the tables of STATE, the slowest state at N of
+   its M grid points and furthest behind OTHER at slew S ps and load L fF, by G ps
+   (P%, F of the bound)
+
+The line ends with ``past the bound`` where F exceeds 1, and reads "the slowest
+state at each of its M grid points" where no state is ahead.
+
+The writer is tested on hand-made tables of every arc that ``cells.toml`` gives
+dfrtp_1, with clear states whose delays cross on four different grids. The
+rendered library is read back with liberty-io and its groups, ``when``
+conditions, tables, templates, chosen state and one figure of each kind are
+compared with the numbers put in. The mapping check's own steps (see Mapping
+and SDF) map ``tests/cases/flip_flop_clear.v``, a two-bit register with an
+active-low asynchronous clear, to the same library with ``dfflibmap``
+(``tests/cases/flip_flop_map.ys``) and time it in OpenSTA. A warning, a
+flip-flop left unmapped or a CLK to Q delay more than 0.001 ps from the
+bilinear figure worked by hand fails the test.
 
 Diff
 ====
