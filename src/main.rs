@@ -326,16 +326,18 @@ fn cells(file: &Path) -> Result<()> {
     let cells = CellsFile::load(file)?;
     for cell in &cells.cell {
         println!("{} ({}): {} = {}", cell.name, cell.class, cell.output, cell.function);
-        if cell.class != "combinational" {
-            println!("  no arcs: class {} is not enumerated, and a plan that names the cell is refused", cell.class);
-            continue;
+        if let Some(ff) = &cell.ff {
+            println!("  ff {}: clocked_on {}, next_state {}, clear {}", ff.state, ff.clocked_on, ff.next_state, ff.clear);
         }
         for arc in cell.arcs()? {
             let when = arc.side.when();
             let when = if when.is_empty() { "always".to_string() } else { when };
+            let edges: Vec<&str> = arc.edges().iter().map(|rising| pirb::simulation::cases::edge_name(*rising)).collect();
+            let edges = if arc.is_clocked() { format!(", {}", edges.join(" and ")) } else { String::new() };
             match &arc.sense {
+                Some(sense) if arc.is_clocked() => println!("  arc    {} -> {} {} when {when} ({sense:?}{edges})", arc.input, arc.output, arc.timing_type.liberty()),
                 Some(sense) => println!("  arc    {} -> {} when {when} ({sense:?})", arc.input, arc.output),
-                None => println!("  hidden {} when {when} (output held {})", arc.input, u8::from(arc.output_when_still == Some(true))),
+                None => println!("  hidden {} when {when} (output held {}{edges})", arc.input, u8::from(arc.output_when_still == Some(true))),
             }
         }
     }
