@@ -2562,12 +2562,16 @@ that the rule prevents (see the design review, P2 and P5).
 
    * - part
      - rule
-   * - dfrtp_1 and its hidden power
-     - A hidden-power group for an edge that can switch Q (a rising CLK, a
-       falling RESET_B) carries Q's prior state in its ``when``, for a rising CLK
-       D equal to Q, so that a power tool does not count the clock's own energy
-       twice on an edge that toggles Q. OpenSTA's power of one toggling
-       flip-flop is compared with ngspice.
+   * - the toggling flip-flop
+     - OpenSTA's internal power of one dfrtp_1, with CLK at a fixed period and D
+       changing so that Q toggles on every other clock edge, is compared with
+       ngspice's supply charge less the load's CV2 over whole cycles. This is the
+       check of the booking in which the hidden CLK groups name Q's prior state
+       (P2).
+   * - constraints, and the counter
+     - Setup, hold, recovery, removal and pulse width of dfrtp_1, and
+       ``synth/counter.v`` mapped through ``dfflibmap`` and timed with them, with
+       its SDF read back.
    * - shards
      - ``pirb plan --shards`` writes the baseline's grids into each shard's plan
        and keeps every case of one arc in one shard, so that the diff's points
