@@ -730,6 +730,14 @@ plus ten output slews before it (``CONDITIONING_GAP``) and is held to the settle
 rule, and so is each measured edge, which is allowed 50 ns plus ten output slews
 as a combinational edge is.
 
+The breakpoints that step the output's edge finely last 1 ns longer for a
+flip-flop (``CLOCKED_DELAY``), because CLK to Q takes 300 to 600 ps at light
+loads, against tens of ps through a combinational cell. Without them Q's edge was
+stepped at up to 20 ps, and at 0.5 fF the fall transition of CLK to Q read
+between 32.2 ps and 35.0 ps from one slew to the next below 200 ps. With them it
+reads 29.956 ps to 29.957 ps at the six slews from 10 ps to 25.7 ps that were run
+again (the cases of ``tests/clocked.rs``'s plan, run through the Runner).
+
 A flip-flop's transient steps no more than 20 ps (``CLOCKED_TAIL_STEP``), where a
 combinational one steps up to 500 ps once its edges are past. With 500 ps steps
 the trapezoidal rule left the supply current of the extracted hd dfrtp_1 off by

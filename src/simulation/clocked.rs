@@ -21,6 +21,11 @@ pub const HIDDEN_OUTPUT_SLEW: f64 = 100e-12;
 /// moves the edge's charge by about 2 %. At 20 ps the charge is within 0.2 % of its value
 /// at 5 ps and 10 ps.
 pub const CLOCKED_TAIL_STEP: f64 = 20e-12;
+/// Time beyond the combinational breakpoint window over which the output's edge is
+/// stepped finely. CLK to Q takes 300 to 600 ps at light loads, against tens of ps for a
+/// combinational cell, and with Q's edge outside the fine window its 20 % to 80 % time
+/// moved by up to 3 ps from one slew to the next at 0.5 fF.
+pub const CLOCKED_DELAY: f64 = 1e-9;
 /// Time from the last edge before a measured window to the window, beyond ten output
 /// slews. At the 20 ps step the supply's tail falls below the settle current within
 /// about 15 ns, and the transient runs on that step for the whole gap.
@@ -255,7 +260,7 @@ impl Setup {
             let ramp = item.end - item.start;
             ((ramp.min(expected) / cases::STEPS_PER_EDGE).clamp(cases::RAMP_STEP_MIN, cases::STEP_MAX), (expected / cases::STEPS_PER_EDGE).clamp(cases::STEP_MIN, cases::STEP_MAX))
         };
-        let after = (cases::BREAK_SLEWS * expected).max(cases::BREAK_AFTER);
+        let after = (cases::BREAK_SLEWS * expected).max(cases::BREAK_AFTER) + CLOCKED_DELAY;
         let marked = [(cases::PRIOR_BREAK, cases::PRIOR_OUTPUT_BREAK), (cases::RAMP_BREAK, cases::OUTPUT_BREAK), (cases::SECOND_BREAK, cases::SECOND_OUTPUT_BREAK)];
         let windows: Vec<Option<&Timed>> = vec![Some(conditioning), timed.get(first_measured), timed.get(first_measured + 1)];
         for ((ramp_source, output_source), item) in marked.iter().zip(windows) {
