@@ -239,8 +239,8 @@ pub fn write_libraries(plan: &Plan, setups: &[Setup], done: Vec<Characterised>, 
 }
 
 /// The SHA-256 of a canonical form of what the plan's grids and libraries follow from:
-/// its jobs, its limits, the option sets that its jobs use and the model file of each
-/// model set they use, as the kit file gives it. Each run records it.
+/// its jobs, its limits and its cells' own limits, the option sets that its jobs use and
+/// the model file of each model set they use, as the kit file gives it. Each run records it.
 pub fn plan_digest(plan: &Plan) -> Result<String> {
     let mut jobs = plan.jobs.clone();
     jobs.sort();
@@ -269,7 +269,12 @@ pub fn plan_digest(plan: &Plan) -> Result<String> {
             })
         })
         .collect();
-    let canonical = serde_json::json!({ "jobs": jobs, "limits": plan.file.limits, "options": options, "models": models });
+    let mut canonical = serde_json::json!({ "jobs": jobs, "limits": plan.file.limits, "options": options, "models": models });
+
+    // a plan without cells' own limits keeps the digest it had before they existed
+    if !plan.file.cell_limits.is_empty() {
+        canonical["cell_limits"] = serde_json::to_value(&plan.file.cell_limits)?;
+    }
     Ok(crate::simulation::key::sha256(canonical.to_string().as_bytes()))
 }
 
@@ -618,6 +623,20 @@ mod tests {
         ] {
             assert!(text.contains(from), "{name}");
             assert_ne!(digest(name, text.replace(from, to)), first, "{name}");
+        }
+
+        // a cell's own limits, each value of them, and no digest of their own while the plan has none
+        let capped = |table: &str| text.replace("[options.default]", &format!("{table}\n\n[options.default]"));
+        assert_eq!(digest("empty_caps", capped("[cell_limits]")), first);
+        let caps = digest("caps", capped("[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 5\nrefine_rounds = 0"));
+        assert_ne!(caps, first);
+        for (name, table) in [
+            ("caps_first", "[cell_limits.inv_8]\nfirst_points = 4\naxis_points = 5\nrefine_rounds = 0"),
+            ("caps_axis", "[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 6\nrefine_rounds = 0"),
+            ("caps_rounds", "[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 5\nrefine_rounds = 1"),
+        ] {
+            let changed = digest(name, capped(table));
+            assert!(changed != caps && changed != first, "{name}");
         }
 
         // the model file that a kit file gives a model set

@@ -113,6 +113,26 @@ pub struct Limits {
     pub refine_rounds: usize,
     pub axis_points: usize,
     pub chunk_seconds: f64,
+    /// Points per axis of the first grid, which only a cell's own limits change.
+    #[serde(skip, default = "default_first_points")]
+    pub first_points: usize,
+    /// Whether the job runs under its cell's own limits, whose grid is judged after its
+    /// last round of splitting as well.
+    #[serde(skip)]
+    pub capped: bool,
+}
+
+fn default_first_points() -> usize {
+    crate::tables::grid::FIRST_POINTS
+}
+
+/// A cell's own caps on its grids, each in place of the plan's limit of the same name.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellLimits {
+    pub first_points: Option<usize>,
+    pub axis_points: Option<usize>,
+    pub refine_rounds: Option<usize>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -146,8 +166,24 @@ pub struct PlanFile {
     pub sweep: SweepSteps,
     pub options: BTreeMap<String, OptionSet>,
     pub limits: Limits,
+    #[serde(default)]
+    pub cell_limits: BTreeMap<String, CellLimits>,
     #[serde(default, rename = "pair")]
     pub pairs: Vec<Pair>,
+}
+
+impl PlanFile {
+    /// The limits of a cell's jobs: the plan's own, with the cell's caps in their place.
+    pub fn limits_of(&self, cell: &str) -> Limits {
+        let mut limits = self.limits.clone();
+        if let Some(own) = self.cell_limits.get(cell) {
+            limits.first_points = own.first_points.unwrap_or(limits.first_points);
+            limits.axis_points = own.axis_points.unwrap_or(limits.axis_points);
+            limits.refine_rounds = own.refine_rounds.unwrap_or(limits.refine_rounds);
+            limits.capped = true;
+        }
+        limits
+    }
 }
 
 /// A changed tag and the baseline tag that the diff compares it with. A changed tag
@@ -279,6 +315,7 @@ impl Plan {
             }
         }
         check_pairs(&file.pairs, &jobs).with_context(|| format!("plan {}", path.display()))?;
+        check_cell_limits(&file, &jobs).with_context(|| format!("plan {}", path.display()))?;
         Ok(Plan { file, sweep, jobs, converted: PathBuf::from(crate::kits::kit::CONVERTED) })
     }
 
@@ -298,6 +335,27 @@ fn check_values(file: &PlanFile) -> Result<()> {
     }
     if !(file.limits.chunk_seconds > 0.0) {
         bail!("limits.chunk_seconds is {}, and must be above zero", file.limits.chunk_seconds);
+    }
+    Ok(())
+}
+
+fn check_cell_limits(file: &PlanFile, jobs: &[Job]) -> Result<()> {
+    for (cell, own) in &file.cell_limits {
+        if !jobs.iter().any(|job| job.cell == *cell) {
+            bail!("cell_limits.{cell} names no cell of the sweep");
+        }
+        let limits = file.limits_of(cell);
+        if limits.first_points < 2 {
+            bail!("cell_limits.{cell}.first_points is {}, below the 2 points that an axis needs", limits.first_points);
+        }
+        if limits.axis_points < limits.first_points {
+            let axis = if own.axis_points.is_some() { format!("cell_limits.{cell}.axis_points") } else { "limits.axis_points".to_string() };
+            let first = match own.first_points {
+                Some(points) => format!("cell_limits.{cell}.first_points of {points}"),
+                None => format!("the {} points of the first grid", limits.first_points),
+            };
+            bail!("{axis} is {}, below {first}", limits.axis_points);
+        }
     }
     Ok(())
 }
@@ -431,6 +489,94 @@ mod tests {
 
         let error = refusal(&folder, "no_cells", "cell = [\"inv_8\", \"a21oi_2\"]", "cell = []");
         assert!(error.ends_with(", sweep.new: sweep variable cell has no values"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// A copy of plan_two_kits.toml with a table of a cell's own limits after its limits.
+    fn with_cell_limits(folder: &Path, name: &str, table: &str) -> (PathBuf, Result<Plan>) {
+        load_changed(folder, name, "chunk_seconds = 60", &format!("chunk_seconds = 60\n\n{table}"))
+    }
+
+    #[test]
+    fn cell_limits_past_their_limits_are_refused() {
+        let folder = std::env::temp_dir().join(format!("pirb-plan-cell-limits-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let refused = |name: &str, table: &str| {
+            let (path, plan) = with_cell_limits(&folder, name, table);
+            let error = format!("{:#}", plan.err().unwrap_or_else(|| panic!("{table} was accepted")));
+            assert!(error.starts_with(&format!("plan {}", path.display())), "{error}");
+            error
+        };
+        let accepted = |name: &str, table: &str| with_cell_limits(&folder, name, table).1.unwrap_or_else(|error| panic!("{table}: {error:#}"));
+
+        // an axis needs two points
+        let error = refused("first_1", "[cell_limits.inv_8]\nfirst_points = 1\naxis_points = 2");
+        assert!(error.ends_with(": cell_limits.inv_8.first_points is 1, below the 2 points that an axis needs"), "{error}");
+        accepted("first_2", "[cell_limits.inv_8]\nfirst_points = 2\naxis_points = 2");
+
+        // the cap on an axis is no smaller than its first grid, whichever limit sets each
+        let error = refused("axis_4", "[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 4");
+        assert!(error.ends_with(": cell_limits.inv_8.axis_points is 4, below cell_limits.inv_8.first_points of 5"), "{error}");
+        accepted("axis_5", "[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 5");
+        let error = refused("axis_6", "[cell_limits.inv_8]\naxis_points = 6");
+        assert!(error.ends_with(": cell_limits.inv_8.axis_points is 6, below the 7 points of the first grid"), "{error}");
+        accepted("axis_7", "[cell_limits.inv_8]\naxis_points = 7");
+        let error = refused("first_17", "[cell_limits.inv_8]\nfirst_points = 17");
+        assert!(error.ends_with(": limits.axis_points is 16, below cell_limits.inv_8.first_points of 17"), "{error}");
+        accepted("first_16", "[cell_limits.inv_8]\nfirst_points = 16");
+
+        // a cell that no job has, a key of no limit and a value that is no count
+        let error = refused("no_cell", "[cell_limits.dfrtp_1]\nrefine_rounds = 0");
+        assert!(error.ends_with(": cell_limits.dfrtp_1 names no cell of the sweep"), "{error}");
+        let error = refused("no_key", "[cell_limits.inv_8]\nfirst_point = 5");
+        assert!(error.contains("unknown field `first_point`"), "{error}");
+        let error = refused("negative", "[cell_limits.inv_8]\nrefine_rounds = -1");
+        assert!(error.contains("refine_rounds"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_cell_limit_replaces_the_plan_limit_for_that_cell_alone() {
+        let folder = std::env::temp_dir().join(format!("pirb-plan-cell-caps-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let (_, plan) = with_cell_limits(&folder, "capped", "[cell_limits.inv_8]\nfirst_points = 5\naxis_points = 5\nrefine_rounds = 0");
+        let plan = plan.unwrap();
+        let inv_8 = plan.file.limits_of("inv_8");
+        assert_eq!((inv_8.first_points, inv_8.axis_points, inv_8.refine_rounds, inv_8.capped), (5, 5, 0, true));
+        assert_eq!((inv_8.max_points, inv_8.load_search_rounds, inv_8.chunk_seconds), (50000, 8, 60.0));
+        let other = plan.file.limits_of("a21oi_2");
+        assert_eq!((other.first_points, other.axis_points, other.refine_rounds, other.capped), (7, 16, 6, false));
+
+        // a cap on one limit leaves the others to the plan
+        let (_, plan) = with_cell_limits(&folder, "rounds", "[cell_limits.inv_8]\nrefine_rounds = 2");
+        let inv_8 = plan.unwrap().file.limits_of("inv_8");
+        assert_eq!((inv_8.first_points, inv_8.axis_points, inv_8.refine_rounds, inv_8.capped), (7, 16, 2, true));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_plan_without_cell_limits_is_read_as_before() {
+        let plan = Plan::load(Path::new("tests/cases/plan_two_kits.toml")).unwrap();
+        assert!(plan.file.cell_limits.is_empty());
+        for job in &plan.jobs {
+            let limits = plan.file.limits_of(&job.cell);
+            assert_eq!(format!("{limits:?}"), format!("{:?}", plan.file.limits));
+            assert_eq!((limits.first_points, limits.capped), (crate::tables::grid::FIRST_POINTS, false));
+        }
+
+        // the limits enter the plan's digest as they always have, the digest is the one
+        // that pirb gave this plan before cells had limits of their own, and a first_points
+        // of the plan's own is no key
+        let text = serde_json::to_string(&plan.file.limits).unwrap();
+        assert_eq!(text, r#"{"max_points":50000,"load_search_rounds":8,"refine_rounds":6,"axis_points":16,"chunk_seconds":60.0}"#);
+        assert_eq!(crate::flow::plan_digest(&plan).unwrap(), "42fb6d977ea5db407b59594b2e415f96d96a204ad5b60b71419771d293d613c8");
+        let folder = std::env::temp_dir().join(format!("pirb-plan-no-caps-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let error = format!("{:#}", load_changed(&folder, "plan_first", "axis_points = 16", "axis_points = 16\nfirst_points = 5").1.err().unwrap());
+        assert!(error.contains("unknown field `first_points`"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

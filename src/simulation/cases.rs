@@ -171,7 +171,7 @@ impl Setup {
             measurement: key::measurement_version().to_string(),
             files: key::files_digest(&reads)?,
         };
-        Ok(Setup { job: job.clone(), kit, corner, header, cell, arcs, area, deck_text, session, options, limits: plan.file.limits.clone(), netlist })
+        Ok(Setup { job: job.clone(), kit, corner, header, cell, arcs, area, deck_text, session, options, limits: plan.file.limits_of(&job.cell), netlist })
     }
 
     fn source_names(kit: &Kit, cell: &Cell) -> Vec<String> {

@@ -4,6 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::simulation::cases::{Point, Setup, LAST_SLEW};
 use crate::kits::cells::Arc;
+use crate::kits::sweep::Limits;
 use crate::simulation::run::{Request, Runner};
 use crate::simulation::store::Grid;
 use crate::tables::table::{self, ArcTables, Figures};
@@ -282,22 +283,61 @@ fn insert_sorted(axis: &mut Vec<f64>, value: f64) {
     }
 }
 
-/// First pass on seven points per axis, then midpoints and splits until every centre is
-/// met or an axis is full. Only the jobs that build a library are characterised.
+/// An arc's first grid: the job's first points per axis, slews from 10 ps to 1.5 ns and
+/// loads from 0.5 fF to the load limit, or the one load of hidden power.
+pub fn first_grid(arc: &Arc, limits: &Limits, load_limit: f64) -> Grid {
+    let slews = first_slews(limits.first_points);
+    let loads = if arc.is_hidden() { vec![FIRST_LOAD] } else { geometric(FIRST_LOAD, load_limit, limits.first_points) };
+    Grid { slews, loads }
+}
+
+/// The slews of a first grid. Each power of the ratio is taken with powf, because the
+/// seven slews of earlier runs came out that way while their count was a constant, and
+/// the last bit of a slew is part of its case key.
+pub fn first_slews(count: usize) -> Vec<f64> {
+    let ratio = (LAST_SLEW / FIRST_SLEW).powf(1.0 / (count - 1) as f64);
+    (0..count).map(|index| if index == count - 1 { LAST_SLEW } else { FIRST_SLEW * ratio.powf(index as f64) }).collect()
+}
+
+/// What a job does in a round of refinement.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Work {
+    /// simulate, judge the centres and split where they miss
+    Split,
+    /// simulate and judge, with a miss kept as it is
+    Judge,
+    /// simulate the points that the last split added, and judge nothing
+    Simulate,
+    Done,
+}
+
+/// A job splits in its first `refine_rounds` rounds and simulates what the last split
+/// added in the next. Under its cell's own limits, that last grid is judged as well, so
+/// that a cell with no rounds of splitting is still judged on its first grid.
+pub fn work(limits: &Limits, round: usize) -> Work {
+    match round.cmp(&limits.refine_rounds) {
+        std::cmp::Ordering::Less => Work::Split,
+        std::cmp::Ordering::Equal if limits.capped => Work::Judge,
+        std::cmp::Ordering::Equal => Work::Simulate,
+        std::cmp::Ordering::Greater => Work::Done,
+    }
+}
+
+/// First pass on each job's first points per axis, then midpoints and splits until every
+/// centre is met, an axis is full or the job's rounds are spent. Only the jobs that build
+/// a library are characterised.
 pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Characterised>> {
     let rounds = setups.iter().map(|setup| setup.limits.load_search_rounds).max().unwrap_or(0);
     let limits = search_loads(runner, setups, rounds)?;
 
-    let slews = geometric(FIRST_SLEW, LAST_SLEW, FIRST_POINTS);
     let mut states = Vec::new();
     for (index, setup) in setups.iter().enumerate() {
         let Some((load_limit, _)) = &limits[index] else { continue };
         for arc in &setup.arcs {
-            let loads = if arc.is_hidden() { vec![FIRST_LOAD] } else { geometric(FIRST_LOAD, *load_limit, FIRST_POINTS) };
             states.push(ArcState {
                 setup: index,
                 arc: arc.clone(),
-                grid: Grid { slews: slews.clone(), loads },
+                grid: first_grid(arc, &setup.limits, *load_limit),
                 checked: BTreeSet::new(),
                 worst: None,
                 judged: BTreeMap::new(),
@@ -314,6 +354,9 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
         let mut requests = Vec::new();
         for state in &states {
             let setup = &setups[state.setup];
+            if work(&setup.limits, round) == Work::Done {
+                continue;
+            }
             let expected = expected(&state.grid, &state.arc);
             for point in table::grid_points(&state.arc, &state.grid, &expected) {
                 let (spec, row) = setup.case(&point)?;
@@ -333,14 +376,15 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
             }
         }
         answers.extend(runner.execute(setups, requests)?);
-        if round == refine_rounds {
-            break;
-        }
 
         // judge centres
         let mut missed: Vec<Vec<(usize, usize, f64, String)>> = vec![Vec::new(); states.len()];
         for (index, state) in states.iter_mut().enumerate() {
             let setup = &setups[state.setup];
+            let step = work(&setup.limits, round);
+            if !matches!(step, Work::Split | Work::Judge) {
+                continue;
+            }
             let expected = expected(&state.grid, &state.arc);
             let tables = table::assemble(setup, &state.arc, &state.grid, &answers, &expected)?;
             for ((i, s0, s1), (j, l0, l1)) in cells(&state.grid) {
@@ -373,10 +417,22 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
                     state.worst = Some(worst.clone());
                 }
                 state.judged.insert(cell_key((s0, s1), (l0, l1)), worst_spec.clone());
-                if worst.0 > 1.0 {
+                if worst.0 > 1.0 && step == Work::Split {
                     missed[index].push((i, j, worst_spec.0, worst_spec.1));
+                } else if step == Work::Judge && leaves_out(worst_spec.0) && state.left_out.is_none() {
+                    state.left_out = Some(format!(
+                        "{} {}: interpolation misses a midpoint by {:.2} times the specification's bound after the cell's {} rounds of splitting ({})",
+                        setup.job.cell,
+                        state.arc.name(),
+                        worst_spec.0,
+                        setup.limits.refine_rounds,
+                        worst_spec.1,
+                    ));
                 }
             }
+        }
+        if round == refine_rounds {
+            break;
         }
         if missed.iter().all(Vec::is_empty) {
             settled = true;
@@ -464,7 +520,7 @@ pub fn characterise(runner: &mut Runner, setups: &[Setup]) -> Result<Vec<Charact
         if reason.is_none() && !settled {
             let unchecked = cells(&state.grid).iter().any(|((_, s0, s1), (_, l0, l1))| !state.checked.contains(&cell_key((*s0, *s1), (*l0, *l1))));
             if unchecked {
-                reason = Some(format!("{} {}: refinement stopped after {refine_rounds} rounds with centres unjudged", setup.job.cell, state.arc.name()));
+                reason = Some(format!("{} {}: refinement stopped after {} rounds with centres unjudged", setup.job.cell, state.arc.name(), setup.limits.refine_rounds));
             }
         }
         runner.store.save_grid(runner.run, &setup.job, &state.arc.name(), &state.grid, reason.as_deref())?;
@@ -500,6 +556,51 @@ mod tests {
         assert!((next_load(&history).unwrap() - 1490e-15).abs() < 1e-20);
         assert!(next_load(&[(1e-15, 2e-12), (2e-15, 1e-12)]).is_err());
         assert!(next_load(&[(1e-15, 2e-12)]).is_err());
+    }
+
+    fn limits(refine_rounds: usize, first_points: usize, capped: bool) -> Limits {
+        Limits { max_points: 50000, load_search_rounds: 8, refine_rounds, axis_points: 16, chunk_seconds: 60.0, first_points, capped }
+    }
+
+    fn close(axis: &[f64], wanted: &[f64]) -> bool {
+        axis.len() == wanted.len() && axis.iter().zip(wanted).all(|(value, want)| (value / want - 1.0).abs() < 1e-9)
+    }
+
+    #[test]
+    fn a_capped_job_starts_on_its_own_points() {
+        let cells = crate::kits::cells::CellsFile::load(std::path::Path::new("cells.toml")).unwrap();
+        let arcs = cells.get("dfrtp_1").unwrap().arcs().unwrap();
+        let timed = arcs.iter().find(|arc| !arc.is_hidden()).unwrap();
+        let hidden = arcs.iter().find(|arc| arc.is_hidden()).unwrap();
+
+        // 5 points from 10 ps to 1.5 ns step by 150^(1/4), and from 0.5 fF to 50 fF by 100^(1/4)
+        let grid = first_grid(timed, &limits(0, 5, true), 50e-15);
+        let step = 150f64.powf(0.25);
+        assert!(close(&grid.slews, &[10e-12, 10e-12 * step, 10e-12 * step * step, 10e-12 * step.powi(3), 1.5e-9]), "{:?}", grid.slews);
+        assert!(close(&grid.loads, &[0.5e-15, 0.5e-15 * 100f64.sqrt().sqrt(), 5e-15, 5e-15 * 10f64.sqrt(), 50e-15]), "{:?}", grid.loads);
+        assert_eq!((grid.slews[4], grid.loads[4]), (1.5e-9, 50e-15));
+        let grid = first_grid(hidden, &limits(0, 5, true), 50e-15);
+        assert_eq!((grid.slews.len(), grid.loads.clone()), (5, vec![0.5e-15]));
+
+        // a job without its own limits keeps the seven points of earlier runs to the last
+        // bit, here those of the release store's hd nand2_1 at its load limit
+        let grid = first_grid(timed, &limits(6, FIRST_POINTS, false), 1.3905224189748515e-13);
+        let slews = [1e-11, 2.3050581003334937e-11, 5.3132928459130546e-11, 1.224744871391589e-10, 2.8231080866430847e-10, 6.507428163233635e-10, 1.5e-9];
+        let loads = [5e-16, 1.2774326226231434e-15, 3.263668210683685e-15, 8.338232483490883e-15, 2.130306037885449e-14, 5.442644857931854e-14, 1.3905224189748515e-13];
+        assert_eq!((grid.slews.as_slice(), grid.loads.as_slice()), (slews.as_slice(), loads.as_slice()));
+    }
+
+    #[test]
+    fn a_capped_job_is_judged_after_its_last_split() {
+        // the plan's own rounds leave the points of the last split unjudged, as ever
+        let plain: Vec<Work> = (0..9).map(|round| work(&limits(6, 7, false), round)).collect();
+        let mut wanted = vec![Work::Split; 6];
+        wanted.extend([Work::Simulate, Work::Done, Work::Done]);
+        assert_eq!(plain, wanted);
+
+        // a cell's own rounds end with a judged grid, its first one when it has none
+        assert_eq!((0..3).map(|round| work(&limits(0, 5, true), round)).collect::<Vec<_>>(), [Work::Judge, Work::Done, Work::Done]);
+        assert_eq!((0..4).map(|round| work(&limits(2, 5, true), round)).collect::<Vec<_>>(), [Work::Split, Work::Split, Work::Judge, Work::Done]);
     }
 
     fn figures(delay: f64, energy: f64) -> Figures {
