@@ -30,6 +30,8 @@ pub const FINE_STEP: f64 = 1e-12;
 pub const FINE_POINTS_FACTOR: f64 = 2.0;
 pub const CI_CORES: usize = 2;
 pub const CI_BUDGET: f64 = 25.0 * 60.0;
+/// Transients that the flip-flops of the CI plan may run, counted from the plan's run.
+pub const FLIP_FLOP_TRANSIENTS: usize = 1200;
 pub const FOLDER: &str = "build/runs/bench";
 
 /// Session and separate-run cost of one job's sample.
@@ -80,11 +82,25 @@ pub struct PriorCost {
     pub without: f64,
 }
 
+/// A flip-flop job whose 1 ps comparison and separate runs took part of its sample, with
+/// the mean seconds of those cases at 1 ps and at the chosen step.
+#[derive(Clone, Debug)]
+pub struct Partial {
+    pub job: String,
+    pub cases: usize,
+    pub sample: usize,
+    pub fine: f64,
+    pub chosen: f64,
+}
+
 /// Estimated cost of one job of the plan from the cases of its latest run.
 #[derive(Clone, Debug)]
 pub struct Sizing {
     pub job: String,
+    pub flip_flop: bool,
     pub cases: usize,
+    /// Transients of the passing cases, each of which gave one case or a rise and a fall.
+    pub transients: usize,
     pub case_seconds: f64,
     pub sessions: usize,
     pub load_seconds: f64,
@@ -210,6 +226,9 @@ pub struct Summary {
     pub step: Differences,
     pub start: Differences,
     pub prior_costs: Vec<PriorCost>,
+    /// Flip-flop jobs, which are never run from the operating point.
+    pub flip_flops: Vec<String>,
+    pub partial: Vec<Partial>,
     pub run: Option<i64>,
     pub rounds: usize,
     pub sizing: Vec<Sizing>,
@@ -228,7 +247,7 @@ impl Summary {
 
 /// The sample of one arc, chosen by grid position alone: the first, middle and last
 /// points of the diagonal and the first slew at the last load, or for hidden power the
-/// first and last slew at the one load. Each point is taken on both input edges.
+/// first and last slew at the one load. Each point is taken on every table edge of the arc.
 pub fn sample(arc: &Arc, grid: &Grid) -> Result<Vec<Point>> {
     let slews = &grid.slews;
     let loads = &grid.loads;
@@ -253,13 +272,45 @@ pub fn sample(arc: &Arc, grid: &Grid) -> Result<Vec<Point>> {
 
     let expected = grid::expected(grid, arc);
     let mut points = Vec::new();
-    for rising in [true, false] {
+    for rising in arc.edges() {
         for (slew, load) in &unique {
             let (slew, load) = (slews[*slew], loads[*load]);
             points.push(Point { arc: arc.name(), rising, slew, load, expected: expected(slew, load) });
         }
     }
     Ok(points)
+}
+
+/// Whether a job's cell is a flip-flop, whose cases set its state by a sequence.
+pub fn is_flip_flop(arcs: &[Arc]) -> bool {
+    arcs.iter().any(Arc::is_clocked)
+}
+
+/// The points of a job's sample that also run at a 1 ps step and as separate runs: all of
+/// a combinational cell's. A flip-flop's case at 1 ps takes about 40 times as long as at
+/// the chosen step, so for each input it keeps the first slew at the last load of the
+/// input's first timed arc and the first slew of its first hidden-power arc.
+pub fn fine_sample(arcs: &[Arc], points: &[Point]) -> Vec<Point> {
+    if !is_flip_flop(arcs) {
+        return points.to_vec();
+    }
+    let mut inputs: Vec<&str> = Vec::new();
+    for arc in arcs {
+        if !inputs.contains(&arc.input.as_str()) {
+            inputs.push(&arc.input);
+        }
+    }
+    let mut kept = Vec::new();
+    for input in inputs {
+        for hidden in [false, true] {
+            let Some(arc) = arcs.iter().find(|arc| arc.input == input && arc.is_hidden() == hidden) else { continue };
+            let own: Vec<&Point> = points.iter().filter(|point| point.arc == arc.name()).collect();
+            let Some(slew) = own.iter().map(|point| point.slew).min_by(f64::total_cmp) else { continue };
+            let Some(load) = own.iter().filter(|point| point.slew == slew).map(|point| point.load).max_by(f64::total_cmp) else { continue };
+            kept.extend(own.into_iter().filter(|point| point.slew == slew && point.load == load).cloned());
+        }
+    }
+    kept
 }
 
 pub fn sample_job(store: &Store, job: &Job, arcs: &[Arc]) -> Result<Vec<Point>> {
@@ -535,8 +586,12 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
         chosen.push(answers);
     }
 
-    // each point again from the operating point
+    // each point again from the operating point, which a flip-flop never starts from
     for (index, setup) in setups.iter().enumerate() {
+        if is_flip_flop(&setup.arcs) {
+            summary.flip_flops.push(job_label(&setup.job));
+            continue;
+        }
         let mut other_requests = Vec::new();
         let mut pairs = Vec::new();
         for point in &samples[index] {
@@ -566,24 +621,28 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
     }
 
     // separate ngspice -b runs, one at a time
+    let fine_samples: Vec<Vec<Point>> = setups.iter().zip(&samples).map(|(setup, points)| fine_sample(&setup.arcs, points)).collect();
+    if let Some(setup) = setups.iter().zip(&fine_samples).find_map(|(setup, points)| points.is_empty().then_some(setup)) {
+        bail!("the sample of {} has no point to run at 1 ps", job_label(&setup.job));
+    }
     for (index, setup) in setups.iter().enumerate() {
         let label = job_label(&setup.job);
         let mut seconds = 0.0;
-        for (number, point) in samples[index].iter().enumerate() {
+        for (number, point) in fine_samples[index].iter().enumerate() {
             let (spec, _) = setup.case(point)?;
             let lines: Vec<String> = setup.options.commands.iter().chain(&spec.alter).cloned().collect();
             let deck = standalone(&setup.deck_text, &lines, &spec.tran)?;
             let place = folder.join("separate").join(label.replace(' ', "-")).join(format!("{number:03}"));
             seconds += run_separate(&place, &deck, &setup.options.init).with_context(|| describe(setup, point))?;
         }
-        summary.cells[index].separate = Some(seconds / samples[index].len() as f64);
+        summary.cells[index].separate = Some(seconds / fine_samples[index].len() as f64);
     }
 
     // the same sample at a 1 ps step
     for (index, setup) in setups.iter().enumerate() {
         let mut fine_requests = Vec::new();
         let mut pairs = Vec::new();
-        for point in &samples[index] {
+        for point in &fine_samples[index] {
             let (spec, row) = setup.case(point)?;
             let chosen_key = spec.key.clone();
             let (spec, row) = fine_case(setup, spec, row)?;
@@ -591,6 +650,23 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
             fine_requests.push(Request { setup: index, spec, row });
         }
         let fine = runner.execute(&setups, fine_requests).with_context(|| format!("1 ps sessions of {}", job_label(&setup.job)))?;
+        if fine_samples[index].len() < samples[index].len() {
+            let mean = |keys: Vec<&String>| -> Result<f64> {
+                let count = keys.len() as f64;
+                let mut total = 0.0;
+                for key in keys {
+                    total += runner.case_seconds.get(key).copied().with_context(|| format!("a case of {} was not timed", job_label(&setup.job)))?;
+                }
+                Ok(total / count)
+            };
+            summary.partial.push(Partial {
+                job: job_label(&setup.job),
+                cases: fine_samples[index].len(),
+                sample: samples[index].len(),
+                fine: mean(pairs.iter().map(|(_, _, key)| key).collect())?,
+                chosen: mean(pairs.iter().map(|(_, key, _)| key).collect())?,
+            });
+        }
         for (point, chosen_key, fine_key) in pairs {
             let case = describe(setup, point);
             let (chosen_figures, fine_figures) = (figures_of(setup, point, &chosen[index], &chosen_key)?, figures_of(setup, point, &fine, &fine_key)?);
@@ -600,6 +676,27 @@ fn measure(plan_path: &Path, store_path: &Path, folder: &Path, summary: &mut Sum
     }
 
     size(summary, &plan, &setups, &store)
+}
+
+/// Transients of a run's cases, from their keys. The rise and fall of one transient share
+/// its key before the edge.
+pub fn transients(keys: &[String]) -> Result<usize> {
+    let mut found = std::collections::BTreeSet::new();
+    for key in keys {
+        match key.rsplit_once('-') {
+            Some((transient, "rise" | "fall")) if !transient.is_empty() => found.insert(transient),
+            _ => bail!("the case key '{key}' does not end in its edge"),
+        };
+    }
+    Ok(found.len())
+}
+
+/// The transients that the plan's flip-flops ran, and a miss where they pass the budget.
+pub fn flip_flop_budget(sizing: &[Sizing], run: i64) -> (usize, Option<String>) {
+    let total: usize = sizing.iter().filter(|sizing| sizing.flip_flop).map(|sizing| sizing.transients).sum();
+    let miss = (total > FLIP_FLOP_TRANSIENTS)
+        .then(|| format!("the plan's flip-flops ran {total} transients in run {run}, past the budget of {FLIP_FLOP_TRANSIENTS}"));
+    (total, miss)
 }
 
 /// Rounds of simulation that `pirb run` may start for a plan: the load search, the grid
@@ -664,6 +761,12 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store) -> 
         let Some(cases) = counts.get("ok").map(|count| *count as usize) else {
             bail!("run {run} simulated no case of {label}");
         };
+        let keys: Vec<String> = store.read(|connection| {
+            let mut statement = connection.prepare("select key from cases where run = ?1 and kit = ?2 and tag = ?3 and cell = ?4 and status = 'ok'")?;
+            let keys = statement.query_map(params![run, job.kit, job.tag, job.cell], |row| row.get(0))?.collect::<rusqlite::Result<_>>()?;
+            Ok(keys)
+        })?;
+        let transients = transients(&keys).with_context(|| format!("run {run} of {label}"))?;
 
         // a run that took cases from the store counts fewer than a run from scratch
         let mut grids = Vec::new();
@@ -705,7 +808,9 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store) -> 
         })?;
         summary.sizing.push(Sizing {
             job: label,
+            flip_flop: is_flip_flop(&setup.arcs),
             cases,
+            transients,
             case_seconds,
             sessions,
             load_seconds,
@@ -714,6 +819,7 @@ fn size(summary: &mut Summary, plan: &Plan, setups: &[Setup], store: &Store) -> 
             hidden_seconds: hidden_seconds.unwrap_or_default(),
         });
     }
+    summary.misses.extend(flip_flop_budget(&summary.sizing, run).1);
     Ok(())
 }
 
@@ -760,9 +866,10 @@ pub fn render(summary: &Summary) -> String {
     let _ = writeln!(
         text,
         "The sample holds {} cases of the plan: on every timed arc the first, middle and last points of its stored grid's \
-         diagonal and the first slew at the last load, and on every hidden-power arc the first and last slew, each on both \
-         input edges. It was run in worker sessions one job at a time, as separate ``ngspice -b`` processes one at a time, \
-         and in sessions again with a 1 ps maximum step.\n",
+         diagonal and the first slew at the last load, and on every hidden-power arc the first and last slew, each on every \
+         table edge of the arc. It was run in worker sessions one job at a time, as separate ``ngspice -b`` processes one at \
+         a time, and in sessions again with a 1 ps maximum step, the flip-flops' separate and 1 ps runs on part of their \
+         sample (see Time step).\n",
         summary.sample
     );
 
@@ -809,20 +916,46 @@ pub fn render(summary: &Summary) -> String {
         100.0 * STEP_ENERGY_SHARE,
         STEP_ENERGY_FLOOR * 1e15
     );
+    for partial in &summary.partial {
+        let _ = writeln!(
+            text,
+            "For {}, the 1 ps runs and the separate runs took {} of its {} sample cases: for each input, the first slew at the \
+             last load of the input's first timed arc and the first slew of its first hidden-power arc, on each table edge. \
+             These cases took {:.1} s each at 1 ps against {:.2} s at the chosen step, so the whole sample would have taken \
+             about {:.0} minutes more.\n",
+            partial.job,
+            partial.cases,
+            partial.sample,
+            partial.fine,
+            partial.chosen,
+            (partial.sample - partial.cases) as f64 * partial.fine / 60.0
+        );
+    }
 
     // start of the measured edge
     text.push_str(&crate::reports::rst::heading("Preceding edge", '-'));
     let _ = writeln!(
         text,
         "Every edge follows the opposite edge of its input, which must settle before the measured edge starts. Each \
-         sample point was also run from the operating point. On the timed arcs, the table gives each figure after the \
-         opposite edge less the same figure from the operating point, over {} cases, against the time step's bounds, \
-         so that a difference past them is one that the start makes and not the step.\n",
+         sample point of a combinational cell was also run from the operating point. On the timed arcs, the table gives \
+         each figure after the opposite edge less the same figure from the operating point, over {} cases, against the \
+         time step's bounds, so that a difference past them is one that the start makes and not the step.\n",
         summary.start.compared
     );
+    if !summary.flip_flops.is_empty() {
+        let _ = writeln!(
+            text,
+            "The flip-flop jobs ({}) were not run from the operating point, because a flip-flop's edges are never measured \
+             from it. The operating point of a flip-flop can settle in either state, so each of its cases sets the state by a \
+             sequence from the clear.\n",
+            summary.flip_flops.join(", ")
+        );
+    }
     text.push_str(&differences_table(&summary.start, ("within", "moved")));
     text.push('\n');
-    if summary.prior_costs.is_empty() {
+    if summary.prior_costs.is_empty() && !summary.flip_flops.is_empty() {
+        text.push_str("The cost of the preceding edge was not measured, because the plan has no combinational cell.\n\n");
+    } else if summary.prior_costs.is_empty() {
         text.push_str("The cost of the preceding edge was not measured, because the bench stopped before it.\n\n");
     } else {
         let rows: Vec<Vec<String>> = summary
@@ -905,6 +1038,45 @@ pub fn render(summary: &Summary) -> String {
         text.push('\n');
     } else {
         text.push_str("Not estimated, because the bench stopped before it.\n\n");
+    }
+
+    // flip-flop
+    text.push_str(&crate::reports::rst::heading("Flip-flop", '-'));
+    match summary.run {
+        Some(run) => {
+            let flip_flops: Vec<&Sizing> = summary.sizing.iter().filter(|sizing| sizing.flip_flop).collect();
+            if !flip_flops.is_empty() {
+                let rows: Vec<Vec<String>> = flip_flops
+                    .iter()
+                    .map(|sizing| {
+                        vec![
+                            sizing.job.clone(),
+                            sizing.transients.to_string(),
+                            sizing.cases.to_string(),
+                            format!("{:.3}", sizing.case_seconds / sizing.transients as f64),
+                            format!("{:.3}", sizing.case_seconds / sizing.cases as f64),
+                            format!("{:.0}", sizing.load_seconds),
+                            format!("{:.0}", sizing.case_seconds + sizing.load_seconds),
+                        ]
+                    })
+                    .collect();
+                text.push_str(&crate::reports::rst::table(
+                    &["cell", &format!("transients in run {run}"), "cases", "s/transient", "s/case", "model loads (CPU s)", "total (CPU s)"],
+                    &rows,
+                ));
+                text.push_str(
+                    "\nA transient gives one case, or both edges of a hidden-power point where they share it. Seconds are those \
+                     the cases took in the run, and the total adds the model loads of the job's sessions.\n\n",
+                );
+            }
+            let (total, miss) = flip_flop_budget(&summary.sizing, run);
+            let _ = writeln!(
+                text,
+                "The plan's flip-flops ran {total} transients in run {run}, {} the CI plan's budget of {FLIP_FLOP_TRANSIENTS}.\n",
+                if miss.is_some() { "past" } else { "within" }
+            );
+        }
+        None => text.push_str("Not counted, because the bench stopped before it.\n\n"),
     }
 
     if !summary.steps.is_empty() {
@@ -1030,6 +1202,144 @@ mod tests {
         assert!(points.iter().all(|point| point.expected.is_none()));
         let wide = Grid { slews: vec![10e-12, 20e-12], loads: vec![0.5e-15, 1e-15] };
         assert!(sample(&hidden, &wide).is_err());
+    }
+
+    #[test]
+    fn a_flip_flop_sample_takes_the_table_edges_its_arcs_have() {
+        let arcs = arcs("dfrtp_1");
+        let grid = Grid { slews: vec![10e-12, 100e-12, 1e-9], loads: vec![1e-15, 10e-15, 100e-15] };
+        let hidden = Grid { slews: vec![10e-12, 100e-12, 1e-9], loads: vec![0.5e-15] };
+        let edges = |name: &str| -> Vec<bool> {
+            let arc = arcs.iter().find(|arc| arc.name() == name).unwrap_or_else(|| panic!("{name}"));
+            let points = sample(arc, if arc.is_hidden() { &hidden } else { &grid }).unwrap();
+            let mut edges: Vec<bool> = points.iter().map(|point| point.rising).collect();
+            edges.dedup();
+            edges
+        };
+        assert_eq!(edges("CLK:Q:-"), [true, false]);
+        assert_eq!(edges("RESET_B:Q:CLK.0-D.0"), [false]);
+        assert_eq!(edges("CLK:hidden:D.0-RESET_B.1-Q.1"), [false]);
+        assert_eq!(edges("D:hidden:CLK.0-RESET_B.0"), [true, false]);
+    }
+
+    /// A flip-flop's sample on a grid of 3 by 3, with the hidden arcs at one load.
+    fn flip_flop_sample() -> (Vec<Arc>, Vec<Point>) {
+        let arcs = arcs("dfrtp_1");
+        let grid = Grid { slews: vec![10e-12, 100e-12, 1e-9], loads: vec![1e-15, 10e-15, 100e-15] };
+        let hidden = Grid { slews: vec![10e-12, 100e-12, 1e-9], loads: vec![0.5e-15] };
+        let points = arcs.iter().flat_map(|arc| sample(arc, if arc.is_hidden() { &hidden } else { &grid }).unwrap()).collect();
+        (arcs, points)
+    }
+
+    #[test]
+    fn a_flip_flop_runs_part_of_its_sample_at_1_ps() {
+        let (arcs, points) = flip_flop_sample();
+        assert_eq!(points.len(), 4 * 2 + 4 * 4 + 12 * 4 + 2 * 2);
+
+        // per input, the fastest slew at the heaviest load of its first timed arc and the
+        // fastest slew of its first hidden arc, whichever order the sample lists them in
+        let wanted = [
+            ("CLK:Q:-", true, 10e-12, 100e-15),
+            ("CLK:Q:-", false, 10e-12, 100e-15),
+            ("CLK:hidden:D.0-RESET_B.0", true, 10e-12, 0.5e-15),
+            ("CLK:hidden:D.0-RESET_B.0", false, 10e-12, 0.5e-15),
+            ("D:hidden:CLK.0-RESET_B.0", true, 10e-12, 0.5e-15),
+            ("D:hidden:CLK.0-RESET_B.0", false, 10e-12, 0.5e-15),
+            ("RESET_B:Q:CLK.0-D.0", false, 10e-12, 100e-15),
+            ("RESET_B:hidden:CLK.0-D.0-Q.0", true, 10e-12, 0.5e-15),
+            ("RESET_B:hidden:CLK.0-D.0-Q.0", false, 10e-12, 0.5e-15),
+        ];
+        let mut reversed = points.clone();
+        reversed.reverse();
+        for order in [points, reversed] {
+            let mut kept: Vec<(String, bool, f64, f64)> = fine_sample(&arcs, &order).into_iter().map(|point| (point.arc, point.rising, point.slew, point.load)).collect();
+            kept.sort_by(|a, b| a.0.cmp(&b.0).then(b.1.cmp(&a.1)));
+            let wanted: Vec<(String, bool, f64, f64)> = wanted.iter().map(|(arc, rising, slew, load)| (arc.to_string(), *rising, *slew, *load)).collect();
+            assert_eq!(kept, wanted);
+        }
+
+        // a combinational cell runs its whole sample
+        let inverter = self::arcs("inv_8");
+        let grid = Grid { slews: vec![10e-12, 100e-12, 1e-9], loads: vec![1e-15, 10e-15, 100e-15] };
+        let points = sample(&inverter[0], &grid).unwrap();
+        assert_eq!(fine_sample(&inverter, &points), points);
+        assert!(!is_flip_flop(&inverter) && is_flip_flop(&arcs));
+    }
+
+    #[test]
+    fn transients_are_counted_from_the_case_keys() {
+        let keys = |list: &[&str]| -> Vec<String> { list.iter().map(|key| key.to_string()).collect() };
+        assert_eq!(transients(&keys(&["a1-rise", "a1-fall", "b2-fall", "c3-rise"])).unwrap(), 3);
+        assert_eq!(transients(&keys(&["a1-fall", "a1-rise"])).unwrap(), 1);
+        assert_eq!(transients(&[]).unwrap(), 0);
+        for garbled in ["a1", "a1-up", "-rise", "a1-rise-"] {
+            let error = transients(&keys(&["b2-rise", garbled])).unwrap_err().to_string();
+            assert!(error.contains(&format!("the case key '{garbled}' does not end in its edge")), "{error}");
+        }
+    }
+
+    fn sizing(job: &str, flip_flop: bool, transients: usize) -> Sizing {
+        Sizing {
+            job: job.into(),
+            flip_flop,
+            cases: transients + 90,
+            transients,
+            case_seconds: 738.0,
+            sessions: 3,
+            load_seconds: 27.0,
+            estimated: false,
+            hidden_cases: 0,
+            hidden_seconds: 0.0,
+        }
+    }
+
+    #[test]
+    fn the_flip_flop_budget_counts_transients() {
+        assert_eq!(flip_flop_budget(&[sizing("sky130hd tt dfrtp_1", true, 1200)], 4), (1200, None));
+        let (total, miss) = flip_flop_budget(&[sizing("sky130hd tt dfrtp_1", true, 1201)], 4);
+        assert_eq!((total, miss.as_deref()), (1201, Some("the plan's flip-flops ran 1201 transients in run 4, past the budget of 1200")));
+
+        // the flip-flops of a plan add up, and a combinational cell's transients are not theirs
+        let both = [sizing("sky130hd tt dfrtp_1", true, 600), sizing("sky130hd tt inv_8", false, 5000), sizing("sky130hdll tt dfrtp_1", true, 601)];
+        assert_eq!(flip_flop_budget(&both, 4).0, 1201);
+        assert!(flip_flop_budget(&both, 4).1.is_some());
+        assert_eq!(flip_flop_budget(&both[1..2], 4), (0, None));
+    }
+
+    #[test]
+    fn the_report_gives_the_flip_flop_its_own_figures() {
+        let mut summary = Summary {
+            plan: "ci".into(),
+            run: Some(4),
+            sizing: vec![sizing("sky130hdll tt inv_8", false, 600), sizing("sky130hd tt dfrtp_1", true, 410)],
+            flip_flops: vec!["sky130hd tt dfrtp_1".into()],
+            partial: vec![Partial { job: "sky130hd tt dfrtp_1".into(), cases: 9, sample: 76, fine: 33.2, chosen: 0.81 }],
+            ..Summary::default()
+        };
+        let text = render(&summary);
+
+        // 738 CPU s over 410 transients and 500 cases, and 27 s of model loads
+        let table = "===================  ===================  =====  ===========  ======  ===================  =============\n\
+                     cell                 transients in run 4  cases  s/transient  s/case  model loads (CPU s)  total (CPU s)\n\
+                     ===================  ===================  =====  ===========  ======  ===================  =============\n\
+                     sky130hd tt dfrtp_1  410                  500    1.800        1.476   27                   765\n";
+        assert!(text.contains(table), "{text}");
+        assert!(text.contains("The plan's flip-flops ran 410 transients in run 4, within the CI plan's budget of 1200."), "{text}");
+        assert!(!text.contains("sky130hdll tt inv_8  600"), "{text}");
+
+        // the 67 cases left at 33.2 s each are 37 minutes
+        assert!(text.contains("For sky130hd tt dfrtp_1, the 1 ps runs and the separate runs took 9 of its 76 sample cases"), "{text}");
+        assert!(text.contains("These cases took 33.2 s each at 1 ps against 0.81 s at the chosen step, so the whole sample would have taken about 37 minutes more."), "{text}");
+        assert!(text.contains("The flip-flop jobs (sky130hd tt dfrtp_1) were not run from the operating point, because a flip-flop's edges are never measured from it."), "{text}");
+
+        summary.sizing[1].transients = 1201;
+        assert!(render(&summary).contains("The plan's flip-flops ran 1201 transients in run 4, past the CI plan's budget of 1200."));
+        assert!(render(&summary).contains("The cost of the preceding edge was not measured, because the plan has no combinational cell."));
+        summary.run = None;
+        summary.flip_flops.clear();
+        let text = render(&summary);
+        assert!(text.contains("Flip-flop\n---------\n\nNot counted, because the bench stopped before it."), "{text}");
+        assert!(text.contains("The cost of the preceding edge was not measured, because the bench stopped before it.") && !text.contains("were not run from"), "{text}");
     }
 
     #[test]
