@@ -15,11 +15,19 @@ const LEFT_OUT: &str = "buf_1 A:X:-: rise delay misses by 1.40";
 /// A temporary folder with a copy of the plan whose output folder lies inside it, and
 /// the pending file given.
 fn plan_in(name: &str, pending: &str) -> (PathBuf, PathBuf, Plan) {
+    plan_of(name, pending, &["inv_8", "buf_1"])
+}
+
+/// The same with the cells given.
+fn plan_of(name: &str, pending: &str, cells: &[&str]) -> (PathBuf, PathBuf, Plan) {
     let folder = std::env::temp_dir().join(format!("pirb-preceding-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let text = std::fs::read_to_string(PLAN)
-        .unwrap()
+    let text = std::fs::read_to_string(PLAN).unwrap();
+    assert_eq!(text.matches("cell = [\"inv_8\", \"buf_1\"]").count(), 1);
+    let cells: Vec<String> = cells.iter().map(|cell| format!("\"{cell}\"")).collect();
+    let text = text
+        .replace("cell = [\"inv_8\", \"buf_1\"]", &format!("cell = [{}]", cells.join(", ")))
         .replace(&format!("pending = \"{PENDING}\""), &format!("output = \"{}\"\npending = \"{pending}\"", folder.join("out").display()));
     let path = folder.join("plan.toml");
     std::fs::write(&path, text).unwrap();
@@ -56,13 +64,18 @@ fn store(path: &Path, plan_path: &Path, plan: &Plan, plan_name: &str, left_out: 
 /// Hand results from the operating point at every point of inv_8 but the first, 1 ps
 /// slower than after the opposite edge, so that only the first is simulated.
 fn answer_all_but_one(store_path: &Path, plan_path: &Path, setups: &[pirb::simulation::cases::Setup]) {
+    answer_from(store_path, plan_path, setups, 1);
+}
+
+/// The same from the point given on, so that the points before it are simulated.
+fn answer_from(store_path: &Path, plan_path: &Path, setups: &[pirb::simulation::cases::Setup], first: usize) {
     let inv_8 = setups.iter().find(|setup| setup.job.cell == "inv_8").unwrap();
     let arc = &inv_8.arcs[0];
     let grid = Grid { slews: vec![10e-12, 100e-12], loads: vec![5e-15, 20e-15] };
     let points = table::grid_points(arc, &grid, grid::expected(&grid, arc));
     let mut own = Store::open(&preceding::store_path(store_path)).unwrap();
     let run = own.begin_run("preceding-preceding", &plan_path.display().to_string(), "default", "hand").unwrap();
-    for point in &points[1..] {
+    for point in &points[first..] {
         let (_, row) = inv_8.case_with(point, false).unwrap();
         own.record(&row, run, &Ok(common::raw(point.rising, 31e-12, 40e-12, 2e-15, 20e-15, 16e-15)), 0.1).unwrap();
     }
@@ -207,5 +220,37 @@ fn a_store_that_fails_during_the_round_ends_the_command_with_its_error() {
     let (passed, text) = pirb(&["preceding"], &[&plan_path, Path::new("--report"), &page, Path::new("--jobs"), Path::new("2"), Path::new("--store"), &store_path]);
     assert!(!passed && text.contains("simulating from the operating point") && text.contains("no room for the session"), "{text}");
     assert!(!page.exists() && !text.contains("points failed"), "{text}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn a_flip_flop_is_passed_over_with_its_reason() {
+    let (folder, plan_path, plan) = plan_of("flip-flop", PENDING, &["inv_8", "buf_1", "dfrtp_1"]);
+    let store_path = folder.join("pirb.sqlite");
+    let setups = store(&store_path, &plan_path, &plan, "preceding", &["buf_1"]);
+    answer_from(&store_path, &plan_path, &setups, 0);
+
+    // inv_8 is compared from the stored results alone, and dfrtp_1 is listed with the reason
+    let page = folder.join("page.rst");
+    let (passed, text) = pirb(&["preceding"], &[&plan_path, Path::new("--report"), &page, Path::new("--jobs"), Path::new("2"), Path::new("--store"), &store_path]);
+    assert!(passed, "{text}");
+    let written = std::fs::read_to_string(&page).unwrap();
+    let listed = "These flip-flops were not simulated, because a flip-flop's edges are never measured from the operating point, \
+                  which can settle in either state:\n\n- sky130hd tt-nonconvergent dfrtp_1\n";
+    assert!(written.contains(listed) && text.contains(listed), "{written}");
+    assert!(written.contains("sky130hd  inv_8  8       -1.00 ps (30.0 against 31.0)") && !written.contains("  dfrtp_1  "), "{written}");
+    let own = rusqlite::Connection::open(preceding::store_path(&store_path)).unwrap();
+    let count: i64 = own.query_row("select count(*) from cases where cell = 'dfrtp_1'", [], |row| row.get(0)).unwrap();
+    assert_eq!(count, 0);
+    drop(own);
+    std::fs::remove_dir_all(&folder).unwrap();
+
+    // a plan whose only cell left to compare is a flip-flop compares nothing, and fails
+    let (folder, plan_path, plan) = plan_of("flip-flop-alone", PENDING, &["inv_8", "buf_1", "dfrtp_1"]);
+    let store_path = folder.join("pirb.sqlite");
+    store(&store_path, &plan_path, &plan, "preceding", &["buf_1", "inv_8"]);
+    let error = refused(&plan_path, &store_path);
+    let wanted = format!("plan {} has no cell to compare, since every cell that is not left out is a flip-flop (sky130hd tt-nonconvergent dfrtp_1)", plan_path.display());
+    assert!(error.contains(&wanted), "{error}");
     std::fs::remove_dir_all(&folder).unwrap();
 }

@@ -40,6 +40,8 @@ pub struct Comparison {
     pub jobs: Vec<JobComparison>,
     /// Cells left out of their libraries, which were not simulated.
     pub left_out: Vec<LeftOut>,
+    /// Flip-flops, which have no case from the operating point, by kit, tag and cell.
+    pub flip_flops: Vec<String>,
 }
 
 fn runs_of(store: &Store, keys: &[String]) -> Result<Vec<i64>> {
@@ -101,14 +103,23 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
     if !unnamed.is_empty() {
         bail!("{}", unnamed.join("\n"));
     }
-    let kept: Vec<usize> = (0..setups.len())
+    let written: Vec<usize> = (0..setups.len())
         .filter(|index| {
             let job = &setups[*index].job;
             job.library && !left_out.iter().any(|cell| cell.is(&job.kit, &job.tag, &job.cell))
         })
         .collect();
-    if kept.is_empty() {
+    let (flip_flops, kept): (Vec<usize>, Vec<usize>) = written.into_iter().partition(|index| bench::is_flip_flop(&setups[*index].arcs));
+    let flip_flops: Vec<String> = flip_flops.iter().map(|index| format!("{} {} {}", setups[*index].job.kit, setups[*index].job.tag, setups[*index].job.cell)).collect();
+    if kept.is_empty() && flip_flops.is_empty() {
         bail!("every cell of plan {} is left out, so no point was compared", plan_path.display());
+    }
+    if kept.is_empty() {
+        bail!(
+            "plan {} has no cell to compare, since every cell that is not left out is a flip-flop ({}), which has no case from the operating point",
+            plan_path.display(),
+            flip_flops.join(", ")
+        );
     }
 
     // stored points after the opposite edge
@@ -194,6 +205,7 @@ pub fn compare(plan_path: &Path, plan_store: &Path, workers: usize, command: &st
         simulator,
         jobs,
         left_out,
+        flip_flops,
     })
 }
 
@@ -215,8 +227,8 @@ pub fn render(comparison: &Comparison) -> String {
     let points: usize = comparison.jobs.iter().map(|job| job.points).sum();
     let _ = writeln!(
         text,
-        "This page was written by ``{}`` with libngspice ``{}``. Every grid point of every timed arc of the plan's \
-         libraries, on both input edges, was simulated again from the operating point ({} of {}) and compared with the \
+        "This page was written by ``{}`` with libngspice ``{}``. Every grid point of every timed arc of the \
+         combinational cells of the plan's libraries, on both input edges, was simulated again from the operating point ({} of {}) and compared with the \
          stored result of the same point after the opposite edge ({} of {}), {points} points in all. Each figure is the \
          value after the opposite edge less the value from the operating point, at the point where the difference is \
          largest. Delay and transition are ranked by their difference in ps, and energy by its difference over the \
@@ -248,6 +260,16 @@ pub fn render(comparison: &Comparison) -> String {
         let _ = writeln!(text, "\nThese points failed from the operating point and were not compared ({} of {}):\n", failed.len(), failed.len() + points);
         for point in &failed {
             let _ = writeln!(text, "- {point}");
+        }
+    }
+    if !comparison.flip_flops.is_empty() {
+        let _ = writeln!(
+            text,
+            "\nThese flip-flops were not simulated, because a flip-flop's edges are never measured from the operating point, \
+             which can settle in either state:\n"
+        );
+        for cell in &comparison.flip_flops {
+            let _ = writeln!(text, "- {cell}");
         }
     }
     if !comparison.left_out.is_empty() {
@@ -321,9 +343,11 @@ mod tests {
             simulator: "libngspice".into(),
             jobs: vec![job("buf_1", Vec::new())],
             left_out: Vec::new(),
+            flip_flops: Vec::new(),
         };
         let text = render(&comparison);
         assert!(text.contains("No point failed from the operating point.") && !text.contains("left out"), "{text}");
+        assert!(!text.contains("flip-flop"), "{text}");
 
         comparison.jobs.push(job("inv_8", vec![("inv_8 A:Y:- rise edge, slew 10.0 ps, load 5.00 fF".into(), "timestep too small".into())]));
         comparison.left_out.push(LeftOut {
@@ -333,7 +357,11 @@ mod tests {
             reasons: vec!["nand2_1 A:Y:B.1: misses by 1.26".into(), "nand2_1 B:Y:A.1: misses by 1.15".into()],
             pending: Some(left_out::PendingRow { key: "pirb:left_out:sky130hdll/tt/nand2_1/A:Y:B.1".into(), reason: "rise delay".into() }),
         });
+        comparison.flip_flops.push("sky130hdll tt dfrtp_1".into());
         let text = render(&comparison);
+        let flip_flops = "\nThese flip-flops were not simulated, because a flip-flop's edges are never measured from the operating point, \
+                          which can settle in either state:\n\n- sky130hdll tt dfrtp_1\n";
+        assert!(text.contains(flip_flops), "{text}");
         assert!(text.contains("were not compared (1 of 7):\n\n- sky130hdll inv_8 A:Y:- rise edge, slew 10.0 ps, load 5.00 fF: timestep too small\n"), "{text}");
         assert!(
             text.contains("- sky130hdll tt nand2_1 (nand2_1 A:Y:B.1: misses by 1.26; nand2_1 B:Y:A.1: misses by 1.15), pending as ``pirb:left_out:sky130hdll/tt/nand2_1/A:Y:B.1``"),
