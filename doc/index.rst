@@ -86,11 +86,30 @@ the plan's folder. The plans in ``plans/`` and ``tests/cases/`` are therefore
 run from the repository's root, as the Makefile and CI do. A message about a
 file at a relative path names that working folder after the path.
 
+A table ``cell_limits.CELL`` caps the grids of one cell's jobs, for example:
+
+.. code-block:: toml
+
+   [cell_limits.dfrtp_1]
+   first_points = 5
+   axis_points = 5
+   refine_rounds = 0
+
+``first_points`` sets the points per axis of the cell's first grid, which are
+otherwise 7, and ``axis_points`` and ``refine_rounds`` take the place of the
+plan's limits of the same names for that cell. A key left out keeps the plan's
+value. The rules of Grids hold on a capped grid as on any other, so a table
+whose checked centre misses the specification's bound is left out. The table
+enters the plan's digest, and a plan without it keeps the digest that it had
+before cells had limits of their own.
+
 The values in the table below are read from ``plans/ci.toml`` itself, and
 "(default)" marks a key that the file leaves out. A plan whose ``name`` is
 empty, whose ``limits.axis_points`` is below the 7 points of the first grid or
 whose ``limits.chunk_seconds`` is not above zero is refused with the plan's
-path and the key.
+path and the key. So is a ``cell_limits`` table that names a cell of no job or a
+key other than the three, a ``first_points`` below 2, and an ``axis_points``
+(the cell's, or else the plan's) below the cell's first points.
 
 .. list-table:: Plan keys
    :header-rows: 1
@@ -144,6 +163,11 @@ path and the key.
    * - ``limits.chunk_seconds``
      - 60
      - estimated simulation time of one session
+   * - ``cell_limits.CELL.first_points``, ``cell_limits.CELL.axis_points``,
+       ``cell_limits.CELL.refine_rounds``
+     - none
+     - points per axis of the cell's first grid, and the cell's own cap on
+       points per axis and rounds of splitting (see Refinement)
    * - ``pair.baseline``, ``pair.changed``
      - none (``tt`` against ``tt-gear`` and ``tt-older-models`` in
        ``plans/diff.toml``)
@@ -547,8 +571,11 @@ is pulled towards the low output through the B1 pull-up alone, which passes a
 low level only weakly. It sits at 0.49 V at the operating point and at 0.85 V
 1 ns and 0.65 V 59 ns after a rising A1, as the test
 ``the_pull_up_node_remembers_the_edge`` prints from its hand-written deck.
-Timed edges therefore follow the opposite edge too. The bench still runs every sample point from the operating point and
-reports the difference (Cost and time step of plan ci, Preceding edge).
+Timed edges therefore follow the opposite edge too. The bench still runs every
+sample point of a combinational cell from the operating point and reports the
+difference (Cost and time step of plan ci, Preceding edge). A flip-flop's edges are never measured from the operating
+point, which can settle in either state, and the report says so for each
+flip-flop job.
 
 The bench's sample holds only the cells of the CI plan. ``pirb preceding``
 runs every grid point of every timed arc of a plan's libraries from the
@@ -557,7 +584,10 @@ operating point as well, and the page Preceding edge of plan release
 in delay, output slew and energy with its point. It reads only grids that the
 plan's own runs made, as ``pirb liberty`` does, and passes over the cells left
 out of their libraries, which the page lists with their reasons (see Left-out
-cells). A point that fails from the operating point is listed on the page with
+cells). It passes over flip-flops too, which have no case from the operating
+point, and lists them on the page with that reason. A plan whose every cell
+that is not left out is a flip-flop compares nothing, and the command fails.
+A point that fails from the operating point is listed on the page with
 ngspice's error, and the command then exits non-zero. The page was written from run 1
 of the release store, started 2026-12-20 18:11 UTC with the build of commit
 4ee2630, and run 1 of ``build/release/preceding.sqlite``, started 18:32 UTC
@@ -751,8 +781,12 @@ and no sparser.
 The 50 ns allowance is needed because the body networks of the sky130 models
 take tens of ns to fade below the settle current. ``pirb bench`` compares the
 chosen steps with a plain 1 ps maximum step, without the breakpoints, on a
-fixed sample. Its report, with the command and run that made it, is in
-``doc/bench.rst``.
+fixed sample. A flip-flop's sequence runs for about 100 ns before its measured
+edge, all of it at 1 ps in the comparison, so a flip-flop is compared on part
+of its sample: for each input, the first slew at the last load of the input's
+first timed arc and the first slew of its first hidden-power arc. The report
+gives the seconds of those cases at both steps. Its report, with the command
+and run that made it, is in ``doc/bench.rst``.
 
 The largest gap between breakpoints was 20 ps until the bench found two points
 of the CI sample past its time-step bounds, both where a fast input drives the
@@ -791,8 +825,9 @@ A failed case is stored with its error text and no result. Any failed case makes
 Grids
 =====
 
-Every table starts from a 7-point slew axis, geometric from 10 ps to 1.5 ns. A
-timed arc's load axis is geometric over 7 points from 0.5 fF to the job's load
+Every table starts from a slew axis of 7 points, or of its cell's
+``first_points`` (see Plans), geometric from 10 ps to 1.5 ns. A timed arc's
+load axis is geometric over as many points from 0.5 fF to the job's load
 limit. A hidden-power table has the single load 0.5 fF and is one-dimensional
 over slew.
 
@@ -825,11 +860,16 @@ interpolation along it. The slew axis is split when its share is above 0.5, or
 when neither share is above 0.5 and the slew share is the larger. The load axis
 is split on the same rule with the roles swapped. When the wanted axis is full
 and the other has a nonzero share, the other is split. A split is placed at the
-geometric mean of the interval's ends. No axis grows past ``axis_points``.
-Hidden-power tables are split along slew only.
+geometric mean of the interval's ends. No axis grows past the job's
+``axis_points``. Hidden-power tables are split along slew only.
 
 Refinement ends when every centre is met or after ``refine_rounds`` rounds. The
-points added by the last round are simulated but not judged.
+points added by the last round are simulated but not judged. Each job splits in
+no more than its own ``refine_rounds`` rounds. The last grid of a cell with
+limits of its own is judged as well, and a centre that misses there is handled
+as one whose axes are full. A cell with ``refine_rounds = 0`` thus keeps its
+first grid and is judged at each of its centres, and its cases are the load
+search, the grid points and the centres, with no edge midpoints.
 
 Tables that still miss
 ----------------------
@@ -973,6 +1013,15 @@ commit 8118e41 with breakpoints at most 10 ps apart, whose store was made the
 same way. It adds 15 % to the accepted time points, and the plan needs about
 16.3 minutes on 2 cores.
 
+The flip-flops of the CI plan may run at most 1,200 transients, which leaves
+room for setup and hold. The bench's Flip-flop section counts the transients of
+the plan's flip-flops in the run it sizes, the load search, grid points, centres
+and edge midpoints included, with the cases, the seconds per transient and per
+case, and the model loads. A transient gives one case, or the rise and the fall
+of a hidden-power point that share it. The bench fails when the count passes
+the budget, and, as for every job it sizes, when the run took cases from the
+store.
+
 Chunks
 ------
 
@@ -1018,7 +1067,8 @@ Limits
 ------
 
 Limits are counts: ``max_points`` per case, ``load_search_rounds``,
-``refine_rounds`` and ``axis_points``. No case has a limit in seconds.
+``refine_rounds`` and ``axis_points``, and a cell's own ``first_points``,
+``axis_points`` and ``refine_rounds``. No case has a limit in seconds.
 ``chunk_seconds`` only sets the size of chunks.
 
 Store
@@ -2114,18 +2164,22 @@ Commands
        exits non-zero, writing nothing, on a missing or garbled input
    * - ``pirb bench PLAN --report FILE [--store FILE] [--folder DIR] [--step FILE ...]``
      - times a fixed sample of the plan's cases in sessions and as separate
-       ``ngspice -b`` runs, compares the chosen steps with a 1 ps step, estimates
-       the plan's CPU time from its last run, and writes the report. It exits
-       non-zero when the per-case overhead reaches 20 % of the transient or a
-       step difference passes its bound
+       ``ngspice -b`` runs, compares the chosen steps with a 1 ps step (see Step
+       and stop), estimates the plan's CPU time from its last run, counts the
+       transients of its flip-flops there, and writes the report. It exits
+       non-zero when the per-case overhead reaches 20 % of the transient, a
+       step difference passes its bound, or the plan's flip-flops pass their
+       budget of transients (see Cost of the CI plan)
    * - ``pirb preceding PLAN --report FILE [--jobs N] [--store FILE]``
-     - simulates every grid point of every timed arc of the plan's libraries
-       again from the operating point, into ``preceding.sqlite`` beside the
-       store, and writes the largest differences per cell against the stored
-       results after the opposite edge (see Input ramp). It refuses a page that
-       cannot be written before it simulates anything, and grids made by a run
-       of another plan or under other limits. It exits non-zero when a point
-       fails, after listing it on the page with its error
+     - simulates every grid point of every timed arc of the combinational cells
+       of the plan's libraries again from the operating point, into
+       ``preceding.sqlite`` beside the store, and writes the largest
+       differences per cell against the stored results after the opposite edge
+       (see Input ramp). The page lists the flip-flops, which it passes over
+       with the reason. It refuses a page that cannot be written before it
+       simulates anything, and grids made by a run of another plan or under
+       other limits. It exits non-zero when a point fails, after listing it on
+       the page with its error
    * - ``pirb worker --folder DIR``
      - one ngspice session, cases on stdin (hidden, started by ``pirb run``)
 
