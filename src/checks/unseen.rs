@@ -18,6 +18,8 @@ use crate::simulation::key;
 use crate::tables::libread::{self, PowerGroup, TimingGroup};
 use crate::simulation::store::Store;
 
+pub mod clocked;
+
 /// Off-grid points drawn per power table, from a fixed seed.
 pub const POINTS_PER_TABLE: usize = 3;
 pub const SEED: u64 = 0x7069_7262;
@@ -122,6 +124,38 @@ struct Item {
     slew: f64,
     load: f64,
     compare: Compare,
+}
+
+/// One comparison with a batch figure, whose printed names end in `name`.
+#[derive(Clone, Debug)]
+struct Figure {
+    name: String,
+    what: String,
+    slew: f64,
+    load: f64,
+    compare: Compare,
+}
+
+/// A cell's batch deck, what the check compares with its printout, and the states that a
+/// flip-flop's points must read before their measured edges.
+struct Batch {
+    deck: String,
+    figures: Vec<Figure>,
+    states: Vec<clocked::Window>,
+}
+
+fn batch(setup: &Setup, library: &Group) -> Result<Batch> {
+    if setup.arcs.iter().any(Arc::is_clocked) {
+        return clocked::batch(setup, library);
+    }
+    let items = items(setup, library)?;
+    let points: Vec<BatchPoint> = items.iter().map(|item| item.point.clone()).collect();
+    let deck = render(setup, &points)?;
+    let figures = items
+        .into_iter()
+        .map(|item| Figure { name: item.point.name, what: item.what, slew: item.slew, load: item.load, compare: item.compare })
+        .collect();
+    Ok(Batch { deck, figures, states: Vec::new() })
 }
 
 /// One comparison of the report.
@@ -355,7 +389,7 @@ pub fn parse(output: &str) -> Result<BTreeMap<String, f64>> {
     for line in output.lines() {
         let Some((name, value)) = line.split_once(" = ") else { continue };
         let name = name.trim();
-        if !(name.starts_with("energy_") || name.starts_with("charge_")) {
+        if !(name.starts_with("energy_") || name.starts_with("charge_") || name.starts_with("state_")) {
             continue;
         }
         let value: f64 = value.trim().parse().with_context(|| format!("unparsed batch line: {line}"))?;
@@ -399,8 +433,7 @@ pub fn batch_key(deck_text: &str, init: &[String]) -> Result<String> {
 /// compares it with left out, so that a fault in them reuses the stored batch.
 pub fn batch_deck(setup: &Setup, library_path: &Path) -> Result<String> {
     let library = crate::kits::kit::read_liberty(library_path)?;
-    let points: Vec<BatchPoint> = items(setup, &library)?.into_iter().map(|item| item.point).collect();
-    render(setup, &points)
+    Ok(batch(setup, &library)?.deck)
 }
 
 /// Runs a batch deck with `ngspice -b` in its folder and returns what it printed.
@@ -423,19 +456,18 @@ pub fn simulate(deck_text: &str, init: &[String], folder: &Path) -> Result<Strin
 
 pub fn check(setup: &Setup, library_path: &Path, store: &Store, folder: &Path) -> Result<Report> {
     let library = crate::kits::kit::read_liberty(library_path)?;
-    let items = items(setup, &library)?;
-    let points: Vec<BatchPoint> = items.iter().map(|item| item.point.clone()).collect();
-    let deck_text = render(setup, &points)?;
-    let (output, simulated) = run_batch(store, &deck_text, &setup.options.init, folder)?;
-    let key = batch_key(&deck_text, &setup.options.init)?;
+    let batch = batch(setup, &library)?;
+    let (output, simulated) = run_batch(store, &batch.deck, &setup.options.init, folder)?;
+    let key = batch_key(&batch.deck, &setup.options.init)?;
     let figures = parse(&output)?;
+    clocked::check_states(&figures, &batch.states, setup.corner.vdd)?;
 
     let mut lines = Vec::new();
     let mut worst: Option<(f64, String)> = None;
     let mut charges: BTreeMap<String, (f64, f64, f64, Vec<f64>)> = BTreeMap::new();
-    for item in &items {
-        let energy = figures.get(&format!("energy_{}", item.point.name));
-        let charge = figures.get(&format!("charge_{}", item.point.name));
+    for item in &batch.figures {
+        let energy = figures.get(&format!("energy_{}", item.name));
+        let charge = figures.get(&format!("charge_{}", item.name));
         let (table, batch, passed, unit) = match item.compare {
             Compare::Energy { table, grid } => {
                 let batch = *energy.with_context(|| format!("the batch printed no energy for {}", item.what))?;
@@ -731,9 +763,10 @@ mod tests {
 
     #[test]
     fn garbled_batch_output_fails() {
-        assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\n").unwrap().len(), 2);
+        assert_eq!(parse("energy_u0_0rise = 1.5e-14\ncharge_u0_0rise = 2e-14\nstate_f0_0_q = 1.8\n").unwrap().len(), 3);
         assert!(parse("energy_u0_0rise = nan\n").is_err());
         assert!(parse("energy_u0_0rise = 1.5e-1x\n").is_err());
+        assert!(parse("state_f0_0_q = high\n").is_err());
         assert!(parse("nothing here\n").unwrap().is_empty());
     }
 }
