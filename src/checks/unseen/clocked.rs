@@ -730,8 +730,53 @@ mod tests {
         assert!((table("dfrtp_1 CLK:Q:- rise_power at a grid point") - 35.0721144e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 CLK:Q:- fall_power at a grid point") - 37.1927936e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 CLK:hidden:D.0-RESET_B.1-Q.1 fall_power at a grid point") - 43.2275976e-15).abs() < 1e-22);
+        assert!((table("dfrtp_1 CLK:hidden:D.0-RESET_B.0 fall_power at a grid point") - 25.1801982e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 CLK rise_capacitance") - 2.070863e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 RESET_B fall_capacitance") - 3.8252377e-15).abs() < 1e-22);
         let _ = std::fs::remove_dir_all(&folder);
+    }
+    /// A printout of the batch in which every figure equals the library's and every level
+    /// is the one built for, but the output before the window `wrong`.
+    fn printout(batch: &Batch, wrong: Option<&str>) -> String {
+        use std::fmt::Write as _;
+        let mut text = String::new();
+        for figure in &batch.figures {
+            let _ = match figure.compare {
+                Compare::Energy { table, .. } => writeln!(text, "energy_{} = {table:e}", figure.name),
+                Compare::Capacitance { table } => writeln!(text, "charge_{} = {:e}", figure.name, table * 1.8),
+            };
+        }
+        for window in &batch.states {
+            for (pin, high) in &window.built {
+                let high = *high ^ (pin == "Q" && Some(window.name.as_str()) == wrong);
+                let _ = writeln!(text, "state_{}_{} = {}", window.name, pin.to_lowercase(), if high { 1.8 } else { 0.0 });
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn the_check_reads_the_states_of_its_batch() {
+        let folder = std::env::temp_dir().join(format!("pirb-unseen-clocked-check-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let setup = setup(&folder.join("netlists"));
+        let path = Path::new("tests/cases/unseen_dfrtp_1.lib");
+        let batch = batch(&setup, &crate::kits::kit::read_liberty(path).unwrap()).unwrap();
+        let key = super::super::batch_key(&batch.deck, &setup.options.init).unwrap();
+
+        // stored output that agrees with the library passes without a simulation
+        let store = crate::simulation::store::Store::open(&folder.join("right.sqlite")).unwrap();
+        store.save_batch(&key, &batch.deck, &printout(&batch, None)).unwrap();
+        let report = super::super::check(&setup, path, &store, &folder.join("batch")).unwrap();
+        assert!(!report.simulated && report.lines.iter().all(|line| line.passed), "{}", super::super::print(&report));
+        assert_eq!(report.lines.len(), 2 * 32 + 32 + 6);
+
+        // Q high before one measured edge fails the check, naming the state
+        let wrong = batch.states.iter().find(|window| window.built.contains(&("Q".to_string(), false))).unwrap();
+        let store = crate::simulation::store::Store::open(&folder.join("wrong.sqlite")).unwrap();
+        store.save_batch(&key, &batch.deck, &printout(&batch, Some(&wrong.name))).unwrap();
+        let error = format!("{:#}", super::super::check(&setup, path, &store, &folder.join("batch")).err().unwrap());
+        assert!(error.starts_with(&format!("the state before the {} was ", wrong.label)) && error.contains("Q=1") && error.contains("Q=0 RESET_B"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
