@@ -733,6 +733,28 @@ mod tests {
         assert!((table("dfrtp_1 CLK:hidden:D.0-RESET_B.0 fall_power at a grid point") - 25.1801982e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 CLK rise_capacitance") - 2.070863e-15).abs() < 1e-22);
         assert!((table("dfrtp_1 RESET_B fall_capacitance") - 3.8252377e-15).abs() < 1e-22);
+
+        // off-grid: the fall of CLK's hidden group in !D&!RESET_B, linear between the
+        // written 25.71 fJ at 53.1 ps and 25.18 fJ at 282.3 ps, where its rise is near
+        // 17 fJ, and the clock arc's Q rise below its fall at each point
+        let unseen: Vec<&Figure> = batch.figures.iter().filter(|figure| matches!(figure.compare, Compare::Energy { grid: false, .. })).collect();
+        let fall = unseen.iter().find(|figure| figure.what == "dfrtp_1 CLK:hidden:D.0-RESET_B.0 fall_power").unwrap();
+        let share = (fall.slew * 1e9 - 0.0531329285) / (0.2823108087 - 0.0531329285);
+        assert!(share > 0.0 && share < 1.0, "{}", fall.slew);
+        let Compare::Energy { table: value, .. } = fall.compare else { unreachable!() };
+        assert!((value - (25.7131627e-15 * (1.0 - share) + 25.1801982e-15 * share)).abs() < 1e-21, "{value:e}");
+        let clock: Vec<(f64, f64)> = unseen
+            .iter()
+            .filter(|figure| figure.what.starts_with("dfrtp_1 CLK:Q:-"))
+            .map(|figure| match figure.compare {
+                Compare::Energy { table, .. } => (if figure.what.ends_with("rise_power") { 1.0 } else { -1.0 }, table),
+                Compare::Capacitance { .. } => unreachable!(),
+            })
+            .collect();
+        assert_eq!(clock.len(), 2 * POINTS_PER_TABLE);
+        for pair in clock.chunks(2) {
+            assert!(pair[0].0 == 1.0 && pair[1].0 == -1.0 && pair[0].1 < pair[1].1, "{clock:?}");
+        }
         let _ = std::fs::remove_dir_all(&folder);
     }
     /// A printout of the batch in which every figure equals the library's and every level
