@@ -1480,11 +1480,14 @@ plan and its store, by the rules of Commands.
        ``ngspice -b`` run of ``decks/batch.sp`` per cell, kit and tag steps
        through every point with ``alter`` in ``.control``, and its ``meas`` and
        ``let`` lines compute the energy. The table figure is bilinear
-       interpolation of the written table.
+       interpolation of the written table. A flip-flop has two points per
+       table, each on the table's own edges, in a batch deck of its own (see
+       The flip-flop's batch).
    * - hidden energy at a grid point
      - the larger of 3 % and 0.3 fJ
      - The middle slew of the cell's first hidden-power table, both edges, in
-       the same batch run.
+       the same batch run. For a flip-flop, every power table at its middle
+       slew and lightest load.
    * - pin capacitance at a grid point
      - 3 %
      - ``rise_capacitance`` and ``fall_capacitance`` of each input against the
@@ -1493,7 +1496,9 @@ plan and its store, by the rules of Commands.
        The written figure is a median over side states too, and they differ:
        in the release run's first check, which took the first side state alone,
        xor2_1's B missed by 4.6 % (4.195 fF written against 4.396 fF with A
-       low).
+       low). A flip-flop's figure is the median over all of the pin's groups,
+       timed and hidden, sorted by the input's own edge, and the batch takes
+       the median over the same groups.
    * - shipped tables
      - median \|error\| of rise plus fall energy at most 35 %
      - Every entry of the written power tables inside the kit table's index
@@ -1535,6 +1540,65 @@ written, and the worst point is printed as a share of its bound.
 
 A cell of a written library without any internal_power group has no point to
 compare with the kit's tables, and it fails the shipped-table check by name.
+
+The flip-flop's batch
+---------------------
+
+A flip-flop's points run from ``decks/clocked_batch.sp``, which holds the same
+kit facts, supplies, load and sense source as ``decks/batch.sp``. Every point
+sets its state with a sequence written in the batch's own code, apart from the
+worker's. The clear is asserted and the clock low at the start, with D at Q's
+wanted level. The clear is released, a clock rise sets Q from D, and D, the
+clear and then the clock move to their levels, so that D moves while the clock
+is high. The measured pin's opposite edge comes last, except for the clear's
+release, which must come before the clock rise, and a clock rise that D must
+follow. A measured pin that has not moved by then pulses. The opposite edge is
+kept last because a floating stack node of dfrtp_1 keeps the level that the
+last edge left it at: released after the clock has fallen with the clear
+asserted, RESET_B took 0.9 fJ more in ``!CLK&D&!Q`` than after its own fall.
+
+.. list-table:: Flip-flop batch points
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - value
+   * - preset edges
+     - 50 ps slew, the first at 1 ns, each 2 ns after the one before ends; the
+       measured pin's opposite edge at the point's slew
+   * - measured edge
+     - 30 ns after the last preset edge
+   * - window
+     - from 20 ps before the measured edge to 30 ns after its ramp
+   * - step
+     - 10 ps, as both the step and the maximum step
+   * - transients
+     - one per table edge, and one for both edges of a hidden group whose fall
+       follows its rise in the same state: 20 for dfrtp_1's 32 table edges
+   * - points
+     - two off-grid draws per table, and every table at its middle slew and
+       lightest load
+
+Each point reads Q and every input 20 ps before each measured edge, and the
+check fails, naming the state it found, when a level is more than 10 % of the
+supply from the rail that the point was built for. The library must hold an
+internal_power group for every arc with exactly the table edges the arc has:
+a hidden group on its input with the arc's ``when``, the clock arc's group on
+Q related to CLK without ``when``, and one group per clear arc on Q related to
+RESET_B with its ``when``. A missing group or table fails the check by name,
+and so does a table for an edge that the arc does not have. The rise and fall
+tables of a hidden group share their slews. The batch reads no timing group.
+
+The settle time and window come from the supply's tails. The longest follows
+a clock edge that raises Q, still 1.5 nA at 30 ns, yet its energy over 30 ns
+is within 0.16 fJ of its energy over 300 ns in both kits, at 10 ps and 1.5 ns
+slews and loads up to 250 fF. A settle time of 100 ns instead of 30 ns moved
+no figure of the hd batch by more than 0.04 fJ. A 10 ps step moves the energy
+at a 10 ps slew by at most 0.2 % from a 1 ps step, and a 20 ps step by up to
+6 %. The hd batch of dfrtp_1, 60 transients on the test library
+``tests/cases/unseen_dfrtp_1.lib``, took 173 s on the shared development
+machine, inside the 5-minute budget of one batch run, and its worst unseen
+point was 0.18 of its bound. A third draw would add about 60 s.
 
 Left-out cells
 --------------
