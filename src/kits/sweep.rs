@@ -432,8 +432,8 @@ mod tests {
         let release = Plan::load(Path::new("plans/release.toml")).unwrap();
         let ci = Plan::load(Path::new("plans/ci.toml")).unwrap();
         let cells = crate::kits::cells::CellsFile::load(Path::new(&release.file.cells)).unwrap();
-        let built: Vec<&str> = cells.cell.iter().filter(|cell| cell.class == "combinational").map(|cell| cell.name.as_str()).collect();
-        assert_eq!(built.len(), 7);
+        let built: Vec<&str> = cells.cell.iter().map(|cell| cell.name.as_str()).collect();
+        assert_eq!(built.len(), 8);
         for kit in ["sky130hd", "sky130hdll"] {
             let mut planned: Vec<&str> = release.jobs.iter().filter(|job| job.kit == kit).map(|job| job.cell.as_str()).collect();
             planned.sort();
@@ -441,7 +441,7 @@ mod tests {
             wanted.sort();
             assert_eq!(planned, wanted, "{kit}");
         }
-        assert_eq!(release.jobs.len(), 14);
+        assert_eq!(release.jobs.len(), 16);
         assert!(release.jobs.iter().all(|job| job.library && job.tag == "tt" && job.models == "default"));
         assert_eq!(format!("{:?}", release.file.limits), format!("{:?}", ci.file.limits));
         assert_eq!(release.file.output, "build/release");
