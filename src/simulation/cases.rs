@@ -597,11 +597,17 @@ mod tests {
         let setups = crate::flow::setups(&plan, "case").unwrap();
         for setup in &setups {
             for arc in &setup.arcs {
-                for rising in [true, false] {
+                for rising in arc.edges() {
                     let point = Point { arc: arc.name(), rising, slew: 10e-12, load: 0.5e-15, expected: None };
                     let (spec, _) = setup.case(&point).unwrap();
                     let prior = spec.watch.prior.as_ref().unwrap_or_else(|| panic!("{} {} has no preceding edge", setup.job.cell, arc.name()));
                     assert!(prior.edge_end < spec.watch.edges[0].measure_from && !spec.before.is_empty());
+
+                    // a flip-flop's edge is never taken from the operating point
+                    if arc.is_clocked() {
+                        assert!(setup.case_with(&point, false).unwrap_err().to_string().contains("never measured from the operating point"));
+                        continue;
+                    }
                     assert_eq!(spec.watch.edges[spec.edge].edge_start, spec.watch.edges[usize::from(!rising)].edge_start);
 
                     // the rise and the fall of a point share their transient
