@@ -6,7 +6,7 @@ use liberty_io::Group;
 use minijinja::context;
 use serde::Serialize;
 
-use super::{find_power, Batch, Compare, Draw, Figure, LEAD, QUIET, SEED};
+use super::{find_power, seconds, Batch, Compare, Draw, Figure, LEAD, QUIET, SEED};
 use crate::kits::cells::{Arc, Cell, ClockedEdge};
 use crate::kits::kit::Header;
 use crate::simulation::cases::{edge_name, Setup};
@@ -200,10 +200,6 @@ pub struct Point {
     pub edges: Vec<Window>,
 }
 
-fn seconds(value: f64) -> String {
-    format!("{value:e}")
-}
-
 /// Whether both table edges of a hidden arc are measured in one transient: the input
 /// rises, then falls, with the state after the rise the one the fall was built for.
 pub fn paired(arc: &Arc) -> bool {
@@ -378,7 +374,7 @@ pub(super) fn batch(setup: &Setup, library: &Group) -> Result<Batch> {
 
     // off-grid points of every table
     for (arc, tables) in setup.arcs.iter().zip(&all) {
-        let sample = tables[0].1;
+        let sample = tables.first().with_context(|| format!("{} has no table edge", arc.name()))?.1;
         let mut draw = Draw::new(SEED, &format!("{} {}", setup.job.cell, arc.name()));
         for _ in 0..POINTS_PER_TABLE {
             let slew = draw.inside(sample.index_1[0], *sample.index_1.last().unwrap()) * time;
