@@ -673,6 +673,7 @@ mod tests {
         // a table for an edge that would move Q
         let error = table_error(&edited("when : \"D&RESET_B&!Q\";\n                related_pg_pin : VPWR;\n                fall_power", "when : \"D&RESET_B&!Q\";\n                related_pg_pin : VPWR;\n                rise_power"));
         assert_eq!(error, "the internal_power group of pin CLK when \"D&RESET_B&!Q\" (CLK:hidden:D.1-RESET_B.1-Q.0) holds rise_power, an edge that the arc does not have");
+        std::fs::remove_dir_all(std::env::temp_dir().join(format!("pirb-unseen-clocked-tables-{}", std::process::id()))).unwrap();
     }
 
     fn setup(folder: &Path) -> Setup {
