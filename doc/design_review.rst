@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the Pirb architecture found ten failing cases (R1 to R10), a second reading of the plan found five more (P1 to P5), and a review of the plan after it gained model sets and the diff found another five (D1 to D5). This page gives each case, its severity, the fix in Pirb and the test or run that covers it. A case whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The design review of the Pirb architecture found ten failing cases (R1 to R10), a second reading of the plan found five more (P1 to P5), a review of the plan after it gained model sets and the diff found another five (D1 to D5), and a review of the flip-flop plan found five more (F1 to F5). This page gives each case, its severity, the fix in Pirb and the test or run that covers it. A case whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -159,3 +159,33 @@ Cases from the review of the changed plan
      - medium
      - 2 % stays the target for splitting. A table is left out only when a checked midpoint misses the specification's bound (5 % or 2 ps, 5 % or 1 fJ), and its arc then stands under ``pirb:left_out:`` with its error.
      - ``grid::tests::a_table_is_left_out_past_the_specification_alone`` (a centre past 2 % but inside 5 % is written, one 1.007 times past 5 % is left out) and ``grid::tests::the_worst_interval_is_one_of_the_final_grid``. The cap of 16 points per axis was chosen from the worst final interval of hd inv_8 at caps of 10, 12 and 16 (the manual, Grids, Tables that still miss).
+
+Cases from the review of the flip-flop plan
+-------------------------------------------
+
+The review of the flip-flop plan found five failing cases (F1 to F5). F3 and F4 concern the constraint search, which is not built yet and stands in ``signoff/pending`` as ``pirb:method:constraints``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Falling CLK in ``RESET_B&D&!Q``: the preset sets Q low, D rises, and the opposite edge before the measured fall is a CLK rise, which captures D, so the edge is measured in ``D&Q``. RESET_B to Q with CLK high and D low fails the same way.
+     - high
+     - Every sequence starts from the clear with CLK low, sets Q with a CLK rise that sees D at Q's wanted level, moves D after that rise while CLK is high, and moves CLK last. Each case reads CLK, D, RESET_B and Q just before its measured edge and fails with the state it found when they are not the state it was built for.
+     - ``clocked::tests::every_sequence_reaches_its_state_by_the_flip_flops_logic`` and ``states_with_data_unlike_the_output_move_data_after_the_clock_rise``; ``tests/clocked.rs``: ``every_table_edge_reaches_its_state`` runs every table edge of hd dfrtp_1 in ngspice and checks the state read, and ``a_sequence_that_captures_data_fails_naming_the_state`` plants a sequence whose CLK rise sees D high and expects the failure with Q high named.
+   * - F2
+     - One kit's dfrtp_1 at first pass is about 294 arc cases, 140 hidden cases and about 970 constraint transients, which would bring CI from 34 to 46 minutes to 46 to 69.
+     - high
+     - CI holds hd dfrtp_1 alone, on its first grid of 5 points per axis without splits (``cell_limits.dfrtp_1`` in ``plans/ci.toml``), which every centre is still judged against. hdll dfrtp_1 and the refined grids are in the release. ``pirb bench`` counts the flip-flop's transients in the CI plan's run and fails past 1,200.
+     - ``bench::tests::the_flip_flop_budget_counts_transients`` and ``sweep::tests::cell_limits_past_their_limits_are_refused``. The bench's flip-flop rows in the bench report and the CI time on 2 cores in the closing note of the landing that built dfrtp_1.
+   * - F5
+     - The kit books a clock edge on CLK's group (no ``when``) and leaves it out of Q's groups, while Pirb's Q groups hold the whole edge, so the same physics compares as about +93 %.
+     - medium
+     - The shipped-table check reads the booking from the kit's timing groups. Q's energy related to CLK is compared with the kit's Q energy plus the kit's CLK rise_power at the same clock slew, on each of Q's edges, since both follow a rising CLK. Q's energy related to RESET_B is compared with the kit's plus RESET_B's fall_power. Pirb's hidden CLK and RESET_B groups are compared with the pin's own kit group on the edges they hold. The review's fix names the kit's CLK sum, and the rise alone is added because Pirb's hidden CLK groups already hold the falling clock; the review's +93 % is twice the CLK rise over the Q sum.
+     - ``reference::tests::clock_and_clear_booked_on_their_own_pins_agree`` (a small flip-flop booked both ways agrees to within 1e-9 % at every point, and fails with the CLK energy left out, added as rise plus fall, or added twice), ``booked_errors_match_a_hand_calculation`` and ``both_kits_dfrtp_1_are_read_with_their_booking``.
