@@ -10,7 +10,8 @@ sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice, which it drives
 through the libngspice shared library from Rust. It writes Liberty with delay,
 output slew, pin capacitance, internal power and hidden power tables that
 OpenSTA and Yosys read. The CI sample holds inv_8, nand2_1 and buf_1 of both
-kits and a21oi_2 of sky130hdll, at corner tt (1.80 V, 25 C).
+kits, a21oi_2 of sky130hdll and the flip-flop dfrtp_1 of sky130hd, at corner tt
+(1.80 V, 25 C).
 
 A run is a sweep of cases. A case is one transient of one cell for one input
 edge, and it is fixed by the kit, corner, option set, model set, cell, arc or
@@ -46,8 +47,8 @@ simulations.
 2. The load search finds, for each job, the load at which the worst output
    slew reaches the last slew of the table.
 3. The first pass simulates 7 slews by 7 loads per timed arc and 7 slews per
-   hidden-power side state, and refinement adds points where interpolation
-   misses.
+   hidden-power side state, unless the plan caps the cell's grid, and
+   refinement adds points where interpolation misses.
 4. Each job of a changed tag is simulated at its baseline's stored grid points
    (see Diff).
 5. Tables are assembled from the stored results, the final grids are saved,
@@ -2278,9 +2279,9 @@ Plan and configurations
 -----------------------
 
 ``plans/release.toml`` characterises every built cell of both kits at tt:
-inv_8, a21oi_2, nand4_1, mux2i_1, xor2_1, nand2_1 and buf_1. dfrtp_1 is not in
-the plan, because its class is sequential and only combinational cells have
-arcs. The plan has the limits of ``plans/ci.toml`` and the output folder
+inv_8, a21oi_2, nand4_1, mux2i_1, xor2_1, nand2_1, buf_1 and dfrtp_1. The plan
+has the limits of ``plans/ci.toml`` without its cap on dfrtp_1's grid, so the
+release refines the flip-flop's tables as it does the others, and the output folder
 ``build/release``, so its libraries are ``build/release/lib/sky130hd/tt.lib``
 and ``build/release/lib/sky130hdll/tt.lib``. They are bulk results and are not
 committed. The CI sample's libraries stay in ``build/lib`` and under ``lib/``,
