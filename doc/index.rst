@@ -1856,6 +1856,15 @@ CLK moves Q (``!D&RESET_B&Q`` and ``D&RESET_B&!Q``), so it is compared on the
 fall edge alone against the kit's CLK fall_power. A group of one edge adds
 that edge alone to rise plus fall and no point to the other edge's median.
 
+Both kits set ``switching_power_split_model``, which moves half of the load's
+CV\ :sup:`2` from an output's fall_power to its rise_power. Rise plus fall undoes
+that, but Q's groups related to RESET_B hold the fall alone, so the check puts
+the half back on them: ``0.5 * C * nom_voltage^2`` at the point's load is added
+to the kit's fall (taken from a kit's rise). At 175 fF that is 283 fJ, and
+without it the hd kit's clear read from 16 fJ at 0.5 fF to -260 fJ at 175 fF.
+A kit that sets the attribute without a ``nom_voltage``, or to a value other than
+true or false, fails the check.
+
 The points CSV has two columns for this. ``kit_booked_j`` holds the booked
 pin's energy, which is already inside ``kit_rise_j`` and ``kit_fall_j``, and
 ``edges`` reads ``rise and fall``, ``fall only`` or ``rise only``. The check

@@ -443,7 +443,23 @@ fn booked_partner<'a>(cell: &str, ours: &PowerGroup, kit: &'a [PowerGroup], rela
     })
 }
 
-fn compare(cell: &str, ours: &PowerGroup, ours_header: &Header, kit: &Partner, kit_header: &Header) -> Result<Vec<Point>> {
+/// The supply of a kit library that splits the load's CV2 between an output's rise_power
+/// and fall_power (`switching_power_split_model`), in volts, or None for one that does
+/// not.
+fn split_supply(library: &Library) -> Result<Option<f64>> {
+    match libread::text(&library.group, "switching_power_split_model").as_deref() {
+        None | Some("false") => Ok(None),
+        Some("true") => {
+            let text = libread::text(&library.group, "nom_voltage")
+                .with_context(|| format!("{} splits CV2 between rise and fall but gives no nom_voltage", library.path.display()))?;
+            let volts: f64 = text.parse().with_context(|| format!("{}: nom_voltage {text:?} is not a number", library.path.display()))?;
+            Ok(Some(volts * library.header.voltage_volts))
+        }
+        Some(other) => bail!("{}: switching_power_split_model {other:?} is neither true nor false", library.path.display()),
+    }
+}
+
+fn compare(cell: &str, ours: &PowerGroup, ours_header: &Header, kit: &Partner, kit_header: &Header, split: Option<f64>) -> Result<Vec<Point>> {
     let held: Vec<(Edge, &Table)> =
         [Edge::Rise, Edge::Fall].into_iter().filter_map(|edge| power_table(ours, edge).map(|table| (edge, table))).collect();
     if held.is_empty() || (held.len() < 2 && !kit.one_edge) {
@@ -501,10 +517,20 @@ fn compare(cell: &str, ours: &PowerGroup, ours_header: &Header, kit: &Partner, k
                 kit_fall: None,
                 kit_booked,
             };
+            // A kit that splits CV2 moves half of it from an output's fall to its rise, which
+            // rise plus fall undoes. A group of one edge has no partner edge, so the half
+            // is put back on it.
+            let unsplit = match (split, load, tables.len()) {
+                (Some(volts), Some(load), 1) => 0.5 * load * volts * volts,
+                _ => 0.0,
+            };
             for (edge, ours_table, kit_table) in &tables {
                 let kit_value = match kit_booked {
                     Some(booked) => kit_table.at(x, y)? + booked,
                     None => kit_table.at(x, y)?,
+                } + match edge {
+                    Edge::Rise => -unsplit,
+                    Edge::Fall => unsplit,
                 };
                 let (ours_slot, kit_slot) = match edge {
                     Edge::Rise => (&mut point.ours_rise, &mut point.kit_rise),
@@ -664,6 +690,7 @@ fn print_table(tag: &str, ours: &Path, kit: &Path, summary: &Summary) {
 pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag: &str) -> Result<Summary> {
     let ours_library = open(ours)?;
     let kit_library = open(kit_lib)?;
+    let split = split_supply(&kit_library)?;
 
     let mut points = Vec::new();
     let mut cell_medians = Vec::new();
@@ -705,7 +732,7 @@ pub fn check(ours: &Path, kit_lib: &Path, cells: &[String], reports: &Path, tag:
                     Partner::both(partner(group, &kit_groups, input).with_context(place)?, one_edge)
                 }
             };
-            points.extend(compare(cell, group, &ours_library.header, &kit, &kit_library.header).with_context(place)?);
+            points.extend(compare(cell, group, &ours_library.header, &kit, &kit_library.header, split).with_context(place)?);
             if group.rise.is_none() != group.fall.is_none() {
                 one_edge_groups.push(format!("{} ({})", place(), edges(group.rise.is_some(), group.fall.is_some())));
             }
@@ -1090,6 +1117,38 @@ mod tests {
         assert!(summary.largest.starts_with("+20.0% at cell_ff pin Q related_pin RN when \"CK&D\" (fall only) slew 5.0000e-10 s"), "{}", summary.largest);
     }
 
+    #[test]
+    fn a_kit_that_splits_cv2_gets_half_of_it_back_on_a_group_of_one_edge() {
+        let folder = std::env::temp_dir().join(format!("pirb-reference-split-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let split = variant(&folder, "split.lib", "library (\"flop_kit\") {\n", "library (\"flop_kit\") {\n    switching_power_split_model : \"true\";\n    nom_voltage : 1.8;\n");
+        let reports = scratch("split");
+        let summary = check(&case("flop_ours_moved.lib"), &split, &["cell_ff".to_string()], &reports.folder, "split").unwrap();
+        let rows = csv_rows(&summary.csv);
+        let joules = |row: &std::collections::BTreeMap<String, String>, column: &str| figure(row, column) * 1e15;
+
+        // the clear at 0.05 pF gets 0.5 * 50 fF * (1.8 V)^2 = 81 fJ back on its fall:
+        // 18 fJ against 10 + 5 + 81 fJ
+        let clear = row(&rows, "Q", "RN", "CK&D", 5e-10, Some(5e-14));
+        assert!((joules(clear, "kit_fall_j") - 96.0).abs() < 1e-9, "{clear:?}");
+        assert!(near(figure(clear, "sum_error_pct"), 100.0 * (18.0 - 96.0) / 96.0), "{clear:?}");
+
+        // the clocked group has both edges, whose sum the split leaves alone
+        let clocked = row(&rows, "Q", "CK", "", 1e-10, Some(1e-14));
+        assert!((joules(clocked, "kit_rise_j") - 34.0).abs() < 1e-9 && (joules(clocked, "kit_fall_j") - 33.0).abs() < 1e-9, "{clocked:?}");
+
+        // a split the check can't read fails
+        for (name, header, wanted) in [
+            ("no_voltage.lib", "    switching_power_split_model : \"true\";\n", "gives no nom_voltage"),
+            ("garbled.lib", "    switching_power_split_model : \"half\";\n    nom_voltage : 1.8;\n", "neither true nor false"),
+        ] {
+            let path = variant(&folder, name, "library (\"flop_kit\") {\n", &format!("library (\"flop_kit\") {{\n{header}"));
+            let error = format!("{:#}", check(&case("flop_ours_moved.lib"), &path, &["cell_ff".to_string()], &reports.folder, name).unwrap_err());
+            assert!(error.contains(wanted), "{error}");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     // flop_kit.lib with one replacement, written to a folder of the test's own
     fn variant(folder: &Path, name: &str, old: &str, new: &str) -> PathBuf {
         let text = std::fs::read_to_string(case("flop_kit.lib")).unwrap();
@@ -1216,8 +1275,10 @@ mod tests {
             assert!((joules(clocked, "kit_fall_j") - (fall + clock)).abs() < 1e-6, "{kit}: {clocked:?}");
             let expected = (70.0 - (rise + fall + 2.0 * clock)) / (rise + fall + 2.0 * clock) * 100.0;
             assert!((figure(clocked, "sum_error_pct") - expected).abs() < 1e-5, "{kit}: {clocked:?} against {expected}");
+            // both kits split CV2, so the clear's fall gets 0.5 * 0.5 fF * (1.8 V)^2 = 0.81 fJ back
             let cleared = row(&rows, "Q", "RESET_B", "!CLK&!D", 1e-11, Some(5e-16));
-            let expected = (20.0 - (clear + reset)) / (clear + reset) * 100.0;
+            let kit_clear = clear + reset + 0.81;
+            let expected = (20.0 - kit_clear) / kit_clear * 100.0;
             assert!((figure(cleared, "sum_error_pct") - expected).abs() < 1e-5, "{kit}: {cleared:?} against {expected}");
             assert_eq!(summary.booked.len(), 2, "{kit}: {:?}", summary.booked);
 
