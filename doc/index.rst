@@ -2401,7 +2401,11 @@ Release report
 the highest number whose tag is the plan's name in the plan's store. Its first
 paragraph says that the page is generated, by which command, and which run it
 reads, with the run's number, plan, start time in UTC and libngspice identity.
-It has one row per kit and cell of the plan and one row per library. A cell
+A run takes from the store every case that an earlier run simulated, so each
+cell's cases are counted in the run of the plan that last simulated one of them,
+which the cells table gives. The release that added dfrtp_1 simulated it in run
+3 and took the other cells from run 1. It has one row per kit and cell of the
+plan and one row per library. A cell
 left out of its library has no row and is listed below the cells table with its
 reason and the key of the pending row that names it, and a kit and tag whose
 every cell is left out has no library row (see Left-out cells).
@@ -2412,12 +2416,15 @@ every cell is left out has no library row (see Left-out cells).
 
    * - column
      - contents
+   * - run
+     - the latest run of the plan that simulated a case of the kit, tag and
+       cell
    * - cases, failed
-     - cases of the run for the kit, tag and cell whose status is ``ok``, and
+     - cases of that run for the kit, tag and cell whose status is ``ok``, and
        those whose status is ``failed``
    * - CPU (min)
      - the sum of the ``seconds`` of those cases, as the workers timed them.
-       Model loads are given once for the whole run below the table
+       Model loads of the runs of the table are given once below it
    * - worst unseen share
      - ``worst_share`` from ``unseen_KIT_TAG.csv``
    * - signoff
