@@ -887,9 +887,9 @@ and no sparser.
 The 50 ns allowance is needed because the body networks of the sky130 models
 take tens of ns to fade below the settle current. ``pirb bench`` compares the
 chosen steps with a plain 1 ps maximum step, without the breakpoints, on a
-fixed sample. A flip-flop's sequence runs for about 100 ns before its measured
-edge, all of it at 1 ps in the comparison, so a flip-flop is compared on part
-of its sample: for each input, the first slew at the last load of the input's
+fixed sample. A flip-flop's sequence runs for about 30 ns (a hidden group) to
+100 ns (a timed arc at its heaviest load) before its measured edge, all of it at
+1 ps in the comparison, so a flip-flop is compared on part of its sample: for each input, the first slew at the last load of the input's
 first timed arc and the first slew of its first hidden-power arc. The report
 gives the seconds of those cases at both steps. Its report, with the command
 and run that made it, is in ``doc/bench.rst``.
