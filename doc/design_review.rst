@@ -182,8 +182,8 @@ The review of the flip-flop plan found five failing cases (F1 to F5). F3 and F4 
    * - F2
      - One kit's dfrtp_1 at first pass is about 294 arc cases, 140 hidden cases and about 970 constraint transients, which would bring CI from 34 to 46 minutes to 46 to 69.
      - high
-     - CI holds hd dfrtp_1 alone, on its first grid of 5 points per axis without splits (``cell_limits.dfrtp_1`` in ``plans/ci.toml``), which every centre is still judged against. hdll dfrtp_1 and the refined grids are in the release. ``pirb bench`` counts the flip-flop's transients in the CI plan's run and fails past 1,200.
-     - ``bench::tests::the_flip_flop_budget_counts_transients`` and ``sweep::tests::cell_limits_past_their_limits_are_refused``. The bench's flip-flop rows in the bench report and the CI time on 2 cores in the closing note of the landing that built dfrtp_1.
+     - CI holds hd dfrtp_1 alone, on a first grid of 5 points per axis with one round of splitting and room for 9 points per axis (``cell_limits.dfrtp_1`` in ``plans/ci.toml``), so that every interval of the first grid can be split once. hdll dfrtp_1 and the fully refined grids are in the release. ``pirb bench`` counts the flip-flop's transients in the CI plan's run and fails past 1,200.
+     - ``bench::tests::the_flip_flop_budget_counts_transients`` and ``sweep::tests::cell_limits_past_their_limits_are_refused``. ``tests/clear_table.rs`` compares the committed clear table with ngspice between grid points. The flip-flop's cost in the CI plan is in the manual, Cost of the CI plan.
    * - F5
      - The kit books a clock edge on CLK's group (no ``when``) and leaves it out of Q's groups, while Pirb's Q groups hold the whole edge, so the same physics compares as about +93 %.
      - medium

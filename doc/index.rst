@@ -93,8 +93,8 @@ A table ``cell_limits.CELL`` caps the grids of one cell's jobs, for example:
 
    [cell_limits.dfrtp_1]
    first_points = 5
-   axis_points = 5
-   refine_rounds = 0
+   axis_points = 9
+   refine_rounds = 1
 
 ``first_points`` sets the points per axis of the cell's first grid, which are
 otherwise 7, and ``axis_points`` and ``refine_rounds`` take the place of the
@@ -141,7 +141,7 @@ key other than the three, a ``first_points`` below 2, and an ``axis_points``
    * - ``sweep.new``, ``sweep.multiply``, ``sweep.add``
      - ``new`` over sky130hdll, tt, default and the cells inv_8, a21oi_2,
        nand2_1 and buf_1, and ``add`` of sky130hd, tt, default and the cells
-       inv_8, nand2_1 and buf_1
+       inv_8, nand2_1, buf_1 and dfrtp_1
      - the sweep
    * - ``options.NAME.init``
      - ``set ngbehavior=hsa``, ``set ng_nomodcheck``, ``set num_threads=1``
@@ -166,7 +166,7 @@ key other than the three, a ``first_points`` below 2, and an ``axis_points``
      - estimated simulation time of one session
    * - ``cell_limits.CELL.first_points``, ``cell_limits.CELL.axis_points``,
        ``cell_limits.CELL.refine_rounds``
-     - none
+     - 5, 9 and 1 for dfrtp_1
      - points per axis of the cell's first grid, and the cell's own cap on
        points per axis and rounds of splitting (see Refinement)
    * - ``pair.baseline``, ``pair.changed``
@@ -977,6 +977,19 @@ as one whose axes are full. A cell with ``refine_rounds = 0`` thus keeps its
 first grid and is judged at each of its centres, and its cases are the load
 search, the grid points and the centres, with no edge midpoints.
 
+A centre lies at the arithmetic middle of both axes, where bilinear
+interpolation is the mean of the four corners. On the geometric axes of a first
+grid, a table that bends in both axes can be off by more nearer the geometric
+middle, which is where a split goes. The CI plan therefore gives dfrtp_1 one
+round of splitting and 9 points per axis, which lets every interval of its
+5-point first grid be split once, so that no interval of that grid whose centre
+misses the 2 % target is kept. ``tests/clear_table.rs`` runs hd dfrtp_1's
+clear arc with CLK low and Q high at 801.8 ps and 17.03 fF, the geometric
+middles of the last slew interval and of the 8.41 fF to 34.49 fF load interval
+of the 5-point grid, and at 1096.7 ps and 11.97 fF, and compares each delay with
+the bilinear value of the committed library's ``cell_fall`` against 5 % or
+2 ps.
+
 Tables that still miss
 ----------------------
 
@@ -1127,6 +1140,30 @@ case, and the model loads. A transient gives one case, or the rise and the fall
 of a hidden-power point that share it. The bench fails when the count passes
 the budget, and, as for every job it sizes, when the run took cases from the
 store.
+
+The CI plan's one flip-flop, hd dfrtp_1, cost the following in run 1 of the CI
+dry run of commit a0230b4, which characterised the whole plan on 2 cores in
+35.6 minutes. The transients are counted from the keys of that run's cases, as
+the bench counts them.
+
+.. list-table:: hd dfrtp_1 in the CI plan
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure
+     - value
+   * - cases, from the load search to the last round's centres
+     - 934
+   * - transients
+     - 826, within the budget of 1,200
+   * - time in worker sessions
+     - 1839.6 s
+   * - final grids
+     - 6 by 6 points on the clock arc, 7 by 8 on each clear arc and 5 slews
+       on each hidden group
+   * - worst checked centre
+     - 0.43 of the specification's bound, output slew of the clear arc when
+       !CLK&!D
 
 Chunks
 ------
@@ -2067,12 +2104,13 @@ Tests of the mapping
 ~~~~~~~~~~~~~~~~~~~~
 
 The parsers are tested on case logs under ``tests/cases/`` that were cut from
-the check's own run files by hand: a clean Yosys and OpenSTA log, each with a
+the check's own run files: a clean Yosys and OpenSTA log, each with a
 warning, each with internal cells left unmapped, and a garbled one of each.
 The SDF reader is tested on ``tests/cases/mapping_small.sdf``, whose arcs were
-picked out by hand, and the comparison on one of them at 1 fs either side of
-the bound, with rise and fall swapped and with a factor of 2. Two runs of the
-whole check use hand-written libraries with constant tables.
+taken from an SDF of the adder that OpenSTA wrote, and the comparison on one of
+them at 1 fs either side of the bound, with rise and fall swapped and with a
+factor of 2. Two runs of the whole check use hand-written libraries with
+constant tables.
 ``mapping_nand2_inv_buf.lib`` (inv_8, buf_1 and nand2_1) maps, and the
 compared arc's SDF and OpenSTA delays equal its table values.
 ``mapping_nand2_inv.lib`` (inv_8 and nand2_1) fails with ABC's message. A
@@ -2114,10 +2152,9 @@ miss still writes the file, since the report is meant to show it.
 Figures of the CI sample
 ------------------------
 
-The figures below were printed by the CI dry run of commit dcffee2: ``.ci/run``
+The figures below were printed by the CI dry run of commit a0230b4: ``.ci/run``
 in a fresh clone with an empty HOME, on two cores, whose characterisation was
-run 1 of its store. The characterisation took 20.4 minutes, on a machine whose
-other cores ran the release and the bench meanwhile.
+run 1 of its store. The characterisation took 35.6 minutes.
 
 .. list-table:: Kit medians of the CI sample
    :header-rows: 1
@@ -2128,9 +2165,9 @@ other cores ran the release and the bench meanwhile.
      - own shipped-energy median
      - points of the shipped check
    * - sky130hd
-     - 7.32 % over 2436 entries, extracted netlists, bound 10 %
-     - 10.11 %
-     - 623
+     - 7.11 % over 2692 entries, extracted netlists, bound 10 %
+     - 11.27 %
+     - 953
    * - sky130hdll
      - 7.49 % over 2244 entries for the extracted inv_8, nand2_1 and buf_1,
        bound 10 %, and 15.89 % over 2428 entries for a21oi_2, bound 25 %
@@ -2168,14 +2205,18 @@ cells, since the kit characterised its layout with parasitics.
      - 72, 63
      - 8.26 %
      - 7.20 %
+   * - dfrtp_1
+     - 330, none
+     - 27.69 %
+     - not in the CI sample
 
-The worst unseen point was 0.07 of its bound (inv_8 fall_power at slew
-218 ps and 13.7 fF). The timed paths chain each library's cells as the timed-path
-check builds them, eight stages in hd and fourteen in hdll, and OpenSTA was
-within +1.61 % (rising input) and −1.28 % (falling) of ngspice in hd and +0.16 %
-and +2.30 % in hdll. The adder mapped to 20 inv_8 and 28 nand2_1 in hd and to
-3 a21oi_2, 20 inv_8 and 27 nand2_1 in hdll, and each SDF delay lay within
-0.43 fs of OpenSTA's figure.
+The worst unseen point was 0.18 of its bound (dfrtp_1's hidden CLK group when
+D&RESET_B&Q, rise_power at slew 49.0 ps). The timed paths chain each library's
+cells as the timed-path check builds them, eight stages in hd and fourteen in
+hdll, and OpenSTA was within +1.61 % (rising input) and −1.28 % (falling) of
+ngspice in hd and +0.16 % and +2.30 % in hdll. The adder mapped to 20 inv_8 and
+28 nand2_1 in hd and to 3 a21oi_2, 20 inv_8 and 27 nand2_1 in hdll, and each
+SDF delay lay within 0.43 fs of OpenSTA's figure.
 
 Shipped tables before and after the preceding edge
 --------------------------------------------------

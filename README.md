@@ -2,7 +2,7 @@
 
 Pirb is a power regression bench for standard cells. It characterises cells of sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice, driven through the libngspice shared API from Rust, and writes Liberty with timing, pin capacitance, internal power and hidden power that OpenSTA and Yosys read. A foundation IP team reruns it when a model drop, a simulator option or a corner changes, and reads which cells, arcs and tags moved.
 
-The CI sample holds inv_8, nand2_1 and buf_1 of both kits and a21oi_2 of sky130hdll, at tt (1.80 V, 25 C). The reference manual is in `doc/`, starting at `doc/index.rst`.
+The CI sample holds inv_8, nand2_1 and buf_1 of both kits, a21oi_2 of sky130hdll and the flip-flop dfrtp_1 of sky130hd, at tt (1.80 V, 25 C). The reference manual is in `doc/`, starting at `doc/index.rst`.
 
 ## Setting up
 
